@@ -1,0 +1,52 @@
+* Ugaro ac testbench: gain, input match and isolation
+* =============================================================================
+* ac.sp    Gain, S11 and isolation over the band
+* =============================================================================
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/leaves.spice
+.include ../spice/ugaro.spice
+.param vdd=1.8
+
+* supplies and controls, trim at code 8
+vdd    vdd    0      {vdd}
+ibias  vdd    ibias  100u
+vdk    dk     0      0
+rdk    dk     dicke  100
+vt0    tk0    0      0
+rt0    tk0    trim0  100
+vt1    tk1    0      0
+rt1    tk1    trim1  100
+vt2    tk2    0      0
+rt2    tk2    trim2  100
+vt3    tk3    0      {vdd}
+rt3    tk3    trim3  100
+
+* 50 ohm antenna, EMF of 1 V
+vs     src    0      dc 0 ac 1
+rsrc   src    pad    50
+
+xdut   pad outp outn vdd 0 ibias dicke trim0 trim1 trim2 trim3 ugaro
+clp    outp   0      0.3p
+cln    outn   0      0.3p
+
+.control
+set num_threads=1
+save pad outp outn vs#branch
+
+* antenna state
+ac lin 21 1.3g 1.5g
+let gain_ant = db(2*(v(outp)-v(outn)))
+let zin = v(pad)/(-i(vs))
+let s11 = db((zin-50)/(zin+50))
+meas ac gain_db min gain_ant
+meas ac s11_db max s11
+
+* reference state, antenna still driven
+let vhigh = @vdd[dc]
+alter vdk dc = $&vhigh
+ac lin 21 1.3g 1.5g
+let gain_ref = db(2*(v(outp)-v(outn)))
+let isolation = ac1.gain_ant - gain_ref
+meas ac isolation_db min isolation
+.endc
+.end

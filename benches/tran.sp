@@ -1,0 +1,51 @@
+* Ugaro transient testbench: Dicke toggling under a 1.4 GHz tone
+* =============================================================================
+* tran.sp    Dicke transient, tone gain and supply power
+* =============================================================================
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/leaves.spice
+.include ../spice/ugaro.spice
+.param vdd=1.8
+
+* supplies and static trim at code 8
+vdd    vdd    0      {vdd}
+ibias  vdd    ibias  100u
+vt0    tk0    0      0
+rt0    tk0    trim0  100
+vt1    tk1    0      0
+rt1    tk1    trim1  100
+vt2    tk2    0      0
+rt2    tk2    trim2  100
+vt3    tk3    0      {vdd}
+rt3    tk3    trim3  100
+
+* 10 MHz bench clock from a 200 ohm driver with 1 ns edges, reference when high
+vdk    dk     0      pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rdk    dk     dicke  200
+
+* -40 dBm available from 50 ohm at 1.4 GHz, 6.325 mV EMF peak
+vs     src    0      sin(0 6.3246m 1.4g)
+rsrc   src    pad    50
+
+xdut   pad outp outn vdd 0 ibias dicke trim0 trim1 trim2 trim3 ugaro
+clp    outp   0      0.3p
+cln    outn   0      0.3p
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+set numdgt=10
+save outp outn vdd#branch dicke
+tran 10p 300n 0 10p
+
+* supply power over the two settled periods, bench bias source included
+let supply = -@vdd[dc]*i(vdd)
+meas tran power_w avg supply from=100n to=300n
+let power_mw = power_w*1000
+print power_mw
+
+linearize v(outp) v(outn) v(dicke)
+wrdata tran.txt v(outp)-v(outn) v(dicke)
+.endc
+.end

@@ -1,0 +1,197 @@
+# =============================================================================
+# trimbench.py    Production trim search testbench
+# =============================================================================
+"""Trim search on the whole macro, as the tester does it.
+
+Output noise powers in both Dicke states are simulated for all 16 codes at the
+tester condition (1.80 V, 27 C) with the corner's process and mismatch sample,
+written as a tester CSV and handed to ``python -m ugaro.trim``. The code that
+the tool picks is then held, and the imbalance is simulated again at the
+corner's own supply and temperature.
+
+Under signoff the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP. By hand the same values are given
+as options.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import measure, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+TESTER_VDD = 1.80
+TESTER_TEMP = 27.0
+BAND = (1.3e9, 1.5e9)
+POINTS = 21
+LOAD_OHMS = 100.0
+CODES = range(16)
+UNTRIMMED = 8
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+DECK = """\
+* trim search, {corner}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/ugaro.spice"
+
+* supplies and controls
+vdd    vdd    0      {{vdd}}
+ibias  vdd    ibias  100u
+vdk    dk     0      0
+rdk    dk     dicke  100
+vt0    tk0    0      0
+rt0    tk0    trim0  100
+vt1    tk1    0      0
+rt1    tk1    trim1  100
+vt2    tk2    0      0
+rt2    tk2    trim2  100
+vt3    tk3    0      0
+rt3    tk3    trim3  100
+
+* matched load at the pad, at the die temperature
+vs     src    0      dc 0 ac 1
+rsrc   src    pad    50
+
+xdut   pad outp outn vdd 0 ibias dicke trim0 trim1 trim2 trim3 ugaro
+clp    outp   0      0.3p
+cln    outn   0      0.3p
+
+.control
+set num_threads=1
+set sqrnoise
+set wr_vecnames
+set wr_singlescale
+set numdgt=10
+{phases}
+quit
+.endc
+.end
+"""
+
+PHASE = """\
+alterparam vdd={vdd}
+reset
+option temp={temp}
+"""
+
+STEP = """\
+alter vt0 dc = {bit0}
+alter vt1 dc = {bit1}
+alter vt2 dc = {bit2}
+alter vt3 dc = {bit3}
+alter vdk dc = 0
+noise v(outp,outn) vs lin {points} {low} {high}
+setplot previous
+wrdata {folder}/{phase}_antenna_{code}.txt onoise_spectrum
+alter vdk dc = {vdd}
+noise v(outp,outn) vs lin {points} {low} {high}
+setplot previous
+wrdata {folder}/{phase}_reference_{code}.txt onoise_spectrum
+"""
+
+
+def write_deck(folder, header, netlist, corner, vdd, temp):
+    phases = ""
+    for phase, volts, celsius in (("tester", TESTER_VDD, TESTER_TEMP), ("corner", vdd, temp)):
+        phases += PHASE.format(vdd=volts, temp=celsius)
+        for code in CODES:
+            bits = {f"bit{bit}": volts * ((code >> bit) & 1) for bit in range(4)}
+            phases += STEP.format(**bits, vdd=volts, code=code, points=POINTS, low=BAND[0], high=BAND[1],
+                                  folder=folder, phase=phase)
+    deck = DECK.format(corner=corner, header=header, netlist=netlist, root=ROOT, phases=phases)
+    path = Path(folder) / "trim.sp"
+    path.write_text(deck)
+    return path
+
+
+# -----------------------------------------------------------------------------
+# Results
+# -----------------------------------------------------------------------------
+def band_dbm(path):
+    frequency, psd = measure.read_wrdata(path, ["frequency", "onoise_spectrum"])
+    return measure.dbm(measure.band_power(frequency, psd, *BAND), LOAD_OHMS)
+
+
+def powers(folder, phase):
+    return {code: (band_dbm(Path(folder) / f"{phase}_antenna_{code}.txt"),
+                   band_dbm(Path(folder) / f"{phase}_reference_{code}.txt")) for code in CODES}
+
+
+def crossing(imbalances):
+    """Fractional code where the imbalance first changes sign, or nan."""
+    for code in CODES[:-1]:
+        low, high = imbalances[code], imbalances[code + 1]
+        if low == 0:
+            return float(code)
+        if low * high < 0:
+            return code + low / (low - high)
+    return math.nan
+
+
+def run_tool(csv_path):
+    done = subprocess.run([sys.executable, "-m", "ugaro.trim", str(csv_path)], cwd=ROOT,
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"ugaro.trim failed: {done.stderr.strip()}")
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    if set(found) != {"code", "imbalance_db"}:
+        raise RuntimeError(f"ugaro.trim printed no code and imbalance: {done.stdout!r}")
+    return int(found["code"]), float(found["imbalance_db"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ugaro.trimbench")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "by hand"))
+    args = parser.parse_args(argv)
+    missing = [name for name in ("header", "netlist", "dir", "vdd", "temp") if getattr(args, name) in (None, "")]
+    if missing:
+        parser.error(f"missing {', '.join(missing)} (options or SIGNOFF_ variables)")
+
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = write_deck(folder, Path(args.header).resolve(), Path(args.netlist).resolve(), args.corner, args.vdd, args.temp)
+    log = folder / "trim.log"
+    with log.open("w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small", text):
+        raise SystemExit(f"trimbench: ngspice failed, see {log}")
+
+    # tester table and the production pick
+    tester = powers(folder, "tester")
+    table = folder / "tester.csv"
+    trim.write_table(table, [(code, antenna, reference) for code, (antenna, reference) in tester.items()])
+    code, tester_imbalance = run_tool(table)
+
+    # held code at the corner's supply and temperature
+    corner = powers(folder, "corner")
+    imbalances = [corner[step][1] - corner[step][0] for step in CODES]
+    slope = (imbalances[-1] - imbalances[0]) / (len(imbalances) - 1)
+
+    print(f"imbalance_db = {abs(imbalances[code]):.6f}")
+    print(f"untrimmed_db = {abs(imbalances[UNTRIMMED]):.6f}")
+    print(f"code = {code}")
+    print(f"tester_imbalance_db = {tester_imbalance:.6f}")
+    for step in CODES:
+        print(f"code{step}_db = {imbalances[step]:.6f}")
+    print(f"slope_db = {slope:.6f}")
+    print(f"crossing_code = {crossing(imbalances):.3f}")
+    print(f"monotonic = {int(all(b > a for a, b in zip(imbalances, imbalances[1:])) or all(b < a for a, b in zip(imbalances, imbalances[1:])))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

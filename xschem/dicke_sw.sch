@@ -1,0 +1,84 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {============================================================
+dicke_sw.sch    Dicke switch and gate drivers
+============================================================} -400 -640 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -480 0 0 {name=p1 lab=p1}
+C {iopin.sym} -400 -450 0 0 {name=p2 lab=p2}
+C {iopin.sym} -400 -420 0 0 {name=p3 lab=dicke}
+C {iopin.sym} -400 -390 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 -360 0 0 {name=p5 lab=vss}
+T {RF switches} 0 -420 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=Mant L=0.15 W=10 nf=2 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=p1}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=gant}
+C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vss}
+T {64 x 10/0.15, 640 um. Ron is about 1.6 ohm
+at ss, 85 C, 1.71 V, which gives 25 dB of
+isolation and 0.4 dB of loss in the 23 ohm loop.} -40 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=Mref L=0.15 W=10 nf=2 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 1 {name=l5 lab=p2}
+C {lab_pin.sym} 580 -300 0 0 {name=l6 lab=gref}
+C {lab_pin.sym} 620 -270 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 620 -300 0 1 {name=l8 lab=vss}
+T {Same as Mant, so both ends carry
+the same off capacitance.} 560 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -300 0 0 {name=Cant W=23 L=23 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1100 -330 0 0 {name=l9 lab=p1}
+C {lab_pin.sym} 1100 -270 0 0 {name=l10 lab=vss}
+T {Pad-end tuning cap, 23 x 23 um, 1.06 pF, top plate
+on p1. It equals the MIM of the reference end at
+code 8, so the cap corner moves both ends alike.} 1060 -240 0 0 0.2 0.2 {}
+T {Gate drivers} 0 -60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 60 0 0 {name=P1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 90 0 1 {name=l11 lab=x1}
+C {lab_pin.sym} -20 60 0 0 {name=l12 lab=dicke}
+C {lab_pin.sym} 20 30 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 20 60 0 1 {name=l14 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 0 {name=N1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 150 0 1 {name=l15 lab=x1}
+C {lab_pin.sym} -20 180 0 0 {name=l16 lab=dicke}
+C {lab_pin.sym} 20 210 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 20 180 0 1 {name=l18 lab=vss}
+T {Input buffer, n 2/0.15, p 4/0.15.
+Small, to load the dicke pin lightly.} -40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 60 0 0 {name=P2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 90 0 1 {name=l19 lab=x2}
+C {lab_pin.sym} 380 60 0 0 {name=l20 lab=x1}
+C {lab_pin.sym} 420 30 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 420 60 0 1 {name=l22 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=N2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 150 0 1 {name=l23 lab=x2}
+C {lab_pin.sym} 380 180 0 0 {name=l24 lab=x1}
+C {lab_pin.sym} 420 210 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 420 180 0 1 {name=l26 lab=vss}
+T {Same size as the first buffer, so
+both drivers get equal inputs.} 360 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 60 0 0 {name=P3 L=0.15 W=10 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 90 0 1 {name=l27 lab=gant}
+C {lab_pin.sym} 780 60 0 0 {name=l28 lab=x1}
+C {lab_pin.sym} 820 30 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 820 60 0 1 {name=l30 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 180 0 0 {name=N3 L=0.15 W=10 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 150 0 1 {name=l31 lab=gant}
+C {lab_pin.sym} 780 180 0 0 {name=l32 lab=x1}
+C {lab_pin.sym} 820 210 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 820 180 0 1 {name=l34 lab=vss}
+T {gant driver, n 2 x 10/0.15, p 4 x 10/0.15.
+Swings about 1 pF of switch gate in 0.1 ns.} 760 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 60 0 0 {name=P4 L=0.15 W=10 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 90 0 1 {name=l35 lab=gref}
+C {lab_pin.sym} 1180 60 0 0 {name=l36 lab=x2}
+C {lab_pin.sym} 1220 30 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1220 60 0 1 {name=l38 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 180 0 0 {name=N4 L=0.15 W=10 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 150 0 1 {name=l39 lab=gref}
+C {lab_pin.sym} 1180 180 0 0 {name=l40 lab=x2}
+C {lab_pin.sym} 1220 210 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 1220 180 0 1 {name=l42 lab=vss}
+T {gref driver, same as gant} 1160 240 0 0 0.2 0.2 {}
