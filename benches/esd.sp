@@ -11,8 +11,8 @@ xdut pad outp outn vdd vss ibias dicke trim0 trim1 trim2 trim3 ugaro
 
 * Supplies
 vvss    vss     0      0
-* Floating vdd has no DC path of its own, so the operating point is
-* singular without this 100 Mohm. It carries under 40 nA during the zap.
+* Only junction leakage holds the floating vdd at DC. The 100 Mohm keeps
+* its operating point defined and carries under 40 nA during the zap.
 rvdd    vdd     vss    100meg
 
 * Control pins and output loads
