@@ -1,6 +1,10 @@
 # =============================================================================
 # Makefile    Ugaro netlists, simulations, trim and tests
 # =============================================================================
+SHELL         := /bin/bash
+.SHELLFLAGS   := -o pipefail -c
+export PYTHONPATH := $(CURDIR)
+
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 CORNER   ?= tt
@@ -11,9 +15,11 @@ CELLS    := esd_pad dicke_sw ref_trim lna_pair lna_casc out_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIMDIR   := build/sim/$(CORNER)_$(TEMP)C_$(VDD)V
+TRIMDIR  := build/trimbench/$(CORNER)_$(TEMP)C_$(VDD)V
 KITLIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+SPINIT   := $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit
 
-.PHONY: all netlist sim trim trimbench test signoff layout model clean
+.PHONY: all netlist sim trim trimbench test layout model clean
 all: netlist
 
 # -----------------------------------------------------------------------------
@@ -32,19 +38,28 @@ build/xschem/%.spice: xschem/%.sch
 # -----------------------------------------------------------------------------
 # Plain ngspice runs at one corner: make sim CORNER=ss TEMP=85 VDD=1.71
 # -----------------------------------------------------------------------------
-# The kit's process sections carry typical resistors and capacitors.
+# The kit's process sections carry typical resistors and capacitors. Each
+# bench gets its own folder, and its post step reads only that folder. The
+# kit's spinit goes beside each deck, because its ngbehavior=hsa changes how
+# the models read W and nf.
+POST_noise     = $(PYTHON) -m ugaro.post noise .
+POST_stability = $(PYTHON) -m ugaro.post stability .
+POST_tran      = $(PYTHON) -m ugaro.post tran .
+
 sim: $(NETLISTS)
-	@for bench in ac noise stability tran; do \
-	    mkdir -p $(SIMDIR)/$$bench; \
-	    sed -e 's#^\.lib .*sky130\.lib\.spice tt$$#.lib $(KITLIB) $(CORNER)\n.temp $(TEMP)#' \
-	        -e 's#^\.param vdd=.*#.param vdd=$(VDD)#' \
-	        -e 's#\.\./spice/#$(CURDIR)/spice/#' benches/$$bench.sp > $(SIMDIR)/$$bench/deck.sp; \
-	done
 	@echo "ugaro at $(CORNER), $(TEMP) C, $(VDD) V (schematic, plain ngspice)"
-	@cd $(SIMDIR)/ac && ngspice -b deck.sp > run.log 2>&1 && grep -E '^(gain|s11|isolation)_db ' run.log
-	@cd $(SIMDIR)/noise && ngspice -b deck.sp > run.log 2>&1 && $(PYTHON) -m ugaro.post noise . 2>&1
-	@cd $(SIMDIR)/stability && ngspice -b deck.sp > run.log 2>&1 && $(PYTHON) -m ugaro.post stability . 2>&1
-	@cd $(SIMDIR)/tran && ngspice -b deck.sp > run.log 2>&1 && grep -E '^power_mw ' run.log && $(PYTHON) -m ugaro.post tran . 2>&1
+	@$(MAKE) -s bench-ac bench-noise bench-stability bench-tran
+
+bench-%: $(NETLISTS)
+	@mkdir -p $(SIMDIR)/$*
+	@{ cat $(SPINIT); echo 'set num_threads=1'; } > $(SIMDIR)/$*/.spiceinit
+	@sed -e 's#^\.lib .*sky130\.lib\.spice tt$$#.lib $(KITLIB) $(CORNER)\n.temp $(TEMP)#' \
+	    -e 's#^\.param vdd=.*#.param vdd=$(VDD)#' \
+	    -e 's#\.\./spice/#$(CURDIR)/spice/#' benches/$*.sp > $(SIMDIR)/$*/deck.sp
+	@cd $(SIMDIR)/$* && ngspice -b deck.sp > run.log 2>&1 || { echo "ngspice failed, see $(SIMDIR)/$*/run.log"; exit 1; }
+	@! grep -E '^\s*(Error|ERROR)|simulation\(s\) aborted' $(SIMDIR)/$*/run.log
+	@grep -E '^[a-z_0-9]+ += +[-+0-9.e]+' $(SIMDIR)/$*/run.log | sed -e 's/ *= */ = /' -e 's/ at=.*//' -e 's/ from=.*//' | sed 's/^/$*./' || true
+	@$(if $(POST_$*),cd $(SIMDIR)/$* && $(POST_$*) | sed 's/^/$*./')
 
 # -----------------------------------------------------------------------------
 # Production trim and the trim search testbench
@@ -54,11 +69,12 @@ trim:
 	$(PYTHON) -m ugaro.trim $(DATA)
 
 trimbench: $(NETLISTS)
-	@mkdir -p build/trimbench
-	@printf '.lib %s %s\n.temp %s\n.param vdd=%s\n' $(KITLIB) $(CORNER) $(TEMP) $(VDD) > build/trimbench/header.spice
-	@cat $(NETLISTS) > build/trimbench/cells.spice
-	$(PYTHON) -m ugaro.trimbench --header build/trimbench/header.spice --netlist build/trimbench/cells.spice \
-	    --dir build/trimbench --vdd $(VDD) --temp $(TEMP) --corner $(CORNER)
+	@mkdir -p $(TRIMDIR)
+	@{ cat $(SPINIT); echo 'set num_threads=1'; } > $(TRIMDIR)/.spiceinit
+	@printf '.lib %s %s\n.temp %s\n.param vdd=%s\n' "$(KITLIB)" $(CORNER) $(TEMP) $(VDD) > $(TRIMDIR)/header.spice
+	@cat $(NETLISTS) > $(TRIMDIR)/cells.spice
+	@$(PYTHON) -m ugaro.trimbench --header $(TRIMDIR)/header.spice --netlist $(TRIMDIR)/cells.spice \
+	    --dir $(TRIMDIR) --vdd $(VDD) --temp $(TEMP) --corner $(CORNER)
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,123 @@
+# =============================================================================
+# test_post.py    Bench figures from synthetic output files
+# =============================================================================
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ugaro import measure, post
+
+ROOT = Path(__file__).resolve().parent.parent
+KT0R = 4 * measure.BOLTZMANN * 290.0 * 50.0
+
+
+def write_table(path, names, columns):
+    lines = [" ".join(f"{name:<16}" for name in names)]
+    lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def complex_columns(values):
+    return [values.real, values.imag]
+
+
+# -----------------------------------------------------------------------------
+# Noise figure
+# -----------------------------------------------------------------------------
+def noise_files(folder, total_over_source, share_scale=1.0):
+    frequency = np.linspace(1.3e9, 1.5e9, 21)
+    gain2 = np.linspace(200.0, 100.0, 21)
+    source = KT0R * gain2 * share_scale
+    total = KT0R * gain2 * total_over_source
+    referred = total / gain2
+    write_table(folder / "noise.txt", ["frequency", "onoise_spectrum", "inoise_spectrum", "onoise_rsrc"],
+                [frequency, total, referred, source])
+
+
+def test_noise_figure_worst_over_band(tmp_path):
+    noise_files(tmp_path, np.linspace(2.0, 3.0, 21))
+    figures = post.noise(tmp_path)
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(3.0), abs=1e-6)
+
+
+def test_noise_share_off_fails(tmp_path):
+    noise_files(tmp_path, np.full(21, 2.0), share_scale=2.0)
+    with pytest.raises(measure.NoiseShareError):
+        post.noise(tmp_path)
+
+
+def test_missing_file_fails_the_command(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "ugaro.post", "noise", str(tmp_path)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 2 and "error" in done.stderr
+
+
+# -----------------------------------------------------------------------------
+# Stability
+# -----------------------------------------------------------------------------
+def port_files(folder, state, z):
+    frequency = np.logspace(7, 10, len(z))
+    names = ["frequency", "v(pad)", "v(pad)", "v(outp)-v(outn)", "v(outp)-v(outn)"]
+    write_table(folder / f"{state}_port1.txt", names,
+                [frequency, *complex_columns(z[:, 0, 0]), *complex_columns(z[:, 1, 0])])
+    write_table(folder / f"{state}_port2.txt", names,
+                [frequency, *complex_columns(z[:, 0, 1]), *complex_columns(z[:, 1, 1])])
+
+
+def amplifier(points, feedback):
+    z = np.zeros((points, 2, 2), dtype=complex)
+    z[:, 0, 0] = 50.0
+    z[:, 1, 1] = 100.0
+    z[:, 1, 0] = 300.0
+    z[:, 0, 1] = feedback
+    return z
+
+
+def test_k_is_the_least_over_frequency_in_each_state(tmp_path):
+    feedback = np.array([1.0, 8.0, 2.0, 0.5])
+    port_files(tmp_path, "ant", amplifier(4, feedback))
+    port_files(tmp_path, "ref", amplifier(4, feedback[::-1] / 4))
+    figures = post.stability(tmp_path)
+    expected = measure.rollett_k(measure.s_from_z(amplifier(4, feedback), (50.0, 100.0)))
+    assert figures["k_min_ant"] == pytest.approx(expected.min(), rel=1e-9)
+    assert figures["k_min_ant"] == pytest.approx(expected[1], rel=1e-9)
+    assert figures["k_min_ref"] > figures["k_min_ant"]
+
+
+def test_swapped_port_files_give_another_k(tmp_path):
+    z = amplifier(3, np.array([20.0, 20.0, 20.0]))
+    z[:, 1, 1] = 400.0
+    port_files(tmp_path, "ant", z)
+    port_files(tmp_path, "ref", z)
+    (tmp_path / "ref_port1.txt").rename(tmp_path / "swap.txt")
+    (tmp_path / "ref_port2.txt").rename(tmp_path / "ref_port1.txt")
+    (tmp_path / "swap.txt").rename(tmp_path / "ref_port2.txt")
+    figures = post.stability(tmp_path)
+    assert figures["k_min_ant"] != pytest.approx(figures["k_min_ref"], rel=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Dicke transient
+# -----------------------------------------------------------------------------
+def dicke_file(folder, antenna_peak, reference_peak):
+    time = np.arange(0, 300e-9 + 5e-12, 10e-12)
+    reference = ((time // 50e-9) % 2) == 1
+    peak = np.where(reference, reference_peak, antenna_peak)
+    voltage = peak * np.sin(2 * math.pi * post.TONE_HZ * time) + 0.01
+    write_table(folder / "tran.txt", ["time", "v(outp)-v(outn)", "v(dicke)"], [time, voltage, reference * 1.8])
+
+
+def test_tone_gain_and_contrast(tmp_path):
+    dicke_file(tmp_path, antenna_peak=0.05, reference_peak=0.002)
+    figures = post.tran(tmp_path)
+    assert figures["gain_ant_db"] == pytest.approx(20 * math.log10(2 * 0.05 / post.TONE_EMF), abs=0.01)
+    assert figures["contrast_db"] == pytest.approx(20 * math.log10(0.05 / 0.002), abs=0.01)
+
+
+def test_swapped_states_give_negative_contrast(tmp_path):
+    dicke_file(tmp_path, antenna_peak=0.002, reference_peak=0.05)
+    assert post.tran(tmp_path)["contrast_db"] == pytest.approx(-20 * math.log10(25), abs=0.01)

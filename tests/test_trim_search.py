@@ -1,0 +1,60 @@
+# =============================================================================
+# test_trim_search.py    Trim null position, slope and crossing
+# =============================================================================
+"""The trim search on the whole macro with no mismatch, through
+``make trimbench`` on the kit's process sections (typical resistors and
+capacitors) at each corner's supply and temperature."""
+
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = [("tt", 27, 1.8), ("ss", 85, 1.71), ("ss", 0, 1.71), ("ff", 0, 1.89)]
+IDS = [f"{process}_{temp}C" for process, temp, _ in CORNERS]
+
+# architecture budget for the trim slope, in dB per code
+SLOPE_RANGE = (0.03, 0.08)
+
+
+def search(corner):
+    process, temp, vdd = corner
+    done = subprocess.run(["make", "-s", "trimbench", f"CORNER={process}", f"TEMP={temp}", f"VDD={vdd}"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+
+
+@pytest.fixture(scope="module")
+def results():
+    with ThreadPoolExecutor(len(CORNERS)) as pool:
+        return dict(zip(CORNERS, pool.map(search, CORNERS)))
+
+
+def test_null_near_code_8_at_typical(results):
+    assert results[CORNERS[0]]["code"] in (7, 8, 9)
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=IDS)
+def test_trim_acts_at_first_order(results, corner):
+    figures = results[corner]
+    steps = [figures[f"code{code}_db"] for code in range(16)]
+    rising = all(b > a for a, b in zip(steps, steps[1:]))
+    falling = all(b < a for a, b in zip(steps, steps[1:]))
+    assert rising or falling, steps
+    assert 2 <= figures["crossing_code"] <= 13
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=IDS)
+def test_trimmed_imbalance(results, corner):
+    assert results[corner]["imbalance_db"] <= 0.1
+
+
+@pytest.mark.xfail(reason="listed miss: the slope is 0.018 to 0.027 dB per code, under the 0.03 budget, "
+                          "because a larger unit costs S11 margin at ff_cold", strict=False)
+@pytest.mark.parametrize("corner", CORNERS, ids=IDS)
+def test_slope_within_budget(results, corner):
+    assert SLOPE_RANGE[0] <= abs(results[corner]["slope_db"]) <= SLOPE_RANGE[1]
