@@ -48,5 +48,8 @@ ac lin 21 1.3g 1.5g
 let gain_ref = db(2*(v(outp)-v(outn)))
 let isolation = ac1.gain_ant - gain_ref
 meas ac isolation_db min isolation
+set wr_vecnames
+set wr_singlescale
+wrdata ac.txt ac1.gain_ant ac1.s11 gain_ref
 .endc
 .end

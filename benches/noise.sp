@@ -46,8 +46,16 @@ else
 end
 alter rsrc dtemp = $&offset
 
+* antenna state, the figure
 noise v(outp,outn) vs lin 21 1.3g 1.5g 1
 setplot previous
 wrdata noise.txt onoise_spectrum inoise_spectrum onoise_rsrc
+
+* reference state, output noise only
+let vhigh = @vdd[dc]
+alter vdk dc = $&vhigh
+noise v(outp,outn) vs lin 21 1.3g 1.5g
+setplot previous
+wrdata noise_ref.txt onoise_spectrum
 .endc
 .end

@@ -14,15 +14,17 @@
 xpair  d1 d2 g1 g2 s1 s2 vss          lna_pair
 xcasc  o1 o2 d1 d2 ct irep vdd vss    lna_casc
 
-* source degeneration, 0.5 nH for the real part of the input
+* source degeneration: 0.5 nH sets the real part of the input near 20 ohm
+* per side with the pair's fT, and 10 fF per end for a small spiral
 xls1   s1  vss vss  coil l=0.5n cterm=10f
 xls2   s2  vss vss  coil l=0.5n cterm=10f
 
-* load tanks, 8 nH against about 1.6 pF per side
+* load tanks: 8 nH against about 1.6 pF per side (tank MIM, cascode drain,
+* follower gate), so Q = 8 gives about 560 ohm of load; 25 fF per end
 xld1   vdd o1  vss  coil l=8n cterm=25f
 xld2   vdd o2  vss  coil l=8n cterm=25f
 
-* estimated wire loads of the undrawn cells
+* estimated wire loads: pair to cascode and cascode to tank
 cw_d1  d1  vss  20f
 cw_d2  d2  vss  20f
 cw_o1  o1  vss  15f

@@ -12,7 +12,15 @@ xsw    pad p2 dicke vdd vss                     dicke_sw
 * reference end
 xtrim  p2 trim0 trim1 trim2 trim3 vdd vss       ref_trim
 
-* balun, 4 nH windings at k = 0.8
+* -----------------------------------------------------------------------------
+* Balun
+* -----------------------------------------------------------------------------
+* lp, ls   4 nH windings tune the pad end (about 1.6 pF with C_ant) against
+*          the pair's gate and Cex through the 1:1 coupling
+* k        0.8, the most a planar 1:1 of this size reaches
+* kh       0.9 between the two halves of one winding
+* cterm    30 fF per end, a 200 um spiral on the top metal over substrate
+* cwind    40 fF between facing windings, split evenly over the two ends
 xbal   pad p2 s1 ct s2 vss                      balun lp=4n ls=4n k=0.8 kh=0.9 cterm=30f cwind=40f
 
 * amplifier and buffer
@@ -20,17 +28,22 @@ xlna   s1 s2 ct o1 o2 irep vdd vss              lna
 xbuf   o1 o2 outp outn ibias irep vdd vss       out_buf
 
 * -----------------------------------------------------------------------------
-* Estimated wire loads
+* Estimated wire loads of the undrawn cells
 * -----------------------------------------------------------------------------
-* esd_pad: pad metal and the clamp's supply bus
+* esd_pad: 60 um pad metal, and the supply bus of the clamp path at 0.3 ohm
 cw_pad   pad      vss      100f
 rw_vdd   vdd_esd  vdd      0.3
 
-* ref_trim: MIM bottom plates of the trim units face p2, 600 um2 of metal3
+* ref_trim: the trim units' metal3 bottom plates face p2 (about 900 um2)
 cw_p2    p2       vss      30f
 
-* balun to pair and pad to primary routing
+* balun to pair routing, and the centre-tap line
 cw_s1    s1       vss      20f
 cw_s2    s2       vss      20f
 cw_ct    ct       vss      10f
+
+* out_buf: the output lines to the macro edge, and the replica feed
+cw_outp  outp     vss      15f
+cw_outn  outn     vss      15f
+cw_irep  irep     vss      10f
 .ends ugaro

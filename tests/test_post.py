@@ -36,12 +36,14 @@ def noise_files(folder, total_over_source, share_scale=1.0):
     referred = total / gain2
     write_table(folder / "noise.txt", ["frequency", "onoise_spectrum", "inoise_spectrum", "onoise_rsrc"],
                 [frequency, total, referred, source])
+    write_table(folder / "noise_ref.txt", ["frequency", "onoise_spectrum"], [frequency, total / 2])
 
 
 def test_noise_figure_worst_over_band(tmp_path):
     noise_files(tmp_path, np.linspace(2.0, 3.0, 21))
     figures = post.noise(tmp_path)
     assert figures["nf_db"] == pytest.approx(10 * math.log10(3.0), abs=1e-6)
+    assert figures["output_ant_dbm"] - figures["output_ref_dbm"] == pytest.approx(10 * math.log10(2.0), abs=1e-6)
 
 
 def test_noise_share_off_fails(tmp_path):

@@ -22,6 +22,7 @@ BAND = (1.3e9, 1.5e9)
 SOURCE_OHMS = 50.0
 SOURCE_KELVIN = 290.0
 PORT_OHMS = (50.0, 100.0)
+LOAD_OHMS = 100.0
 
 # Dicke transient windows, each 40 ns after a 10 ns settling gap
 TONE_HZ = 1.4e9
@@ -41,7 +42,10 @@ def noise(folder):
         raise ValueError("noise.txt holds no point inside the band")
     error = measure.check_source_share(source[inside], total[inside], referred[inside], SOURCE_OHMS, SOURCE_KELVIN)
     figure = measure.noise_figure_db(total[inside], source[inside])
-    return {"nf_db": measure.worst(figure, "max"), "source_share_error": error}
+    reference_frequency, reference = measure.read_wrdata(folder / "noise_ref.txt", ["frequency", "onoise_spectrum"])
+    return {"nf_db": measure.worst(figure, "max"), "source_share_error": error,
+            "output_ant_dbm": measure.dbm(measure.band_power(frequency, total, *BAND), LOAD_OHMS),
+            "output_ref_dbm": measure.dbm(measure.band_power(reference_frequency, reference, *BAND), LOAD_OHMS)}
 
 
 # -----------------------------------------------------------------------------

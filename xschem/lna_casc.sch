@@ -33,8 +33,10 @@ T {Same as M3} 560 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=CT1 W=15.8 L=15.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 -330 0 0 {name=l9 lab=o1}
 C {lab_pin.sym} 1000 -270 0 0 {name=l10 lab=vss}
-T {15.8 x 15.8 um, 0.5 pF. With the 8 nH
-load coil it centres the tank near 1.4 GHz.} 960 -240 0 0 0.2 0.2 {}
+T {15.8 x 15.8 um, 0.5 pF. Puts the tank peak
+above the band, so the gain rises over it. The
+tilt gives the trim its first-order slope, and
+a tank centred at 1.4 GHz cuts it by three.} 960 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=CT2 W=15.8 L=15.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1500 -330 0 0 {name=l11 lab=o2}
 C {lab_pin.sym} 1500 -270 0 0 {name=l12 lab=vss}
