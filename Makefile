@@ -19,8 +19,12 @@ TRIMDIR  := build/trimbench/$(CORNER)_$(TEMP)C_$(VDD)V
 KITLIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 SPINIT   := $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit
 
-.PHONY: all netlist sim trim trimbench test layout model clean
+.PHONY: all packages netlist sim trim trimbench test layout model clean
 all: netlist
+
+# Python packages that the benches and tests import
+packages:
+	@$(PYTHON) -c 'import numpy, pytest' 2> /dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # -----------------------------------------------------------------------------
 # Netlists from the schematics
@@ -42,11 +46,11 @@ build/xschem/%.spice: xschem/%.sch
 # bench gets its own folder, and its post step reads only that folder. The
 # kit's spinit goes beside each deck, because its ngbehavior=hsa changes how
 # the models read W and nf.
-POST_noise     = $(PYTHON) -m ugaro.post noise .
+POST_noise     = $(PYTHON) -m ugaro.post noise . && $(PYTHON) -m ugaro.contributions noise_devices.raw
 POST_stability = $(PYTHON) -m ugaro.post stability .
 POST_tran      = $(PYTHON) -m ugaro.post tran .
 
-sim: $(NETLISTS)
+sim: packages $(NETLISTS)
 	@echo "ugaro at $(CORNER), $(TEMP) C, $(VDD) V (schematic, plain ngspice)"
 	@$(MAKE) -s bench-ac bench-noise bench-stability bench-tran
 
@@ -59,7 +63,7 @@ bench-%: $(NETLISTS)
 	@cd $(SIMDIR)/$* && ngspice -b deck.sp > run.log 2>&1 || { echo "ngspice failed, see $(SIMDIR)/$*/run.log"; exit 1; }
 	@! grep -E '^\s*(Error|ERROR)|simulation\(s\) aborted' $(SIMDIR)/$*/run.log
 	@grep -E '^[a-z_0-9]+ += +[-+0-9.e]+' $(SIMDIR)/$*/run.log | sed -e 's/ *= */ = /' -e 's/ at=.*//' -e 's/ from=.*//' | sed 's/^/$*./' || true
-	@$(if $(POST_$*),cd $(SIMDIR)/$* && $(POST_$*) | sed 's/^/$*./')
+	@$(if $(POST_$*),cd $(SIMDIR)/$* && ( $(POST_$*) ) | sed 's/^/$*./')
 
 # -----------------------------------------------------------------------------
 # Production trim and the trim search testbench
@@ -79,7 +83,7 @@ trimbench: $(NETLISTS)
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test: $(NETLISTS)
+test: packages $(NETLISTS)
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \

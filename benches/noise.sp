@@ -50,6 +50,8 @@ alter rsrc dtemp = $&offset
 noise v(outp,outn) vs lin 21 1.3g 1.5g 1
 setplot previous
 wrdata noise.txt onoise_spectrum inoise_spectrum onoise_rsrc
+set filetype=ascii
+write noise_devices.raw
 
 * reference state, output noise only
 let vhigh = @vdd[dc]
