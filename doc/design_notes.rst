@@ -51,7 +51,7 @@ ff_cold. The 100 fF unit is kept, and the slope budget stays a listed miss.
 ------------------------------
 
 A single nfet_01v8 instance of W = 4000 um with nf = 400 gave "could not find
-a valid modelname" outside the kit's spinit settings. Every large device is
+a valid modelname" in a plain run without the kit's spinit. Every large device is
 built from 10 um, nf = 2 units with a multiplier, which also keeps the
 simulated device count low.
 

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = [("tt", 27, 1.8), ("ss", 85, 1.71), ("ss", 0, 1.71), ("ff", 0, 1.89)]
 IDS = [f"{process}_{temp}C" for process, temp, _ in CORNERS]
 
-# architecture budget for the trim slope, in dB per code
+# trim slope budget of Ugaro architecture, section 4, in dB per code
 SLOPE_RANGE = (0.03, 0.08)
 
 
@@ -53,7 +53,7 @@ def test_trimmed_imbalance(results, corner):
     assert results[corner]["imbalance_db"] <= 0.1
 
 
-@pytest.mark.xfail(reason="listed miss: the slope is 0.018 to 0.027 dB per code, under the 0.03 budget, "
+@pytest.mark.xfail(reason="listed miss: the slope is about 0.02 dB per code, under the 0.03 budget, "
                           "because a larger unit costs S11 margin at ff_cold", strict=False)
 @pytest.mark.parametrize("corner", CORNERS, ids=IDS)
 def test_slope_within_budget(results, corner):
