@@ -48,7 +48,7 @@ C {lab_pin.sym} -20 60 0 0 {name=l14 lab=irep}
 C {lab_pin.sym} 20 90 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 60 0 1 {name=l16 lab=vss}
 T {9 x 10/0.15 diode, 1/33 of the pair width.
-The ratio is set for 4.2 mA in M1, which
+The ratio is set for about 4 mA in M1, which
 runs at a higher drain voltage.} -40 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 60 0 0 {name=Cvb W=31.6 L=31.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 30 0 0 {name=l17 lab=irep}
