@@ -7,9 +7,9 @@ Ugaro design notes
 
 Each failure met while building the first cut is kept below with its cause
 and its fix. The figures of a failed version come from runs of
-benches/noise.sp, benches/ac.sp and the trim search on that version of the
-schematic, in plain ngspice at the kit's process sections and without the
-kit's spinit (see 1.6). Those versions are not kept. The figures of the fixes
+benches/noise.sp, benches/ac.sp, benches/esd.sp and the trim search on that
+version of the schematic, either in plain ngspice without the kit's spinit
+(see 1.6) or through ``signoff run``. Those versions are not kept. The figures of the fixes
 are from ``signoff run signoff/ugaro.toml`` on the schematic.
 
 1.1 Trim with almost no first-order slope
