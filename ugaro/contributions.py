@@ -17,9 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import BAND, measure
 
-BAND = (1.3e9, 1.5e9)
 
 # first match wins
 GROUPS = [

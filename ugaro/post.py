@@ -16,13 +16,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import BAND, LOAD_OHMS, measure
 
-BAND = (1.3e9, 1.5e9)
 SOURCE_OHMS = 50.0
 SOURCE_KELVIN = 290.0
 PORT_OHMS = (50.0, 100.0)
-LOAD_OHMS = 100.0
 
 # Dicke transient windows, each 40 ns after a 10 ns settling gap
 TONE_HZ = 1.4e9

@@ -22,14 +22,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import measure, trim
+from . import BAND, LOAD_OHMS, measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTER_VDD = 1.80
 TESTER_TEMP = 27.0
-BAND = (1.3e9, 1.5e9)
 POINTS = 21
-LOAD_OHMS = 100.0
 CODES = range(16)
 UNTRIMMED = 8
 
@@ -40,7 +38,7 @@ DECK = """\
 * trim search, {corner}
 .include "{header}"
 .include "{netlist}"
-.include "{spice}/ugaro.spice"
+.include "{root}/spice/ugaro.spice"
 
 * supplies and controls
 vdd    vdd    0      {{vdd}}
@@ -98,7 +96,7 @@ wrdata {folder}/{phase}_reference_{code}.txt onoise_spectrum
 """
 
 
-def write_deck(folder, header, netlist, corner, vdd, temp, spice=ROOT / "spice"):
+def write_deck(folder, header, netlist, corner, vdd, temp):
     phases = ""
     for phase, volts, celsius in (("tester", TESTER_VDD, TESTER_TEMP), ("corner", vdd, temp)):
         phases += PHASE.format(vdd=volts, temp=celsius)
@@ -106,7 +104,7 @@ def write_deck(folder, header, netlist, corner, vdd, temp, spice=ROOT / "spice")
             bits = {f"bit{bit}": volts * ((code >> bit) & 1) for bit in range(4)}
             phases += STEP.format(**bits, vdd=volts, code=code, points=POINTS, low=BAND[0], high=BAND[1],
                                   folder=folder, phase=phase)
-    deck = DECK.format(corner=corner, header=header, netlist=netlist, spice=spice, phases=phases)
+    deck = DECK.format(corner=corner, header=header, netlist=netlist, root=ROOT, phases=phases)
     path = Path(folder) / "trim.sp"
     path.write_text(deck)
     return path
@@ -155,7 +153,6 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "by hand"))
-    parser.add_argument("--spice", default=ROOT / "spice", help="folder of ugaro.spice and the levels it includes")
     args = parser.parse_args(argv)
     missing = [name for name in ("header", "netlist", "dir", "vdd", "temp") if getattr(args, name) in (None, "")]
     if missing:
@@ -163,8 +160,7 @@ def main(argv=None):
 
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    deck = write_deck(folder, Path(args.header).resolve(), Path(args.netlist).resolve(), args.corner, args.vdd, args.temp,
-                      Path(args.spice).resolve())
+    deck = write_deck(folder, Path(args.header).resolve(), Path(args.netlist).resolve(), args.corner, args.vdd, args.temp)
     log = folder / "trim.log"
     with log.open("w") as stream:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
