@@ -52,8 +52,10 @@ trim0-3  input     trim code, trim3 the MSB, code 8 before trim
 With dicke low, M_ref (640 um) grounds the reference end and the pad signal
 reaches the LNA. With dicke high, M_ant grounds the pad end and the
 termination's thermal noise reaches the LNA through the primary. Both switches
-have an on-resistance of about 1.6 ohm at ss, 85 C, 1.71 V. The tone contrast
-between the states is at least 27 dB at every corner.
+were sized for an on-resistance of about 1.6 ohm at ss, 85 C, 1.71 V, from a
+DC run of one switch alone on the schematic, which is not kept in the
+project. The tone contrast between the states is at least 27 dB at every
+corner (``signoff run``, schematic).
 
 3.2 Bias
 --------
@@ -61,8 +63,11 @@ between the states is at least 27 dB at every corner.
 The 100 uA at ibias is mirrored 10:1 into the two follower sinks and 1:1
 through a pfet mirror into the gate-bias replica. The replica is 1/33 of the
 input pair and sets about 4 mA in each side at tt, through the 2 kohm
-centre-tap resistor. Supply ramps must be slower than about 10 us, because
-faster ramps trigger the rail clamp of the ESD cell.
+centre-tap resistor, as the 18.6 mW of the tt transient of ``signoff run``
+implies (schematic). Supply ramps must be slower than about 10 us, because
+faster ramps trigger the rail clamp of the ESD cell. That limit is from ramp
+runs of the ESD cell alone on the schematic, which are not kept in the
+project.
 
 3.3 Trim
 --------
@@ -72,7 +77,8 @@ on the pad, at all 16 codes, and writes ``code,antenna_dbm,reference_dbm``.
 ``make trim DATA=tester.csv`` picks the code of least imbalance, the lower
 code on a tie, comparing the values as written in decimal. The imbalance
 falls monotonically with the code, by 0.019 to 0.023 dB per code, and crosses
-zero between codes 7.6 and 9.3 at the four corners (figure 2).
+zero between codes 7.6 and 9.3 at the four corners and 20 samples of the trim
+runs of ``signoff run`` (schematic, figure 2).
 
 4. Electrical characteristics
 =============================
@@ -147,8 +153,9 @@ ff, 0 C        2.75              1.01          -1.19
 ============== ================= ============= ==================
 
 The limit is 4.0 V. D_up is ten pd2nw_05v5_esd units, D_dn four pw2nd_05v5_esd
-units, and the clamp a 3 mm nfet_01v8 held on for about 0.7 us by its RC
-trigger.
+units, and the clamp a 3 mm nfet_01v8 with an RC trigger of about 1 us. Its
+hold time of about 0.7 us is from zap runs of the ESD cell alone on the
+schematic, which are not kept in the project.
 
 7. Curves
 =========

@@ -95,12 +95,15 @@ project that covers it. Runs named ``signoff run`` are of
      - The gate carries about 3.5 pF per side (3 mm of gate and 1.8 pF of
        MIM), and the pad end is about 1.6 pF with C_ant.
      - The S11 row of signoff run at every corner (-8.97 dB worst). One trim
-       search, 64 noise analyses, takes about 2.5 s.
+       search, 64 noise analyses, takes about 8 s in ``make trimbench`` at tt,
+       most of it the model load, and the whole signoff run with its 80 trim
+       searches about 40 s on 8 cores.
    * - 10
      - R_on of 2.5 ohm against the 21 to 25 ohm loop costs up to 0.57 dB and
        misses the 25 dB isolation.
      - moderate
-     - M_ant and M_ref are 640 um, 1.6 ohm at ss_hot.
+     - M_ant and M_ref are 640 um, sized for 1.6 ohm at ss_hot from a DC run
+       of one switch alone (not kept).
      - The ac and noise rows of signoff run; isolation is printed at every
        corner (26.7 dB worst).
    * - 11
