@@ -18,8 +18,12 @@ SIMDIR   := build/sim/$(CORNER)_$(TEMP)C_$(VDD)V
 TRIMDIR  := build/trimbench/$(CORNER)_$(TEMP)C_$(VDD)V
 KITLIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 SPINIT   := $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all packages netlist sim trim trimbench test layout model clean
+DRAWN    := dicke_sw ref_trim lna_pair
+GDS      := $(DRAWN:%=build/layout/%.gds)
+
+.PHONY: all packages netlist gds sim trim trimbench test layout model clean
 all: netlist
 
 # Python packages that the benches and tests import
@@ -38,6 +42,23 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Drawn core from the Magic scripts, then DRC, LVS and extraction
+# -----------------------------------------------------------------------------
+gds: $(GDS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
+layout: $(GDS) $(NETLISTS)
+	@for cell in $(DRAWN); do \
+	    echo "signoff run signoff/$$cell.toml --only drc,lvs,pex"; \
+	    signoff run signoff/$$cell.toml --only drc,lvs,pex || exit 1; \
+	done
 
 # -----------------------------------------------------------------------------
 # Plain ngspice runs at one corner: make sim CORNER=ss TEMP=85 VDD=1.71
@@ -94,7 +115,7 @@ test: packages $(NETLISTS)
 # -----------------------------------------------------------------------------
 # Parts not built yet
 # -----------------------------------------------------------------------------
-layout model:
+model:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 2
 
 clean:
