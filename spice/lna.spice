@@ -11,13 +11,29 @@
 * o1, o2     tank nodes, into out_buf
 * irep       replica current from out_buf
 .subckt lna g1 g2 ct o1 o2 irep vdd vss
-xpair  d1 d2 g1 g2 s1 s2 vss          lna_pair
-xcasc  o1 o2 d1 d2 ct irep vdd vss    lna_casc
+xpair  d1 d2 gi1 gi2 s1 s2 vss       lna_pair
+xcasc  o1 o2 d1 d2 ct irep vss        lna_casc
 
-* source degeneration: 0.5 nH sets the real part of the input near 20 ohm
-* per side with the pair's fT, and 10 fF per end for a small spiral
-xls1   s1  vss vss  coil l=0.5n cterm=10f
-xls2   s2  vss vss  coil l=0.5n cterm=10f
+* gate resistance of the drawn pair
+* The kit's FET model has no gate resistance (rgatemod = 0) and the layout is
+* extracted for capacitance only, so the poly fingers, their contacts and the
+* gate strap are added here as one noisy resistor per side. It also sits in
+* series with Cex, which overstates its noise a little.
+.param poly_sq      = 48.2
+.param poly_contact = 152
+.param finger_w     = 5
+.param finger_l     = 0.15
+.param fingers      = 600
+.param end_contacts = 2
+.param gate_strap   = 0.05
+.param rgate = {poly_sq*finger_w/(12*finger_l*fingers) + poly_contact/(end_contacts*fingers) + gate_strap}
+rg1    g1  gi1  {rgate}
+rg2    g2  gi2  {rgate}
+
+* source degeneration: 0.6 nH sets the real part of the input and widens the
+* match over the band, and 10 fF per end for a small spiral
+xls1   s1  vss vss  coil l=0.6n cterm=10f
+xls2   s2  vss vss  coil l=0.6n cterm=10f
 
 * load tanks: 8 nH against about 1.6 pF per side (tank MIM, cascode drain,
 * follower gate), so Q = 8 gives about 560 ohm of load; 25 fF per end

@@ -225,6 +225,28 @@ def test_k_sign_of_delta():
     assert measure.rollett_k(s) == pytest.approx([1.75625], rel=1e-12)
 
 
+def test_mu_of_symmetric_attenuator():
+    # |S22 - Delta conj(S11)| = 0 and |S12 S21| = 0.25, so mu = 1 / 0.25
+    assert measure.mu_factor(two_port(0, 0.5, 0.5, 0)) == pytest.approx([4.0], rel=1e-12)
+
+
+def test_mu_of_potentially_unstable_amplifier():
+    # Delta = 0.81 - 0.6 = 0.21, |0.9 - 0.21 * 0.9| + 0.6 = 1.311
+    mu = measure.mu_factor(two_port(0.9, 0.2, 3.0, 0.9))
+    assert mu == pytest.approx([0.19 / 1.311], rel=1e-12)
+    assert mu[0] < 1
+
+
+def test_mu_uses_the_conjugate_of_s11():
+    # Delta = -0.25 - 0.2 = -0.45, |0.5j - 0.45 * 0.5j| + 0.2 = 0.475, against 0.425 without it
+    assert measure.mu_factor(two_port(0.5j, 0.1, 2.0, 0.5j)) == pytest.approx([0.75 / 0.475], rel=1e-12)
+
+
+def test_mu_with_no_denominator_fails():
+    with pytest.raises(ValueError, match="undefined"):
+        measure.mu_factor(two_port(0.5, 0.0, 0.0, 0.0))
+
+
 def test_k_of_unilateral_network():
     s = np.concatenate((two_port(0.3, 0.0, 4.0, 0.2), two_port(0, 0.5, 0.5, 0)))
     k = measure.rollett_k(s)

@@ -88,6 +88,9 @@ def test_k_is_the_least_over_frequency_in_each_state(tmp_path):
     assert figures["k_min_ant"] == pytest.approx(expected.min(), rel=1e-9)
     assert figures["k_min_ant"] == pytest.approx(expected[1], rel=1e-9)
     assert figures["k_min_ref"] > figures["k_min_ant"]
+    s = measure.s_from_z(amplifier(4, feedback), (50.0, 100.0))
+    assert figures["delta_max_ant"] == pytest.approx(measure.delta_magnitude(s).max(), rel=1e-9)
+    assert figures["mu_min_ant"] == pytest.approx(measure.mu_factor(s).min(), rel=1e-9)
 
 
 def test_swapped_port_files_give_another_k(tmp_path):
@@ -118,6 +121,21 @@ def test_tone_gain_and_contrast(tmp_path):
     figures = post.tran(tmp_path)
     assert figures["gain_ant_db"] == pytest.approx(20 * math.log10(2 * 0.05 / post.TONE_EMF), abs=0.01)
     assert figures["contrast_db"] == pytest.approx(20 * math.log10(0.05 / 0.002), abs=0.01)
+
+
+def test_windows_skip_the_blanking_after_each_edge(tmp_path):
+    # a burst in the 15 ns after each edge must not reach the figures
+    dicke_file(tmp_path, antenna_peak=0.05, reference_peak=0.002)
+    path = tmp_path / "tran.txt"
+    lines = path.read_text().splitlines()
+    rows = [[float(field) for field in line.split()] for line in lines[1:]]
+    for row in rows:
+        if (row[0] % 50e-9) < 15e-9 and row[0] > 50e-9:
+            row[1] += 0.5 * math.sin(2 * math.pi * post.TONE_HZ * row[0])
+    path.write_text("\n".join([lines[0]] + [" ".join(f"{value:.10e}" for value in row) for row in rows]) + "\n")
+    figures = post.tran(tmp_path)
+    assert figures["contrast_db"] == pytest.approx(20 * math.log10(0.05 / 0.002), abs=0.01)
+    assert all(start - edge > 0.999 * post.BLANKING_S for (start, _), edge in zip(post.ANTENNA_WINDOWS, (101e-9, 201e-9)))
 
 
 def test_swapped_states_give_negative_contrast(tmp_path):

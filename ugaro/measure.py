@@ -245,6 +245,19 @@ def delta_magnitude(s):
     return np.abs(_delta(_two_port("s", s)))
 
 
+def mu_factor(s):
+    """Edwards-Sinsky stability factor mu per point.
+
+    mu = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|). A two-port is
+    unconditionally stable exactly where mu > 1, with no second condition.
+    """
+    s = _two_port("s", s)
+    denominator = np.abs(s[:, 1, 1] - _delta(s) * np.conj(s[:, 0, 0])) + np.abs(s[:, 0, 1] * s[:, 1, 0])
+    if np.any(denominator == 0):
+        raise ValueError("mu is undefined where S22 - Delta conj(S11) and S12 S21 both vanish")
+    return (1.0 - np.abs(s[:, 0, 0]) ** 2) / denominator
+
+
 def rollett_k(s):
     """Rollett stability factor K per point.
 

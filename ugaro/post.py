@@ -22,11 +22,15 @@ SOURCE_OHMS = 50.0
 SOURCE_KELVIN = 290.0
 PORT_OHMS = (50.0, 100.0)
 
-# Dicke transient windows, each 40 ns after a 10 ns settling gap
+# Dicke transient: clock edges of 1 ns every 50 ns from 50 ns, and each
+# window starts after the blanking time that follows an edge
 TONE_HZ = 1.4e9
 TONE_EMF = 6.3246e-3
-ANTENNA_WINDOWS = ((110e-9, 150e-9), (210e-9, 250e-9))
-REFERENCE_WINDOWS = ((160e-9, 200e-9), (260e-9, 300e-9))
+EDGE_S = 1e-9
+BLANKING_S = 20e-9
+HALF_PERIOD_S = 50e-9
+ANTENNA_WINDOWS = tuple((edge + EDGE_S + BLANKING_S, edge + HALF_PERIOD_S) for edge in (100e-9, 200e-9))
+REFERENCE_WINDOWS = tuple((edge + EDGE_S + BLANKING_S, edge + HALF_PERIOD_S) for edge in (150e-9, 250e-9))
 
 
 # -----------------------------------------------------------------------------
@@ -49,18 +53,23 @@ def noise(folder):
 # -----------------------------------------------------------------------------
 # Mixed-mode stability
 # -----------------------------------------------------------------------------
-def _k_min(folder, state):
+def _two_port(folder, state):
     frequency, pad_a, out_a = measure.read_wrdata(folder / f"{state}_port1.txt", ["frequency", "v(pad)", "v(outp)-v(outn)"])
     check, pad_b, out_b = measure.read_wrdata(folder / f"{state}_port2.txt", ["frequency", "v(pad)", "v(outp)-v(outn)"])
     if frequency.shape != check.shape or not np.allclose(frequency, check, rtol=1e-9):
         raise ValueError(f"the two {state} runs were not taken at the same frequencies")
     z = measure.z_from_drives(pad_a, out_a, pad_b, out_b, 1.0, 1.0)
-    k = measure.rollett_k(measure.s_from_z(z, PORT_OHMS))
-    return measure.worst(k, "min")
+    return measure.s_from_z(z, PORT_OHMS)
 
 
 def stability(folder):
-    return {"k_min_ant": _k_min(folder, "ant"), "k_min_ref": _k_min(folder, "ref")}
+    figures = {}
+    for state in ("ant", "ref"):
+        s = _two_port(folder, state)
+        figures[f"k_min_{state}"] = measure.worst(measure.rollett_k(s), "min")
+        figures[f"delta_max_{state}"] = measure.worst(measure.delta_magnitude(s), "max")
+        figures[f"mu_min_{state}"] = measure.worst(measure.mu_factor(s), "min")
+    return figures
 
 
 # -----------------------------------------------------------------------------
