@@ -23,7 +23,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN    := dicke_sw ref_trim lna_pair
 GDS      := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all packages netlist gds sim trim trimbench test layout model clean
+.PHONY: all packages netlist gds sim powerup trim trimbench test layout model clean
 all: netlist
 
 # Python packages that the benches and tests import
@@ -73,7 +73,11 @@ POST_tran      = $(PYTHON) -m ugaro.post tran .
 
 sim: packages $(NETLISTS)
 	@echo "ugaro at $(CORNER), $(TEMP) C, $(VDD) V (schematic, plain ngspice)"
-	@$(MAKE) -s bench-ac bench-noise bench-stability bench-tran
+	@$(MAKE) -s bench-bias bench-ac bench-noise bench-stability bench-tran
+
+# supply ramps of 1 to 10 us, and the ESD cell's leakage, at one corner
+powerup: packages $(NETLISTS)
+	@$(MAKE) -s bench-powerup bench-leakage
 
 bench-%: $(NETLISTS)
 	@mkdir -p $(SIMDIR)/$*

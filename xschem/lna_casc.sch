@@ -49,14 +49,16 @@ T {6 x 10/0.15 diode, 1/50 of the pair. Its Vds is
 its Vgs, and the cascode gates are set one replica
 Vgs above it, so the pair drains sit at the same
 voltage and the 50:1 ratio holds at every corner.} -40 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=Mrc L=0.15 W=10 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=Mrc L=0.15 W=10 nf=2 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l17 lab=irep}
 C {lab_pin.sym} 380 60 0 0 {name=l18 lab=irep}
 C {lab_pin.sym} 420 90 0 1 {name=l19 lab=vbias}
 C {lab_pin.sym} 420 60 0 1 {name=l20 lab=vss}
-T {2 x 10/0.15 diode, cascode replica at
-about the density of M3. Its gate and
-drain, irep, bias the cascode gates.} 360 120 0 0 0.2 0.2 {}
+T {3 x 10/0.15 diode, cascode replica at 0.4 of the
+density of M3. Its gate and drain, irep, bias the
+cascode gates. The lower density keeps irep about
+40 mV down for the pfet mirror at 1.71 V, and leaves
+the pair drains 30 mV under the replica.} 360 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 60 0 0 {name=Ccas W=30 L=30 MF=3 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 800 30 0 0 {name=l21 lab=irep}
 C {lab_pin.sym} 800 90 0 0 {name=l22 lab=vss}
