@@ -22,8 +22,9 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 DRAWN    := dicke_sw ref_trim lna_pair
 GDS      := $(DRAWN:%=build/layout/%.gds)
+MERGED   := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: all packages netlist gds sim powerup trim trimbench test layout model clean
+.PHONY: all packages netlist gds extract sim powerup trim trimbench test layout model clean
 all: netlist
 
 # Python packages that the benches and tests import
@@ -53,6 +54,15 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
+# Magic extracts every finger as a device of its own, which makes the macro's
+# transient a hundred times slower; the macro simulates the merged copy.
+extract: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds build/xschem/%.spice
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	$(PYTHON) -m ugaro.merge build/extracted/$*.spice $@
 
 layout: $(GDS) $(NETLISTS)
 	@for cell in $(DRAWN); do \
@@ -108,7 +118,7 @@ trimbench: $(NETLISTS)
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test: packages $(NETLISTS)
+test: packages $(NETLISTS) $(GDS) $(MERGED)
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \

@@ -18,14 +18,17 @@ xcasc  o1 o2 d1 d2 ct irep vss        lna_casc
 * The kit's FET model has no gate resistance (rgatemod = 0) and the layout is
 * extracted for capacitance only, so the poly fingers, their contacts and the
 * gate strap are added here as one noisy resistor per side. It also sits in
-* series with Cex, which overstates its noise a little.
+* series with Cex, which overstates its noise a little. The finger sizes are
+* those of layout/lna_pair.tcl, whose fingers are contacted at both ends, and
+* the strap (met1 bars, landings, met3 lines and the met4 bus to the g1
+* label) is 0.65 ohm by the kit's sheet and via resistances.
 .param poly_sq      = 48.2
 .param poly_contact = 152
 .param finger_w     = 5
 .param finger_l     = 0.15
 .param fingers      = 600
 .param end_contacts = 2
-.param gate_strap   = 0.05
+.param gate_strap   = 0.65
 .param rgate = {poly_sq*finger_w/(12*finger_l*fingers) + poly_contact/(end_contacts*fingers) + gate_strap}
 rg1    g1  gi1  {rgate}
 rg2    g2  gi2  {rgate}
