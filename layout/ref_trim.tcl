@@ -36,7 +36,7 @@
 # -----------------------------------------------------------------------------
 # Sizes to retune
 # -----------------------------------------------------------------------------
-set cbase 10.4       ;# C_base side in um (cap_mim_m3_1, square), set from the pad end
+set cbase 4.0        ;# C_base side in um (cap_mim_m3_1, square), set from the pad end
 set unit  7.07       ;# trim unit side in um, 100 fF
 
 # -----------------------------------------------------------------------------

@@ -33,10 +33,15 @@ xcasc  o1 o2 d1 d2 ct irep vss        lna_casc
 rg1    g1  gi1  {rgate}
 rg2    g2  gi2  {rgate}
 
-* source degeneration: 0.6 nH sets the real part of the input and widens the
+* source degeneration: 0.65 nH sets the real part of the input and widens the
 * match over the band, and 10 fF per end for a small spiral
-xls1   s1  vss vss  coil l=0.6n cterm=10f
-xls2   s2  vss vss  coil l=0.6n cterm=10f
+xls1   s1  vss vss  coil l=0.65n cterm=10f
+xls2   s2  vss vss  coil l=0.65n cterm=10f
+
+* mid-node coil: 10 nH across the pair drains resonates their 2 pF per side
+* near the band, so the cascodes' noise no longer reaches the output through
+* the drain capacitance. It carries no DC, the two sides being at one level.
+xlmid  d1  d2  vss  coil l=10n cterm=25f
 
 * load tanks: 8 nH against about 1.6 pF per side (tank MIM, cascode drain,
 * follower gate), so Q = 8 gives about 560 ohm of load; 25 fF per end

@@ -34,12 +34,13 @@ C {lab_pin.sym} 620 -300 0 1 {name=l12 lab=vss}
 T {Four res_high_po legs, 5.73 x 2.24 um, in parallel
 for about 50 ohm. Wide legs keep the head mismatch
 small, and four equal legs fit a common centroid.} -40 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=Cbase W=10.4 L=10.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=Cbase W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 -330 0 0 {name=l13 lab=p2}
 C {lab_pin.sym} 1000 -270 0 0 {name=l14 lab=vss}
-T {10.4 x 10.4 um, 0.22 pF. Sets the zero
-crossing near code 8 at tt, centred in the
-spread of the corners.} 960 -240 0 0 0.2 0.2 {}
+T {4 x 4 um, 35 fF. Sets the zero crossing
+near code 8 at tt on the extracted cells.
+The extracted array adds about 140 fF at
+p2, so C_base is almost all taken back.} 960 -240 0 0 0.2 0.2 {}
 T {Trim bits} 0 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 20 60 0 0 {name=C0 W=7.07 L=7.07 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l15 lab=t0}
