@@ -35,7 +35,7 @@
 # with its bottom-plate strip facing the array.
 
 # -----------------------------------------------------------------------------
-# Sizes the lead may retune
+# Sizes to retune
 # -----------------------------------------------------------------------------
 set wf       5.0     ;# finger width, um
 set nf_side  600     ;# fingers per side (M1 = M2 = nf_side fingers of wf x lf)
