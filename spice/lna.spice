@@ -43,14 +43,15 @@ xls2   s2  vss vss  coil l=0.65n cterm=10f
 * the drain capacitance. It carries no DC, the two sides being at one level.
 xlmid  d1  d2  vss  coil l=10n cterm=25f
 
-* load tanks: 8 nH against about 1.6 pF per side (tank MIM, cascode drain,
-* follower gate), so Q = 8 gives about 560 ohm of load; 25 fF per end
+* load tanks: 8 nH against the tank MIM, cascode drain and follower gate,
+* peaked above the band so that the gain rises over it; 25 fF per end
 xld1   vdd o1  vss  coil l=8n cterm=25f
 xld2   vdd o2  vss  coil l=8n cterm=25f
 
-* estimated wire loads: pair to cascode and cascode to tank
-cw_d1  d1  vss  20f
-cw_d2  d2  vss  20f
+* estimated wire loads of the undrawn cascodes: their end of the route from
+* the pair, and the route to the tank
+cw_d1  d1  vss  10f
+cw_d2  d2  vss  10f
 cw_o1  o1  vss  15f
 cw_o2  o2  vss  15f
 .ends lna

@@ -30,16 +30,13 @@ xbuf   o1 o2 outp outn ibias irep vdd vss       out_buf
 * -----------------------------------------------------------------------------
 * Estimated wire loads of the undrawn cells
 * -----------------------------------------------------------------------------
+* dicke_sw, ref_trim and lna_pair are drawn, and their wiring comes with
+* their extracted netlists.
 * esd_pad: 60 um pad metal, and the supply bus of the clamp path at 0.3 ohm
 cw_pad   pad      vss      100f
 rw_vdd   vdd_esd  vdd      0.3
 
-* ref_trim: the trim units' metal3 bottom plates face p2 (about 900 um2)
-cw_p2    p2       vss      30f
-
-* balun to pair routing, and the centre-tap line
-cw_s1    s1       vss      20f
-cw_s2    s2       vss      20f
+* lna_casc: the centre-tap line
 cw_ct    ct       vss      10f
 
 * out_buf: the output lines to the macro edge, and the replica feed
