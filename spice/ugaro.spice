@@ -2,12 +2,15 @@
 * ugaro.spice    Ugaro macro top level
 * =============================================================================
 .include lna.spice
+.include wiring.spice
 
 .subckt ugaro pad outp outn vdd vss ibias dicke trim0 trim1 trim2 trim3
 
 * pad end
 xesd   pad vdd_esd vss                          esd_pad
-xsw    pad p2 dicke vdd vss                     dicke_sw
+rw_p1  pad p1w                                   {rswitch}
+rw_p2  p2  p2w                                   {rswitch}
+xsw    p1w p2w dicke vdd vss                    dicke_sw
 
 * reference end
 xtrim  p2 trim0 trim1 trim2 trim3 vdd vss       ref_trim
