@@ -34,12 +34,12 @@
 # Sizes
 # -----------------------------------------------------------------------------
 # C_ant, the pad-end tuning capacitor: change these two and rerun
-set CANT_W 23.0
-set CANT_L 23.0
+set CANT_W 18.5
+set CANT_L 18.5
 
 # switch units (nf = 2, 2 x 5 um) per switch, and rows of the array; the
 # units of a row (2 SW_UNITS / SW_ROWS) must be even, the rows even too
-set SW_UNITS 100
+set SW_UNITS 88
 set SW_ROWS  4
 
 # inverters N1/P1 to N4/P4, in order: {nfet finger width, fingers, pfet
@@ -234,8 +234,9 @@ R mcon         [expr {$GX1 + 0.90}] $cy1 [expr {$GX2 - 0.90}] $cy2
 # saved about 85 fF at each end for 0.05 ohm.
 set WV 1.6; set WP 1.64; set SL 0.5
 # an even number of p lines (p1 and p2 alike), the p line width stretched so
-# that the lines span the whole diffusion
-set NPL [expr {2 * int($XD / (2 * ($WV + $WP + 2 * $SL)) + 0.5)}]
+# that the lines span the whole diffusion; rounded down, so that no p line is
+# narrower than WP and met5 keeps its 1.6 um width
+set NPL [expr {2 * int($XD / (2 * ($WV + $WP + 2 * $SL)))}]
 set WP  [expr {floor(100 * ($XD - ($NPL + 1) * $WV - 2 * $NPL * $SL) / $NPL) / 100}]
 set YB2 [list [expr {$GY1 - 6.0}] [expr {$GY1 - 0.6}]]   ;# p2 bar
 set YB1 [list [expr {$GY2 + 0.6}] [expr {$GY2 + 6.0}]]   ;# p1 bar

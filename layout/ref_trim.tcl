@@ -37,7 +37,7 @@
 # Sizes to retune
 # -----------------------------------------------------------------------------
 set cbase 4.0        ;# C_base side in um (cap_mim_m3_1, square), set from the pad end
-set unit  7.07       ;# trim unit side in um, 100 fF
+set unit  6.2        ;# trim unit side in um, 80 fF
 
 # -----------------------------------------------------------------------------
 # Derived geometry

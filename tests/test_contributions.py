@@ -55,3 +55,13 @@ def test_garbled_file_fails(tmp_path):
     (tmp_path / "n.raw").write_text("Title: test\nValues:\n0 1.0\n")
     with pytest.raises(ValueError):
         contributions.read_raw(tmp_path / "n.raw")
+
+
+def test_gate_resistor_has_a_group_of_its_own(tmp_path):
+    vectors = network(2e-17, 1e-17, 1e-17)
+    vectors["onoise_r.xdut.xlna.rg1"] = vectors.pop(BALUN)
+    vectors["onoise_r.xdut.xlna.rg1_thermal"] = vectors.pop(BALUN + "_thermal")
+    write_raw(tmp_path / "n.raw", vectors)
+    shares, _ = contributions.group(contributions.read_raw(tmp_path / "n.raw"))
+    assert shares["pair gate resistance"] == pytest.approx(25.0)
+    assert shares["balun windings"] == 0.0

@@ -23,13 +23,16 @@ from . import BAND, measure
 # first match wins
 GROUPS = [
     ("source, 50 ohm at 290 K", r"^onoise_rsrc$"),
-    ("pad end: ESD, M_ant, C_ant", r"\.xdut\.(xesd|xsw\.xmant|xsw\.xcant)"),
-    ("reference end: M_ref, R_ref, trim", r"\.xdut\.(xsw\.xmref|xtrim)"),
+    ("pad ESD", r"\.xdut\.xesd\."),
+    ("Dicke switches, C_ant and wiring", r"\.xdut\.(xsw\.|rw_p[12]$)"),
+    ("reference end: R_ref, trim", r"\.xdut\.xtrim\."),
     ("balun windings", r"\.xdut\.xbal\."),
+    ("pair gate resistance", r"\.xdut\.xlna\.rg[12]$"),
     ("input pair M1, M2", r"\.xdut\.xlna\.xpair\."),
     ("source coils", r"\.xdut\.xlna\.xls[12]\."),
+    ("mid-node coil", r"\.xdut\.xlna\.xlmid\."),
     ("cascodes M3, M4", r"\.xdut\.xlna\.xcasc\.xm[34]\."),
-    ("replica and centre tap", r"\.xdut\.xlna\.xcasc\.x(mrep|rct)"),
+    ("replica and centre tap", r"\.xdut\.xlna\.xcasc\.x(mrep|mrc|rct)"),
     ("load coils", r"\.xdut\.xlna\.xld[12]\."),
     ("buffer and bias", r"\.xdut\.xbuf\."),
 ]

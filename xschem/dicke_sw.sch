@@ -13,28 +13,29 @@ C {iopin.sym} -400 -420 0 0 {name=p3 lab=dicke}
 C {iopin.sym} -400 -390 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -360 0 0 {name=p5 lab=vss}
 T {RF switches} 0 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=Mant L=0.15 W=10 nf=2 mult=100 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=Mant L=0.15 W=10 nf=2 mult=88 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=p1}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=gant}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vss}
-T {100 x 10/0.15, 1000 um. R_on 1.31 ohm at ss_hot,
-extracted with the wiring resistance of spice/wiring.spice,
-signoff run signoff/dicke_sw.toml (1.14 ohm on the schematic).} -40 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=Mref L=0.15 W=10 nf=2 mult=100 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {88 x 10/0.15, 880 um. R_on 1.45 ohm at ss_hot on the
+extracted cell with the wiring resistance of spice/wiring.spice
+(signoff run signoff/dicke_sw.toml). Not wider, because the
+drawn array adds about 0.35 pF at each end, which costs match.} -40 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=Mref L=0.15 W=10 nf=2 mult=88 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=l5 lab=p2}
 C {lab_pin.sym} 580 -300 0 0 {name=l6 lab=gref}
 C {lab_pin.sym} 620 -270 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 620 -300 0 1 {name=l8 lab=vss}
-T {Same as Mant, so both ends carry the same off
-capacitance: 1.06 pF at p2 with Mref off at tt,
-extracted, wiring included, one-off AC run.} 560 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -300 0 0 {name=Cant W=23 L=23 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Same as Mant, interleaved with it, so both
+ends carry the same off capacitance.} 560 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -300 0 0 {name=Cant W=18.5 L=18.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1100 -330 0 0 {name=l9 lab=p1}
 C {lab_pin.sym} 1100 -270 0 0 {name=l10 lab=vss}
-T {Pad-end tuning cap, 23 x 23 um, 1.06 pF, top plate
-on p1. It equals the MIM of the reference end at
-code 8, so the cap corner moves both ends alike.} 1060 -240 0 0 0.2 0.2 {}
+T {Pad-end tuning cap, 18.5 x 18.5 um, 0.70 pF, top plate
+on p1. Set on the extracted cells for S11 under -9.5 dB
+at every corner, with the trim null near code 8. Being a
+MIM like the trim, it follows the same cap corner.} 1060 -240 0 0 0.2 0.2 {}
 T {Gate drivers} 0 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 60 0 0 {name=P1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l11 lab=x1}
@@ -71,9 +72,10 @@ C {lab_pin.sym} 780 180 0 0 {name=l32 lab=x1}
 C {lab_pin.sym} 820 210 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 820 180 0 1 {name=l34 lab=vss}
 T {gant driver, n 2 x 10/0.15, p 4 x 10/0.15.
-Settles the 1000 um switch gate to 99 percent
-within 1.6 ns of a dicke edge (1 ns, 200 ohm)
-at ss_hot, extracted, one-off transient.} 760 240 0 0 0.2 0.2 {}
+Settles the switch gate to 99 percent within
+2 ns of a dicke edge (1 ns, 200 ohm) at ss_hot,
+in a transient of the extracted cell that is
+not kept. The Dicke windows blank 20 ns.} 760 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 60 0 0 {name=P4 L=0.15 W=10 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 90 0 1 {name=l35 lab=gref}
 C {lab_pin.sym} 1180 60 0 0 {name=l36 lab=x2}

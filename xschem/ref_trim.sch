@@ -37,18 +37,20 @@ small, and four equal legs fit a common centroid.} -40 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=Cbase W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 -330 0 0 {name=l13 lab=p2}
 C {lab_pin.sym} 1000 -270 0 0 {name=l14 lab=vss}
-T {4 x 4 um, 35 fF. Sets the zero crossing
-near code 8 at tt on the extracted cells.
-The extracted array adds about 140 fF at
-p2, so C_base is almost all taken back.} 960 -240 0 0 0.2 0.2 {}
+T {4 x 4 um, 35 fF. The zero crossing sits
+near code 8 at tt on the extracted cells
+with C_base at its least, because the drawn
+array adds about 140 fF at p2.} 960 -240 0 0 0.2 0.2 {}
 T {Trim bits} 0 -60 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 60 0 0 {name=C0 W=7.07 L=7.07 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 60 0 0 {name=C0 W=6.2 L=6.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l15 lab=t0}
 C {lab_pin.sym} 20 90 0 0 {name=l16 lab=p2}
-T {100 fF unit, 7.07 x 7.07 um, about 0.024 dB
-per code. The bottom plate is on p2 on purpose,
-so its metal3 capacitance is a fixed part of
-the reference end.} -40 120 0 0 0.2 0.2 {}
+T {80 fF unit, 6.2 x 6.2 um, about 0.014 dB per code
+at tt on the extracted cells. Smaller than the pad end
+would need for more slope, because code 8 must not
+carry more than the pad end's capacitance. The bottom
+plate is on p2 on purpose, so its metal3 capacitance
+is a fixed part of the reference end.} -40 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 330 0 0 {name=S0 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 300 0 1 {name=l17 lab=t0}
 C {lab_pin.sym} -20 330 0 0 {name=l18 lab=g0}
@@ -80,7 +82,7 @@ C {lab_pin.sym} 320 680 0 1 {name=l36 lab=vss}
 T {Bit buffers, n 1/0.15, p 2/0.15. They restore
 the level, so a high trim bit switches the
 unit in.} -40 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 60 0 0 {name=C1 W=7.07 L=7.07 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 60 0 0 {name=C1 W=6.2 L=6.2 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l37 lab=t1}
 C {lab_pin.sym} 620 90 0 0 {name=l38 lab=p2}
 T {Bit 1, MF=2} 560 120 0 0 0.2 0.2 {}
@@ -111,7 +113,7 @@ C {lab_pin.sym} 880 680 0 0 {name=l56 lab=b1}
 C {lab_pin.sym} 920 710 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 920 680 0 1 {name=l58 lab=vss}
 T {Bit 1 buffers} 560 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 60 0 0 {name=C2 W=7.07 L=7.07 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 60 0 0 {name=C2 W=6.2 L=6.2 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=l59 lab=t2}
 C {lab_pin.sym} 1220 90 0 0 {name=l60 lab=p2}
 T {Bit 2, MF=4} 1160 120 0 0 0.2 0.2 {}
@@ -142,7 +144,7 @@ C {lab_pin.sym} 1480 680 0 0 {name=l78 lab=b2}
 C {lab_pin.sym} 1520 710 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1520 680 0 1 {name=l80 lab=vss}
 T {Bit 2 buffers} 1160 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 60 0 0 {name=C3 W=7.07 L=7.07 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 60 0 0 {name=C3 W=6.2 L=6.2 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 0 {name=l81 lab=t3}
 C {lab_pin.sym} 1820 90 0 0 {name=l82 lab=p2}
 T {Bit 3, MF=8} 1760 120 0 0 0.2 0.2 {}
