@@ -107,11 +107,14 @@ trim:
 	@test -n "$(DATA)" || { echo "usage: make trim DATA=tester.csv"; exit 2; }
 	$(PYTHON) -m ugaro.trim $(DATA)
 
-trimbench: $(NETLISTS)
+# the drawn cells from their merged extractions, as signoff simulates them
+UNDRAWN  := $(filter-out $(DRAWN:%=build/xschem/%.spice),$(NETLISTS))
+
+trimbench: $(NETLISTS) $(MERGED)
 	@mkdir -p $(TRIMDIR)
 	@{ cat $(SPINIT); echo 'set num_threads=1'; } > $(TRIMDIR)/.spiceinit
 	@printf '.lib %s %s\n.temp %s\n.param vdd=%s\n' "$(KITLIB)" $(CORNER) $(TEMP) $(VDD) > $(TRIMDIR)/header.spice
-	@cat $(NETLISTS) > $(TRIMDIR)/cells.spice
+	@cat $(UNDRAWN) $(MERGED) > $(TRIMDIR)/cells.spice
 	@$(PYTHON) -m ugaro.trimbench --header $(TRIMDIR)/header.spice --netlist $(TRIMDIR)/cells.spice \
 	    --dir $(TRIMDIR) --vdd $(VDD) --temp $(TEMP) --corner $(CORNER)
 

@@ -2,8 +2,9 @@
 # test_trim_search.py    Trim null position, slope and crossing
 # =============================================================================
 """The trim search on the whole macro with no mismatch, through
-``make trimbench`` on the kit's process sections (typical resistors and
-capacitors) at each corner's supply and temperature."""
+``make trimbench`` with the drawn cells extracted, on the kit's process
+sections (typical resistors and capacitors) at each corner's supply and
+temperature."""
 
 import re
 import subprocess
@@ -53,8 +54,8 @@ def test_trimmed_imbalance(results, corner):
     assert results[corner]["imbalance_db"] <= 0.1
 
 
-@pytest.mark.xfail(reason="listed miss: the slope is about 0.02 dB per code, under the 0.03 budget, "
-                          "because a larger unit costs S11 margin at ff_cold", strict=False)
+@pytest.mark.xfail(reason="listed miss: the slope is 0.010 to 0.016 dB per code, under the 0.03 budget, "
+                          "because code 8 may carry no more capacitance than the drawn pad end", strict=False)
 @pytest.mark.parametrize("corner", CORNERS, ids=IDS)
 def test_slope_within_budget(results, corner):
     assert SLOPE_RANGE[0] <= abs(results[corner]["slope_db"]) <= SLOPE_RANGE[1]
