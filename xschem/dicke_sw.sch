@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=p1}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=gant}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vss}
-T {88 x 10/0.15, 880 um. R_on 1.45 ohm at ss_hot on the
+T {88 x 10/0.15, 880 um. R_on 1.49 ohm at ss_hot on the
 extracted cell with the wiring resistance of spice/wiring.spice
 (signoff run signoff/dicke_sw.toml). Not wider, because the
 drawn array adds about 0.35 pF at each end, which costs match.} -40 -240 0 0 0.2 0.2 {}
