@@ -5,25 +5,48 @@ Ugaro Dicke-switched L-band input macro, SKY130
 1. Description
 ==============
 
-Ugaro is the input of an L-band Dicke radiometer. A 1:1 balun serves as the
-Dicke switch and as the input match of a cascode differential LNA. The pad
-drives one end of the primary and a 50 ohm res_high_po termination drives the
-other. A shunt nfet grounds the reference end in the antenna state and the
-pad end in the reference state, so the LNA sees the antenna in one state and
-the reference, with the opposite sign, in the other. Because the secondary
-drives a differential pair, both states see the average gain of the two input
-devices (Frounchi, "Millimeter-Wave Quadrature Receivers for Atmospheric
-Sensing and Radiometry", section 2.2).
+Ugaro is the input of an L-band Dicke radiometer for 1.3 to 1.5 GHz. A 1:1
+balun serves as the Dicke switch and as the input match of a cascode
+differential LNA. The pad drives one end of the primary and a 50 ohm
+res_high_po termination drives the other. A shunt nfet grounds the reference
+end in the antenna state and the pad end in the reference state, so the LNA
+sees the antenna in one state and the reference, with the opposite sign, in
+the other. Because the secondary drives a differential pair, both states see
+the average gain of the two input devices (Frounchi, "Millimeter-Wave
+Quadrature Receivers for Atmospheric Sensing and Radiometry", section 2.2).
+
+::
+
+  pad o--+------------+-- P1 ====== balun 4 nH, k 0.8 ====== P2 --+-------------+
+         |            |                                         |             |
+      esd_pad      dicke_sw (drawn)                       dicke_sw (drawn)  ref_trim (drawn)
+      D_up, D_dn   M_ant 880 um, C_ant 0.70 pF            M_ref 880 um      R_ref 50 ohm, C_base,
+      RC clamp                                                              4-bit trim, 80 fF unit
+                        S1 ====== secondary, centre tap ====== S2
+                         |        R_ct to the replica          |
+                    lna_pair M1 (drawn)  --- 10 nH ---  lna_pair M2 (drawn)   Ls 0.65 nH each
+                         |             mid-node coil           |
+                    lna_casc M3, gate from the replica  lna_casc M4           Ld 8 nH tanks
+                         |                                      |
+                    out_buf M5                           out_buf M6           sinks from ibias
+                         |                                      |
+                       outp                                   outn            0.3 pF each
 
 The pad end carries the pad, the ESD diodes, the off switch and a fixed MIM
-(C_ant). The reference end carries the termination, a fixed MIM (C_base) and a
-4-bit binary MIM trim of 100 fF units. C_ant is the same kind of capacitor as
-the reference end's MIM at code 8, so the cap corner moves both ends together.
-The code is found once at the tester, at 1.80 V and 27 C, and then held.
+(C_ant), which tunes the input match. The reference end carries the
+termination, a small fixed MIM (C_base) and a 4-bit binary MIM trim. The code
+is found once at the tester, at 1.80 V and 27 C, and then held. The pair
+current is set by a stacked replica of the pair and its cascode, which also
+biases the cascode gates, so the pair drains sit at the replica's drain
+voltage at every corner.
 
-All figures in this datasheet are from the schematic, simulated with junction
-areas and estimated wire loads. No block is drawn yet, and the Verilog-A model
-does not exist yet.
+The switches, the trim array and the input pair are drawn (section 10) and
+simulated from their extracted layouts. The ESD cell, the cascodes and the
+buffer are schematics with estimated wire loads, and the balun and coils are
+lumped models with a Q of 8 at 1.4 GHz. Every figure below names the run
+that made it. Figures marked "extracted core" come from
+``signoff run signoff/ugaro.toml``, in which the three drawn cells are
+extracted and the rest is schematic.
 
 2. Pins
 =======
@@ -43,149 +66,263 @@ dicke    input     0 antenna state, 1 reference state
 trim0-3  input     trim code, trim3 the MSB, code 8 before trim
 ======== ========= ==========================================================
 
-3. Operation
-============
+3. Operating conditions
+=======================
 
-3.1 Dicke states
-----------------
+The conditions below hold for every figure of this datasheet.
 
-With dicke low, M_ref (640 um) grounds the reference end and the pad signal
-reaches the LNA. With dicke high, M_ant grounds the pad end and the
-termination's thermal noise reaches the LNA through the primary. Both switches
-were sized for an on-resistance of about 1.6 ohm at ss, 85 C, 1.71 V, from a
-DC run of one switch alone on the schematic, which is not kept in the
-project. The tone contrast between the states is at least 27 dB at every
-corner (``signoff run``, schematic).
+============================== ================ =============================
+Condition                      Value            Source
+============================== ================ =============================
+supply                         1.71 to 1.89 V   specification
+temperature                    0 to 85 C        specification
+supply ramp, 0 to vdd          4 us or slower   ``make powerup``, schematic
+blanking after a Dicke edge    20 ns            ``signoff run``, extracted core
+bias reference                 100 uA into ibias
+trim code                      held after test  ``make trim``
+============================== ================ =============================
 
-3.2 Bias
---------
-
-The 100 uA at ibias is mirrored 10:1 into the two follower sinks and 1:1
-through a pfet mirror into the gate-bias replica. The replica is 1/33 of the
-input pair and sets about 4 mA in each side at tt, through the 2 kohm
-centre-tap resistor, as the 18.6 mW of the tt transient of ``signoff run``
-implies (schematic). Supply ramps must be slower than about 10 us, because
-faster ramps trigger the rail clamp of the ESD cell. That limit is from ramp
-runs of the ESD cell alone on the schematic, which are not kept in the
-project.
-
-3.3 Trim
---------
-
-The tester measures the output noise power in both states, with a matched load
-on the pad, at all 16 codes, and writes ``code,antenna_dbm,reference_dbm``.
-``make trim DATA=tester.csv`` picks the code of least imbalance, the lower
-code on a tie, comparing the values as written in decimal. The imbalance
-falls monotonically with the code, by 0.019 to 0.023 dB per code, and crosses
-zero between codes 7.6 and 9.3 at the four corners and 20 samples of the trim
-runs of ``signoff run`` (schematic, figure 2).
+A faster supply ramp looks like a zap to the RC-triggered rail clamp, which
+then conducts (section 8). The integrator must ignore the output for the
+blanking time after each Dicke edge, because the output settles to 0.1
+percent of the tone in up to 17 ns after the edge into the reference state.
 
 4. Electrical characteristics
 =============================
 
-The table below gives each row of the specification at each sign-off corner,
-from ``signoff run signoff/ugaro.toml`` on the schematic. The imbalance rows
-give the range over 20 mismatch samples at each corner.
+The table below gives each row of the specification at each sign-off corner
+(tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C,
+with the resistor and capacitor corners that go with them), from
+``signoff run signoff/ugaro.toml`` on the extracted core. The imbalance row
+gives the worst of 20 mismatch samples at each corner. The margin is taken
+at the worst corner.
 
-============================ ======== ======= ======= ======= ======= ======
-Figure                       Limit    tt      ss_hot  ss_cold ff_cold Unit
-============================ ======== ======= ======= ======= ======= ======
-Noise figure, worst in band  <= 6.5   4.00    5.68    4.30    3.03    dB
-Gain 2|Vod|/|Vs|, worst      >= 10    22.6    20.9    22.0    24.7    dB
-S11, worst in band           <= -8    -9.69   -8.97   -9.78   -9.10   dB
-Imbalance after trim         <= 0.1   0.007   0.007   0.003   0.030   dB
-Imbalance at code 8          none     0.031   0.007   0.003   0.008   dB
-Code picked                  none     9       8       8       9
-K, antenna state             >= 1     52      73      65      35
-K, reference state           >= 1     4543    4727    5102    3745
-Tone gain, antenna state     >= 10    24.7                            dB
-Tone contrast                >= 10    29.4    27.0    28.7    32.1    dB
-Power                        <= 22    18.6                            mW
-Isolation (stretch)          >= 25    29.1    26.7    28.5    31.8    dB
-============================ ======== ======= ======= ======= ======= ======
+============================ ======== ======= ======= ======= ======= ====== ======
+Figure                       Limit    tt      ss_hot  ss_cold ff_cold Margin Unit
+============================ ======== ======= ======= ======= ======= ====== ======
+Noise figure, worst in band  <= 6.5   4.49    5.68    4.38    3.79    0.82   dB
+Gain 2|Vod|/|Vs|, worst      >= 10    20.0    19.7    20.7    20.4    9.7    dB
+S11, worst in band           <= -8    -10.52  -9.76   -10.49  -10.64  1.76   dB
+Imbalance after trim         <= 0.1   0.005   0.009   0.007   0.025   0.075  dB
+K, antenna state             >= 1     49      99      81      36      35
+K, reference state           >= 1     3905    7021    6939    3956    3904
+Pad peak at +1 A             <= 4.0   2.92    2.88    3.12    2.83    0.88   V
+Power                        <= 22    19.1                            2.9    mW
+Tone gain, antenna state     >= 10    21.9                            11.9   dB
+Tone contrast                >= 10    30.3    28.2    29.6    32.5    18.2   dB
+Noise figure (stretch)       <= 5.0   4.49                            0.51   dB
+Isolation (stretch)          >= 25    30.0    27.8    29.4    32.3    2.8    dB
+============================ ======== ======= ======= ======= ======= ====== ======
 
 The tone gain and the power are held at tt only, as the specification gives
-them. K is the mixed-mode Rollett factor from the single-ended pad (50 ohm)
-to the differential output (100 ohm), with the 0.3 pF loads fitted, least
-over 10 MHz to 10 GHz.
+them. The ESD row is taken on the unpowered macro (section 8). The agreement
+of the Verilog-A model with the transistors is not measured, because the
+model is not built yet.
 
 5. Noise
 ========
 
-The table below gives the share of the in-band output noise of each block in
-the antenna state, from ``make bench-noise`` in plain ngspice on the schematic
-at tt, 27 C, 1.8 V and at the kit's ss section, 85 C, 1.71 V, which carries
-typical resistors and capacitors.
+The table below gives the share of the in-band output noise of each group
+of devices in the antenna state, from the noise runs of ``signoff run`` on
+the extracted core, read by ``python -m ugaro.contributions``.
 
 ================================== ========= ==============
-Contributor                        tt (%)    ss, 85 C (%)
+Contributor                        tt (%)    ss_hot (%)
 ================================== ========= ==============
-source, 50 ohm at 290 K            40.7      28.6
-input pair M1, M2                  23.3      28.5
-balun windings                     17.1      14.5
-cascodes M3, M4                    9.9       17.2
-buffer and bias                    3.7       5.5
-source coils                       2.2       1.9
-reference end (off M_ref, trim)    1.5       1.7
-load coils                         1.4       1.9
-pad end (ESD, off M_ant, C_ant)    0.0       0.0
+source, 50 ohm at 290 K            36.2      27.8
+input pair M1, M2                  27.0      34.7
+balun windings                     15.3      14.2
+buffer and bias                    6.3       6.0
+pair gate resistance               4.2       3.7
+cascodes M3, M4                    3.8       5.4
+source coils                       2.0       1.8
+mid-node coil                      1.8       2.2
+Dicke switches, C_ant and wiring   1.7       2.1
+load coils                         1.7       2.0
 ================================== ========= ==============
 
 The source is held at 290 K by ``dtemp`` whatever the die temperature, and
 the noise bench checks its share against 4kT0R before it prints a noise
-figure.
+figure. The kit's FET model has no gate resistance and the layout is
+extracted for capacitance only, so the pair's gate resistance (1.0 ohm per
+side, from the drawn fingers and strap) and the switch path's wiring
+resistance (0.35 ohm per end) are resistors in the SPICE level above the
+cells. ngspice devices are silent in transient, so the noise figure comes
+from .noise only.
 
-6. Protection
+6. Trim
+=======
+
+The tester measures the output noise power in both states, with a matched
+load on the pad, at all 16 codes, and writes ``code,antenna_dbm,reference_dbm``.
+``make trim DATA=tester.csv`` picks the code of least imbalance, the lower
+code on a tie, comparing the values as written in decimal, and prints the
+code and the signed imbalance. The table below gives the trim over 20
+mismatch samples at each corner, from the trim runs of ``signoff run`` on
+the extracted core, with the code found at 1.80 V and 27 C and then held.
+
+================ ============ ============ ========== ============ =============
+Corner           Untrimmed    Trimmed      Code       Slope        Zero crossing
+                 (dB)         worst (dB)   picked     (dB/code)    (code)
+================ ============ ============ ========== ============ =============
+tt               0.009-0.011  0.005        9          -0.014       8.7 to 8.8
+ss_hot           0.006-0.010  0.009        9          -0.015       8.4 to 8.7
+ss_cold          0.009-0.014  0.007        9          -0.016       8.6 to 8.8
+ff_cold          0.041-0.053  0.025        5, 6       -0.010       1.9 to 3.6
+================ ============ ============ ========== ============ =============
+
+The imbalance falls monotonically with the code at every corner and sample.
+The slope is below the 0.03 dB per code that the plan budgeted, because the
+drawn switches leave the pad end room for only 0.70 pF of C_ant, and code 8
+may carry no more capacitance than the pad end. The yield of the trim over
+200 draws is not computed yet, because it runs on the model.
+
+7. Bias and power-up
+====================
+
+The table below gives the LNA bias at each corner from ``make bench-bias``
+(plain ngspice on the schematic, with the kit's process sections and typical
+resistors and capacitors).
+
+================ ============ ============ ============ ============
+Corner           Pair current M10 above    M12 above    Pair drain
+                 per side     Vdsat        Vdsat        less replica
+================ ============ ============ ============ ============
+tt, 27 C         4.14 mA      0.50 V       0.26 V       -27 mV
+ss, 85 C         4.14 mA      0.44 V       0.14 V       -39 mV
+ss, 0 C          3.86 mA      0.36 V       0.063 V      -34 mV
+ff, 0 C          4.25 mA      0.58 V       0.45 V       -13 mV
+================ ============ ============ ============ ============
+
+The pair current stays within 7 percent of its tt value. The table below
+gives the peak supply current for linear supply ramps of 1 to 10 us with the
+reference current ramped alike, from ``make powerup`` on the schematic.
+
+================ ========= ========= ========= =========
+Corner           1 us      2 us      4 us      10 us
+================ ========= ========= ========= =========
+tt, 27 C         1015 mA   409 mA    10.5 mA   10.5 mA
+ss, 85 C         846 mA    350 mA    10.5 mA   10.5 mA
+ss, 0 C          848 mA    9.9 mA    9.9 mA    9.9 mA
+ff, 0 C          1365 mA   579 mA    10.8 mA   10.8 mA
+================ ========= ========= ========= =========
+
+At 4 us and slower the peak is the macro's own supply current, so the clamp
+stays off. Within a 10 us ramp the pair current reaches 1 percent of its DC
+value 9.94 to 9.97 us after the start, and at the end of the run the replica
+node lies within 3 uV of the DC solution at every corner.
+
+8. Protection
 =============
 
 The table below gives the pad voltage under a 1 A, 150 ns injection with
-10 ns edges, with vdd floating, from ``tests/test_esd_corners.py``
-(``make bench-esd``, plain ngspice on the schematic, the kit's process
-sections with typical resistors and capacitors).
+10 ns edges, with vdd floating, from the esd runs of ``signoff run`` (schematic
+ESD cell in the extracted core).
 
 ============== ================= ============= ==================
 Corner         Peak at +1 A (V)  D_up drop (V) Pad at -1 A (V)
 ============== ================= ============= ==================
-tt, 27 C       2.75              0.96          -1.17
-ss, 85 C       2.66              0.83          -1.12
-ss, 0 C        2.91              1.02          -1.19
-ff, 0 C        2.75              1.01          -1.19
+tt             2.92              0.94          -1.16
+ss_hot         2.88              0.82          -1.11
+ss_cold        3.12              1.01          -1.18
+ff_cold        2.83              0.99          -1.18
 ============== ================= ============= ==================
 
-The limit is 4.0 V. D_up is ten pd2nw_05v5_esd units, D_dn four pw2nd_05v5_esd
-units, and the clamp a 3 mm nfet_01v8 with an RC trigger of about 1 us. Its
-hold time of about 0.7 us is from zap runs of the ESD cell alone on the
-schematic, which are not kept in the project.
+The limit is 4.0 V. D_up is ten pd2nw_05v5_esd units, D_dn four
+pw2nd_05v5_esd units, and the clamp a 3 mm nfet_01v8 with an RC trigger of
+about 1 us. Powered at vdd with the pad at 0 V, the ESD cell draws 3.6 nA at
+tt, 33 nA at ss, 85 C, 1.71 V and 0.24 uA at ff, 85 C, 1.89 V
+(``make bench-leakage``, schematic).
 
-7. Curves
-=========
+9. Stability
+============
 
-Figure 1 shows gain, isolation, S11 and noise figure over the band, figure 2
-the imbalance at every code for sample 1 at each corner, and figure 3 the
-Dicke transient under a -40 dBm tone.
+The table below gives the least mixed-mode Rollett K, the largest |Delta|
+and the least mu from the single-ended pad (50 ohm) to the differential
+output (100 ohm), with the 0.3 pF loads fitted, over 10 MHz to 10 GHz, from
+the stability runs of ``signoff run`` on the extracted core.
+
+================ ======== ========= ======== ======== ========= ========
+Corner           K, ant   |Delta|   mu, ant  K, ref   |Delta|   mu, ref
+================ ======== ========= ======== ======== ========= ========
+tt               49       0.63      1.56     3905     0.61      1.56
+ss_hot           99       0.66      1.50     7021     0.63      1.50
+ss_cold          81       0.63      1.56     6939     0.61      1.56
+ff_cold          36       0.57      1.71     3956     0.56      1.71
+================ ======== ========= ======== ======== ========= ========
+
+K above 1 with |Delta| below 1, and mu above 1, each show unconditional
+stability. No block is self-biased, so no start-up row applies.
+
+10. Drawn cells
+===============
+
+The three cells below are drawn by Magic Tcl scripts in layout/ with the
+kit's device generators and straight metal, and pass DRC (the kit's KLayout
+deck and Magic's full rules), LVS in netgen and extraction in
+``signoff run signoff/CELL.toml``, together with one row on each cell alone.
+
+========== ============ ================================== ========================= ==========
+Cell       Area (um2)   Matching                           Row on the cell           Worst
+========== ============ ================================== ========================= ==========
+dicke_sw   5136         M_ant and M_ref interleaved in     R_on at most 1.7 ohm      1.49 ohm,
+                        A B B A / B A A B rows                                       ss_hot
+ref_trim   9304         C_base and 15 units common-        DNL at most 0.5 LSB,      0.12 LSB,
+                        centroid in a ring of 20 dummies   20 samples                ss_hot
+lna_pair   12650        cross-coupled quad, dummy fingers  fT at least 1.8 GHz       1.86 GHz,
+                        at both ends of every row                                    ss_hot
+========== ============ ================================== ========================= ==========
+
+The switch's R_on includes the wiring resistance of spice/wiring.spice.
+The trim array's LSB is 74 fF at tt on the extracted cell, with 0.24 pF at
+code 0 and 1.36 pF at code 15, and the termination reads 49 ohm in parallel.
+The pair's fT includes the gate-source MIMs and the drawn gate wiring. The
+macro simulates merged copies of the extracted netlists
+(``python -m ugaro.merge``), in which parallel fingers are one instance.
+
+.. figure:: figures/dicke_sw_layout.png
+
+   Figure 1. dicke_sw, drawn by layout/dicke_sw.tcl (``make gds``).
+
+.. figure:: figures/ref_trim_layout.png
+
+   Figure 2. ref_trim, drawn by layout/ref_trim.tcl (``make gds``).
+
+.. figure:: figures/lna_pair_layout.png
+
+   Figure 3. lna_pair, drawn by layout/lna_pair.tcl (``make gds``).
+
+The pictures are written by ``python -m ugaro.layout_png`` from the built
+GDS.
+
+11. Curves
+==========
+
+Figure 4 shows gain, S11 and noise figure over the band at the four corners,
+figure 5 the imbalance at every code for sample 1 at each corner, and
+figure 6 the Dicke transient under a -40 dBm tone.
 
 .. figure:: figures/band.png
 
-   Figure 1. Band curves, schematic, ``make sim`` at tt, 27 C, 1.8 V.
+   Figure 4. Band curves, extracted core, ``signoff run signoff/ugaro.toml``.
 
 .. figure:: figures/trim.png
 
-   Figure 2. Imbalance against code at each corner's supply and temperature,
-   schematic, trim runs of ``signoff run signoff/ugaro.toml``, sample 1.
+   Figure 5. Imbalance against code at each corner's supply and temperature,
+   extracted core, trim runs of ``signoff run signoff/ugaro.toml``, sample 1.
 
 .. figure:: figures/dicke.png
 
-   Figure 3. Dicke transient, schematic, ``make sim`` at tt, 27 C, 1.8 V. The
-   spikes at the falling clock edge settle within 10 ns, before the
-   measurement windows.
+   Figure 6. Dicke transient at tt, extracted core, tran run of
+   ``signoff run signoff/ugaro.toml``. The figures are taken in windows that
+   start 20 ns after each clock edge.
 
-The figures are written by ``python -m ugaro.plots`` from those runs.
+The curves are written by ``python -m ugaro.plots`` from those runs.
 
-8. Status
-=========
+12. Status
+==========
 
-The esd row is measured by the stand-in test because signoff does not run the
-unpowered bench (see signoff/pending). The drawn core, the Verilog-A model,
-the model's agreement row and the planted faults are not built yet. The trim
-slope is under the 0.03 dB per code of the plan's budget, which is a listed
-miss of the project's own tests.
+The Verilog-A macro model, its agreement row, the 200-draw trim yield and
+the planted fault that must move the model's figure are not built yet, and
+stand in signoff/pending. The trim slope is under the plan's budget, which
+is a listed miss of the project's own tests.

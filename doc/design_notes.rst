@@ -5,8 +5,8 @@ Ugaro design notes
 1. Design failures
 ==================
 
-Each failure met while building the first cut is kept below with its cause
-and its fix. The figures of a failed version come from runs of
+Each failure met while building the macro is kept below with its cause and
+its fix. The figures of a failed version come from runs of
 benches/noise.sp, benches/ac.sp, benches/esd.sp and the trim search on that
 version of the schematic, either in plain ngspice without the kit's spinit
 (see 1.6) or through ``signoff run``. Those versions are not kept. The figures of the fixes
@@ -83,8 +83,10 @@ back to 27 C there.
 ---------------------
 
 The first clamp driver used L = 0.15 pfets and leaked 7.6 uA at ff, 85 C.
-Every pfet of the trigger chain now has L = 0.25, and the cell leaks 0.3 nA
-at tt.
+Every pfet of the trigger chain now has L = 0.25. The powered cell then
+draws 3.6 nA at tt, 33 nA at ss, 85 C, 1.71 V and 0.24 uA at ff, 85 C,
+1.89 V with the pad at 0 V (``make bench-leakage`` at each corner). An
+earlier note gave 0.3 nA at tt, which no kept run reproduces.
 
 1.9 ESD peak between time steps
 -------------------------------
@@ -92,3 +94,79 @@ at tt.
 In the whole macro the +1 A peak is a spike about 0.9 ns into the edge,
 because the core supply carries no large decoupling. A 0.1 ns step read it
 about 75 mV low, so the positive zap is stepped at 20 ps.
+
+1.10 Pair current set by the replica's drain voltage
+------------------------------------------------------
+
+The first replica was a diode at 0.63 V of Vds while the pair drains sat at
+0.85 to 1.11 V under cascodes gated from vdd, so short-channel effects made
+the ratio 36 to 55 in place of 33 and the pair ran 3.17 to 5.19 mA per side.
+A cascode with its gate at vdd cannot sit in a diode-connected replica,
+because its drain would have to lie below its source. The fix is a stacked
+replica: the diode Mrep under the diode Mrc, whose top node biases the
+cascode gates through a 5.5 pF decoupling MIM. The pair drains then sit
+within 30 mV of the replica's Vds, and ``make bench-bias`` gives 3.86 to
+4.25 mA per side over the four corners against 4.14 mA at tt.
+
+1.11 Mirror headroom under the stacked replica
+----------------------------------------------
+
+The replica stack puts irep at about 1.56 V at ss, 0 C, so the pfet mirror
+M12 had 44 mV above Vdsat at 1.71 V once M11 and M12 were widened for the
+headroom of M10. Mrc runs at 0.4 of the cascodes' current density, which
+lowers irep by about 20 mV and leaves M12 63 mV. The mirror delivers 91 uA
+of the 100 uA, so the pair ratio is 50 for about 4.1 mA per side.
+
+1.12 A transient of ten minutes on the extracted pair
+-----------------------------------------------------
+
+Magic extracts each of the 1200 fingers of the pair as a device of its own.
+The Dicke transient then took 9 min 52 s at one corner, against 14.5 s with
+the fingers merged. ``python -m ugaro.merge`` merges fingers with the same
+nets and sizes into one instance with the sum of their junctions, and the
+macro simulates that copy. The gain at tt agreed to 1e-5 dB.
+
+1.13 Drain capacitance of the drawn pair
+----------------------------------------
+
+The drawn pair carries 0.74 pF of wiring on each drain, 0.57 pF of it to the
+source stripes beside it. With the extracted pair the noise figure at
+ss_hot rose to 6.28 dB, the cascodes carrying 18 percent of the output
+noise. A 10 nH coil across the two drains
+resonates that node near the band, and the 0.6 mm cascodes with it carry
+5.4 percent. The noise figure came to 5.68 dB at ss_hot.
+
+1.14 Drawn switches add 0.35 pF at each end
+-------------------------------------------
+
+The drawn switch array adds about 0.35 pF at each end beyond the schematic's
+junctions, so S11 fell to -7.3 dB at ss_hot with the first cut's C_ant.
+C_ant had to shrink to 16 um for -10 dB, but the reference end kept its
+array, and the trim null moved to code 5 at tt and below code 1 at ff_cold.
+A lower balun inductance (3.2 nH) restored S11 at a larger C_ant, but put
+ff_cold at the noise-stationary point, with 0.005 dB per code and no
+crossing, and 0.7 nH source coils halved the slope. The fix takes
+capacitance from the reference end: 80 fF trim units, 880 um switches in
+place of 1000 um (1.49 ohm at ss_hot) and C_base at 4 um. With C_ant at
+18.5 um, S11 is -9.76 dB at ss_hot and the null crosses between codes 8.4
+and 8.8 at tt, ss_hot and ss_cold, and between 1.9 and 3.6 at ff_cold.
+
+1.15 Switch resistance counted twice by the resistance extraction
+-----------------------------------------------------------------
+
+Magic's resistance extraction of the switch gives each diffusion column its
+contact and sheet resistance, while each extracted finger keeps the model's
+own source and drain resistance for the same path, about 0.15 ohm of the
+880 um switch. The switch is therefore extracted for capacitance only, as
+in the macro, and its wiring resistance (0.35 ohm) is a series resistor in
+spice/wiring.spice, taken from the difference of the two extractions less
+that share.
+
+1.16 Two layout script traps
+----------------------------
+
+Magic's full DRC run before ``gds write`` stripped the RPM marker from the
+reference resistors, which then came back as generic poly and failed LVS, so
+the ref_trim script writes its GDS first. The dicke_sw script rounded its
+count of p lines to the nearest even number, which at 880 um made the met5
+lines 1.14 um wide against the 1.6 um rule; it now rounds down.

@@ -9,7 +9,8 @@ The plan was reviewed against the specification before design work, by
 working concrete failing cases through it. The table below keeps each finding
 with its failing case, its severity, the fix taken and the test or run of this
 project that covers it. Runs named ``signoff run`` are of
-``signoff/ugaro.toml`` on the schematic at the four sign-off corners.
+``signoff/ugaro.toml`` at the four sign-off corners, with the drawn cells
+extracted since findings 12 to 21 were repaired.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +27,10 @@ project that covers it. Runs named ``signoff run`` are of
      - serious
      - D_up is ten pd2nw_05v5_esd units and D_dn four pw2nd_05v5_esd units,
        each with its 1.11 ohm.
-     - benches/esd.sp prints the D_up drop and the pad voltage at -1 A;
-       tests/test_esd_corners.py holds the peak to 4.0 V at four corners.
-       The fault that cuts the unit count is not planted yet.
+     - benches/esd.sp prints the D_up drop and the pad voltage at -1 A; the
+       esd row of signoff run holds the peak to 4.0 V at four corners. The
+       planted fault is the clamp's trigger RC drawn the wrong way round,
+       which the esd row catches (7.5 V).
    * - 2
      - A source resistor with ``temp=`` makes noise at the die temperature, so
        a true 7.2 dB reads about 6.5 dB at ss_hot.
@@ -50,9 +52,10 @@ project that covers it. Runs named ``signoff run`` are of
    * - 4
      - A C_base equal to the pad-end capacitance puts the null below code 0.
      - moderate
-     - C_base is set with the array at code 8 counted (0.22 pF).
-     - tests/test_trim_search.py, code 7, 8 or 9 at tt with no mismatch
-       (code 9 is picked).
+     - C_base is set with the extracted array at code 8 counted, which
+       leaves it at its least (4 um, 35 fF).
+     - tests/test_trim_search.py, code 7, 8 or 9 at tt with no mismatch on
+       the extracted cells (code 9 is picked).
    * - 5
      - A tool that prints only the code gives the same answer with the state
        columns swapped.
@@ -73,17 +76,18 @@ project that covers it. Runs named ``signoff run`` are of
      - serious
      - Every loss counted at the die temperature, worst over the band.
        The first cut with a 7 mm pair read 8.0 dB at ss_hot; the pair was
-       reduced to 3 mm with 1.8 pF gate-source MIMs and the cascodes to 1 mm.
+       reduced to 3 mm with 1.8 pF gate-source MIMs, and the cascodes later
+       to 0.6 mm with a mid-node coil (finding 16).
      - The noise row of signoff run at every corner (5.68 dB worst, at
-       ss_hot); the contributors by block are in the datasheet, section 5,
-       from ``make bench-noise``.
+       ss_hot); the contributors by block are in the datasheet.
    * - 8
      - With the input centred, output noise is stationary in the source
        susceptance, so no code can cancel a conductance error.
      - serious
      - The input is detuned by C_ant, the gate-source MIMs and a load tank
-       peaked above the band, so the imbalance falls monotonically by about
-       0.02 dB per code and crosses zero between codes 7.6 and 9.3.
+       peaked above the band, so the imbalance falls monotonically by 0.010
+       to 0.016 dB per code and crosses zero between codes 1.9 and 8.8 over
+       the corners and samples.
      - ugaro/trimbench.py prints the imbalance at every code, its slope and
        its crossing at every corner and sample; tests/test_trim_search.py
        checks monotony and a crossing between codes 2 and 13 at four
@@ -92,20 +96,20 @@ project that covers it. Runs named ``signoff run`` are of
      - A 1:1 balun with no gate coil and a small pair finds no match below
        -8 dB.
      - serious
-     - The gate carries about 3.5 pF per side (3 mm of gate and 1.8 pF of
-       MIM), and the pad end is about 1.6 pF with C_ant.
-     - The S11 row of signoff run at every corner (-8.97 dB worst). One trim
-       search, 64 noise analyses, takes about 8 s in ``make trimbench`` at tt,
-       most of it the model load, and the whole signoff run with its 80 trim
-       searches about 40 s on 8 cores.
+     - The gate carries about 4 pF per side (3 mm of gate, 1.8 pF of MIM
+       and the drawn gate wiring). The macro simulates merged copies of the
+       extracted cells, because Magic gives every finger a device of its own.
+     - The S11 row of signoff run at every corner (-9.76 dB worst). One trim
+       search, 64 noise analyses, takes about 5 s in ``make trimbench`` at tt,
+       and the whole signoff run with its 80 trim searches about 50 s on
+       8 cores.
    * - 10
      - R_on of 2.5 ohm against the 21 to 25 ohm loop costs up to 0.57 dB and
        misses the 25 dB isolation.
      - moderate
-     - M_ant and M_ref are 640 um, sized for 1.6 ohm at ss_hot from a DC run
-       of one switch alone (not kept).
+     - M_ant and M_ref are 880 um (finding 13).
      - The ac and noise rows of signoff run; isolation is printed at every
-       corner (26.7 dB worst).
+       corner (27.8 dB worst).
    * - 11
      - With Q fixed at 8 at 1.4 GHz the balun's loss floor at 1.3 GHz is
        above the plan's budget.
@@ -113,3 +117,98 @@ project that covers it. Runs named ``signoff run`` are of
      - The balun is budgeted at 1.75 dB at tt and 2.0 dB at ss_hot.
      - tests/test_passives.py, Q of 8.000 at 1.4 GHz and its scaling with
        frequency, and the open-secondary coupling.
+
+2. Findings on the first cut and the second plan review
+=======================================================
+
+The first cut was read again as netlists and waveforms after it landed, with
+runs at the corners and an independent cross-check of the bench figures. The
+plan was also read a second time against the specification. The table below
+keeps the faults that the benches had not shown, with the repair and the run
+that shows it. Figures are from the extracted core unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - signoff refused the ESD bench because its locked row gave no reason
+       for a deck with a floating supply, and a stand-in test took its place.
+     - moderate
+     - The locked row carries the reason. The stand-in test is gone.
+     - The esd row of signoff run at every corner (3.12 V worst, ss_cold).
+   * - 13
+     - The 640 um switches reached 1.78 ohm at ss_hot against the plan's
+       1.7 ohm.
+     - moderate
+     - 880 um switches, with the wiring resistance of the drawn path added.
+     - The on_resistance row of ``signoff run signoff/dicke_sw.toml``
+       (1.49 ohm at ss_hot).
+   * - 14
+     - The L = 0.15 replica sat at 0.63 V of Vds and the pair at 0.85 to
+       1.11 V, so the pair ran 3.17 to 5.19 mA per side over the corners.
+     - serious
+     - A stacked replica (diode Mrep under diode Mrc) biases the cascode
+       gates, so the pair drains sit at the replica's Vds, about 30 mV under
+       it. The ratio is 50:1.
+     - tests/test_bias.py with benches/bias.sp: 3.86 to 4.25 mA against
+       4.14 mA at tt, within 10 percent.
+   * - 15
+     - 0.2 pF more at the pad end broke -8 dB of S11 at ss_hot, a margin
+       smaller than the extraction error.
+     - serious
+     - C_ant is the tuning element, set on the extracted cells (18.5 um).
+       The source coils grew to 0.65 nH.
+     - The s11 row of signoff run (-9.76 dB worst, ss_hot).
+   * - 16
+     - The cascodes carried 17 percent of the output noise at ss_hot, and
+       more with extra drain capacitance. The drawn pair has 0.74 pF on each
+       drain, and the noise figure reached 6.28 dB at ss_hot.
+     - moderate
+     - Cascodes halved to 0.6 mm and a 10 nH mid-node coil across the pair
+       drains. The cascodes now carry 5.4 percent.
+     - The nf row of signoff run (5.68 dB worst, ss_hot); contributors in
+       the datasheet.
+   * - 17
+     - The RC-triggered clamp draws 1.05 A when the supply ramps in 1 us.
+     - moderate
+     - A power-up bench and a minimum ramp of 4 us in the datasheet.
+     - ``make powerup`` at four corners: no clamp current at 4 us, and the
+       pair current at its DC value at the end of a 10 us ramp.
+   * - 18
+     - The output settled to 0.1 percent of the tone up to 16.6 ns after a
+       Dicke edge, beyond the 10 ns gap before the windows.
+     - minor
+     - The windows start 20 ns after each edge, and the datasheet gives the
+       blanking time.
+     - tests/test_post.py (a burst inside the blanking leaves the figures
+       unchanged); the function rows of signoff run.
+   * - 19
+     - The mirror output M10 had 51 mV above Vdsat at ss_cold, 1.71 V.
+     - minor
+     - M11 and M12 are 16 times wider.
+     - benches/bias.sp prints the margins; tests/test_bias.py holds M10 above
+       0.1 V and M12 above 30 mV (0.36 V and 63 mV at ss, 0 C).
+   * - 20
+     - Stability was shown by K alone.
+     - minor
+     - The stability post step prints |Delta| and mu beside K.
+     - signoff run: |Delta| at most 0.66 and mu at least 1.50 in both states;
+       tests/test_measure.py holds mu to known answers.
+   * - 21
+     - The kit's FET model has no gate resistance and the extraction is for
+       capacitance only, so the pair's poly and strap resistance and the
+       switch's wiring resistance reach no row.
+     - serious
+     - One noisy resistor per side at the pair gates (1.0 ohm from the drawn
+       finger and strap geometry) and one at each switched end (0.35 ohm from
+       the resistance extraction of the drawn switch), in every deck.
+     - tests/test_gate_resistance.py ties the gate resistor to the layout
+       script; the nf row of signoff run (the gate resistors carry 3.7 percent
+       of the output noise at ss_hot).

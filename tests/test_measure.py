@@ -490,3 +490,40 @@ BAD_CALLS = {
 def test_bad_input_fails(call):
     with pytest.raises(ValueError):
         call()
+
+
+# =============================================================================
+# Settling after a Dicke edge
+# =============================================================================
+def settling_wave(step_end, level=0.0, extra_tone=0.0):
+    time = np.arange(0, 60e-9, 10e-12)
+    early = time < step_end
+    voltage = (0.04 + extra_tone * early) * np.sin(2 * np.pi * 1.4e9 * time) + level * early
+    return time, voltage
+
+
+def test_settling_ends_with_the_disturbance():
+    width = 2 / 1.4e9
+    time, voltage = settling_wave(20e-9, level=0.01)
+    settle = measure.settling_time(time, voltage, 1.4e9, 5e-9, 55e-9, 45e-9, 40e-6)
+    assert 15e-9 <= settle <= 15e-9 + width
+
+
+def test_settling_sees_a_tone_error_as_well():
+    width = 2 / 1.4e9
+    time, voltage = settling_wave(30e-9, extra_tone=0.004)
+    settle = measure.settling_time(time, voltage, 1.4e9, 5e-9, 55e-9, 45e-9, 40e-6)
+    assert 25e-9 <= settle <= 25e-9 + width
+
+
+def test_settled_wave_gives_zero():
+    time, voltage = settling_wave(0.0, level=0.01)
+    assert measure.settling_time(time, voltage, 1.4e9, 5e-9, 55e-9, 45e-9, 40e-6) == 0.0
+
+
+def test_settling_window_order_and_range_fail():
+    time, voltage = settling_wave(0.0)
+    with pytest.raises(ValueError, match="increasing order"):
+        measure.settling_time(time, voltage, 1.4e9, 5e-9, 4e-9, 55e-9, 40e-6)
+    with pytest.raises(ValueError, match="outside"):
+        measure.settling_time(time, voltage, 1.4e9, 5e-9, 65e-9, 45e-9, 40e-6)

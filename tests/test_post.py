@@ -135,6 +135,7 @@ def test_windows_skip_the_blanking_after_each_edge(tmp_path):
     path.write_text("\n".join([lines[0]] + [" ".join(f"{value:.10e}" for value in row) for row in rows]) + "\n")
     figures = post.tran(tmp_path)
     assert figures["contrast_db"] == pytest.approx(20 * math.log10(0.05 / 0.002), abs=0.01)
+    assert 14.0 <= figures["settle_ns"] <= 14.0 + 2 / post.TONE_HZ * 1e9
     assert all(start - edge > 0.999 * post.BLANKING_S for (start, _), edge in zip(post.ANTENNA_WINDOWS, (101e-9, 201e-9)))
 
 

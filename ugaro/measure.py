@@ -319,6 +319,53 @@ def tone_amplitude(time, voltage, frequency, start, stop):
     return float(np.hypot(coefficients[0], coefficients[1]))
 
 
+def settling_time(time, voltage, frequency, start, stop, fit_start, tolerance):
+    """Time after ``start`` at which a tone settles to within ``tolerance``.
+
+    The tone is fitted as a cos + b sin + c over the settled part
+    [fit_start, stop] and again over windows of two cycles stepped by half a
+    cycle from ``start``. The time is the end of the last window whose tone
+    (a, b) or level c departs from the settled fit by more than
+    ``tolerance``, less ``start``; zero means settled from ``start`` on. A
+    window fit averages out the error of the linear interpolation between
+    time points, which a point-by-point residual would read as unsettled.
+    """
+    time = _array("time", time)
+    voltage = _array("voltage", voltage)
+    _same_length(time=time, voltage=voltage)
+    _increasing("time", time)
+    frequency = _positive_real("frequency", frequency)
+    tolerance = _positive_real("tolerance", tolerance)
+    start, fit_start, stop = (_real(name, value) for name, value in
+                              (("start", start), ("fit_start", fit_start), ("stop", stop)))
+    if not start < fit_start < stop:
+        raise ValueError(f"start {start:g}, fit_start {fit_start:g} and stop {stop:g} s are not in increasing order")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is outside the data from {time[0]:g} to {time[-1]:g} s")
+    if (stop - fit_start) * frequency < MIN_CYCLES:
+        raise ValueError(f"the settled part holds fewer than {MIN_CYCLES} cycles")
+
+    def fit(first, last):
+        points = int(math.ceil(GRID_PER_CYCLE * (last - first) * frequency)) + 1
+        grid = np.linspace(first, last, points)
+        phase = 2.0 * np.pi * frequency * grid
+        basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones(points)))
+        coefficients, _, _, _ = np.linalg.lstsq(basis, np.interp(grid, time, voltage), rcond=None)
+        return coefficients
+
+    settled = fit(fit_start, stop)
+    width = MIN_CYCLES / frequency
+    last = 0.0
+    first = start
+    while first + width <= fit_start:
+        window = fit(first, first + width)
+        tone = math.hypot(window[0] - settled[0], window[1] - settled[1])
+        if max(tone, abs(window[2] - settled[2])) > tolerance:
+            last = first + width - start
+        first += width / 4
+    return float(last)
+
+
 # =============================================================================
 # ngspice wrdata files
 # =============================================================================

@@ -31,6 +31,8 @@ BLANKING_S = 20e-9
 HALF_PERIOD_S = 50e-9
 ANTENNA_WINDOWS = tuple((edge + EDGE_S + BLANKING_S, edge + HALF_PERIOD_S) for edge in (100e-9, 200e-9))
 REFERENCE_WINDOWS = tuple((edge + EDGE_S + BLANKING_S, edge + HALF_PERIOD_S) for edge in (150e-9, 250e-9))
+SETTLING_EDGES = (100e-9, 150e-9, 200e-9, 250e-9)
+SETTLED_S = 10e-9
 
 
 # -----------------------------------------------------------------------------
@@ -83,9 +85,16 @@ def tran(folder):
                 for start, stop in windows]
 
     antenna, reference = gains(ANTENNA_WINDOWS), gains(REFERENCE_WINDOWS)
+
+    # settling after each edge, to 0.1 percent of the antenna-state tone
+    tolerance = 1e-3 * TONE_EMF * 10 ** (measure.worst(antenna, "min") / 20) / 2
+    settling = [measure.settling_time(time, differential, TONE_HZ, edge + EDGE_S, edge + HALF_PERIOD_S,
+                                      edge + HALF_PERIOD_S - SETTLED_S, tolerance)
+                for edge in SETTLING_EDGES]
     return {"gain_ant_db": measure.worst(antenna, "min"),
             "gain_ref_db": measure.worst(reference, "max"),
-            "contrast_db": measure.worst(antenna, "min") - measure.worst(reference, "max")}
+            "contrast_db": measure.worst(antenna, "min") - measure.worst(reference, "max"),
+            "settle_ns": measure.worst(settling, "max") * 1e9}
 
 
 BENCHES = {"noise": noise, "stability": stability, "tran": tran}
