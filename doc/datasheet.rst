@@ -85,7 +85,9 @@ trim code                      held after test  ``make trim``
 A faster supply ramp looks like a zap to the RC-triggered rail clamp, which
 then conducts (section 8). The integrator must ignore the output for the
 blanking time after each Dicke edge, because the output settles to 0.1
-percent of the tone in up to 17 ns after the edge into the reference state.
+percent of the antenna-state tone within 12.1 ns at tt, 13.6 ns at ss_hot
+and ss_cold and 11.4 ns at ff_cold (tran.settle_ns of ``signoff run``,
+extracted core).
 
 4. Electrical characteristics
 =============================

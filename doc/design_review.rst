@@ -188,7 +188,8 @@ otherwise.
      - The windows start 20 ns after each edge, and the datasheet gives the
        blanking time.
      - tests/test_post.py (a burst inside the blanking leaves the figures
-       unchanged); the function rows of signoff run.
+       unchanged); the tran post step prints the settling time, 13.6 ns at
+       most in signoff run.
    * - 19
      - The mirror output M10 had 51 mV above Vdsat at ss_cold, 1.71 V.
      - minor

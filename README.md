@@ -1,19 +1,19 @@
 # Ugaro
 
-Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer receivers, covering 1.3 to 1.5 GHz. A 1:1 transformer is both the Dicke switch and the input match of a cascode differential LNA. The antenna pad drives one end of its primary and an on-chip 50 ohm reference load drives the other, and a shunt nfet at each end grounds the end that is not in use. A 4-bit capacitance trim at the reference end nulls the difference in output noise power between the antenna and reference states.
+Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer receivers, covering 1.3 to 1.5 GHz. A 1:1 transformer is both the Dicke switch and the input match of a cascode differential LNA. The antenna pad drives one end of its primary and an on-chip 50 ohm reference load drives the other, and a shunt nfet at each end grounds the end that is not in use. A 4-bit capacitance trim at the reference end nulls the difference in output noise power between the antenna and reference states. The switches, the trim array and the input pair are drawn in Magic and simulated from their extracted layouts.
 
 ```
   pad o--+------------+-- P1 ====== balun 4 nH, k 0.8 ====== P2 --+-------------+
          |            |       primary, Q 8 at 1.4 GHz             |             |
-      esd_pad      dicke_sw                                    dicke_sw      ref_trim
-      D_up, D_dn   M_ant, C_ant                                M_ref         R_ref 50 ohm, C_base,
-      RC clamp     on when dicke = 1                           on when       C_trim 4 bits
-                                                               dicke = 0
+      esd_pad      dicke_sw (drawn)                          dicke_sw       ref_trim (drawn)
+      D_up, D_dn   M_ant 880 um, C_ant                       M_ref 880 um   R_ref 50 ohm, C_base,
+      RC clamp     on when dicke = 1                         on when        C_trim 4 bits, 80 fF
+                                                             dicke = 0
                         S1 ====== secondary, centre tap ====== S2
                          |        R_ct to the bias replica      |
-                    lna_pair M1 (Cex)                   lna_pair M2 (Cex)     Ls 0.5 nH each
+                    lna_pair M1 (drawn)  --- 10 nH coil ---  M2 (drawn)       Ls 0.65 nH each
                          |                                      |
-                    lna_casc M3                          lna_casc M4          Ld 8 nH tanks
+                    lna_casc M3, gate biased by the replica    M4             Ld 8 nH tanks
                          |                                      |
                     out_buf M5                           out_buf M6           sinks from ibias
                          |                                      |
@@ -22,50 +22,54 @@ Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer rec
 
 ## Results
 
-The table below gives the worst value of each row of the specification over the four sign-off corners (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C). Every value is from the schematic with junction areas and estimated wire loads, because no block is drawn yet. The run is `signoff run signoff/ugaro.toml` (SIGNOFF OPEN) unless the table says otherwise.
+The table below gives the worst value of each row of the specification over the four sign-off corners (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C). The run is `signoff run signoff/ugaro.toml` (SIGNOFF OPEN, the model row pending), in which the drawn cells dicke_sw, ref_trim and lna_pair are extracted and the ESD cell, cascodes and buffer are schematics with estimated wire loads ("extracted core"). The cell rows come from `signoff run signoff/CELL.toml` on each extracted cell alone (SIGNOFF PASS for all three).
 
 | Figure | Limit | Worst value | At | From | Run |
 |---|---|---|---|---|---|
-| noise figure from the pad, antenna state | at most 6.5 dB | 5.68 dB | ss_hot | schematic | signoff run |
-| noise figure at typical (stretch) | at most 5.0 dB | 4.00 dB | tt | schematic | signoff run |
-| differential voltage gain into 0.3 pF per side | at least 10 dB | 20.9 dB | ss_hot | schematic | signoff run |
-| S11 at the pad, antenna state | at most -8 dB | -8.97 dB | ss_hot | schematic | signoff run |
-| imbalance after trim, 20 mismatch samples | at most 0.1 dB | 0.030 dB | ff_cold | schematic | signoff run |
-| imbalance before trim (code 8), 20 samples | reported | 0.031 dB | tt | schematic | signoff run |
-| mixed-mode K, antenna state, 10 MHz to 10 GHz | at least 1 | 34.7 | ff_cold | schematic | signoff run |
-| mixed-mode K, reference state | at least 1 | 3745 | ff_cold | schematic | signoff run |
-| pad voltage under 1 A, 150 ns | at most 4.0 V | 2.91 V | ss 0 C | schematic | tests/test_esd_corners.py (kit process sections, typical passives) |
-| power at typical | at most 22 mW | 18.6 mW | tt | schematic | signoff run |
-| tone gain in the antenna half-periods | at least 10 dB | 24.7 dB | tt | schematic | signoff run |
-| tone contrast between states | at least 10 dB | 27.0 dB | ss_hot | schematic | signoff run |
-| isolation in the reference state (stretch) | at least 25 dB | 26.7 dB | ss_hot | schematic | signoff run |
+| noise figure from the pad, antenna state | at most 6.5 dB | 5.68 dB | ss_hot | extracted core | signoff run |
+| noise figure at typical (stretch) | at most 5.0 dB | 4.49 dB | tt | extracted core | signoff run |
+| differential voltage gain into 0.3 pF per side | at least 10 dB | 19.7 dB | ss_hot | extracted core | signoff run |
+| S11 at the pad, antenna state | at most -8 dB | -9.76 dB | ss_hot | extracted core | signoff run |
+| imbalance after trim, 20 mismatch samples | at most 0.1 dB | 0.025 dB | ff_cold | extracted core | signoff run |
+| imbalance before trim (code 8), 20 samples | reported | 0.053 dB | ff_cold | extracted core | signoff run |
+| mixed-mode K, antenna state, 10 MHz to 10 GHz | at least 1 | 36 | ff_cold | extracted core | signoff run |
+| mixed-mode K, reference state | at least 1 | 3905 | tt | extracted core | signoff run |
+| pad voltage under 1 A, 150 ns | at most 4.0 V | 3.12 V | ss_cold | schematic ESD cell | signoff run |
+| power at typical | at most 22 mW | 19.1 mW | tt | extracted core | signoff run |
+| tone gain in the antenna half-periods | at least 10 dB | 21.9 dB | tt | extracted core | signoff run |
+| tone contrast between states | at least 10 dB | 28.2 dB | ss_hot | extracted core | signoff run |
+| isolation in the reference state (stretch) | at least 25 dB | 27.8 dB | ss_hot | extracted core | signoff run |
+| switch R_on (dicke_sw) | at most 1.7 ohm | 1.49 ohm | ss_hot | extracted cell | signoff run signoff/dicke_sw.toml |
+| trim DNL over 20 samples (ref_trim) | at most 0.5 LSB | 0.12 LSB | ss_hot | extracted cell | signoff run signoff/ref_trim.toml |
+| pair fT (lna_pair) | at least 1.8 GHz | 1.86 GHz | ss_hot | extracted cell | signoff run signoff/lna_pair.toml |
 | model gain against transistors | within 0.5 dB | not built | | model | pending |
 
-The open items (the drawn core, the Verilog-A model, the planted faults and the esd row's sign-off) are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`.
+The open items (the Verilog-A model, its yield run and its planted fault) are listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`.
 
 ## Use
 
-Two commands do everything, each building the netlists it needs from the schematics and installing the Python packages it imports:
+Two commands do everything, each building the netlists and layouts it needs from the schematics and scripts and installing the Python packages it imports:
 
 ```
-make sim                      # ac, noise, stability and Dicke transient at tt, 27 C, 1.8 V
+make sim                      # bias, ac, noise, stability and Dicke transient at tt, 27 C, 1.8 V
 make test                     # unit and bench tests, then signoff run on each configuration
 ```
 
-`make sim CORNER=ss TEMP=85 VDD=1.71` runs the same benches at another corner in plain ngspice, with the kit's process section and typical resistors and capacitors. `make trim DATA=tester.csv` runs the production trim tool (`python -m ugaro.trim`), which prints `code = N` and the signed `imbalance_db`. `make trimbench` runs the trim search on the whole macro at one corner. `make layout` and `make model` are not built yet and stop with a message.
+`make sim CORNER=ss TEMP=85 VDD=1.71` runs the same benches at another corner in plain ngspice on the schematic, with the kit's process section and typical resistors and capacitors. `make layout` draws dicke_sw, ref_trim and lna_pair from their Magic scripts into build/layout, then runs DRC, LVS and extraction on each through `signoff run signoff/CELL.toml --only drc,lvs,pex`. `make extract` writes the merged copies of the extracted cells that the macro simulates. `make powerup` runs the supply ramps of 1 to 10 us and the ESD cell's leakage at one corner. `make trim DATA=tester.csv` runs the production trim tool (`python -m ugaro.trim`), which prints `code = N` and the signed `imbalance_db`. `make trimbench` runs the trim search on the whole macro with the drawn cells extracted at one corner. `make model` is not built yet and stops with a message.
 
 ## Tools
 
-The project needs ngspice 45, xschem, GNU make, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failed item is on the pending list. matplotlib is needed only for `python -m ugaro.plots`, which redraws the datasheet curves.
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, GNU make, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failed item is on the pending list. matplotlib is needed only for `python -m ugaro.plots`, which redraws the datasheet curves from the sign-off runs, and the klayout Python module only for `python -m ugaro.layout_png`, which draws the pictures of the cells.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: esd_pad, dicke_sw, ref_trim, lna_pair, lna_casc, out_buf |
-| spice/ | ugaro.spice (top level and wire loads), lna.spice, passives.spice, leaves.spice |
-| benches/ | ngspice testbenches: ac, noise, stability, esd, tran |
-| ugaro/ | trim tool, trim search testbench, measurements, bench post-processing, plots |
-| signoff/ | sign-off configuration, locked limits, pending list |
-| tests/ | pytest suite, with its inputs in tests/cases/ |
+| layout/ | Magic Tcl scripts of the drawn cells: dicke_sw, ref_trim, lna_pair |
+| spice/ | ugaro.spice (top level and wire loads), lna.spice, passives.spice, wiring.spice, leaves.spice |
+| benches/ | ngspice testbenches: ac, noise, stability, esd, tran, bias, powerup, leakage, and the cell benches switch, trimcell, pair |
+| ugaro/ | trim tool, trim search testbench, measurements, bench post-processing, netlist merging, plots |
+| signoff/ | sign-off configurations of the macro and the three drawn cells, locked limits, pending list |
+| tests/ | pytest suite, with its inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes, figures |
