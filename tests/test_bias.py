@@ -4,31 +4,16 @@
 """The bias bench through ``make bench-bias`` on the kit's process sections
 (typical resistors and capacitors) at each corner's supply and temperature."""
 
-import re
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CORNERS = [("tt", 27, 1.8), ("ss", 85, 1.71), ("ss", 0, 1.71), ("ff", 0, 1.89)]
-IDS = [f"{process}_{temp}C" for process, temp, _ in CORNERS]
+from conftest import CORNERS, IDS, figures_at_corners
+
 TRACKING = 0.10
-
-
-def bias(corner):
-    process, temp, vdd = corner
-    done = subprocess.run(["make", "-s", "bench-bias", f"CORNER={process}", f"TEMP={temp}", f"VDD={vdd}"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return {name: float(value) for name, value in re.findall(r"(?m)^bias\.(\w+) = (\S+)$", done.stdout)}
 
 
 @pytest.fixture(scope="module")
 def results():
-    with ThreadPoolExecutor(len(CORNERS)) as pool:
-        return dict(zip(CORNERS, pool.map(bias, CORNERS)))
+    return figures_at_corners("bench-bias", r"bias\.")
 
 
 @pytest.mark.parametrize("corner", CORNERS, ids=IDS)

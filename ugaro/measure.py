@@ -276,15 +276,7 @@ def rollett_k(s):
 # =============================================================================
 # Transient
 # =============================================================================
-def tone_amplitude(time, voltage, frequency, start, stop):
-    """Peak amplitude of a tone of known frequency in the window [start, stop].
-
-    ngspice takes uneven time steps, so the waveform is first interpolated
-    linearly onto a uniform grid of at least 32 points per cycle. Then
-    a cos + b sin + c + d t is fitted by least squares and sqrt(a^2 + b^2) is
-    returned. The window must hold at least 2 cycles and at least 8 raw
-    samples per cycle.
-    """
+def _waveform(time, voltage, frequency, start, stop):
     time = _array("time", time)
     voltage = _array("voltage", voltage)
     _same_length(time=time, voltage=voltage)
@@ -297,6 +289,19 @@ def tone_amplitude(time, voltage, frequency, start, stop):
     if start < time[0] or stop > time[-1]:
         raise ValueError(f"window {start:g} to {stop:g} s is outside the data "
                          f"from {time[0]:g} to {time[-1]:g} s")
+    return time, voltage, frequency, start, stop
+
+
+def tone_amplitude(time, voltage, frequency, start, stop):
+    """Peak amplitude of a tone of known frequency in the window [start, stop].
+
+    ngspice takes uneven time steps, so the waveform is first interpolated
+    linearly onto a uniform grid of at least 32 points per cycle. Then
+    a cos + b sin + c + d t is fitted by least squares and sqrt(a^2 + b^2) is
+    returned. The window must hold at least 2 cycles and at least 8 raw
+    samples per cycle.
+    """
+    time, voltage, frequency, start, stop = _waveform(time, voltage, frequency, start, stop)
 
     cycles = (stop - start) * frequency
     if cycles < MIN_CYCLES:
@@ -330,18 +335,11 @@ def settling_time(time, voltage, frequency, start, stop, fit_start, tolerance):
     window fit averages out the error of the linear interpolation between
     time points, which a point-by-point residual would read as unsettled.
     """
-    time = _array("time", time)
-    voltage = _array("voltage", voltage)
-    _same_length(time=time, voltage=voltage)
-    _increasing("time", time)
-    frequency = _positive_real("frequency", frequency)
+    time, voltage, frequency, start, stop = _waveform(time, voltage, frequency, start, stop)
     tolerance = _positive_real("tolerance", tolerance)
-    start, fit_start, stop = (_real(name, value) for name, value in
-                              (("start", start), ("fit_start", fit_start), ("stop", stop)))
+    fit_start = _real("fit_start", fit_start)
     if not start < fit_start < stop:
         raise ValueError(f"start {start:g}, fit_start {fit_start:g} and stop {stop:g} s are not in increasing order")
-    if start < time[0] or stop > time[-1]:
-        raise ValueError(f"window {start:g} to {stop:g} s is outside the data from {time[0]:g} to {time[-1]:g} s")
     if (stop - fit_start) * frequency < MIN_CYCLES:
         raise ValueError(f"the settled part holds fewer than {MIN_CYCLES} cycles")
 
