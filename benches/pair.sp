@@ -2,22 +2,12 @@
 * =============================================================================
 * pair.sp    Short-circuit current gain of M1 and M2 with Cex, fT of each side
 * =============================================================================
-* The cell has no supply pin, so the drains sit at vdd - 0.7 V from {vdd}
-* through DC sources, which are AC shorts and read the drain currents. The
-* sources s1 and s2 go straight to vss (0 V). Each gate takes its DC bias
-* through a 1 H choke, which is open from 100 MHz up, and is driven by a 1 A
-* AC current through its own 0 V ammeter, so that h21 = i_drain / i_gate,
-* with the gate-source MIM and all wiring capacitance of the gate included.
-*
-* Bias: vg1 sets gate 1, and gate 2 sits vo2 above it. One DC sweep of vg1
-* (vo2 = 0) finds the gate voltage for 4.00 mA on each side, a finer sweep
-* refines both, and alter then holds vg1 = vgs1 and vo2 = vgs2 - vgs1; an
-* operating point checks both currents. The sides are then driven one at a
-* time, so that the coupling between g1 and g2 loads the driven gate.
-* Prints ft_ghz (the lower side), ft1_ghz, ft2_ghz and the gate bias vgs_v of
-* the lower side, with vgs1_v and vgs2_v.
+* The cell has no supply pin, so the drains sit at vdd - 0.7 V. Each gate is
+* biased through a 1 H choke and driven alone by an AC current, so the g1-g2
+* coupling loads the driven gate, and h21 = i_drain / i_gate includes Cex and
+* the gate wiring.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/lna_pair.spice
+.include ../spice/leaves.spice
 .param vdd=1.8
 
 * drains at vdd - 0.7 V, AC short

@@ -2,16 +2,8 @@
 * =============================================================================
 * switch.sp    R_on of each switch by AC current injection over the band
 * =============================================================================
-* For each state, 1 A of AC current is injected into the end whose switch is
-* on, so v(end) is the impedance from that end to vss. The other end carries
-* its load in the macro: the 50 ohm antenna at p1, or R_ref (50 ohm) at p2.
-* The on end carries no load of its own (parked at 1 Gohm), so the figure is
-* the switch's alone, with C_ant and the off switch's drain still on the cell.
-* dicke is driven from 200 ohm tied to 0 (antenna state) or {vdd} (reference).
-*
-*   ron_ref_ohm   antenna state, dicke low, M_ref on, worst Re Z(p2) in band
-*   ron_ant_ohm   reference state, dicke high, M_ant on, worst Re Z(p1)
-*   ron_ohm       the larger of the two
+* The on end carries no load of its own, so the figure is the switch's alone,
+* with C_ant and the off switch still on the cell.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/leaves.spice
 .include ../spice/wiring.spice

@@ -2,20 +2,9 @@
 * =============================================================================
 * trimcell.sp    Reference load cell alone, as the macro's p2 sees it
 * =============================================================================
-* p2 is driven by a 1 V AC source through 1 ohm, and the admittance into the
-* cell is Y = I / V(p2), with I the source's current, so the 1 ohm drops out. At each code 0 to 15 the
-* trim pins are set from {vdd} or 0 through 1 kohm by altering their sources,
-* and one AC point at 1.4 GHz gives C(code) = Im(Y) / omega. All 16 codes run
-* in one deck, so they share one mismatch sample.
-*
-*   lsb_ff          (C(15) - C(0)) / 15
-*   dnl_lsb         largest |(C(k+1) - C(k)) / LSB - 1| over the 15 steps
-*   dnl_worst_step  the code k of that step (k to k + 1)
-*   c0_ff, c15_ff   C(0) and C(15); c8_ff is code 8
-*   resistance_ohm  Re(1 / Y) at code 8, the series form of the termination
-*   rpar_ohm        1 / Re(Y) at code 8, the parallel form (R_ref and losses)
+* All 16 codes run in one deck, so they share one mismatch sample.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/ref_trim.spice
+.include ../spice/leaves.spice
 .param vdd=1.8
 
 * supply

@@ -1,34 +1,11 @@
 # =============================================================================
 # dicke_sw.tcl    Dicke switch cell: M_ant, M_ref, C_ant and the gate drivers
 # =============================================================================
-# Run from the folder that gets the GDS (make gds runs it in build/layout):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc dicke_sw.tcl
-# It writes dicke_sw.gds there and prints the count of Magic DRC errors.
-#
-# Switch array. M_ant (drains on p1) and M_ref (drains on p2) are one array of
-# SW_ROWS rows of nf = 2 units, W = 2 x 5 um each. Every unit boundary is a
-# source column on vss, shared by its two neighbours. Units run A B B A along
-# even rows and B A A B along odd rows, so both switches have the same
-# centroid, the same number of units in every row and the same drain and
-# source sharing, and their R_on and C_off track.
-#   gates     A fingers are contacted above each row (gant strap, met1), B
-#             fingers below it (gref strap); both buses run up the left side
-#   straps    met2 over each row: p1 (A drains) at the top, vss (sources) in
-#             the middle, p2 (B drains) at the bottom
-#   lines     verticals over the array in the order vss p1 vss p2 ... vss:
-#             vss in met3, p in met4 and met5 beside them (not over them);
-#             p1 lines join the p1 bar above the array, p2 lines the p2 bar
-#             below it (both met4 and met5); vss lines run under the p bars,
-#             on met3 plates, into the vss bars beyond them (met3 to met5)
-#   taps      a psub guard ring and one tap strip across the middle of the
-#             array, on vss, tied to every vss line they cross
-#   C_ant     a cap_mim_m3_1 right of the p1 bar: its top plate (met4) is
-#             the p1 bar's end, its bottom plate (met3) the top vss bar's
-#   drivers   two small inverters and the two gate drivers, in a row left of
-#             the array, joined by two met3 tracks
-# Labels: p1 and p2 at the middle of their bars (met5), vss at the middle of
-# the top vss bar (met5), vdd on the drivers' met1 rail, dicke on the first
-# inverter's met1 gate link.
+# M_ant and M_ref share one array of nf = 2 units with a vss source column
+# between neighbours, A B B A along even rows and B A A B along odd rows, so
+# that both switches have one centroid and the same diffusion sharing, and
+# their R_on and C_off track. The p lines run beside the vss lines, not over
+# them, to keep the capacitance of each switched end low.
 
 # -----------------------------------------------------------------------------
 # Sizes

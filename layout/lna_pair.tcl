@@ -1,38 +1,11 @@
 # =============================================================================
 # lna_pair.tcl    LNA input pair: cross-coupled M1/M2 array and the two Cex MIMs
 # =============================================================================
-# Run from build/layout (make gds):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc lna_pair.tcl
-# writes lna_pair.gds, one flat cell lna_pair, in the current folder.
-# Ports, as in xschem/lna_pair.sch: d1 d2 g1 g2 s1 s2 vss.
-#
-# Array: nrows rows of nfet_01v8 gencells, two in each row, one of M1 (A) and
-# one of M2 (B), crossed from row to row (A B / B A / A B ...), so that the
-# two sides share one centroid in x and in y. Each gencell holds
-# nf_side / nrows fingers of wf x lf. A row is, left to right,
-#     dummy | A or B | dummy | B or A | dummy
-# where a dummy is a gencell of ndum fingers with its gate, source and drain
-# on the vss taps (a shorted dummy, which LVS drops).
-#
-# Gates: for L under 0.26 um the gencell contacts each finger at one end only,
-# top and bottom in turn. Over that, this script draws at BOTH ends of every
-# finger a continuous poly bar with one licon per finger end, an li bar with
-# one mcon per finger end and a met1 bar hg tall, so that every finger is
-# contacted at both ends. Vertical met3 gate lines (ngroups of each gate) run
-# over the array and land on the met1 bars of their own side (met2 pad,
-# via1, via2); they end on the g1/g2 met4 buses below the array, and those
-# buses rise to the Cex top plates.
-#
-# Sources and drains: each gencell has two straight met2 straps, its own s
-# and d (s below d in even rows, d below s in odd rows), via1 from every
-# met1 stripe of the gencell, and vertical met3 lines (via2) to met4 buses:
-# d1/d2 above the array, s1/s2 below it, where they reach the Cex bottom
-# plates.
-#
-# Substrate: a p+ tap row between every two rows and a p+ ring round the
-# array, all on met1, labelled vss. Cex1 (g1 on the top plate, s1 on the
-# bottom plate) and Cex2 sit left and right of the array, Cex2 mirrored, each
-# with its bottom-plate strip facing the array.
+# M1 (A) and M2 (B) are gencells crossed from row to row (A B / B A), with a
+# shorted dummy gencell at both ends and between them in every row, so that
+# both sides share one centroid. The gencell contacts each finger at one end
+# only below L = 0.26 um, so the script draws a poly bar, licons, li and a
+# met1 bar at both ends of every finger, which quarters the gate resistance.
 
 # -----------------------------------------------------------------------------
 # Sizes to retune

@@ -1,37 +1,17 @@
 # =============================================================================
 # ref_trim.tcl    Reference load cell: R_ref, C_base and the 4-bit MIM trim
 # =============================================================================
-# Run in batch from the folder that is to hold the GDS:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ref_trim.tcl
-# It writes ref_trim.gds (the top cell and the kit's generated devices) and
-# nothing else, and prints Magic's full DRC count. All sizes are in um, on
-# Magic's 5 nm grid, with the array's centre at (0, 0).
-#
-# Floor plan, north to south:
-#   R_ref      four res_high_po_5p73 legs, l 2.24 (W 5.73 from the name), in
-#              mirror pairs about x = 0; p2 feeds their south ends at x = 0,
-#              vss their north ends from both sides
-#   array      6 x 6 MIM places: a ring of 20 dummies (both plates on vss)
-#              around 16 places for C_base and the 15 trim units
-#   ties       one thin metal3 line per bit joining that bit's wires
-#   switches   S_k drawn as one nfet piece under each of bit k's wires
-#   gate lines one metal3 line per bit from its buffer to its pieces' gates
-#   buffers    per bit NA/PA then NB/PB, from trimk to the gate line gk
-#
-# The inner 4 x 4 places (row 0 north, column 0 west):
+# C_base and the 15 trim units fill the inner 4 x 4 places of a 6 x 6 MIM
+# array inside a ring of 20 shorted dummies (row 0 north, column 0 west):
 #        c0  c1  c2  c3
 #   r0   b2  b3  b3  b2
 #   r1   b3  CB  b1  b3
 #   r2   b3  b1  b0  b3
 #   r3   b2  b3  b3  b2
-# Bits 1, 2 and 3 have their centroid at the array's centre; bit 0 and C_base
-# sit on the other diagonal of the centre, half a place off each way.
-#
-# Every trim unit's bottom plate (metal3) is on one p2 grid that lies under
-# the units only, so no wire runs over p2. C_base keeps the schematic's
-# orientation (top plate on p2), so its bottom plate is a vss island in the
-# grid, fed on metal2. Top plates leave on metal4 to the channels between
-# columns; one bit 3 unit crosses bit 0's wire by a short metal5 jumper.
+# Bits 1 to 3 have their centroid at the centre, and bit 0 and C_base sit on
+# the other diagonal. The four R_ref legs are mirror pairs about x = 0. The
+# GDS is written before Magic's full DRC runs, because that DRC strips the
+# RPM marker from the resistors, which then extract as generic poly.
 
 # -----------------------------------------------------------------------------
 # Sizes to retune

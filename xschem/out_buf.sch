@@ -63,14 +63,14 @@ C {lab_pin.sym} 820 330 0 1 {name=l25 lab=pgate}
 C {lab_pin.sym} 780 300 0 0 {name=l26 lab=pgate}
 C {lab_pin.sym} 820 270 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 820 300 0 1 {name=l28 lab=vdd}
-T {16 x 8/0.5 diode. Wide, so its Vsg stays
-near 0.8 V and M10 keeps 0.3 V above Vdsat
-at ss, 0 C, 1.71 V.} 760 360 0 0 0.2 0.2 {}
+T {16 x 8/0.5 diode. Wide, so M10 keeps 0.36 V
+above Vdsat at ss, 0 C, 1.71 V (make bench-bias).} 760 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M12 L=0.5 W=8 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 1 {name=l29 lab=irep}
 C {lab_pin.sym} 1180 300 0 0 {name=l30 lab=pgate}
 C {lab_pin.sym} 1220 270 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1220 300 0 1 {name=l32 lab=vdd}
 T {16 x 8/0.5, mirrors 100 uA into the replica
-stack on irep, which sits at about 1.55 V at
-ss, 0 C, so Vdsat must stay near 0.1 V.} 1160 360 0 0 0.2 0.2 {}
+stack on irep, which sits at about 1.56 V at
+ss, 0 C, so Vdsat must stay near 0.1 V. It keeps
+63 mV above Vdsat there (make bench-bias).} 1160 360 0 0 0.2 0.2 {}
