@@ -56,7 +56,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
 # Magic extracts every finger as a device of its own, which makes the macro's
-# transient a hundred times slower; the macro simulates the merged copy.
+# transient forty times slower; the macro simulates the merged copy.
 extract: $(MERGED)
 
 build/merged/%.spice: build/layout/%.gds build/xschem/%.spice
@@ -121,7 +121,7 @@ trimbench: $(NETLISTS) $(MERGED)
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test: packages $(NETLISTS) $(GDS) $(MERGED)
+test: packages $(NETLISTS) $(MERGED)
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \

@@ -277,7 +277,9 @@ lna_pair   12650        cross-coupled quad, dummy fingers  fT at least 1.8 GHz  
 
 The switch's R_on includes the wiring resistance of spice/wiring.spice.
 The trim array's LSB is 74 fF at tt on the extracted cell, with 0.24 pF at
-code 0 and 1.36 pF at code 15, and the termination reads 49 ohm in parallel.
+code 0 and 1.36 pF at code 15, and the termination reads 49 ohm in parallel
+(trimcell bench of ``signoff run signoff/ref_trim.toml``). Every row in the
+table above is simulated on the extracted cell.
 The pair's fT includes the gate-source MIMs and the drawn gate wiring. The
 macro simulates merged copies of the extracted netlists
 (``python -m ugaro.merge``), in which parallel fingers are one instance.
