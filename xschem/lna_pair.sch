@@ -23,8 +23,9 @@ C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vss}
 T {300 x 10/0.15, 3 mm per side at 4.1 mA (make bench-bias).
 With Cex, fT is 2.29 GHz at tt and 1.86 GHz at ss_hot on
 the extracted cell (signoff run signoff/lna_pair.toml). Not
-wider, because the drain node, which the mid-node coil
-tunes, already carries about 2 pF.} -40 -240 0 0 0.2 0.2 {}
+wider, because each drain already carries 0.74 pF of
+drawn wiring beside its junctions, which the mid-node
+coil must tune out.} -40 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=M2 L=0.15 W=10 nf=2 mult=300 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=l5 lab=d2}
 C {lab_pin.sym} 580 -300 0 0 {name=l6 lab=g2}
