@@ -121,7 +121,7 @@ trimbench: $(NETLISTS) $(MERGED)
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test: packages $(NETLISTS) $(MERGED)
+test: packages $(NETLISTS) $(MERGED) $(OSDI)
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
@@ -130,10 +130,17 @@ test: packages $(NETLISTS) $(MERGED)
 	done
 
 # -----------------------------------------------------------------------------
-# Parts not built yet
+# Macro model
 # -----------------------------------------------------------------------------
-model:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 2
+OSDI := build/model/ugaro.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/ugaro.va
+	@mkdir -p build/model
+	@rm -f $@
+	openvaf $< -o $@
+	@test -s $@ || { echo "openvaf wrote no $@"; exit 1; }
 
 clean:
 	rm -rf build

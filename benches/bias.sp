@@ -33,18 +33,18 @@ set num_threads=1
 op
 
 * pair current through the source coils
-let pair1_ma = l.xdut.xlna.xls1.lcoil#branch * 1000
-let pair2_ma = l.xdut.xlna.xls2.lcoil#branch * 1000
-let replica_ua = @m.xdut.xlna.xcasc.xmrep.msky130_fd_pr__nfet_01v8[id] * 1e6
+let pair1_ma = l.xdut.xamp.xlna.xls1.lcoil#branch * 1000
+let pair2_ma = l.xdut.xamp.xlna.xls2.lcoil#branch * 1000
+let replica_ua = @m.xdut.xamp.xlna.xcasc.xmrep.msky130_fd_pr__nfet_01v8[id] * 1e6
 let ratio = pair1_ma * 1000 / replica_ua
 
 * replica against the pair drain
-let d1_v = v(xdut.xlna.d1)
-let replica_vds_v = v(xdut.xlna.xcasc.vbias)
+let d1_v = v(xdut.xamp.xlna.d1)
+let replica_vds_v = v(xdut.xamp.xlna.xcasc.vbias)
 
 * mirror headroom above Vdsat
-let m10_margin_v = @m.xdut.xbuf.xm10.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbuf.xm10.msky130_fd_pr__nfet_01v8[vdsat]
-let m12_margin_v = abs(@m.xdut.xbuf.xm12.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbuf.xm12.msky130_fd_pr__pfet_01v8[vdsat])
+let m10_margin_v = @m.xdut.xamp.xbuf.xm10.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.xbuf.xm10.msky130_fd_pr__nfet_01v8[vdsat]
+let m12_margin_v = abs(@m.xdut.xamp.xbuf.xm12.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xbuf.xm12.msky130_fd_pr__pfet_01v8[vdsat])
 let supply_ma = -i(vdd) * 1000
 
 echo pair1_ma = $&pair1_ma

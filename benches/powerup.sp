@@ -32,12 +32,12 @@ cln    outn   0      0.3p
 
 .control
 set num_threads=1
-save vdd#branch l.xdut.xlna.xls1.lcoil#branch xdut.irep
+save vdd#branch l.xdut.xamp.xlna.xls1.lcoil#branch xdut.xamp.irep
 
 * DC solution at the full supply
 op
-let pair_dc_ma = l.xdut.xlna.xls1.lcoil#branch * 1000
-let irep_dc_v = v(xdut.irep)
+let pair_dc_ma = l.xdut.xamp.xlna.xls1.lcoil#branch * 1000
+let irep_dc_v = v(xdut.xamp.irep)
 echo pair_dc_ma = $&pair_dc_ma
 set pair_dc = $&pair_dc_ma
 set irep_dc = $&irep_dc_v
@@ -85,12 +85,12 @@ end
 
 * bias settling in the 10 us ramp, time from its start to 1 percent of the
 * DC solution
-let pair_error = abs(l.xdut.xlna.xls1.lcoil#branch * 1000 / $pair_dc - 1)
+let pair_error = abs(l.xdut.xamp.xlna.xls1.lcoil#branch * 1000 / $pair_dc - 1)
 let settle = -1
 meas tran settle when pair_error=0.01 cross=LAST
 let last = length(pair_error) - 1
-let pair_end_ma = l.xdut.xlna.xls1.lcoil#branch[last] * 1000
-let irep_end_error_mv = (v(xdut.irep)[last] - $irep_dc) * 1000
+let pair_end_ma = l.xdut.xamp.xlna.xls1.lcoil#branch[last] * 1000
+let irep_end_error_mv = (v(xdut.xamp.irep)[last] - $irep_dc) * 1000
 let settle_us = settle * 1e6
 if settle > 0
   echo settle_us = $&settle_us

@@ -6,8 +6,8 @@ import pytest
 
 from ugaro import contributions
 
-PAIR = "onoise.m.xdut.xlna.xpair.xm1.msky130_fd_pr__nfet_01v8"
-BALUN = "onoise_r.xdut.xbal.rprim"
+PAIR = "onoise.m.xdut.xamp.xlna.xpair.xm1.msky130_fd_pr__nfet_01v8"
+BALUN = "onoise_r.xdut.xin.xbal.rprim"
 
 
 def write_raw(path, vectors):
@@ -59,8 +59,8 @@ def test_garbled_file_fails(tmp_path):
 
 def test_gate_resistor_has_a_group_of_its_own(tmp_path):
     vectors = network(2e-17, 1e-17, 1e-17)
-    vectors["onoise_r.xdut.xlna.rg1"] = vectors.pop(BALUN)
-    vectors["onoise_r.xdut.xlna.rg1_thermal"] = vectors.pop(BALUN + "_thermal")
+    vectors["onoise_r.xdut.xamp.xlna.rg1"] = vectors.pop(BALUN)
+    vectors["onoise_r.xdut.xamp.xlna.rg1_thermal"] = vectors.pop(BALUN + "_thermal")
     write_raw(tmp_path / "n.raw", vectors)
     shares, _ = contributions.group(contributions.read_raw(tmp_path / "n.raw"))
     assert shares["pair gate resistance"] == pytest.approx(25.0)

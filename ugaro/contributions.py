@@ -23,18 +23,18 @@ from . import BAND, measure
 # first match wins
 GROUPS = [
     ("source, 50 ohm at 290 K", r"^onoise_rsrc$"),
-    ("pad ESD", r"\.xdut\.xesd\."),
-    ("Dicke switches, C_ant and wiring", r"\.xdut\.(xsw\.|rw_p[12]$)"),
-    ("reference end: R_ref, trim", r"\.xdut\.xtrim\."),
-    ("balun windings", r"\.xdut\.xbal\."),
-    ("pair gate resistance", r"\.xdut\.xlna\.rg[12]$"),
-    ("input pair M1, M2", r"\.xdut\.xlna\.xpair\."),
-    ("source coils", r"\.xdut\.xlna\.xls[12]\."),
-    ("mid-node coil", r"\.xdut\.xlna\.xlmid\."),
-    ("cascodes M3, M4", r"\.xdut\.xlna\.xcasc\.xm[34]\."),
-    ("replica and centre tap", r"\.xdut\.xlna\.xcasc\.x(mrep|mrc|rct)"),
-    ("load coils", r"\.xdut\.xlna\.xld[12]\."),
-    ("buffer and bias", r"\.xdut\.xbuf\."),
+    ("pad ESD", r"\.xdut\.xin\.xesd\."),
+    ("Dicke switches, C_ant and wiring", r"\.xdut\.xin\.(xsw\.|rw_p[12]$)"),
+    ("reference end: R_ref, trim", r"\.xdut\.xin\.xtrim\."),
+    ("balun windings", r"\.xdut\.xin\.xbal\."),
+    ("pair gate resistance", r"\.xdut\.xamp\.xlna\.rg[12]$"),
+    ("input pair M1, M2", r"\.xdut\.xamp\.xlna\.xpair\."),
+    ("source coils", r"\.xdut\.xamp\.xlna\.xls[12]\."),
+    ("mid-node coil", r"\.xdut\.xamp\.xlna\.xlmid\."),
+    ("cascodes M3, M4", r"\.xdut\.xamp\.xlna\.xcasc\.xm[34]\."),
+    ("replica and centre tap", r"\.xdut\.xamp\.xlna\.xcasc\.x(mrep|mrc|rct)"),
+    ("load coils", r"\.xdut\.xamp\.xlna\.xld[12]\."),
+    ("buffer and bias", r"\.xdut\.xamp\.xbuf\."),
 ]
 
 

@@ -1,0 +1,145 @@
+// =============================================================================
+// ugaro.va    Ugaro macro model: Dicke-switched input and LNA
+// =============================================================================
+// A small-signal macro model of the macro, for AC and noise analyses. Every
+// parameter comes from benches of the two blocks at one corner (python -m
+// ugaro.modelbench), never from the whole macro:
+//
+//   pad        Z_pad = r + 1 / (g + j(w c - 1/(w l))), one set for each
+//              Dicke state: a series resistance ahead of a parallel tank
+//   input      v_sec = a_in / (1 + j q_in (f/f_in - f_in/f)) v_pad, each state
+//   amplifier  v_oc  = a_amp / (1 + j q_amp (f/f_amp - f_amp/f)) v_sec,
+//              behind r_out (differential) at the outputs
+//   noise      antenna state: T_ant, the noise temperature at a 50 ohm source
+//              reference state: the reference end seen as a matched load at
+//              T_ref = (T_die + T_ant) 10^(imb / 10), presented to the
+//              antenna-state input network (node rep)
+//   imbalance  imb = imb0 + imb1 x + imb2 x^2 + imb3 x^3, x = code - 8,
+//              plus the mismatch offsets times their sensitivities
+//
+// The magnitudes of the input and amplifier transfers are fitted; their
+// phases are those of the resonant forms above. The pad reflection in the
+// reference state leaks the antenna's noise through a_in_ref, as in the
+// circuit. OpenVAF compiles continuous-time models only, which is all that
+// this model needs.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3);
+    inout pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3;
+    electrical pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3;
+    // internal states: the pad's tank node and inductor current, the
+    // reference replica of the antenna-state pad, and the three resonators
+    electrical pt, ip, rep, rept, irp, sa, isa, sr, isr, am, iam;
+
+    // pad impedance, antenna (M_ref on) and reference (M_ant on) states
+    parameter real r_ant = 10.0   from (0:inf);
+    parameter real r_ref = 1.0    from (0:inf);
+    parameter real g_ant = 0.02   from (0:inf);
+    parameter real c_ant = 1e-12  from (0:inf);
+    parameter real l_ant = 10e-9  from (0:inf);
+    parameter real g_ref = 0.5    from (0:inf);
+    parameter real c_ref = 1e-12  from (0:inf);
+    parameter real l_ref = 10e-9  from (0:inf);
+    // pad to balun secondary, loaded by the amplifier
+    parameter real a_in_ant = 1.0   from (0:inf);
+    parameter real f_in_ant = 1.4e9 from (0:inf);
+    parameter real q_in_ant = 1.0   from (0:inf);
+    parameter real a_in_ref = 1.0   from (0:inf);
+    parameter real f_in_ref = 1.4e9 from (0:inf);
+    parameter real q_in_ref = 1.0   from (0:inf);
+    // amplifier: secondary to the open-circuit output
+    parameter real a_amp = 10.0  from (0:inf);
+    parameter real f_amp = 1.6e9 from (0:inf);
+    parameter real q_amp = 1.0   from (0:inf);
+    parameter real r_out = 20.0  from (0:inf);
+    parameter real vocm  = 0.9;
+    // supply and bias pins at their operating point
+    parameter real idd     = 10e-3 from [0:inf);
+    parameter real r_ibias = 8e3   from (0:inf);
+    // noise: antenna state at a 50 ohm source, reference imbalance (dB)
+    parameter real rs    = 50.0  from (0:inf);
+    parameter real t_ant = 100.0 from [0:inf);
+    parameter real imb0  = 0.0;
+    parameter real imb1  = 0.0;
+    parameter real imb2  = 0.0;
+    parameter real imb3  = 0.0;
+    // mismatch sensitivities (dB per fF, dB per unit relative change)
+    parameter real s_cap  = 0.0;
+    parameter real s_cant = 0.0;
+    parameter real s_rref = 0.0;
+    // mismatch offsets of one die: trim bits and C_base (fF), C_ant (fF),
+    // R_ref (relative)
+    parameter real dc0 = 0.0;
+    parameter real dc1 = 0.0;
+    parameter real dc2 = 0.0;
+    parameter real dc3 = 0.0;
+    parameter real dcbase = 0.0;
+    parameter real dcant  = 0.0;
+    parameter real drref  = 0.0;
+
+    real half, ant, ref, b0, b1, b2, b3, code, x, imb, t_ref;
+    real w_in, w_ra, w_rr, w_am;
+    real ca, la, cr, lr, cam, lam, r_pad, g_pad, c_pad, l_pad;
+
+    analog begin
+        // control pins against half the supply
+        half = V(vdd, vss) / 2;
+        ref  = V(dicke, vss) > half ? 1.0 : 0.0;
+        ant  = 1.0 - ref;
+        b0 = V(trim0, vss) > half ? 1.0 : 0.0;
+        b1 = V(trim1, vss) > half ? 1.0 : 0.0;
+        b2 = V(trim2, vss) > half ? 1.0 : 0.0;
+        b3 = V(trim3, vss) > half ? 1.0 : 0.0;
+        code = b0 + 2*b1 + 4*b2 + 8*b3;
+
+        // imbalance of the reference state against the trim code
+        x   = code - 8;
+        imb = imb0 + imb1*x + imb2*x*x + imb3*x*x*x
+            + s_cap*(b0*dc0 + b1*dc1 + b2*dc2 + b3*dc3 + dcbase)
+            + s_cant*dcant + s_rref*drref;
+        t_ref = ($temperature + t_ant) * pow(10.0, imb/10.0);
+
+        // pad: the state's series resistance and tank (V(ip) is the
+        // inductor current)
+        r_pad = ant*r_ant + ref*r_ref;
+        g_pad = ant*g_ant + ref*g_ref;
+        c_pad = ant*c_ant + ref*c_ref;
+        l_pad = ant*l_ant + ref*l_ref;
+        I(pad, pt) <+ V(pad, pt)/r_pad;
+        I(pt, vss) <+ g_pad*V(pt, vss) + ddt(c_pad*V(pt, vss)) + V(ip);
+        I(ip) <+ ddt(l_pad*V(ip)) - V(pt, vss);
+        I(pad, vss) <+ white_noise(ant*4*`P_K*t_ant/rs, "t_ant");
+
+        // reference replica: the antenna-state pad with a matched load at T_ref
+        I(rep) <+ V(rep)/rs;
+        I(rep, rept) <+ V(rep, rept)/r_ant;
+        I(rept) <+ g_ant*V(rept) + ddt(c_ant*V(rept)) + V(irp);
+        I(irp) <+ ddt(l_ant*V(irp)) - V(rept);
+        I(rep) <+ white_noise(ref*4*`P_K*t_ref/rs, "t_ref");
+
+        // resonators: unit conductance, C = q/w0 and L = 1/(q w0)
+        w_ra = 2*`M_PI*f_in_ant;
+        ca = q_in_ant/w_ra;  la = 1/(q_in_ant*w_ra);
+        I(sa) <+ V(sa) + ddt(ca*V(sa)) + V(isa) - a_in_ant*(ant*V(pad, vss) + ref*V(rep));
+        I(isa) <+ ddt(la*V(isa)) - V(sa);
+
+        w_rr = 2*`M_PI*f_in_ref;
+        cr = q_in_ref/w_rr;  lr = 1/(q_in_ref*w_rr);
+        I(sr) <+ V(sr) + ddt(cr*V(sr)) + V(isr) - ref*a_in_ref*V(pad, vss);
+        I(isr) <+ ddt(lr*V(isr)) - V(sr);
+
+        w_am = 2*`M_PI*f_amp;
+        cam = q_amp/w_am;  lam = 1/(q_amp*w_am);
+        I(am) <+ V(am) + ddt(cam*V(am)) + V(iam) - a_amp*(V(sa) + V(sr));
+        I(iam) <+ ddt(lam*V(iam)) - V(am);
+
+        // outputs: the open-circuit voltage behind r_out/2 on each side
+        I(outp, vss) <+ (V(outp, vss) - vocm - V(am)/2) / (r_out/2);
+        I(outn, vss) <+ (V(outn, vss) - vocm + V(am)/2) / (r_out/2);
+
+        // supply current and the bias pin's operating point
+        I(vdd, vss)   <+ idd;
+        I(ibias, vss) <+ V(ibias, vss) / r_ibias;
+    end
+endmodule

@@ -1,0 +1,239 @@
+# =============================================================================
+# test_model.py    Fits and composition behind the macro model
+# =============================================================================
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ugaro import model, modelbench
+
+FREQ = np.linspace(1.3e9, 1.5e9, 21)
+OMEGA = 2 * math.pi * FREQ
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+CASES = Path(__file__).parent / "cases"
+
+
+# -----------------------------------------------------------------------------
+# Resonance, tank and pad fits
+# -----------------------------------------------------------------------------
+def test_resonance_fit_known_answer():
+    a, f0, q = model.fit_resonance(FREQ, np.abs(model.resonance(FREQ, 12.0, 1.65e9, 3.2)))
+    assert a == pytest.approx(12.0, rel=1e-9)
+    assert f0 == pytest.approx(1.65e9, rel=1e-9)
+    assert q == pytest.approx(3.2, rel=1e-9)
+
+
+def test_resonance_fit_scales_with_gain():
+    magnitude = np.abs(model.resonance(FREQ, 5.0, 1.4e9, 1.5))
+    a, f0, q = model.fit_resonance(FREQ, 2 * magnitude)
+    assert a == pytest.approx(10.0, rel=1e-9)
+    assert (f0, q) == pytest.approx((1.4e9, 1.5), rel=1e-9)
+
+
+@pytest.mark.parametrize("magnitude", [np.full(21, np.nan), np.zeros(21), np.ones(3)])
+def test_resonance_fit_refuses_bad_input(magnitude):
+    with pytest.raises(ValueError):
+        model.fit_resonance(FREQ[:len(magnitude)], magnitude)
+
+
+def test_resonance_fit_refuses_a_dip():
+    # a notch has 1/|H|^2 falling on both sides, which no resonance gives
+    dip = 1.0 / np.abs(model.resonance(FREQ, 1.0, 1.4e9, 10.0))
+    with pytest.raises(ValueError):
+        model.fit_resonance(FREQ, dip)
+
+
+def test_tank_fit_known_answer():
+    g, c, l = model.fit_tank(FREQ, model.tank(FREQ, 0.02, 1.1e-12, 12e-9))
+    assert (g, c, l) == pytest.approx((0.02, 1.1e-12, 12e-9), rel=1e-9)
+
+
+def test_tank_fit_refuses_negative_conductance():
+    with pytest.raises(ValueError):
+        model.fit_tank(FREQ, model.tank(FREQ, -0.02, 1.1e-12, 12e-9))
+
+
+def test_pad_fit_known_answer():
+    z = model.pad(FREQ, 25.0, 0.017, 9.3e-12, 1.8e-9)
+    r, g, c, l = model.fit_pad(FREQ, z, steps=4000)
+    assert np.max(np.abs(model.pad(FREQ, r, g, c, l) / z - 1)) < 1e-3
+    assert r == pytest.approx(25.0, rel=0.02)
+
+
+def test_pad_fit_refuses_negative_resistance():
+    with pytest.raises(ValueError):
+        model.fit_pad(FREQ, -model.pad(FREQ, 25.0, 0.017, 9.3e-12, 1.8e-9))
+
+
+def test_cubic_known_answer():
+    codes = np.arange(16)
+    values = 0.01 - 0.014 * (codes - 8) + 2e-4 * (codes - 8) ** 2 - 1e-5 * (codes - 8) ** 3
+    assert model.fit_cubic(codes, values) == pytest.approx((0.01, -0.014, 2e-4, -1e-5), abs=1e-12)
+
+
+# -----------------------------------------------------------------------------
+# Noise parameters
+# -----------------------------------------------------------------------------
+SOURCES = np.array([0.002, 100.0, 1j * OMEGA[10] * 10e-9, 1 / (1j * OMEGA[10] * 1.2e-12)])
+
+
+def referred_noise(s_e, s_i, rho):
+    return np.array([[model.amplifier_noise(s_e, s_i, rho, np.array([z]))[0]] for z in SOURCES])
+
+
+def test_noise_parameters_known_answer():
+    s_e, s_i, rho = 4e-19, 2.5e-23, (1.5 - 2.0j) * 1e-21
+    found = model.noise_parameters(SOURCES, referred_noise(s_e, s_i, rho))
+    assert found[0][0] == pytest.approx(s_e, rel=1e-9)
+    assert found[1][0] == pytest.approx(s_i, rel=1e-9)
+    assert found[2][0] == pytest.approx(rho, rel=1e-9)
+
+
+def test_noise_parameters_see_the_sign_of_the_correlation():
+    s_e, s_i, rho = 4e-19, 2.5e-23, (1.5 - 2.0j) * 1e-21
+    found = model.noise_parameters(SOURCES, referred_noise(s_e, s_i, -rho))
+    assert found[2][0] == pytest.approx(-rho, rel=1e-9)
+    assert abs(found[2][0] - rho) > abs(rho)
+
+
+def test_noise_parameters_refuse_one_source_four_times():
+    with pytest.raises(ValueError):
+        model.noise_parameters(np.full(4, 50.0 + 0j), np.full((4, 1), 1e-18))
+
+
+def test_noise_parameters_refuse_three_runs():
+    with pytest.raises(ValueError):
+        model.noise_parameters(SOURCES[:3], np.full((3, 1), 1e-18))
+
+
+def test_noise_parameters_refuse_impossible_correlation():
+    # |rho|^2 above S_e S_i: more than fully correlated
+    with pytest.raises(ValueError):
+        model.noise_parameters(SOURCES, referred_noise(4e-19, 2.5e-23, 5e-21))
+
+
+# -----------------------------------------------------------------------------
+# Two-port composition
+# -----------------------------------------------------------------------------
+def test_load_input_matches_a_resistor_network():
+    # pad to ground through r2, pad to the secondary through r1, 50 ohm source
+    rs, r1, r2, z_load = 50.0, 30.0, 200.0, 80.0 - 40.0j
+    ones = np.ones(3)
+    p = t = r2 / (r2 + rs) * ones
+    z_th = (r1 + r2 * rs / (r2 + rs)) * ones
+    r = r2 * rs / (r2 + rs) * ones
+    v_sec, v_pad = model.load_input(t, z_th, p, r, z_load * ones)
+
+    shunt = 1 / (1 / r2 + 1 / (r1 + z_load))
+    expected_pad = shunt / (rs + shunt)
+    assert v_pad == pytest.approx(expected_pad * ones, rel=1e-12)
+    assert v_sec == pytest.approx(expected_pad * z_load / (r1 + z_load) * ones, rel=1e-12)
+    assert model.pad_impedance(v_pad, rs) == pytest.approx(shunt * ones, rel=1e-12)
+
+
+def test_load_input_refuses_mismatched_lengths():
+    with pytest.raises(ValueError):
+        model.load_input(np.ones(3), np.ones(3), np.ones(3), np.ones(2), np.ones(3))
+
+
+def test_open_circuit_gain_known_answer():
+    h_oc, z_out = 30.0 * np.exp(0.3j) * np.ones(5), (80.0 - 3.0j) * np.ones(5)
+    y_load = 1j * OMEGA[:5] * 0.15e-12
+    measured_h = h_oc / (1 + z_out * y_load)
+    measured_z = 1 / (1 / z_out + y_load)
+    found_h, found_z = model.open_circuit_gain(measured_h, measured_z, y_load)
+    assert found_h == pytest.approx(h_oc, rel=1e-12)
+    assert found_z == pytest.approx(z_out, rel=1e-12)
+
+
+# -----------------------------------------------------------------------------
+# Mismatch from the kit and the drawn devices
+# -----------------------------------------------------------------------------
+
+
+def test_mim_sigma_from_the_kit():
+    # 2.8 percent um over 6.2 um, of 2.0 fF/um2 x 38.44 um2 + 0.19 fF/um x 24.8 um
+    assert model.mim_sigma_f(PDK_ROOT, 6.2, 6.2) == pytest.approx(0.028 / 6.2 * 81.592e-15, rel=1e-6)
+
+
+def test_resistor_leg_from_the_kit():
+    ohms, sigma = model.res_leg(PDK_ROOT, "sky130_fd_pr__res_high_po_5p73", 2.24)
+    body = 56.46 * 2.24
+    assert ohms == pytest.approx(body + 68.05, rel=1e-9)
+    assert sigma == pytest.approx(math.hypot(0.037 / math.sqrt(5.73 * 2.24) * body, 0.01 * 68.05), rel=1e-9)
+
+
+def test_kit_coefficients_missing_kit_fails(tmp_path):
+    with pytest.raises(ValueError):
+        model.mim_sigma_f(tmp_path / "nokit", 6.2, 6.2)
+
+
+def test_kit_number_missing_parameter_fails():
+    with pytest.raises(ValueError):
+        model.kit_number("+ rsheet = 56.46\n", "rcon", "text")
+
+
+def test_trim_devices_from_a_netlist():
+    devices = model.trim_devices((CASES / "model_cells.spice").read_text())
+    assert [len(units) for units in devices["bits"]] == [1, 2, 4, 8]
+    assert devices["base"] == (4.0, 4.0)
+    assert devices["legs"] == [("sky130_fd_pr__res_high_po_5p73", 2.24)] * 4
+    assert devices["cant"] == (18.5, 18.5)
+
+
+def test_trim_devices_missing_unit_fails():
+    text = (CASES / "model_cells.spice").read_text().replace("X23 t3 p2", "X23 vss vss")
+    with pytest.raises(ValueError):
+        model.trim_devices(text)
+
+
+def test_parallel_legs_average():
+    devices = model.trim_devices((CASES / "model_cells.spice").read_text())
+    sigmas = model.mismatch_sigmas(PDK_ROOT, devices)
+    ohms, sigma = model.res_leg(PDK_ROOT, "sky130_fd_pr__res_high_po_5p73", 2.24)
+    assert sigmas["drref"] == pytest.approx(sigma / ohms / 2, rel=1e-9)
+    assert sigmas["rref_ohms"] == pytest.approx(ohms / 4, rel=1e-9)
+    assert sigmas["dc3"] == pytest.approx(math.sqrt(8) * sigmas["dc0"], rel=1e-9)
+
+
+def test_draws_are_seeded_and_scaled():
+    sigmas = {"dc0": 0.4, "dc1": 0.5, "dc2": 0.7, "dc3": 1.0, "dcbase": 0.25, "dcant": 1.0, "drref": 0.004}
+    first = model.draw(sigmas, 4000, 7)
+    assert first[:3] == model.draw(sigmas, 3, 7)
+    assert first[0] != model.draw(sigmas, 1, 8)[0]
+    for name, sigma in sigmas.items():
+        assert np.std([die[name] for die in first]) == pytest.approx(sigma, rel=0.05)
+
+
+def test_draw_refuses_no_dice():
+    with pytest.raises(ValueError):
+        model.draw({}, 0, 7)
+
+
+# -----------------------------------------------------------------------------
+# Bench output parsing
+# -----------------------------------------------------------------------------
+def test_printed_needs_exactly_one_value():
+    assert modelbench.printed("op_idd_tester = 1.25e-02\n", "op_idd_tester") == pytest.approx(0.0125)
+    with pytest.raises(RuntimeError):
+        modelbench.printed("nothing here\n", "op_idd_tester")
+    with pytest.raises(RuntimeError):
+        modelbench.printed("x = 1\nx = 2\n", "x")
+
+
+def test_noise_totals_count_and_sign():
+    assert modelbench.read_totals("onoise_total = 1e-9\nonoise_total = 2e-9\n", 2) == [1e-9, 2e-9]
+    with pytest.raises(RuntimeError):
+        modelbench.read_totals("onoise_total = 1e-9\n", 2)
+    with pytest.raises(RuntimeError):
+        modelbench.read_totals("onoise_total = 0.0\n", 1)
+
+
+def test_source_impedances_are_distinct():
+    impedances = [modelbench.source_impedance(FREQ[10], r, l, c) for _, r, l, c in modelbench.SOURCES]
+    assert abs(impedances[0]) < 0.01
+    assert impedances[1] == pytest.approx(100.0, rel=1e-3)
+    assert impedances[2].imag > 50 and impedances[3].imag < -50

@@ -1,0 +1,426 @@
+# =============================================================================
+# model.py    Macro model parameters from the block benches
+# =============================================================================
+"""Fits and two-port composition behind the Verilog-A macro model.
+
+The macro is two blocks in cascade: ugaro_input (pad to the balun secondary)
+and ugaro_amp (secondary to the outputs). Each is simulated alone
+(ugaro.modelbench), and this module turns those runs into the parameters of
+model/ugaro.va:
+
+* The input block is described at its secondary by its Thevenin equivalent
+  with the 50 ohm source attached: open-circuit transfer T = v_sec / E,
+  impedance Z_th, and the pad's response P (run a, EMF E = 1) and R (run b,
+  1 A into the secondary). Loading the secondary with the amplifier's input
+  impedance Z_L gives, by superposition,
+
+      v_sec / E = T / (1 + Z_th / Z_L)
+      v_pad / E = P - R (v_sec / E) / Z_L
+
+* The amplifier is described by its gain H_v from an EMF of zero source
+  impedance, its input impedance Z_L and its noise parameters: a series
+  voltage e_n and shunt current i_n at its input, with
+  S(Z) = S_e + S_i |Z|^2 + 2 Re(Z rho), rho = <i_n e_n*>. Four source
+  impedances give the four real unknowns at each frequency.
+
+* The macro's gain from the source EMF is then 2 |v_sec / E| |H_v|, and the
+  output noise in either state is |H_v Z_L / (Z_L + Z_th)|^2 times the
+  secondary's open-circuit noise plus S(Z_th).
+
+Every function raises ValueError on input that no circuit produces (empty,
+NaN, mismatched lengths, a fit with no physical answer).
+"""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+BOLTZMANN = measure.BOLTZMANN
+T0 = 290.0
+
+
+def _complex(name, values):
+    return measure._array(name, values, allow_complex=True)
+
+
+def _real(name, values):
+    return measure._array(name, values)
+
+
+def _lengths(**arrays):
+    sizes = {name: len(array) for name, array in arrays.items()}
+    if len(set(sizes.values())) != 1:
+        raise ValueError(f"arrays differ in length: {sizes}")
+
+
+# =============================================================================
+# Fits
+# =============================================================================
+def fit_resonance(freq, magnitude, tolerance=0.05):
+    """Fit |H| = a / sqrt(1 + q^2 (f/f0 - f0/f)^2); return (a, f0, q).
+
+    1/|H|^2 = c0 + c1 f^2 + c2 / f^2 is linear in its coefficients, with
+    c1 = q^2 / (a f0)^2, c2 = q^2 f0^2 / a^2 and c0 = (1 - 2 q^2) / a^2.
+    A response that is almost flat over the points can give c1 or c2 a
+    small negative value; that coefficient is then held at a millionth of
+    c0 (a resonance far outside the points) and the other two are fitted.
+    A fit that misses any point by more than ``tolerance`` (relative) fails.
+    """
+    freq = _real("freq", freq)
+    magnitude = measure._positive("magnitude", _real("magnitude", magnitude))
+    _lengths(freq=freq, magnitude=magnitude)
+    if len(freq) < 4:
+        raise ValueError("a resonance fit needs at least four points")
+    if np.any(freq <= 0):
+        raise ValueError("freq holds zero or negative frequencies")
+    scale = float(np.mean(freq))
+    x = freq / scale
+    target = 1.0 / magnitude**2
+    basis = np.column_stack([np.ones_like(x), x**2, 1.0 / x**2])
+
+    candidates = []
+    coefficients, *_ = np.linalg.lstsq(basis, target, rcond=None)
+    if coefficients[1] > 0 and coefficients[2] > 0:
+        candidates.append(coefficients)
+    else:
+        floor = 1e-6 * abs(float(np.mean(target)))
+        for held in (1, 2):
+            free = [column for column in range(3) if column != held]
+            reduced, *_ = np.linalg.lstsq(basis[:, free], target - floor * basis[:, held], rcond=None)
+            trial = np.empty(3)
+            trial[free] = reduced
+            trial[held] = floor
+            if trial[1] > 0 and trial[2] > 0:
+                candidates.append(trial)
+    fits = []
+    for c0, c1, c2 in candidates:
+        inverse_a2 = c0 + 2.0 * math.sqrt(c1 * c2)
+        if inverse_a2 <= 0:
+            continue
+        a = 1.0 / math.sqrt(inverse_a2)
+        f0 = scale * (c2 / c1) ** 0.25
+        q = math.sqrt(math.sqrt(c1 * c2)) * a
+        error = float(np.max(np.abs(np.abs(resonance(freq, a, f0, q)) / magnitude - 1.0)))
+        fits.append((error, a, f0, q))
+    if not fits or min(fits)[0] > tolerance:
+        raise ValueError(f"|H| over {freq[0]:g} to {freq[-1]:g} Hz fits no resonance "
+                         f"within {tolerance:.0%}")
+    return min(fits)[1:]
+
+
+def resonance(freq, a, f0, q):
+    """a / (1 + j q (f/f0 - f0/f)), the model's resonant transfer."""
+    freq = _real("freq", freq)
+    return a / (1.0 + 1j * q * (freq / f0 - f0 / freq))
+
+
+def fit_tank(freq, admittance):
+    """Fit Y = g + j(w c - 1/(w l)); return (g, c, l).
+
+    g is the mean real part; c and 1/l come from a least-squares fit of the
+    imaginary part. An admittance with no inductive part returns l = inf.
+    """
+    freq = _real("freq", freq)
+    admittance = _complex("admittance", admittance)
+    _lengths(freq=freq, admittance=admittance)
+    if len(freq) < 3:
+        raise ValueError("a tank fit needs at least three points")
+    omega = 2.0 * math.pi * freq
+    g = float(np.mean(admittance.real))
+    if g <= 0:
+        raise ValueError(f"admittance has a mean real part of {g:.3g} S, which no passive pad has")
+    centre = float(np.mean(omega))
+    basis = np.column_stack([omega / centre, -centre / omega])
+    (c, inverse_l), *_ = np.linalg.lstsq(basis, admittance.imag, rcond=None)
+    c, inverse_l = c / centre, inverse_l * centre
+    if c <= 0:
+        raise ValueError(f"tank fit gives a capacitance of {c:.3g} F")
+    return g, float(c), (1.0 / inverse_l if inverse_l > 0 else math.inf)
+
+
+def fit_pad(freq, impedance, steps=2000):
+    """Fit Z = r + 1 / (g + j(w c - 1/(w l))); return (r, g, c, l).
+
+    A series resistance ahead of a parallel tank: the pad's capacitance and
+    winding with the amplifier seen through the balun. For each r on a grid
+    from 1 mohm to the least real part of Z the tank is fitted by fit_tank,
+    and the r of least largest relative error is kept.
+    """
+    freq = _real("freq", freq)
+    impedance = _complex("impedance", impedance)
+    _lengths(freq=freq, impedance=impedance)
+    top = float(np.min(impedance.real))
+    if top <= 0:
+        raise ValueError("pad impedance has no positive real part at some point")
+    best = None
+    for r in np.linspace(1e-3, top, steps, endpoint=False):
+        try:
+            g, c, l = fit_tank(freq, 1.0 / (impedance - r))
+        except ValueError:
+            continue
+        error = float(np.max(np.abs(pad(freq, r, g, c, l) / impedance - 1.0)))
+        if best is None or error < best[0]:
+            best = (error, r, g, c, l)
+    if best is None:
+        raise ValueError("no series resistance leaves a tank with positive elements")
+    return best[1:]
+
+
+def pad(freq, r, g, c, l):
+    """r + 1 / (g + j(w c - 1/(w l))), the model's pad impedance."""
+    return r + 1.0 / tank(freq, g, c, l)
+
+
+def tank(freq, g, c, l):
+    omega = 2.0 * math.pi * _real("freq", freq)
+    return g + 1j * (omega * c - (0.0 if math.isinf(l) else 1.0 / (omega * l)))
+
+
+def fit_cubic(codes, values, centre=8):
+    """Coefficients (c0, c1, c2, c3) of values against x = code - centre."""
+    codes = _real("codes", codes)
+    values = _real("values", values)
+    _lengths(codes=codes, values=values)
+    if len(codes) < 5:
+        raise ValueError("a cubic fit needs at least five codes")
+    x = codes - centre
+    coefficients = np.polyfit(x, values, 3)[::-1]
+    return tuple(float(value) for value in coefficients)
+
+
+def cubic(codes, coefficients, centre=8):
+    x = _real("codes", codes) - centre
+    return sum(value * x**power for power, value in enumerate(coefficients))
+
+
+# =============================================================================
+# Amplifier noise parameters
+# =============================================================================
+def noise_parameters(impedances, referred):
+    """S_e, S_i and rho of an input-referred noise from four source impedances.
+
+    ``impedances`` has shape (4,) or (4, N): the source impedance of each run.
+    ``referred`` has shape (4, N): output noise over |gain from the EMF|^2 in
+    each run, in V^2/Hz. Each point solves
+    S_k = S_e + S_i |Z_k|^2 + 2 Re(rho) Re(Z_k) - 2 Im(rho) Im(Z_k).
+    """
+    referred = measure._array("referred", referred, ndim=(2,))
+    impedances = measure._array("impedances", impedances, ndim=(1, 2), allow_complex=True)
+    if impedances.ndim == 1:
+        impedances = np.repeat(impedances[:, None], referred.shape[1], axis=1)
+    if referred.shape[0] != 4 or impedances.shape != referred.shape:
+        raise ValueError(f"need four runs of equal length, got impedances {impedances.shape} "
+                         f"and noise {referred.shape}")
+    measure._positive("referred", referred)
+    points = referred.shape[1]
+    s_e = np.empty(points)
+    s_i = np.empty(points)
+    rho = np.empty(points, dtype=complex)
+    for point in range(points):
+        z = impedances[:, point]
+        matrix = np.column_stack([np.ones(4), np.abs(z) ** 2, 2 * z.real, -2 * z.imag])
+        if np.linalg.cond(matrix) > 1e12:
+            raise ValueError("the four source impedances do not separate the noise parameters")
+        s_e[point], s_i[point], rho_re, rho_im = np.linalg.solve(matrix, referred[:, point])
+        rho[point] = rho_re + 1j * rho_im
+    if np.any(s_e <= 0) or np.any(s_i <= 0):
+        raise ValueError("noise parameters hold a negative voltage or current PSD")
+    if np.any(np.abs(rho) ** 2 > s_e * s_i * (1 + 1e-6)):
+        raise ValueError("noise parameters are correlated beyond 100 percent")
+    return s_e, s_i, rho
+
+
+def amplifier_noise(s_e, s_i, rho, impedance):
+    """Input-referred noise PSD S(Z) of the amplifier from a source Z."""
+    impedance = _complex("impedance", impedance)
+    return s_e + s_i * np.abs(impedance) ** 2 + 2.0 * (impedance * rho).real
+
+
+# =============================================================================
+# Composition
+# =============================================================================
+def load_input(t, z_th, p, r, z_load):
+    """(v_sec / E, v_pad / E) of the input block with its secondary loaded."""
+    t, z_th, p, r, z_load = (_complex(name, value) for name, value in
+                             (("t", t), ("z_th", z_th), ("p", p), ("r", r), ("z_load", z_load)))
+    _lengths(t=t, z_th=z_th, p=p, r=r, z_load=z_load)
+    v_sec = t / (1.0 + z_th / z_load)
+    v_pad = p - r * v_sec / z_load
+    return v_sec, v_pad
+
+
+def pad_impedance(v_pad, source_ohms):
+    """Impedance into the pad, from v_pad / E behind the source resistance."""
+    v_pad = _complex("v_pad", v_pad)
+    current = (1.0 - v_pad) / source_ohms
+    if np.any(current == 0):
+        raise ValueError("no current flows into the pad")
+    return v_pad / current
+
+
+def open_circuit_gain(h_loaded, z_measured, load_admittance):
+    """(H_oc, Z_out) of an output measured with its load attached.
+
+    ``z_measured`` is the output impedance seen with the load in place;
+    the load is taken out of it, and the open-circuit gain follows from
+    H_oc = H (1 + Z_out Y_load).
+    """
+    h_loaded, z_measured, load_admittance = (_complex(name, value) for name, value in
+                                             (("h_loaded", h_loaded), ("z_measured", z_measured),
+                                              ("load_admittance", load_admittance)))
+    _lengths(h_loaded=h_loaded, z_measured=z_measured, load_admittance=load_admittance)
+    z_out = 1.0 / (1.0 / z_measured - load_admittance)
+    return h_loaded * (1.0 + z_out * load_admittance), z_out
+
+
+def band_noise(freq, psd, band):
+    return measure.band_power(freq, psd, *band)
+
+
+# =============================================================================
+# Kit mismatch coefficients
+# =============================================================================
+_PARAM = r"(?:^|[\s+]){name}\s*=\s*([-+0-9.eE]+)"
+
+
+def kit_number(text, name, where):
+    found = re.search(_PARAM.format(name=re.escape(name)), text, re.M)
+    if not found:
+        raise ValueError(f"{where} holds no parameter {name}")
+    return float(found.group(1))
+
+
+def mim_mismatch(pdk_root):
+    """(relative sigma times sqrt(area in um^2), F/um^2, F/um) of cap_mim_m3_1."""
+    root = Path(pdk_root) / "sky130A"
+    model = root / "libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice"
+    values = root / "libs.tech/combined/rescap/res_typical__cap_typical__lin.spice"
+    text = _read(model)
+    found = re.search(r"AGAUSS\(0,1\.0,1\)\*([0-9.]+)\*([0-9.]+)\*\(carea \+ cperim\)/sqrt\(wc\*lc\*mf\)", text)
+    if not found:
+        raise ValueError(f"{model} holds no mismatch term for czero")
+    pelgrom = float(found.group(1)) * float(found.group(2))
+    typical = _read(values)
+    return pelgrom, kit_number(typical, "camimc", values), kit_number(typical, "cpmimc", values)
+
+
+def mim_sigma_f(pdk_root, width, length):
+    """Standard deviation of one MIM capacitor of width x length um, in F."""
+    pelgrom, area, perimeter = mim_mismatch(pdk_root)
+    capacitance = area * width * length + perimeter * 2 * (width + length)
+    return pelgrom / math.sqrt(width * length) * capacitance
+
+
+def res_leg(pdk_root, cell, length):
+    """(ohms, sigma in ohms) of one fixed-width high-resistance poly leg."""
+    path = Path(pdk_root) / "sky130A/libs.ref/sky130_fd_pr/spice" / f"{cell}.model.spice"
+    text = _read(path)
+    width = kit_number(text, "w", path)
+    body = kit_number(text, "rsheet", path) * length
+    end = kit_number(text, "rcon", path)
+    body_sigma = kit_number(text, "body_pelgrom", path) / math.sqrt(width * length) * body
+    end_sigma = kit_number(text, "rend_mm", path) * end
+    return body + end, math.hypot(body_sigma, end_sigma)
+
+
+def _read(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error.strerror or error}") from None
+
+
+# =============================================================================
+# Drawn devices that set the imbalance
+# =============================================================================
+def subckt(text, name):
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends", text)
+    if not found:
+        raise ValueError(f"netlist holds no .subckt {name}")
+    return found.group(0)
+
+
+def _geometry(line):
+    values = dict((key.lower(), float(value)) for key, value in
+                  re.findall(r"(?i)\b(w|l)=([0-9.eE+-]+)", line))
+    if "w" not in values or "l" not in values:
+        raise ValueError(f"device line has no w and l: {line.strip()!r}")
+    return values["w"], values["l"]
+
+
+def _copies(line):
+    found = re.search(r"(?i)\bm=([0-9]+)\b", line)
+    return int(found.group(1)) if found else 1
+
+
+def trim_devices(netlist_text):
+    """Drawn devices of ref_trim and dicke_sw that the mismatch run varies.
+
+    Returns {"bits": [(w, l) lists for trim0..3], "base": (w, l),
+    "legs": [(cell, l)], "cant": (w, l)}.
+    """
+    trim = subckt(netlist_text, "ref_trim")
+    bits = [[] for _ in range(4)]
+    base = []
+    legs = []
+    for line in trim.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        cell = next((field for field in fields if field.startswith("sky130_fd_pr__")), "")
+        nodes = [field.lower() for field in fields[1:fields.index(cell)]] if cell else []
+        if cell == "sky130_fd_pr__cap_mim_m3_1":
+            found = re.fullmatch(r"t([0-3])", nodes[0])
+            if found and nodes[1] == "p2":
+                bits[int(found.group(1))] += [_geometry(line)] * _copies(line)
+            elif sorted(nodes) == ["p2", "vss"]:
+                base += [_geometry(line)] * _copies(line)
+        elif cell.startswith("sky130_fd_pr__res_high_po") and "p2" in nodes[:2]:
+            length = re.search(r"(?i)\bl=([0-9.eE+-]+)", line)
+            if not length:
+                raise ValueError(f"resistor line has no l: {line.strip()!r}")
+            legs.append((cell, float(length.group(1))))
+    expected = [1, 2, 4, 8]
+    if [len(units) for units in bits] != expected:
+        raise ValueError(f"ref_trim holds {[len(units) for units in bits]} units per bit, "
+                         f"expected {expected}")
+    if len(base) != 1 or not legs:
+        raise ValueError(f"ref_trim holds {len(base)} C_base and {len(legs)} R_ref legs")
+
+    switch = subckt(netlist_text, "dicke_sw")
+    cant = [_geometry(line) for line in switch.splitlines()
+            if "sky130_fd_pr__cap_mim_m3_1" in line and line.split()[1:3] in (["p1", "vss"], ["vss", "p1"])]
+    if len(cant) != 1:
+        raise ValueError(f"dicke_sw holds {len(cant)} C_ant capacitors")
+    return {"bits": bits, "base": base[0], "legs": legs, "cant": cant[0]}
+
+
+def mismatch_sigmas(pdk_root, devices):
+    """Standard deviations: trim bits, C_base and C_ant in fF, R_ref relative."""
+    bits = [1e15 * math.sqrt(sum(mim_sigma_f(pdk_root, *unit) ** 2 for unit in units))
+            for units in devices["bits"]]
+    base = 1e15 * mim_sigma_f(pdk_root, *devices["base"])
+    cant = 1e15 * mim_sigma_f(pdk_root, *devices["cant"])
+    legs = [res_leg(pdk_root, cell, length) for cell, length in devices["legs"]]
+    # parallel legs: G = sum 1/R_k, dG/G = sum (dR_k / R_k) (G_k / G)
+    conductance = sum(1.0 / ohms for ohms, _ in legs)
+    rref_relative = math.sqrt(sum(((sigma / ohms) * (1.0 / ohms) / conductance) ** 2
+                                  for ohms, sigma in legs))
+    return {"dc0": bits[0], "dc1": bits[1], "dc2": bits[2], "dc3": bits[3],
+            "dcbase": base, "dcant": cant, "drref": rref_relative,
+            "rref_ohms": 1.0 / conductance}
+
+
+def draw(sigmas, count, seed):
+    """``count`` dice of mismatch offsets, each a dict, from a fixed seed."""
+    if count < 1:
+        raise ValueError("count must be at least 1")
+    generator = np.random.Generator(np.random.PCG64(seed))
+    names = ["dc0", "dc1", "dc2", "dc3", "dcbase", "dcant", "drref"]
+    values = generator.standard_normal((count, len(names)))
+    return [{name: float(values[die, index] * sigmas[name]) for index, name in enumerate(names)}
+            for die in range(count)]

@@ -1,0 +1,691 @@
+# =============================================================================
+# modelbench.py    Macro model bench: block benches, fit, model against macro
+# =============================================================================
+"""Builds the macro model's parameters at one corner and judges the model.
+
+1. The two blocks of spice/ugaro.spice are simulated alone, at the tester
+   condition (1.80 V, 27 C) and at the corner's supply and temperature:
+   ugaro_amp from a differential EMF on the centre tap through four source
+   impedances (gain, input impedance, noise parameters, output impedance,
+   common-mode input), then ugaro_input with a 50 ohm source at the pad and
+   its secondary open (Thevenin transfer, impedance and noise) in both Dicke
+   states at all 16 codes, with the centre tap held by the amplifier's fitted
+   common-mode input. Three small changes at code 8 give the mismatch
+   sensitivities: 1 fF at the reference end, 1 fF at the pad end, and R_ref
+   lowered by 1 percent.
+2. ugaro.model composes the two by two-port equations and fits the
+   parameters of model/ugaro.va.
+3. The compiled model and the whole macro are simulated on the same points
+   at the corner; gain_err_db is the largest difference of the antenna-state
+   gain over 1.3 to 1.5 GHz.
+4. Yield: 200 dice of mismatch offsets from the kit's coefficients and the
+   drawn devices (fixed seed). Each die's model writes a tester CSV at the
+   tester condition, ugaro.trim picks its code, and the model measures the
+   imbalance at that code at the corner.
+
+Under signoff the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP; by hand the same values are given
+as options.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import BAND, LOAD_OHMS, measure, model, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build/model/ugaro.osdi"
+TESTER = (1.80, 27.0)
+POINTS = 21
+CODES = range(16)
+CENTRE = 8
+SOURCE_OHMS = 50.0
+LOAD_FARADS = 0.3e-12
+DIE_COUNT = 200
+SEED = 7
+YIELD_LIMIT_DB = 0.1
+
+# amplifier source impedances, per side: series R (noiseless), L, and C with
+# a 1 Mohm noiseless DC path across it
+SOURCES = [("short", 1e-3, 1e-15, 1.0),
+           ("resistive", 50.0, 1e-15, 1.0),
+           ("inductive", 1e-3, 5e-9, 1.0),
+           ("capacitive", 1e-3, 1e-15, 2.4e-12)]
+DC_PATH_OHMS = 1e6
+
+# small changes at code 8 for the mismatch sensitivities
+CAP_STEP_F = 1e-15
+RREF_STEP = 0.01
+
+
+# =============================================================================
+# ngspice
+# =============================================================================
+CONTROL = """\
+.control
+set num_threads=1
+set sqrnoise
+set wr_vecnames
+set wr_singlescale
+set numdgt=10
+{body}
+quit
+.endc
+.end
+"""
+
+CONTROLS = """\
+vdd    vdd    0      {vdd}
+ibias  vdd    ibias  100u
+vdk    dk     0      0
+rdk    dk     dicke  100
+vt0    tk0    0      0
+rt0    tk0    trim0  100
+vt1    tk1    0      0
+rt1    tk1    trim1  100
+vt2    tk2    0      0
+rt2    tk2    trim2  100
+vt3    tk3    0      0
+rt3    tk3    trim3  100
+"""
+
+SWEEP = f"lin {POINTS} {BAND[0]:g} {BAND[1]:g}"
+
+
+def run_ngspice(folder, name, text, pattern=None):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    log = Path(folder) / f"{name}.log"
+    with log.open("w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT,
+                              cwd=folder)
+    output = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|"
+                                         r"Timestep too small|singular matrix", output):
+        raise RuntimeError(f"modelbench: ngspice failed on {name}, see {log}")
+    return output
+
+
+def printed(output, name):
+    found = re.findall(rf"(?m)^{re.escape(name)} = ([-+0-9.eE]+)", output)
+    if len(found) != 1:
+        raise RuntimeError(f"modelbench: {name} printed {len(found)} times")
+    return float(found[0])
+
+
+def bits(code, volts):
+    return [volts * ((code >> bit) & 1) for bit in range(4)]
+
+
+def set_controls(code, reference, volts):
+    lines = [f"alter vt{bit} dc = {value:g}" for bit, value in enumerate(bits(code, volts))]
+    lines.append(f"alter vdk dc = {volts if reference else 0:g}")
+    return "\n".join(lines)
+
+
+def condition(volts, celsius):
+    return f"alterparam vdd={volts:g}\nreset\noption temp={celsius:g}"
+
+
+# =============================================================================
+# 1a. Amplifier block
+# =============================================================================
+AMP = """\
+* ugaro_amp block bench, {corner}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/ugaro.spice"
+vdd    vdd    0      {{vdd}}
+ibias  vdd    ibias  100u
+
+* differential EMF on the centre tap, half on each side, through the source
+* impedance: series R (noiseless), L, and C with a noiseless DC path
+vsa    ea     ct     dc 0 ac 0.5
+vsb    eb     ct     dc 0 ac 0.5 180
+rza    ea     ma     1m noisy=0
+lza    ma     na     1f
+cza    na     g1     1
+rda    na     g1     {dc_path} noisy=0
+rzb    eb     mb     1m noisy=0
+lzb    mb     nb     1f
+czb    nb     g2     1
+rdb    nb     g2     {dc_path} noisy=0
+
+xamp   g1 g2 ct outp outn ibias vdd 0         ugaro_amp
+clp    outp   0      {load}
+cln    outn   0      {load}
+
+* test currents into the outputs (differential) and the centre tap
+iout   outn   outp   dc 0 ac 0
+icm    0      ct     dc 0 ac 0
+"""
+
+AMP_PHASE = """\
+{condition}
+op
+let op_idd_{phase} = -i(vdd)
+let op_vibias_{phase} = v(ibias)
+let op_vocm_{phase} = (v(outp) + v(outn)) / 2
+print op_idd_{phase} op_vibias_{phase} op_vocm_{phase}
+"""
+
+AMP_SOURCE = """\
+alter rza = {r:g}
+alter rzb = {r:g}
+alter lza = {l:g}
+alter lzb = {l:g}
+alter cza = {c:g}
+alter czb = {c:g}
+ac {sweep}
+let vout = v(outp) - v(outn)
+let vin = v(g1) - v(g2)
+let iin = -i(vsa)
+wrdata {folder}/{phase}_amp_{source}_ac.txt vout vin iin
+noise v(outp,outn) vsa {sweep}
+setplot previous
+wrdata {folder}/{phase}_amp_{source}_noise.txt onoise_spectrum
+"""
+
+AMP_PORTS = """\
+{short}
+alter vsa acmag = 0
+alter vsb acmag = 0
+alter iout acmag = 1
+ac {sweep}
+let vout = v(outp) - v(outn)
+wrdata {folder}/{phase}_amp_out.txt vout
+alter iout acmag = 0
+alter icm acmag = 1
+ac {sweep}
+let vct = v(ct)
+wrdata {folder}/{phase}_amp_cm.txt vct
+alter icm acmag = 0
+alter vsa acmag = 0.5
+alter vsb acmag = 0.5
+"""
+
+
+def amp_deck(args, folder, phases):
+    body = []
+    for phase, (volts, celsius) in phases.items():
+        body.append(AMP_PHASE.format(condition=condition(volts, celsius), phase=phase))
+        for source, r, l, c in SOURCES:
+            body.append(AMP_SOURCE.format(r=r, l=l, c=c, sweep=SWEEP, folder=folder, phase=phase,
+                                          source=source))
+        _, r, l, c = SOURCES[0]
+        short = "\n".join(f"alter {element} = {value:g}" for element, value in
+                          (("rza", r), ("rzb", r), ("lza", l), ("lzb", l), ("cza", c), ("czb", c)))
+        body.append(AMP_PORTS.format(short=short, sweep=SWEEP, folder=folder, phase=phase))
+    text = AMP.format(corner=args.corner, header=args.header, netlist=args.netlist, root=ROOT,
+                      dc_path=DC_PATH_OHMS, load=LOAD_FARADS)
+    return text + CONTROL.format(body="\n".join(body))
+
+
+def source_impedance(freq, r, l, c):
+    omega = 2 * math.pi * freq
+    return 2 * (r + 1j * omega * l + 1.0 / (1j * omega * c + 1.0 / DC_PATH_OHMS))
+
+
+def read_amp(folder, phase, output):
+    """Amplifier block figures of one phase, from its files."""
+    runs = {}
+    for source, r, l, c in SOURCES:
+        freq, vout, vin, iin = measure.read_wrdata(Path(folder) / f"{phase}_amp_{source}_ac.txt",
+                                                   ["frequency", "vout", "vin", "iin"])
+        noise_freq, onoise = measure.read_wrdata(Path(folder) / f"{phase}_amp_{source}_noise.txt",
+                                                 ["frequency", "onoise_spectrum"])
+        if not np.allclose(freq, noise_freq):
+            raise RuntimeError(f"modelbench: {phase} {source} noise and ac points differ")
+        runs[source] = {"gain": vout, "vin": vin, "iin": iin, "onoise": onoise,
+                        "z": source_impedance(freq, r, l, c)}
+    _, zout_loaded = measure.read_wrdata(Path(folder) / f"{phase}_amp_out.txt", ["frequency", "vout"])
+    _, vct = measure.read_wrdata(Path(folder) / f"{phase}_amp_cm.txt", ["frequency", "vct"])
+
+    short = runs["short"]
+    omega = 2 * math.pi * freq
+    z_load_in = short["vin"] / short["iin"]
+    h_v = short["gain"] / short["vin"]
+    referred = np.array([runs[source]["onoise"] / np.abs(runs[source]["gain"]) ** 2
+                         for source, *_ in SOURCES])
+    impedances = np.array([runs[source]["z"] for source, *_ in SOURCES])
+    s_e, s_i, rho = model.noise_parameters(impedances, referred)
+    # differential load: 0.3 pF on each side, in series across the outputs
+    h_oc, z_out = model.open_circuit_gain(h_v, zout_loaded, 1j * omega * LOAD_FARADS / 2)
+    y_cm = 1.0 / vct
+    g_cm = float(np.mean(y_cm.real))
+    c_cm = float(np.mean(y_cm.imag / omega))
+    return {"freq": freq, "z_in": z_load_in, "h_v": h_v, "h_oc": h_oc, "z_out": z_out,
+            "s_e": s_e, "s_i": s_i, "rho": rho, "g_cm": g_cm, "c_cm": c_cm,
+            "idd": printed(output, f"op_idd_{phase}"),
+            "vibias": printed(output, f"op_vibias_{phase}"),
+            "vocm": printed(output, f"op_vocm_{phase}")}
+
+
+# =============================================================================
+# 1b. Input block
+# =============================================================================
+INPUT = """\
+* ugaro_input block bench, {corner}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/ugaro.spice"
+{controls}
+* 50 ohm source at the pad, noiseless: its share is added from the transfer
+vs     src    0      dc 0 ac 1
+rsrc   src    pad    {source_ohms:g} noisy=0
+
+xa     pad s1 s2 ct dicke trim0 trim1 trim2 trim3 vdd 0 ugaro_input
+
+* centre tap held by the amplifier's common-mode input (set for each phase)
+rcm    ct     0      1meg noisy=0
+ccm    ct     0      1f
+* test current into the secondary, differential
+isec   s2     s1     dc 0 ac 0
+
+* small changes for the mismatch sensitivities, off unless set
+cpr    xa.p2  0      1e-21
+cpa    xa.p1w 0      1e-21
+rpr    xa.p2  0      1e15
+"""
+
+INPUT_PHASE = """\
+{condition}
+alter rcm = {rcm:g}
+alter ccm = {ccm:g}
+"""
+
+INPUT_STEP = """\
+{controls}
+alter vs acmag = 1
+alter isec acmag = 0
+ac {sweep}
+let vsec = v(s1) - v(s2)
+let vpad = v(pad)
+wrdata {stem}_a.txt vpad vsec
+alter vs acmag = 0
+alter isec acmag = 1
+ac {sweep}
+let vsec = v(s1) - v(s2)
+let vpad = v(pad)
+wrdata {stem}_b.txt vpad vsec
+alter vs acmag = 1
+alter isec acmag = 0
+noise v(s1,s2) vs {sweep}
+setplot previous
+wrdata {stem}_n.txt onoise_spectrum
+"""
+
+# (name, element, value when set, value when off)
+CHANGES = [("cap", "cpr", CAP_STEP_F, 1e-21),
+           ("cant", "cpa", CAP_STEP_F, 1e-21),
+           ("rref", "rpr", None, 1e15)]
+
+
+def input_deck(args, folder, phases, amps, rref_ohms):
+    body = []
+    for phase, (volts, celsius) in phases.items():
+        amp = amps[phase]
+        rcm = 1.0 / amp["g_cm"] if amp["g_cm"] > 0 else 1e12
+        body.append(INPUT_PHASE.format(condition=condition(volts, celsius), rcm=rcm,
+                                       ccm=max(amp["c_cm"], 1e-18)))
+        for state in ("antenna", "reference"):
+            for code in CODES:
+                body.append(INPUT_STEP.format(controls=set_controls(code, state == "reference", volts),
+                                              sweep=SWEEP, stem=f"{folder}/{phase}_{state}_{code}"))
+            for name, element, value, off in CHANGES:
+                if value is None:
+                    value = rref_ohms / RREF_STEP
+                body.append(f"alter {element} = {value:g}")
+                body.append(INPUT_STEP.format(controls=set_controls(CENTRE, state == "reference", volts),
+                                              sweep=SWEEP, stem=f"{folder}/{phase}_{state}_{name}"))
+                body.append(f"alter {element} = {off:g}")
+    text = INPUT.format(corner=args.corner, header=args.header, netlist=args.netlist, root=ROOT,
+                        controls=CONTROLS, source_ohms=SOURCE_OHMS)
+    return text + CONTROL.format(body="\n".join(body))
+
+
+def read_input(stem):
+    freq, p, t = measure.read_wrdata(f"{stem}_a.txt", ["frequency", "vpad", "vsec"])
+    freq_b, r, z_th = measure.read_wrdata(f"{stem}_b.txt", ["frequency", "vpad", "vsec"])
+    freq_n, s_net = measure.read_wrdata(f"{stem}_n.txt", ["frequency", "onoise_spectrum"])
+    if not (np.allclose(freq, freq_b) and np.allclose(freq, freq_n)):
+        raise RuntimeError(f"modelbench: {stem} runs have different points")
+    return {"freq": freq, "p": p, "t": t, "r": r, "z_th": z_th, "s_net": s_net}
+
+
+# =============================================================================
+# 2. Composition and parameters
+# =============================================================================
+def compose(block, amp, kelvin):
+    """Loaded transfers and band noises of one state and code."""
+    freq = block["freq"]
+    v_sec, v_pad = model.load_input(block["t"], block["z_th"], block["p"], block["r"], amp["z_in"])
+    gain = amp["h_v"] * amp["z_in"] / (amp["z_in"] + block["z_th"])
+    to_output = np.abs(gain) ** 2
+    s_lna = model.amplifier_noise(amp["s_e"], amp["s_i"], amp["rho"], block["z_th"])
+    s_source = 4 * model.BOLTZMANN * kelvin * SOURCE_OHMS * np.abs(block["t"]) ** 2
+    s_source_t0 = 4 * model.BOLTZMANN * model.T0 * SOURCE_OHMS * np.abs(block["t"]) ** 2
+    own = to_output * (block["s_net"] + s_lna)
+    return {"v_sec": v_sec, "v_pad": v_pad,
+            "z_pad": model.pad_impedance(v_pad, SOURCE_OHMS),
+            "gain_db": 20 * np.log10(2 * np.abs(v_sec * amp["h_v"])),
+            "own": model.band_noise(freq, own, BAND),
+            "source": model.band_noise(freq, to_output * s_source, BAND),
+            "nf_db": 10 * np.log10((own + to_output * s_source_t0) / (to_output * s_source_t0)),
+            "excess": (model.band_noise(freq, own, BAND)
+                        / model.band_noise(freq, to_output * s_source_t0, BAND))}
+
+
+def parameters(inputs, amp, phase, kelvin):
+    """Model parameters of one phase, and the composed figures behind them."""
+    freq = amp["freq"]
+    composed = {(state, code): compose(inputs[(phase, state, code)], amp, kelvin)
+                for state in ("antenna", "reference") for code in CODES}
+    antenna = composed[("antenna", CENTRE)]
+    reference = composed[("reference", CENTRE)]
+    values = {}
+    for state, short in (("antenna", "ant"), ("reference", "ref")):
+        r, g, c, l = model.fit_pad(freq, composed[(state, CENTRE)]["z_pad"])
+        values.update({f"r_{short}": r, f"g_{short}": g, f"c_{short}": c, f"l_{short}": min(l, 1.0)})
+        h_in = composed[(state, CENTRE)]["v_sec"] / composed[(state, CENTRE)]["v_pad"]
+        a, f0, q = model.fit_resonance(freq, np.abs(h_in))
+        values.update({f"a_in_{short}": a, f"f_in_{short}": f0, f"q_in_{short}": q})
+    a, f0, q = model.fit_resonance(freq, np.abs(amp["h_oc"]))
+    values.update({"a_amp": a, "f_amp": f0, "q_amp": q,
+                   "r_out": float(np.mean(amp["z_out"].real)), "vocm": amp["vocm"],
+                   "idd": amp["idd"], "r_ibias": amp["vibias"] / 100e-6,
+                   "rs": SOURCE_OHMS, "t_ant": model.T0 * antenna["excess"]})
+
+    # imbalance of the reference end (the pad's leak is the model's own path)
+    imbalance = [10 * math.log10(composed[("reference", code)]["own"] / _total(composed[("antenna", code)]))
+                 for code in CODES]
+    coefficients = model.fit_cubic(list(CODES), imbalance, CENTRE)
+    values.update({f"imb{power}": value for power, value in enumerate(coefficients)})
+    residual = float(np.max(np.abs(model.cubic(list(CODES), coefficients, CENTRE) - np.array(imbalance))))
+
+    base = imbalance[CENTRE]
+    steps = {}
+    for name, *_ in CHANGES:
+        changed_ant = compose(inputs[(phase, "antenna", name)], amp, kelvin)
+        changed_ref = compose(inputs[(phase, "reference", name)], amp, kelvin)
+        steps[name] = 10 * math.log10(changed_ref["own"] / _total(changed_ant)) - base
+    values["s_cap"] = steps["cap"] / (CAP_STEP_F * 1e15)
+    values["s_cant"] = steps["cant"] / (CAP_STEP_F * 1e15)
+    # the parallel resistor lowers R_ref by RREF_STEP / (1 + RREF_STEP)
+    values["s_rref"] = steps["rref"] / (-RREF_STEP / (1 + RREF_STEP))
+
+    full = [10 * math.log10(_total(composed[("reference", code)]) / _total(composed[("antenna", code)]))
+            for code in CODES]
+    return values, {"composed": composed, "imbalance": full, "fit_residual": residual}
+
+
+def _total(figures):
+    return figures["own"] + figures["source"]
+
+
+# =============================================================================
+# 3. The model and the macro at the corner
+# =============================================================================
+def model_card(name, values, offsets=None):
+    merged = dict(values)
+    merged.update(offsets or {})
+    fields = " ".join(f"{key}={value:.10g}" for key, value in sorted(merged.items()))
+    return f".model {name} ugaro {fields}"
+
+
+FIGURE_DECK = """\
+* {what} at the corner, {corner}
+{include}
+{controls}
+* 50 ohm antenna, EMF of 1 V
+vs     src    0      dc 0 ac 1
+rsrc   src    pad    {source_ohms:g}
+{dut}
+clp    outp   0      {load}
+cln    outn   0      {load}
+"""
+
+FIGURE_STEPS = """\
+alterparam vdd={vdd:g}
+reset
+option temp={temp:g}
+{code8}
+ac {sweep}
+let gain = 2 * (v(outp) - v(outn))
+let zin = v(pad) / (-i(vs))
+wrdata {folder}/{what}_antenna.txt gain zin
+let offset = 16.85 - {temp:g}
+alter rsrc dtemp = $&offset
+noise v(outp,outn) vs {sweep} 1
+setplot previous
+wrdata {folder}/{what}_noise.txt onoise_spectrum onoise_rsrc
+alter rsrc dtemp = 0
+alter vdk dc = {vdd:g}
+ac {sweep}
+let gain = 2 * (v(outp) - v(outn))
+wrdata {folder}/{what}_reference.txt gain
+"""
+
+
+def figure_deck(args, folder, what, dut, include, first=""):
+    code8 = set_controls(CENTRE, False, args.vdd)
+    text = FIGURE_DECK.format(what=what, corner=args.corner, include=include, controls=CONTROLS,
+                              source_ohms=SOURCE_OHMS, dut=dut, load=LOAD_FARADS)
+    body = first + FIGURE_STEPS.format(vdd=args.vdd, temp=args.temp, code8=code8, sweep=SWEEP,
+                                       folder=folder, what=what)
+    return text + CONTROL.format(body=body)
+
+
+def read_figures(folder, what):
+    freq, gain, zin = measure.read_wrdata(Path(folder) / f"{what}_antenna.txt", ["frequency", "gain", "zin"])
+    _, onoise, source = measure.read_wrdata(Path(folder) / f"{what}_noise.txt",
+                                            ["frequency", "onoise_spectrum", "onoise_rsrc"])
+    _, reference = measure.read_wrdata(Path(folder) / f"{what}_reference.txt", ["frequency", "gain"])
+    return {"freq": freq, "gain_db": 20 * np.log10(np.abs(gain)),
+            "s11_db": 20 * np.log10(np.abs((zin - SOURCE_OHMS) / (zin + SOURCE_OHMS))),
+            "nf_db": measure.noise_figure_db(onoise, source),
+            "reference_db": 20 * np.log10(np.abs(reference))}
+
+
+def osdi_line():
+    if not OSDI.is_file():
+        raise RuntimeError(f"modelbench: {OSDI.relative_to(ROOT)} is missing (make model)")
+    return f"pre_osdi {OSDI}"
+
+
+# =============================================================================
+# 4. Trim yield over mismatch
+# =============================================================================
+YIELD_DECK = """\
+* trim yield of the macro model, {corner}
+.param vdd={vdd:g}
+{cards}
+{controls}
+* matched load at the pad, at the die temperature
+vs     src    0      dc 0 ac 1
+rsrc   src    pad    {source_ohms:g}
+ndut   pad outp outn vdd 0 ibias dicke trim0 trim1 trim2 trim3 die
+clp    outp   0      {load}
+cln    outn   0      {load}
+"""
+
+YIELD_POWER = """\
+{controls}
+noise v(outp,outn) vs {sweep} {points}
+print onoise_total
+destroy all
+"""
+
+
+def noise_commands(code, reference, volts):
+    return YIELD_POWER.format(controls=set_controls(code, reference, volts), sweep=SWEEP, points=POINTS)
+
+
+def read_totals(output, count):
+    found = [float(value) for value in re.findall(r"(?m)^onoise_total = ([-+0-9.eE]+)", output)]
+    if len(found) != count:
+        raise RuntimeError(f"modelbench: the yield run printed {len(found)} noise totals, expected {count}")
+    if any(not value > 0 for value in found):
+        raise RuntimeError("modelbench: the yield run printed a zero or negative noise power")
+    return found
+
+
+def dbm(v2):
+    return measure.dbm(v2, LOAD_OHMS)
+
+
+def altermod(name, offsets):
+    return [f"altermod {name} {key} = {value:.10g}" for key, value in offsets.items()]
+
+
+def yield_run(args, folder, values, dice):
+    """Trim every die at the tester condition and measure it at the corner."""
+    tester_volts, tester_celsius = TESTER
+    cards = [model_card("die", values["tester"])]
+    body = [osdi_line(), condition(tester_volts, tester_celsius)]
+    for offsets in dice:
+        body += altermod("die", offsets)
+        for code in CODES:
+            body.append(noise_commands(code, False, tester_volts))
+            body.append(noise_commands(code, True, tester_volts))
+    text = YIELD_DECK.format(corner=args.corner, vdd=tester_volts, cards="\n".join(cards),
+                             controls=CONTROLS, source_ohms=SOURCE_OHMS, load=LOAD_FARADS)
+    output = run_ngspice(folder, "yield_tester", text + CONTROL.format(body="\n".join(body)))
+    totals = read_totals(output, len(dice) * len(CODES) * 2)
+
+    picks = []
+    for index in range(len(dice)):
+        rows = []
+        for code in CODES:
+            at = (index * len(CODES) + code) * 2
+            rows.append((code, dbm(totals[at]), dbm(totals[at + 1])))
+        table = Path(folder) / "tester.csv"
+        trim.write_table(table, rows)
+        code, _ = trim.pick(trim.read_table(table))
+        picks.append(code)
+
+    # the corner's own parameters with the die's offsets, at its picked code
+    corner_values = dict(values["corner"])
+    body = [osdi_line(), condition(args.vdd, args.temp)]
+    cards = [model_card("die", corner_values)]
+    for offsets, code in zip(dice, picks):
+        body += altermod("die", offsets)
+        body.append(noise_commands(code, False, args.vdd))
+        body.append(noise_commands(code, True, args.vdd))
+    text = YIELD_DECK.format(corner=args.corner, vdd=args.vdd, cards="\n".join(cards),
+                             controls=CONTROLS, source_ohms=SOURCE_OHMS, load=LOAD_FARADS)
+    output = run_ngspice(folder, "yield_corner", text + CONTROL.format(body="\n".join(body)))
+    totals = read_totals(output, len(dice) * 2)
+    trimmed = [abs(10 * math.log10(totals[2 * index + 1] / totals[2 * index])) for index in range(len(dice))]
+    return picks, trimmed
+
+
+# =============================================================================
+# Main
+# =============================================================================
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ugaro.modelbench")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "by hand"))
+    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
+    parser.add_argument("--dice", type=int, default=DIE_COUNT)
+    args = parser.parse_args(argv)
+    missing = [name for name in ("header", "netlist", "dir", "vdd", "temp", "pdk_root")
+               if getattr(args, name) in (None, "")]
+    if missing:
+        parser.error(f"missing {', '.join(missing)} (options or SIGNOFF_ variables)")
+    args.header = Path(args.header).resolve()
+    args.netlist = Path(args.netlist).resolve()
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    phases = {"tester": TESTER, "corner": (args.vdd, args.temp)}
+
+    # drawn devices and the kit's mismatch coefficients
+    devices = model.trim_devices(args.netlist.read_text(errors="replace"))
+    sigmas = model.mismatch_sigmas(args.pdk_root, devices)
+
+    # 1. block benches
+    output = run_ngspice(folder, "amp", amp_deck(args, folder, phases))
+    amps = {phase: read_amp(folder, phase, output) for phase in phases}
+    run_ngspice(folder, "input", input_deck(args, folder, phases, amps, sigmas["rref_ohms"]))
+    inputs = {}
+    for phase in phases:
+        for state in ("antenna", "reference"):
+            for step in list(CODES) + [name for name, *_ in CHANGES]:
+                inputs[(phase, state, step)] = read_input(f"{folder}/{phase}_{state}_{step}")
+
+    # 2. parameters at the tester condition and at the corner
+    values, composed = {}, {}
+    for phase, (_, celsius) in phases.items():
+        values[phase], composed[phase] = parameters(inputs, amps[phase], phase, celsius + 273.15)
+    for phase in phases:
+        (folder / f"model_{phase}.txt").write_text(model_card("ugaro_" + phase, values[phase]) + "\n")
+
+    # 3. model and macro at the corner
+    run_ngspice(folder, "macro", figure_deck(
+        args, folder, "macro", "xdut   pad outp outn vdd 0 ibias dicke trim0 trim1 trim2 trim3 ugaro",
+        f'.include "{args.header}"\n.include "{args.netlist}"\n.include "{ROOT}/spice/ugaro.spice"'))
+    run_ngspice(folder, "model", figure_deck(
+        args, folder, "model", "ndut   pad outp outn vdd 0 ibias dicke trim0 trim1 trim2 trim3 ugaro_corner",
+        f".param vdd={args.vdd:g}\n" + model_card("ugaro_corner", values["corner"]),
+        first=osdi_line() + "\n"))
+    macro = read_figures(folder, "macro")
+    fitted = read_figures(folder, "model")
+    if not np.allclose(macro["freq"], fitted["freq"]):
+        raise RuntimeError("modelbench: the model and the macro ran on different points")
+    centre = composed["corner"]["composed"][("antenna", CENTRE)]
+    error = np.abs(fitted["gain_db"] - macro["gain_db"])
+    with (folder / "model_gain.txt").open("w") as stream:
+        stream.write("# generated by python -m ugaro.modelbench: gain from the EMF (dB) at the corner\n")
+        stream.write("frequency macro_antenna model_antenna composed_antenna macro_reference model_reference\n")
+        for row in zip(macro["freq"], macro["gain_db"], fitted["gain_db"], centre["gain_db"],
+                       macro["reference_db"], fitted["reference_db"]):
+            stream.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+    # 4. yield
+    dice = model.draw(sigmas, args.dice, SEED)
+    picks, trimmed = yield_run(args, folder, values, dice)
+    within = sum(value <= YIELD_LIMIT_DB for value in trimmed)
+
+    figures = {
+        "gain_err_db": float(np.max(error)),
+        "gain_db": float(np.min(fitted["gain_db"])),
+        "macro_gain_db": float(np.min(macro["gain_db"])),
+        "composed_gain_err_db": float(np.max(np.abs(centre["gain_db"] - macro["gain_db"]))),
+        "reference_gain_db": float(np.max(fitted["reference_db"])),
+        "macro_reference_gain_db": float(np.max(macro["reference_db"])),
+        "nf_db": float(np.max(fitted["nf_db"])),
+        "macro_nf_db": float(np.max(macro["nf_db"])),
+        "composed_nf_db": float(np.max(centre["nf_db"])),
+        "s11_db": float(np.max(fitted["s11_db"])),
+        "macro_s11_db": float(np.max(macro["s11_db"])),
+        "t_ant_k": values["corner"]["t_ant"],
+        "imbalance_code8_db": composed["corner"]["imbalance"][CENTRE],
+        "imbalance_slope_db": (composed["corner"]["imbalance"][-1] - composed["corner"]["imbalance"][0]) / 15,
+        "imbalance_fit_db": composed["corner"]["fit_residual"],
+        "s_cap_db_per_ff": values["corner"]["s_cap"],
+        "s_rref_db": values["corner"]["s_rref"],
+        "trim_yield": within / len(trimmed),
+        "trim_worst_db": max(trimmed),
+        "trim_code_min": min(picks),
+        "trim_code_max": max(picks),
+        "dice": len(trimmed),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
