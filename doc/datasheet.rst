@@ -46,7 +46,9 @@ buffer are schematics with estimated wire loads, and the balun and coils are
 lumped models with a Q of 8 at 1.4 GHz. Every figure below names the run
 that made it. Figures marked "extracted core" come from
 ``signoff run signoff/ugaro.toml``, in which the three drawn cells are
-extracted and the rest is schematic.
+extracted and the rest is schematic. Figures marked "model" come from the
+Verilog-A macro model (section 11), whose parameters are taken from benches
+of the macro's two blocks at the same corner.
 
 2. Pins
 =======
@@ -95,31 +97,35 @@ extracted core).
 The table below gives each row of the specification at each sign-off corner
 (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C,
 with the resistor and capacitor corners that go with them), from
-``signoff run signoff/ugaro.toml`` on the extracted core. The imbalance row
-gives the worst of 20 mismatch samples at each corner. The margin is taken
-at the worst corner.
+``signoff run signoff/ugaro.toml`` (SIGNOFF PASS). The imbalance row gives
+the worst of 20 mismatch samples at each corner. The margin is taken at the
+worst corner. The source column says what was simulated: "extracted" for
+the extracted core, "schematic" for the ESD cell alone, "model" for the
+model bench.
 
-============================ ======== ======= ======= ======= ======= ====== ======
-Figure                       Limit    tt      ss_hot  ss_cold ff_cold Margin Unit
-============================ ======== ======= ======= ======= ======= ====== ======
-Noise figure, worst in band  <= 6.5   4.49    5.68    4.38    3.79    0.82   dB
-Gain 2|Vod|/|Vs|, worst      >= 10    20.0    19.7    20.7    20.4    9.7    dB
-S11, worst in band           <= -8    -10.52  -9.76   -10.49  -10.64  1.76   dB
-Imbalance after trim         <= 0.1   0.005   0.009   0.007   0.025   0.075  dB
-K, antenna state             >= 1     49      99      81      36      35
-K, reference state           >= 1     3905    7021    6939    3956    3904
-Pad peak at +1 A             <= 4.0   2.92    2.88    3.12    2.83    0.88   V
-Power                        <= 22    19.1                            2.9    mW
-Tone gain, antenna state     >= 10    21.9                            11.9   dB
-Tone contrast                >= 10    30.3    28.2    29.6    32.5    18.2   dB
-Noise figure (stretch)       <= 5.0   4.49                            0.51   dB
-Isolation (stretch)          >= 25    30.0    27.8    29.4    32.3    2.8    dB
-============================ ======== ======= ======= ======= ======= ====== ======
+============================ ======== ======= ======= ======= ======= ====== ====== =========
+Figure                       Limit    tt      ss_hot  ss_cold ff_cold Margin Unit   Source
+============================ ======== ======= ======= ======= ======= ====== ====== =========
+Noise figure, worst in band  <= 6.5   4.49    5.68    4.38    3.79    0.82   dB     extracted
+Gain 2|Vod|/|Vs|, worst      >= 10    20.0    19.7    20.7    20.4    9.7    dB     extracted
+S11, worst in band           <= -8    -10.52  -9.76   -10.49  -10.64  1.76   dB     extracted
+Imbalance after trim         <= 0.1   0.005   0.009   0.007   0.025   0.075  dB     extracted
+K, antenna state             >= 1     49      99      81      36      35            extracted
+K, reference state           >= 1     3905    7021    6939    3956    3904          extracted
+Pad peak at +1 A             <= 4.0   2.92    2.88    3.12    2.83    0.88   V      schematic
+Power                        <= 22    19.1                            2.9    mW     extracted
+Tone gain, antenna state     >= 10    21.9                            11.9   dB     extracted
+Tone contrast                >= 10    30.3    28.2    29.6    32.5    18.2   dB     extracted
+Model gain against           <= 0.5   0.10    0.14    0.11    0.09    0.36   dB     model and
+transistors                                                                         extracted
+Noise figure (stretch)       <= 5.0   4.49                            0.51   dB     extracted
+Isolation (stretch)          >= 25    30.0    27.8    29.4    32.3    2.8    dB     extracted
+============================ ======== ======= ======= ======= ======= ====== ====== =========
 
 The tone gain and the power are held at tt only, as the specification gives
-them. The ESD row is taken on the unpowered macro (section 8). The agreement
-of the Verilog-A model with the transistors is not measured, because the
-model is not built yet.
+them. The ESD row is taken on the unpowered macro (section 8). The model row
+is the largest difference of the antenna-state gain over the band between
+the compiled model and the extracted core on the same points (section 11).
 
 5. Noise
 ========
@@ -176,8 +182,33 @@ ff_cold          0.041-0.053  0.025        5, 6       -0.010       1.9 to 3.6
 The imbalance falls monotonically with the code at every corner and sample.
 The slope is below the 0.03 dB per code that the plan budgeted, because the
 drawn switches leave the pad end room for only 0.70 pF of C_ant, and code 8
-may carry no more capacitance than the pad end. The yield of the trim over
-200 draws is not computed yet, because it runs on the model.
+may carry no more capacitance than the pad end.
+
+The yield below comes from the model bench of ``signoff run`` (model): 200
+dice of mismatch offsets, drawn with a fixed seed from the kit's mismatch
+coefficients and the drawn devices (section 11), each trimmed at 1.80 V and
+27 C by ``ugaro.trim`` on a tester CSV that the model writes, then measured
+by the model at the corner with the code held.
+
+================ ============= ============== ============ ================
+Corner           Within 0.1 dB Worst trimmed  Code picked  Untrimmed, code
+                 (of 200)      (dB)                        8, no mismatch
+================ ============= ============== ============ ================
+tt               200           0.0058         9            0.010
+ss_hot           200           0.0083         9            0.008
+ss_cold          200           0.0062         9            0.011
+ff_cold          200           0.022          5            -0.047
+================ ============= ============== ============ ================
+
+The dice vary the trim units, C_base, C_ant and the R_ref legs, the devices
+that set the reference end against the pad end. Their spread is small: one
+80 fF unit has a sigma of 0.37 fF by the kit's MIM coefficient, and moving
+the reference end by 1 fF moves the imbalance by 0.00018 dB at tt, so every
+die picks the same code as the nominal. The switches' and the pair's
+mismatch are not in the dice: the pair is common to both states, and the
+switches' threshold sigma over 880 um is 0.3 mV by the kit's coefficient.
+The trimmed imbalance of the transistors over 20 samples is in the table
+above this one.
 
 7. Bias and power-up
 ====================
@@ -299,12 +330,88 @@ macro simulates merged copies of the extracted netlists
 The pictures are written by ``python -m ugaro.layout_png`` from the built
 GDS.
 
-11. Curves
+11. Macro model
+===============
+
+model/ugaro.va is a Verilog-A model of the macro for AC and noise analyses,
+with the macro's pins. ``make model`` compiles it with OpenVAF into
+build/model/ugaro.osdi, which ``signoff/ugaro.toml`` loads. For each Dicke
+state it gives
+
+* the pad impedance, r + 1/(g + j(w c - 1/(w l))),
+* the transfer from the pad to the balun secondary,
+  a_in / (1 + j q_in (f/f_in - f_in/f)),
+* and, common to both states, the amplifier from the secondary to the
+  open-circuit output, a_amp / (1 + j q_amp (f/f_amp - f_amp/f)), behind
+  r_out.
+
+In the antenna state the noise is a temperature T_ant at a 50 ohm source.
+In the reference state the reference end is a matched load at
+T_ref = (T_die + T_ant) 10^(imb/10) seen through the antenna-state input,
+where imb is a cubic in (code - 8) plus the mismatch offsets of the die
+times their sensitivities, and the pad's leak reaches the output through
+the reference-state transfer. The magnitudes of the transfers are fitted,
+and their phases are those of the forms above.
+
+The parameters come from ``python -m ugaro.modelbench``, the model bench of
+``signoff run`` at each corner, never from the whole macro. It simulates the
+two blocks of spice/ugaro.spice alone, at 1.80 V and 27 C and at the
+corner: ugaro_amp (LNA with its coils and the buffer, into 0.3 pF per side)
+from a differential source on the centre tap through four source impedances,
+which give its gain, input impedance, noise parameters, output impedance and
+common-mode input; and ugaro_input (ESD cell, drawn switch, drawn trim array
+and balun) with a 50 ohm source at the pad and the secondary open, which
+gives its Thevenin transfer, impedance and noise in both states at all 16
+codes. ``ugaro.model`` composes the two by two-port and noise-parameter
+equations and fits the forms above. The output lines between the buffer and
+the macro edge are in neither block.
+
+The table below compares the model with the transistors (extracted core) on
+the same 21 points at each corner, with the trim at code 8. "Composed" is
+the two-port composition of the block benches before the fit.
+
+================================== ======== ======== ======== ======== ======
+Figure                             tt       ss_hot   ss_cold  ff_cold  Unit
+================================== ======== ======== ======== ======== ======
+Gain difference, model, worst      0.10     0.14     0.11     0.09     dB
+Gain difference, composed, worst   0.022    0.026    0.021    0.016    dB
+Gain, transistors, least in band   19.98    19.71    20.69    20.39    dB
+Gain, model, least in band         20.06    19.85    20.80    20.38    dB
+Reference-state gain, transistors  -5.81    -3.02    -3.58    -8.32    dB
+Reference-state gain, model        -5.76    -2.99    -3.56    -8.28    dB
+NF, transistors, worst in band     4.49     5.68     4.38     3.79     dB
+NF, composed, worst in band        4.49     5.68     4.38     3.79     dB
+NF, model                          4.41     5.57     4.30     3.66     dB
+S11, transistors, worst            -10.52   -9.76    -10.49   -10.64   dB
+S11, model, worst                  -10.75   -9.85    -10.66   -10.92   dB
+T_ant                              511      755      490      383      K
+Imbalance slope, composed          -0.014   -0.015   -0.016   -0.010   dB/code
+================================== ======== ======== ======== ======== ======
+
+The reference-state gain is the largest in the band, with the antenna
+still driven. The model's noise temperature is one value over the band, the
+band average of the composed noise, so its noise figure is flat and reads
+0.08 to 0.14 dB under the transistors' worst point; the NF row of the
+specification is held on the transistors only. The fitted forms stay within
+0.021 dB of the composed responses, and the pad impedance within 2.5
+percent. The mismatch dice of section 6 use, per trim unit, the kit's MIM
+coefficient (2.8 percent um) on the drawn 6.2 um units (0.37 fF), 0.25 fF
+for C_base, 1.06 fF for C_ant, and 0.38 percent for the four R_ref legs in
+parallel from the kit's body and head coefficients of res_high_po_5p73,
+read from the kit's model files and the extracted netlists.
+
+The model is small-signal: it has no transient behaviour of the switches,
+no large-signal compression and no supply dependence beyond its parameter
+sets, and its supply current and bias pin are held at their operating
+point.
+
+12. Curves
 ==========
 
 Figure 4 shows gain, S11 and noise figure over the band at the four corners,
-figure 5 the imbalance at every code for sample 1 at each corner, and
-figure 6 the Dicke transient under a -40 dBm tone.
+figure 5 the imbalance at every code for sample 1 at each corner,
+figure 6 the Dicke transient under a -40 dBm tone, and figure 7 the model's
+gain in both states against the transistors.
 
 .. figure:: figures/band.png
 
@@ -321,12 +428,19 @@ figure 6 the Dicke transient under a -40 dBm tone.
    ``signoff run signoff/ugaro.toml``. The figures are taken in windows that
    start 20 ns after each clock edge.
 
+.. figure:: figures/model.png
+
+   Figure 7. Gain of the macro model (dashed) against the extracted core
+   (solid) in the antenna and reference states, model bench of
+   ``signoff run signoff/ugaro.toml``.
+
 The curves are written by ``python -m ugaro.plots`` from those runs.
 
-12. Status
+13. Status
 ==========
 
-The Verilog-A macro model, its agreement row, the 200-draw trim yield and
-the planted fault that must move the model's figure are not built yet, and
-stand in signoff/pending. The trim slope is under the plan's budget, which
-is a listed miss of the project's own tests.
+``signoff run signoff/ugaro.toml`` and the runs of the three drawn cells end
+in SIGNOFF PASS, and every row of the specification is built and met. The
+pending list holds one listed miss of the project's own tests: the trim
+slope is under the plan's budget (section 6), and the trimmed imbalance
+still holds with 0.075 dB of margin.

@@ -170,3 +170,29 @@ reference resistors, which then came back as generic poly and failed LVS, so
 the ref_trim script writes its GDS first. The dicke_sw script rounded its
 count of p lines to the nearest even number, which at 880 um made the met5
 lines 1.14 um wide against the 1.6 um rule; it now rounds down.
+
+1.17 A pad conductance held constant over the band
+--------------------------------------------------
+
+The first cut of the macro model gave the pad a parallel tank with one
+conductance. The composed pad admittance in the antenna state has a real
+part that rises from 12.2 to 17.3 mS over the band at tt, faster than a
+series R and C branch can give, so the model's divider at the source was
+wrong at both band edges: 0.65 dB of gain error at tt and S11 of -9.2 dB
+against -10.5 dB on the transistors (model bench at tt). The fix is a series
+resistance ahead of the tank, r + 1/(g + j(wc - 1/(wl))), which is how the
+pad's capacitance and winding look with the amplifier seen through the
+balun: the fit is within 1.7 percent of the composed impedance at tt (2.5
+percent at ff_cold) and the gain error is 0.10 dB at tt.
+
+1.18 Resonance fits of almost flat responses
+--------------------------------------------
+
+The pad-to-secondary transfer varies by 4 percent over the band at ff_cold,
+and the linear fit of 1/|H|^2 then gave its f^2 coefficient a small negative
+value, which no resonance has, and the model bench stopped. A coefficient
+that comes out negative is now held at a millionth of the mean (a resonance
+far outside the band, as the data says), the other two are refitted, and a
+fit that misses any point by more than 5 percent fails. Every resonance fit
+of the four corners, at the tester condition and at the corner, is within
+0.021 dB of the composed response.

@@ -1,27 +1,9 @@
 // =============================================================================
-// ugaro.va    Ugaro macro model: Dicke-switched input and LNA
+// ugaro.va    Ugaro macro model for AC and noise
 // =============================================================================
-// A small-signal macro model of the macro, for AC and noise analyses. Every
-// parameter comes from benches of the two blocks at one corner (python -m
-// ugaro.modelbench), never from the whole macro:
-//
-//   pad        Z_pad = r + 1 / (g + j(w c - 1/(w l))), one set for each
-//              Dicke state: a series resistance ahead of a parallel tank
-//   input      v_sec = a_in / (1 + j q_in (f/f_in - f_in/f)) v_pad, each state
-//   amplifier  v_oc  = a_amp / (1 + j q_amp (f/f_amp - f_amp/f)) v_sec,
-//              behind r_out (differential) at the outputs
-//   noise      antenna state: T_ant, the noise temperature at a 50 ohm source
-//              reference state: the reference end seen as a matched load at
-//              T_ref = (T_die + T_ant) 10^(imb / 10), presented to the
-//              antenna-state input network (node rep)
-//   imbalance  imb = imb0 + imb1 x + imb2 x^2 + imb3 x^3, x = code - 8,
-//              plus the mismatch offsets times their sensitivities
-//
-// The magnitudes of the input and amplifier transfers are fitted; their
-// phases are those of the resonant forms above. The pad reflection in the
-// reference state leaks the antenna's noise through a_in_ref, as in the
-// circuit. OpenVAF compiles continuous-time models only, which is all that
-// this model needs.
+// Parameters come from python -m ugaro.modelbench at one corner. OpenVAF
+// compiles continuous-time models only, which is all that AC and noise
+// analyses need.
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -79,7 +61,7 @@ module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3
     parameter real drref  = 0.0;
 
     real half, ant, ref, b0, b1, b2, b3, code, x, imb, t_ref;
-    real w_in, w_ra, w_rr, w_am;
+    real w_ra, w_rr, w_am;
     real ca, la, cr, lr, cam, lam, r_pad, g_pad, c_pad, l_pad;
 
     analog begin
@@ -93,15 +75,14 @@ module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3
         b3 = V(trim3, vss) > half ? 1.0 : 0.0;
         code = b0 + 2*b1 + 4*b2 + 8*b3;
 
-        // imbalance of the reference state against the trim code
+        // imbalance against trim code, x = code - 8
         x   = code - 8;
         imb = imb0 + imb1*x + imb2*x*x + imb3*x*x*x
             + s_cap*(b0*dc0 + b1*dc1 + b2*dc2 + b3*dc3 + dcbase)
             + s_cant*dcant + s_rref*drref;
         t_ref = ($temperature + t_ant) * pow(10.0, imb/10.0);
 
-        // pad: the state's series resistance and tank (V(ip) is the
-        // inductor current)
+        // pad: r + 1/(g + j(w c - 1/(w l))), V(ip) the inductor current
         r_pad = ant*r_ant + ref*r_ref;
         g_pad = ant*g_ant + ref*g_ref;
         c_pad = ant*c_ant + ref*c_ref;
@@ -111,14 +92,16 @@ module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3
         I(ip) <+ ddt(l_pad*V(ip)) - V(pt, vss);
         I(pad, vss) <+ white_noise(ant*4*`P_K*t_ant/rs, "t_ant");
 
-        // reference replica: the antenna-state pad with a matched load at T_ref
+        // reference end as a matched load at T_ref = (T_die + T_ant) 10^(imb/10),
+        // seen through the antenna-state pad
         I(rep) <+ V(rep)/rs;
         I(rep, rept) <+ V(rep, rept)/r_ant;
         I(rept) <+ g_ant*V(rept) + ddt(c_ant*V(rept)) + V(irp);
         I(irp) <+ ddt(l_ant*V(irp)) - V(rept);
         I(rep) <+ white_noise(ref*4*`P_K*t_ref/rs, "t_ref");
 
-        // resonators: unit conductance, C = q/w0 and L = 1/(q w0)
+        // transfers a / (1 + j q (f/f0 - f0/f)): unit conductance with
+        // C = q/w0 and L = 1/(q w0), driven by a times the input
         w_ra = 2*`M_PI*f_in_ant;
         ca = q_in_ant/w_ra;  la = 1/(q_in_ant*w_ra);
         I(sa) <+ V(sa) + ddt(ca*V(sa)) + V(isa) - a_in_ant*(ant*V(pad, vss) + ref*V(rep));
@@ -134,7 +117,7 @@ module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3
         I(am) <+ V(am) + ddt(cam*V(am)) + V(iam) - a_amp*(V(sa) + V(sr));
         I(iam) <+ ddt(lam*V(iam)) - V(am);
 
-        // outputs: the open-circuit voltage behind r_out/2 on each side
+        // open-circuit output behind r_out/2 on each side
         I(outp, vss) <+ (V(outp, vss) - vocm - V(am)/2) / (r_out/2);
         I(outn, vss) <+ (V(outn, vss) - vocm + V(am)/2) / (r_out/2);
 

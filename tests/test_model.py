@@ -237,3 +237,18 @@ def test_source_impedances_are_distinct():
     assert abs(impedances[0]) < 0.01
     assert impedances[1] == pytest.approx(100.0, rel=1e-3)
     assert impedances[2].imag > 50 and impedances[3].imag < -50
+
+
+def test_compose_known_answer():
+    # a matched, noiseless input block into an open amplifier of gain 10
+    ones = np.ones(len(FREQ))
+    block = {"freq": FREQ, "t": 0.5 * ones, "z_th": 25.0 * ones, "p": 0.5 * ones, "r": 25.0 * ones,
+             "s_net": 1e-40 * ones}
+    s_source = 4 * model.BOLTZMANN * model.T0 * 50.0 * 0.25
+    amp = {"z_in": 1e12 * ones, "h_v": 10.0 * ones, "s_e": s_source * ones, "s_i": 1e-40 * ones,
+           "rho": 0j * ones}
+    figures = modelbench.compose(block, amp, model.T0)
+    assert figures["gain_db"] == pytest.approx(20.0 * ones, abs=1e-9)
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(2) * ones, abs=1e-6)
+    assert figures["excess"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["own"] == pytest.approx(figures["source"], rel=1e-6)

@@ -1,36 +1,6 @@
 # =============================================================================
 # model.py    Macro model parameters from the block benches
 # =============================================================================
-"""Fits and two-port composition behind the Verilog-A macro model.
-
-The macro is two blocks in cascade: ugaro_input (pad to the balun secondary)
-and ugaro_amp (secondary to the outputs). Each is simulated alone
-(ugaro.modelbench), and this module turns those runs into the parameters of
-model/ugaro.va:
-
-* The input block is described at its secondary by its Thevenin equivalent
-  with the 50 ohm source attached: open-circuit transfer T = v_sec / E,
-  impedance Z_th, and the pad's response P (run a, EMF E = 1) and R (run b,
-  1 A into the secondary). Loading the secondary with the amplifier's input
-  impedance Z_L gives, by superposition,
-
-      v_sec / E = T / (1 + Z_th / Z_L)
-      v_pad / E = P - R (v_sec / E) / Z_L
-
-* The amplifier is described by its gain H_v from an EMF of zero source
-  impedance, its input impedance Z_L and its noise parameters: a series
-  voltage e_n and shunt current i_n at its input, with
-  S(Z) = S_e + S_i |Z|^2 + 2 Re(Z rho), rho = <i_n e_n*>. Four source
-  impedances give the four real unknowns at each frequency.
-
-* The macro's gain from the source EMF is then 2 |v_sec / E| |H_v|, and the
-  output noise in either state is |H_v Z_L / (Z_L + Z_th)|^2 times the
-  secondary's open-circuit noise plus S(Z_th).
-
-Every function raises ValueError on input that no circuit produces (empty,
-NaN, mismatched lengths, a fit with no physical answer).
-"""
-
 import math
 import re
 from pathlib import Path
@@ -244,7 +214,14 @@ def amplifier_noise(s_e, s_i, rho, impedance):
 # Composition
 # =============================================================================
 def load_input(t, z_th, p, r, z_load):
-    """(v_sec / E, v_pad / E) of the input block with its secondary loaded."""
+    """(v_sec / E, v_pad / E) of the input block with its secondary loaded.
+
+    The block is given with its 50 ohm source attached: open-circuit
+    transfer t = v_sec / E and pad response p (EMF E = 1), impedance z_th
+    and pad response r (1 A into the secondary). By superposition, with
+    z_load across the secondary,
+    v_sec / E = t / (1 + z_th / z_load) and v_pad / E = p - r (v_sec / E) / z_load.
+    """
     t, z_th, p, r, z_load = (_complex(name, value) for name, value in
                              (("t", t), ("z_th", z_th), ("p", p), ("r", r), ("z_load", z_load)))
     _lengths(t=t, z_th=z_th, p=p, r=r, z_load=z_load)

@@ -1,32 +1,9 @@
 # =============================================================================
-# modelbench.py    Macro model bench: block benches, fit, model against macro
+# modelbench.py    Macro model bench and trim yield
 # =============================================================================
-"""Builds the macro model's parameters at one corner and judges the model.
-
-1. The two blocks of spice/ugaro.spice are simulated alone, at the tester
-   condition (1.80 V, 27 C) and at the corner's supply and temperature:
-   ugaro_amp from a differential EMF on the centre tap through four source
-   impedances (gain, input impedance, noise parameters, output impedance,
-   common-mode input), then ugaro_input with a 50 ohm source at the pad and
-   its secondary open (Thevenin transfer, impedance and noise) in both Dicke
-   states at all 16 codes, with the centre tap held by the amplifier's fitted
-   common-mode input. Three small changes at code 8 give the mismatch
-   sensitivities: 1 fF at the reference end, 1 fF at the pad end, and R_ref
-   lowered by 1 percent.
-2. ugaro.model composes the two by two-port equations and fits the
-   parameters of model/ugaro.va.
-3. The compiled model and the whole macro are simulated on the same points
-   at the corner; gain_err_db is the largest difference of the antenna-state
-   gain over 1.3 to 1.5 GHz.
-4. Yield: 200 dice of mismatch offsets from the kit's coefficients and the
-   drawn devices (fixed seed). Each die's model writes a tester CSV at the
-   tester condition, ugaro.trim picks its code, and the model measures the
-   imbalance at that code at the corner.
-
-Under signoff the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST,
+"""Under signoff the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP; by hand the same values are given
-as options.
-"""
+as options."""
 
 import argparse
 import math
@@ -135,7 +112,7 @@ def condition(volts, celsius):
 
 
 # =============================================================================
-# 1a. Amplifier block
+# Amplifier block
 # =============================================================================
 AMP = """\
 * ugaro_amp block bench, {corner}
@@ -269,7 +246,7 @@ def read_amp(folder, phase, output):
 
 
 # =============================================================================
-# 1b. Input block
+# Input block
 # =============================================================================
 INPUT = """\
 * ugaro_input block bench, {corner}
@@ -361,7 +338,7 @@ def read_input(stem):
 
 
 # =============================================================================
-# 2. Composition and parameters
+# Composition and parameters
 # =============================================================================
 def compose(block, amp, kelvin):
     """Loaded transfers and band noises of one state and code."""
@@ -431,7 +408,7 @@ def _total(figures):
 
 
 # =============================================================================
-# 3. The model and the macro at the corner
+# Model and macro at the corner
 # =============================================================================
 def model_card(name, values, offsets=None):
     merged = dict(values)
@@ -501,7 +478,7 @@ def osdi_line():
 
 
 # =============================================================================
-# 4. Trim yield over mismatch
+# Trim yield over mismatch
 # =============================================================================
 YIELD_DECK = """\
 * trim yield of the macro model, {corner}

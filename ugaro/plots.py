@@ -11,6 +11,8 @@ import argparse
 import re
 from pathlib import Path
 
+import numpy as np
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -81,6 +83,25 @@ def dicke(out):
     figure.savefig(out / "dicke.png", metadata=STAMP)
 
 
+def model(out):
+    figure, (antenna_axis, reference_axis) = _figure(
+        "Macro model against transistors (model bench of signoff run signoff/ugaro.toml;\n"
+        "transistors: extracted core, model: model/ugaro.va from the block benches)", rows=2)
+    for index, corner in enumerate(CORNERS):
+        data = np.loadtxt(RUN / "model" / corner / "model_gain.txt", skiprows=2)
+        colour = f"C{index}"
+        antenna_axis.plot(data[:, 0] / 1e9, data[:, 1], color=colour, label=f"{corner} transistors")
+        antenna_axis.plot(data[:, 0] / 1e9, data[:, 2], color=colour, linestyle="--", label=f"{corner} model")
+        reference_axis.plot(data[:, 0] / 1e9, data[:, 4], color=colour)
+        reference_axis.plot(data[:, 0] / 1e9, data[:, 5], color=colour, linestyle="--")
+    antenna_axis.set_ylabel("antenna gain (dB)")
+    reference_axis.set_ylabel("reference-state gain (dB)")
+    reference_axis.set_xlabel("frequency (GHz); solid transistors, dashed model")
+    antenna_axis.legend(fontsize=6, ncol=4)
+    figure.tight_layout()
+    figure.savefig(out / "model.png", metadata=STAMP)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ugaro.plots")
     parser.add_argument("--out", default=ROOT / "doc/figures")
@@ -90,6 +111,7 @@ def main(argv=None):
     band(out)
     trim(out)
     dicke(out)
+    model(out)
     return 0
 
 
