@@ -5,7 +5,6 @@
 SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP; by hand the same values are given
 as options."""
 
-import argparse
 import math
 import os
 import re
@@ -16,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import BAND, LOAD_OHMS, measure, model, trim
+from .trimbench import CONTROL, CONTROLS, corner_arguments, corner_parser
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build/model/ugaro.osdi"
@@ -45,34 +45,6 @@ RREF_STEP = 0.01
 # =============================================================================
 # ngspice
 # =============================================================================
-CONTROL = """\
-.control
-set num_threads=1
-set sqrnoise
-set wr_vecnames
-set wr_singlescale
-set numdgt=10
-{body}
-quit
-.endc
-.end
-"""
-
-CONTROLS = """\
-vdd    vdd    0      {vdd}
-ibias  vdd    ibias  100u
-vdk    dk     0      0
-rdk    dk     dicke  100
-vt0    tk0    0      0
-rt0    tk0    trim0  100
-vt1    tk1    0      0
-rt1    tk1    trim1  100
-vt2    tk2    0      0
-rt2    tk2    trim2  100
-vt3    tk3    0      0
-rt3    tk3    trim3  100
-"""
-
 SWEEP = f"lin {POINTS} {BAND[0]:g} {BAND[1]:g}"
 
 
@@ -278,26 +250,30 @@ alter rcm = {rcm:g}
 alter ccm = {ccm:g}
 """
 
-INPUT_STEP = """\
-{controls}
-alter vs acmag = 1
-alter isec acmag = 0
+# run a: the source's EMF; run b: 1 A into the secondary; then its noise
+INPUT_RUN = """\
+alter vs acmag = {source}
+alter isec acmag = {secondary}
 ac {sweep}
 let vsec = v(s1) - v(s2)
 let vpad = v(pad)
-wrdata {stem}_a.txt vpad vsec
-alter vs acmag = 0
-alter isec acmag = 1
-ac {sweep}
-let vsec = v(s1) - v(s2)
-let vpad = v(pad)
-wrdata {stem}_b.txt vpad vsec
+wrdata {stem}_{run}.txt vpad vsec
+"""
+
+INPUT_NOISE = """\
 alter vs acmag = 1
 alter isec acmag = 0
 noise v(s1,s2) vs {sweep}
 setplot previous
 wrdata {stem}_n.txt onoise_spectrum
 """
+
+
+def input_step(controls, stem):
+    runs = [INPUT_RUN.format(source=source, secondary=secondary, sweep=SWEEP, stem=stem, run=run)
+            for run, source, secondary in (("a", 1, 0), ("b", 0, 1))]
+    return "\n".join([controls] + runs + [INPUT_NOISE.format(sweep=SWEEP, stem=stem)])
+
 
 # (name, element, value when set, value when off)
 CHANGES = [("cap", "cpr", CAP_STEP_F, 1e-21),
@@ -314,14 +290,14 @@ def input_deck(args, folder, phases, amps, rref_ohms):
                                        ccm=max(amp["c_cm"], 1e-18)))
         for state in ("antenna", "reference"):
             for code in CODES:
-                body.append(INPUT_STEP.format(controls=set_controls(code, state == "reference", volts),
-                                              sweep=SWEEP, stem=f"{folder}/{phase}_{state}_{code}"))
+                body.append(input_step(set_controls(code, state == "reference", volts),
+                                       f"{folder}/{phase}_{state}_{code}"))
             for name, element, value, off in CHANGES:
                 if value is None:
                     value = rref_ohms / RREF_STEP
                 body.append(f"alter {element} = {value:g}")
-                body.append(INPUT_STEP.format(controls=set_controls(CENTRE, state == "reference", volts),
-                                              sweep=SWEEP, stem=f"{folder}/{phase}_{state}_{name}"))
+                body.append(input_step(set_controls(CENTRE, state == "reference", volts),
+                                       f"{folder}/{phase}_{state}_{name}"))
                 body.append(f"alter {element} = {off:g}")
     text = INPUT.format(corner=args.corner, header=args.header, netlist=args.netlist, root=ROOT,
                         controls=CONTROLS, source_ohms=SOURCE_OHMS)
@@ -568,20 +544,10 @@ def yield_run(args, folder, values, dice):
 # Main
 # =============================================================================
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ugaro.modelbench")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "by hand"))
+    parser = corner_parser("python -m ugaro.modelbench")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
     parser.add_argument("--dice", type=int, default=DIE_COUNT)
-    args = parser.parse_args(argv)
-    missing = [name for name in ("header", "netlist", "dir", "vdd", "temp", "pdk_root")
-               if getattr(args, name) in (None, "")]
-    if missing:
-        parser.error(f"missing {', '.join(missing)} (options or SIGNOFF_ variables)")
+    args = corner_arguments(parser, argv, ("header", "netlist", "dir", "vdd", "temp", "pdk_root"))
     args.header = Path(args.header).resolve()
     args.netlist = Path(args.netlist).resolve()
     folder = Path(args.dir).resolve()

@@ -34,14 +34,9 @@ UNTRIMMED = 8
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
-DECK = """\
-* trim search, {corner}
-.include "{header}"
-.include "{netlist}"
-.include "{root}/spice/ugaro.spice"
-
-* supplies and controls
-vdd    vdd    0      {{vdd}}
+# supplies and controls, shared with the model bench
+CONTROLS = """\
+vdd    vdd    0      {vdd}
 ibias  vdd    ibias  100u
 vdk    dk     0      0
 rdk    dk     dicke  100
@@ -53,7 +48,16 @@ vt2    tk2    0      0
 rt2    tk2    trim2  100
 vt3    tk3    0      0
 rt3    tk3    trim3  100
+"""
 
+DECK = """\
+* trim search, {corner}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/ugaro.spice"
+
+* supplies and controls
+{controls}
 * matched load at the pad, at the die temperature
 vs     src    0      dc 0 ac 1
 rsrc   src    pad    50
@@ -62,13 +66,17 @@ xdut   pad outp outn vdd 0 ibias dicke trim0 trim1 trim2 trim3 ugaro
 clp    outp   0      0.3p
 cln    outn   0      0.3p
 
+"""
+
+# analyses, one thread, noise as PSD and full digits
+CONTROL = """\
 .control
 set num_threads=1
 set sqrnoise
 set wr_vecnames
 set wr_singlescale
 set numdgt=10
-{phases}
+{body}
 quit
 .endc
 .end
@@ -104,7 +112,8 @@ def write_deck(folder, header, netlist, corner, vdd, temp):
             bits = {f"bit{bit}": volts * ((code >> bit) & 1) for bit in range(4)}
             phases += STEP.format(**bits, vdd=volts, code=code, points=POINTS, low=BAND[0], high=BAND[1],
                                   folder=folder, phase=phase)
-    deck = DECK.format(corner=corner, header=header, netlist=netlist, root=ROOT, phases=phases)
+    deck = DECK.format(corner=corner, header=header, netlist=netlist, root=ROOT, controls=CONTROLS)
+    deck += CONTROL.format(body=phases)
     path = Path(folder) / "trim.sp"
     path.write_text(deck)
     return path
@@ -145,18 +154,28 @@ def run_tool(csv_path):
     return int(found["code"]), float(found["imbalance_db"])
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ugaro.trimbench")
+def corner_parser(prog):
+    """Options of a command bench, defaulting to the SIGNOFF_ variables."""
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "by hand"))
+    return parser
+
+
+def corner_arguments(parser, argv, names=("header", "netlist", "dir", "vdd", "temp")):
     args = parser.parse_args(argv)
-    missing = [name for name in ("header", "netlist", "dir", "vdd", "temp") if getattr(args, name) in (None, "")]
+    missing = [name for name in names if getattr(args, name) in (None, "")]
     if missing:
         parser.error(f"missing {', '.join(missing)} (options or SIGNOFF_ variables)")
+    return args
+
+
+def main(argv=None):
+    args = corner_arguments(corner_parser("python -m ugaro.trimbench"), argv)
 
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
