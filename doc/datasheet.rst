@@ -207,8 +207,9 @@ the reference end by 1 fF moves the imbalance by 0.00018 dB at tt, so every
 die picks the same code as the nominal. The switches' and the pair's
 mismatch are not in the dice: the pair is common to both states, and the
 switches' threshold sigma over 880 um is 0.3 mV by the kit's coefficient.
-The trimmed imbalance of the transistors over 20 samples is in the table
-above this one.
+Over the dice, the untrimmed imbalance at 1.80 V and 27 C has a sigma of
+0.00052 dB (model bench at tt), against 0.00051 dB over the 20 transistor
+samples of the trim run at tt, in which the kit varies every device.
 
 7. Bias and power-up
 ====================

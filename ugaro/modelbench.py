@@ -514,7 +514,10 @@ def yield_run(args, folder, values, dice):
     totals = read_totals(output, len(dice) * len(CODES) * 2)
 
     picks = []
+    untrimmed = []
     for index in range(len(dice)):
+        at = (index * len(CODES) + CENTRE) * 2
+        untrimmed.append(10 * math.log10(totals[at + 1] / totals[at]))
         rows = []
         for code in CODES:
             at = (index * len(CODES) + code) * 2
@@ -537,7 +540,7 @@ def yield_run(args, folder, values, dice):
     output = run_ngspice(folder, "yield_corner", text + CONTROL.format(body="\n".join(body)))
     totals = read_totals(output, len(dice) * 2)
     trimmed = [abs(10 * math.log10(totals[2 * index + 1] / totals[2 * index])) for index in range(len(dice))]
-    return picks, trimmed
+    return picks, trimmed, untrimmed
 
 
 # =============================================================================
@@ -598,7 +601,7 @@ def main(argv=None):
 
     # 4. yield
     dice = model.draw(sigmas, args.dice, SEED)
-    picks, trimmed = yield_run(args, folder, values, dice)
+    picks, trimmed, untrimmed = yield_run(args, folder, values, dice)
     within = sum(value <= YIELD_LIMIT_DB for value in trimmed)
 
     figures = {
@@ -623,6 +626,7 @@ def main(argv=None):
         "trim_worst_db": max(trimmed),
         "trim_code_min": min(picks),
         "trim_code_max": max(picks),
+        "untrimmed_tester_sigma_db": float(np.std(untrimmed)),
         "dice": len(trimmed),
     }
     for name, value in figures.items():
