@@ -23,6 +23,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN    := dicke_sw ref_trim lna_pair
 GDS      := $(DRAWN:%=build/layout/%.gds)
 MERGED   := $(DRAWN:%=build/merged/%.spice)
+OSDI     := build/model/ugaro.osdi
 
 .PHONY: all packages netlist gds extract sim powerup trim trimbench test layout model clean
 all: netlist
@@ -132,8 +133,6 @@ test: packages $(NETLISTS) $(MERGED) $(OSDI)
 # -----------------------------------------------------------------------------
 # Macro model
 # -----------------------------------------------------------------------------
-OSDI := build/model/ugaro.osdi
-
 model: $(OSDI)
 
 $(OSDI): model/ugaro.va
