@@ -48,7 +48,7 @@ RREF_STEP = 0.01
 SWEEP = f"lin {POINTS} {BAND[0]:g} {BAND[1]:g}"
 
 
-def run_ngspice(folder, name, text, pattern=None):
+def run_ngspice(folder, name, text):
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
     log = Path(folder) / f"{name}.log"
@@ -126,12 +126,7 @@ print op_idd_{phase} op_vibias_{phase} op_vocm_{phase}
 """
 
 AMP_SOURCE = """\
-alter rza = {r:g}
-alter rzb = {r:g}
-alter lza = {l:g}
-alter lzb = {l:g}
-alter cza = {c:g}
-alter czb = {c:g}
+{impedance}
 ac {sweep}
 let vout = v(outp) - v(outn)
 let vin = v(g1) - v(g2)
@@ -161,17 +156,20 @@ alter vsb acmag = 0.5
 """
 
 
+def set_source(r, l, c):
+    return "\n".join(f"alter {element}{side} = {value:g}"
+                     for element, value in (("rz", r), ("lz", l), ("cz", c)) for side in "ab")
+
+
 def amp_deck(args, folder, phases):
     body = []
     for phase, (volts, celsius) in phases.items():
         body.append(AMP_PHASE.format(condition=condition(volts, celsius), phase=phase))
-        for source, r, l, c in SOURCES:
-            body.append(AMP_SOURCE.format(r=r, l=l, c=c, sweep=SWEEP, folder=folder, phase=phase,
-                                          source=source))
-        _, r, l, c = SOURCES[0]
-        short = "\n".join(f"alter {element} = {value:g}" for element, value in
-                          (("rza", r), ("rzb", r), ("lza", l), ("lzb", l), ("cza", c), ("czb", c)))
-        body.append(AMP_PORTS.format(short=short, sweep=SWEEP, folder=folder, phase=phase))
+        for source, *values in SOURCES:
+            body.append(AMP_SOURCE.format(impedance=set_source(*values), sweep=SWEEP, folder=folder,
+                                          phase=phase, source=source))
+        body.append(AMP_PORTS.format(short=set_source(*SOURCES[0][1:]), sweep=SWEEP, folder=folder,
+                                     phase=phase))
     text = AMP.format(corner=args.corner, header=args.header, netlist=args.netlist, root=ROOT,
                       dc_path=DC_PATH_OHMS, load=LOAD_FARADS)
     return text + CONTROL.format(body="\n".join(body))
@@ -285,9 +283,11 @@ def input_deck(args, folder, phases, amps, rref_ohms):
     body = []
     for phase, (volts, celsius) in phases.items():
         amp = amps[phase]
-        rcm = 1.0 / amp["g_cm"] if amp["g_cm"] > 0 else 1e12
-        body.append(INPUT_PHASE.format(condition=condition(volts, celsius), rcm=rcm,
-                                       ccm=max(amp["c_cm"], 1e-18)))
+        if amp["g_cm"] <= 0 or amp["c_cm"] <= 0:
+            raise RuntimeError(f"modelbench: the amplifier's common-mode input at {phase} is not a "
+                               f"passive G and C ({amp['g_cm']:.3g} S, {amp['c_cm']:.3g} F)")
+        body.append(INPUT_PHASE.format(condition=condition(volts, celsius), rcm=1.0 / amp["g_cm"],
+                                       ccm=amp["c_cm"]))
         for state in ("antenna", "reference"):
             for code in CODES:
                 body.append(input_step(set_controls(code, state == "reference", volts),
@@ -342,7 +342,6 @@ def parameters(inputs, amp, phase, kelvin):
     composed = {(state, code): compose(inputs[(phase, state, code)], amp, kelvin)
                 for state in ("antenna", "reference") for code in CODES}
     antenna = composed[("antenna", CENTRE)]
-    reference = composed[("reference", CENTRE)]
     values = {}
     for state, short in (("antenna", "ant"), ("reference", "ref")):
         r, g, c, l = model.fit_pad(freq, composed[(state, CENTRE)]["z_pad"])
@@ -386,10 +385,8 @@ def _total(figures):
 # =============================================================================
 # Model and macro at the corner
 # =============================================================================
-def model_card(name, values, offsets=None):
-    merged = dict(values)
-    merged.update(offsets or {})
-    fields = " ".join(f"{key}={value:.10g}" for key, value in sorted(merged.items()))
+def model_card(name, values):
+    fields = " ".join(f"{key}={value:.10g}" for key, value in sorted(values.items()))
     return f".model {name} ugaro {fields}"
 
 
@@ -498,47 +495,39 @@ def altermod(name, offsets):
     return [f"altermod {name} {key} = {value:.10g}" for key, value in offsets.items()]
 
 
+def run_dice(args, folder, name, values, volts, celsius, steps):
+    """Noise totals of the model, one (offsets, commands) step per die."""
+    body = [osdi_line(), condition(volts, celsius)]
+    for offsets, commands in steps:
+        body += altermod("die", offsets) + commands
+    text = YIELD_DECK.format(corner=args.corner, vdd=volts, cards=model_card("die", values),
+                             controls=CONTROLS, source_ohms=SOURCE_OHMS, load=LOAD_FARADS)
+    output = run_ngspice(folder, name, text + CONTROL.format(body="\n".join(body)))
+    return read_totals(output, sum(len(commands) for _, commands in steps))
+
+
 def yield_run(args, folder, values, dice):
     """Trim every die at the tester condition and measure it at the corner."""
-    tester_volts, tester_celsius = TESTER
-    cards = [model_card("die", values["tester"])]
-    body = [osdi_line(), condition(tester_volts, tester_celsius)]
-    for offsets in dice:
-        body += altermod("die", offsets)
-        for code in CODES:
-            body.append(noise_commands(code, False, tester_volts))
-            body.append(noise_commands(code, True, tester_volts))
-    text = YIELD_DECK.format(corner=args.corner, vdd=tester_volts, cards="\n".join(cards),
-                             controls=CONTROLS, source_ohms=SOURCE_OHMS, load=LOAD_FARADS)
-    output = run_ngspice(folder, "yield_tester", text + CONTROL.format(body="\n".join(body)))
-    totals = read_totals(output, len(dice) * len(CODES) * 2)
+    every_code = [noise_commands(code, reference, TESTER[0]) for code in CODES for reference in (False, True)]
+    totals = run_dice(args, folder, "yield_tester", values["tester"], *TESTER,
+                      [(offsets, every_code) for offsets in dice])
 
     picks = []
     untrimmed = []
     for index in range(len(dice)):
-        at = (index * len(CODES) + CENTRE) * 2
-        untrimmed.append(10 * math.log10(totals[at + 1] / totals[at]))
-        rows = []
-        for code in CODES:
-            at = (index * len(CODES) + code) * 2
-            rows.append((code, dbm(totals[at]), dbm(totals[at + 1])))
+        per_die = 2 * len(CODES)
+        levels = [dbm(value) for value in totals[index * per_die:(index + 1) * per_die]]
+        rows = [(code, levels[2 * code], levels[2 * code + 1]) for code in CODES]
+        untrimmed.append(rows[CENTRE][2] - rows[CENTRE][1])
         table = Path(folder) / "tester.csv"
         trim.write_table(table, rows)
         code, _ = trim.pick(trim.read_table(table))
         picks.append(code)
 
-    # the corner's own parameters with the die's offsets, at its picked code
-    corner_values = dict(values["corner"])
-    body = [osdi_line(), condition(args.vdd, args.temp)]
-    cards = [model_card("die", corner_values)]
-    for offsets, code in zip(dice, picks):
-        body += altermod("die", offsets)
-        body.append(noise_commands(code, False, args.vdd))
-        body.append(noise_commands(code, True, args.vdd))
-    text = YIELD_DECK.format(corner=args.corner, vdd=args.vdd, cards="\n".join(cards),
-                             controls=CONTROLS, source_ohms=SOURCE_OHMS, load=LOAD_FARADS)
-    output = run_ngspice(folder, "yield_corner", text + CONTROL.format(body="\n".join(body)))
-    totals = read_totals(output, len(dice) * 2)
+    # the corner's own parameters with each die's offsets, at its picked code
+    held = [(offsets, [noise_commands(code, False, args.vdd), noise_commands(code, True, args.vdd)])
+            for offsets, code in zip(dice, picks)]
+    totals = run_dice(args, folder, "yield_corner", values["corner"], args.vdd, args.temp, held)
     trimmed = [abs(10 * math.log10(totals[2 * index + 1] / totals[2 * index])) for index in range(len(dice))]
     return picks, trimmed, untrimmed
 
