@@ -368,8 +368,11 @@ equations and fits the forms above. The output lines between the buffer and
 the macro edge are in neither block.
 
 The table below compares the model with the transistors (extracted core) on
-the same 21 points at each corner, with the trim at code 8. "Composed" is
-the two-port composition of the block benches before the fit.
+the same 21 points at each corner, with the trim at code 8, from the model
+bench of ``signoff run signoff/ugaro.toml``. "Composed" is the two-port
+composition of the block benches before the fit, and the two fit rows are
+the largest misses of the fitted forms against it, at the tester condition
+or the corner.
 
 ================================== ======== ======== ======== ======== ======
 Figure                             tt       ss_hot   ss_cold  ff_cold  Unit
@@ -387,15 +390,16 @@ S11, transistors, worst            -10.52   -9.76    -10.49   -10.64   dB
 S11, model, worst                  -10.75   -9.85    -10.66   -10.92   dB
 T_ant                              511      755      490      383      K
 Imbalance slope, composed          -0.014   -0.015   -0.016   -0.010   dB/code
+Transfer fits, worst miss          0.009    0.021    0.015    0.007    dB
+Pad impedance fit, worst miss      1.7      1.3      1.5      2.5      %
 ================================== ======== ======== ======== ======== ======
 
 The reference-state gain is the largest in the band, with the antenna
 still driven. The model's noise temperature is one value over the band, the
 band average of the composed noise, so its noise figure is flat and reads
 0.08 to 0.14 dB under the transistors' worst point; the NF row of the
-specification is held on the transistors only. The fitted forms stay within
-0.021 dB of the composed responses, and the pad impedance within 2.5
-percent. The mismatch dice of section 6 use, per trim unit, the kit's MIM
+specification is held on the transistors only. A fit that misses any point
+by more than 5 percent stops the bench. The mismatch dice of section 6 use, per trim unit, the kit's MIM
 coefficient (2.8 percent um) on the drawn 6.2 um units (0.37 fF), 0.25 fF
 for C_base, 1.06 fF for C_ant, and 0.38 percent for the four R_ref legs in
 parallel from the kit's body and head coefficients of res_high_po_5p73,

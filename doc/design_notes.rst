@@ -183,7 +183,8 @@ against -10.5 dB on the transistors (model bench at tt). The fix is a series
 resistance ahead of the tank, r + 1/(g + j(wc - 1/(wl))), which is how the
 pad's capacitance and winding look with the amplifier seen through the
 balun: the fit is within 1.7 percent of the composed impedance at tt (2.5
-percent at ff_cold) and the gain error is 0.10 dB at tt.
+percent at ff_cold, model.pad_fit_error) and the gain error is 0.10 dB at
+tt, both from the model bench.
 
 1.18 Resonance fits of almost flat responses
 --------------------------------------------
@@ -195,4 +196,5 @@ that comes out negative is now held at a millionth of the mean (a resonance
 far outside the band, as the data says), the other two are refitted, and a
 fit that misses any point by more than 5 percent fails. Every resonance fit
 of the four corners, at the tester condition and at the corner, is within
-0.021 dB of the composed response.
+0.021 dB of the composed response (model.transfer_fit_db, model bench of
+signoff run).

@@ -68,6 +68,12 @@ def test_pad_fit_refuses_negative_resistance():
         model.fit_pad(FREQ, -model.pad(FREQ, 25.0, 0.017, 9.3e-12, 1.8e-9))
 
 
+def test_pad_fit_refuses_a_shape_it_cannot_follow():
+    wobble = 50.0 * (1 + 0.3 * np.sin(np.linspace(0, 3 * math.pi, len(FREQ)))) - 30.0j
+    with pytest.raises(ValueError):
+        model.fit_pad(FREQ, wobble)
+
+
 def test_cubic_known_answer():
     codes = np.arange(16)
     values = 0.01 - 0.014 * (codes - 8) + 2e-4 * (codes - 8) ** 2 - 1e-5 * (codes - 8) ** 3

@@ -112,13 +112,14 @@ def fit_tank(freq, admittance):
     return g, float(c), (1.0 / inverse_l if inverse_l > 0 else math.inf)
 
 
-def fit_pad(freq, impedance, steps=2000):
+def fit_pad(freq, impedance, steps=2000, tolerance=0.05):
     """Fit Z = r + 1 / (g + j(w c - 1/(w l))); return (r, g, c, l).
 
     A series resistance ahead of a parallel tank: the pad's capacitance and
     winding with the amplifier seen through the balun. For each r on a grid
     from 1 mohm to the least real part of Z the tank is fitted by fit_tank,
-    and the r of least largest relative error is kept.
+    and the r of least largest relative error is kept. A fit that misses
+    any point by more than ``tolerance`` (relative) fails.
     """
     freq = _real("freq", freq)
     impedance = _complex("impedance", impedance)
@@ -137,6 +138,8 @@ def fit_pad(freq, impedance, steps=2000):
             best = (error, r, g, c, l)
     if best is None:
         raise ValueError("no series resistance leaves a tank with positive elements")
+    if best[0] > tolerance:
+        raise ValueError(f"pad impedance fits no series r and tank within {tolerance:.0%}")
     return best[1:]
 
 
@@ -252,10 +255,6 @@ def open_circuit_gain(h_loaded, z_measured, load_admittance):
     _lengths(h_loaded=h_loaded, z_measured=z_measured, load_admittance=load_admittance)
     z_out = 1.0 / (1.0 / z_measured - load_admittance)
     return h_loaded * (1.0 + z_out * load_admittance), z_out
-
-
-def band_noise(freq, psd, band):
-    return measure.band_power(freq, psd, *band)
 
 
 # =============================================================================

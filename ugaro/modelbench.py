@@ -329,11 +329,11 @@ def compose(block, amp, kelvin):
     return {"v_sec": v_sec, "v_pad": v_pad,
             "z_pad": model.pad_impedance(v_pad, SOURCE_OHMS),
             "gain_db": 20 * np.log10(2 * np.abs(v_sec * amp["h_v"])),
-            "own": model.band_noise(freq, own, BAND),
-            "source": model.band_noise(freq, to_output * s_source, BAND),
+            "own": measure.band_power(freq, own, *BAND),
+            "source": measure.band_power(freq, to_output * s_source, *BAND),
             "nf_db": 10 * np.log10((own + to_output * s_source_t0) / (to_output * s_source_t0)),
-            "excess": (model.band_noise(freq, own, BAND)
-                        / model.band_noise(freq, to_output * s_source_t0, BAND))}
+            "excess": (measure.band_power(freq, own, *BAND)
+                        / measure.band_power(freq, to_output * s_source_t0, *BAND))}
 
 
 def parameters(inputs, amp, phase, kelvin):
@@ -343,13 +343,24 @@ def parameters(inputs, amp, phase, kelvin):
                 for state in ("antenna", "reference") for code in CODES}
     antenna = composed[("antenna", CENTRE)]
     values = {}
+    fit_db = []
+    pad_fit = []
+
+    def resonance(target):
+        a, f0, q = model.fit_resonance(freq, target)
+        fit_db.append(float(np.max(np.abs(20 * np.log10(np.abs(model.resonance(freq, a, f0, q)) / target)))))
+        return a, f0, q
+
     for state, short in (("antenna", "ant"), ("reference", "ref")):
-        r, g, c, l = model.fit_pad(freq, composed[(state, CENTRE)]["z_pad"])
+        z_pad = composed[(state, CENTRE)]["z_pad"]
+        r, g, c, l = model.fit_pad(freq, z_pad)
+        pad_fit.append(float(np.max(np.abs(model.pad(freq, r, g, c, l) / z_pad - 1))))
+        # a tank with no inductive part gets 1 H, far above any reactance in the band
         values.update({f"r_{short}": r, f"g_{short}": g, f"c_{short}": c, f"l_{short}": min(l, 1.0)})
         h_in = composed[(state, CENTRE)]["v_sec"] / composed[(state, CENTRE)]["v_pad"]
-        a, f0, q = model.fit_resonance(freq, np.abs(h_in))
+        a, f0, q = resonance(np.abs(h_in))
         values.update({f"a_in_{short}": a, f"f_in_{short}": f0, f"q_in_{short}": q})
-    a, f0, q = model.fit_resonance(freq, np.abs(amp["h_oc"]))
+    a, f0, q = resonance(np.abs(amp["h_oc"]))
     values.update({"a_amp": a, "f_amp": f0, "q_amp": q,
                    "r_out": float(np.mean(amp["z_out"].real)), "vocm": amp["vocm"],
                    "idd": amp["idd"], "r_ibias": amp["vibias"] / 100e-6,
@@ -375,7 +386,8 @@ def parameters(inputs, amp, phase, kelvin):
 
     full = [10 * math.log10(_total(composed[("reference", code)]) / _total(composed[("antenna", code)]))
             for code in CODES]
-    return values, {"composed": composed, "imbalance": full, "fit_residual": residual}
+    return values, {"composed": composed, "imbalance": full, "fit_residual": residual,
+                    "fit_db": max(fit_db), "pad_fit": max(pad_fit)}
 
 
 def _total(figures):
@@ -609,6 +621,8 @@ def main(argv=None):
         "imbalance_code8_db": composed["corner"]["imbalance"][CENTRE],
         "imbalance_slope_db": (composed["corner"]["imbalance"][-1] - composed["corner"]["imbalance"][0]) / 15,
         "imbalance_fit_db": composed["corner"]["fit_residual"],
+        "transfer_fit_db": max(composed[phase]["fit_db"] for phase in phases),
+        "pad_fit_error": max(composed[phase]["pad_fit"] for phase in phases),
         "s_cap_db_per_ff": values["corner"]["s_cap"],
         "s_rref_db": values["corner"]["s_rref"],
         "trim_yield": within / len(trimmed),
