@@ -27,7 +27,8 @@ rw_vdd vdd    vddw   {rbuf_vdd}
 rw_vss vssw   0      {rbuf_vss}
 rw_rep irep   rep    {rbuf_irep}
 
-xdut   o1 o2 outp outn ibias irep vddw vssw out_buf
+* active state, en at the supply and enb at ground
+xdut   o1 o2 outp outn ibias irep vdd 0 vddw vssw out_buf
 
 * loads
 clp    lp     0      0.3p

@@ -8,7 +8,9 @@
 # M9 and M10 sit either side of it. The pfet mirror M11 and M12 is one
 # 32-finger gencell whose drain stripes go A B B A along the row. M10's drain
 # reaches the pfet gate bar on met3, and the pfet row's n-tap reaches the vdd
-# bus on met3 risers at both sides.
+# bus on met3 risers at both sides. The standby switches take free ends of two
+# rows: M13 and M14 sit west of M5's dummy above the ibias gate bar, and M15
+# closes the pfet row east of its dummy.
 
 # -----------------------------------------------------------------------------
 # Sizes to retune
@@ -19,6 +21,7 @@ set ws       4.0     ;# sink and nfet mirror finger width (one finger per device
 set wp       8.0     ;# pfet mirror finger width
 set npf      32      ;# pfet fingers, M11 and M12 together
 set ndum     2       ;# fingers of each follower and pfet dummy
+set wsw      4.0     ;# standby nfet finger width, M13 and M14 (L 0.15)
 # sink row from the west: 7 is M7 (outp), 8 is M8 (outn), 9 and 10 the mirror
 set slots    {7 8 8 7 7 8 8 7 7 8 9 10 7 8 8 7 7 8 8 7 7 8}
 
@@ -56,6 +59,9 @@ set lwv      1.00    ;# met3 vdd riser width
 set hb       2.00    ;# met4 vdd bus height
 set bgap     0.40    ;# top tap row to the vdd bus
 set pgap     0.60    ;# vdd bus to the o1 and o2 labels
+set xsw     -12.00   ;# centre of the M13 and M14 pair, over the irep strap
+set swgap    0.60    ;# middle tap row to the M13 and M14 diffusion
+set lwsw     0.40    ;# met2 and met3 width of the standby lines
 
 if {$lf != 0.15 || $lm != 0.5} { error "the finger pitches are drawn for L = 0.15 and 0.5 only" }
 if {$npf % 8 != 0} { error "npf must be a multiple of 8 for the A B B A drains" }
@@ -332,6 +338,64 @@ foreach {name cx} [list DPL [expr {-$xpd}] DPR $xpd] {
 rect nwell [expr {-$xwell}] $ywell1 $xwell $ywell2
 
 # -----------------------------------------------------------------------------
+# Standby switches
+# -----------------------------------------------------------------------------
+# M13 (ibias) and M14 (irep) are single fingers with their drains outside and
+# their sources facing, which drop on met1 to the middle tap row. The gencell
+# alternates the gate contacts of a two-finger device at L = 0.15, so each
+# switch is a gencell of its own under one gate bar. M13's drain reaches the
+# ibias gate bar on met2 over the tap row, M14's falls on met3 to the irep
+# strap, and the gate bar leaves on met2 for the enb label at the west edge.
+set ysw     [expr {$ymid2 + $swgap + $wsw / 2.0}]
+set ydsw1   [expr {$ysw - $wsw / 2.0}]
+set ydsw2   [expr {$ysw + $wsw / 2.0}]
+set ysgbar  [expr {$ydsw2 + 0.16}]
+set xedge   [expr {$xriser + $lwv}]
+set dxsw    [expr {([devw 1 $lf] + $dgap) / 2.0}]
+fet nfet SWA [expr {$xsw - $dxsw}] $ysw $wsw $lf 1 0
+fet nfet SWB [expr {$xsw + $dxsw}] $ysw $wsw $lf 1 0
+set xswib   [sx [expr {$xsw - $dxsw}] 1 $lf 0]
+set xswrep  [sx [expr {$xsw + $dxsw}] 1 $lf 1]
+foreach x [list [sx [expr {$xsw - $dxsw}] 1 $lf 1] [sx [expr {$xsw + $dxsw}] 1 $lf 0]] {
+    rect metal1 [expr {$x - 0.115}] $ymid2 [expr {$x + 0.115}] [expr {$ydsw1 + 0.1}]
+}
+rect metal1 [expr {$xsw - $dxsw - 0.145}] $ysgbar [expr {$xsw + $dxsw + 0.145}] [expr {$ysgbar + $hm}]
+
+# M13 drain to the ibias gate bar
+stripevia $xswib [expr {$ydsw1 + 0.2}] [expr {$ydsw1 + 1.2}]
+rect metal2 [expr {$xswib - $lwsw / 2.0}] $ysbar [expr {$xswib + $lwsw / 2.0}] [expr {$ydsw1 + 1.26}]
+rect via1 [expr {$xswib - 0.13}] [expr {$ysbar + 0.06}] [expr {$xswib + 0.13}] [expr {$ysbar + $hm - 0.06}]
+
+# M14 drain to the irep strap
+stack13 [expr {$xswrep - 0.14}] [expr {$ysw - 0.14}] [expr {$xswrep + 0.14}] [expr {$ysw + 0.14}]
+rect metal3 [expr {$xswrep - $lwsw / 2.0}] [expr {$yp - 0.5}] [expr {$xswrep + $lwsw / 2.0}] [expr {$ysw + 0.165}]
+rect via2 [expr {$xswrep - 0.15}] [expr {$yp - 0.4}] [expr {$xswrep + 0.15}] [expr {$yp + 0.4}]
+
+# enb to the west edge
+rect via1 [expr {$xsw - 0.13}] [expr {$ysgbar + 0.06}] [expr {$xsw + 0.13}] [expr {$ysgbar + $hm - 0.06}]
+rect metal2 [expr {-$xedge}] $ysgbar [expr {$xsw + 0.19}] [expr {$ysgbar + $hm}]
+
+# M15 beyond the east pfet dummy, in a widened n-well. Its drain joins M11's
+# outermost drain stripe on a met2 jumper above the irep strap, and its source
+# drops to the n-tap row's met1, which already runs on to the vdd riser.
+set xpsw    [sn [expr {$xpd + $wpdum / 2.0 + $dgap + $wsink / 2.0}]]
+fet pfet PSW $xpsw $yp $wp $lm 1 0
+set xpswd   [sx $xpsw 1 $lm 0]
+set xpsws   [sx $xpsw 1 $lm 1]
+set xm11    [sx 0.0 $npf $lm [expr {$npf - 1}]]
+rect metal1 [expr {$xpsws - 0.115}] $yntap2 [expr {$xpsws + 0.115}] [expr {$ypdiff1 + 0.1}]
+rect metal1 [expr {$xpsw - 0.23}] $ypbar [expr {$xpsw + 0.23}] [expr {$ypbar + $hm}]
+rect nwell $xwell $ywell1 [expr {$xpsw + $wsink / 2.0 + 0.4}] $ywell2
+foreach x [list $xm11 $xpswd] {
+    stripevia $x [expr {$yirep2 + 1.0}] [expr {$yirep2 + 1.6}]
+}
+rect metal2 [expr {$xm11 - 0.19}] [expr {$yirep2 + 0.94}] [expr {$xpswd + 0.19}] [expr {$yirep2 + 1.66}]
+
+# en to the east edge
+rect via1 [expr {$xpsw - 0.13}] [expr {$ypbar + 0.06}] [expr {$xpsw + 0.13}] [expr {$ypbar + $hm - 0.06}]
+rect metal2 [expr {$xpsw - 0.19}] $ypbar $xedge [expr {$ypbar + $hm}]
+
+# -----------------------------------------------------------------------------
 # Substrate and well ties
 # -----------------------------------------------------------------------------
 # p+ ring round the nfet rows, the middle tap row, and the vss row under the
@@ -414,6 +478,8 @@ port vdd   metal4 -1.0 $ybus1 1.0 $ybus2
 port vss   metal2 -1.0 $yvss1 1.0 $yvss2
 port ibias metal1 [expr {$xm9 - 0.115}] $ysbar [expr {$xm9 + 0.115}] [expr {$ysbar + $hm}]
 port irep  metal2 -1.0 $yirep1 1.0 $yirep2
+port en    metal2 [expr {$xedge - 0.5}] $ypbar $xedge [expr {$ypbar + $hm}]
+port enb   metal2 [expr {-$xedge}] $ysgbar [expr {-$xedge + 0.5}] [expr {$ysgbar + $hm}]
 
 # -----------------------------------------------------------------------------
 # One flat cell, out_buf, to GDS

@@ -43,6 +43,8 @@
 .param rbuf_vss   = 1.042
 * M12's drains and the irep strap
 .param rbuf_irep  = 3.513
+* The standby switches M13 to M15 carry no current while en is high, so en,
+* enb and the switches' own lines have no resistor here.
 
 * -----------------------------------------------------------------------------
 * Inside the cell, for the record

@@ -13,8 +13,10 @@ C {iopin.sym} -400 -420 0 0 {name=p3 lab=outp}
 C {iopin.sym} -400 -390 0 0 {name=p4 lab=outn}
 C {iopin.sym} -400 -360 0 0 {name=p5 lab=ibias}
 C {iopin.sym} -400 -330 0 0 {name=p6 lab=irep}
-C {iopin.sym} -400 -300 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 -270 0 0 {name=p8 lab=vss}
+C {iopin.sym} -400 -300 0 0 {name=p9 lab=en}
+C {iopin.sym} -400 -270 0 0 {name=p10 lab=enb}
+C {iopin.sym} -400 -240 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -400 -210 0 0 {name=p8 lab=vss}
 T {Source followers} 0 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M5 L=0.15 W=10 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
@@ -74,3 +76,28 @@ T {16 x 8/0.5, mirrors 100 uA into the replica
 stack on irep, which sits at about 1.56 V at
 ss, 0 C, so Vdsat must stay near 0.1 V. It keeps
 63 mV above Vdsat there (make bench-bias).} 1160 360 0 0 0.2 0.2 {}
+T {Standby switches} 0 540 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=M13 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l33 lab=ibias}
+C {lab_pin.sym} -20 660 0 0 {name=l34 lab=enb}
+C {lab_pin.sym} 20 690 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 20 660 0 1 {name=l36 lab=vss}
+T {4/0.15, takes the 100 uA that stays on ibias
+in standby with 30 mV across it at ss, 85 C,
+1.71 V, so M7 to M10 are off.} -40 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 660 0 0 {name=M14 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 630 0 1 {name=l37 lab=irep}
+C {lab_pin.sym} 380 660 0 0 {name=l38 lab=enb}
+C {lab_pin.sym} 420 690 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 420 660 0 1 {name=l40 lab=vss}
+T {Same as M13. Pulls the replica and
+cascode gates low and carries only
+leakage there.} 360 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 660 0 0 {name=M15 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 690 0 1 {name=l41 lab=pgate}
+C {lab_pin.sym} 780 660 0 0 {name=l42 lab=en}
+C {lab_pin.sym} 820 630 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 820 660 0 1 {name=l44 lab=vdd}
+T {One 8/0.5 finger of the mirror's size, which
+places it in the pfet row. It holds pgate at
+vdd against M10's leakage only.} 760 720 0 0 0.2 0.2 {}
