@@ -11,7 +11,8 @@ CORNER   ?= tt
 TEMP     ?= 27
 VDD      ?= 1.8
 
-CELLS    := esd_pad dicke_sw ref_trim lna_pair lna_casc out_buf
+DRAWN    := esd_pad dicke_sw ref_trim lna_pair lna_casc out_buf
+CELLS    := $(DRAWN) mode_ctl noise_inj
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIMDIR   := build/sim/$(CORNER)_$(TEMP)C_$(VDD)V
@@ -20,7 +21,6 @@ KITLIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 SPINIT   := $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-DRAWN    := $(CELLS)
 GDS      := $(DRAWN:%=build/layout/%.gds)
 MERGED   := $(DRAWN:%=build/merged/%.spice)
 OSDI     := build/model/ugaro.osdi

@@ -7,7 +7,7 @@ Ugaro pad ESD zap, unpowered macro
 .include ../spice/leaves.spice
 .include ../spice/ugaro.spice
 
-xdut pad outp outn vdd vss ibias dicke trim0 trim1 trim2 trim3 ugaro
+xdut pad outp outn vdd vss ibias dicke hot en trim0 trim1 trim2 trim3 ugaro
 
 * Supplies
 vvss    vss     0      0
@@ -18,6 +18,8 @@ rvdd    vdd     vss    100meg
 * Control pins and output loads
 ribias  ibias   vss    10k
 rdicke  dicke   vss    10k
+rhot    hot     vss    10k
+ren     en      vss    10k
 rtrim0  trim0   vss    10k
 rtrim1  trim1   vss    10k
 rtrim2  trim2   vss    10k

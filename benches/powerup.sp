@@ -15,6 +15,9 @@ ibias  vdd    ibias  dc 100u pwl(0 0 {ramp} 100u)
 * controls, antenna state, trim at code 8
 vdk    dk     0      0
 rdk    dk     dicke  100
+vhot   hk     0      0
+rhot   hk     hot    100
+ren    vdd    en     100
 vt0    tk0    0      0
 rt0    tk0    trim0  100
 vt1    tk1    0      0
@@ -26,7 +29,7 @@ rt3    vdd    trim3  100
 * matched antenna
 rsrc   pad    0      50
 
-xdut   pad outp outn vdd 0 ibias dicke trim0 trim1 trim2 trim3 ugaro
+xdut   pad outp outn vdd 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro
 clp    outp   0      0.3p
 cln    outn   0      0.3p
 

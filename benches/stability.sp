@@ -12,6 +12,10 @@ vdd    vdd    0      {vdd}
 ibias  vdd    ibias  100u
 vdk    dk     0      0
 rdk    dk     dicke  100
+vhot   hk     0      0
+rhot   hk     hot    100
+ven    ek     0      {vdd}
+ren    ek     en     100
 vt0    tk0    0      0
 rt0    tk0    trim0  100
 vt1    tk1    0      0
@@ -26,7 +30,7 @@ ipad   0      pad    dc 0 ac 1
 iposp  0      outp   dc 0 ac 0
 ioutn  outn   0      dc 0 ac 0
 
-xdut   pad outp outn vdd 0 ibias dicke trim0 trim1 trim2 trim3 ugaro
+xdut   pad outp outn vdd 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro
 clp    outp   0      0.3p
 cln    outn   0      0.3p
 

@@ -23,11 +23,18 @@ rt3    tk3    trim3  100
 vdk    dk     0      pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rdk    dk     dicke  200
 
+* hot set in the antenna half-periods, so it acts from the Dicke edges at
+* 250 ns (on) and 300 ns (off); 300 to 350 ns is the antenna state with hot high
+vhot   hk     0      pulse(0 {vdd} 225n 1n 1n 99n 1)
+rhot   hk     hot    200
+ven    ek     0      {vdd}
+ren    ek     en     100
+
 * -40 dBm available from 50 ohm at 1.4 GHz, 6.325 mV EMF peak
 vs     src    0      sin(0 6.3246m 1.4g)
 rsrc   src    pad    50
 
-xdut   pad outp outn vdd 0 ibias dicke trim0 trim1 trim2 trim3 ugaro
+xdut   pad outp outn vdd 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro
 clp    outp   0      0.3p
 cln    outn   0      0.3p
 
@@ -37,15 +44,17 @@ set wr_vecnames
 set wr_singlescale
 set numdgt=10
 save outp outn vdd#branch dicke
-tran 10p 300n 0 10p
+tran 10p 350n 0 10p
 
-* supply power over the two settled periods, bench bias source included
+* supply power over the two settled periods, bench bias source included, and
+* over the antenna, reference and hot half-periods
 let supply = -@vdd[dc]*i(vdd)
 meas tran power_w avg supply from=100n to=300n
 let power_mw = power_w*1000
 print power_mw
 
-linearize v(outp) v(outn) v(dicke)
-wrdata tran.txt v(outp)-v(outn) v(dicke)
+linearize v(outp) v(outn) v(dicke) vdd#branch
+let supply = -@vdd[dc]*vdd#branch
+wrdata tran.txt v(outp)-v(outn) v(dicke) supply
 .endc
 .end

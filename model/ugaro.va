@@ -7,9 +7,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3);
-    inout pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3;
-    electrical pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3;
+module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, hot, en, trim0, trim1, trim2, trim3);
+    inout pad, outp, outn, vdd, vss, ibias, dicke, hot, en, trim0, trim1, trim2, trim3;
+    electrical pad, outp, outn, vdd, vss, ibias, dicke, hot, en, trim0, trim1, trim2, trim3;
     // internal states: the pad's tank node and inductor current, the
     // reference replica of the antenna-state pad, the three resonators and
     // their all-pass sections
@@ -48,9 +48,10 @@ module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3
     parameter real fa1_amp    = 1e18 from (0:inf);
     parameter real fa2_amp    = 1e18 from (0:inf);
     parameter real vocm  = 0.9;
-    // supply and bias pins at their operating point
-    parameter real idd     = 10e-3 from [0:inf);
-    parameter real r_ibias = 8e3   from (0:inf);
+    // supply and bias pins at their operating point, active and standby
+    parameter real idd         = 10e-3 from [0:inf);
+    parameter real idd_standby = 1e-7  from [0:inf);
+    parameter real r_ibias     = 8e3   from (0:inf);
     // noise: antenna state at a 50 ohm source, reference imbalance (dB)
     parameter real rs    = 50.0  from (0:inf);
     parameter real t_ant = 100.0 from [0:inf);
@@ -58,6 +59,8 @@ module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3
     parameter real imb1  = 0.0;
     parameter real imb2  = 0.0;
     parameter real imb3  = 0.0;
+    // antenna-referred noise step of the hot state (K)
+    parameter real dt_hot = 0.0 from [0:inf);
     // mismatch sensitivities (dB per fF, dB per unit relative change, dB per ohm)
     parameter real s_cap  = 0.0;
     parameter real s_cant = 0.0;
@@ -76,16 +79,19 @@ module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3
     parameter real dron_ant = 0.0;
     parameter real dron_ref = 0.0;
 
-    real half, ant, ref, b0, b1, b2, b3, code, x, imb, t_ref;
+    real half, active, ant, ref, heat, b0, b1, b2, b3, code, x, imb, t_ref;
     real w_ra, w_rr, w_am;
     real ya1, ya2, yr1, yr2, ym1, ym2;
     real ca, la, cr, lr, cam, lam, r_pad, g_pad, c_pad, l_pad;
 
     analog begin
         // control pins against half the supply
-        half = V(vdd, vss) / 2;
-        ref  = V(dicke, vss) > half ? 1.0 : 0.0;
+        half   = V(vdd, vss) / 2;
+        active = V(en, vss) > half ? 1.0 : 0.0;
+        // standby holds the Dicke switch in the antenna state
+        ref  = active * (V(dicke, vss) > half ? 1.0 : 0.0);
         ant  = 1.0 - ref;
+        heat = ref * (V(hot, vss) > half ? 1.0 : 0.0);
         b0 = V(trim0, vss) > half ? 1.0 : 0.0;
         b1 = V(trim1, vss) > half ? 1.0 : 0.0;
         b2 = V(trim2, vss) > half ? 1.0 : 0.0;
@@ -97,7 +103,7 @@ module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3
         imb = imb0 + imb1*x + imb2*x*x + imb3*x*x*x
             + s_cap*(b0*dc0 + b1*dc1 + b2*dc2 + b3*dc3 + dcbase)
             + s_cant*dcant + s_rref*drref + s_ron_ant*dron_ant + s_ron_ref*dron_ref;
-        t_ref = ($temperature + t_ant) * pow(10.0, imb/10.0);
+        t_ref = ($temperature + t_ant) * pow(10.0, imb/10.0) + heat * dt_hot;
 
         // pad: r + 1/(g + j(w c - 1/(w l))), V(ip) the inductor current
         r_pad = ant*r_ant + ref*r_ref;
@@ -107,9 +113,10 @@ module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3
         I(pad, pt) <+ V(pad, pt)/r_pad;
         I(pt, vss) <+ g_pad*V(pt, vss) + ddt(c_pad*V(pt, vss)) + V(ip);
         I(ip) <+ ddt(l_pad*V(ip)) - V(pt, vss);
-        I(pad, vss) <+ white_noise(ant*4*`P_K*t_ant/rs, "t_ant");
+        I(pad, vss) <+ white_noise(active*ant*4*`P_K*t_ant/rs, "t_ant");
 
-        // reference end as a matched load at T_ref = (T_die + T_ant) 10^(imb/10),
+        // reference end as a matched load at
+        // T_ref = (T_die + T_ant) 10^(imb/10) + dt_hot (hot state only),
         // seen through the antenna-state pad
         I(rep) <+ V(rep)/rs;
         I(rep, rept) <+ V(rep, rept)/r_ant;
@@ -141,7 +148,7 @@ module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3
 
         w_am = 2*`M_PI*f_amp;
         cam = q_amp/w_am;  lam = 1/(q_amp*w_am);
-        I(am) <+ V(am) + ddt(cam*V(am)) + V(iam) - a_amp*(ya2 + yr2);
+        I(am) <+ V(am) + ddt(cam*V(am)) + V(iam) - active*a_amp*(ya2 + yr2);
         I(iam) <+ ddt(lam*V(iam)) - V(am);
         I(pm1) <+ V(pm1) - V(am) + ddt(V(pm1)/(2*`M_PI*fa1_amp));
         ym1 = 2*V(pm1) - V(am);
@@ -153,7 +160,7 @@ module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, trim0, trim1, trim2, trim3
         I(outn, vss) <+ (V(outn, vss) - vocm + ym2/2) / (r_out/2);
 
         // supply current and the bias pin's operating point
-        I(vdd, vss)   <+ idd;
+        I(vdd, vss)   <+ active*idd + (1.0 - active)*idd_standby;
         I(ibias, vss) <+ V(ibias, vss) / r_ibias;
     end
 endmodule

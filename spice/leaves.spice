@@ -8,3 +8,5 @@
 .include ../build/xschem/lna_pair.spice
 .include ../build/xschem/lna_casc.spice
 .include ../build/xschem/out_buf.spice
+.include ../build/xschem/mode_ctl.spice
+.include ../build/xschem/noise_inj.spice

@@ -14,7 +14,14 @@
 * -----------------------------------------------------------------------------
 * ugaro_input: pad to the balun secondary
 * -----------------------------------------------------------------------------
-.subckt ugaro_input pad s1 s2 ct dicke trim0 trim1 trim2 trim3 vdd vss
+.subckt ugaro_input pad s1 s2 ct dicke hot en trim0 trim1 trim2 trim3 enq enb vdd vss
+
+* mode gates
+* The Dicke driver sees dicke only while en is high, so a clock left running
+* in standby charges no switch gate. hq is high in the hot state alone.
+xmode  dicke hot en dq hq enq enb vdd vss        mode_ctl
+cw_dq    dq       vss      20f
+cw_hq    hq       vss      10f
 
 * pad end
 * The ESD cell's zap buses end on ports of their own. Their drawn resistance,
@@ -29,11 +36,17 @@ resd_source  esd_source  vss         {r_vss_clamp}
 resd_return  esd_vss     vss         {r_vss_return}
 rw_p1  pad p1w                                   {rswitch}
 rw_p2  p2  p2w                                   {rswitch}
-xsw    p1w p2w dicke vdd vss                    dicke_sw
+xsw    p1w p2w dq vdd vss                       dicke_sw
 
 * reference end
 rw_ref p2  p2t                                   {rref_wire}
 xtrim  p2t trim0 trim1 trim2 trim3 vdd vss      ref_trim
+
+* hot reference: noise current into p2 through the injector's MIM
+* The line from the injector to p2 carries only the injected noise, through
+* the MIM's 0.75 kohm at 1.4 GHz, so it gets no series resistor.
+xinj   p2 hq enq enb vdd vss                    noise_inj
+cw_inj   p2       vss      10f
 
 * balun
 * lp, ls   4 nH windings tune the pad end (about 1.6 pF with C_ant) against
@@ -52,9 +65,9 @@ cw_pad   pad      vss      100f
 * -----------------------------------------------------------------------------
 * ugaro_amp: secondary to the buffer outputs
 * -----------------------------------------------------------------------------
-.subckt ugaro_amp s1 s2 ct outp outn ibias vdd vss
+.subckt ugaro_amp s1 s2 ct outp outn ibias en enb vdd vss
 xlna   s1 s2 ct o1 o2 irep vdd vss              lna
-xbuf   o1b o2b outpb outnb ibias irepb vddb vssb out_buf
+xbuf   o1b o2b outpb outnb ibias irepb en enb vddb vssb out_buf
 
 * wiring of the drawn buffer, at its ports
 rbo1   o1     o1b    {rbuf_gate}
@@ -70,9 +83,13 @@ rbrep  irepb  irep   {rbuf_irep}
 * -----------------------------------------------------------------------------
 * ugaro: the macro
 * -----------------------------------------------------------------------------
-.subckt ugaro pad outp outn vdd vss ibias dicke trim0 trim1 trim2 trim3
-xin    pad s1 s2 ct dicke trim0 trim1 trim2 trim3 vdd vss   ugaro_input
-xamp   s1 s2 ct outp outn ibias vdd vss                     ugaro_amp
+.subckt ugaro pad outp outn vdd vss ibias dicke hot en trim0 trim1 trim2 trim3
+xin    pad s1 s2 ct dicke hot en trim0 trim1 trim2 trim3 enq enb vdd vss   ugaro_input
+xamp   s1 s2 ct outp outn ibias enq enb vdd vss                           ugaro_amp
+
+* estimated wire loads of the enable lines from the mode gates to the buffer
+cw_enq   enq      vss      50f
+cw_enb   enb      vss      50f
 
 * estimated wire loads of the output lines from the buffer to the macro edge
 cw_outp  outp     vss      15f

@@ -3,6 +3,8 @@
 # =============================================================================
 import math
 import os
+import re
+from argparse import Namespace
 from pathlib import Path
 
 import numpy as np
@@ -335,3 +337,179 @@ def test_compose_known_answer():
     assert figures["nf_db"] == pytest.approx(10 * math.log10(2) * ones, abs=1e-6)
     assert figures["excess"] == pytest.approx(1.0, rel=1e-6)
     assert figures["own"] == pytest.approx(figures["source"], rel=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Hot state
+# -----------------------------------------------------------------------------
+def test_hot_step_known_answer():
+    # half the source share again as a step is 145 K
+    assert model.hot_step_k(3.0e-12, 2.0e-12, 2.0e-12) == pytest.approx(145.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("powers", [(2.0e-12, 3.0e-12, 2.0e-12), (2.0e-12, 2.0e-12, 2.0e-12)])
+def test_hot_step_refuses_a_step_down(powers):
+    with pytest.raises(ValueError):
+        model.hot_step_k(*powers)
+
+
+@pytest.mark.parametrize("powers", [(math.nan, 1e-12, 1e-12), (3e-12, 1e-12, 0.0), (3e-12, -1e-12, 1e-12),
+                                    (3e-12, 1e-12, math.inf), ("3e-12", 1e-12, 1e-12), (True, 1e-12, 1e-12)])
+def test_hot_step_refuses_a_garbled_power(powers):
+    with pytest.raises(ValueError):
+        model.hot_step_k(*powers)
+
+
+def hot_blocks(kelvin_step):
+    """Input block runs whose hot state adds ``kelvin_step`` at the antenna input.
+
+    The reference state has a Thevenin impedance of its own, so its step
+    reaches the output through another loaded transfer than the source does.
+    """
+    ones = np.ones(len(FREQ))
+    z_in = (120.0 - 35.0j) * ones
+    amp = {"z_in": z_in, "h_v": 10.0 * np.exp(-0.4j) * ones, "s_e": 3e-19 * ones, "s_i": 2e-23 * ones,
+           "rho": (1e-21 + 2e-21j) * ones}
+    antenna = {"freq": FREQ, "t": 0.6 * ones, "z_th": (30.0 + 12.0j) * ones, "p": 0.5 * ones,
+               "r": 20.0 * ones, "s_net": 2e-19 * ones}
+    reference = {"freq": FREQ, "t": 0.05j * ones, "z_th": (75.0 - 20.0j) * ones, "p": 0.1 * ones,
+                 "r": 8.0 * ones, "s_net": 9e-19 * ones}
+    # the same output power as the antenna's source share at kelvin_step
+    ratio = np.abs((z_in + reference["z_th"]) / (z_in + antenna["z_th"])) ** 2
+    step = 4 * model.BOLTZMANN * kelvin_step * modelbench.SOURCE_OHMS * np.abs(antenna["t"]) ** 2 * ratio
+    hot = dict(reference, s_net=reference["s_net"] + step)
+    return hot, reference, antenna, amp
+
+
+def test_hot_step_referred_through_the_loaded_transfers():
+    hot, reference, antenna, amp = hot_blocks(200.0)
+    for kelvin in (273.15, 300.15, 358.15):
+        assert modelbench.hot_step(hot, reference, antenna, amp, kelvin) == pytest.approx(200.0, rel=1e-9)
+
+
+def test_hot_step_follows_the_injected_step():
+    hot, reference, antenna, amp = hot_blocks(150.0)
+    doubled, *_ = hot_blocks(300.0)
+    once = modelbench.hot_step(hot, reference, antenna, amp, 300.15)
+    twice = modelbench.hot_step(doubled, reference, antenna, amp, 300.15)
+    assert once == pytest.approx(150.0, rel=1e-9)
+    assert twice == pytest.approx(2 * once, rel=1e-9)
+
+
+def test_hot_step_refuses_swapped_states():
+    hot, reference, antenna, amp = hot_blocks(200.0)
+    with pytest.raises(ValueError):
+        modelbench.hot_step(reference, hot, antenna, amp, 300.15)
+
+
+def test_hot_step_refuses_a_garbled_block():
+    hot, reference, antenna, amp = hot_blocks(200.0)
+    broken = dict(hot, s_net=np.where(np.arange(len(FREQ)) == 4, np.nan, hot["s_net"]))
+    with pytest.raises(ValueError):
+        modelbench.hot_step(broken, reference, antenna, amp, 300.15)
+    short = dict(hot, s_net=hot["s_net"][:-1])
+    with pytest.raises(ValueError):
+        modelbench.hot_step(short, reference, antenna, amp, 300.15)
+
+
+# -----------------------------------------------------------------------------
+# Standby
+# -----------------------------------------------------------------------------
+TIME = np.linspace(0.0, 2e-6, 2001)
+
+
+def test_idle_current_known_answer():
+    # a start-up current that is over by the settling time, then a ramp
+    supply = np.where(TIME < 0.3e-6, 5e-3, 20e-9 + 4e-3 * (TIME - 1e-6))
+    assert model.idle_current(TIME, supply, 1e-6) == pytest.approx(20e-9 + 4e-3 * 0.5e-6, rel=1e-9)
+
+
+def test_idle_current_averages_a_clock():
+    # 10 MHz gate charge and discharge of 1 mA peaks over whole periods
+    spikes = 1e-3 * np.sin(2 * math.pi * 10e6 * TIME) ** 9
+    assert model.idle_current(TIME, 30e-9 + spikes, 1e-6) == pytest.approx(30e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("settle", [2e-6, 3e-6])
+def test_idle_current_refuses_a_short_run(settle):
+    with pytest.raises(ValueError):
+        model.idle_current(TIME, np.full(len(TIME), 1e-8), settle)
+
+
+def test_idle_current_refuses_a_garbled_trace():
+    with pytest.raises(ValueError):
+        model.idle_current(TIME, np.where(TIME > 1.5e-6, np.nan, 1e-8), 1e-6)
+    with pytest.raises(ValueError):
+        model.idle_current(TIME[::-1], np.full(len(TIME), 1e-8), 1e-6)
+    with pytest.raises(ValueError):
+        model.idle_current(TIME, np.full(len(TIME) - 1, 1e-8), 1e-6)
+    with pytest.raises(ValueError):
+        model.idle_current(TIME, np.full(len(TIME), -1e-8), 1e-6)
+
+
+def write_columns(path, header, columns):
+    rows = [" ".join(f"{value:.10e}" for value in row) for row in zip(*columns)]
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def test_standby_current_adds_both_blocks(tmp_path):
+    write_columns(tmp_path / "corner_standby.txt", "time input amp",
+                  [TIME, np.full(len(TIME), 18e-9), np.full(len(TIME), 1e-9)])
+    assert modelbench.read_standby(tmp_path, "corner") == pytest.approx(19e-9, rel=1e-9)
+
+
+def test_standby_current_refuses_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(ValueError):
+        modelbench.read_standby(tmp_path, "corner")
+    write_columns(tmp_path / "corner_standby.txt", "time input", [TIME, np.full(len(TIME), 18e-9)])
+    with pytest.raises(ValueError):
+        modelbench.read_standby(tmp_path, "corner")
+    text = (tmp_path / "corner_standby.txt").read_text()
+    (tmp_path / "corner_standby.txt").write_text("time input amp\n" + text.split("\n", 2)[2].replace(" ", " nan ", 1))
+    with pytest.raises(ValueError):
+        modelbench.read_standby(tmp_path, "corner")
+
+
+def test_model_standby_must_pass_no_signal(tmp_path):
+    write_columns(tmp_path / "model_standby.txt", "time supply", [TIME, np.full(len(TIME), 50e-9)])
+    write_columns(tmp_path / "model_standby_ac.txt", "frequency gain gain",
+                  [FREQ, np.zeros(len(FREQ)), np.zeros(len(FREQ))])
+    assert modelbench.read_model_standby(tmp_path) == pytest.approx(50e-9, rel=1e-9)
+    write_columns(tmp_path / "model_standby_ac.txt", "frequency gain gain",
+                  [FREQ, np.full(len(FREQ), 1e-3), np.zeros(len(FREQ))])
+    with pytest.raises(RuntimeError):
+        modelbench.read_model_standby(tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Bench instances against the blocks' ports
+# -----------------------------------------------------------------------------
+def subckt_ports(name):
+    text = (Path(modelbench.ROOT) / "spice/ugaro.spice").read_text()
+    return model.subckt(text, name).splitlines()[0].split()[2:]
+
+
+def instance_nodes(deck, name):
+    lines = [line.split() for line in deck.splitlines() if line.split() and line.split()[-1] == name]
+    assert lines, f"no instance of {name}"
+    return [fields[1:-1] for fields in lines]
+
+
+def test_bench_instances_match_the_ports():
+    args = Namespace(corner="tt", header="header.spice", netlist="cells.spice", vdd=1.8, temp=27.0)
+    phases = {"corner": (1.8, 27.0)}
+    amps = {"corner": {"g_cm": 1e-3, "c_cm": 1e-12}}
+    decks = {"ugaro_amp": [modelbench.amp_deck(args, "run", phases), modelbench.standby_deck(args, "run", phases)],
+             "ugaro_input": [modelbench.input_deck(args, "run", phases, amps, 60.0),
+                             modelbench.standby_deck(args, "run", phases)]}
+    for name, texts in decks.items():
+        for text in texts:
+            for nodes in instance_nodes(text, name):
+                assert len(nodes) == len(subckt_ports(name)), (name, nodes)
+
+    # the model's module against the macro, pin for pin
+    module = re.search(r"module ugaro\(([^)]*)\)", (Path(modelbench.ROOT) / "model/ugaro.va").read_text())
+    pins = [pin.strip() for pin in module.group(1).split(",")]
+    assert pins == subckt_ports("ugaro")
+    for nodes in instance_nodes(modelbench.YIELD_DECK, "die"):
+        assert len(nodes) == len(pins)

@@ -108,12 +108,18 @@ def test_swapped_port_files_give_another_k(tmp_path):
 # -----------------------------------------------------------------------------
 # Dicke transient
 # -----------------------------------------------------------------------------
-def dicke_file(folder, antenna_peak, reference_peak):
-    time = np.arange(0, 300e-9 + 5e-12, 10e-12)
-    reference = ((time // 50e-9) % 2) == 1
+def dicke_file(folder, antenna_peak, reference_peak, hot_peak=None, powers=(0.018, 0.018, 0.018)):
+    time = np.arange(0, 350e-9 + 5e-12, 10e-12)
+    half = time // 50e-9
+    reference = (half % 2) == 1
+    hot = half == 5
     peak = np.where(reference, reference_peak, antenna_peak)
+    peak = np.where(hot, reference_peak if hot_peak is None else hot_peak, peak)
+    supply = np.where(reference, powers[1], powers[0])
+    supply = np.where(hot, powers[2], supply)
     voltage = peak * np.sin(2 * math.pi * post.TONE_HZ * time) + 0.01
-    write_table(folder / "tran.txt", ["time", "v(outp)-v(outn)", "v(dicke)"], [time, voltage, reference * 1.8])
+    write_table(folder / "tran.txt", ["time", "v(outp)-v(outn)", "v(dicke)", "supply"],
+                [time, voltage, reference * 1.8, supply])
 
 
 def test_tone_gain_and_contrast(tmp_path):
@@ -137,8 +143,122 @@ def test_windows_skip_the_blanking_after_each_edge(tmp_path):
     assert figures["contrast_db"] == pytest.approx(20 * math.log10(0.05 / 0.002), abs=0.01)
     assert 14.0 <= figures["settle_ns"] <= 14.0 + 2 / post.TONE_HZ * 1e9
     assert all(start - edge > 0.999 * post.BLANKING_S for (start, _), edge in zip(post.ANTENNA_WINDOWS, (101e-9, 201e-9)))
+    assert 14.0 <= figures["settle_hot_ns"] <= 14.0 + 2 / post.TONE_HZ * 1e9
 
 
 def test_swapped_states_give_negative_contrast(tmp_path):
     dicke_file(tmp_path, antenna_peak=0.002, reference_peak=0.05)
     assert post.tran(tmp_path)["contrast_db"] == pytest.approx(-20 * math.log10(25), abs=0.01)
+
+
+def test_hot_state_gain_is_its_own(tmp_path):
+    dicke_file(tmp_path, antenna_peak=0.05, reference_peak=0.002, hot_peak=0.004)
+    figures = post.tran(tmp_path)
+    assert figures["gain_hot_db"] == pytest.approx(20 * math.log10(2 * 0.004 / post.TONE_EMF), abs=0.01)
+    assert figures["gain_ref_db"] == pytest.approx(20 * math.log10(2 * 0.002 / post.TONE_EMF), abs=0.01)
+    assert figures["contrast_db"] == pytest.approx(20 * math.log10(0.05 / 0.004), abs=0.01)
+
+
+@pytest.mark.parametrize("powers", [(0.018, 0.019, 0.020), (0.020, 0.019, 0.018)])
+def test_power_of_each_state(tmp_path, powers):
+    dicke_file(tmp_path, antenna_peak=0.05, reference_peak=0.002, powers=powers)
+    figures = post.tran(tmp_path)
+    for state, watts in zip(("ant", "ref", "hot"), powers):
+        assert figures[f"power_{state}_mw"] == pytest.approx(watts * 1e3, rel=0.02)
+    assert figures["power_state_max_mw"] == pytest.approx(20.0, rel=0.02)
+
+
+def test_window_average_known_answer():
+    time = np.linspace(0, 1e-6, 1001)
+    ramp = time * 1e6
+    assert measure.window_average(time, ramp, 0.2e-6, 0.6e-6) == pytest.approx(0.4, rel=1e-9)
+    with pytest.raises(ValueError):
+        measure.window_average(time, ramp, 0.6e-6, 0.2e-6)
+    with pytest.raises(ValueError):
+        measure.window_average(time, ramp, 0.5e-6, 1.5e-6)
+
+
+# -----------------------------------------------------------------------------
+# Hot reference state
+# -----------------------------------------------------------------------------
+def hot_files(folder, steps=None, leak=0.0, source_level=1e-12, reference_level=3e-12):
+    frequency = np.linspace(1.3e9, 1.5e9, 21)
+    flat = np.ones_like(frequency)
+    steps = steps or {"corner": 200.0, "low": 199.0, "high": 201.0}
+    for supply, step in steps.items():
+        source = source_level * flat
+        total = 2.5 * source_level * flat
+        write_table(folder / f"hot_source_{supply}.txt", ["frequency", "onoise_spectrum", "onoise_rsrc"],
+                    [frequency, total, source])
+        write_table(folder / f"hot_reference_{supply}.txt", ["frequency", "onoise_spectrum"],
+                    [frequency, reference_level * flat])
+        write_table(folder / f"hot_hot_{supply}.txt", ["frequency", "onoise_spectrum"],
+                    [frequency, (reference_level + step / 290.0 * source_level) * flat])
+    write_table(folder / "hot_leak_corner.txt", ["frequency", "onoise_spectrum"],
+                [frequency, (2.5 * source_level + leak / 290.0 * source_level) * flat])
+
+
+def test_hot_step_known_answer(tmp_path):
+    hot_files(tmp_path, leak=0.4)
+    figures = post.hot(tmp_path)
+    assert figures["dt_hot_k"] == pytest.approx(200.0, rel=1e-6)
+    assert figures["dt_supply_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["leak_k"] == pytest.approx(0.4, rel=1e-4)
+
+
+def test_hot_supply_change_in_either_order(tmp_path):
+    hot_files(tmp_path, steps={"corner": 180.0, "low": 183.6, "high": 180.0})
+    assert post.hot(tmp_path)["dt_supply_pct"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_hot_state_below_reference_fails(tmp_path):
+    hot_files(tmp_path, steps={"corner": -50.0, "low": -50.0, "high": -50.0})
+    with pytest.raises(ValueError):
+        post.hot(tmp_path)
+
+
+def test_hot_missing_file_fails(tmp_path):
+    hot_files(tmp_path)
+    (tmp_path / "hot_hot_low.txt").unlink()
+    with pytest.raises((ValueError, FileNotFoundError, OSError)):
+        post.hot(tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Wake-up from standby
+# -----------------------------------------------------------------------------
+def wake_file(folder, settle_s, en_rise=200e-9):
+    time = np.arange(0, 3.2e-6 + 5e-12, 10e-12)
+    enable = np.where(time >= en_rise, 1.8, 0.0)
+    since = np.clip(time - en_rise, 0, None)
+    # gain 1 dB low until settle_s after en rises, then settled
+    peak = 0.05 * np.where(since < settle_s, 10 ** (-1 / 20), 1.0)
+    voltage = peak * np.sin(2 * math.pi * post.TONE_HZ * time)
+    write_table(folder / "standby_wake.txt", ["time", "v(outp)-v(outn)", "v(en)"], [time, voltage, enable])
+
+
+def test_wake_time_known_answer(tmp_path):
+    wake_file(tmp_path, settle_s=0.55e-6)
+    figures = post.standby(tmp_path)
+    assert figures["wake_us"] == pytest.approx(0.6)
+    assert figures["wake_gain_db"] == pytest.approx(20 * math.log10(2 * 0.05 / post.TONE_EMF), abs=0.01)
+    assert figures["wake_first_error_db"] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_wake_time_takes_the_last_excursion():
+    ends = (1, 2, 3, 4, 5)
+    assert post.wake_time(ends, [0.0, 1.0, 0.5, 1.02, 1.0]) == 4
+    assert post.wake_time(ends, [1.0, 1.0, 0.5, 1.02, 1.0]) == 4
+    assert post.wake_time(ends, [1.0, 1.05, 1.0, 1.02, 1.0]) == 1
+
+
+def test_wake_without_en_edge_fails(tmp_path):
+    wake_file(tmp_path, settle_s=0.3e-6, en_rise=5e-6)
+    with pytest.raises(ValueError):
+        post.standby(tmp_path)
+
+
+def test_wake_with_en_edge_elsewhere_fails(tmp_path):
+    wake_file(tmp_path, settle_s=0.3e-6, en_rise=400e-9)
+    with pytest.raises(ValueError):
+        post.standby(tmp_path)

@@ -324,6 +324,19 @@ def tone_amplitude(time, voltage, frequency, start, stop):
     return float(np.hypot(coefficients[0], coefficients[1]))
 
 
+def window_average(time, values, start, stop):
+    """Time average of a sampled waveform over [start, stop], trapezoid rule.
+
+    The waveform is interpolated linearly at the window edges, which must lie
+    inside the data.
+    """
+    time, values, _, start, stop = _waveform(time, values, 1.0, start, stop)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values)
+    return float(np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2.0) / (stop - start))
+
+
 def settling_time(time, voltage, frequency, start, stop, fit_start, tolerance):
     """Time after ``start`` at which a tone settles to within ``tolerance``.
 

@@ -342,6 +342,45 @@ def open_circuit_gain(h_loaded, z_measured, load_admittance):
 
 
 # =============================================================================
+# Hot state and standby
+# =============================================================================
+def hot_step_k(hot, reference, source):
+    """Antenna-referred noise step 290 K (P_hot - P_ref) / P_src of band powers.
+
+    P_hot and P_ref are the output noise powers in the hot and reference
+    states, P_src the 50 ohm source's share in the antenna state at 290 K.
+    A hot state that does not raise the output noise fails.
+    """
+    powers = {"hot": hot, "reference": reference, "source": source}
+    for name, value in powers.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)):
+            raise ValueError(f"band power {name} is {value!r}, not a number")
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"band power {name} is {value!r}, not a positive number")
+    if not hot > reference:
+        raise ValueError(f"the hot state does not raise the output noise "
+                         f"({hot:.4g} against {reference:.4g} V^2)")
+    return T0 * (float(hot) - float(reference)) / float(source)
+
+
+def idle_current(time, supply, settle):
+    """Mean supply current of a transient from ``settle`` to its end, in A.
+
+    The run must go on past ``settle``, and the mean must not be negative,
+    which a supply that feeds its own load never is.
+    """
+    time = _real("time", time)
+    supply = _real("supply", supply)
+    _lengths(time=time, supply=supply)
+    if len(time) < 2 or not time[-1] > settle:
+        raise ValueError(f"the transient ends at {time[-1]:g} s, before its settling time of {settle:g} s")
+    mean = measure.window_average(time, supply, settle, float(time[-1]))
+    if mean < 0:
+        raise ValueError(f"the supply takes a negative mean current ({mean:.4g} A)")
+    return mean
+
+
+# =============================================================================
 # Kit mismatch coefficients
 # =============================================================================
 _PARAM = r"(?:^|[\s+]){name}\s*=\s*([-+0-9.eE]+)"

@@ -47,6 +47,12 @@ RREF_STEP = 0.01
 RON_STEP_OHMS = 0.01
 RSWITCH = wiring.spice_numbers(ROOT / "spice/wiring.spice")["rswitch"]
 
+# standby transients: settling, then the window that is averaged
+STANDBY_SETTLE_S = 1e-6
+STANDBY_STOP_S = 2e-6
+# largest gain from the EMF that the model may pass in standby
+STANDBY_LEAK = 1e-6
+
 
 # =============================================================================
 # ngspice
@@ -99,6 +105,8 @@ AMP = """\
 .include "{root}/spice/ugaro.spice"
 vdd    vdd    0      {{vdd}}
 ibias  vdd    ibias  100u
+ven    en     0      {{vdd}}
+venb   enb    0      0
 
 * differential EMF on the centre tap, half on each side, through the source
 * impedance: series R (noiseless), L, and C with a noiseless DC path
@@ -113,7 +121,7 @@ lzb    mb     nb     1f
 czb    nb     g2     1
 rdb    nb     g2     {dc_path} noisy=0
 
-xamp   g1 g2 ct outp outn ibias vdd 0         ugaro_amp
+xamp   g1 g2 ct outp outn ibias en enb vdd 0 ugaro_amp
 clp    outp   0      {load}
 cln    outn   0      {load}
 
@@ -234,7 +242,9 @@ INPUT = """\
 vs     src    0      dc 0 ac 1
 rsrc   src    pad    {source_ohms:g} noisy=0
 
-xa     pad s1 s2 ct dicke trim0 trim1 trim2 trim3 vdd 0 ugaro_input
+xa     pad s1 s2 ct dicke hot en trim0 trim1 trim2 trim3 enq enb vdd 0 ugaro_input
+cw_enq enq    0      50f
+cw_enb enb    0      50f
 
 * centre tap held by the amplifier's common-mode input (set for each phase)
 rcm    ct     0      1meg noisy=0
@@ -307,6 +317,11 @@ def input_deck(args, folder, phases, amps, rref_ohms):
                 body.append(input_step(set_controls(CENTRE, state == "reference", volts),
                                        f"{folder}/{phase}_{state}_{name}"))
                 body.append(f"alter {element} = {off:g}")
+
+        # hot state at code 8
+        body.append(f"alter vhot dc = {volts:g}")
+        body.append(input_step(set_controls(CENTRE, True, volts), f"{folder}/{phase}_hot_{CENTRE}"))
+        body.append("alter vhot dc = 0")
     text = INPUT.format(corner=args.corner, header=args.header, netlist=args.netlist, root=ROOT,
                         controls=CONTROLS, source_ohms=SOURCE_OHMS)
     return text + CONTROL.format(body="\n".join(body))
@@ -319,6 +334,76 @@ def read_input(stem):
     if not (np.allclose(freq, freq_b) and np.allclose(freq, freq_n)):
         raise RuntimeError(f"modelbench: {stem} runs have different points")
     return {"freq": freq, "p": p, "t": t, "r": r, "z_th": z_th, "s_net": s_net}
+
+
+# =============================================================================
+# Standby
+# =============================================================================
+STANDBY = """\
+* ugaro_input and ugaro_amp alone in standby, {corner}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/ugaro.spice"
+
+* a supply for each block; the reference current from a source of its own
+vddi   vddi   0      {{vdd}}
+vdda   vdda   0      {{vdd}}
+vref   vr     0      {{vdd}}
+iref   vr     ibias  100u
+
+* input block: en low, dicke and hot clocked at 10 MHz from 200 ohm, code 8
+vdk    dk     0      pulse(0 {{vdd}} 50n 1n 1n 49n 100n)
+rdk    dk     dicke  200
+vhot   hk     0      pulse(0 {{vdd}} 25n 1n 1n 49n 100n)
+rhot   hk     hot    200
+ven    ek     0      0
+ren    ek     en     100
+rt0    trim0  0      100
+rt1    trim1  0      100
+rt2    trim2  0      100
+rt3    vddi   trim3  100
+rsrc   pad    0      50
+xa     pad s1i s2i cti dicke hot en trim0 trim1 trim2 trim3 enq enb vddi 0 ugaro_input
+cw_enq enq    0      50f
+cw_enb enb    0      50f
+rcti   cti    0      1meg
+
+* amplifier block: en low and enb high from the bench, the secondary's
+* windings as short DC paths to the centre tap
+vena   ena    0      0
+venb   enba   0      {{vdd}}
+rs1    s1a    cta    1
+rs2    s2a    cta    1
+xamp   s1a s2a cta outp outn ibias ena enba vdda 0 ugaro_amp
+clp    outp   0      {load}
+cln    outn   0      {load}
+"""
+
+STANDBY_PHASE = """\
+{condition}
+save vddi#branch vdda#branch
+tran 1n {stop:g} 0 2n
+let input = -vddi#branch
+let amp = -vdda#branch
+wrdata {folder}/{phase}_standby.txt input amp
+destroy all
+"""
+
+
+def standby_deck(args, folder, phases):
+    body = [STANDBY_PHASE.format(condition=condition(volts, celsius), stop=STANDBY_STOP_S, folder=folder,
+                                 phase=phase) for phase, (volts, celsius) in phases.items()]
+    text = STANDBY.format(corner=args.corner, header=args.header, netlist=args.netlist, root=ROOT,
+                          load=LOAD_FARADS)
+    return text + CONTROL.format(body="\n".join(body))
+
+
+def read_standby(folder, phase):
+    """Standby supply current of the two blocks together, in A."""
+    time, supply_input, supply_amp = measure.read_wrdata(Path(folder) / f"{phase}_standby.txt",
+                                                         ["time", "input", "amp"])
+    return (model.idle_current(time, supply_input, STANDBY_SETTLE_S)
+            + model.idle_current(time, supply_amp, STANDBY_SETTLE_S))
 
 
 # =============================================================================
@@ -342,6 +427,18 @@ def compose(block, amp, kelvin):
             "nf_db": 10 * np.log10((own + to_output * s_source_t0) / (to_output * s_source_t0)),
             "excess": (measure.band_power(freq, own, *BAND)
                         / measure.band_power(freq, to_output * s_source_t0, *BAND))}
+
+
+def hot_step(hot, reference, antenna, amp, kelvin):
+    """Antenna-referred noise step of the hot state from input block runs.
+
+    The hot and reference runs are composed with the amplifier and the pad's
+    source at the die temperature, as the macro's own bench has them, and the
+    step in their output noise is referred to the antenna state's source
+    share at 290 K.
+    """
+    return model.hot_step_k(_total(compose(hot, amp, kelvin)), _total(compose(reference, amp, kelvin)),
+                            compose(antenna, amp, model.T0)["source"])
 
 
 def parameters(inputs, amp, phase, kelvin):
@@ -379,6 +476,8 @@ def parameters(inputs, amp, phase, kelvin):
                    "r_out": float(np.mean(amp["z_out"].real)), "vocm": amp["vocm"],
                    "idd": amp["idd"], "r_ibias": amp["vibias"] / 100e-6,
                    "rs": SOURCE_OHMS, "t_ant": model.T0 * antenna["excess"]})
+    values["dt_hot"] = hot_step(inputs[(phase, "hot", CENTRE)], inputs[(phase, "reference", CENTRE)],
+                                inputs[(phase, "antenna", CENTRE)], amp, kelvin)
 
     # imbalance of the reference end (the pad's leak is the model's own path)
     imbalance = [10 * math.log10(composed[("reference", code)]["own"] / _total(composed[("antenna", code)]))
@@ -450,15 +549,36 @@ alter vdk dc = {vdd:g}
 ac {sweep}
 let gain = 2 * (v(outp) - v(outn))
 wrdata {folder}/{what}_reference.txt gain
+noise v(outp,outn) vs {sweep}
+setplot previous
+wrdata {folder}/{what}_reference_noise.txt onoise_spectrum
+alter vhot dc = {vdd:g}
+noise v(outp,outn) vs {sweep}
+setplot previous
+wrdata {folder}/{what}_hot_noise.txt onoise_spectrum
+alter vhot dc = 0
+"""
+
+# The model's own supply pin is sensed by vsup, since the bench's vdd also
+# feeds the reference current.
+MODEL_STANDBY = """\
+alter ven dc = 0
+ac {sweep}
+let gain = 2 * (v(outp) - v(outn))
+wrdata {folder}/model_standby_ac.txt gain
+save vsup#branch
+tran 1n {stop:g}
+let supply = i(vsup)
+wrdata {folder}/model_standby.txt supply
 """
 
 
-def figure_deck(args, folder, what, dut, include, first=""):
+def figure_deck(args, folder, what, dut, include, first="", last=""):
     code8 = set_controls(CENTRE, False, args.vdd)
     text = FIGURE_DECK.format(what=what, corner=args.corner, include=include, controls=CONTROLS,
                               source_ohms=SOURCE_OHMS, dut=dut, load=LOAD_FARADS)
     body = first + FIGURE_STEPS.format(vdd=args.vdd, temp=args.temp, code8=code8, sweep=SWEEP,
-                                       folder=folder, what=what)
+                                       folder=folder, what=what) + last
     return text + CONTROL.format(body=body)
 
 
@@ -467,10 +587,26 @@ def read_figures(folder, what):
     _, onoise, source = measure.read_wrdata(Path(folder) / f"{what}_noise.txt",
                                             ["frequency", "onoise_spectrum", "onoise_rsrc"])
     _, reference = measure.read_wrdata(Path(folder) / f"{what}_reference.txt", ["frequency", "gain"])
+    bands = {}
+    for state in ("reference", "hot"):
+        noise_freq, psd = measure.read_wrdata(Path(folder) / f"{what}_{state}_noise.txt",
+                                              ["frequency", "onoise_spectrum"])
+        bands[state] = measure.band_power(noise_freq, psd, *BAND)
     return {"freq": freq, "gain": gain, "gain_db": 20 * np.log10(np.abs(gain)),
             "s11_db": 20 * np.log10(np.abs((zin - SOURCE_OHMS) / (zin + SOURCE_OHMS))),
             "nf_db": measure.noise_figure_db(onoise, source),
-            "reference_db": 20 * np.log10(np.abs(reference))}
+            "reference_db": 20 * np.log10(np.abs(reference)),
+            "dt_hot_k": model.hot_step_k(bands["hot"], bands["reference"],
+                                         measure.band_power(freq, source, *BAND))}
+
+
+def read_model_standby(folder):
+    """Standby supply current of the compiled model, in A, after a check that it passes no signal."""
+    _, gain = measure.read_wrdata(Path(folder) / "model_standby_ac.txt", ["frequency", "gain"])
+    if np.max(np.abs(gain)) > STANDBY_LEAK:
+        raise RuntimeError(f"modelbench: the model passes a gain of {np.max(np.abs(gain)):.3g} in standby")
+    time, supply = measure.read_wrdata(Path(folder) / "model_standby.txt", ["time", "supply"])
+    return model.idle_current(time, supply, STANDBY_SETTLE_S)
 
 
 def osdi_line():
@@ -490,7 +626,7 @@ YIELD_DECK = """\
 * matched load at the pad, at the die temperature
 vs     src    0      dc 0 ac 1
 rsrc   src    pad    {source_ohms:g}
-ndut   pad outp outn vdd 0 ibias dicke trim0 trim1 trim2 trim3 die
+ndut   pad outp outn vdd 0 ibias dicke hot en trim0 trim1 trim2 trim3 die
 clp    outp   0      {load}
 cln    outn   0      {load}
 """
@@ -591,24 +727,32 @@ def main(argv=None):
         for state in ("antenna", "reference"):
             for step in list(CODES) + [name for name, *_ in CHANGES]:
                 inputs[(phase, state, step)] = read_input(f"{folder}/{phase}_{state}_{step}")
+        inputs[(phase, "hot", CENTRE)] = read_input(f"{folder}/{phase}_hot_{CENTRE}")
+    run_ngspice(folder, "standby", standby_deck(args, folder, phases))
+    standby = {phase: read_standby(folder, phase) for phase in phases}
 
     # 2. parameters at the tester condition and at the corner
     values, composed = {}, {}
     for phase, (_, celsius) in phases.items():
         values[phase], composed[phase] = parameters(inputs, amps[phase], phase, celsius + 273.15)
+        values[phase]["idd_standby"] = standby[phase]
     for phase in phases:
         (folder / f"model_{phase}.txt").write_text(model_card("ugaro_" + phase, values[phase]) + "\n")
 
     # 3. model and macro at the corner
     run_ngspice(folder, "macro", figure_deck(
-        args, folder, "macro", "xdut   pad outp outn vdd 0 ibias dicke trim0 trim1 trim2 trim3 ugaro",
+        args, folder, "macro", "xdut   pad outp outn vdd 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro",
         f'.include "{args.header}"\n.include "{args.netlist}"\n.include "{ROOT}/spice/ugaro.spice"'))
     run_ngspice(folder, "model", figure_deck(
-        args, folder, "model", "ndut   pad outp outn vdd 0 ibias dicke trim0 trim1 trim2 trim3 ugaro_corner",
+        args, folder, "model",
+        "vsup   vdd    vddm   0\n"
+        "ndut   pad outp outn vddm 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro_corner",
         f".param vdd={args.vdd:g}\n" + model_card("ugaro_corner", values["corner"]),
-        first=osdi_line() + "\n"))
+        first=osdi_line() + "\n",
+        last=MODEL_STANDBY.format(sweep=SWEEP, folder=folder, stop=STANDBY_STOP_S)))
     macro = read_figures(folder, "macro")
     fitted = read_figures(folder, "model")
+    model_standby = read_model_standby(folder)
     if not np.allclose(macro["freq"], fitted["freq"]):
         raise RuntimeError("modelbench: the model and the macro ran on different points")
     centre = composed["corner"]["composed"][("antenna", CENTRE)]
@@ -641,6 +785,11 @@ def main(argv=None):
         "s11_db": float(np.max(fitted["s11_db"])),
         "macro_s11_db": float(np.max(macro["s11_db"])),
         "t_ant_k": values["corner"]["t_ant"],
+        "dt_hot_k": fitted["dt_hot_k"],
+        "dt_hot_macro_k": macro["dt_hot_k"],
+        "dt_hot_block_k": values["corner"]["dt_hot"],
+        "idd_standby_ua": 1e6 * model_standby,
+        "idd_standby_block_ua": 1e6 * values["corner"]["idd_standby"],
         "imbalance_code8_db": composed["corner"]["imbalance"][CENTRE],
         "imbalance_slope_db": (composed["corner"]["imbalance"][-1] - composed["corner"]["imbalance"][0]) / 15,
         "imbalance_fit_db": composed["corner"]["fit_residual"],

@@ -23,15 +23,28 @@ SOURCE_KELVIN = 290.0
 PORT_OHMS = (50.0, 100.0)
 
 # Dicke transient: clock edges of 1 ns every 50 ns from 50 ns, and each
-# window starts after the blanking time that follows an edge
+# window starts after the blanking time that follows an edge. hot is set in
+# the antenna half-periods, so the hot state is the reference half-period from
+# 250 ns and the antenna half-period from 300 ns has hot high.
 TONE_HZ = 1.4e9
 TONE_EMF = 6.3246e-3
 EDGE_S = 1e-9
 BLANKING_S = 20e-9
 HALF_PERIOD_S = 50e-9
-ANTENNA_WINDOWS = tuple((edge + EDGE_S + BLANKING_S, edge + HALF_PERIOD_S) for edge in (100e-9, 200e-9))
-REFERENCE_WINDOWS = tuple((edge + EDGE_S + BLANKING_S, edge + HALF_PERIOD_S) for edge in (150e-9, 250e-9))
-SETTLING_EDGES = (100e-9, 150e-9, 200e-9, 250e-9)
+ANTENNA_EDGES = (100e-9, 200e-9, 300e-9)
+REFERENCE_EDGES = (150e-9,)
+HOT_EDGES = (250e-9,)
+HOT_CHANGES = (250e-9, 300e-9)
+
+
+def _windows(edges):
+    return tuple((edge + EDGE_S + BLANKING_S, edge + HALF_PERIOD_S) for edge in edges)
+
+
+ANTENNA_WINDOWS = _windows(ANTENNA_EDGES)
+REFERENCE_WINDOWS = _windows(REFERENCE_EDGES)
+HOT_WINDOWS = _windows(HOT_EDGES)
+SETTLING_EDGES = tuple(sorted(ANTENNA_EDGES + REFERENCE_EDGES + HOT_EDGES))
 SETTLED_S = 10e-9
 
 
@@ -50,6 +63,93 @@ def noise(folder):
     return {"nf_db": measure.worst(figure, "max"), "source_share_error": error,
             "output_ant_dbm": measure.dbm(measure.band_power(frequency, total, *BAND), LOAD_OHMS),
             "output_ref_dbm": measure.dbm(measure.band_power(reference_frequency, reference, *BAND), LOAD_OHMS)}
+
+
+# -----------------------------------------------------------------------------
+# Hot reference state
+# -----------------------------------------------------------------------------
+SUPPLIES = ("corner", "low", "high")
+
+
+def _band(folder, name):
+    frequency, psd = measure.read_wrdata(folder / name, ["frequency", "onoise_spectrum"])
+    return measure.band_power(frequency, psd, *BAND)
+
+
+def _source_band(folder, name):
+    """Band powers of the whole output noise and of the source's share."""
+    frequency, total, source = measure.read_wrdata(folder / name, ["frequency", "onoise_spectrum", "onoise_rsrc"])
+    return measure.band_power(frequency, total, *BAND), measure.band_power(frequency, source, *BAND)
+
+
+def hot_step_k(hot, reference, source):
+    """Antenna-referred noise step, 290 K (P_hot - P_ref) / P_src."""
+    for name, value in (("hot", hot), ("reference", reference), ("source", source)):
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"band power {name} is {value!r}, not a positive number")
+    return SOURCE_KELVIN * (hot - reference) / source
+
+
+def hot(folder):
+    steps = {}
+    for supply in SUPPLIES:
+        _, source = _source_band(folder, f"hot_source_{supply}.txt")
+        steps[supply] = hot_step_k(_band(folder, f"hot_hot_{supply}.txt"),
+                                   _band(folder, f"hot_reference_{supply}.txt"), source)
+    antenna, source = _source_band(folder, "hot_source_corner.txt")
+    leak = SOURCE_KELVIN * (_band(folder, "hot_leak_corner.txt") - antenna) / source
+    if steps["corner"] <= 0:
+        raise ValueError(f"the hot state lowers the output noise ({steps['corner']:.4g} K)")
+    return {"dt_hot_k": steps["corner"],
+            "dt_hot_low_k": steps["low"],
+            "dt_hot_high_k": steps["high"],
+            "dt_supply_pct": 100 * abs(steps["high"] - steps["low"]) / steps["corner"],
+            "leak_k": abs(leak)}
+
+
+# -----------------------------------------------------------------------------
+# Wake-up from standby
+# -----------------------------------------------------------------------------
+# en rises at 200 ns; the tone comes in 16 ns bursts whose last 8 ns are
+# fitted, ending at these times after en rises
+EN_RISE_S = 200e-9
+BURST_ENDS_S = (0.1e-6, 0.2e-6, 0.3e-6, 0.4e-6, 0.5e-6, 0.6e-6, 0.8e-6, 1.0e-6, 1.25e-6, 1.5e-6, 2.0e-6, 3.0e-6)
+BURST_FIT_S = 8e-9
+WAKE_TOLERANCE_DB = 0.1
+
+
+def wake_time(ends, gains, tolerance=WAKE_TOLERANCE_DB):
+    """First burst from which every later one is within tolerance of the last."""
+    ends = list(ends)
+    gains = list(gains)
+    if len(ends) != len(gains) or len(ends) < 2:
+        raise ValueError("wake-up needs the same number of burst times and gains, two or more")
+    settled = gains[-1]
+    wake = ends[-1]
+    for end, gain in zip(reversed(ends), reversed(gains)):
+        if abs(gain - settled) > tolerance:
+            break
+        wake = end
+    return wake
+
+
+def standby(folder):
+    time, differential, enable = measure.read_wrdata(folder / "standby_wake.txt",
+                                                     ["time", "v(outp)-v(outn)", "v(en)"])
+    high = enable > 0.5 * enable.max()
+    if high[0] or not high.any():
+        raise ValueError("en does not rise in the wake-up run")
+    rise = float(time[np.argmax(high)])
+    if abs(rise - EN_RISE_S) > 2e-9:
+        raise ValueError(f"en rises at {rise * 1e9:.1f} ns, not at {EN_RISE_S * 1e9:.0f} ns")
+    gains = []
+    for end in BURST_ENDS_S:
+        stop = EN_RISE_S + end
+        amplitude = measure.tone_amplitude(time, differential, TONE_HZ, stop - BURST_FIT_S, stop)
+        gains.append(20 * math.log10(2 * amplitude / TONE_EMF))
+    return {"wake_us": wake_time(BURST_ENDS_S, gains) * 1e6,
+            "wake_gain_db": gains[-1],
+            "wake_first_error_db": gains[0] - gains[-1]}
 
 
 # -----------------------------------------------------------------------------
@@ -78,26 +178,41 @@ def stability(folder):
 # Dicke transient
 # -----------------------------------------------------------------------------
 def tran(folder):
-    time, differential, _ = measure.read_wrdata(folder / "tran.txt", ["time", "v(outp)-v(outn)", "v(dicke)"])
+    time, differential, _, supply = measure.read_wrdata(
+        folder / "tran.txt", ["time", "v(outp)-v(outn)", "v(dicke)", "supply"])
 
     def gains(windows):
         return [20 * math.log10(2 * measure.tone_amplitude(time, differential, TONE_HZ, start, stop) / TONE_EMF)
                 for start, stop in windows]
 
-    antenna, reference = gains(ANTENNA_WINDOWS), gains(REFERENCE_WINDOWS)
+    def power_mw(edges):
+        return [measure.window_average(time, supply, edge, edge + HALF_PERIOD_S) * 1e3 for edge in edges]
+
+    antenna, reference, hot = gains(ANTENNA_WINDOWS), gains(REFERENCE_WINDOWS), gains(HOT_WINDOWS)
+    shut = measure.worst(reference + hot, "max")
 
     # settling after each edge, to 0.1 percent of the antenna-state tone
     tolerance = 1e-3 * TONE_EMF * 10 ** (measure.worst(antenna, "min") / 20) / 2
-    settling = [measure.settling_time(time, differential, TONE_HZ, edge + EDGE_S, edge + HALF_PERIOD_S,
-                                      edge + HALF_PERIOD_S - SETTLED_S, tolerance)
-                for edge in SETTLING_EDGES]
-    return {"gain_ant_db": measure.worst(antenna, "min"),
-            "gain_ref_db": measure.worst(reference, "max"),
-            "contrast_db": measure.worst(antenna, "min") - measure.worst(reference, "max"),
-            "settle_ns": measure.worst(settling, "max") * 1e9}
+
+    def settling(edges):
+        return [measure.settling_time(time, differential, TONE_HZ, edge + EDGE_S, edge + HALF_PERIOD_S,
+                                      edge + HALF_PERIOD_S - SETTLED_S, tolerance) * 1e9
+                for edge in edges]
+
+    states = {"ant": power_mw(ANTENNA_EDGES), "ref": power_mw(REFERENCE_EDGES), "hot": power_mw(HOT_EDGES)}
+    figures = {"gain_ant_db": measure.worst(antenna, "min"),
+               "gain_ref_db": measure.worst(reference, "max"),
+               "gain_hot_db": measure.worst(hot, "max"),
+               "contrast_db": measure.worst(antenna, "min") - shut,
+               "settle_ns": measure.worst(settling(SETTLING_EDGES), "max"),
+               "settle_hot_ns": measure.worst(settling(HOT_CHANGES), "max")}
+    for state, values in states.items():
+        figures[f"power_{state}_mw"] = measure.worst(values, "max")
+    figures["power_state_max_mw"] = measure.worst([figures[f"power_{state}_mw"] for state in states], "max")
+    return figures
 
 
-BENCHES = {"noise": noise, "stability": stability, "tran": tran}
+BENCHES = {"noise": noise, "hot": hot, "standby": standby, "stability": stability, "tran": tran}
 
 
 def main(argv=None):

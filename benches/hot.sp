@@ -1,0 +1,105 @@
+* Ugaro hot reference testbench: noise step of the hot state
+* =============================================================================
+* hot.sp    Hot-state noise step, its supply change and its leak
+* =============================================================================
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/leaves.spice
+.include ../spice/ugaro.spice
+.param vdd=1.8
+
+* supplies and controls, antenna state, trim at code 8
+vdd    vdd    0      {vdd}
+ibias  vdd    ibias  100u
+vdk    dk     0      0
+rdk    dk     dicke  100
+vhot   hk     0      0
+rhot   hk     hot    100
+ven    ek     0      {vdd}
+ren    ek     en     100
+vt0    tk0    0      0
+rt0    tk0    trim0  100
+vt1    tk1    0      0
+rt1    tk1    trim1  100
+vt2    tk2    0      0
+rt2    tk2    trim2  100
+vt3    tk3    0      {vdd}
+rt3    tk3    trim3  100
+
+* 50 ohm at the pad
+vs     src    0      dc 0 ac 1
+rsrc   src    pad    50
+
+xdut   pad outp outn vdd 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro
+clp    outp   0      0.3p
+cln    outn   0      0.3p
+
+.control
+set num_threads=1
+set sqrnoise
+set wr_vecnames
+set wr_singlescale
+set numdgt=10
+
+* The source noise share is taken at 290 K by dtemp, as in the noise bench;
+* P_ref and P_hot are taken with the pad's load at the die temperature.
+if $?temp
+  let offset = 16.85 - $temp
+else
+  let offset = 16.85 - 27
+end
+
+* corner supply: source share, leak, reference and hot states
+let vcorner = @vdd[dc]
+alter rsrc dtemp = $&offset
+noise v(outp,outn) vs lin 21 1.3g 1.5g 1
+setplot previous
+wrdata hot_source_corner.txt onoise_spectrum onoise_rsrc
+alter vhot dc = $&vcorner
+noise v(outp,outn) vs lin 21 1.3g 1.5g
+setplot previous
+wrdata hot_leak_corner.txt onoise_spectrum
+alter rsrc dtemp = 0
+alter vdk dc = $&vcorner
+alter vhot dc = 0
+noise v(outp,outn) vs lin 21 1.3g 1.5g
+setplot previous
+wrdata hot_reference_corner.txt onoise_spectrum
+alter vhot dc = $&vcorner
+noise v(outp,outn) vs lin 21 1.3g 1.5g
+setplot previous
+wrdata hot_hot_corner.txt onoise_spectrum
+
+* the supply's ends at the corner's process and temperature
+alterparam vdd=1.71
+reset
+alter rsrc dtemp = $&offset
+noise v(outp,outn) vs lin 21 1.3g 1.5g 1
+setplot previous
+wrdata hot_source_low.txt onoise_spectrum onoise_rsrc
+alter rsrc dtemp = 0
+alter vdk dc = 1.71
+noise v(outp,outn) vs lin 21 1.3g 1.5g
+setplot previous
+wrdata hot_reference_low.txt onoise_spectrum
+alter vhot dc = 1.71
+noise v(outp,outn) vs lin 21 1.3g 1.5g
+setplot previous
+wrdata hot_hot_low.txt onoise_spectrum
+
+alterparam vdd=1.89
+reset
+alter rsrc dtemp = $&offset
+noise v(outp,outn) vs lin 21 1.3g 1.5g 1
+setplot previous
+wrdata hot_source_high.txt onoise_spectrum onoise_rsrc
+alter rsrc dtemp = 0
+alter vdk dc = 1.89
+noise v(outp,outn) vs lin 21 1.3g 1.5g
+setplot previous
+wrdata hot_reference_high.txt onoise_spectrum
+alter vhot dc = 1.89
+noise v(outp,outn) vs lin 21 1.3g 1.5g
+setplot previous
+wrdata hot_hot_high.txt onoise_spectrum
+.endc
+.end
