@@ -85,10 +85,12 @@ mimcheck: $(NETLISTS)
 POST_noise     = $(PYTHON) -m ugaro.post noise . && $(PYTHON) -m ugaro.contributions noise_devices.raw
 POST_stability = $(PYTHON) -m ugaro.post stability .
 POST_tran      = $(PYTHON) -m ugaro.post tran .
+POST_hot       = $(PYTHON) -m ugaro.post hot .
+POST_standby   = $(PYTHON) -m ugaro.post standby .
 
 sim: packages $(NETLISTS)
 	@echo "ugaro at $(CORNER), $(TEMP) C, $(VDD) V (schematic, plain ngspice)"
-	@$(MAKE) -s bench-bias bench-ac bench-noise bench-stability bench-tran
+	@$(MAKE) -s bench-bias bench-ac bench-noise bench-stability bench-tran bench-hot bench-standby
 
 # supply ramps of 1 to 10 us, and the ESD cell's leakage, at one corner
 powerup: packages $(NETLISTS)
@@ -99,7 +101,7 @@ bench-%: $(NETLISTS)
 	@{ cat $(SPINIT); echo 'set num_threads=1'; } > $(SIMDIR)/$*/.spiceinit
 	@sed -e 's#^\.lib .*sky130\.lib\.spice tt$$#.lib $(KITLIB) $(CORNER)\n.temp $(TEMP)#' \
 	    -e 's#^\.param vdd=.*#.param vdd=$(VDD)#' \
-	    -e 's#\.\./spice/#$(CURDIR)/spice/#' benches/$*.sp > $(SIMDIR)/$*/deck.sp
+	    -e 's#\.\./spice/#$(CURDIR)/spice/#' -e 's#\.\./build/#$(CURDIR)/build/#' benches/$*.sp > $(SIMDIR)/$*/deck.sp
 	@cd $(SIMDIR)/$* && ngspice -b deck.sp > run.log 2>&1 || { echo "ngspice failed, see $(SIMDIR)/$*/run.log"; exit 1; }
 	@! grep -E '^\s*(Error|ERROR)|simulation\(s\) aborted' $(SIMDIR)/$*/run.log
 	@grep -E '^[a-z_0-9]+ += +[-+0-9.e]+' $(SIMDIR)/$*/run.log | sed -e 's/ *= */ = /' -e 's/ at=.*//' -e 's/ from=.*//' | sed 's/^/$*./' || true

@@ -24,6 +24,13 @@ xdut   inj hq en enb vdd 0 noise_inj
 * reference end: bench resistor at the die temperature and wiring estimate
 rload  inj    0      50
 cwire  inj    0      10f
+
+* Cc's met3 bottom plate sits on inj and its model has no capacitance to
+* substrate. The plate is taken 1 um beyond the MIM on each side (cc_side
+* must follow Cc in the schematic).
+.param cc_side=18
+.param cc_plate={cc_side + 2}
+cplate inj    0      {(0.0124 * cc_plate * cc_plate + 0.041 * 4 * cc_plate) * 1f}
 iprobe 0      inj    dc 0 ac 1
 
 .control
@@ -89,27 +96,29 @@ end
 * ---------------------------------------------------------------------------
 * Admittance that the cell adds at inj, 1.4 GHz, both states
 * ---------------------------------------------------------------------------
-* iprobe drives 1 A into inj, so 1 / v(inj) is the whole node admittance. The
-* bench resistor and the wiring estimate are taken off. The last noise pass
-* left the corner supply in place.
+* iprobe drives 1 A into inj, so 1 / v(inj) is the whole node admittance.
+* Only the bench resistor is taken off, so the figures keep the wiring and
+* bottom-plate estimates. The last noise pass left the corner supply in place.
 alter vhq dc = $vnominal
 ac lin 1 1.4g 1.4g
-let ycell = 1 / v(inj) - 1 / 50 - j(2 * pi * 1.4e9 * 10f)
-let cap_hq1_ff = imag(ycell) / (2 * pi * 1.4e9) * 1e15
-let g_hq1_ms = real(ycell) * 1000
+let yinj = 1 / v(inj) - 1 / 50
+let cap_hq1_ff = imag(yinj) / (2 * pi * 1.4e9) * 1e15
+let g_hq1_ms = real(yinj) * 1000
 echo cap_hq1_ff = $&cap_hq1_ff
 echo g_hq1_ms = $&g_hq1_ms
 set cap_hq1 = "$&cap_hq1_ff"
 
 alter vhq dc = 0
 ac lin 1 1.4g 1.4g
-let ycell = 1 / v(inj) - 1 / 50 - j(2 * pi * 1.4e9 * 10f)
-let cap_hq0_ff = imag(ycell) / (2 * pi * 1.4e9) * 1e15
-let g_hq0_ms = real(ycell) * 1000
+let yinj = 1 / v(inj) - 1 / 50
+let cap_hq0_ff = imag(yinj) / (2 * pi * 1.4e9) * 1e15
+let g_hq0_ms = real(yinj) * 1000
 echo cap_hq0_ff = $&cap_hq0_ff
 echo g_hq0_ms = $&g_hq0_ms
 let cap_ff = max(cap_hq0_ff, $cap_hq1)
+let g_ms = g_hq0_ms
 echo cap_ff = $&cap_ff
+echo g_ms = $&g_ms
 
 * ---------------------------------------------------------------------------
 * Supply current per state and settling after the hq edges

@@ -43,10 +43,12 @@ rw_ref p2  p2t                                   {rref_wire}
 xtrim  p2t trim0 trim1 trim2 trim3 vdd vss      ref_trim
 
 * hot reference: noise current into p2 through the injector's MIM
-* The line from the injector to p2 carries only the injected noise, through
-* the MIM's 0.75 kohm at 1.4 GHz, so it gets no series resistor.
+* The estimate at p2 is 10 fF of line and 8.2 fF of the MIM's met3 bottom
+* plate (20 x 20 um at 0.0124 fF/um2 and 0.041 fF/um), which the kit's MIM
+* model leaves out. The line carries only the injected noise, in series with
+* the injector's 1.7 kohm load, so it gets no series resistor.
 xinj   p2 hq enq enb vdd vss                    noise_inj
-cw_inj   p2       vss      10f
+cw_inj   p2       vss      18.2f
 
 * balun
 * lp, ls   4 nH windings tune the pad end (about 1.6 pF with C_ant) against

@@ -72,11 +72,12 @@ def trim(out):
 
 
 def dicke(out):
-    time, differential, dicke_pin = measure.read_wrdata(RUN / "tran" / "tt" / "tran.txt",
-                                                        ["time", "v(outp)-v(outn)", "v(dicke)"])
+    time, differential, dicke_pin, _ = measure.read_wrdata(RUN / "tran" / "tt" / "tran.txt",
+                                                           ["time", "v(outp)-v(outn)", "v(dicke)", "supply"])
     figure, (axes,) = _figure(f"Dicke transient, -40 dBm at 1.4 GHz, tt ({SOURCE})")
     axes.plot(time * 1e9, differential * 1e3, linewidth=0.4, label="outp - outn (mV)")
     axes.plot(time * 1e9, dicke_pin * 20, linewidth=0.8, label="dicke (x 20 mV/V)")
+    axes.axvspan(250, 300, color="0.9", zorder=0, label="hot state")
     axes.set_xlabel("time (ns)")
     axes.legend(fontsize=8, loc="upper right")
     figure.tight_layout()
