@@ -22,6 +22,8 @@ Quadrature Receivers for Atmospheric Sensing and Radiometry", section 2.2).
       esd_pad      dicke_sw                               dicke_sw          ref_trim
       D_up, D_dn   M_ant 880 um, C_ant 0.70 pF            M_ref 880 um      R_ref 50 ohm, C_base,
       RC clamp                                                              4-bit trim, 80 fF unit
+                                                                            noise_inj: hot-state noise
+                                                                            through a 0.65 pF MIM
                         S1 ====== secondary, centre tap ====== S2
                          |        R_ct to the replica          |
                     lna_pair M1        --- 10 nH ---    lna_pair M2           Ls 0.8 nH each
@@ -40,22 +42,26 @@ current is set by a stacked replica of the pair and its cascode, which also
 biases the cascode gates, so the pair drains sit at the replica's drain
 voltage at every corner.
 
-All six leaf cells are drawn (section 10) and simulated from their
-extracted layouts. Extraction is for capacitance only, so the series
+All six leaf cells of the signal path are drawn (section 10) and simulated
+from their extracted layouts. The mode gates (mode_ctl) and the hot
+reference's noise injector (noise_inj, section 12) are schematics, simulated
+with estimated wire loads at their ports. Extraction is for capacitance only, so the series
 resistance of the drawn wiring on every path that carries signal, bias or
 zap current is a resistor in the SPICE level above each cell, computed from
 the layout script's geometry and tied to it by a test. The balun, the coils
 and the bond pad's metal are lumped models, the windings and coils with a Q
 of 8 at 1.4 GHz. Every figure below names the run that made it. Figures
 marked "extracted" come from ``signoff run signoff/ugaro.toml``, in which
-the six cells are extracted. Figures marked "model" come from the Verilog-A
+the six drawn cells are extracted and mode_ctl and noise_inj are on the
+schematic. Figures marked "model" come from the Verilog-A
 macro model (section 11), whose parameters are taken from benches of the
 macro's two blocks at the same corner.
 
 2. Pins
 =======
 
-The macro has the pins listed below.
+The macro has the pins listed below. dicke, hot, en and the trim bits take
+1.8 V CMOS levels.
 
 ======== ========= ==========================================================
 Pin      Direction Function
@@ -67,6 +73,8 @@ vdd      supply    1.71 to 1.89 V
 vss      ground    substrate and return
 ibias    input     100 uA reference current sunk by the macro
 dicke    input     0 antenna state, 1 reference state
+hot      input     1 hot reference state; acts in the reference state with en high
+en       input     1 active, 0 standby
 trim0-3  input     trim code, trim3 the MSB, code 8 before trim
 ======== ========= ==========================================================
 
@@ -111,19 +119,19 @@ Figure                       Limit    tt      ss_hot  ss_cold ff_cold Margin Uni
 Noise figure, worst in band  <= 6.5   4.56    5.63    4.38    3.92    0.87   dB     extracted
 Gain, worst in band          >= 10    19.9    20.0    20.9    20.0    9.9    dB     extracted
 S11, worst in band           <= -8    -10.52  -9.96   -10.55  -10.47  1.96   dB     extracted
-Imbalance after trim         <= 0.1   0.002   0.005   0.003   0.028   0.072  dB     extracted
-K, antenna state             >= 1     41      62      54      31      30            extracted
+Imbalance after trim         <= 0.1   0.003   0.010   0.012   0.042   0.058  dB     extracted
+K, antenna state             >= 1     41      62      54      32      31            extracted
 K, reference state           >= 1     3500    4100    4300    3400    3400          extracted
-Pad peak at +1 A             <= 4.0   2.96    2.93    3.16    2.88    0.84   V      extracted
-Power                        <= 22    18.7                            3.3    mW     extracted
+Pad peak at +1 A             <= 4.0   2.95    2.91    3.15    2.87    0.85   V      extracted
+Power                        <= 22    19.5                            2.5    mW     extracted
 Tone gain, antenna state     >= 10    22.2                            12.2   dB     extracted
-Tone contrast                >= 10    30.3    28.2    29.6    32.6    18.2   dB     extracted
+Tone contrast                >= 10    30.2    28.1    29.6    32.5    18.1   dB     extracted
 Model gain against           <= 0.5   0.12    0.16    0.13    0.11    0.34   dB     model and
 transistors                                                                         extracted
 Model complex error          <= 0.06  0.026   0.030   0.032   0.037   0.023         model and
                                                                                     extracted
 Noise figure (stretch)       <= 5.0   4.56                            0.44   dB     extracted
-Isolation (stretch)          >= 25    30.0    27.8    29.4    32.3    2.8    dB     extracted
+Isolation (stretch)          >= 25    29.9    27.8    29.3    32.2    2.8    dB     extracted
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
 
 The tone gain and the power are held at tt only, as the specification gives
@@ -186,10 +194,10 @@ held.
 Corner           Untrimmed    Trimmed      Code       Slope        Zero crossing
                  (dB)         worst (dB)   picked     (dB/code)    (code)
 ================ ============ ============ ========== ============ =============
-tt               0.012-0.016  0.002        9          -0.013       8.9 to 9.1
-ss_hot           0.034-0.041  0.005        10         -0.016       10.0 to 10.3
-ss_cold          0.033-0.040  0.003        10         -0.017       9.8 to 10.1
-ff_cold          0.058-0.073  0.028        1 to 3     -0.008       below code 0
+tt               0.000-0.003  0.003        8          -0.013       7.9 to 8.2
+ss_hot           0.023-0.030  0.010        9, 10      -0.016       9.4 to 9.7
+ss_cold          0.021-0.031  0.012        9, 10      -0.017       9.2 to 9.7
+ff_cold          0.077-0.091  0.042        0          -0.008       below code 0
 ================ ============ ============ ========== ============ =============
 
 The imbalance falls monotonically with the code at every corner and sample.
@@ -197,9 +205,10 @@ The slope is below the 0.03 dB per code that the plan budgeted, because the
 drawn switches leave the pad end room for only 0.70 pF of C_ant, and code 8
 may carry no more capacitance than the pad end. At ff_cold, with the low
 resistor and capacitor corners, the imbalance stays negative at every code
-at the corner's own supply and temperature, so its null lies below code 0;
-the code held from the tester (1 to 3) then leaves 0.028 dB, within the
-0.1 dB row. On the kit's process sections with typical resistors and
+at the corner's own supply and temperature, so its null lies below code 0.
+The injector's capacitance and conductance at p2 (section 12) moved the
+tester's pick there from codes 1 to 3 to code 0, the end of the range, which
+leaves 0.042 dB, within the 0.1 dB row. On the kit's process sections with typical resistors and
 capacitors the null at ff, 0 C lies between codes 2 and 13, which
 tests/test_trim_search.py holds.
 
@@ -213,10 +222,10 @@ by the model at the corner with the code held.
 Corner           Within 0.1 dB Worst trimmed  Code picked  Untrimmed, code
                  (of 200)      (dB)                        8, no mismatch
 ================ ============= ============== ============ ================
-tt               200           0.0039         9            0.015
-ss_hot           200           0.0049         10           0.038
-ss_cold          200           0.0031         10           0.037
-ff_cold          200           0.027          1 to 3       -0.064
+tt               200           0.0036         8            0.0004
+ss_hot           200           0.0092         9, 10        0.026
+ss_cold          200           0.012          9, 10        0.025
+ff_cold          200           0.037          0            -0.083
 ================ ============= ============== ============ ================
 
 The dice vary every device that differs between the two states: the trim
@@ -236,13 +245,13 @@ trim runs.
 Corner           Model, 200 dice Transistors, 20
                  (dB, sigma)     samples (dB, sigma)
 ================ =============== =================
-tt               0.0013          0.0010
-ss_hot           0.0009          0.0018
-ss_cold          0.0011          0.0018
-ff_cold          0.0019          0.0040
+tt               0.0013          0.0011
+ss_hot           0.0009          0.0020
+ss_cold          0.0011          0.0024
+ff_cold          0.0019          0.0039
 ================ =============== =================
 
-The model's spread is 0.5 to 1.3 times the transistors'. The kit varies
+The model's spread is 0.45 to 1.2 times the transistors'. The kit varies
 every device of the macro in the samples, among them the trim switches and
 bit buffers, whose mismatch the dice leave out; a sigma from 20 samples is
 itself known to about 16 percent.
@@ -368,7 +377,8 @@ lna_casc   9447         halves mirrored about the centre,  halves' admittances  
                         dummies at the ends; replica       within 2 percent          ff_cold
                         R C R R C R R C R on one centroid
 out_buf    1121         followers and sinks mirrored,      gain into 0.3 pF at       -1.75 dB,
-                        sinks and mirror interleaved       least -2.5 dB             ss_hot
+                        sinks and mirror interleaved,      least -2.5 dB             ss_hot
+                        standby switches beside the mirror
 ========== ============ ================================== ========================= ==========
 
 The switch's R_on includes the wiring resistance of spice/wiring.spice, and
@@ -382,7 +392,9 @@ gate-source MIMs and the drawn gate wiring; its buses are stacked
 s1, s2, g2, g1 below the array, so that g1 to s2 (19.3 fF) matches g2 to
 s1 (19.2 fF) in the extracted netlist (tests/test_wiring.py). The buffer's
 port resistors, 29 ohm of poly and strap at each follower gate among them,
-add 0.025 dB to the noise figure at ss_hot. The macro simulates merged copies of
+add 0.025 dB to the noise figure at ss_hot. The buffer's three standby
+switches (section 12.2) carry no current while en is high and move the
+cell's bias currents by under 0.5 ppm. The macro simulates merged copies of
 the extracted netlists (``python -m ugaro.merge``), in which parallel
 fingers are one instance.
 
@@ -487,7 +499,7 @@ T_ant                              519      747      490      397      K
 Imbalance slope, composed          -0.013   -0.016   -0.017   -0.008   dB/code
 Transfer fits, worst miss          0.010    0.025    0.028    0.017    dB
 Pad impedance fit, worst miss      1.9      1.9      2.1      2.6      %
-Excess phase fits, worst miss      0.054    0.085    0.092    0.031
+Excess phase fits, worst miss      0.053    0.084    0.090    0.029
 ================================== ======== ======== ======== ======== ======
 
 The complex error is the largest \|H_model / H_macro - 1\| of the antenna-state
@@ -506,12 +518,157 @@ mismatch dice of section 6 take their coefficients from the kit's combined
 models, which the simulator reads, and the drawn sizes from the extracted
 netlists.
 
+The model carries the hot state and standby as well. In the reference state
+with hot and en high, dT_hot is added to the reference end's noise
+temperature at its antenna-referred input. With en low the amplifier passes
+neither signal nor noise, the pad sees the antenna-state switches, and the
+supply current is the standby current. dT_hot comes from a noise run of the
+input block alone in the hot state, composed with the amplifier block, and
+the standby current from a transient of each block alone with en low and
+dicke and hot clocked at 10 MHz. The table below compares them with the
+whole macro at each corner (model bench of ``signoff run``).
+
+================================== ======== ======== ======== ======== ======
+Figure                             tt       ss_hot   ss_cold  ff_cold  Unit
+================================== ======== ======== ======== ======== ======
+dT_hot, model                      278.2    321.0    235.6    253.2    K
+dT_hot, transistors                278.2    321.2    235.6    253.2    K
+Standby current, model             0.019    0.062    0.008    0.040    uA
+Standby current, transistors       0.018    0.062    0.008    0.039    uA
+================================== ======== ======== ======== ======== ======
+
+The transistors' standby current is the standby bench's (section 12), which
+has the reference current on a supply of its own.
+
 The model is small-signal: it has no transient behaviour of the switches,
 no large-signal compression and no supply dependence beyond its parameter
 sets, and its supply current and bias pin are held at their operating
-point.
+point in each mode.
 
-12. Curves
+12. Modes
+=========
+
+The macro has four states, set by en, dicke and hot as in the table below.
+The mode gates (mode_ctl) combine the three pins: the Dicke driver sees dicke
+only while en is high, and the injector's steering sees hot only in the
+reference state with en high. The trim is defined in the reference state
+with hot low, and the hot state is never trimmed.
+
+==== ====== ==== ========== =====================================================
+en   dicke  hot  State      Reference end as the LNA sees it
+==== ====== ==== ========== =====================================================
+1    0      x    antenna    grounded by M_ref; the LNA sees the pad
+1    1      0    reference  R_ref at the die temperature
+1    1      1    hot        R_ref with the injector's noise, dT_hot above it
+0    x      x    standby    switches held in the antenna state, no bias current
+==== ====== ==== ========== =====================================================
+
+12.1 Hot state
+--------------
+
+The hot source is the noise of a biased MOSFET, injected into p2 by noise_inj
+(a schematic cell, not drawn). The noise device Mn (20 x 1/0.15 um, 0.35 to
+0.50 mA over the corners) takes its gate through an unbypassed 2 kohm
+res_high_po resistor R_g, ten units of the R_ref legs' geometry, from a
+bypassed bias, so its drain noise is 4kT(gamma gm + gm^2 R_g). A common
+cascode and two steering cascodes follow it, each steering cascode on a
+1.7 kohm load. The hot load couples to p2 through a 0.65 pF MIM and the
+dummy load to nothing, so the supply current is the same in every active
+state and nothing restarts at a Dicke edge. The steering gates are driven
+from the cascode bias rail, which is referred to vss. A beta multiplier with
+a resistor of twenty units of the same geometry sets the current, so the
+resistor corner cancels in gm^2 R_g against R_ref. The core and its mirrors
+are at L of 0.5 um or more, while the replicas of Mn and of the cascodes
+keep those devices' L. A start-up pair pulls the core's mirror and cascode
+on until a sense device sees core current.
+
+The step is dT_hot = 290 K (P_hot - P_ref) / P_src, where P_hot and P_ref
+are the band-integrated output noise powers in the hot and reference states
+with a matched load at the pad at the die temperature, and P_src is the
+50 ohm source's band-integrated share of the output noise in the antenna
+state with the source at 290 K. The table below gives it at each corner from
+the hot and injector benches of ``signoff run`` (six cells extracted,
+noise_inj and mode_ctl on the schematic). The cell figures are of noise_inj
+alone into a 50 ohm bench load (benches/injector.sp).
+
+=============================== ======== ======== ======== ======== ======= ======
+Figure                          tt       ss_hot   ss_cold  ff_cold  Limit   Unit
+=============================== ======== ======== ======== ======== ======= ======
+dT_hot                          278      321      236      253      >= 150  K
+dT_hot at 1.71 V                277      321      236      251              K
+dT_hot at 1.89 V                279      326      238      253              K
+Change over the supply          0.73     1.39     0.89     0.78     <= 2    %
+Leak into the antenna state     0        0        0        0        <= 1    K
+Step into 50 ohm, cell alone    280      281      211      311              K
+Capacitance added at p2         33.9     32.7     32.2     37.3     <= 30   fF
+Conductance added at p2         0.59     0.52     0.53     0.68             mS
+Injector supply current         0.45     0.44     0.35     0.50             mA
+=============================== ======== ======== ======== ======== ======= ======
+
+The cold corners give the least step, since it scales with the die
+temperature. The leak reads zero because the mode gates hold the steering in
+the dummy state whenever dicke is low, so the antenna-state circuit is the
+same with hot high or low. The capacitance includes 10 fF of line and
+8.2 fF for the MIM's bottom plate, which the kit's model leaves out, and is
+over the 30 fF budget at every corner (design notes 1.25 and 1.26); the row
+stands on the pending list. The trim absorbs it at the tester, and the
+trimmed imbalance holds (section 6). The hot state's tone gain, power and
+settling come from the Dicke transient, in which hot is set during the
+antenna half-periods, so the hot state starts and ends at Dicke edges.
+
+=============================== ======== ======== ======== ======== ======= ======
+Figure                          tt       ss_hot   ss_cold  ff_cold  Limit   Unit
+=============================== ======== ======== ======== ======== ======= ======
+Power, antenna half-periods     19.49    18.65    17.37    20.84            mW
+Power, reference half-period    19.47    18.63    17.35    20.83            mW
+Power, hot half-period          19.46    18.62    17.34    20.82    <= 22   mW
+Tone gain, reference state      -7.98    -5.32    -5.96    -10.50           dB
+Tone gain, hot state            -7.97    -5.31    -5.95    -10.50           dB
+Settling after hot edges        13.2     15.0     14.6     12.9     <= 20   ns
+=============================== ======== ======== ======== ======== ======= ======
+
+The power limit applies at tt; every state stays within 0.03 mW of the
+others at every corner. The settling is that of the tone to 0.1 percent of
+its antenna-state amplitude, the same measure as after every Dicke edge.
+
+12.2 Standby
+------------
+
+With en low, power-down switches pull the gates of the bias mirror from
+ibias and of the pfet mirror to their rails (ibias and irep to vss, pgate to
+vdd, in out_buf), which turns off the replica, the pair, the cascodes and
+the buffer, and the injector's core is pulled off likewise. The mode gates
+hold the Dicke drivers' inputs low, so a Dicke clock that keeps running
+recharges no switch gate. The ESD cell stays connected, and the ESD row is
+taken with en low. The reference current may stay connected; it flows to
+vss through the ibias switch. The table below is from the standby bench of
+``signoff run``. The standby current is the supply current without the
+reference current, averaged from 1 to 2 us of a transient with dicke and hot
+clocked at 10 MHz. The wake-up time is that of the first of the 1.4 GHz
+bursts after en rises from which the tone gain stays within 0.1 dB of its
+value 3 us after en rises; the bursts end 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8,
+1.0, 1.25, 1.5, 2 and 3 us after en, so the figure is quantised to them.
+The start-up error is the injector core's current, read as its drop across
+the core resistor, against its DC value, averaged 3.5 to 4 us after a 4 us
+supply ramp with en following the supply and 2.8 to 3.0 us after en rises.
+
+=============================== ======== ======== ======== ======== ======= ======
+Figure                          tt       ss_hot   ss_cold  ff_cold  Limit   Unit
+=============================== ======== ======== ======== ======== ======= ======
+Standby supply current          0.018    0.062    0.008    0.039    <= 10   uA
+Wake-up to 0.1 dB               0.4      0.4      0.4      0.3      <= 2    us
+Start-up error                  5e-5     6e-5     2e-5     4e-5     <= 1    %
+Peak supply after en rises      10.67    10.76    10.01    10.87            mA
+Settled supply after en rises   10.67    10.75    10.00    10.86            mA
+=============================== ======== ======== ======== ======== ======= ======
+
+The standby current is held to 1 uA at tt as well. The peak supply current
+after en rises is the settled one, so the rail clamp does not fire on the en
+edge. Without the gating of dicke by en, the running clock draws 51 uA at tt
+(planted fault dicke_unfrozen), and without the injector's start-up devices
+the core stays off after en rises (planted fault injector_no_startup).
+
+13. Curves
 ==========
 
 Figure 7 shows gain, S11 and noise figure over the band at the four corners,
@@ -542,15 +699,21 @@ gain and phase against the transistors.
 
 The curves are written by ``python -m ugaro.plots`` from those runs.
 
-13. Status
+14. Status
 ==========
 
-``signoff run signoff/ugaro.toml`` and the runs of the six drawn cells end
-in SIGNOFF PASS, and every row of the specification is built and met with
-all six cells extracted. The planted faults are caught: the trigger RC wired
-the wrong way round in the ESD cell (8.76 V on the esd row), the output
-lines typed in pF (21.9 dB on the model gain row), the model's outputs
-swapped (2.02 on the complex error row), and one layout fault each in
-lna_pair and esd_pad, which LVS refuses. The pending list holds one listed
-miss of the project's own tests: the trim slope is under the plan's budget
-(section 6), and the trimmed imbalance still holds with 0.072 dB of margin.
+Every row of the specification is built and met with the six drawn cells
+extracted, in every active state and with the injector present, and the
+runs of the six drawn cells end in SIGNOFF PASS. ``signoff run
+signoff/ugaro.toml`` ends in SIGNOFF OPEN, because one row of the project's
+own, the capacitance that noise_inj adds at p2 (32 to 37 fF against 30 fF),
+is missed after three recorded attempts and stands on the pending list
+(section 12.1). The planted faults are caught: the trigger RC wired the
+wrong way round in the ESD cell (8.75 V on the esd row), the output lines
+typed in pF (21.9 dB on the model gain row), the model's outputs swapped
+(2.02 on the complex error row), the Dicke drivers wired to the dicke pin
+(54.8 uA on the standby current row), the injector's start-up devices left
+out (148 percent on the start-up row), and one layout fault each in lna_pair
+and esd_pad, which LVS refuses. The pending list also holds one listed miss
+of the project's own tests: the trim slope is under the plan's budget
+(section 6), and the trimmed imbalance still holds with 0.058 dB of margin.

@@ -284,3 +284,80 @@ Each of the failures below was found by the cell's own DRC, LVS or bench in
   which quantised the buffer's supply current; no wiring resistor is zero.
 - The replica's vss via2 sat under Cvb's capm, against the kit's MIM rules;
   it moved to a tab of its own beyond the plate.
+
+1.25 A small coupling MIM at its reactance peak
+-----------------------------------------------
+
+The plan coupled the injector into p2 through a 150 fF MIM on a 1.4 kohm
+load and estimated 17 fF at p2. That series R-C has omega C R = 1.85 at
+1.4 GHz, close to the peak of its susceptance, and the first cut read about
+35 fF (benches/injector.sp). The coupling MIM is now 18 x 18 um (0.65 pF),
+nearly a short in the band, with its bottom plate on p2 and its top plate on
+the hot node. p2 then sees the load conductance through the MIM, the hot
+node's own capacitance, the plate and the line.
+
+1.26 Capacitance at p2 over its budget
+--------------------------------------
+
+The budget is 30 fF at p2 in both hot states, counting 10 fF of line and the
+MIM's met3 bottom plate (0.0124 fF/um2 and 0.041 fF/um over a plate 1 um
+larger than the MIM on each side), which the kit's MIM model leaves out.
+Three attempts were recorded, each from benches/injector.sp at the four
+corners.
+
+- A 0.97 pF MIM with its top plate on p2, 1.4 kohm loads and 10/0.3
+  cascodes: 11.6 to 34.7 fF without either estimate (34.7 fF at ff_cold in
+  the hot state), so about 45 fF with them.
+- The MIM turned and cut to 18 um, 12/0.15 cascodes and 1.7 kohm loads:
+  32.6 to 37.7 fF with both estimates. A 2.2 kohm load reached 29.9 to
+  32.8 fF, but left the steering cascode within 70 mV of triode at ss_hot,
+  where the hot step moved 2.1 percent over the supply.
+- The noise device's current cut by a sixth (note 1.27): 30.8 to 36.0 fF.
+
+The load conductance of 0.5 to 0.7 mS seen through the MIM gives about
+7 fF, the plate 8.2 fF and the line 10 fF, which leaves under 5 fF for the
+cascode drain and the load resistor. A lower conductance needs a higher load
+resistance and so more headroom than the stack of noise device, common
+cascode and steering cascode has at 1.71 V and 85 C. The row stays pending
+with its best figure. The trim absorbs the extra capacitance at the tester,
+and the trimmed imbalance holds at every corner (datasheet, section 12).
+
+1.27 Hot step that followed the supply
+--------------------------------------
+
+The first cut's step moved 3.4 to 6.5 percent between 1.71 and 1.89 V at
+the four corners. The noise device sat at 0.3 V of Vds behind a single
+cascode, the core's cascodes and the vcas source ran in triode, and the
+step, which goes about as gm^2 R_g, followed the device current at twice
+its rate. A common cascode (Mcm, 30/0.15 on a bypassed vss-referred gate)
+now sits between the noise device and the steering pair, the diode replica
+Mnr sits behind a copy of it so both see the same drain voltage, and vcas
+comes from a pfet source into Rt and the diode Mct. That gave 0.9 to 1.8
+percent on the cell and 0.94 to 2.08 percent on the macro, over the row at
+ss_hot, where the hot node sat 0.26 V above the steering cascode's source
+with 0.19 V of Vdsat. With the noise device's current cut by a sixth (Mp4
+five units of 5/2 instead of six) the hot node gains about 0.14 V, and the
+macro's step moves 1.39 percent at ss_hot for 13 percent less step.
+
+1.28 A second state of the bias core at ss_cold
+-----------------------------------------------
+
+The first start-up device shorted pb to nb. At 1.71 V and ss thresholds both
+nodes settled near 0.46 V, below the gate voltage at which the sense device
+takes over, and the core held a second state at 36 percent of its current
+after the supply ramp. The start-up now pulls pb low through Msu and vpc low
+through Msv, so both the mirror and its cascode conduct, while Msd (4/1)
+senses the core current on nb against the weak pull-up Mpu. The core's own
+cascode gate sits on a fast node (vnc, from Mp6 into the diode Mnd), because
+a bias node behind a large MIM let the core collapse when the start-up let
+go. Without Msu and Msv the core stays off at tt, which the planted fault
+injector_no_startup shows.
+
+1.29 Steps of the wake-up bench
+-------------------------------
+
+With ngspice's default truncation tolerance the 1.4 GHz bursts of
+benches/standby.sp got about 8 steps a cycle, too few to fit the tone to
+0.1 dB. Setting trtol to 1 gives about 20 steps a cycle in the bursts and
+costs nothing between them, where nothing moves. ngspice's reset restores the
+options and the save list, so the bench sets both after each reset.

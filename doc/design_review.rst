@@ -309,3 +309,81 @@ a row says otherwise.
      - The model bench prints the untrimmed spread at the corner: 0.5 to
        1.3 times that of the 20 transistor samples, compared at every
        corner in the datasheet; tests/test_model.py holds the coefficients.
+
+4. Findings on the plan for the hot state and standby
+=====================================================
+
+The plan for the hot reference state and standby was reviewed by reading it
+with hand calculations, before any of it was built. The table below keeps
+each finding with the fix taken and the row or test that covers it. Figures
+are from ``signoff run signoff/ugaro.toml`` with the six drawn cells
+extracted and mode_ctl and noise_inj on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The channel noise of a saturated nfet alone gives 60 to 135 K at 0 C
+       within 30 fF at p2 and the power left under the 22 mW row.
+     - serious
+     - The noise device amplifies the thermal noise of an unbypassed
+       2 kohm res_high_po gate resistor fed from a bypassed bias, and its
+       drain noise reaches p2 through a 0.65 pF MIM.
+     - The hot_step row: 236 K at ss_cold, 278 to 321 K elsewhere
+       (benches/hot.sp); benches/injector.sp gives 211 to 311 K into
+       50 ohm on the cell alone. The power_states row: 19.5 mW at tt in
+       every state.
+   * - 31
+     - An L = 0.15 noise device with its load from vdd sees the whole
+       supply step, so dT_hot moves 4 to 50 percent over 1.71 to 1.89 V.
+     - serious
+     - A common cascode under the steering pair, its gate and the steering
+       gates on vss-referred bias rails, the bias core and its mirrors at L
+       of 0.5 um or more, and a replica of the noise device behind a copy of
+       the common cascode (design note 1.27).
+     - The hot_supply row, the step at 1.71 and 1.89 V at each corner's
+       process and temperature: 0.73 to 1.39 percent.
+   * - 32
+     - The constant-gm core has a stable state with no current, and with en
+       low the core and injector would still draw 0.1 to 1.4 mA.
+     - serious
+     - A start-up pair with a sense device, power-down switches on every
+       gate of the core, mirrors and injector, and steering between p2 and a
+       dummy load, so the core never restarts while en is high (design note
+       1.28).
+     - The startup row (under 1e-4 percent after a 4 us ramp and after en
+       rises, standby.sp) and the standby_current rows. The planted fault
+       injector_no_startup, the start-up devices left out, fails the
+       startup row with 100 percent at tt.
+   * - 33
+     - A Dicke clock left running in standby recharges the two 880 um switch
+       gates every period, 54 uA at 10 MHz against 1 uA.
+     - serious
+     - The mode gates pass dicke to the switch drivers only while en is
+       high, and hot to the steering only in the reference state.
+     - The standby_current rows with dicke and hot clocked at 10 MHz:
+       0.018 uA at tt, 0.062 uA worst (ss_hot). The planted fault
+       dicke_unfrozen, the drivers wired to the dicke pin, draws 51 uA at
+       tt and fails both rows.
+   * - 34
+     - dT_hot referred to R_ref alone overstates the step by about 6 percent
+       and moves with the held code.
+     - serious
+     - dT_hot = 290 K (P_hot - P_ref) / P_src, with P_src the 50 ohm
+       source's band-integrated share of the output noise in the antenna
+       state; the model adds it at its antenna-referred input.
+     - ugaro.post hot with known-answer tests in tests/test_post.py; the
+       model bench prints the model's dT_hot beside the macro's, within
+       0.2 K at every corner.
+
+The plan's estimate of 17 fF at p2 for a 150 fF coupling MIM on a 1.4 kohm
+load did not hold: that series R-C sits near its susceptance peak and gave
+about 35 fF. The injector now adds 32 to 37 fF against the 30 fF budget,
+with 18 fF of line and MIM plate estimates, and the row stands on the
+pending list after three recorded attempts (design notes 1.25 and 1.26).
