@@ -567,8 +567,8 @@ en   dicke  hot  State      Reference end as the LNA sees it
 --------------
 
 The hot source is the noise of a biased MOSFET, injected into p2 by noise_inj
-(a schematic cell, not drawn). The noise device Mn (20 x 1/0.15 um, 0.35 to
-0.50 mA over the corners) takes its gate through an unbypassed 2 kohm
+(a schematic cell, not drawn). The noise device Mn (20 x 1/0.15 um, 0.33 to
+0.42 mA over the corners, 3.7 mS at tt) takes its gate through an unbypassed 2 kohm
 res_high_po resistor R_g, ten units of the R_ref legs' geometry, from a
 bypassed bias, so its drain noise is 4kT(gamma gm + gm^2 R_g). A common
 cascode and two steering cascodes follow it, each steering cascode on a

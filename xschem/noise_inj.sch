@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vn}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=gn}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vss}
-T {20 x 1/0.15, about 0.43 mA and gm near 4 mS.
+T {20 x 1/0.15, about 0.36 mA and gm 3.7 mS at tt.
 Short for a gate pole far above the band
 with Rg. Its drain noise is the source.} -40 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -300 0 0 {name=Rg1 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
