@@ -91,7 +91,7 @@ alterparam en_time=200n
 alterparam tone=1
 reset
 
-* The tighter truncation error keeps 30 or more steps a cycle in the bursts,
+* The tighter truncation error keeps about 20 steps a cycle in the bursts,
 * and costs little between them, where nothing moves.
 option trtol=1
 save vdd#branch outp outn en xdut.xin.xinj.ns

@@ -97,8 +97,8 @@ trim code                      held after test    ``make trim``
 A faster supply ramp looks like a zap to the RC-triggered rail clamp, which
 then conducts (section 8). The integrator must ignore the output for the
 blanking time after each Dicke edge, because the output settles to 0.1
-percent of the antenna-state tone within 13.2 ns at tt, 14.6 ns at ss_hot,
-14.3 ns at ss_cold and 12.5 ns at ff_cold (tran.settle_ns of
+percent of the antenna-state tone within 13.2 ns at tt, 15.0 ns at ss_hot,
+14.6 ns at ss_cold and 12.9 ns at ff_cold (tran.settle_ns of
 ``signoff run``, extracted).
 
 4. Electrical characteristics
@@ -120,7 +120,7 @@ Noise figure, worst in band  <= 6.5   4.56    5.63    4.38    3.92    0.87   dB 
 Gain, worst in band          >= 10    19.9    20.0    20.9    20.0    9.9    dB     extracted
 S11, worst in band           <= -8    -10.52  -9.96   -10.55  -10.47  1.96   dB     extracted
 Imbalance after trim         <= 0.1   0.003   0.010   0.012   0.042   0.058  dB     extracted
-K, antenna state             >= 1     41      62      54      32      31            extracted
+K, antenna state             >= 1     41      62      54      31      30            extracted
 K, reference state           >= 1     3500    4100    4300    3400    3400          extracted
 Pad peak at +1 A             <= 4.0   2.95    2.91    3.15    2.87    0.85   V      extracted
 Power                        <= 22    19.5                            2.5    mW     extracted
@@ -305,10 +305,10 @@ the ESD cell extracted.
 ============== ================= ============= ==================
 Corner         Peak at +1 A (V)  D_up drop (V) Pad at -1 A (V)
 ============== ================= ============= ==================
-tt             2.96              0.95          -1.29
-ss_hot         2.93              0.82          -1.23
-ss_cold        3.16              1.01          -1.31
-ff_cold        2.88              1.00          -1.31
+tt             2.95              0.95          -1.29
+ss_hot         2.91              0.83          -1.23
+ss_cold        3.15              1.01          -1.31
+ff_cold        2.87              1.00          -1.31
 ============== ================= ============= ==================
 
 The limit is 4.0 V, and the peak comes about 0.9 ns into the zap's rising
@@ -350,7 +350,8 @@ ff_cold          31       0.59      1.65     3400     0.58      1.65
 ================ ======== ========= ======== ======== ========= ========
 
 K above 1 with a Delta of magnitude below 1, and mu above 1, each show unconditional
-stability. No block is self-biased, so no start-up row applies.
+stability. The only self-biased block is the hot reference's bias core in
+noise_inj, whose start-up row is given in section 12.2.
 
 10. Drawn cells
 ===============
@@ -538,7 +539,10 @@ Standby current, transistors       0.018    0.062    0.008    0.039    uA
 ================================== ======== ======== ======== ======== ======
 
 The transistors' standby current is the standby bench's (section 12), which
-has the reference current on a supply of its own.
+has the reference current on a supply of its own. The model's active supply
+current is the sum of the two blocks' own currents, without the reference
+current that the bench supplies at ibias: 10.67 mA at tt (model.idd_ma),
+as the standby bench reads for the whole macro once en has risen.
 
 The model is small-signal: it has no transient behaviour of the switches,
 no large-signal compression and no supply dependence beyond its parameter
@@ -612,9 +616,10 @@ same with hot high or low. The capacitance includes 10 fF of line and
 8.2 fF for the MIM's bottom plate, which the kit's model leaves out, and is
 over the 30 fF budget at every corner (design notes 1.25 and 1.26); the row
 stands on the pending list. The trim absorbs it at the tester, and the
-trimmed imbalance holds (section 6). The hot state's tone gain, power and
-settling come from the Dicke transient, in which hot is set during the
-antenna half-periods, so the hot state starts and ends at Dicke edges.
+trimmed imbalance holds (section 6). The table below gives the hot state's tone gain, power and
+settling from the tran runs of ``signoff run`` (extracted), the Dicke
+transient, in which hot is set during the antenna half-periods, so the hot
+state starts and ends at Dicke edges.
 
 =============================== ======== ======== ======== ======== ======= ======
 Figure                          tt       ss_hot   ss_cold  ff_cold  Limit   Unit

@@ -361,3 +361,13 @@ benches/standby.sp got about 8 steps a cycle, too few to fit the tone to
 0.1 dB. Setting trtol to 1 gives about 20 steps a cycle in the bursts and
 costs nothing between them, where nothing moves. ngspice's reset restores the
 options and the save list, so the bench sets both after each reset.
+
+1.30 The model's supply current
+-------------------------------
+
+The model took its active supply current from the amplifier block's bench
+alone, whose vdd source also carries the 100 uA reference current that the
+model's bench supplies again at ibias. With the injector in the input block,
+that left out 0.45 mA and counted 0.1 mA twice. The current is now the sum
+of both blocks' benches less the reference current in each, 10.67 mA at tt,
+the same as the whole macro in the standby bench after en rises.

@@ -513,3 +513,11 @@ def test_bench_instances_match_the_ports():
     assert pins == subckt_ports("ugaro")
     for nodes in instance_nodes(modelbench.YIELD_DECK, "die"):
         assert len(nodes) == len(pins)
+
+
+def test_supply_current_takes_the_reference_off_both_blocks():
+    assert modelbench.supply_current(10.3e-3, 0.55e-3) == pytest.approx(10.65e-3)
+    assert modelbench.supply_current(0.55e-3, 10.3e-3) == pytest.approx(10.65e-3)
+    for amp, block in ((50e-6, 1e-3), (1e-3, float("nan")), (1e-3, -1e-3)):
+        with pytest.raises(RuntimeError):
+            modelbench.supply_current(amp, block)

@@ -277,11 +277,15 @@ def rollett_k(s):
 # Transient
 # =============================================================================
 def _waveform(time, voltage, frequency, start, stop):
+    time, voltage, start, stop = _window(time, voltage, start, stop)
+    return time, voltage, _positive_real("frequency", frequency), start, stop
+
+
+def _window(time, voltage, start, stop):
     time = _array("time", time)
     voltage = _array("voltage", voltage)
     _same_length(time=time, voltage=voltage)
     _increasing("time", time)
-    frequency = _positive_real("frequency", frequency)
     start = _real("start", start)
     stop = _real("stop", stop)
     if not start < stop:
@@ -289,7 +293,7 @@ def _waveform(time, voltage, frequency, start, stop):
     if start < time[0] or stop > time[-1]:
         raise ValueError(f"window {start:g} to {stop:g} s is outside the data "
                          f"from {time[0]:g} to {time[-1]:g} s")
-    return time, voltage, frequency, start, stop
+    return time, voltage, start, stop
 
 
 def tone_amplitude(time, voltage, frequency, start, stop):
@@ -330,7 +334,7 @@ def window_average(time, values, start, stop):
     The waveform is interpolated linearly at the window edges, which must lie
     inside the data.
     """
-    time, values, _, start, stop = _waveform(time, values, 1.0, start, stop)
+    time, values, start, stop = _window(time, values, start, stop)
     inside = (time > start) & (time < stop)
     points = np.concatenate(([start], time[inside], [stop]))
     samples = np.interp(points, time, values)

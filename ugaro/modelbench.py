@@ -24,6 +24,7 @@ POINTS = 21
 CODES = range(16)
 CENTRE = 8
 SOURCE_OHMS = 50.0
+REFERENCE_A = 100e-6
 LOAD_FARADS = 0.3e-12
 DIE_COUNT = 200
 SEED = 7
@@ -262,6 +263,10 @@ INPUT_PHASE = """\
 {condition}
 alter rcm = {rcm:g}
 alter ccm = {ccm:g}
+{controls}
+op
+let op_idd_input_{phase} = -i(vdd)
+print op_idd_input_{phase}
 """
 
 # run a: the source's EMF; run b: 1 A into the secondary; then its noise
@@ -281,6 +286,20 @@ noise v(s1,s2) vs {sweep}
 setplot previous
 wrdata {stem}_n.txt onoise_spectrum
 """
+
+
+def supply_current(amp_supply, input_supply):
+    """Active supply current of the macro from the two block benches.
+
+    Each bench draws the 100 uA reference from its vdd source, which the
+    macro sinks at ibias and the model's bench supplies again, so it is
+    taken off both.
+    """
+    for name, value in (("amplifier", amp_supply), ("input", input_supply)):
+        if not math.isfinite(value) or value < REFERENCE_A:
+            raise RuntimeError(f"modelbench: the {name} block's supply current {value!r} is below "
+                               f"the reference current")
+    return amp_supply + input_supply - 2 * REFERENCE_A
 
 
 def input_step(controls, stem):
@@ -305,7 +324,8 @@ def input_deck(args, folder, phases, amps, rref_ohms):
             raise RuntimeError(f"modelbench: the amplifier's common-mode input at {phase} is not a "
                                f"passive G and C ({amp['g_cm']:.3g} S, {amp['c_cm']:.3g} F)")
         body.append(INPUT_PHASE.format(condition=condition(volts, celsius), rcm=1.0 / amp["g_cm"],
-                                       ccm=amp["c_cm"]))
+                                       ccm=amp["c_cm"], controls=set_controls(CENTRE, False, volts),
+                                       phase=phase))
         for state in ("antenna", "reference"):
             for code in CODES:
                 body.append(input_step(set_controls(code, state == "reference", volts),
@@ -474,7 +494,7 @@ def parameters(inputs, amp, phase, kelvin):
     a, f0, q = resonance(amp["h_oc"], "amp")
     values.update({"a_amp": a, "f_amp": f0, "q_amp": q,
                    "r_out": float(np.mean(amp["z_out"].real)), "vocm": amp["vocm"],
-                   "idd": amp["idd"], "r_ibias": amp["vibias"] / 100e-6,
+                   "idd": amp["idd"], "r_ibias": amp["vibias"] / REFERENCE_A,
                    "rs": SOURCE_OHMS, "t_ant": model.T0 * antenna["excess"]})
     values["dt_hot"] = hot_step(inputs[(phase, "hot", CENTRE)], inputs[(phase, "reference", CENTRE)],
                                 inputs[(phase, "antenna", CENTRE)], amp, kelvin)
@@ -721,7 +741,9 @@ def main(argv=None):
     # 1. block benches
     output = run_ngspice(folder, "amp", amp_deck(args, folder, phases))
     amps = {phase: read_amp(folder, phase, output) for phase in phases}
-    run_ngspice(folder, "input", input_deck(args, folder, phases, amps, sigmas["rref_ohms"]))
+    output = run_ngspice(folder, "input", input_deck(args, folder, phases, amps, sigmas["rref_ohms"]))
+    for phase in phases:
+        amps[phase]["idd"] = supply_current(amps[phase]["idd"], printed(output, f"op_idd_input_{phase}"))
     inputs = {}
     for phase in phases:
         for state in ("antenna", "reference"):
@@ -790,6 +812,7 @@ def main(argv=None):
         "dt_hot_block_k": values["corner"]["dt_hot"],
         "idd_standby_ua": 1e6 * model_standby,
         "idd_standby_block_ua": 1e6 * values["corner"]["idd_standby"],
+        "idd_ma": 1e3 * values["corner"]["idd"],
         "imbalance_code8_db": composed["corner"]["imbalance"][CENTRE],
         "imbalance_slope_db": (composed["corner"]["imbalance"][-1] - composed["corner"]["imbalance"][0]) / 15,
         "imbalance_fit_db": composed["corner"]["fit_residual"],

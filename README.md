@@ -33,7 +33,7 @@ The table below gives the worst value of each row of the specification over the 
 | S11 at the pad, antenna state | at most -8 dB | -9.96 dB | ss_hot | extracted macro | signoff run |
 | imbalance after trim, 20 mismatch samples | at most 0.1 dB | 0.042 dB | ff_cold | extracted macro | signoff run |
 | imbalance before trim (code 8), 20 samples | reported | 0.091 dB | ff_cold | extracted macro | signoff run |
-| mixed-mode K, antenna state, 10 MHz to 10 GHz | at least 1 | 32 | ff_cold | extracted macro | signoff run |
+| mixed-mode K, antenna state, 10 MHz to 10 GHz | at least 1 | 31 | ff_cold | extracted macro | signoff run |
 | mixed-mode K, reference state | at least 1 | 3400 | ff_cold | extracted macro | signoff run |
 | pad voltage under 1 A, 150 ns | at most 4.0 V | 3.15 V | ss_cold | extracted macro | signoff run |
 | power at typical | at most 22 mW | 19.5 mW | tt | extracted macro | signoff run |
