@@ -135,6 +135,8 @@ test: packages $(NETLISTS) $(MERGED) $(OSDI)
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+	@echo "zap currents of the sign-off run against tests/cases/esd_split.toml"
+	$(PYTHON) -m ugaro.esdsplit build/signoff/ugaro/spec/esd --check tests/cases/esd_split.toml
 
 # -----------------------------------------------------------------------------
 # Macro model

@@ -1,6 +1,6 @@
 Ugaro pad ESD zap, unpowered macro
 * ==============================================================
-*  esd.sp    Pad ESD zap, +1 A and -1 A, vdd floating
+*  esd.sp    Pad ESD zap, its peak and current split
 * ==============================================================
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -16,14 +16,19 @@ vvss    vss     0      0
 rvdd    vdd     vss    100meg
 
 * Control pins and output loads
+* vdk holds dicke and en, vtk the four trim bits. With both at 1.8 V the
+* pins ask for the reference state while vdd floats, so the switch drivers
+* wake only once D_up has charged vdd (a discharge in the reference state).
+vdk     dk      vss    0
+vtk     tk      vss    0
 ribias  ibias   vss    10k
-rdicke  dicke   vss    10k
+rdicke  dicke   dk     10k
+ren     en      dk     10k
 rhot    hot     vss    10k
-ren     en      vss    10k
-rtrim0  trim0   vss    10k
-rtrim1  trim1   vss    10k
-rtrim2  trim2   vss    10k
-rtrim3  trim3   vss    10k
+rtrim0  trim0   tk     10k
+rtrim1  trim1   tk     10k
+rtrim2  trim2   tk     10k
+rtrim3  trim3   tk     10k
 coutp   outp    vss    0.3p
 coutn   outn    vss    0.3p
 
@@ -33,44 +38,108 @@ rzap    pad     vss    10k
 
 .control
 set num_threads=1
-save pad vdd
+save pad vdd xdut.xin.p1w
+save @r.xdut.xin.resd_up[i] @r.xdut.xin.resd_down[i] @r.xdut.xin.resd_source[i]
+save @r.xdut.xin.rw_p1[i] @r.xdut.xin.rw_p2[i] @r.xdut.xin.rw_ref[i]
+save l.xdut.xin.xbal.lprim#branch
 
-* Positive zap
-* The clamp turns on within a nanosecond of the edge and the peak can sit
-* in that interval, so this run is stepped at 20 ps.
-tran 0.02n 180n 0 0.02n
-let vpad_peak_v = -1e99
-meas tran vpad_peak_v max v(pad)
-if vpad_peak_v > -1e98
-  echo vpad_peak_v = $&vpad_peak_v
-  let vnear = vpad_peak_v - 1e-4
+echo > esd_states.txt
+
+* States: dicke and en at 0 or 1.8 V, trim code 0 or 15. The split is read
+* 100 ns into each zap, on the pulse's flat top.
+foreach state 0 1 2 3
+  let dk = 1.8 * floor($state / 2)
+  let tk = 1.8 * ($state - 2 * floor($state / 2))
+  alter vdk dc = $&dk
+  alter vtk dc = $&tk
+  if $state = 0
+    set st = d0t0
+  end
+  if $state = 1
+    set st = d0t15
+  end
+  if $state = 2
+    set st = d1t0
+  end
+  if $state = 3
+    set st = d1t15
+  end
+
+  * Positive zap
+  * The clamp turns on within a nanosecond of the edge and the peak can
+  * sit in that interval, so this run is stepped at 20 ps.
+  alter izap pulse = [ 0 1 5n 10n 10n 150n 1 ]
+  tran 0.02n 180n 0 0.02n
+  let i_dup = @r.xdut.xin.resd_up[i]
+  let i_clamp = @r.xdut.xin.resd_source[i]
+  let i_primary = l.xdut.xin.xbal.lprim#branch
+  let i_ant = @r.xdut.xin.rw_p1[i]
+  let i_mref = @r.xdut.xin.rw_p2[i]
+  let i_rref = @r.xdut.xin.rw_ref[i]
+  let drop = v(pad) - v(vdd)
+  let vds_ant = v(xdut.xin.p1w)
+  foreach figure vpad_peak vds_ant_max vdd_peak dup_drop i_dup i_clamp i_primary_pos i_ant_pos i_mref_pos i_rref_pos
+    let {$figure}_{$st} = -1e99
+  end
+  meas tran vpad_peak_{$st} max v(pad)
+  meas tran vds_ant_max_{$st} max vds_ant
+  meas tran vdd_peak_{$st} max v(vdd)
+  meas tran i_dup_{$st} find i_dup at=105n
+  meas tran i_clamp_{$st} find i_clamp at=105n
+  meas tran i_primary_pos_{$st} find i_primary at=105n
+  meas tran i_ant_pos_{$st} find i_ant at=105n
+  meas tran i_mref_pos_{$st} find i_mref at=105n
+  meas tran i_rref_pos_{$st} find i_rref at=105n
+  let vnear = vpad_peak_{$st} - 1e-4
   let tpeak = -1
   meas tran tpeak when v(pad)=vnear rise=1
   if tpeak > 0
-    let drop = v(pad) - v(vdd)
-    let dup_drop_v = -1e99
-    meas tran dup_drop_v find drop at=tpeak
-    if dup_drop_v > -1e98
-      echo dup_drop_v = $&dup_drop_v
-    else
-      echo ERROR dup_drop_v measure failed
-    end
-  else
-    echo ERROR peak time measure failed
+    meas tran dup_drop_{$st} find drop at=tpeak
   end
-else
-  echo ERROR vpad_peak_v measure failed
-end
+  foreach figure vpad_peak vds_ant_max vdd_peak dup_drop i_dup i_clamp i_primary_pos i_ant_pos i_mref_pos i_rref_pos
+    let value = {$figure}_{$st}
+    if value > -1e98
+      echo {$figure}_{$st} = $&value
+      echo {$figure}_{$st} = $&value >> esd_states.txt
+    else
+      echo ERROR {$figure}_{$st} measure failed
+    end
+  end
 
-* Negative zap
-alter izap pulse = [ 0 -1 5n 10n 10n 150n 1 ]
-tran 0.1n 180n
-let vpad_neg_v = 1e99
-meas tran vpad_neg_v min v(pad)
-if vpad_neg_v < 1e98
-  echo vpad_neg_v = $&vpad_neg_v
-else
-  echo ERROR vpad_neg_v measure failed
+  * Negative zap
+  alter izap pulse = [ 0 -1 5n 10n 10n 150n 1 ]
+  tran 0.1n 180n
+  let i_ddn = -@r.xdut.xin.resd_down[i]
+  let i_switch = -@r.xdut.xin.rw_p1[i]
+  let i_primary = -l.xdut.xin.xbal.lprim#branch
+  let i_mref = -@r.xdut.xin.rw_p2[i]
+  let i_rref = -@r.xdut.xin.rw_ref[i]
+  let vpad_neg_{$st} = 1e99
+  foreach figure i_ddn i_switch i_primary_neg i_mref_neg i_rref_neg
+    let {$figure}_{$st} = -1e99
+  end
+  meas tran vpad_neg_{$st} min v(pad)
+  meas tran i_ddn_{$st} find i_ddn at=105n
+  meas tran i_switch_{$st} find i_switch at=105n
+  meas tran i_primary_neg_{$st} find i_primary at=105n
+  meas tran i_mref_neg_{$st} find i_mref at=105n
+  meas tran i_rref_neg_{$st} find i_rref at=105n
+  let value = vpad_neg_{$st}
+  if value < 1e98
+    echo vpad_neg_{$st} = $&value
+    echo vpad_neg_{$st} = $&value >> esd_states.txt
+  else
+    echo ERROR vpad_neg_{$st} measure failed
+  end
+  foreach figure i_ddn i_switch i_primary_neg i_mref_neg i_rref_neg
+    let value = {$figure}_{$st}
+    if value > -1e98
+      echo {$figure}_{$st} = $&value
+      echo {$figure}_{$st} = $&value >> esd_states.txt
+    else
+      echo ERROR {$figure}_{$st} measure failed
+    end
+  end
 end
 .endc
 

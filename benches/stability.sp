@@ -43,22 +43,22 @@ save pad outp outn
 let vhigh = @vdd[dc]
 
 * antenna state
-ac dec 100 10meg 10g
+ac dec 400 10meg 10g
 wrdata ant_port1.txt v(pad) v(outp)-v(outn)
 alter ipad acmag = 0
 alter iposp acmag = 1
 alter ioutn acmag = 1
-ac dec 100 10meg 10g
+ac dec 400 10meg 10g
 wrdata ant_port2.txt v(pad) v(outp)-v(outn)
 
 * reference state
 alter vdk dc = $&vhigh
-ac dec 100 10meg 10g
+ac dec 400 10meg 10g
 wrdata ref_port2.txt v(pad) v(outp)-v(outn)
 alter ipad acmag = 1
 alter iposp acmag = 0
 alter ioutn acmag = 0
-ac dec 100 10meg 10g
+ac dec 400 10meg 10g
 wrdata ref_port1.txt v(pad) v(outp)-v(outn)
 .endc
 .end

@@ -57,7 +57,11 @@ cw_inj   p2       vss      18.2f
 * kh       0.9 between the two halves of one winding
 * cterm    30 fF per end, a 200 um spiral on the top metal over substrate
 * cwind    40 fF between facing windings, split evenly over the two ends
-xbal   pad p2 s1 ct s2 vss                      balun lp=4n ls=4n k=0.8 kh=0.9 cterm=30f cwind=40f
+* rdc      1 ohm, the primary's DC resistance that a zap sees, at the low end
+*          of the 1 to 2 ohm estimated for these windings (Ugaro design
+*          review, finding 46), since the low end sends the most zap current
+*          into the reference end
+xbal   pad p2 s1 ct s2 vss                      balun lp=4n ls=4n k=0.8 kh=0.9 cterm=30f cwind=40f rdc=1
 
 * estimated load of the bond pad (60 um pad metal), which the drawn ESD cell
 * leaves out

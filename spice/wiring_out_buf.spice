@@ -47,6 +47,34 @@
 * enb and the switches' own lines have no resistor here.
 
 * -----------------------------------------------------------------------------
+* Against Magic's resistance extraction
+* -----------------------------------------------------------------------------
+* A one-off extraction of out_buf with extresist, solved from each label to
+* the device terminals with an equal share per finger, reads rbuf_vdd 3.45,
+* rbuf_vss 1.56 and rbuf_ibias 23.2 ohm. The GDS holds the contacts counted
+* here: 14 licons, 14 mcons and 6 via1 cuts on every follower stripe, the two
+* outer drain stripes included, and 11 licons and 11 mcons on every sink
+* stripe. The extraction reads higher for three reasons.
+*
+* Each terminal sits a diffusion step beyond its contacts (3.96 ohm on a
+* follower stripe, 4.35 on a sink's). The model carries that step itself as
+* rsh times its default nrd and nrs, 12.9 ohm per follower finger and side and
+* 16.3 per sink finger and side, so it is left out here. Without it
+* rbuf_ibias extracts at 18.8 ohm.
+*
+* The outer drain stripes reach their terminal through diffusion along the
+* stripe from single licons (168 and 66 ohm in parallel), so each reads 88.7
+* ohm alone against 20.1 for an inner terminal. Given the inner stripes' path
+* and no diffusion step, rbuf_vdd extracts at 2.27 ohm, 7 percent above the
+* value here because Magic lumps a stripe's contacts as 22.9 ohm against the
+* 15.0 of the drawn cuts.
+*
+* The vss row extracts as one layer behind a 0.147 ohm lump at the label (0.48
+* ohm for the row against 0.17 for met1 and met2 in parallel), although its
+* via1 array ties the two along the whole row. With both layers and no
+* diffusion step, rbuf_vss extracts at 1.04 ohm.
+
+* -----------------------------------------------------------------------------
 * Inside the cell, for the record
 * -----------------------------------------------------------------------------
 * These join nets that the extraction merges, so no deck holds them. At their

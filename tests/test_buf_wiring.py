@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout/out_buf.tcl"
 WIRING = ROOT / "spice/wiring_out_buf.spice"
 TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.tech"
-
+GDS = ROOT / "build/layout/out_buf.gds"
 
 
 # -----------------------------------------------------------------------------
@@ -314,8 +314,9 @@ def test_follower_fingers_match_the_schematic():
     assert v["wf"] == pytest.approx(width / nf)
 
 
-@pytest.mark.skipif(not TECH.is_file(), reason="the kit's Magic technology file is not installed")
 def test_sheet_and_contact_values_are_the_kits():
+    if not TECH.is_file():
+        pytest.fail(f"{TECH} is missing: the check needs the kit's Magic technology file")
     text = TECH.read_text()
     extract = text[re.search(r"(?m)^extract", text).start():]
     typical = extract[:re.search(r"(?m)^variants \(hrhc\)", extract).start()]
@@ -332,3 +333,29 @@ def test_sheet_and_contact_values_are_the_kits():
     assert kit["cont_via1"] == contacts["m2c"]
     assert kit["cont_via2"] == contacts["m3c"]
     assert kit["cont_via3"] == contacts["via3"]
+
+
+def test_stripe_contacts_match_the_gds():
+    # every follower stripe of M5, the outer drain stripes too, and every sink stripe
+    try:
+        import klayout.db as db
+    except ImportError:
+        pytest.fail("the klayout Python module is needed to read the GDS")
+    if not GDS.is_file():
+        pytest.fail("build/layout/out_buf.gds is missing: run make gds")
+    layout = db.Layout()
+    layout.read(str(GDS))
+    layers = {name: db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*number)))
+              for name, number in (("licon", (66, 44)), ("mcon", (67, 44)))}
+
+    def count(name, x, y, width):
+        box = db.Box(round(1000 * (x - 0.1)), round(1000 * (y - width / 2)), round(1000 * (x + 0.1)), round(1000 * (y + width / 2)))
+        return (layers[name] & db.Region(box)).count()
+
+    g = floorplan(script_variables())
+    nff, lf = int(g["nff"]), g["lf"]
+    stripes = [(stripe_x(g["xm5"], nff, lf, j), g["yf"], g["wf"]) for j in range(nff + 1)]
+    stripes += [(x, g["ys"], g["ws"]) for _, drain, source in g["sinks"] for x in (drain, source)]
+    for x, y, width in stripes:
+        assert count("licon", x, y, width) == cuts("licon", width - 0.12), (x, y)
+        assert count("mcon", x, y, width) == cuts("mcon", width - 0.12), (x, y)

@@ -66,3 +66,23 @@ def test_open_secondary_sees_k(printed):
     _, _, ratio = printed[14]
     share = 8.0 / abs(complex(8.0, -1.0))
     assert ratio == pytest.approx(0.8 * share, rel=1e-3)
+
+
+def test_primary_dc_resistance_is_rdc(tmp_path):
+    deck = f"""* primary DC resistance
+.include {ROOT}/spice/passives.spice
+xbal p1 0 s1 ct s2 0 balun lp=4n ls=4n k=0.8 kh=0.9 cterm=0 cwind=0 rdc=1.3
+iprim 0 p1 dc 1
+rct ct 0 1e12
+.control
+set num_threads=1
+op
+print v(p1)
+.endc
+.end
+"""
+    (tmp_path / "dc.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = re.search(r"v\(p1\) = ([-+0-9.e]+)", done.stdout)
+    assert done.returncode == 0 and found, done.stdout
+    assert float(found.group(1)) == pytest.approx(1.3, rel=1e-6)

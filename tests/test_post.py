@@ -262,3 +262,55 @@ def test_wake_with_en_edge_elsewhere_fails(tmp_path):
     wake_file(tmp_path, settle_s=0.3e-6, en_rise=400e-9)
     with pytest.raises(ValueError):
         post.standby(tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# ESD zap
+# -----------------------------------------------------------------------------
+def esd_file(folder, value=lambda figure, state: 1.0, skip=()):
+    lines = [""]
+    for state in post.ESD_STATES:
+        for figure in post.ESD_FIGURES:
+            if (figure, state) not in skip:
+                lines.append(f"{figure}_{state} = {value(figure, state):.6g}")
+    (folder / "esd_states.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_esd_peak_is_the_unpowered_state(tmp_path):
+    peaks = {"d0t0": 2.9, "d0t15": 3.1, "d1t0": 3.6, "d1t15": 3.4}
+    esd_file(tmp_path, lambda figure, state: peaks[state] if figure == "vpad_peak" else 0.5)
+    figures = post.esd(tmp_path)
+    assert figures["vpad_peak_v"] == pytest.approx(3.1)
+    assert figures["vpad_peak_dicke1_v"] == pytest.approx(3.6)
+
+
+def test_esd_split_is_the_largest_over_states(tmp_path):
+    switch = {"d0t0": 0.5, "d0t15": 0.51, "d1t0": 0.62, "d1t15": 0.6}
+    esd_file(tmp_path, lambda figure, state: switch[state] if figure == "i_switch" else -1.2)
+    figures = post.esd(tmp_path)
+    assert figures["i_switch_a"] == pytest.approx(0.62)
+    assert figures["vpad_neg_v"] == pytest.approx(-1.2)
+
+
+def test_esd_missing_state_fails(tmp_path):
+    esd_file(tmp_path, skip={("i_mref_neg", "d1t15")})
+    with pytest.raises(ValueError, match="i_mref_neg"):
+        post.esd(tmp_path)
+
+
+def test_esd_unparsed_line_fails(tmp_path):
+    esd_file(tmp_path)
+    with (tmp_path / "esd_states.txt").open("a") as handle:
+        handle.write("i_dup_d0t0 = nan\n")
+    with pytest.raises(ValueError, match="line"):
+        post.esd(tmp_path)
+
+
+def test_esd_split_table_takes_both_zaps(tmp_path):
+    from ugaro import esdsplit
+    for corner, scale in (("tt", 1.0), ("ss_cold", 1.1)):
+        (tmp_path / corner).mkdir()
+        esd_file(tmp_path / corner, lambda figure, state, scale=scale: scale * (0.7 if figure == "i_ant_pos" else 0.3))
+    currents = esdsplit.split(tmp_path)
+    assert currents["i_switch_a"][:2] == (pytest.approx(0.77), "ss_cold")
+    assert currents["i_mref_a"][0] == pytest.approx(0.33)

@@ -1,7 +1,9 @@
 # =============================================================================
 # test_wiring.py    Drawn wiring resistance against the layout scripts
 # =============================================================================
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,6 +12,9 @@ from ugaro import wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout/lna_pair.tcl"
+SWITCH = ROOT / "layout/dicke_sw.tcl"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech"
+MODELS = KIT / "combined/continuous/models_fet.spice"
 
 
 def spice_params(name="lna.spice"):
@@ -133,6 +138,65 @@ def test_reference_wiring_needs_its_legs(tmp_path):
     script.write_text("set rbar_h 1.5\nset rfeed_w 4.0\n")
     with pytest.raises(ValueError):
         wiring.rref_wiring(script)
+
+
+# -----------------------------------------------------------------------------
+# The switch path: drawn wiring less the model's own S/D resistance
+# -----------------------------------------------------------------------------
+def kit_file(path):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: the check needs the kit")
+    return path
+
+
+def test_switch_wiring_in_the_level_above():
+    g = wiring.switch_geometry(SWITCH)
+    solved = wiring.switch_wiring(SWITCH)
+    access = wiring.switch_access_ohms(SWITCH)
+    model = wiring.nfet_diffusion_ohms(kit_file(MODELS), g["wf"], 1) / (2 * g["units"])
+    held = number(spice_params("wiring.spice"), "rswitch")
+    print(f"solved {solved}, access {access:.4f}, model {model:.4f} ohm")
+    assert model == pytest.approx(0.1468, abs=5e-4)
+    for drain, source in (("p1", "vss_ant"), ("p2", "vss_ref")):
+        assert held == pytest.approx(solved[drain] + solved[source] + access - model, rel=0.02), drain
+
+
+def test_switch_wiring_follows_the_script(tmp_path):
+    script = tmp_path / "dicke_sw.tcl"
+    script.write_text(SWITCH.read_text().replace("set WV 1.6;", "set WV 1.0;"))
+    assert wiring.switch_wiring(script)["vss_ant"] > wiring.switch_wiring(SWITCH)["vss_ant"]
+
+
+def test_diffusion_sheet_is_the_kits():
+    text = kit_file(KIT / "magic/sky130A.tech").read_text()
+    found = re.search(r"(?m)^\s*resist \(\*ndiff,nsd\)/active\s+(\d+)", text)
+    assert found and float(found.group(1)) / 1000 == wiring.DIFFUSION_SHEET
+
+
+def test_model_carries_the_diffusion_without_nrd(tmp_path):
+    # one switch finger as the extracted netlist gives it, and with nrd = nrs = 0
+    deck = tmp_path / "finger.sp"
+    deck.write_text(f"""* nfet_01v8 finger, on, with and without its S/D resistance
+.lib {kit_file(KIT / "combined/sky130.lib.spice")} tt
+vg g 0 1.8
+va da 0 0.01
+xa da g 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
+vb db 0 0.01
+xb db g 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29 nrd=0 nrs=0
+.control
+set num_threads=1
+op
+let ron_given = -0.01 / i(va)
+let ron_bare = -0.01 / i(vb)
+print ron_given ron_bare
+.endc
+.end
+""")
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    found = [float(value) for value in re.findall(r"(?m)^ron_(?:given|bare) = ([-+0-9.e]+)", done.stdout)]
+    assert done.returncode == 0 and len(found) == 2, done.stdout + done.stderr
+    assert found[0] - found[1] == pytest.approx(wiring.nfet_diffusion_ohms(MODELS, 5.0, 1), rel=0.01)
 
 
 # -----------------------------------------------------------------------------

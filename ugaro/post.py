@@ -212,7 +212,60 @@ def tran(folder):
     return figures
 
 
-BENCHES = {"noise": noise, "hot": hot, "standby": standby, "stability": stability, "tran": tran}
+# -----------------------------------------------------------------------------
+# ESD zap
+# -----------------------------------------------------------------------------
+# The deck runs each zap with dicke (and en) at 0 or 1 and the trim at code 0
+# or 15; the specification's peak is the unpowered case, dicke at 0.
+ESD_STATES = ("d0t0", "d0t15", "d1t0", "d1t15")
+ESD_FIGURES = ("vpad_peak", "vds_ant_max", "vdd_peak", "dup_drop", "vpad_neg",
+               "i_dup", "i_clamp", "i_primary_pos", "i_ant_pos", "i_mref_pos", "i_rref_pos",
+               "i_ddn", "i_switch", "i_primary_neg", "i_mref_neg", "i_rref_neg")
+
+
+def esd_states(folder):
+    """{figure: {state: value}} from the deck's esd_states.txt, every figure in every state."""
+    table = {}
+    for number, line in enumerate((folder / "esd_states.txt").read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        figure, _, state = name.strip().rpartition("_")
+        try:
+            number_value = float(value)
+        except ValueError:
+            number_value = math.nan
+        if not equals or figure not in ESD_FIGURES or state not in ESD_STATES or not math.isfinite(number_value):
+            raise ValueError(f"esd_states.txt line {number} is not 'figure_state = number': {line!r}")
+        table.setdefault(figure, {})[state] = number_value
+    for figure in ESD_FIGURES:
+        missing = [state for state in ESD_STATES if state not in table.get(figure, {})]
+        if missing:
+            raise ValueError(f"esd_states.txt holds no {figure} for {', '.join(missing)}")
+    return table
+
+
+def esd(folder):
+    table = esd_states(folder)
+
+    def over(figure, states, kind="max"):
+        return measure.worst([table[figure][state] for state in states], kind)
+
+    unpowered = [state for state in ESD_STATES if state.startswith("d0")]
+    reference = [state for state in ESD_STATES if state.startswith("d1")]
+    figures = {"vpad_peak_v": over("vpad_peak", unpowered),
+               "dup_drop_v": over("dup_drop", unpowered),
+               "vpad_neg_v": over("vpad_neg", ESD_STATES, "min"),
+               "vpad_peak_dicke1_v": over("vpad_peak", reference),
+               "vds_ant_max_v": over("vds_ant_max", reference),
+               "vdd_peak_dicke1_v": over("vdd_peak", reference)}
+    for figure in ESD_FIGURES:
+        if figure.startswith("i_"):
+            figures[f"{figure}_a"] = over(figure, ESD_STATES)
+    return figures
+
+
+BENCHES = {"esd": esd, "noise": noise, "hot": hot, "standby": standby, "stability": stability, "tran": tran}
 
 
 def main(argv=None):

@@ -14,7 +14,7 @@ Sheet and via resistances are the typical values of the kit's Magic
 technology file (extract style ngspice), in ohm per square and ohm per cut;
 via cut arrays follow that file's CIF rules (border, size and space).
 
-``python -m ugaro.wiring`` prints the figures of the pair and of R_ref.
+``python -m ugaro.wiring`` prints the figures of the pair, R_ref and the switch.
 """
 
 import functools
@@ -25,6 +25,19 @@ from pathlib import Path
 import numpy as np
 
 SHEET = {"li": 12.8, "metal1": 0.125, "metal2": 0.125, "metal3": 0.047, "metal4": 0.047, "metal5": 0.029}
+
+# -----------------------------------------------------------------------------
+# Zap current over 150 ns
+# -----------------------------------------------------------------------------
+# Metal takes 0.25 A per um2 of cross-section, which heats met1 by about 170
+# to 260 K if no heat leaves it. That is 31.25 times the DC average figure
+# for met1 in the kit's tech LEF (2.8 mA/um at 0.35 um, Tj 90 C), and each
+# cut is given the same multiple of its own DC figure there, in mA per cut.
+# The LEF has no figure for licon, which takes mcon's, a cut of the same size.
+ZAP_METAL = 0.25
+ZAP_MULTIPLE = ZAP_METAL / (2.8e-3 / 0.35)
+DC_CUT_MA = {"licon": 0.36, "mcon": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48, "via4": 2.49}
+ZAP_CUT = {via: ZAP_MULTIPLE * ma * 1e-3 for via, ma in DC_CUT_MA.items()}
 
 # ohm per cut, then the CIF cut array's border, size and space in um
 VIA = {
@@ -400,6 +413,415 @@ def rref_wiring(path):
     return p2.series_ohms("feed"), vss.series_ohms("feed")
 
 
+
+# -----------------------------------------------------------------------------
+# Drawn pieces and the current each one carries
+# -----------------------------------------------------------------------------
+# metal thickness in um, from the kit's Magic technology file
+THICKNESS = {"li": 0.1, "metal1": 0.36, "metal2": 0.36, "metal3": 0.845, "metal4": 0.845, "metal5": 1.26}
+
+
+def cut_centres(via, start, end):
+    """Centres of the cuts that Magic writes in a via rectangle from start to end, along one axis."""
+    _, border, size, space = VIA[via]
+    count = cuts(via, end - start, size + 2 * border)
+    middle = (start + end) / 2.0
+    return [middle + (k - (count - 1) / 2.0) * (size + space) for k in range(count)]
+
+
+class PathNetwork(Network):
+    """A Network whose resistors are drawn pieces: strips of one layer, cut
+    arrays, and lumped sub-networks whose pieces scale with their current."""
+
+    def __init__(self):
+        super().__init__()
+        self.pieces = []
+
+    def strip(self, a, b, layer, length, width, what):
+        self.resistor(a, b, strip_ohms([layer], length, width))
+        self.pieces.append((what, [(layer, width * THICKNESS[layer], 1.0)]))
+
+    def via(self, a, b, kind, count, what):
+        if count < 1:
+            raise ValueError(f"{what}: a {kind} with no cut")
+        self.resistor(a, b, VIA[kind][0] / count)
+        self.pieces.append((what, [(kind, count, 1.0)]))
+
+    def tie(self, a, b):
+        """Two names of one point, such as a label on its bar."""
+        self.resistor(a, b, 0.0)
+        self.pieces.append(("tie", []))
+
+    def lumped(self, a, b, ohms, loads, what):
+        """A sub-network as one resistor; loads are (kind, size, amps per amp through it)."""
+        self.resistor(a, b, ohms)
+        self.pieces.append((what, loads))
+
+    def line(self, layers, width, points, what="line"):
+        layers = [layers] if isinstance(layers, str) else layers
+        if len(layers) != 1:
+            raise ValueError("a PathNetwork strip is one layer")
+        points = sorted(points)
+        for (x1, a), (x2, b) in zip(points, points[1:]):
+            self.strip(a, b, layers[0], x2 - x1, width, what)
+
+    def voltages(self, feed):
+        if feed not in self.index:
+            raise ValueError(f"no feed node {feed}")
+        self.check_connected(feed)
+        size = len(self.index)
+        conductance = np.zeros((size, size))
+        for a, b, ohms in self.resistors:
+            i, j = self.index[a], self.index[b]
+            conductance[i, i] += 1 / ohms
+            conductance[j, j] += 1 / ohms
+            conductance[i, j] -= 1 / ohms
+            conductance[j, i] -= 1 / ohms
+        current = np.zeros(size)
+        for name, amps in self.sinks.items():
+            current[self.index[name]] -= amps
+        keep = [k for k in range(size) if k != self.index[feed]]
+        voltage = np.zeros(size)
+        voltage[keep] = np.linalg.solve(conductance[np.ix_(keep, keep)], current[keep])
+        return {name: voltage[k] for name, k in self.index.items()}
+
+    def loads(self, feed):
+        """(what, kind, size, amps) of every drawn piece, size in um2 of section or in cuts."""
+        voltage = self.voltages(feed)
+        found = []
+        for (a, b, ohms), (what, parts) in zip(self.resistors, self.pieces):
+            amps = abs(voltage[a] - voltage[b]) / ohms
+            found.extend((what, kind, size, amps * share) for kind, size, share in parts)
+        return found
+
+
+def zap_limit(kind, size):
+    """Current that a piece may carry for 150 ns: size is um2 of section, or cuts."""
+    return ZAP_CUT[kind] * size if kind in ZAP_CUT else ZAP_METAL * size
+
+
+# -----------------------------------------------------------------------------
+# dicke_sw: each switch from its end's label to its fingers and back to vss
+# -----------------------------------------------------------------------------
+def script_sets(path):
+    """Every plain numeric `set NAME VALUE`, also after a semicolon on one line."""
+    text = Path(path).read_text()
+    found = dict(re.findall(r"(?m)(?:^|;)[ \t]*set (\w+)\s+(-?[0-9.]+)\s*(?=;|$)", text))
+    if not found:
+        raise ValueError(f"{path}: no numeric set lines")
+    return {name: float(value) for name, value in found.items()}
+
+
+def switch_geometry(path):
+    """The floorplan of layout/dicke_sw.tcl, recomputed from its set lines."""
+    v = script_sets(path)
+    units, rows, gl, sd, wf, rp, tg, gx1, gy1, wv, wp, sl = need(
+        v, "SW_UNITS", "SW_ROWS", "GL", "SD", "WF", "RP", "TG", "GX1", "GY1", "WV", "WP", "SL")
+    units, rows = int(units), int(rows)
+    pitch = gl + sd
+    per_row = 2 * units // rows
+    xd = 2 * per_row * pitch + sd
+    taprow = (rows + 1) // 2
+    rowy = [r * rp + (tg if r >= taprow else 0.0) for r in range(rows)]
+    ytop = rowy[-1] + wf
+    gy2 = ytop + 1.4
+    lines_p = 2 * int(xd / (2 * (wv + wp + 2 * sl)))
+    wp = np.floor(100 * (xd - (lines_p + 1) * wv - 2 * lines_p * sl) / lines_p) / 100
+    lines, x = [], 0.0
+    for i in range(lines_p):
+        lines.append(("vss", x, x + wv))
+        x += wv + sl
+        lines.append(("p2" if i % 2 else "p1", x, x + wp))
+        x += wp + sl
+    lines.append(("vss", x, x + wv))
+    xl2 = x + wv
+    bar_p2 = (gy1 - 6.0, gy1 - 0.6)
+    bar_p1 = (gy2 + 0.6, gy2 + 6.0)
+    bar_vss_low = (bar_p2[0] - 6.6, bar_p2[0] - 1.6)
+    bar_vss = (bar_p1[1] + 1.6, bar_p1[1] + 6.6)
+
+    def unit_type(row, u):
+        return ("BAAB" if row % 2 else "ABBA")[u % 4]
+
+    return {
+        "units": units, "rows": rows, "pitch": pitch, "sd": sd, "wf": wf, "per_row": per_row,
+        "xd": xd, "rowy": rowy, "ytop": ytop, "gx1": gx1, "gx2": xd + 1.2, "lines": lines, "xl2": xl2,
+        "wv": wv, "wp": wp, "bar_p1": bar_p1, "bar_p2": bar_p2, "bar_vss": bar_vss,
+        "bar_vss_low": bar_vss_low, "unit_type": unit_type,
+    }
+
+
+def strap_band(net):
+    """The met2 strap of each net, bottom and top about the row's diffusion bottom."""
+    bands = {"p2": (-0.30, 1.50), "vss": (1.75, 3.25), "p1": (3.50, 5.30)}
+    if net not in bands:
+        raise ValueError(f"dicke_sw has no {net} strap")
+    return bands[net]
+
+
+@functools.lru_cache(maxsize=16)
+def column_model(wf, via_low, via_high):
+    """One S/D column of the switch array, diffusion to its via1 over the strap.
+
+    The licons take equal shares of the column's current from the diffusion;
+    li and met1 run the column's length, and the via1 cuts lie between
+    via_low and via_high above the diffusion's bottom edge. Returns the
+    column's power-equivalent resistance and its pieces' amps per amp.
+    """
+    network = PathNetwork()
+    licons = cut_centres("licon", 0.10, wf - 0.10)
+    mcons = cut_centres("mcon", 0.10, wf - 0.10)
+    vias = cut_centres("via1", via_low, via_high)
+    li = [(y, f"li{k}") for k, y in enumerate(licons)] + [(y, f"lim{k}") for k, y in enumerate(mcons)]
+    met1 = [(y, f"m1m{k}") for k, y in enumerate(mcons)] + [(y, f"m1v{k}") for k, y in enumerate(vias)]
+    network.line("li", 0.17, li, "column li")
+    network.line("metal1", 0.26, met1, "column met1")
+    for k, y in enumerate(licons):
+        network.via(f"diff{k}", f"li{k}", "licon", 1, "column licon")
+        network.sink(f"diff{k}", 1.0 / len(licons))
+    for k, y in enumerate(mcons):
+        network.via(f"lim{k}", f"m1m{k}", "mcon", 1, "column mcon")
+    for k, y in enumerate(vias):
+        network.via(f"m1v{k}", "strap", "via1", 1, "column via1")
+    worst = {}
+    for _, kind, size, amps in network.loads("strap"):
+        worst[kind, size] = max(worst.get((kind, size), 0.0), amps)
+    return network.series_ohms("strap"), tuple((kind, size, amps) for (kind, size), amps in worst.items())
+
+
+def switch_network(path, net, per_finger):
+    """PathNetwork of one end of dicke_sw: the p1 or p2 drains, or the vss sources.
+
+    per_finger maps the unit type, A (M_ant) or B (M_ref), to the current of
+    each of its fingers; the feed is the net's label.
+    """
+    g = switch_geometry(path)
+    network = PathNetwork()
+    pitch, sd, wf = g["pitch"], g["sd"], g["wf"]
+    band = strap_band(net)
+    strap_h = band[1] - band[0]
+    own = [(x1, x2) for name, x1, x2 in g["lines"] if name == net]
+    if not own:
+        raise ValueError(f"dicke_sw has no {net} line")
+
+    for r, yb in enumerate(g["rowy"]):
+        points = []
+        for k in range(2 * g["per_row"] + 1):
+            x = k * pitch + sd / 2.0
+            if net == "vss":
+                if k % 2:
+                    continue
+                amps = sum(per_finger.get(g["unit_type"](r, u), 0.0)
+                           for u in (k // 2 - 1, k // 2) if 0 <= u < g["per_row"])
+                via = (1.85, 3.15)
+            else:
+                if k % 2 == 0:
+                    continue
+                kind = g["unit_type"](r, (k - 1) // 2)
+                if (kind == "A") != (net == "p1"):
+                    continue
+                amps = 2 * per_finger.get(kind, 0.0)
+                via = (3.60, 4.86) if kind == "A" else (0.14, 1.40)
+            if amps <= 0:
+                continue
+            node = f"r{r}c{k}"
+            points.append((x, node))
+            ohms, loads = column_model(wf, *via)
+            network.lumped(node, f"{node}dev", ohms, list(loads), f"{net} column")
+            network.sink(f"{node}dev", amps)
+        for x1, x2 in own:
+            points.append(((x1 + x2) / 2.0, f"r{r}s{x1:.2f}"))
+        network.line("metal2", strap_h, points, f"{net} strap")
+
+    # each crossing of a line over a strap of its own net
+    for x1, x2 in own:
+        width = x2 - x1
+        for r in range(g["rows"]):
+            strap, line = f"r{r}s{x1:.2f}", f"L{x1:.2f}r{r}"
+            if net == "vss":
+                network.via(strap, f"{line}m3", "via2", cuts("via2", width - 0.06, strap_h - 0.10), "vss via2")
+            else:
+                pad = f"{line}pad"
+                network.via(strap, pad, "via2", cuts("via2", width - 0.06, strap_h - 0.10), f"{net} via2")
+                network.via(pad, f"{line}m4", "via3", cuts("via3", width - 0.02, strap_h - 0.10), f"{net} via3")
+                network.via(f"{line}m4", f"{line}m5", "via4", cuts("via4", width - 0.40, strap_h - 0.10), f"{net} via4")
+
+    if net == "vss":
+        add_vss_return(network, g, own)
+        return network
+    add_p_bar(network, g, net, own)
+    return network
+
+
+def add_p_bar(network, g, net, own):
+    """The met4 and met5 lines of a p net into its bar, and the bar to the label."""
+    band = strap_band(net)
+    bar = g["bar_p1"] if net == "p1" else g["bar_p2"]
+    bar_h = bar[1] - bar[0]
+    edge = bar[0] if net == "p1" else bar[1]
+    for x1, x2 in own:
+        ys = [yb + (band[0] + band[1]) / 2.0 for yb in g["rowy"]]
+        for layer in ("metal4", "metal5"):
+            suffix = "m4" if layer == "metal4" else "m5"
+            points = [(y, f"L{x1:.2f}r{r}{suffix}") for r, y in enumerate(ys)]
+            points.append((edge, f"L{x1:.2f}end{suffix}"))
+            network.line(layer, x2 - x1, points, f"{net} line {layer}")
+            network.strip(f"L{x1:.2f}end{suffix}", f"{net}bar{suffix}@{(x1 + x2) / 2.0:.3f}", layer,
+                          bar_h / 2.0, x2 - x1, f"{net} line {layer}")
+    columns = cut_centres("via4", 0.2, g["xl2"] - 0.2)
+    rows = len(cut_centres("via4", bar[0] + 0.2, bar[1] - 0.2))
+    label = g["xl2"] / 2.0
+    xs = sorted(set([round(x, 3) for x in columns] + [round((x1 + x2) / 2.0, 3) for x1, x2 in own] + [round(label, 3)]))
+    for suffix, layer in (("m4", "metal4"), ("m5", "metal5")):
+        network.line(layer, bar_h, [(x, f"{net}bar{suffix}@{x:.3f}") for x in xs], f"{net} bar {layer}")
+    for x in columns:
+        network.via(f"{net}barm4@{x:.3f}", f"{net}barm5@{x:.3f}", "via4", rows, f"{net} bar via4")
+    network.tie(f"{net}barm5@{round(label, 3):.3f}", net)
+
+
+def add_vss_return(network, g, own):
+    """vss lines up to the plate and bar under the label, down to the lower bar.
+
+    The lines' stacks down to the guard ring and the tap strip are left out.
+    At one height the lines differ by under 8 mV per ampere, so the ring's
+    met1 between them carries little.
+    """
+    wv = g["wv"]
+    band = strap_band("vss")
+    top_y = (g["bar_vss"][0] + g["bar_vss"][1]) / 2.0
+    top_h = g["bar_vss"][1] - g["bar_vss"][0]
+    low_y = (g["bar_vss_low"][0] + g["bar_vss_low"][1]) / 2.0
+    low_h = g["bar_vss_low"][1] - g["bar_vss_low"][0]
+    plate_top, plate_low = g["ytop"] + 1.0, -1.0
+    centres = [(x1 + x2) / 2.0 for x1, x2 in own]
+    # each line's share of the plates, between the midpoints to its neighbours
+    bounds = [g["gx1"]] + [(a + b) / 2.0 for a, b in zip(centres, centres[1:])] + [g["xl2"]]
+    for n, ((x1, x2), centre) in enumerate(zip(own, centres)):
+        ys = [(yb + (band[0] + band[1]) / 2.0, f"L{x1:.2f}r{r}m3") for r, yb in enumerate(g["rowy"])]
+        ys += [(plate_top, f"L{x1:.2f}topm3"), (plate_low, f"L{x1:.2f}lowm3")]
+        network.line("metal3", wv, ys, "vss line")
+        share = bounds[n + 1] - bounds[n]
+        network.strip(f"L{x1:.2f}topm3", f"vsstopm3@{centre:.3f}", "metal3", top_y - plate_top, share, "vss plate")
+        network.strip(f"L{x1:.2f}lowm3", f"vsslowm3@{centre:.3f}", "metal3", plate_low - low_y, share, "vss plate")
+    network.line("metal3", low_h, [(x, f"vsslowm3@{x:.3f}") for x in centres], "vss lower bar")
+
+    # the bar under the label: met3, via3, met4, via4, met5 from GX1 to XL2 + 0.4
+    x1, x2 = g["gx1"], g["xl2"] + 0.4
+    y1, y2 = g["bar_vss"]
+    via4 = cut_centres("via4", x1 + 0.2, x2 - 0.2)
+    via4_rows = len(cut_centres("via4", y1 + 0.2, y2 - 0.2))
+    via3 = cut_centres("via3", x1 + 0.1, x2 - 0.1)
+    via3_rows = len(cut_centres("via3", y1 + 0.1, y2 - 0.1))
+    label = g["xl2"] / 2.0
+    xs = sorted(set(round(x, 3) for x in via4 + centres + [label]))
+    for suffix, layer in (("m3", "metal3"), ("m4", "metal4"), ("m5", "metal5")):
+        network.line(layer, top_h, [(x, f"vsstop{suffix}@{x:.3f}") for x in xs], f"vss bar {layer}")
+    for x in via4:
+        network.via(f"vsstopm4@{x:.3f}", f"vsstopm5@{x:.3f}", "via4", via4_rows, "vss bar via4")
+    nearest = {}
+    for x in via3:
+        key = min(xs, key=lambda node: abs(node - x))
+        nearest[key] = nearest.get(key, 0) + via3_rows
+    for x, count in nearest.items():
+        network.via(f"vsstopm3@{x:.3f}", f"vsstopm4@{x:.3f}", "via3", count, "vss bar via3")
+    network.tie(f"vsstopm5@{round(label, 3):.3f}", "vss")
+
+
+# -----------------------------------------------------------------------------
+# dicke_sw: R_on's wiring, against what the kit's model already carries
+# -----------------------------------------------------------------------------
+# n+ diffusion in the kit's Magic technology file, ohm per square
+DIFFUSION_SHEET = 120.0
+
+
+def switch_wiring(path):
+    """{p1, p2, vss_ant, vss_ref}: series ohms of each end of dicke_sw, one switch on."""
+    g = switch_geometry(path)
+    finger = 1.0 / (2 * g["units"])
+    found = {}
+    for name, net, kind in (("p1", "p1", "A"), ("p2", "p2", "B"), ("vss_ant", "vss", "A"), ("vss_ref", "vss", "B")):
+        found[name] = switch_network(path, net, {kind: finger}).series_ohms(net)
+    return found
+
+
+def switch_access_ohms(path):
+    """Drain and source diffusion from each contact's middle to the gate, all fingers of one switch."""
+    g = switch_geometry(path)
+    per_side = DIFFUSION_SHEET * (g["sd"] / 2.0) / g["wf"]
+    return 2 * per_side / (2 * g["units"])
+
+
+def nfet_diffusion_ohms(models, width, fingers):
+    """rsh * (nrd + nrs) of one sky130_fd_pr__nfet_01v8 instance given no nrd or nrs.
+
+    models is the kit's models_fet.spice; the subcircuit's own defaults of
+    nrd, nrs and rsh are read from it, so an instance that leaves them out
+    still gets them.
+    """
+    text = Path(models).read_text()
+    start = text.index(".subckt  sky130_fd_pr__nfet_01v8  d g s b")
+    block = text[start:text.index(".ends", start)]
+    nrd = re.search(r"nrd = \{([0-9.]+)/w\}", block)
+    nrs = re.search(r"nrs = \{([0-9.]+)/w\}", block)
+    rsh = re.search(r"swx_nrds = \{([0-9.]+)\*nf/w\+([0-9.]+)\}", block)
+    if not (nrd and nrs and rsh) or "rsh = {swx_nrds}" not in block:
+        raise ValueError(f"{models}: no nrd, nrs and rsh defaults in sky130_fd_pr__nfet_01v8")
+    sheet = float(rsh.group(1)) * fingers / width + float(rsh.group(2))
+    return sheet * (float(nrd.group(1)) + float(nrs.group(1))) / width
+
+
+# -----------------------------------------------------------------------------
+# ref_trim: the R_ref legs from the p2 pin and back to the vss label
+# -----------------------------------------------------------------------------
+# The head of each res_high_po_5p73 leg as the kit's generator draws it: eight
+# 0.19 x 2.0 um licon slots onto the poly, li over them, a 16 x 6 mcon array
+# and met1 5.69 um wide; the script adds the via1 to its bar.
+HEAD = {"slots": 8, "slot_length": 2.0, "mcons": 96, "met1": 5.69}
+
+
+def rref_network(path, end, amps):
+    """PathNetwork from the p2 pin (end "p2") or the vss label (end "vss") to the
+    poly of the four legs, each drawing a quarter of amps."""
+    variables = script_variables(path)
+    bar_h, feed_w = need(variables, "rbar_h", "rfeed_w")
+    legs = leg_positions(path)
+    network = PathNetwork()
+    if end == "p2":
+        network.strip("p2", "feed", "metal4", 2.165, feed_w, "p2 feed metal4")
+        network.via("feed", "barm3@0.000", "via3", cuts("via3", feed_w - 0.4, bar_h - 0.2), "p2 feed via3")
+        span, what = 16.3, "p2 bar"
+    elif end == "vss":
+        span, what = 18.2, "vss bar"
+    else:
+        raise ValueError(f"R_ref has no end {end}")
+    via2 = cut_centres("via2", -span, span)
+    rows = len(cut_centres("via2", 0.1, bar_h - 0.1))
+    xs = sorted(set(round(x, 3) for x in via2 + legs + [0.0]))
+    for suffix, layer in (("m2", "metal2"), ("m3", "metal3")):
+        network.line(layer, bar_h, [(x, f"bar{suffix}@{x:.3f}") for x in xs], f"{what} {layer}")
+    nearest = {}
+    for x in via2:
+        key = min(xs, key=lambda node: abs(node - x))
+        nearest[key] = nearest.get(key, 0) + rows
+    for x, count in nearest.items():
+        network.via(f"barm3@{x:.3f}", f"barm2@{x:.3f}", "via2", count, f"{what} via2")
+    if end == "vss":
+        network.tie("barm3@0.000", "vss")
+    for x in legs:
+        leg = f"leg{x:.3f}"
+        network.via(f"barm2@{round(x, 3):.3f}", f"{leg}m1", "via1", cuts("via1", 5.1, 1.3), f"{end} head via1")
+        # the head as one resistor, its met1 taken to carry the leg's current and its li a slot's
+        head = VIA["mcon"][0] / HEAD["mcons"] + VIA["licon"][0] / HEAD["slots"]
+        slot = 1.0 / HEAD["slots"]
+        network.lumped(f"{leg}m1", f"{leg}poly", head, [
+            ("metal1", HEAD["met1"] * THICKNESS["metal1"], 1.0),
+            ("mcon", HEAD["mcons"], 1.0),
+            ("li", 2 * HEAD["slot_length"] * THICKNESS["li"], slot),
+            ("licon", HEAD["slots"], 1.0)], f"{end} head")
+        network.sink(f"{leg}poly", amps / len(legs))
+    return network
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv:
@@ -411,6 +833,10 @@ def main(argv=None):
     p2, vss = rref_wiring(root / "layout/ref_trim.tcl")
     print(f"rref_p2 = {p2:.4f}")
     print(f"rref_vss = {vss:.4f}")
+    switch = root / "layout/dicke_sw.tcl"
+    for end, ohms in switch_wiring(switch).items():
+        print(f"switch_{end} = {ohms:.4f}")
+    print(f"switch_access = {switch_access_ohms(switch):.4f}")
     return 0
 
 
