@@ -4,6 +4,7 @@
 SHELL         := /bin/bash
 .SHELLFLAGS   := -o pipefail -c
 export PYTHONPATH := $(CURDIR)
+export OPENBLAS_NUM_THREADS := 1
 
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3

@@ -13,11 +13,9 @@ rpad   pad    0      50
 * the cell's ports reach the pad and the rails as in the macro
 rup    pad    up     {resd_up}
 rdown  pad    down   {resd_down}
-rdio   diode  vdd    {r_vdd_diode}
-rdrn   vdd    drain  {r_vdd_clamp}
-rsrc   source 0      {r_vss_clamp}
+rsrc   source 0      {resd_clamp}
 rret   ground 0      {r_vss_return}
-xesd   up down diode drain source vdd ground esd_pad
+xesd   up down vdd source ground esd_pad
 
 .control
 set num_threads=1

@@ -17,11 +17,9 @@ vpad   pad    0      dc 0 ac 1
 * zap-path resistance of the drawn cell and the kit's _esd units
 rup    pad    up     {resd_up}
 rdown  pad    down   {resd_down}
-rdio   diode  vdd    {r_vdd_diode}
-rdrn   vdd    drain  {r_vdd_clamp}
-rsrc   source 0      {r_vss_clamp}
+rsrc   source 0      {resd_clamp}
 rret   ground 0      {r_vss_return}
-xdut   up down diode drain source vdd ground esd_pad
+xdut   up down vdd source ground esd_pad
 
 .control
 set num_threads=1

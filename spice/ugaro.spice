@@ -27,12 +27,10 @@ cw_hq    hq       vss      10f
 * The ESD cell's zap buses end on ports of their own. Their drawn resistance,
 * and the 1.1101 ohm per unit that the kit's _esd diodes hold and Magic's
 * plain diodes lose, are the resistors below, from the pad and the rails.
-xesd   esd_up esd_down esd_diode esd_drain esd_source vdd esd_vss    esd_pad
+xesd   esd_up esd_down vdd esd_source esd_vss    esd_pad
 resd_up      pad         esd_up      {resd_up}
 resd_down    pad         esd_down    {resd_down}
-resd_diode   esd_diode   vdd         {r_vdd_diode}
-resd_drain   vdd         esd_drain   {r_vdd_clamp}
-resd_source  esd_source  vss         {r_vss_clamp}
+resd_source  esd_source  vss         {resd_clamp}
 resd_return  esd_vss     vss         {r_vss_return}
 rw_p1  pad p1w                                   {rswitch}
 rw_p2  p2  p2w                                   {rswitch}

@@ -1,22 +1,26 @@
 # =============================================================================
-# test_esd_wiring.py    ESD cell bus resistances against the drawn geometry
+# test_esd_wiring.py    ESD cell zap paths against the drawn geometry
 # =============================================================================
+import functools
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from ugaro.wiring import SHEET, contact_ohms, spice_params, via_ohms
+from ugaro import wiring
+from ugaro.wiring import SHEET, THICKNESS, PathNetwork, cut_centres, cuts, spice_params
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The kit's n+ licon (ohm per cut) and metal thicknesses (um) from
-# sky130A.tech, the _esd diodes' series resistance per unit
-# (models_diodes.spice), and the clamp gencell's finger pitch
-LICON_N = 185.0
-THICKNESS = {"metal1": 0.36, "metal2": 0.36, "metal3": 0.845, "metal4": 0.845, "metal5": 1.26}
+# ohm per licon in the kit's Magic technology (sky130A.tech): n+ and p+
+LICON = {"n": 185.0, "p": 585.0}
 ESD_UNIT = 1.1101
 FINGER_PITCH = 0.48
+
+# Current each path is checked for, in A: the whole 1 A zap through D_up and
+# the clamp, and through D_dn the most that the macro's ESD bench sends it.
+ZAP_A = {"up": 1.0, "down": 0.45, "clamp": 1.0}
 
 
 def layout():
@@ -28,20 +32,237 @@ def layout():
     return sizes
 
 
-def wiring():
+def wiring_figures():
     return spice_params(ROOT / "spice/wiring_esd_pad.spice")
 
 
-def conductance(widths):
-    """Conductance per um of stacked metals, {layer: width}."""
-    return sum(width / SHEET[layer] for layer, width in widths.items())
+# -----------------------------------------------------------------------------
+# Floorplan, as layout/esd_pad.tcl places it
+# -----------------------------------------------------------------------------
+class Block:
+    """One diode block: junctions of the pad's diffusion in a tap ring mesh."""
+
+    def __init__(self, d, pad, x0, y0, ncol, nrow, w, h, tw, regions, bus):
+        self.pad, self.ring = pad, "p" if pad == "n" else "n"
+        self.x0, self.y0, self.ncol, self.nrow = x0, y0, ncol, nrow
+        self.w, self.h, self.tw, self.regions = w, h, tw, regions
+        self.gap, self.sw = d["DIFF_GAP"], d["SIDE_W"]
+        self.f = d["RING_IN"] + 0.08
+        self.px = w + 2 * self.gap + self.sw
+        self.py = h + 2 * self.gap + tw
+        self.top = y0 + nrow * self.py + tw
+        self.bus = bus                        # x1, x2 of the bus the stripes run into
+        self.units = [(c, r) for r in range(nrow) for c in range(ncol)]
+
+    def junction(self, c, r):
+        x1 = self.x0 + self.sw + self.gap + c * self.px
+        y1 = self.y0 + self.tw + self.gap + r * self.py
+        return x1, y1, x1 + self.w, y1 + self.h
+
+    def centre(self, c, r):
+        x1, y1, x2, y2 = self.junction(c, r)
+        return (x1 + x2) / 2, (y1 + y2) / 2
+
+    def stripe_y(self, j):
+        return self.y0 + j * self.py + self.tw / 2
+
+    def side_x(self, i):
+        return self.x0 + i * self.px + self.sw / 2
 
 
-def section(widths):
-    """Cross-section of stacked metals in um2, {layer: width}."""
-    return sum(width * THICKNESS[layer] for layer, width in widths.items())
+def floorplan(d):
+    gap, sw = d["DIFF_GAP"], d["SIDE_W"]
+    xd = d["GR_W"] + d["GR_GAP"] + 1.3
+    yd = d["GR_W"] + d["GR_GAP"]
+    xr = xd + 2 * sw + d["DN_W"] + 2 * gap + d["BUS_GAP"]
+    down = Block(d, "n", xd, yd, 1, int(d["NDN"]), d["DN_W"], d["DN_H"], d["DN_TAP_W"], d["DN_STACK"],
+                 (xr, xr + d["RBUS_W"]))
+    cols = int(d["UP_COLS"])
+    xu = xd + (cols + 1) * sw + cols * (d["UP_W"] + 2 * gap) + d["BUS_GAP"]
+    up = Block(d, "p", xd, down.top + 0.7, cols, int(d["NUP"]) // cols, d["UP_W"], d["UP_H"], d["TAP_W"],
+               d["UP_STACK"], (xu, xu + d["UBUS_W"]))
+    px2 = xu + d["UBUS_W"] + 1.3
+    gx2 = px2 + d["GR_GAP"] + d["GR_W"]
+    devw = (d["CL_NF"] - 1) * FINGER_PITCH + 0.77
+    rowpitch = d["CL_WF"] + 3.02
+    ty2 = d["CL_BUS_H"] + 3.0 + d["CL_ROWS"] * rowpitch + 0.25
+    cx0 = gx2 + d["CL_GAP"]
+    return {"up": up, "down": down, "px2": px2, "bx1": cx0 + 0.1, "devw": devw,
+            "ybus_d": (ty2 + 1.0, ty2 + 1.0 + d["CL_BUS_H"])}
 
 
+# -----------------------------------------------------------------------------
+# Networks of the drawn paths, 1 A shared equally by the units
+# -----------------------------------------------------------------------------
+def licon(network, a, b, kind, count, what):
+    network.lumped(a, b, LICON[kind] / count, [("licon", count, 1.0)], what)
+
+
+def pad_network(d, block):
+    """Bond-pad edge (feed "pad") along the met5 comb, down each unit's via
+    stack and through its licons to the junction."""
+    network = PathNetwork()
+    regions = block.regions
+    sizes = {via: regions[2 * k:2 * k + 2] for k, via in enumerate(("mcon", "via1", "via2", "via3", "via4"))}
+    finger_h = sizes["via4"][1] + 0.42
+    first, last = block.centre(0, 0)[1], block.centre(0, block.nrow - 1)[1]
+    spine_h = last - first + finger_h
+    for r in range(block.nrow):
+        row = f"r{r}"
+        network.strip("pad", f"{row}@spine", "metal5", d["SPINE"], spine_h / block.nrow, "spine")
+        points = [(d["SPINE"], f"{row}@spine")]
+        points += [(block.centre(c, r)[0], f"{row}c{c}m5") for c in range(block.ncol)]
+        network.line("metal5", finger_h, points, "finger")
+        for c in range(block.ncol):
+            node = f"{row}c{c}"
+            layers = ["m5", "m4", "m3", "m2", "m1", "li"]
+            for via, upper, lower in zip(("via4", "via3", "via2", "via1", "mcon"), layers, layers[1:]):
+                network.via(f"{node}{upper}", f"{node}{lower}", via, cuts(via, *sizes[via]), "stack")
+            count = cuts("licon", block.w - 2 * d["JCT_IN"], block.h - 2 * d["JCT_IN"])
+            licon(network, f"{node}li", f"{node}j", block.pad, count, "licon")
+            network.sink(f"{node}j", 1.0 / len(block.units))
+    return network
+
+
+def ring_sides(block, c, r):
+    """The four ring sides of a unit: (node on the met1, licon and mcon
+    region as width by depth, whether a second unit shares the side)."""
+    f = block.f
+    stripe = (block.w, block.tw - 2 * f)
+    side = (block.sw - 2 * f, block.h)
+    return [
+        (f"h{r}x{c}", stripe, r > 0),
+        (f"h{r + 1}x{c}", stripe, r < block.nrow - 1),
+        (f"v{c}y{r}", side, c > 0),
+        (f"v{c + 1}y{r}", side, c < block.ncol - 1),
+    ]
+
+
+def ring_network(d, block, feed_y, lift, bus_layers):
+    """Each unit's well through its share of the ring's licons and mcons, the
+    met1 mesh, the lift at each stripe's end into the bus, and the bus to
+    the feed at feed_y. The bus's own met1 (and met2 for D_up) is left out."""
+    network = PathNetwork()
+    f = block.f
+    for c, r in block.units:
+        unit = f"u{c}_{r}"
+        network.sink(unit, 1.0 / len(block.units))
+        for band, (width, depth), shared in ring_sides(block, c, r):
+            share = 0.5 if shared else 1.0
+            licon(network, unit, f"{band}@{unit}", block.ring, cuts("licon", width, depth) * share, "licon")
+            network.via(f"{band}@{unit}", band, "mcon", cuts("mcon", width, depth) * share, "ring mcon")
+
+    band_h = block.tw - 2 * f + 0.12
+    band_v = block.sw - 2 * f + 0.12
+    bus_x = sum(block.bus) / 2
+    for j in range(block.nrow + 1):
+        points = [(block.centre(c, 0)[0], f"h{j}x{c}") for c in range(block.ncol)]
+        points += [(block.side_x(i), f"X{i}_{j}") for i in range(block.ncol + 1)]
+        points.append((bus_x, f"h{j}bus"))
+        network.line("metal1", band_h, points, "stripe")
+    for i in range(block.ncol + 1):
+        points = [(block.centre(0, r)[1], f"v{i}y{r}") for r in range(block.nrow)]
+        points += [(block.stripe_y(j), f"X{i}_{j}") for j in range(block.nrow + 1)]
+        network.line("metal1", band_v, points, "side")
+
+    # lift: the bus's via arrays under each stripe's met1 band only
+    x1, x2 = block.bus
+    bus_w = x2 - x1
+    for j in range(block.nrow + 1):
+        yc = block.stripe_y(j)
+        below = f"h{j}bus"
+        for via, above in lift:
+            _, border, size, _ = wiring.VIA[via]
+            rows = [y for y in cut_centres(via, block.y0 + 0.2, block.top - 0.2)
+                    if abs(y - yc) <= band_h / 2 - size / 2 - 0.06]
+            count = cuts(via, bus_w - 0.4, size + 2 * border) * len(rows)
+            network.via(below, f"b{j}{above}", via, count, "lift")
+            below = f"b{j}{above}"
+    top = lift[-1][1]
+    points = [(block.stripe_y(j), f"b{j}{top}") for j in range(block.nrow + 1)]
+    at = [name for y, name in points if abs(y - feed_y) < 1e-6]
+    if at:
+        network.tie("feed", at[0])
+    else:
+        points.append((feed_y, "feed"))
+    for layer in bus_layers:
+        network.line(layer, bus_w, points, "bus")
+    return network
+
+
+def bus_network(d, plan, net):
+    """The clamp's drain bus with the strap that feeds its west end from
+    D_up's bus (feed "feed" on met3 and met4), or the source bus to its port
+    on met5 at the middle: each metal between the cut columns of its via3
+    and via4 arrays, and each line drawing its share on met3 and met4."""
+    network = PathNetwork()
+    span = plan["devw"] - 0.2
+    bx1, height = plan["bx1"], d["CL_BUS_H"]
+    bx2 = bx1 + span
+    lines = [bx1 + span / 2 + x for x in clamp_pieces(d, net)["xs"]]
+    if net == "drain":
+        x0, x5 = sum(plan["up"].bus) / 2, plan["px2"]
+        xu = plan["up"].bus[0]
+        extent = {"metal3": (xu, bx2), "metal4": (xu, bx2), "metal5": (x5, bx2)}
+        arrays = {"via3": [(xu + 0.2, bx1 - 0.2), (bx1 + 0.2, bx2 - 0.2)],
+                  "via4": [(x5 + 0.4, bx1 - 0.4), (bx1 + 0.4, bx2 - 0.4)]}
+        feed = [(x0, "metal3"), (x0, "metal4")]
+    else:
+        extent = {layer: (bx1, bx2) for layer in ("metal3", "metal4", "metal5")}
+        arrays = {"via3": [(bx1 + 0.2, bx2 - 0.2)], "via4": [(bx1 + 0.4, bx2 - 0.4)]}
+        feed = [(bx1 + span / 2, "metal5")]
+    columns = {via: [x for a, b in ranges for x in cut_centres(via, a, b)] for via, ranges in arrays.items()}
+    xs = sorted({round(x, 4) for x in lines + [x for x, _ in feed] + [v for ends in extent.values() for v in ends]
+                 + [bx1] + [x for found in columns.values() for x in found]})
+    for layer, (a, b) in extent.items():
+        points = [(x, f"{layer}@{x:.4f}") for x in xs if a - 1e-6 <= x <= b + 1e-6]
+        for (x1, n1), (x2, n2) in zip(points, points[1:]):
+            network.strip(n1, n2, layer, x2 - x1, height, "strap" if x2 <= bx1 + 1e-6 else "bus")
+    for via, found in columns.items():
+        lower, upper = ("metal3", "metal4") if via == "via3" else ("metal4", "metal5")
+        inset = 0.2 if via == "via3" else 0.4
+        _, border, size, _ = wiring.VIA[via]
+        rows = cuts(via, size + 2 * border, height - 2 * inset)
+        for x in found:
+            node = f"{round(x, 4):.4f}"
+            network.via(f"{lower}@{node}", f"{upper}@{node}", via, rows, "strap" if x < bx1 else "bus")
+    for x, layer in feed:
+        network.tie("feed", f"{layer}@{round(x, 4):.4f}")
+    for x in lines:
+        for layer in ("metal3", "metal4"):
+            network.sink(f"{layer}@{round(x, 4):.4f}", 0.5 / len(lines))
+    return network
+
+
+def split(network, feed="feed"):
+    """{piece: its share of the path's resistance, power over 1 A squared}."""
+    voltage = network.voltages(feed)
+    found = {}
+    for (a, b, ohms), (what, _) in zip(network.resistors, network.pieces):
+        found[what] = found.get(what, 0.0) + (voltage[a] - voltage[b]) ** 2 / ohms
+    return found
+
+
+def feed_y(plan):
+    return sum(plan["ybus_d"]) / 2
+
+
+def networks(d):
+    plan = floorplan(d)
+    up, down = plan["up"], plan["down"]
+    return {
+        "pad_up": (pad_network(d, up), "pad"),
+        "cathode_up": (ring_network(d, up, feed_y(plan), [("via1", "m2"), ("via2", "m3")], ("metal3", "metal4")), "feed"),
+        "drain_bus": (bus_network(d, plan, "drain"), "feed"),
+        "source_bus": (bus_network(d, plan, "source"), "feed"),
+        "pad_down": (pad_network(d, down), "pad"),
+        "anode_down": (ring_network(d, down, (down.y0 + down.top) / 2, [("via1", "m2")], ("metal2", "metal3")), "feed"),
+    }
+
+
+# -----------------------------------------------------------------------------
+# The clamp: stripes, landings, lines and buses, mean over the fingers
+# -----------------------------------------------------------------------------
 def bus_drops(taps, currents, port, g):
     """Voltage at each tap of a straight bus that carries the tap currents to the port."""
     drops = [0.0] * len(taps)
@@ -58,121 +279,37 @@ def bus_drops(taps, currents, port, g):
     return drops
 
 
-def taps(rows, columns, bus_x, g_stripe, r_mcon, stripe_y, port_y, g_bus):
-    """Mean drop per ampere from the junctions of a diode block to its bus port.
-
-    Each junction (row k, column x) sends half of an equal share of 1 A into
-    the tap stripe below it and half into the one above; the stripes run east
-    into a bus whose port sits at port_y. r_mcon is the mcon array of the
-    stripe beside one junction.
-    """
-    unit = 1.0 / (rows * len(columns))
-    inject = [[0.0] * len(columns) for _ in range(rows + 1)]
-    for k in range(rows):
-        for c in range(len(columns)):
-            inject[k][c] += unit / 2
-            inject[k + 1][c] += unit / 2
-    stripe = []
-    for k in range(rows + 1):
-        drops, at, drop, flow = {}, bus_x, 0.0, sum(inject[k])
-        for c in sorted(range(len(columns)), key=lambda c: -columns[c]):
-            drop += flow * (at - columns[c]) / g_stripe
-            drops[c] = drop + inject[k][c] * r_mcon
-            flow -= inject[k][c]
-            at = columns[c]
-        stripe.append(drops)
-    bus = bus_drops(stripe_y, [sum(row) for row in inject], port_y, g_bus)
-    total = 0.0
-    for k in range(rows):
-        for c in range(len(columns)):
-            total += (bus[k] + stripe[k][c] + bus[k + 1] + stripe[k + 1][c]) / 2
-    return total / (rows * len(columns))
+def conductance(widths):
+    return sum(width / SHEET[layer] for layer, width in widths.items())
 
 
-# -----------------------------------------------------------------------------
-# The drawn resistances, from the script's sizes
-# -----------------------------------------------------------------------------
-def diode_blocks(d):
-    xd = d["GR_W"] + d["GR_GAP"] + 1.3
-    yd = d["GR_W"] + d["GR_GAP"]
-    rows_up = int(d["NUP"]) // 2
-    pitch_up = d["TAP_W"] + d["UP_H"] + 2 * d["DIFF_GAP"]
-    pitch_dn = d["DN_TAP_W"] + d["DN_H"] + 2 * d["DIFF_GAP"]
-    dn_top = yd + d["NDN"] * pitch_dn + d["DN_TAP_W"]
-    yu = dn_top + 0.7
-    up_top = yu + rows_up * pitch_up + d["TAP_W"]
-    return xd, yd, rows_up, pitch_up, pitch_dn, dn_top, yu, up_top
-
-
-def stack(w, h, insets):
-    """A junction's via stack to met5: mcon, via1 and via2, via3 and via4 at their insets."""
-    m1, m2, m4 = insets
-    return (via_ohms("mcon", w - 2 * m1, h - 2 * m1)
-            + via_ohms("via1", w - 2 * m2, h - 2 * m2) + via_ohms("via2", w - 2 * m2, h - 2 * m2)
-            + via_ohms("via3", w - 2 * m4, h - 2 * m4) + via_ohms("via4", w - 2 * m4, h - 2 * m4))
-
-
-def comb(spine, height, fingers, width, columns):
-    """Met5 comb fed along the spine's west edge: fingers in parallel, each
-    carrying an equal share to junctions at the x in columns."""
-    sheet = SHEET["metal5"]
-    finger = sheet / width * ((columns[0] - spine) + (columns[-1] - columns[0]) / (2 * len(columns)))
-    return sheet * spine / height + finger / fingers
-
-
-def pad_up(d):
-    xd, _, rows, pitch, _, _, _, _ = diode_blocks(d)
-    m4 = d["UP_STACK"][2]
-    columns = [xd + 0.5 + c * (d["UP_W"] + d["UP_GAP"]) + d["UP_W"] / 2 for c in range(2)]
-    bars = comb(xd - 0.3, rows * pitch - d["TAP_W"], rows, d["UP_H"] - 2 * m4 + 0.42, columns)
-    return bars + stack(d["UP_W"], d["UP_H"], d["UP_STACK"]) / d["NUP"]
-
-
-def pad_down(d):
-    xd, _, _, _, pitch, _, _, _ = diode_blocks(d)
-    m4 = d["DN_STACK"][2]
-    columns = [xd + 0.5 + d["DN_W"] / 2]
-    bars = comb(xd - 0.3, d["NDN"] * pitch - d["DN_TAP_W"], d["NDN"], d["DN_H"] - 2 * m4 + 0.62, columns)
-    return bars + stack(d["DN_W"], d["DN_H"], d["DN_STACK"]) / d["NDN"]
-
-
-def vdd_diode(d):
-    xd, _, rows, pitch, _, _, yu, up_top = diode_blocks(d)
-    columns = [xd + 0.5 + c * (d["UP_W"] + d["UP_GAP"]) + d["UP_W"] / 2 for c in range(2)]
-    bus_x = xd + 0.5 + 2 * d["UP_W"] + d["UP_GAP"] + 1.5
-    g_stripe = conductance({"metal1": d["STRIPE_M"]})
-    r_mcon = via_ohms("mcon", d["UP_W"], d["STRIPE_M"] - 0.12)
-    stripe_y = [yu + j * pitch + d["TAP_W"] / 2 for j in range(rows + 1)]
-    g_bus = conductance({layer: d["UBUS_W"] for layer in ("metal1", "metal2", "metal3", "metal4")})
-    return taps(rows, columns, bus_x, g_stripe, r_mcon, stripe_y, (yu + up_top) / 2, g_bus)
-
-
-def vss_return(d):
-    xd, yd, _, _, pitch, dn_top, _, _ = diode_blocks(d)
-    rows = int(d["NDN"])
-    columns = [xd + 0.5 + d["DN_W"] / 2]
-    bus_x = xd + 0.5 + d["DN_W"] + 2.0
-    g_stripe = conductance({"metal1": d["DN_STRIPE_M"]})
-    r_mcon = via_ohms("mcon", d["DN_W"], d["DN_STRIPE_M"] - 0.12)
-    stripe_y = [yd + j * pitch + d["DN_TAP_W"] / 2 for j in range(rows + 1)]
-    g_bus = conductance({layer: d["RBUS_W"] for layer in ("metal1", "metal2", "metal3")})
-    return taps(rows, columns, bus_x, g_stripe, r_mcon, stripe_y, (yd + dn_top) / 2, g_bus)
+def clamp_pieces(d, net):
+    """Per-stripe cut counts, the landing via2, the lines and the bus of the drain or source."""
+    rows, fingers, width = int(d["CL_ROWS"]), int(d["CL_NF"]), d["CL_WF"]
+    lines = int(d["CL_LINES"])
+    own = [n for n in range(lines) if (n % 2 == 0) == (net == "drain")]
+    span = (fingers - 1) * FINGER_PITCH + 0.77 - 0.2
+    pitch = span / (lines + 1)
+    return {
+        "licon": cuts("licon", 0.17, width - 0.12), "mcon": cuts("mcon", 0.17, width - 0.12),
+        "via1": cuts("via1", 0.26, d["CL_HS"] - 0.12), "via2": cuts("via2", d["CL_LW"] - 0.2, d["CL_HS"] - 0.2),
+        "stripes": rows * fingers / 2, "landings": len(own) * rows, "own": own, "span": span,
+        "xs": [-span / 2 + (n + 0.5) * pitch for n in own],
+    }
 
 
 def clamp(d, net):
-    """Clamp drain (or source) path: stripe contacts, landings, lines and bus, mean per finger."""
+    """Clamp drain (fed at the drain bus's west end, where the strap lands) or
+    source (port at the middle of its bus), mean per finger."""
     rows, fingers, width = int(d["CL_ROWS"]), int(d["CL_NF"]), d["CL_WF"]
-    contact = width - 0.12
-    stripe = (contact_ohms(contact, LICON_N) + via_ohms("mcon", 0.17, contact)
-              + via_ohms("via1", 0.26, d["CL_HS"] - 0.12))
+    p = clamp_pieces(d, net)
+    stripe = LICON["n"] / p["licon"] + wiring.VIA["mcon"][0] / p["mcon"] + wiring.VIA["via1"][0] / p["via1"]
     if net == "drain":
-        stripe /= rows * fingers / 2
+        stripe /= p["stripes"]
     else:
         # the two outer source stripes of a row carry one finger each
         stripe *= (2 - 2 / fingers) / (rows * fingers)
-    lines = int(d["CL_LINES"])
-    own = [n for n in range(lines) if (n % 2 == 0) == (net == "drain")]
-    landing = via_ohms("via2", d["CL_LW"] - 0.2, d["CL_HS"] - 0.2) / (len(own) * rows)
+    landing = wiring.VIA["via2"][0] / p["via2"] / p["landings"]
     rowpitch = width + 0.32 + 1.0 + 1.2 + 0.5
     if net == "drain":
         straps = [r * rowpitch + 0.18 + d["CL_HS"] / 2 for r in range(rows)]
@@ -180,82 +317,159 @@ def clamp(d, net):
     else:
         straps = [r * rowpitch - 0.18 - d["CL_HS"] / 2 for r in range(rows)]
         edge = -rowpitch / 2 - 0.25 - 1.0
-    share = 1.0 / (len(own) * rows)
+    share = 1.0 / p["landings"]
     g_line = conductance({"metal3": d["CL_LW"], "metal4": d["CL_LW"]})
     line = sum(bus_drops(straps, [share] * rows, edge, g_line)) / rows
-    span = (fingers - 1) * FINGER_PITCH + 0.77 - 0.2
-    pitch = span / (lines + 1)
-    xs = [-span / 2 + (n + 0.5) * pitch for n in own]
     g_bus = conductance({layer: d["CL_BUS_H"] for layer in ("metal3", "metal4", "metal5")})
-    bus = sum(bus_drops(xs, [1.0 / len(own)] * len(own), 0.0, g_bus)) / len(own)
+    port = -p["span"] / 2 if net == "drain" else 0.0
+    bus = sum(bus_drops(p["xs"], [1.0 / len(p["own"])] * len(p["own"]), port, g_bus)) / len(p["own"])
     return stripe + landing + line + bus
 
 
-DRAWN = {
-    "r_pad_up": pad_up,
-    "r_pad_down": pad_down,
-    "r_vdd_diode": vdd_diode,
-    "r_vss_return": vss_return,
-    "r_vdd_clamp": lambda d: clamp(d, "drain"),
-    "r_vss_clamp": lambda d: clamp(d, "source"),
-}
+def clamp_loads(d, net):
+    """(piece, kind, size, amps) at 1 A of the stripes, landings and lines."""
+    p = clamp_pieces(d, net)
+    stripe, line = 1.0 / p["stripes"], 1.0 / len(p["own"])
+    return [
+        ("stripe licon", "licon", p["licon"], stripe), ("stripe mcon", "mcon", p["mcon"], stripe),
+        ("stripe via1", "via1", p["via1"], stripe), ("landing", "via2", p["via2"], 1.0 / p["landings"]),
+        ("line", "metal3", d["CL_LW"] * (THICKNESS["metal3"] + THICKNESS["metal4"]), line),
+    ]
+
+
+# -----------------------------------------------------------------------------
+# The figures of spice/wiring_esd_pad.spice
+# -----------------------------------------------------------------------------
+@functools.lru_cache(maxsize=1)
+def built():
+    d = layout()
+    return d, networks(d)
+
+
+def drawn():
+    d, paths = built()
+    parts = {name: split(network, feed) for name, (network, feed) in paths.items()}
+
+    def total(name, *keys, skip=()):
+        return sum(ohms for what, ohms in parts[name].items() if (not keys or what in keys) and what not in skip)
+
+    return {
+        "r_pad_up": total("pad_up", skip=("licon",)),
+        "r_licon_up": total("pad_up", "licon") + total("cathode_up", "licon"),
+        "r_vdd_diode": total("cathode_up", skip=("licon",)),
+        "r_strap": total("drain_bus", "strap"),
+        "r_pad_down": total("pad_down", skip=("licon",)),
+        "r_licon_down": total("pad_down", "licon") + total("anode_down", "licon"),
+        "r_vss_return": total("anode_down", skip=("licon",)),
+        "r_vdd_clamp": clamp(d, "drain"),
+        "r_vss_clamp": clamp(d, "source"),
+    }
+
+
+FIGURES = ("r_pad_up", "r_licon_up", "r_vdd_diode", "r_strap", "r_pad_down", "r_licon_down",
+           "r_vss_return", "r_vdd_clamp", "r_vss_clamp")
 
 
 # -----------------------------------------------------------------------------
 # Tests
 # -----------------------------------------------------------------------------
 def test_units_match_the_layout_script():
-    params, drawn = wiring(), layout()
+    params, d = wiring_figures(), layout()
     assert float(params["esd_unit"]) == ESD_UNIT
-    assert int(params["units_up"]) == int(drawn["NUP"])
-    assert int(params["units_down"]) == int(drawn["NDN"])
+    assert int(params["units_up"]) == int(d["NUP"])
+    assert int(params["units_down"]) == int(d["NDN"])
+    assert int(d["NUP"]) % int(d["UP_COLS"]) == 0
 
 
 def test_units_match_the_schematic():
     text = (ROOT / "xschem/esd_pad.sch").read_text()
-    drawn = layout()
+    d = layout()
     pattern = r"name={}\[(\d+):0\]\s+model=(\S+)\s+area=(\S+)\s+perim=\"?([0-9.]+) rs_int=0\"?"
     up = re.search(pattern.format("D_up"), text)
     down = re.search(pattern.format("D_dn"), text)
     # rs_int=0 is what the kit's _esd models pass to their plain diode
     assert up and down, "D_up and D_dn must be plain diodes with rs_int=0"
-    assert int(up.group(1)) + 1 == drawn["NUP"] and up.group(2) == "diode_pd2nw_05v5"
-    assert float(up.group(3)) == pytest.approx(drawn["UP_W"] * drawn["UP_H"])
-    assert float(up.group(4)) == pytest.approx(2 * (drawn["UP_W"] + drawn["UP_H"]))
-    assert int(down.group(1)) + 1 == drawn["NDN"] and down.group(2) == "diode_pw2nd_05v5"
-    assert float(down.group(3)) == pytest.approx(drawn["DN_W"] * drawn["DN_H"])
-    assert float(down.group(4)) == pytest.approx(2 * (drawn["DN_W"] + drawn["DN_H"]))
+    assert int(up.group(1)) + 1 == d["NUP"] and up.group(2) == "diode_pd2nw_05v5"
+    assert float(up.group(3)) == pytest.approx(d["UP_W"] * d["UP_H"])
+    assert float(up.group(4)) == pytest.approx(2 * (d["UP_W"] + d["UP_H"]))
+    assert int(down.group(1)) + 1 == d["NDN"] and down.group(2) == "diode_pw2nd_05v5"
+    assert float(down.group(3)) == pytest.approx(d["DN_W"] * d["DN_H"])
+    assert float(down.group(4)) == pytest.approx(2 * (d["DN_W"] + d["DN_H"]))
 
 
 def test_units_hold_the_esd_area():
     # the kit's _esd units are area 10 (up) and 4 (down), drawn at 1.54 times
-    drawn = layout()
-    assert drawn["UP_W"] * drawn["UP_H"] == pytest.approx(1.54 * 10)
-    assert drawn["DN_W"] * drawn["DN_H"] == pytest.approx(1.54 * 4)
-
-
-@pytest.mark.parametrize("name", sorted(DRAWN))
-def test_bus_resistance_matches_the_geometry(name):
-    value = float(wiring()[name])
-    assert value == pytest.approx(DRAWN[name](layout()), rel=0.02, abs=2e-4)
-
-
-def test_zap_buses_hold_the_current_density():
-    # 1 A in all; the ports sit at the middle of their buses
-    text = (ROOT / "layout/esd_pad.tcl").read_text()
-    density = float(re.search(r"no more than ([0-9.]+) A per um2", text).group(1))
     d = layout()
-    up, down = 1.0 / d["NUP"], 1.0 / d["NDN"]
-    m4_up, m4_down = d["UP_STACK"][2], d["DN_STACK"][2]
-    loads = {
-        "D_up stripe into its bus": (2 * up, {"metal1": d["STRIPE_M"]}),
-        "D_dn stripe into its bus": (down, {"metal1": d["DN_STRIPE_M"]}),
-        "vdd_diode bus": (0.5, {layer: d["UBUS_W"] for layer in ("metal1", "metal2", "metal3", "metal4")}),
-        "vss return bus": (0.5, {layer: d["RBUS_W"] for layer in ("metal1", "metal2", "metal3")}),
-        "pad_up finger": (2 * up, {"metal5": d["UP_H"] - 2 * m4_up + 0.42}),
-        "pad_down finger": (down, {"metal5": d["DN_H"] - 2 * m4_down + 0.62}),
-        "clamp line": (2 / d["CL_LINES"], {"metal3": d["CL_LW"], "metal4": d["CL_LW"]}),
-        "clamp bus": (0.5, {layer: d["CL_BUS_H"] for layer in ("metal3", "metal4", "metal5")}),
-    }
-    for name, (amps, widths) in loads.items():
-        assert amps / section(widths) <= density, f"{name}: {amps / section(widths):.3f} A/um2"
+    assert d["UP_W"] * d["UP_H"] == pytest.approx(1.54 * 10)
+    assert d["DN_W"] * d["DN_H"] == pytest.approx(1.54 * 4)
+
+
+def test_drain_bus_lies_beside_the_cathode_bus():
+    plan = floorplan(built()[0])
+    y1, y2 = plan["ybus_d"]
+    assert plan["up"].y0 <= y1 and y2 <= plan["up"].top
+
+
+@pytest.mark.parametrize("name", FIGURES)
+def test_wiring_matches_the_geometry(name):
+    value = float(wiring_figures()[name])
+    assert value == pytest.approx(drawn()[name], rel=0.02, abs=2e-4)
+
+
+# the pieces that each series resistor of the level above holds
+SERIES = {
+    "resd_up": {"esd_unit/units_up", "r_pad_up", "r_licon_up", "r_vdd_diode", "r_strap"},
+    "resd_down": {"esd_unit/units_down", "r_pad_down", "r_licon_down"},
+    "resd_clamp": {"r_vdd_clamp", "r_vss_clamp"},
+}
+
+
+def test_every_drawn_piece_is_in_series():
+    text = (ROOT / "spice/wiring_esd_pad.spice").read_text()
+    for name, pieces in SERIES.items():
+        found = re.search(rf"(?m)^\.param {name}\s*=\s*\{{(.+)\}}\s*$", text)
+        assert found, f"no .param {name}"
+        assert set(re.sub(r"\s", "", found.group(1)).split("+")) == pieces, name
+    assert set(FIGURES) == set().union(*SERIES.values()) - {"esd_unit/units_up", "esd_unit/units_down"} | {"r_vss_return"}
+
+
+@pytest.mark.parametrize("deck, lines", [
+    ("spice/ugaro.spice", ["xesd esd_up esd_down vdd esd_source esd_vss esd_pad", "resd_up pad esd_up {resd_up}",
+                           "resd_down pad esd_down {resd_down}", "resd_source esd_source vss {resd_clamp}",
+                           "resd_return esd_vss vss {r_vss_return}"]),
+    ("benches/padcap.sp", ["rup pad up {resd_up}", "rdown pad down {resd_down}", "rsrc source 0 {resd_clamp}",
+                           "rret ground 0 {r_vss_return}", "xdut up down vdd source ground esd_pad"]),
+    ("benches/leakage.sp", ["rup pad up {resd_up}", "rdown pad down {resd_down}", "rsrc source 0 {resd_clamp}",
+                            "rret ground 0 {r_vss_return}", "xesd up down vdd source ground esd_pad"]),
+])
+def test_decks_put_the_resistors_in_series(deck, lines):
+    text = (ROOT / deck).read_text()
+    for line in lines:
+        assert re.search(r"(?m)^" + r"\s+".join(map(re.escape, line.split())) + r"\s*$", text), line
+
+
+def loads(path):
+    """(piece, kind, size, amps at 1 A) of every piece of the zap path."""
+    d, paths = built()
+    names = {"up": ("pad_up", "cathode_up"), "down": ("pad_down", "anode_down"), "clamp": ("drain_bus", "source_bus")}
+    found = [load for name in names[path] for load in paths[name][0].loads(paths[name][1])]
+    if path == "clamp":
+        found.extend(clamp_loads(d, "drain") + clamp_loads(d, "source"))
+    return found
+
+
+@pytest.mark.parametrize("path", ["up", "down", "clamp"])
+def test_zap_path_holds_its_current(path):
+    over = []
+    for what, kind, size, amps in loads(path):
+        ratio = amps * ZAP_A[path] / wiring.zap_limit(kind, size)
+        if ratio > 1.0:
+            over.append(f"{what} ({kind}): {ratio:.2f} of its limit")
+    assert not over, "; ".join(sorted(set(over)))
+
+
+def test_checked_currents_cover_the_bench_split():
+    split = tomllib.loads((ROOT / "tests/cases/esd_split.toml").read_text())["split"]
+    assert split["i_dup_a"] <= ZAP_A["up"]
+    assert split["i_clamp_a"] <= ZAP_A["clamp"]
+    assert split["i_ddn_a"] <= ZAP_A["down"]

@@ -21,7 +21,13 @@ C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vss}
 T {88 x 10/0.15, 880 um. R_on 1.49 ohm at ss_hot on the
 extracted cell with the wiring resistance of spice/wiring.spice
 (signoff run signoff/dicke_sw.toml). Not wider, because the
-drawn array adds about 0.35 pF at each end, which costs match.} -40 -240 0 0 0.2 0.2 {}
+drawn array adds about 0.35 pF at each end, which costs match.
+Mant is also the pad's path for a negative zap. D_dn keeps
+under 0.1 A of -1 A behind its licons and cannot grow under
+the pad capacitance row, so Mant's channel and drain junction
+take about 0.67 A, and in a zap with dicke high it conducts
+up to 0.38 A at up to 3.4 V. Its drain, source and vss wiring
+is sized for the bench's split (tests/test_zap_wiring.py).} -40 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=Mref L=0.15 W=10 nf=2 mult=88 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 1 {name=l5 lab=p2}
 C {lab_pin.sym} 580 -300 0 0 {name=l6 lab=gref}

@@ -10,26 +10,24 @@ T {==============================================================
 ==============================================================} -760 -900 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -740 -800 0 0 {name=p1 lab=pad_up}
 C {devices/iopin.sym} -740 -770 0 0 {name=p2 lab=pad_down}
-C {devices/iopin.sym} -740 -740 0 0 {name=p3 lab=vdd_diode}
-C {devices/iopin.sym} -740 -710 0 0 {name=p4 lab=vdd_clamp}
-C {devices/iopin.sym} -740 -680 0 0 {name=p5 lab=vss_clamp}
-C {devices/iopin.sym} -740 -650 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -740 -620 0 0 {name=p7 lab=vss}
-T {The buses that carry the zap current end on ports of their own, so
-that their drawn resistance and the 1.1101 ohm that the kit's _esd
-diodes hide sit as resistors in the level above. The macro joins
-pad_up and pad_down at the bond pad, vdd_diode and vdd_clamp to vdd,
-and vss_clamp to vss.} -580 -800 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -740 -740 0 0 {name=p3 lab=vdd}
+C {devices/iopin.sym} -740 -710 0 0 {name=p4 lab=vss_clamp}
+C {devices/iopin.sym} -740 -680 0 0 {name=p5 lab=vss}
+T {D_up's cathodes, the clamp's drains and the drivers' supply are one
+drawn rail, vdd. The pad and vss ends of the zap paths have ports of
+their own, so that their drawn resistance and the 1.1101 ohm that the
+kit's _esd diodes hide sit as resistors in the level above, which
+joins pad_up and pad_down at the bond pad and vss_clamp to vss.} -580 -800 0 0 0.25 0.25 {}
 T {Pad diodes} -740 -560 0 0 0.5 0.5 {}
-C {sky130_fd_pr/diode.sym} -640 -440 0 0 {name=D_up[9:0]
+C {sky130_fd_pr/diode.sym} -640 -440 0 0 {name=D_up[7:0]
 model=diode_pd2nw_05v5
 area=15.4
 perim="15.8 rs_int=0"
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -640 -470 0 0 {name=l1 lab=vdd_diode}
+C {devices/lab_pin.sym} -640 -470 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -640 -410 0 0 {name=l2 lab=pad_up}
-T {Ten units of the kit's pd2nw_05v5_esd (area 10,
+T {Eight units of the kit's pd2nw_05v5_esd (area 10,
 perimeter 14), each drawn as the plain pd2nw_05v5
 of the 1.54 times larger area that the kit's ESD
 model holds: 4.4 x 3.5 um. A rectangle of 15.4 um2
@@ -39,7 +37,8 @@ unit has 1.8 um more than the ESD model's, about
 its plain diode; with the plain diode's default,
 the macro's zap transient fails on a time step
 too small. In parallel the kit's 1.1101 ohm per
-unit is 0.111 ohm, placed in the level above.} -740 -360 0 0 0.25 0.25 {}
+unit is 0.139 ohm, placed in the level above with
+the licons of the anodes and of their n+ rings.} -740 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/diode.sym} -280 -440 0 0 {name=D_dn[3:0]
 model=diode_pw2nd_05v5
 area=6.16
@@ -49,10 +48,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} -280 -470 0 0 {name=l3 lab=pad_down}
 C {devices/lab_pin.sym} -280 -410 0 0 {name=l4 lab=vss}
 T {Four units of pw2nd_05v5_esd (area 4, perimeter
-8), drawn as pw2nd_05v5 of 2.2 x 2.8 um. They carry
-a -1 A zap, and are kept small because their whole
-zero-bias capacitance (about 35 fF) sits at the
-pad. 1.1101 / 4 ohm in the level above.} -380 -360 0 0 0.25 0.25 {}
+8), drawn as pw2nd_05v5 of 2.2 x 2.8 um. They share
+a -1 A zap with the Dicke switch, and are kept small
+because their whole zero-bias capacitance (about
+35 fF) sits at the pad. 1.1101 / 4 ohm and the
+licons of the cathodes and of their p+ rings in the
+level above.} -380 -360 0 0 0.25 0.25 {}
 T {Trigger RC} 0 -560 0 0 0.5 0.5 {}
 C {sky130_fd_pr/res_high_po.sym} 80 -460 0 0 {name=R_trig
 W=0.35
@@ -207,7 +208,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1300 -440 0 1 {name=l34 lab=vdd_clamp}
+C {devices/lab_pin.sym} 1300 -440 0 1 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 1300 -380 0 1 {name=l35 lab=vss_clamp}
 C {devices/lab_pin.sym} 1260 -410 0 0 {name=l36 lab=clamp_gate}
 C {devices/lab_pin.sym} 1300 -410 0 1 {name=l37 lab=vss}
