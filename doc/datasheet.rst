@@ -107,7 +107,8 @@ percent of the antenna-state tone within 13.2 ns at tt, 15.0 ns at ss_hot,
 The table below gives each row of the specification at each sign-off corner
 (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C,
 with the resistor and capacitor corners that go with them), from
-``signoff run signoff/ugaro.toml`` (SIGNOFF PASS), and the complex error of
+``signoff run signoff/ugaro.toml`` (SIGNOFF OPEN on one row of the
+project's own, section 12.1), and the complex error of
 the model, a row of the project's own. The imbalance row gives the worst of
 20 mismatch samples at each corner. The margin is taken at the worst corner.
 The source column says what was simulated: "extracted" for the macro with
@@ -116,13 +117,13 @@ its six cells extracted, "model" for the model bench.
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
 Figure                       Limit    tt      ss_hot  ss_cold ff_cold Margin Unit   Source
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
-Noise figure, worst in band  <= 6.5   4.56    5.63    4.38    3.92    0.87   dB     extracted
+Noise figure, worst in band  <= 6.5   4.56    5.62    4.37    3.92    0.88   dB     extracted
 Gain, worst in band          >= 10    19.9    20.0    20.9    20.0    9.9    dB     extracted
-S11, worst in band           <= -8    -10.52  -9.96   -10.55  -10.47  1.96   dB     extracted
-Imbalance after trim         <= 0.1   0.003   0.010   0.012   0.042   0.058  dB     extracted
-K, antenna state             >= 1     41      62      54      31      30            extracted
-K, reference state           >= 1     3500    4100    4300    3400    3400          extracted
-Pad peak at +1 A             <= 4.0   2.95    2.91    3.15    2.87    0.85   V      extracted
+S11, worst in band           <= -8    -10.64  -10.07  -10.68  -10.47  2.07   dB     extracted
+Imbalance after trim         <= 0.1   0.006   0.008   0.006   0.047   0.053  dB     extracted
+K, antenna state             >= 1     41.3    61.1    53.3    31.6    30.6          extracted
+K, reference state           >= 1     3507    4088    4295    3412    3411          extracted
+Pad peak at +1 A             <= 4.0   3.49    3.52    3.62    3.32    0.38   V      extracted
 Power                        <= 22    19.5                            2.5    mW     extracted
 Tone gain, antenna state     >= 10    22.2                            12.2   dB     extracted
 Tone contrast                >= 10    30.2    28.1    29.6    32.5    18.1   dB     extracted
@@ -154,7 +155,7 @@ cell's group holds the wiring resistors at its ports.
 Contributor                          tt (%)    ss_hot (%)
 ==================================== ========= ==============
 source, 50 ohm at 290 K              35.9      28.0
-input pair M1, M2 and wiring         27.4      34.8
+input pair M1, M2 and wiring         27.3      34.7
 balun windings                       15.1      14.3
 buffer and bias                      6.3       5.4
 cascode cell: M3, M4, replica, R_ct  4.1       5.7
@@ -194,10 +195,11 @@ held.
 Corner           Untrimmed    Trimmed      Code       Slope        Zero crossing
                  (dB)         worst (dB)   picked     (dB/code)    (code)
 ================ ============ ============ ========== ============ =============
-tt               0.000-0.003  0.003        8          -0.013       7.9 to 8.2
-ss_hot           0.023-0.030  0.010        9, 10      -0.016       9.4 to 9.7
-ss_cold          0.021-0.031  0.012        9, 10      -0.017       9.2 to 9.7
-ff_cold          0.077-0.091  0.042        0          -0.008       below code 0
+tt               0.001-0.006  0.006        8          -0.013       7.6 to 7.9
+ss_hot           0.020-0.026  0.008        9          -0.016       9.2 to 9.5
+ss_cold          0.019-0.024  0.006        9          -0.016 to    9.1 to 9.3
+                                                      -0.017
+ff_cold          0.076-0.096  0.047        0          -0.008       below code 0
 ================ ============ ============ ========== ============ =============
 
 The imbalance falls monotonically with the code at every corner and sample.
@@ -208,9 +210,9 @@ resistor and capacitor corners, the imbalance stays negative at every code
 at the corner's own supply and temperature, so its null lies below code 0.
 The injector's capacitance and conductance at p2 (section 12) moved the
 tester's pick there from codes 1 to 3 to code 0, the end of the range, which
-leaves 0.042 dB, within the 0.1 dB row. On the kit's process sections with typical resistors and
-capacitors the null at ff, 0 C lies between codes 2 and 13, which
-tests/test_trim_search.py holds.
+leaves 0.047 dB, within the 0.1 dB row. On the kit's process sections with
+typical resistors and capacitors the null at ff, 0 C lies between codes 2
+and 13, which tests/test_trim_search.py holds.
 
 The yield below comes from the model bench of ``signoff run`` (model): 200
 dice of mismatch offsets, drawn with a fixed seed from the kit's mismatch
@@ -222,10 +224,10 @@ by the model at the corner with the code held.
 Corner           Within 0.1 dB Worst trimmed  Code picked  Untrimmed, code
                  (of 200)      (dB)                        8, no mismatch
 ================ ============= ============== ============ ================
-tt               200           0.0036         8            0.0004
-ss_hot           200           0.0092         9, 10        0.026
-ss_cold          200           0.012          9, 10        0.025
-ff_cold          200           0.037          0            -0.083
+tt               200           0.0065         7, 8         -0.0029
+ss_hot           200           0.0083         9            0.023
+ss_cold          200           0.0062         9            0.021
+ff_cold          200           0.040          0            -0.086
 ================ ============= ============== ============ ================
 
 The dice vary every device that differs between the two states: the trim
@@ -245,13 +247,13 @@ trim runs.
 Corner           Model, 200 dice Transistors, 20
                  (dB, sigma)     samples (dB, sigma)
 ================ =============== =================
-tt               0.0013          0.0011
-ss_hot           0.0009          0.0020
-ss_cold          0.0011          0.0024
-ff_cold          0.0019          0.0039
+tt               0.0013          0.0015
+ss_hot           0.0009          0.0014
+ss_cold          0.0011          0.0014
+ff_cold          0.0019          0.0052
 ================ =============== =================
 
-The model's spread is 0.45 to 1.2 times the transistors'. The kit varies
+The model's spread is 0.37 to 0.87 times the transistors'. The kit varies
 every device of the macro in the samples, among them the trim switches and
 bit buffers, whose mismatch the dice leave out; a sigma from 20 samples is
 itself known to about 16 percent.
@@ -284,50 +286,97 @@ supply ramps of 1 to 10 us with the reference current ramped alike, from
 ================ ========= ========= ========= =========
 Corner           1 us      2 us      4 us      10 us
 ================ ========= ========= ========= =========
-tt, 27 C         1271 mA   514 mA    10.3 mA   10.3 mA
-ss, 85 C         989 mA    454 mA    10.3 mA   10.3 mA
-ss, 0 C          1069 mA   9.7 mA    9.7 mA    9.7 mA
-ff, 0 C          1760 mA   731 mA    10.5 mA   10.5 mA
+tt, 27 C         1111 mA   451 mA    10.8 mA   10.8 mA
+ss, 85 C         874 mA    397 mA    10.9 mA   10.9 mA
+ss, 0 C          930 mA    10.1 mA   10.1 mA   10.1 mA
+ff, 0 C          1521 mA   639 mA    10.9 mA   10.9 mA
 ================ ========= ========= ========= =========
 
 At 4 us and slower the peak is the macro's own supply current, so the clamp
 stays off. Within a 10 us ramp the pair current reaches 1 percent of its DC
 value 9.94 to 9.97 us after the start, and at the end of the run the replica
-node lies within 4 uV of the DC solution at every corner.
+node lies within 4 uV of the DC solution at every corner. The supply current
+includes the injector's 0.35 to 0.50 mA.
 
 8. Protection
 =============
 
-The table below gives the pad voltage under a 1 A, 150 ns injection with
-10 ns edges, with vdd floating, from the esd runs of ``signoff run`` with
-the ESD cell extracted.
+The pad is protected by D_up (eight pd2nw_05v5 units) into an RC-triggered
+rail clamp on vdd, by D_dn (four pw2nd_05v5 units) to vss, and, for a
+negative zap, by M_ant, whose drain sits on the pad and which conducts below
+the pad's -Vt with its gate at 0 V. The balun's primary is DC-continuous,
+so p2 follows the pad and M_ref and R_ref carry part of either zap. The
+table below gives the pad voltage under a 1 A, 150 ns injection with 10 ns
+edges and vdd floating, from the esd runs of ``signoff run`` with the six
+cells extracted. The specification's row is the unpowered case, dicke low;
+the last two columns are the reference state, dicke and en held at 1.8 V.
 
-============== ================= ============= ==================
-Corner         Peak at +1 A (V)  D_up drop (V) Pad at -1 A (V)
-============== ================= ============= ==================
-tt             2.95              0.95          -1.29
-ss_hot         2.91              0.83          -1.23
-ss_cold        3.15              1.01          -1.31
-ff_cold        2.87              1.00          -1.31
-============== ================= ============= ==================
+============== ============ ============ ============ ============ ============
+Corner         Peak at      D_up drop    Pad at       Peak at +1 A M_ant Vds,
+               +1 A (V)     (V)          -1 A (V)     dicke 1 (V)  dicke 1 (V)
+============== ============ ============ ============ ============ ============
+tt             3.49         2.08         -1.42        3.36         3.25
+ss_hot         3.52         1.99         -1.37        3.40         3.29
+ss_cold        3.62         2.13         -1.45        3.48         3.37
+ff_cold        3.32         2.08         -1.45        3.10         2.97
+============== ============ ============ ============ ============ ============
 
 The limit is 4.0 V, and the peak comes about 0.9 ns into the zap's rising
-edge, before the clamp is fully on. D_up is ten pd2nw_05v5 units and D_dn
-four pw2nd_05v5 units, drawn at the area that the kit's _esd diodes give
-their plain diode (1.54 times the nominal). Magic extracts a drawn unit as
-the plain diode, so the 1.1101 ohm that the kit's _esd model holds in series
-with each unit is an explicit resistor in the level above, beside the drawn
-resistance of each zap bus (spice/wiring_esd_pad.spice). The clamp is a 3 mm
-nfet_01v8 with an RC trigger of about 1 us, and its buses and the diodes'
-stripes carry 1 A at 0.25 A per um2 of metal section or less; the kit on
-this machine gives no current-density rule. A vdd-tied n-well ring stands
-between the pad's diodes and the clamp's driver pfets, as one does between
-M_ant's pad-connected drains and the switch drivers in dicke_sw; the kit's
-rules here give only the 15 um tap distances (LU.2, LU.3), so each ring
-keeps at least the well spacing rules. The ESD cell alone has 129 to 157 fF
-at its pad node (section 10). Powered at vdd with the pad at 0 V, it draws
-3.6 nA at tt, 33 nA at ss, 85 C, 1.71 V and 0.24 uA at ff, 85 C, 1.89 V
-(``make bench-leakage``, schematic).
+edge, before the clamp is fully on. The D_up and D_dn units are drawn at
+the area that the kit's _esd diodes give their plain diode (1.54 times the
+nominal), each ringed by its tap. Magic extracts a drawn unit as the plain
+diode, so the 1.1101 ohm that the kit's _esd model holds in series with each
+unit is an explicit resistor in the level above, together with the licons
+of every junction and of its tap ring (0.90 ohm for D_up, 3.33 ohm for
+D_dn) and the drawn resistance of each zap bus (spice/wiring_esd_pad.spice).
+The strap from D_up's cathodes to the clamp's drain is drawn inside the
+cell. The clamp is a 3 mm nfet_01v8 with an RC trigger of about 1 us.
+
+The table below gives each path's share 100 ns into the zap at tt, with
+dicke low, and the largest over the four corners, both Dicke states and trim
+codes 0 and 15 (tests/cases/esd_split.toml, from the same runs). The trim
+code moves no share by more than 0.1 mA, since the trim units hold no DC
+path.
+
+================================ ============ ============ ====================
+Path                             +1 A, tt (A) -1 A, tt (A) Largest (A)
+================================ ============ ============ ====================
+D_up into the clamp              0.631                     0.654 (ss_hot)
+D_dn                                          0.096        0.098 (ss_cold)
+M_ant, channel and junction      0.000        0.666        0.667 (ss_cold,
+                                                           dicke 1)
+primary into the reference end   0.369        0.237        0.426 (ff_cold)
+M_ref, of the primary's share    0.309        0.216        0.363 (ff_cold)
+R_ref, of the primary's share    0.065        0.021        0.070 (ff_cold)
+================================ ============ ============ ====================
+
+Every metal and cut on these paths is sized for its share over 150 ns. Metal
+is held to 0.25 A per um2 of section, which heats met1 by about 170 to 260 K
+if no heat leaves it, and each cut to 31.25 times its DC figure in the kit's
+tech LEF, the multiple that 0.25 A per um2 is of met1's. tests/test_esd_wiring.py
+checks the ESD cell for 1 A through D_up and the clamp and 0.45 A through
+D_dn, and tests/test_zap_wiring.py checks the switch's and R_ref's wiring
+for the largest shares above. The most loaded pieces are D_up's tap stripes
+and via stacks (0.94 of their limit) and the switch's vss return (0.37 for
+metal, 0.47 for cuts). The balun's primary has a DC resistance of 1 ohm in
+the model, the low end of its estimate, so the reference end's shares are
+the most it can carry.
+
+With dicke high during a zap of the unpowered macro, D_up charges vdd to
+1.6 to 2.0 V, the switch driver turns M_ant on, and M_ant carries up to
+0.38 A (ff_cold) with up to 3.37 V from drain to source (ss_cold) for the
+length of the zap, its gate near vdd. That is beyond the 1.8 V device's
+rating for 150 ns. The kit's models hold no breakdown or snapback, so the
+simulation cannot show whether the channel survives it. A system that zaps
+the pad while the control pins are held high should treat that as a risk.
+
+A vdd-tied n-well ring stands between the pad's diodes and the clamp's
+driver pfets, as one does between M_ant's drains and the switch drivers in
+dicke_sw. The ESD cell alone has 112.5 to 138.0 fF at its pad node
+(section 10).
+Powered at vdd with the pad at 0 V, it draws 3.6 nA at tt, 33 nA at ss,
+85 C, 1.71 V and 0.24 uA at ff, 85 C, 1.89 V (``make bench-leakage``,
+schematic).
 
 9. Stability
 ============
@@ -335,18 +384,17 @@ at its pad node (section 10). Powered at vdd with the pad at 0 V, it draws
 The table below gives the least mixed-mode Rollett K, the largest magnitude of Delta
 and the least mu from the single-ended pad (50 ohm) to the differential
 output (100 ohm), with the 0.3 pF loads fitted, over 10 MHz to 10 GHz at
-100 points a decade, from the stability runs of ``signoff run`` with the six
-cells extracted. ``signoff sim`` of a copy of the bench at 400 points a
-decade read K 0.7 to 2.3 percent lower at tt and ff_cold, so K is given to
-two digits, rounded down.
+400 points a decade, from the stability runs of ``signoff run`` with the six
+cells extracted. At 100 points a decade K read up to 2.3 percent higher, so
+the bench samples four times finer and the figures are quoted as run.
 
 ================ ======== ========= ======== ======== ========= ========
 Corner           K, ant   Delta     mu, ant  K, ref   Delta     mu, ref
 ================ ======== ========= ======== ======== ========= ========
-tt               41       0.64      1.52     3500     0.63      1.52
-ss_hot           62       0.67      1.46     4100     0.65      1.46
-ss_cold          54       0.65      1.52     4300     0.63      1.52
-ff_cold          31       0.59      1.65     3400     0.58      1.65
+tt               41.3     0.643     1.520    3507     0.627     1.520
+ss_hot           61.1     0.671     1.460    4088     0.646     1.460
+ss_cold          53.3     0.645     1.518    4295     0.627     1.518
+ff_cold          31.6     0.591     1.648    3412     0.584     1.648
 ================ ======== ========= ======== ======== ========= ========
 
 K above 1 with a Delta of magnitude below 1, and mu above 1, each show unconditional
@@ -365,9 +413,10 @@ simulated on the extracted cell.
 ========== ============ ================================== ========================= ==========
 Cell       Area (um2)   Matching                           Row on the cell           Worst
 ========== ============ ================================== ========================= ==========
-esd_pad    14981        diode units in two columns inside  pad-node capacitance at   157 fF,
-                        an n-well guard ring, then the     most 160 fF               ss_hot
-                        clamp, drivers and trigger
+esd_pad    13599        diode units ringed by their taps   pad-node capacitance at   138 fF,
+                        in two columns inside an n-well    most 160 fF               ss_hot
+                        guard ring, then the clamp,
+                        drivers and trigger
 dicke_sw   5136         M_ant and M_ref interleaved in     R_on at most 1.7 ohm      1.49 ohm,
                         A B B A / B A A B rows                                       ss_hot
 ref_trim   9304         C_base and 15 units common-        DNL at most 0.5 LSB,      0.13 LSB,
@@ -487,19 +536,19 @@ Figure                             tt       ss_hot   ss_cold  ff_cold  Unit
 Gain difference, model, worst      0.12     0.16     0.13     0.11     dB
 Complex error, model, worst        0.026    0.030    0.032    0.037
 Gain difference, composed, worst   0.023    0.027    0.021    0.017    dB
-Gain, transistors, least in band   19.93    20.03    20.88    20.02    dB
-Gain, model, least in band         20.01    20.19    21.01    20.01    dB
-Reference-state gain, transistors  -4.91    -1.48    -2.24    -7.97    dB
-Reference-state gain, model        -4.86    -1.47    -2.24    -7.93    dB
-NF, transistors, worst in band     4.56     5.63     4.38     3.92     dB
-NF, composed, worst in band        4.56     5.63     4.38     3.92     dB
-NF, model                          4.45     5.53     4.30     3.75     dB
-S11, transistors, worst            -10.52   -9.96    -10.55   -10.47   dB
-S11, model, worst                  -10.77   -10.07   -10.72   -10.76   dB
-T_ant                              519      747      490      397      K
+Gain, transistors, least in band   19.93    20.04    20.89    20.02    dB
+Gain, model, least in band         20.01    20.20    21.02    20.00    dB
+Reference-state gain, transistors  -4.85    -1.43    -2.19    -7.91    dB
+Reference-state gain, model        -4.80    -1.42    -2.18    -7.87    dB
+NF, transistors, worst in band     4.56     5.62     4.37     3.92     dB
+NF, composed, worst in band        4.56     5.62     4.37     3.92     dB
+NF, model                          4.45     5.53     4.29     3.74     dB
+S11, transistors, worst            -10.64   -10.07   -10.68   -10.48   dB
+S11, model, worst                  -10.90   -10.20   -10.86   -10.78   dB
+T_ant                              518      745      489      397      K
 Imbalance slope, composed          -0.013   -0.016   -0.017   -0.008   dB/code
 Transfer fits, worst miss          0.010    0.025    0.028    0.017    dB
-Pad impedance fit, worst miss      1.9      1.9      2.1      2.6      %
+Pad impedance fit, worst miss      2.0      1.9      2.1      2.7      %
 Excess phase fits, worst miss      0.053    0.084    0.090    0.029
 ================================== ======== ======== ======== ======== ======
 
@@ -532,8 +581,8 @@ whole macro at each corner (model bench of ``signoff run``).
 ================================== ======== ======== ======== ======== ======
 Figure                             tt       ss_hot   ss_cold  ff_cold  Unit
 ================================== ======== ======== ======== ======== ======
-dT_hot, model                      278.2    321.0    235.6    253.2    K
-dT_hot, transistors                278.2    321.2    235.6    253.2    K
+dT_hot, model                      277.6    320.2    235.1    252.8    K
+dT_hot, transistors                277.6    320.4    235.1    252.8    K
 Standby current, model             0.019    0.062    0.008    0.040    uA
 Standby current, transistors       0.018    0.062    0.008    0.039    uA
 ================================== ======== ======== ======== ======== ======
@@ -598,10 +647,10 @@ alone into a 50 ohm bench load (benches/injector.sp).
 =============================== ======== ======== ======== ======== ======= ======
 Figure                          tt       ss_hot   ss_cold  ff_cold  Limit   Unit
 =============================== ======== ======== ======== ======== ======= ======
-dT_hot                          278      321      236      253      >= 150  K
-dT_hot at 1.71 V                277      321      236      251              K
-dT_hot at 1.89 V                279      326      238      253              K
-Change over the supply          0.73     1.39     0.89     0.78     <= 2    %
+dT_hot                          278      320      235      253      >= 150  K
+dT_hot at 1.71 V                276      320      235      251              K
+dT_hot at 1.89 V                279      325      237      253              K
+Change over the supply          0.75     1.40     0.90     0.79     <= 2    %
 Leak into the antenna state     0        0        0        0        <= 1    K
 Step into 50 ohm, cell alone    280      281      211      311              K
 Capacitance added at p2         33.9     32.7     32.2     37.3     <= 30   fF
@@ -627,9 +676,9 @@ Figure                          tt       ss_hot   ss_cold  ff_cold  Limit   Unit
 Power, antenna half-periods     19.49    18.65    17.37    20.84            mW
 Power, reference half-period    19.47    18.63    17.35    20.83            mW
 Power, hot half-period          19.46    18.62    17.34    20.82    <= 22   mW
-Tone gain, reference state      -7.98    -5.32    -5.96    -10.50           dB
-Tone gain, hot state            -7.97    -5.31    -5.95    -10.50           dB
-Settling after hot edges        13.2     15.0     14.6     12.9     <= 20   ns
+Tone gain, reference state      -7.97    -5.30    -5.95    -10.50           dB
+Tone gain, hot state            -7.96    -5.28    -5.94    -10.49           dB
+Settling after hot edges        13.2     15.0     14.6     12.5     <= 20   ns
 =============================== ======== ======== ======== ======== ======= ======
 
 The power limit applies at tt; every state stays within 0.03 mW of the
@@ -714,11 +763,15 @@ signoff/ugaro.toml`` ends in SIGNOFF OPEN, because one row of the project's
 own, the capacitance that noise_inj adds at p2 (32 to 37 fF against 30 fF),
 is missed after three recorded attempts and stands on the pending list
 (section 12.1). The planted faults are caught: the trigger RC wired the
-wrong way round in the ESD cell (8.75 V on the esd row), the output lines
+wrong way round in the ESD cell (7.56 V on the esd row), the output lines
 typed in pF (21.9 dB on the model gain row), the model's outputs swapped
 (2.02 on the complex error row), the Dicke drivers wired to the dicke pin
 (54.8 uA on the standby current row), the injector's start-up devices left
 out (148 percent on the start-up row), and one layout fault each in lna_pair
 and esd_pad, which LVS refuses. The pending list also holds one listed miss
 of the project's own tests: the trim slope is under the plan's budget
-(section 6), and the trimmed imbalance still holds with 0.058 dB of margin.
+(section 6), and the trimmed imbalance still holds with 0.053 dB of margin.
+The flat gain and the trim's lever on the conductance, which the design
+review asks for (findings 37, 38 and 42 to 45), are not built yet and stand
+on the pending list as well. The gain therefore still rises over the band
+(Figure 7).

@@ -371,3 +371,60 @@ model's bench supplies again at ibias. With the injector in the input block,
 that left out 0.45 mA and counted 0.1 mA twice. The current is now the sum
 of both blocks' benches less the reference current in each, 10.67 mA at tt,
 the same as the whole macro in the standby bench after en rises.
+
+1.31 Most of a negative zap through the Dicke switch
+----------------------------------------------------
+
+Once the licons of every diode unit were counted, D_dn's path read 4.13 ohm
+in place of 0.79, most of it the 585 ohm p+ licons of the units' vss rings.
+D_dn then carries under 0.1 A of a -1 A zap, and M_ant, whose drain sits on
+the pad and turns on below the pad's -Vt with its gate at 0 V, about
+0.67 A. D_dn cannot take the current back, because every added unit adds
+junction capacitance at a pad node that the ringed units had already
+brought within 1 fF of its row. M_ant and the primary are therefore claimed
+as protection, and the switch's drain, source and vss wiring and R_ref's
+legs are checked for the bench's split over the corners and both Dicke
+states, the largest metal load at 0.37 and the largest cut load at 0.47 of
+their limits.
+
+1.32 Pad capacitance taken by the tap rings
+-------------------------------------------
+
+The first redraw with every unit ringed and full cut stacks put about 170 fF
+at the pad node against its 160 fF row. Magic's fringe capacitance barely
+falls off from 0.3 to 1 um, so the ring li and met1 edge beside each
+junction, the stack metal and the spines' long edges counted far more than
+their spacing. Cut regions sized to their current, narrower D_dn stripes, a
+0.45 um gap from each junction to its ring, the bus 3 um clear of the rings,
+a 1.6 um spine and no ring links on the west side gave 159.5 fF. Joining
+the units' via4 along met4 fingers was tried and added 3.3 fF, because
+met4 sits closer to the rings. Eight D_up units in place of ten then gave
+138.0 fF, with the ESD peak 0.16 V higher (3.62 V at ss_cold); the clamp
+went from six rows of 100 fingers to five of 120 so that its drain bus still
+lies beside D_up's shorter cathode bus, and D_up's tap stripes were widened
+from 3.0 to 3.2 um for the larger share each stripe carries.
+
+1.33 Diffusion resistance that the model carries by default
+-----------------------------------------------------------
+
+The switch's hand wiring had taken 0.15 ohm off for diffusion resistance on
+the assumption that an extracted netlist, which gives no nrd and nrs,
+leaves it out. The kit's nfet_01v8 and pfet_01v8 subcircuits default nrd
+and nrs to 0.14/w and pass them to the BSIM4 card, so the model adds rsh
+(nrd + nrs) in every netlist; one finger of W 5 reads 152.8 ohm with no nrd
+and nrs and 127.1 ohm with both at 0. Magic's resistance extraction counts
+the same diffusion again from each contact to the gate, which is why it read
+0.50 ohm against the 0.35 ohm held. The held value stands, and the test now
+reruns the one-finger check.
+
+1.34 Resistance extraction artefacts on the buffer
+--------------------------------------------------
+
+Magic's resistance extraction of out_buf read rbuf_vdd 3.45 ohm against
+2.12, with the two outer drain stripes at 88 ohm against 34 for the inner
+ones. The GDS holds the same contacts on every stripe. The extraction
+reaches the outer drain terminals lengthwise through diffusion from single
+licons, adds the diffusion from each contact to its gate that the model
+already carries, and treats the met1 and met2 vss row tied by a long via1
+array as one layer behind a lumped resistor. With those corrected it gives
+2.27 and 1.04 ohm, so the hand figures stand.

@@ -25,12 +25,13 @@ extracted since findings 12 to 21 were repaired.
      - The generic pd2nw and pw2nd models carry almost no series resistance, so
        the ESD row passes with a diode that could not carry 1 A.
      - serious
-     - D_up is ten pd2nw_05v5_esd units and D_dn four pw2nd_05v5_esd units,
-       each with its 1.11 ohm.
+     - D_up is eight pd2nw_05v5_esd units (ten until finding 41) and D_dn
+       four pw2nd_05v5_esd units, each with its 1.11 ohm and, since finding
+       36, its licons.
      - benches/esd.sp prints the D_up drop and the pad voltage at -1 A; the
        esd row of signoff run holds the peak to 4.0 V at four corners. The
        planted fault is the clamp's trigger RC drawn the wrong way round,
-       which the esd row catches (7.5 V).
+       which the esd row catches (7.56 V).
    * - 2
      - A source resistor with ``temp=`` makes noise at the die temperature, so
        a true 7.2 dB reads about 6.5 dB at ss_hot.
@@ -387,3 +388,127 @@ load did not hold: that series R-C sits near its susceptance peak and gave
 about 35 fF. The injector now adds 32 to 37 fF against the 30 fF budget,
 with 18 fF of line and MIM plate estimates, and the row stands on the
 pending list after three recorded attempts (design notes 1.25 and 1.26).
+
+5. Findings on the whole drawn macro
+====================================
+
+The whole macro was read again once every core cell was drawn: the layout
+scripts and their GDS, the extracted and merged netlists, the wiring
+resistors and their tests, the ESD runs and the trim runs. The table below
+keeps the faults that no row showed, with the repair and the run or test
+that covers it. Figures are from ``signoff run signoff/ugaro.toml`` with the
+six drawn cells extracted and mode_ctl and noise_inj on the schematic, and
+from ``signoff run`` of each cell's own configuration. Findings 37 and 38
+(the trim's null outside its range at the low resistor and capacitor
+corners, and the gain's tilt) belong with findings 42 to 45 on the plan's
+flat gain and trim lever, and stand on the pending list until that lever
+is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - Half of a -1 A zap left through the Dicke switch, which nothing sized
+       for it, and each D_dn unit's via2 cut carried 31 mA (0.78 A per um2
+       of cut) with a single via4 per unit.
+     - serious
+     - M_ant and the balun's primary are claimed as protection, because
+       D_dn cannot grow under the pad capacitance row (the schematic's
+       note at M_ant). The ESD bench prints every path's current 100 ns
+       into each zap. Metal is held to 0.25 A per um2 and each cut to
+       31.25 times its DC figure in the kit's tech LEF, and every unit's
+       cuts are sized to its current.
+     - benches/esd.sp and ``ugaro.post esd``: at tt, +1 A splits into
+       D_up 0.63 A and the primary 0.37 A (M_ref 0.31, R_ref 0.07), and
+       -1 A into M_ant 0.67 A, the primary 0.24 A and D_dn 0.10 A.
+       tests/test_zap_wiring.py checks the switch and R_ref wiring for the
+       worst split over corners and states (M_ant 0.667 A, M_ref 0.363 A,
+       R_ref 0.070 A): metal at 0.37 of its limit at most, cuts at 0.47.
+       tests/test_esd_wiring.py checks the ESD cell for 1 A through D_up
+       and the clamp and 0.45 A through D_dn: metal at 0.94, cuts at 0.93.
+       ``make test`` ends with ``python -m ugaro.esdsplit --check``, which
+       fails if the sign-off run's split exceeds the table that the tests
+       read.
+   * - 36
+     - The diode units' contact resistance was in no deck, and each
+       junction faced its tap on two sides only.
+     - serious
+     - The junction and tap licons are counted on top of the kit's 1.1101
+       ohm per unit (0.90 ohm for D_up's eight units, 3.33 ohm for D_dn's
+       four), every unit is ringed by its tap, and the strap from D_up's
+       cathode bus to the clamp's drain is drawn inside the cell
+       (0.037 ohm), so the rail between them is no ideal node.
+     - tests/test_esd_wiring.py recomputes every figure of
+       spice/wiring_esd_pad.spice from layout/esd_pad.tcl. The esd row:
+       3.62 V at ss_cold against 4.0 V (it was 3.15 V with the licons left
+       out), with D_up dropping 2.13 V. ``signoff run
+       signoff/esd_pad.toml``: SIGNOFF PASS.
+   * - 39
+     - The switch wiring took 0.15 ohm off for diffusion resistance that
+       the netlist might not carry.
+     - moderate
+     - The kit's nfet_01v8 subcircuit gives nrd and nrs defaults of 0.14/w
+       and always passes them to its BSIM4 card (rsh 461 ohm per square at
+       W 5), so the model carries 0.147 ohm over M_ant's 176 fingers
+       without them. A nodal solve of the drawn switch gives 0.459 ohm to
+       the contacts and 0.040 ohm of diffusion beyond them, and 0.35 ohm
+       stands.
+     - tests/test_wiring.py ties rswitch to the script and to the model
+       file and reruns the one-finger check (R_on 152.8 ohm with no nrd
+       and nrs against 127.1 ohm with both at 0). R_on 1.21, 1.49 and
+       0.95 ohm at tt, ss_hot and ff_cold (``signoff run
+       signoff/dicke_sw.toml``, SIGNOFF PASS).
+   * - 40
+     - Some of out_buf's port resistors read low against Magic's resistance
+       extraction.
+     - minor
+     - The contacts in the GDS match the hand solve (14 licons, 14 mcons
+       and 6 via1 per follower stripe, the outer ones included, and 11
+       licons and mcons per sink stripe). The extraction is wrong there:
+       it counts the diffusion from each contact to its gate, which the
+       model carries, reaches the outer drain stripes lengthwise through
+       diffusion from single licons, and treats the vss row as one layer.
+       The hand figures stand.
+     - spice/wiring_out_buf.spice names the figures compared (rbuf_vdd
+       2.27 ohm from the extraction with those corrected, against 2.12;
+       rbuf_vss 1.04 against 1.04); tests/test_buf_wiring.py; the
+       buffer_gain row, -1.75 dB at ss_hot (``signoff run
+       signoff/out_buf.toml``, SIGNOFF PASS).
+   * - 41
+     - Thin or misquoted figures: K from a sweep of 100 points a decade,
+       157.4 fF of pad capacitance against 160, the ESD guard ring tied at
+       one corner, a heating figure of 100 K, and a layout script of 454
+       lines of code.
+     - minor
+     - The stability bench samples 400 points a decade. D_up has eight
+       ringed units in place of ten, which brings the pad node from
+       159.5 to 138.0 fF (13.8 percent margin) and raises the ESD peak by
+       0.16 V (9.6 percent margin). The guard ring is tied along three
+       sides and at both ends of the fourth, which lies under the pad's
+       combs. The script states 170 to 260 K for 0.25 A per um2 over
+       150 ns, and holds 401 lines of code. The pair's fT (1.84 against 1.8 GHz) keeps its 2 percent,
+       because lna_pair was not redrawn.
+     - The k_antenna and k_reference rows at 400 points a decade; the
+       pad_capacitance row of ``signoff run signoff/esd_pad.toml``.
+   * - 46
+     - The ESD paragraph of the plan missed the paths through the primary
+       and the powered discharge in the reference state, and the balun
+       model's 4.4 ohm is its loss at 1.4 GHz, not the DC resistance that
+       a zap sees.
+     - serious
+     - The ESD bench runs both zaps with dicke and en at 0 and at 1.8 V and
+       the trim at codes 0 and 15, and prints every path. The balun's
+       primary has a DC resistance of its own, 1 ohm, the low end of the 1
+       to 2 ohm estimate, since the low end sends the most current into
+       the reference end.
+     - tests/test_passives.py (the primary reads its rdc at DC and Q 8 at
+       1.4 GHz). With dicke high, D_up charges vdd to 1.61 to 1.97 V and
+       M_ant conducts up to 0.38 A (ff_cold) with up to 3.37 V across it
+       (ss_cold); the pad peaks at 3.48 V. The datasheet's section 8
+       states the exposure.

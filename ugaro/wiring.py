@@ -138,11 +138,18 @@ class Network:
         the sum of the sinks, which a network that also holds sources (a
         strap that carries current between two devices) must give instead.
         """
-        if feed not in self.index:
-            raise ValueError(f"no feed node {feed}")
         total = sum(self.sinks.values()) if total is None else total
         if total <= 0:
             raise ValueError("the network has no sink current")
+        voltage = self.voltages(feed)
+        power = -sum(amps * voltage[name] for name, amps in self.sinks.items())
+        return power / total ** 2
+
+    def voltages(self, feed):
+        """{node: volts} with the feed at 0 V and the sinks drawing their currents."""
+        if feed not in self.index:
+            raise ValueError(f"no feed node {feed}")
+        self.check_connected(feed)
         size = len(self.index)
         conductance = np.zeros((size, size))
         for a, b, ohms in self.resistors:
@@ -154,22 +161,21 @@ class Network:
         current = np.zeros(size)
         for name, amps in self.sinks.items():
             current[self.index[name]] -= amps
-        self.check_connected(feed)
         keep = [k for k in range(size) if k != self.index[feed]]
-        reduced = conductance[np.ix_(keep, keep)]
         voltage = np.zeros(size)
-        voltage[keep] = np.linalg.solve(reduced, current[keep])
-        power = -sum(amps * voltage[self.index[name]] for name, amps in self.sinks.items())
-        return power / total ** 2
+        voltage[keep] = np.linalg.solve(conductance[np.ix_(keep, keep)], current[keep])
+        return {name: voltage[k] for name, k in self.index.items()}
 
 
 # -----------------------------------------------------------------------------
 # Script variables
 # -----------------------------------------------------------------------------
-def script_variables(path):
-    """Plain numeric `set NAME VALUE` lines of a Magic Tcl script."""
+def script_variables(path, inline=False):
+    """Plain numeric `set NAME VALUE` lines of a Magic Tcl script, and with
+    ``inline`` also those after a semicolon on one line."""
     text = Path(path).read_text()
-    found = dict(re.findall(r"(?m)^set (\w+)\s+(-?[0-9.]+)\s*(?:;|$)", text))
+    pattern = r"(?m)(?:^|;)[ \t]*set (\w+)\s+(-?[0-9.]+)\s*(?=;|$)" if inline else r"(?m)^set (\w+)\s+(-?[0-9.]+)\s*(?:;|$)"
+    found = dict(re.findall(pattern, text))
     if not found:
         raise ValueError(f"{path}: no numeric set lines")
     return {name: float(value) for name, value in found.items()}
@@ -465,26 +471,6 @@ class PathNetwork(Network):
         for (x1, a), (x2, b) in zip(points, points[1:]):
             self.strip(a, b, layers[0], x2 - x1, width, what)
 
-    def voltages(self, feed):
-        if feed not in self.index:
-            raise ValueError(f"no feed node {feed}")
-        self.check_connected(feed)
-        size = len(self.index)
-        conductance = np.zeros((size, size))
-        for a, b, ohms in self.resistors:
-            i, j = self.index[a], self.index[b]
-            conductance[i, i] += 1 / ohms
-            conductance[j, j] += 1 / ohms
-            conductance[i, j] -= 1 / ohms
-            conductance[j, i] -= 1 / ohms
-        current = np.zeros(size)
-        for name, amps in self.sinks.items():
-            current[self.index[name]] -= amps
-        keep = [k for k in range(size) if k != self.index[feed]]
-        voltage = np.zeros(size)
-        voltage[keep] = np.linalg.solve(conductance[np.ix_(keep, keep)], current[keep])
-        return {name: voltage[k] for name, k in self.index.items()}
-
     def loads(self, feed):
         """(what, kind, size, amps) of every drawn piece, size in um2 of section or in cuts."""
         voltage = self.voltages(feed)
@@ -503,18 +489,9 @@ def zap_limit(kind, size):
 # -----------------------------------------------------------------------------
 # dicke_sw: each switch from its end's label to its fingers and back to vss
 # -----------------------------------------------------------------------------
-def script_sets(path):
-    """Every plain numeric `set NAME VALUE`, also after a semicolon on one line."""
-    text = Path(path).read_text()
-    found = dict(re.findall(r"(?m)(?:^|;)[ \t]*set (\w+)\s+(-?[0-9.]+)\s*(?=;|$)", text))
-    if not found:
-        raise ValueError(f"{path}: no numeric set lines")
-    return {name: float(value) for name, value in found.items()}
-
-
 def switch_geometry(path):
     """The floorplan of layout/dicke_sw.tcl, recomputed from its set lines."""
-    v = script_sets(path)
+    v = script_variables(path, inline=True)
     units, rows, gl, sd, wf, rp, tg, gx1, gy1, wv, wp, sl = need(
         v, "SW_UNITS", "SW_ROWS", "GL", "SD", "WF", "RP", "TG", "GX1", "GY1", "WV", "WP", "SL")
     units, rows = int(units), int(rows)
