@@ -45,6 +45,27 @@ let s11 = db((zin-50)/(zin+50))
 meas ac gain_db min gain_ant
 meas ac s11_db max s11
 
+* flatness over the band
+* Each meas is preset to a value it cannot return, because a failed meas
+* keeps the value it had.
+let gain_low = 1000
+let gain_high = -1000
+meas ac gain_low min gain_ant
+meas ac gain_high max gain_ant
+let power_gain = mag(2*(v(outp)-v(outn)))^2
+let points = length(power_gain)
+let area = integ(power_gain)
+let area_square = integ(power_gain^2)
+let band = real(frequency[points-1] - frequency[0])
+if gain_low < 999 and gain_high > -999 and area_square[points-1] > 0
+  let gain_tilt_db = gain_high - gain_low
+  let enbw_ratio = area[points-1]^2 / (band * area_square[points-1])
+  echo gain_tilt_db = $&gain_tilt_db
+  echo enbw_ratio = $&enbw_ratio
+else
+  echo ERROR the gain flatness measure failed
+end
+
 * reference state, antenna still driven
 let vhigh = @vdd[dc]
 alter vdk dc = $&vhigh

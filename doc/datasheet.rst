@@ -28,7 +28,7 @@ Quadrature Receivers for Atmospheric Sensing and Radiometry", section 2.2).
                          |        R_ct to the replica          |
                     lna_pair M1        --- 10 nH ---    lna_pair M2           Ls 0.8 nH each
                          |             mid-node coil           |
-                    lna_casc M3, gate from the replica  lna_casc M4           Ld 8 nH tanks
+                    lna_casc M3, gate from the replica  lna_casc M4           Ld 12 nH tanks, R_t
                          |                                      |
                     out_buf M5                           out_buf M6           sinks from ibias
                          |                                      |
@@ -457,9 +457,10 @@ In the reference state the reference end is a matched load at
 T_ref = (T_die + T_ant) 10^(imb/10) seen through the antenna-state input,
 where imb is a cubic in (code - 8) plus the mismatch offsets of the die
 times their sensitivities, and the pad's leak reaches the output through
-the reference-state transfer. The magnitude of each transfer is fitted
-first, then its sign and all-pass corners to the phase that the magnitude
-fit leaves over.
+the reference-state transfer. Each transfer is fitted in magnitude and
+phase together, as the resonance, sign and all-pass corners of least complex
+error among candidates that follow |H| within 5 percent and whose peak is
+at most twice the band's largest |H|.
 
 The parameters come from ``python -m ugaro.modelbench``, the model bench of
 ``signoff run`` at each corner, never from the whole macro. It simulates the
@@ -507,9 +508,7 @@ The complex error is the largest \|H_model / H_macro - 1\| of the antenna-state
 gain over the band, held to 0.06 by a row of the project's own; before the
 excess phase was fitted, the model sat 80 to 107 degrees off the transistors
 and read 1.4 to 1.6 (design review, finding 23). Every excess-phase fit is
-held to 0.1. The worst, printed as model.phase_fit_error, is that of the
-reference-state input, whose phase leads more with rising frequency than
-any all-pass section can follow. The reference-state gain is the largest
+held to 0.1, and the worst is printed as model.phase_fit_error. The reference-state gain is the largest
 in the band, with the antenna still driven. The model's noise temperature is
 one value over the band, the band average of the composed noise, so its
 noise figure is flat and reads 0.08 to 0.17 dB under the transistors' worst

@@ -371,3 +371,40 @@ model's bench supplies again at ibias. With the injector in the input block,
 that left out 0.45 mA and counted 0.1 mA twice. The current is now the sum
 of both blocks' benches less the reference current in each, 10.67 mA at tt,
 the same as the whole macro in the standby bench after en rises.
+
+1.31 A loaded Q of 4 on the 8 nH load coils
+-------------------------------------------
+
+The first cut of the flat gain kept the 8 nH load coils, centred their tanks
+with more MIM and put 1.12 kohm between o1 and o2 (560 ohm across each tank,
+a loaded Q of 4). The noise figure at ss_hot came to 6.00 to 6.17 dB against
+5.63 dB before, because the buffer's share of the output noise grows as the
+tank impedance falls. The tilt was 1.4 dB at tt at best and 2.0 to 2.6 dB at
+ss_hot and ff_cold, because the MIM's 11.5 percent cap corner moves the
+centre of a tank whose capacitance is mostly MIM. The fix is 12 nH coils
+with 40 fF per end, a 16.25 um tank MIM and 1.2 kohm of res_high_po (R_t)
+between o1 and o2. The tank keeps about the impedance that the Q 8 tank
+had, the MIM carries half of the tank capacitance, and R_t's own corner
+lowers the Q at ff_cold, where the tank sits high. On the extracted cells the
+tilt came to 1.06 to 1.61 dB and the noise figure at ss_hot to 5.80 dB
+(``signoff sim`` of the ac and noise benches at the four corners).
+
+1.32 Model fits of the flat gain
+--------------------------------
+
+The centred tank changed the amplifier's input admittance (at tt and
+1.5 GHz the input conductance rose from 11.7 to 15.4 mS), and the model
+bench stopped at every corner. The pad-to-secondary transfers were almost
+flat, so the fit of |H| followed their small ripples with a q of 1.0 to 1.2
+whose phase left 0.107 to 0.153 that no all-pass section follows, against
+the 0.1 held. At ss_hot the reference-state transfer fitted no resonance at
+all. ``ugaro.model.fit_transfer`` now fits magnitude and phase together. One
+candidate for each q from 0.02 to 30 takes the f0 and a that follow |H|
+best, the candidates are ranked by their complex error with all-pass
+corners on the grid, and the best four and the magnitude fit's own get
+refined corners. No candidate may peak above twice the largest |H| of the
+band, since the model also runs in transients. The excess-phase fits came to
+0.038 at most, the complex error to 0.017 to 0.026 and the gain error to
+0.03 to 0.07 dB (model bench, ``signoff sim`` at the four corners). On the
+block benches of the design before the change the same fit leaves 0.007 of
+phase at most, where the magnitude fit left 0.053 to 0.084.

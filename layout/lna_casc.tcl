@@ -1,13 +1,15 @@
 # =============================================================================
-# lna_casc.tcl    LNA cascodes, tank MIMs, gate-bias replica and R_ct
+# lna_casc.tcl    LNA cascodes, tanks, gate-bias replica and R_ct
 # =============================================================================
 # M3 (left) and M4 (right) are mirror images about x = 0, each a column of
 # gencells with shorted dummies at both ends and one dummy on the centre
-# line; CT1 and CT2 sit beside them, mirrored too. The replica is one row of
-# nf = 2 units, Mrep (R) and Mrc (C) in the order R C R R C R R C R, which
-# puts both on one centroid at their 6:3 ratio. Ccas, Cvb and the replica
-# sit in a row above the irep bus, and their bottom plates form one vss
-# sheet that also takes the returns of CT1 and CT2.
+# line; CT1 and CT2 sit beside them, mirrored too. R_t lies across the
+# centre line under the o buses, so the mirror maps it onto itself. The
+# replica is one row of nf = 2 units, Mrep (R) and Mrc (C) in the order
+# R C R R C R R C R, which puts both on one centroid at their 6:3 ratio.
+# Ccas, Cvb and the replica sit in a row above the irep bus, and their
+# bottom plates form one vss sheet that also takes the returns of CT1 and
+# CT2.
 
 # -----------------------------------------------------------------------------
 # Sizes to retune
@@ -15,7 +17,9 @@
 set wf       5.0     ;# finger width, um
 set nf_side  120     ;# fingers per cascode (M3 = M4 = nf_side fingers of wf x lf)
 set nrows    2       ;# rows; each gencell holds nf_side / nrows fingers
-set ct_w     18.0    ;# CT1, CT2 MIM side, um
+set ct_w     16.25   ;# CT1, CT2 MIM side, um
+set rt_w     2.85    ;# R_t width, um (res_high_po_2p85)
+set rt_l     9.3     ;# R_t length, um
 set cas_w    30.0    ;# Ccas unit and Cvb side, um
 set ncas     3       ;# Ccas units
 set rct_l    7.5     ;# R_ct length, um (res_high_po_1p41)
@@ -310,6 +314,38 @@ rect metal4 [expr {-$xin}] $yo1 [expr {$cc2 + $hr_ct}] $yo2
 rect metal4 [expr {$cc2 - $hr_ct}] [expr {$ytp_ct - 1.0}] [expr {$cc2 + $hr_ct}] $yo2
 port o1 metal4 [expr {$xa - 1.0}] $yo1 [expr {$xa + 1.0}] $yo2
 port o2 metal4 [expr {$xb - 1.0}] $yo1 [expr {$xb + 1.0}] $yo2
+
+# R_t from o1 to o2, turned to lie along the buses. Each head takes the o
+# line above it through via1 and via2, with no metal of its own to the bus.
+set yrt [expr {($yo1 + $yo2) / 2.0}]
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $rt_w]] Rt l $rt_l guard 0
+select cell Rt
+rotate 90
+select clear
+centre Rt 0.0 $yrt
+# The gencell's head met1 runs from 0.06 to 2.105 um in from each end of
+# the poly, over its whole width less 0.02 um at each side.
+set xh1 [expr {-$rt_l / 2.0 - 2.02}]
+set xh2 [expr {-$rt_l / 2.0 + 0.025}]
+set hit 0
+for {set n 0} {$n < $nlines} {incr n} {
+    if {[lindex $lpattern $n] ne "o"} { continue }
+    set xl [sn [expr {$xout + ($n + 0.5) * $lpitch}]]
+    set vx1 [expr {max($xl - $lw / 2.0, $xh1) + 0.1}]
+    set vx2 [expr {min($xl + $lw / 2.0, $xh2) - 0.1}]
+    if {$vx2 - $vx1 < 0.5} { continue }
+    foreach s {-1 1} {
+        set x1 [expr {$s * $vx1}]
+        set x2 [expr {$s * $vx2}]
+        foreach type {via1 via2} {
+            via $type [expr {min($x1,$x2)}] [expr {$yrt - $rt_w / 2.0 + 0.2}] [expr {max($x1,$x2)}] [expr {$yrt + $rt_w / 2.0 - 0.2}]
+        }
+    }
+    set hit 1
+    break
+}
+if {!$hit} { error "no o line crosses R_t's heads: move rt_l or the lines" }
 
 # d buses, fed at the middle of each cascode
 rect metal4 $xout $yd1 $xin $yd2

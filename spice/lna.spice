@@ -67,9 +67,12 @@ xls2   s2  vss vss  coil l=0.8n cterm=10f
 * the drain capacitance. It carries no DC, the two sides being at one level.
 xlmid  d1  d2  vss  coil l=10n cterm=25f
 
-* load tanks: 8 nH against the tank MIM, cascode drain and follower gate,
-* peaked above the band so that the gain rises over it; 25 fF per end
-xld1   vdd o1  vss  coil l=8n cterm=25f
-xld2   vdd o2  vss  coil l=8n cterm=25f
+* load tanks: 12 nH against the tank MIM, cascode drain and follower gate,
+* centred at 1.4 GHz and loaded to a Q near 3.3 by R_t in the cascode cell;
+* 40 fF per end for the larger spiral. At that Q, 12 nH gives about 350 ohm
+* per side where 8 nH would give 290, which holds down the buffer's share of
+* the noise, and it leaves less of the tank capacitance to the MIM corner.
+xld1   vdd o1  vss  coil l=12n cterm=40f
+xld2   vdd o2  vss  coil l=12n cterm=40f
 
 .ends lna

@@ -284,6 +284,21 @@ def tank_return(g):
     return plate + strip + sheet
 
 
+def tank_lead(g):
+    """o1 label along the bus, down the o line over R_t's head and through its via1 and via2."""
+    v = g.v
+    lw, hb, rt_l, rt_w = v["lw"], v["hb"], v["rt_l"], v["rt_w"]
+    xh1, xh2 = -rt_l / 2 - 2.02, -rt_l / 2 + 0.025          # the gencell's head met1
+    for x in g.lines("o"):
+        x1, x2 = max(x - lw / 2, xh1) + 0.1, min(x + lw / 2, xh2) - 0.1
+        if x2 - x1 >= 0.5:
+            break
+    else:
+        raise AssertionError("no o line crosses R_t's head")
+    return (SHEET["metal4"] * abs(x - g.xa) / hb + cut_ohms("via3", lw - 0.06, hb - 0.06)
+            + cut_ohms("via2", x2 - x1, rt_w - 0.4) + cut_ohms("via1", x2 - x1, rt_w - 0.4))
+
+
 def solved():
     g = Geometry(script())
     return {
@@ -295,6 +310,7 @@ def solved():
         "rrep_middle": replica_middle(g),
         "rrep_strap": replica_strap(g),
         "rtank_return": tank_return(g),
+        "rtank_lead": tank_lead(g),
     }
 
 
@@ -322,6 +338,7 @@ def test_devices_match_the_schematic():
     assert re.search(rf"name=Ccas W={v['cas_w']:g} L={v['cas_w']:g} MF={int(v['ncas'])} ", text)
     assert re.search(rf"name=Rct W=1.41 L={v['rct_l']:g} ", text)
     assert re.search(rf"name=Rrep W={v['rrep_w']:g} L={v['rrep_l']:g} ", text)
+    assert re.search(rf"name=Rt W={v['rt_w']:g} L={v['rt_l']:g} ", text)
 
 
 def test_wiring_file_holds_the_solved_values():

@@ -110,6 +110,73 @@ def test_excess_phase_refuses_a_leading_slope():
         model.fit_excess_phase(FREQ, residual)
 
 
+# -----------------------------------------------------------------------------
+# Joint fit of magnitude and phase
+# -----------------------------------------------------------------------------
+def read_transfer(name):
+    rows = np.loadtxt(CASES / name, comments="#")
+    return rows[:, 0], rows[:, 1] + 1j * rows[:, 2]
+
+
+def test_transfer_fit_known_answer():
+    transfer = -model.resonance(FREQ, 3.0, 1.45e9, 2.5) * model.allpass(FREQ, [2.0e9])
+    a, f0, q, sign, corners, magnitude_error, phase_error = model.fit_transfer(FREQ, transfer)
+    fitted = sign * model.allpass(FREQ, corners) * model.resonance(FREQ, a, f0, q)
+    assert sign == -1.0
+    assert model.complex_error(fitted, transfer) < 0.005
+    assert magnitude_error < 1e-6
+    assert phase_error < 0.005
+
+
+def test_transfer_fit_follows_a_phase_that_the_magnitude_fit_misses():
+    # the centred tank's input transfer: |H| alone picks q 1.2, whose phase
+    # leaves 0.11 that no all-pass section follows
+    freq, transfer = read_transfer("input_transfer_tt.txt")
+    a, f0, q = model.fit_resonance(freq, np.abs(transfer))
+    with pytest.raises(ValueError):
+        model.fit_excess_phase(freq, transfer / model.resonance(freq, a, f0, q), tolerance=0.1)
+    a, f0, q, sign, corners, magnitude_error, phase_error = model.fit_transfer(freq, transfer, phase_tolerance=0.1)
+    fitted = sign * model.allpass(freq, corners) * model.resonance(freq, a, f0, q)
+    assert model.complex_error(fitted, transfer) < 0.02
+    assert phase_error < 0.02
+    assert magnitude_error < 0.02
+    assert a <= 2 * np.max(np.abs(transfer))
+
+
+def test_transfer_fit_same_in_either_order():
+    freq, transfer = read_transfer("input_transfer_tt.txt")
+    forward = model.fit_transfer(freq, transfer, phase_tolerance=0.1)
+    backward = model.fit_transfer(freq[::-1], transfer[::-1], phase_tolerance=0.1)
+    assert forward[:4] == pytest.approx(backward[:4], rel=1e-6)
+
+
+def test_transfer_fit_refuses_a_dip():
+    dip = 1.0 / model.resonance(FREQ, 1.0, 1.4e9, 10.0)
+    with pytest.raises(ValueError):
+        model.fit_transfer(FREQ, dip)
+
+
+def test_transfer_fit_refuses_a_leading_phase():
+    with pytest.raises(ValueError):
+        model.fit_transfer(FREQ, np.exp(1j * np.linspace(-1.0, 1.0, 21)))
+
+
+def test_transfer_fit_refuses_a_peak_far_outside_the_band():
+    # a response that only a resonance peaking far above the points follows
+    steep = model.resonance(FREQ, 40.0, 2.2e9, 6.0)
+    with pytest.raises(ValueError):
+        model.fit_transfer(FREQ, steep)
+    a, f0, q = model.fit_transfer(FREQ, steep, peak=10.0)[:3]
+    assert (a, f0, q) == pytest.approx((40.0, 2.2e9, 6.0), rel=1e-6)
+
+
+@pytest.mark.parametrize("transfer", [np.full(21, np.nan + 0j), np.zeros(21, dtype=complex),
+                                      np.ones(3, dtype=complex)])
+def test_transfer_fit_refuses_bad_input(transfer):
+    with pytest.raises(ValueError):
+        model.fit_transfer(FREQ[:len(transfer)], transfer)
+
+
 def test_allpass_keeps_the_magnitude():
     assert np.allclose(np.abs(model.allpass(FREQ, [1e9, 2e9])), 1.0)
 

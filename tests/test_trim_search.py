@@ -38,8 +38,9 @@ def test_trimmed_imbalance(results, corner):
     assert results[corner]["imbalance_db"] <= 0.1
 
 
-@pytest.mark.xfail(reason="listed miss: the slope is 0.008 to 0.017 dB per code, under the 0.03 budget, "
-                          "because code 8 may carry no more capacitance than the drawn pad end", strict=False)
+@pytest.mark.xfail(reason="listed miss: the slope is 0.007 to 0.010 dB per code, under the 0.03 budget, "
+                          "because a flat gain leaves a capacitance step little first-order effect and "
+                          "code 8 may carry no more capacitance than the drawn pad end", strict=False)
 @pytest.mark.parametrize("corner", CORNERS, ids=IDS)
 def test_slope_within_budget(results, corner):
     assert SLOPE_RANGE[0] <= abs(results[corner]["slope_db"]) <= SLOPE_RANGE[1]

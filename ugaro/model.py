@@ -100,7 +100,7 @@ def allpass(freq, corners):
 NO_SECTION_HZ = 1e18
 
 
-def fit_excess_phase(freq, residual, sections=2, steps=121, tolerance=0.03):
+def fit_excess_phase(freq, residual, sections=2, steps=121, tolerance=0.03, refine=True):
     """Sign and all-pass corners that follow the phase of ``residual``.
 
     ``residual`` is a transfer divided by its magnitude fit, so its modulus
@@ -111,7 +111,8 @@ def fit_excess_phase(freq, residual, sections=2, steps=121, tolerance=0.03):
     sections within twice the best error are kept, and an unused section
     gets NO_SECTION_HZ. Returns (sign, corners, error), the
     error being max |sign A(f) - residual / |residual||, which fails above
-    ``tolerance``.
+    ``tolerance``. With ``refine`` false the corners stay on the grid, which
+    is enough to rank candidates and takes a fraction of the time.
     """
     freq = _real("freq", freq)
     residual = _complex("residual", residual)
@@ -127,9 +128,11 @@ def fit_excess_phase(freq, residual, sections=2, steps=121, tolerance=0.03):
         if count not in found or error < found[count][0]:
             found[count] = (float(error), sign, corners)
 
-    def refine(sign, corners):
+    def refined(sign, corners):
         # coordinate search on each corner about the grid point, finer each round
         corners = list(corners)
+        if not refine:
+            return float(np.max(np.abs(sign * allpass(freq, corners) - target))), sorted(corners)
         span = grid[1] / grid[0]
         for _ in range(6):
             for index in range(len(corners)):
@@ -144,13 +147,13 @@ def fit_excess_phase(freq, residual, sections=2, steps=121, tolerance=0.03):
         keep(0, np.max(np.abs(sign - target)), sign, [])
         if sections >= 1:
             errors = np.max(np.abs(sign * section - target[None, :]), axis=1)
-            error, corners = refine(sign, [grid[int(np.argmin(errors))]])
+            error, corners = refined(sign, [grid[int(np.argmin(errors))]])
             keep(1, error, sign, corners)
         if sections >= 2:
             pairs = section[:, None, :] * section[None, :, :]
             errors = np.max(np.abs(sign * pairs - target[None, None, :]), axis=2)
             i, j = np.unravel_index(int(np.argmin(errors)), errors.shape)
-            error, corners = refine(sign, [grid[i], grid[j]])
+            error, corners = refined(sign, [grid[i], grid[j]])
             keep(2, error, sign, corners)
     # the fewest sections within twice the best error, or within 0.005
     least = min(error for error, _, _ in found.values())
@@ -160,6 +163,86 @@ def fit_excess_phase(freq, residual, sections=2, steps=121, tolerance=0.03):
         raise ValueError(f"no sign and {sections} all-pass sections follow the phase within {tolerance}")
     corners = list(corners) + [NO_SECTION_HZ] * (sections - len(corners))
     return sign, corners, float(error)
+
+
+Q_GRID = np.logspace(math.log10(0.02), math.log10(30.0), 49)
+
+
+def _magnitude_candidates(freq, magnitude, q_values, f0_steps=241):
+    """For each q, the f0 on a log grid and the a of least max relative error of |H|."""
+    scale = float(np.mean(freq))
+    f0 = scale * np.logspace(math.log10(0.05), math.log10(20.0), f0_steps)
+    u = freq[None, :] / f0[:, None] - f0[:, None] / freq[None, :]
+    candidates = []
+    for q in q_values:
+        # the a that each point asks for; the best a lies between the extremes
+        needed = magnitude[None, :] * np.sqrt(1.0 + (q * u) ** 2)
+        high, low = needed.max(axis=1), needed.min(axis=1)
+        errors = (high - low) / (high + low)
+        best = int(np.argmin(errors))
+        a = 2.0 / (1.0 / high[best] + 1.0 / low[best])
+        candidates.append((float(errors[best]), a, float(f0[best]), float(q)))
+    return candidates
+
+
+def fit_transfer(freq, transfer, tolerance=0.05, phase_tolerance=0.03, sections=2, shortlist=4, peak=2.0):
+    """Resonance, sign and all-pass corners of a complex transfer.
+
+    A fit of |H| alone ties the resonance's phase to small ripples of an
+    almost flat magnitude, and can leave an excess phase that no all-pass
+    section follows. The fit of fit_resonance therefore competes with one
+    candidate for each q on a log grid from 0.02 to 30, with the f0 and a
+    that follow |H| best. Candidates within ``tolerance`` of |H| are ranked
+    by their complex error max |s a A(f) / (1 + j q (f/f0 - f0/f)) / H - 1|
+    with grid corners, the best few and the magnitude fit's own get refined
+    corners, and the one of least complex error whose phase fit is within
+    ``phase_tolerance`` is kept. Returns (a, f0, q, sign, corners,
+    magnitude_error, phase_error).
+
+    The model runs in transients too, where a resonance outside the band
+    rings, so no candidate may peak above ``peak`` times the largest |H| of
+    the points.
+    """
+    freq = _real("freq", freq)
+    transfer = _complex("transfer", transfer)
+    _lengths(freq=freq, transfer=transfer)
+    magnitude = measure._positive("transfer magnitude", np.abs(transfer))
+    if len(freq) < 4:
+        raise ValueError("a transfer fit needs at least four points")
+    if np.any(freq <= 0):
+        raise ValueError("freq holds zero or negative frequencies")
+
+    ceiling = peak * float(np.max(magnitude))
+    candidates = [candidate for candidate in _magnitude_candidates(freq, magnitude, Q_GRID)
+                  if candidate[0] <= tolerance and candidate[1] <= ceiling]
+    own = None
+    try:
+        a, f0, q = fit_resonance(freq, magnitude, tolerance)
+        if a <= ceiling:
+            own = (float(np.max(np.abs(np.abs(resonance(freq, a, f0, q)) / magnitude - 1.0))), a, f0, q)
+            candidates.append(own)
+    except ValueError:
+        pass
+    if not candidates:
+        raise ValueError(f"|H| over {freq[0]:g} to {freq[-1]:g} Hz fits no resonance within {tolerance:.0%} "
+                         f"that peaks under {peak:g} times its largest value")
+
+    def judged(candidate, refine):
+        magnitude_error, a, f0, q = candidate
+        fitted = resonance(freq, a, f0, q)
+        sign, corners, phase_error = fit_excess_phase(freq, transfer / fitted, sections, tolerance=math.inf,
+                                                      refine=refine)
+        error = float(np.max(np.abs(sign * allpass(freq, corners) * fitted / transfer - 1.0)))
+        return error, phase_error, (a, f0, q, sign, corners, magnitude_error, phase_error)
+
+    ranked = sorted(candidates, key=lambda candidate: judged(candidate, False)[0])
+    finalists = ranked[:shortlist] + ([own] if own is not None and own not in ranked[:shortlist] else [])
+    results = [judged(candidate, True) for candidate in finalists]
+    passing = [(error, fit) for error, phase_error, fit in results if phase_error <= phase_tolerance]
+    if not passing:
+        raise ValueError(f"no resonance, sign and {sections} all-pass sections follow the phase "
+                         f"within {phase_tolerance}")
+    return min(passing, key=lambda item: item[0])[1]
 
 
 def complex_error(model_transfer, macro_transfer):

@@ -474,10 +474,9 @@ def parameters(inputs, amp, phase, kelvin):
     phase_fit = []
 
     def resonance(transfer, short):
-        a, f0, q = model.fit_resonance(freq, np.abs(transfer))
+        a, f0, q, sign, corners, _, error = model.fit_transfer(freq, transfer, phase_tolerance=PHASE_TOLERANCE)
         fitted = model.resonance(freq, a, f0, q)
         fit_db.append(float(np.max(np.abs(20 * np.log10(np.abs(fitted / transfer))))))
-        sign, corners, error = model.fit_excess_phase(freq, transfer / fitted, tolerance=PHASE_TOLERANCE)
         phase_fit.append(error)
         values.update({f"s_{short}": sign, f"fa1_{short}": corners[0], f"fa2_{short}": corners[1]})
         return a, f0, q

@@ -29,16 +29,24 @@ C {lab_pin.sym} 580 -300 0 0 {name=l6 lab=irep}
 C {lab_pin.sym} 620 -270 0 1 {name=l7 lab=d2}
 C {lab_pin.sym} 620 -300 0 1 {name=l8 lab=vss}
 T {Same as M3} 560 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=CT1 W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=CT1 W=16.25 L=16.25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 -330 0 0 {name=l9 lab=o1}
 C {lab_pin.sym} 1000 -270 0 0 {name=l10 lab=vss}
-T {18 x 18 um, 0.66 pF. Puts the tank peak
-above the band, so the gain rises over it and
-the trim keeps a first-order slope.} 960 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=CT2 W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {16.25 x 16.25 um, 0.54 pF. With the 12 nH
+coil and the cascode, follower and coil
+capacitance it centres the tank at 1.4 GHz.} 960 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=CT2 W=16.25 L=16.25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1500 -330 0 0 {name=l11 lab=o2}
 C {lab_pin.sym} 1500 -270 0 0 {name=l12 lab=vss}
 T {Same as CT1} 1460 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 -300 0 0 {name=Rt W=2.85 L=9.3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 -330 0 0 {name=l30 lab=o1}
+C {lab_pin.sym} 1800 -270 0 0 {name=l31 lab=o2}
+C {lab_pin.sym} 1780 -300 0 0 {name=l32 lab=vss}
+T {2.85 x 9.3 um, about 1.2 kohm from o1
+to o2, so 600 ohm across each tank and a
+loaded Q near 3.3. Across the pair of tanks
+it carries no DC.} 1760 -240 0 0 0.2 0.2 {}
 T {Replica bias} 0 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=Mrep L=0.15 W=10 nf=2 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l13 lab=vbias}

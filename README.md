@@ -14,7 +14,7 @@ Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer rec
                          |        R_ct to the bias replica      |
                     lna_pair M1 (drawn)  --- 10 nH coil ---  M2 (drawn)       Ls 0.8 nH each
                          |                                      |
-                    lna_casc M3 (drawn), gate from the replica M4            Ld 8 nH tanks
+                    lna_casc M3 (drawn), gate from the replica M4            Ld 12 nH tanks, R_t
                          |                                      |
                     out_buf M5 (drawn)                   out_buf M6           sinks from ibias
                          |                                      |
