@@ -10,13 +10,14 @@ PYTHON   ?= python3
 CORNER   ?= tt
 TEMP     ?= 27
 VDD      ?= 1.8
+RESCAP   ?= typical
 
 DRAWN    := esd_pad dicke_sw ref_trim lna_pair lna_casc out_buf
 CELLS    := $(DRAWN) mode_ctl noise_inj
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIMDIR   := build/sim/$(CORNER)_$(TEMP)C_$(VDD)V
-TRIMDIR  := build/trimbench/$(CORNER)_$(TEMP)C_$(VDD)V
+TRIMDIR  := build/trimbench/$(CORNER)_$(TEMP)C_$(VDD)V$(if $(filter-out typical,$(RESCAP)),_$(RESCAP)rc)
 KITLIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 SPINIT   := $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -117,10 +118,25 @@ trim:
 # the drawn cells from their merged extractions, as signoff simulates them
 UNDRAWN  := $(filter-out $(DRAWN:%=build/xschem/%.spice),$(NETLISTS))
 
+# RESCAP=high or low puts the kit's resistor and capacitor corner under the
+# process section, as the sign-off corners ss_hot, ss_cold (high) and ff_cold
+# (low) have it; the kit's own sections carry typical resistors and capacitors.
+KITDIR   := $$PDK_ROOT/sky130A/libs.tech/combined
+KITFILES  = continuous/parameters_fet_$(CORNER) continuous/parameters_res_$(RESCAP) \
+            continuous/parameters_cap_$(RESCAP) $(addprefix continuous/models_,global fet bjt diodes resistors capacitors) \
+            corners/$(CORNER) corners/$(CORNER)/specialized_cells rescap/res_$(RESCAP)__cap_$(RESCAP) \
+            rescap/res_$(RESCAP)__cap_$(RESCAP)__lin
+
 trimbench: $(NETLISTS) $(MERGED)
 	@mkdir -p $(TRIMDIR)
 	@{ cat $(SPINIT); echo 'set num_threads=1'; } > $(TRIMDIR)/.spiceinit
-	@printf '.lib %s %s\n.temp %s\n.param vdd=%s\n' "$(KITLIB)" $(CORNER) $(TEMP) $(VDD) > $(TRIMDIR)/header.spice
+	@case "$(RESCAP)" in \
+	    typical) printf '.lib %s %s\n' "$(KITLIB)" $(CORNER);; \
+	    high|low) printf '.param %s\n' MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1; \
+	        for file in $(KITFILES); do printf '.include %s/%s.spice\n' "$(KITDIR)" $$file; done;; \
+	    *) echo "RESCAP is typical, high or low" >&2; exit 2;; \
+	esac > $(TRIMDIR)/header.spice
+	@printf '.temp %s\n.param vdd=%s\n' $(TEMP) $(VDD) >> $(TRIMDIR)/header.spice
 	@cat $(UNDRAWN) $(MERGED) > $(TRIMDIR)/cells.spice
 	@$(PYTHON) -m ugaro.trimbench --header $(TRIMDIR)/header.spice --netlist $(TRIMDIR)/cells.spice \
 	    --dir $(TRIMDIR) --vdd $(VDD) --temp $(TEMP) --corner $(CORNER)

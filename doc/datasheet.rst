@@ -7,8 +7,8 @@ Ugaro Dicke-switched L-band input macro, SKY130
 
 Ugaro is the input of an L-band Dicke radiometer for 1.3 to 1.5 GHz. A 1:1
 balun serves as the Dicke switch and as the input match of a cascode
-differential LNA. The pad drives one end of the primary and a 50 ohm
-res_high_po termination drives the other. A shunt nfet grounds the reference
+differential LNA. The pad drives one end of the primary and a 64.6 ohm
+res_high_po termination with a 4-bit conductance trim drives the other. A shunt nfet grounds the reference
 end in the antenna state and the pad end in the reference state, so the LNA
 sees the antenna in one state and the reference, with the opposite sign, in
 the other. Because the secondary drives a differential pair, both states see
@@ -20,8 +20,9 @@ Quadrature Receivers for Atmospheric Sensing and Radiometry", section 2.2).
   pad o--+------------+-- P1 ====== balun 4 nH, k 0.8 ====== P2 --+-------------+
          |            |                                         |             |
       esd_pad      dicke_sw                               dicke_sw          ref_trim
-      D_up, D_dn   M_ant 880 um, C_ant 0.70 pF            M_ref 880 um      R_ref 50 ohm, C_base,
-      RC clamp                                                              4-bit trim, 80 fF unit
+      D_up, D_dn   M_ant 880 um, C_ant 0.70 pF            M_ref 880 um      R_ref 64.6 ohm, C_base,
+      RC clamp                                                              4-bit trim, 143 fF and
+                                                                            670 ohm a unit
                                                                             noise_inj: hot-state noise
                                                                             through a 0.65 pF MIM
                         S1 ====== secondary, centre tap ====== S2
@@ -36,8 +37,10 @@ Quadrature Receivers for Atmospheric Sensing and Radiometry", section 2.2).
 
 The pad end carries the pad, the ESD diodes, the off switch and a fixed MIM
 (C_ant), which tunes the input match. The reference end carries the
-termination, a small fixed MIM (C_base) and a 4-bit binary MIM trim. The code
-is found once at the tester, at 1.80 V and 27 C, and then held. The pair
+termination, a small fixed MIM (C_base) and a 4-bit binary trim whose units
+are each a MIM in series with a res_high_po resistor and an nfet switch, so
+that each code adds conductance at p2. The code is found once at the tester,
+at 1.80 V and 27 C, and then held. The pair
 current is set by a stacked replica of the pair and its cascode, which also
 biases the cascode gates, so the pair drains sit at the replica's drain
 voltage at every corner.
@@ -97,7 +100,7 @@ trim code                      held after test    ``make trim``
 A faster supply ramp looks like a zap to the RC-triggered rail clamp, which
 then conducts (section 8). The integrator must ignore the output for the
 blanking time after each Dicke edge, because the output settles to 0.1
-percent of the antenna-state tone within 13.2 ns at tt, 15.0 ns at ss_hot,
+percent of the antenna-state tone within 13.6 ns at tt, 15.0 ns at ss_hot,
 14.6 ns at ss_cold and 12.9 ns at ff_cold (tran.settle_ns of
 ``signoff run``, extracted).
 
@@ -119,19 +122,19 @@ Figure                       Limit    tt      ss_hot  ss_cold ff_cold Margin Uni
 Noise figure, worst in band  <= 6.5   4.56    5.63    4.38    3.92    0.87   dB     extracted
 Gain, worst in band          >= 10    19.9    20.0    20.9    20.0    9.9    dB     extracted
 S11, worst in band           <= -8    -10.52  -9.96   -10.55  -10.47  1.96   dB     extracted
-Imbalance after trim         <= 0.1   0.003   0.010   0.012   0.042   0.058  dB     extracted
-K, antenna state             >= 1     41      62      54      31      30            extracted
-K, reference state           >= 1     3500    4100    4300    3400    3400          extracted
+Imbalance after trim         <= 0.1   0.009   0.011   0.011   0.009   0.089  dB     extracted
+K, antenna state             >= 1     41      61      53      31      30            extracted
+K, reference state           >= 1     3500    4400    4500    3200    3200          extracted
 Pad peak at +1 A             <= 4.0   2.95    2.91    3.15    2.87    0.85   V      extracted
 Power                        <= 22    19.5                            2.5    mW     extracted
 Tone gain, antenna state     >= 10    22.2                            12.2   dB     extracted
-Tone contrast                >= 10    30.2    28.1    29.6    32.5    18.1   dB     extracted
+Tone contrast                >= 10    30.1    28.3    29.7    32.3    18.3   dB     extracted
 Model gain against           <= 0.5   0.12    0.16    0.13    0.11    0.34   dB     model and
 transistors                                                                         extracted
 Model complex error          <= 0.06  0.026   0.030   0.032   0.037   0.023         model and
                                                                                     extracted
 Noise figure (stretch)       <= 5.0   4.56                            0.44   dB     extracted
-Isolation (stretch)          >= 25    29.9    27.8    29.3    32.2    2.8    dB     extracted
+Isolation (stretch)          >= 25    29.9    28.0    29.5    32.0    3.0    dB     extracted
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
 
 The tone gain and the power are held at tt only, as the specification gives
@@ -181,6 +184,68 @@ figure comes from .noise only.
 6. Trim
 =======
 
+6.1 Trim units
+--------------
+
+The trim acts on the conductance at p2. Each of its 15 units is a MIM C_k in
+series with a res_high_po resistor R_k and an nfet switch, and bit k holds
+2^k units. At theta = omega C_k R_k = 1 (1.4 GHz, 1.80 V, 27 C) a unit adds
+omega C_k / 2 of conductance, the most that a series R-C branch can give,
+and that conductance is stationary in R_k, so the resistor and switch
+corners move a held code's conductance by a few percent at most. The loss
+sits in the resistor, because the kit's on-switch makes only 0.79 to 0.85 of
+its channel's thermal noise. R_ref is drawn at 64.6 ohm, above the source's
+50 ohm, so that the null lies inside the codes at both resistor corners, and
+C_base (4 x 4 um) puts the reference end at 0.84 pF at code 7, which the
+former capacitive trim carried at its null. The table below gives each bit
+at tt, from the refload bench of ``signoff run`` on the extracted cell.
+
+====== ====== ========== ========== ======== ====== ============ ============
+Bit    Units  C_k        R_k        Switch   Theta  Conductance  Susceptance
+              (fF each)  (ohm each) (um)            step (mS)    step (mS)
+====== ====== ========== ========== ======== ====== ============ ============
+trim0  1      142.8      647        20       0.99   0.620        0.511
+trim1  2      142.8      647        40       1.00   1.235        1.015
+trim2  4      142.8      670        80       1.01   2.483        2.039
+trim3  8      142.8      670        160      1.00   4.925        4.084
+====== ====== ========== ========== ======== ====== ============ ============
+
+C_k and R_k are the kit's model values (8.3 x 8.3 um, and 2.85 um wide
+resistors of 4.42 and 4.62 um); Magic adds 6.7 fF of overlap to each MIM
+(section 10). Theta is fitted to the step's conductance at 1.35 and 1.45
+GHz, and it is 1 where that conductance peaks, which with the unit's wiring
+is where the element values give 0.86 to 0.89. The bits of one-unit pieces have the
+shorter resistor because their wires add more capacitance to each unit
+(design notes, 1.33). The switch reads 38 ohm at tt and 50 ohm at ss_hot,
+0.04 to 0.06 of the fitted series resistance. Over the corners theta runs
+from 0.73 (ff_cold) to 1.35 (ss_hot) and the LSB's conductance from 0.51 to
+0.69 mS, of which the capacitor's corner alone is 11.5 percent.
+
+6.2 Reference end as a matched load
+-----------------------------------
+
+The reference end must be a matched load at the die temperature. The table
+below gives the largest deviation of its noise at p2 from 4kT Re Z over 1.3
+to 1.5 GHz, from the refload bench of ``signoff run`` on the extracted cell
+with its p2 wiring (the reference_noise row, at most 1 percent).
+
+================ ========== ========== ==========
+Corner           Code 0     Code 8     Code 15
+                 (percent)  (percent)  (percent)
+================ ========== ========== ==========
+tt               0.05       0.32       0.46
+ss_hot           0.01       0.33       0.50
+ss_cold          0.07       0.36       0.51
+ff_cold          0.10       0.35       0.51
+================ ========== ========== ==========
+
+The deviation comes from the on switches, which read cold. The former
+capacitive units, whose loss was in the switch channel, read 0.58 to 1.21
+percent cold at code 15 on the same bench.
+
+6.3 Production trim
+-------------------
+
 The tester measures the output noise power in both states, with a matched
 load on the pad, at all 16 codes, and writes ``code,antenna_dbm,reference_dbm``.
 ``make trim DATA=tester.csv`` picks the code of least imbalance, the lower
@@ -188,29 +253,38 @@ code on a tie, comparing the values as written in decimal, and prints the
 code and the signed imbalance. The table below gives the trim over 20
 mismatch samples at each corner, from the trim runs of ``signoff run`` with
 the six cells extracted, with the code found at 1.80 V and 27 C and then
-held.
+held. The null code is where the imbalance crosses zero at the corner's own
+supply and temperature.
 
-================ ============ ============ ========== ============ =============
-Corner           Untrimmed    Trimmed      Code       Slope        Zero crossing
-                 (dB)         worst (dB)   picked     (dB/code)    (code)
-================ ============ ============ ========== ============ =============
-tt               0.000-0.003  0.003        8          -0.013       7.9 to 8.2
-ss_hot           0.023-0.030  0.010        9, 10      -0.016       9.4 to 9.7
-ss_cold          0.021-0.031  0.012        9, 10      -0.017       9.2 to 9.7
-ff_cold          0.077-0.091  0.042        0          -0.008       below code 0
-================ ============ ============ ========== ============ =============
+================ ============ ============ ========== ============== ===========
+Corner           Untrimmed    Trimmed      Code       Slope          Null
+                 (dB)         worst (dB)   picked     (dB/code)      (code)
+================ ============ ============ ========== ============== ===========
+tt               0.010-0.016  0.009        7          -0.018..-0.019 7.3 to 7.5
+ss_hot           0.038-0.041  0.011        10         -0.014..-0.016 10.5 to 10.8
+ss_cold          0.026-0.033  0.011        10         -0.017..-0.019 9.4 to 9.9
+ff_cold          0.083-0.096  0.009        4          -0.020..-0.021 3.6 to 4.0
+================ ============ ============ ========== ============== ===========
 
-The imbalance falls monotonically with the code at every corner and sample.
-The slope is below the 0.03 dB per code that the plan budgeted, because the
-drawn switches leave the pad end room for only 0.70 pF of C_ant, and code 8
-may carry no more capacitance than the pad end. At ff_cold, with the low
-resistor and capacitor corners, the imbalance stays negative at every code
-at the corner's own supply and temperature, so its null lies below code 0.
-The injector's capacitance and conductance at p2 (section 12) moved the
-tester's pick there from codes 1 to 3 to code 0, the end of the range, which
-leaves 0.042 dB, within the 0.1 dB row. On the kit's process sections with typical resistors and
-capacitors the null at ff, 0 C lies between codes 2 and 13, which
-tests/test_trim_search.py holds.
+The imbalance falls monotonically with the code at every corner and sample,
+and the trim_null and imbalance_residual rows hold the null between codes 2
+and 13 and the trimmed imbalance to 0.03 dB over the same samples. The
+resistor and capacitor corners move the null by about 3.5 codes either way;
+with typical resistors and capacitors it lies between codes 7.0 and 7.8 at
+every process section (tests/test_trim_search.py). Between the tester
+condition and the corner the null moves by up to 0.9 codes (up at ss_hot,
+down at ff_cold), which with the rounding to a code sets the trimmed
+imbalance.
+
+These figures are on the present macro, whose load tanks are peaked above
+the band (design notes, 1.3), so its gain rises by 5 to 6 dB over the band
+and each code's susceptance moves the imbalance through that tilt. The
+imbalance moves by 0.0147, 0.0120, 0.0144 and 0.0211 dB per mS of
+conductance at p2 at tt, ss_hot, ss_cold and ff_cold, and by 0.0196, 0.0186,
+0.0193 and 0.0174 dB per mS of susceptance (near code 7, on the extracted
+macro), so the susceptance gives about half of each code's slope. The slope
+is below the 0.03 dB per code of the slope budget, which stays a listed
+miss, because 0.03 dB per code would need about 1.3 mS a code.
 
 The yield below comes from the model bench of ``signoff run`` (model): 200
 dice of mismatch offsets, drawn with a fixed seed from the kit's mismatch
@@ -222,36 +296,38 @@ by the model at the corner with the code held.
 Corner           Within 0.1 dB Worst trimmed  Code picked  Untrimmed, code
                  (of 200)      (dB)                        8, no mismatch
 ================ ============= ============== ============ ================
-tt               200           0.0036         8            0.0004
-ss_hot           200           0.0092         9, 10        0.026
-ss_cold          200           0.012          9, 10        0.025
-ff_cold          200           0.037          0            -0.083
+tt               200           0.0096         7, 8         -0.011
+ss_hot           200           0.012          10           0.039
+ss_cold          200           0.0062         10           0.030
+ff_cold          200           0.022          4, 5         -0.087
 ================ ============= ============== ============ ================
 
 The dice vary every device that differs between the two states: the trim
 units, C_base, C_ant, the R_ref legs and the two switches. Their
 coefficients are those of the files that the simulator reads (the kit's
-combined models): 0.47 percent um for the MIM, which gives a trim unit a
-sigma of 0.060 fF, C_base 0.039 fF and C_ant 0.18 fF; 2.06 percent um for
-the res_high_po body and 6.3 percent um for its head, 0.43 percent for the
-four legs in parallel; and 3.36 mV um for the nfet_01v8 threshold, which
-over 880 um is 0.29 mV, taken as an R_on spread over an overdrive of vdd
-less 0.5 V on the 1.7 ohm of the switch row. The table below compares the
-spread of the untrimmed imbalance (code 8) at the corner's supply and
-temperature over the dice with that over the 20 transistor samples of the
-trim runs.
+combined models): 0.47 percent um for the MIM, which gives a unit's MIM a
+sigma of 0.079 fF, C_base 0.039 fF and C_ant 0.18 fF; 2.06 percent um for
+the res_high_po body and 6.3 percent um for its head, which gives a unit's
+resistor 0.77 percent and the four R_ref legs in parallel 0.35 percent; and
+3.36 mV um for the nfet_01v8 threshold, which over 880 um is 0.29 mV, taken
+as an R_on spread over an overdrive of vdd less 0.5 V on the 1.7 ohm of the
+switch row. At theta = 1 a unit's resistor error moves only its
+susceptance, by -C_k / 2 per relative error, so the model varies each unit
+as 0.57 fF of capacitance. The table below compares the spread of the
+untrimmed imbalance (code 8) at the corner's supply and temperature over
+the dice with that over the 20 transistor samples of the trim runs.
 
 ================ =============== =================
 Corner           Model, 200 dice Transistors, 20
                  (dB, sigma)     samples (dB, sigma)
 ================ =============== =================
-tt               0.0013          0.0011
-ss_hot           0.0009          0.0020
-ss_cold          0.0011          0.0024
-ff_cold          0.0019          0.0039
+tt               0.0008          0.0015
+ss_hot           0.0007          0.0008
+ss_cold          0.0008          0.0017
+ff_cold          0.0011          0.0034
 ================ =============== =================
 
-The model's spread is 0.45 to 1.2 times the transistors'. The kit varies
+The model's spread is 0.33 to 0.87 times the transistors'. The kit varies
 every device of the macro in the samples, among them the trim switches and
 bit buffers, whose mismatch the dice leave out; a sigma from 20 samples is
 itself known to about 16 percent.
@@ -344,9 +420,9 @@ two digits, rounded down.
 Corner           K, ant   Delta     mu, ant  K, ref   Delta     mu, ref
 ================ ======== ========= ======== ======== ========= ========
 tt               41       0.64      1.52     3500     0.63      1.52
-ss_hot           62       0.67      1.46     4100     0.65      1.46
-ss_cold          54       0.65      1.52     4300     0.63      1.52
-ff_cold          31       0.59      1.65     3400     0.58      1.65
+ss_hot           61       0.67      1.46     4400     0.65      1.46
+ss_cold          53       0.65      1.52     4500     0.63      1.52
+ff_cold          31       0.59      1.65     3200     0.58      1.65
 ================ ======== ========= ======== ======== ========= ========
 
 K above 1 with a Delta of magnitude below 1, and mu above 1, each show unconditional
@@ -370,8 +446,9 @@ esd_pad    14981        diode units in two columns inside  pad-node capacitance 
                         clamp, drivers and trigger
 dicke_sw   5136         M_ant and M_ref interleaved in     R_on at most 1.7 ohm      1.49 ohm,
                         A B B A / B A A B rows                                       ss_hot
-ref_trim   9304         C_base and 15 units common-        DNL at most 0.5 LSB,      0.13 LSB,
-                        centroid in a ring of 20 dummies   20 samples                ss_hot
+ref_trim   14319        C_base and 15 units common-        DNL at most 0.5 LSB,      0.33 LSB,
+                        centroid in a ring of 20 dummies,  20 samples                ss_hot
+                        unit resistors in two rows
 lna_pair   13292        cross-coupled quad, dummy fingers  fT at least 1.8 GHz       1.84 GHz,
                         at both ends of every row                                    ss_hot
 lna_casc   9447         halves mirrored about the centre,  halves' admittances       3e-5 %,
@@ -384,11 +461,12 @@ out_buf    1121         followers and sinks mirrored,      gain into 0.3 pF at  
 
 The switch's R_on includes the wiring resistance of spice/wiring.spice, and
 dicke_sw has a vdd-tied n-well strip between its drivers and the array. The
-trim array's LSB is 73 fF at tt on the extracted cell, with 0.24 pF at code
-0 and 1.34 pF at code 15, and the termination reads 49.4 ohm in parallel
-with its drawn feed and return (0.34 ohm by the nodal solve of
-``python -m ugaro.wiring``), from the trimcell bench of
-``signoff run signoff/ref_trim.toml``. The pair's fT includes the
+trim array's capacitance at p2 steps by 57 fF a code at tt on the extracted
+cell, from 0.43 pF at code 0 to 1.29 pF at code 15, and the reference end
+reads 48.5 ohm in parallel at code 8 with its drawn feed and return (0.34
+ohm by the nodal solve of ``python -m ugaro.wiring``), from the trimcell
+bench of ``signoff run signoff/ref_trim.toml``. The trim's own figures are
+in section 6. The pair's fT includes the
 gate-source MIMs and the drawn gate wiring; its buses are stacked
 s1, s2, g2, g1 below the array, so that g1 to s2 (19.3 fF) matches g2 to
 s1 (19.2 fF) in the extracted netlist (tests/test_wiring.py). The buffer's
@@ -403,8 +481,8 @@ Magic adds the met4-over-met3 overlap inside a MIM's area to the kit's MIM
 model: ``make mimcheck`` extracts each MIM size of the cells alone and finds
 4.4 (30 um) to 5.1 percent (4 um) more plate-to-plate capacitance than the
 model that the simulator reads. The extracted netlists keep it as margin, so
-every MIM in the macro reads that much high, the trim's LSB about 70 fF
-rather than 73, and C_ant 31 fF more than drawn.
+every MIM in the macro reads that much high, a trim unit 149.5 fF rather
+than 142.8 fF, and C_ant 31 fF more than drawn.
 
 .. figure:: figures/esd_pad_layout.png
 
@@ -489,18 +567,18 @@ Complex error, model, worst        0.026    0.030    0.032    0.037
 Gain difference, composed, worst   0.023    0.027    0.021    0.017    dB
 Gain, transistors, least in band   19.93    20.03    20.88    20.02    dB
 Gain, model, least in band         20.01    20.19    21.01    20.01    dB
-Reference-state gain, transistors  -4.91    -1.48    -2.24    -7.97    dB
-Reference-state gain, model        -4.86    -1.47    -2.24    -7.93    dB
+Reference-state gain, transistors  -4.81    -1.65    -2.37    -7.73    dB
+Reference-state gain, model        -4.76    -1.64    -2.36    -7.69    dB
 NF, transistors, worst in band     4.56     5.63     4.38     3.92     dB
 NF, composed, worst in band        4.56     5.63     4.38     3.92     dB
 NF, model                          4.45     5.53     4.30     3.75     dB
 S11, transistors, worst            -10.52   -9.96    -10.55   -10.47   dB
 S11, model, worst                  -10.77   -10.07   -10.72   -10.76   dB
 T_ant                              519      747      490      397      K
-Imbalance slope, composed          -0.013   -0.016   -0.017   -0.008   dB/code
-Transfer fits, worst miss          0.010    0.025    0.028    0.017    dB
+Imbalance slope, composed          -0.018   -0.015   -0.018   -0.021   dB/code
+Transfer fits, worst miss          0.011    0.026    0.029    0.017    dB
 Pad impedance fit, worst miss      1.9      1.9      2.1      2.6      %
-Excess phase fits, worst miss      0.053    0.084    0.090    0.029
+Excess phase fits, worst miss      0.044    0.078    0.083    0.022
 ================================== ======== ======== ======== ======== ======
 
 The complex error is the largest \|H_model / H_macro - 1\| of the antenna-state
@@ -532,8 +610,8 @@ whole macro at each corner (model bench of ``signoff run``).
 ================================== ======== ======== ======== ======== ======
 Figure                             tt       ss_hot   ss_cold  ff_cold  Unit
 ================================== ======== ======== ======== ======== ======
-dT_hot, model                      278.2    321.0    235.6    253.2    K
-dT_hot, transistors                278.2    321.2    235.6    253.2    K
+dT_hot, model                      270.6    303.9    221.0    264.1    K
+dT_hot, transistors                270.6    304.4    221.0    264.1    K
 Standby current, model             0.019    0.062    0.008    0.040    uA
 Standby current, transistors       0.018    0.062    0.008    0.039    uA
 ================================== ======== ======== ======== ======== ======
@@ -598,10 +676,10 @@ alone into a 50 ohm bench load (benches/injector.sp).
 =============================== ======== ======== ======== ======== ======= ======
 Figure                          tt       ss_hot   ss_cold  ff_cold  Limit   Unit
 =============================== ======== ======== ======== ======== ======= ======
-dT_hot                          278      321      236      253      >= 150  K
-dT_hot at 1.71 V                277      321      236      251              K
-dT_hot at 1.89 V                279      326      238      253              K
-Change over the supply          0.73     1.39     0.89     0.78     <= 2    %
+dT_hot                          271      304      221      264      >= 150  K
+dT_hot at 1.71 V                270      304      221      262              K
+dT_hot at 1.89 V                271      307      222      264              K
+Change over the supply          0.57     0.82     0.46     0.87     <= 2    %
 Leak into the antenna state     0        0        0        0        <= 1    K
 Step into 50 ohm, cell alone    280      281      211      311              K
 Capacitance added at p2         33.9     32.7     32.2     37.3     <= 30   fF
@@ -627,9 +705,9 @@ Figure                          tt       ss_hot   ss_cold  ff_cold  Limit   Unit
 Power, antenna half-periods     19.49    18.65    17.37    20.84            mW
 Power, reference half-period    19.47    18.63    17.35    20.83            mW
 Power, hot half-period          19.46    18.62    17.34    20.82    <= 22   mW
-Tone gain, reference state      -7.98    -5.32    -5.96    -10.50           dB
-Tone gain, hot state            -7.97    -5.31    -5.95    -10.50           dB
-Settling after hot edges        13.2     15.0     14.6     12.9     <= 20   ns
+Tone gain, reference state      -7.89    -5.48    -6.09    -10.27           dB
+Tone gain, hot state            -7.88    -5.46    -6.08    -10.26           dB
+Settling after hot edges        13.6     15.0     14.6     12.9     <= 20   ns
 =============================== ======== ======== ======== ======== ======= ======
 
 The power limit applies at tt; every state stays within 0.03 mW of the
@@ -721,4 +799,4 @@ typed in pF (21.9 dB on the model gain row), the model's outputs swapped
 out (148 percent on the start-up row), and one layout fault each in lna_pair
 and esd_pad, which LVS refuses. The pending list also holds one listed miss
 of the project's own tests: the trim slope is under the plan's budget
-(section 6), and the trimmed imbalance still holds with 0.058 dB of margin.
+(section 6), and the trimmed imbalance still holds with 0.089 dB of margin.

@@ -371,3 +371,67 @@ model's bench supplies again at ibias. With the injector in the input block,
 that left out 0.45 mA and counted 0.1 mA twice. The current is now the sum
 of both blocks' benches less the reference current in each, 10.67 mA at tt,
 the same as the whole macro in the standby bench after en rises.
+
+1.31 A bit's drain nodes drawn apart
+------------------------------------
+
+The first layout of the conductance trim ended each piece's resistors on that
+piece's own switch, so the drawn cell held eight resistor and switch
+branches where the schematic has one per bit, and LVS reported 16 nfets and
+9 resistors against 12 and 5. Equal pieces would have behaved the same, but
+netgen compares topology. A metal3 drain tie for each of bits 1 to 3 now
+joins the resistors' lower ends above the switches, as the top-plate ties
+already join t_k.
+
+1.32 Theta from the element values
+----------------------------------
+
+A unit of 1.41 x 2.0 um res_high_po (739 ohm), its 38 ohm switch and its
+143 fF MIM gives omega C R = 0.97 from the element values, but the extracted
+unit's conductance step peaked with a 1.7 um resistor, where the element
+values give 0.89. The unit's wiring moves the peak: Magic's 7 fF from p2 to
+the top plate, 4 to 6 fF on t_k and on d_k, and the off switch. The resistor
+was therefore set by sweeping its length in copies of the extracted netlist
+(1.4 to 2.6 um), and the refload bench fits R and C to the step's
+conductance at 1.35 and 1.45 GHz, whose theta is 1.00 where the conductance
+peaks. The bench's ratio R_on / R_k uses that fitted R.
+
+1.33 Capacitance DNL of the series units
+----------------------------------------
+
+With identical 1.41 um resistors the locked DNL row failed at ss_hot sample
+19 (0.594 LSB against 0.5) in ``signoff run signoff/ref_trim.toml``. Two
+causes added. A unit's susceptance goes as 1 / (1 + theta^2), and the 1.5
+to 2.5 fF more that a one-unit piece carries on its own wire raised the
+theta of bits 0 and 1, whose units then gave 3.5 percent less susceptance
+than those of bits 2 and 3. That alone made 0.18 to 0.24 LSB at step 7. And
+the resistor's mismatch moves the susceptance at first order (by -1 to -1.3
+times its relative error at theta = 1 to 1.3), and a 1.41 um leg spreads by
+1.86 percent, most of it in its head. The one-unit pieces now have 4.42 um
+resistors against 4.62 um in the shared pieces, which makes theta 0.99 to
+1.01 in every bit, and the resistors are 2.85 um wide (0.77 percent), drawn
+in two staggered rows because four of them no longer fit under one piece.
+The DNL is now 0.09 to 0.11 LSB with no mismatch and at most 0.33 LSB over
+the 20 samples at ss_hot.
+
+1.34 Centring the conductance trim
+----------------------------------
+
+A first cut on the schematic put the null at codes 3.9 to 12.1 over the
+four sign-off corners, and the first extracted cell, with a 7.9 um C_base
+for about the pad end's susceptance near code 8, at codes 2.5 to 9.2. The
+drawn array's wiring and off units add about 390 fF at p2, so the reference
+end then carried about 100 fF more than the capacitive trim had at its null.
+C_base went back to 4 um, which puts code 7 at the old code 8's 0.84 pF, and
+R_ref went up from 61.4 to 64.6 ohm (legs of 3.27 um in place of 3.05). The
+null now lies at codes 3.9 (ff_cold) to 10.8 (ss_hot), and near code 7 at
+every process section with typical resistors and capacitors.
+
+1.35 Two ngspice control-language traps in the reference load bench
+-------------------------------------------------------------------
+
+A ``save`` list ahead of ``noise`` stops the noise analysis with "no data
+saved for Noise analysis", so benches/refload.sp saves everything. An
+``if`` condition does not read a vector of another plot through
+``{$plot}.name``, so every such value is copied into the constants plot
+with ``let`` before it is tested.

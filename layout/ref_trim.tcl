@@ -9,24 +9,34 @@
 #   r2   b3  b1  b0  b3
 #   r3   b2  b3  b3  b2
 # Bits 1 to 3 have their centroid at the centre, and bit 0 and C_base sit on
-# the other diagonal. The four R_ref legs are mirror pairs about x = 0. The
-# GDS is written before Magic's full DRC runs, because that DRC strips the
-# RPM marker from the resistors, which then extract as generic poly.
+# the other diagonal. Below the array each bit's units reach their series
+# resistors R_k and then their switches, a row each. The four R_ref legs are
+# mirror pairs about x = 0. The GDS is written before Magic's full DRC runs,
+# because that DRC strips the RPM marker from the resistors, which then
+# extract as generic poly.
 
 # -----------------------------------------------------------------------------
 # Sizes to retune
 # -----------------------------------------------------------------------------
-set cbase 4.0        ;# C_base side in um (cap_mim_m3_1, square), set from the pad end
-set unit  6.2        ;# trim unit side in um, 80 fF
+# unit sets the conductance step, rref_l the centre of the null, and rk_l and
+# rk_l1 must follow unit to keep theta at 1 (refload bench). The schematic
+# holds the same sizes, which tests/test_wiring.py compares.
+set cbase  4.0       ;# C_base side in um (cap_mim_m3_1, square), set from the pad end
+set unit   8.3       ;# trim unit side in um, 143 fF
+set rk_l   4.62      ;# unit resistor length in um (res_high_po_2p85), theta = 1
+set rk_l1  4.42      ;# the same in one-unit pieces, which carry a whole wire each
+set rref_l 3.27      ;# R_ref leg length in um (res_high_po_5p73), 64.6 ohm for four
+set finger 4         ;# switch fingers of 5 um per unit
 
 # -----------------------------------------------------------------------------
 # Derived geometry
 # -----------------------------------------------------------------------------
 proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
 set big   [expr {max($cbase, $unit)}]
-# place pitch: room for a wire beside C_base; it does not shrink below that of
-# a 10.4 um C_base, so a smaller C_base leaves the wiring as it is
-set P     [g [expr {max($big, 10.4) + 3.0}]]
+# place pitch: room for two wires in a channel between units, and for a wire
+# beside C_base; it does not shrink below 13.4 um, so smaller units leave the
+# wiring as it is
+set P     [g [expr {max($big + 7.2, 13.4)}]]
 set hu    [expr {$unit / 2.0}]      ;# unit capm half side
 set hc    [expr {$cbase / 2.0}]     ;# C_base capm half side
 set pin   0.195                     ;# top plate (metal4) inset from the capm edge
@@ -191,13 +201,22 @@ V via3 -0.8 [expr {$ytop + 0.2}] 0.8 [expr {$ytop + 1.8}]
 # Wires are 0.8 um of metal4 in the channels between columns, each on the
 # side of the column whose units it collects, and 3.3 um or more from a wire
 # of another bit. Below the array each bit's wires meet a thin metal3 tie
-# (the one net t_k) and then end on their own switch piece, so no wide bus
+# (the one net t_k) and then end on their own resistors, so no wide bus
 # loads t_k and the wiring stays near proportional to each bit's units.
 set ytie(3) [expr {-$edge - 2.3}]
 set ytie(2) [expr {$ytie(3) - 3.0}]
 set ytie(1) [expr {$ytie(2) - 3.0}]
 set yjog [expr {$ytie(1) - 1.9}]
-set ys   [g [expr {$yjog - 1.4 - 3.37 - 0.73}]] ;# switch centre row
+set rk_hy [expr {$rk_l / 2.0 + 2.645}]          ;# R_k generator's half height
+set yr(0) [g [expr {$yjog - 1.4 - $rk_hy}]]     ;# R_k rows, taken by alternate pieces
+set yr(1) [g [expr {$yr(0) - 2.0 * $rk_hy - 2.0}]]
+set ydrain(3) [expr {$yr(1) - $rk_hy - 1.0}]    ;# drain ties, one per bit
+set ydrain(2) [expr {$ydrain(3) - 1.0}]
+set ydrain(1) [expr {$ydrain(2) - 1.0}]
+set ys   [g [expr {$ydrain(1) - 1.0 - 3.37 - 0.73}]] ;# switch centre row
+foreach row {0 1} {
+    set yhead($row) [g [expr {$yr($row) + $rk_l / 2.0 + 1.0}]]   ;# R_k top heads, where the wires end
+}
 # Channel n lies between columns n - 1 and n (channel 0 west of column 0),
 # its line at x = (n - 2) P. A unit's plate edge is eu from the line, C_base's
 # eb; a wire sits 0.46 um off the unit plates it runs beside (1.46 um in the
@@ -233,6 +252,7 @@ set wires [list \
 set pieces {}
 foreach w $wires {
     lassign $w bit x1 x2 units more xp
+    set row [expr {[llength $pieces] % 2}]
     set top -1e9
     foreach u $units {
         lassign $u c r
@@ -246,17 +266,17 @@ foreach w $wires {
     }
     set xm [expr {($x1 + $x2) / 2.0}]
     if {abs($xm - $xp) < 0.01} {
-        R m4 $x1 $top $x2 [expr {$ys + 0.95}]
+        R m4 $x1 $top $x2 [expr {$yhead($row) - 0.6}]
     } else {
         R m4 $x1 $top $x2 [expr {$yjog - 0.4}]
         R m4 [expr {min($x1, $xp - 0.4)}] [expr {$yjog - 0.4}] [expr {max($x2, $xp + 0.4)}] [expr {$yjog + 0.4}]
-        R m4 [expr {$xp - 0.4}] [expr {$yjog + 0.4}] [expr {$xp + 0.4}] [expr {$ys + 0.95}]
+        R m4 [expr {$xp - 0.4}] [expr {$yjog + 0.4}] [expr {$xp + 0.4}] [expr {$yhead($row) - 0.6}]
     }
     if {$bit > 0} {
         V via3 [expr {$x1 + 0.1}] [expr {$ytie($bit) - 0.16}] [expr {$x2 - 0.1}] [expr {$ytie($bit) + 0.16}]
         lappend tiex($bit) $x1 $x2
     }
-    lappend pieces [list $bit $xp [expr {[llength $units] + $more}]]
+    lappend pieces [list $bit $xp [expr {[llength $units] + $more}] $row]
 }
 
 # Bit 3's unit at column 2, row 3 has a wire of another bit on each side, so
@@ -277,6 +297,66 @@ foreach k {3 2 1} {
 }
 
 # -----------------------------------------------------------------------------
+# Unit resistors
+# -----------------------------------------------------------------------------
+# Each switch piece has one res_high_po_2p85 leg per unit above it, drawn as
+# one generator cell of that many legs at a 3.33 um pitch inside one guard
+# ring. The cells are too wide for one row, so alternate pieces take the two
+# rows and each wire or bar passes the other row between its cells. A
+# one-unit piece has its own wire, and so 1.5 to 2.5 fF more on its top plate
+# node than a unit of a shared wire; its shorter resistor keeps its theta,
+# and with it its share of the susceptance, equal to the others'. The legs'
+# tops are aligned. The wire lands on the joined top heads, and a metal2 bar
+# takes the joined bottom heads down to the piece's drain strap. A bit's bars
+# meet on a metal3 drain tie, so that each bit has one resistor and one
+# switch as in the schematic. The rings of a row sit on one metal1 line that
+# is tied to the vss bars at both sides.
+set railx2 [expr {$edge - 0.835}]; set railx1 [expr {-$railx2}]
+set n 0
+foreach piece $pieces {
+    lassign $piece k x units row
+    set lk [expr {$units == 1 ? $rk_l1 : $rk_l}]
+    set yc [expr {$yr($row) + ($rk_l - $lk) / 2.0}]
+    set hb1 [expr {$lk / 2.0 - 0.025}]          ;# head metal1, from the body
+    set hb2 [expr {$lk / 2.0 + 2.02}]
+    set hx [expr {1.99 + ($units - 1) * 1.665}]
+    place sky130_fd_pr__res_high_po_2p85 RK${k}_[incr n] $x $yc $hx [expr {$lk / 2.0 + 2.645}] l $lk nx $units
+    set xh [expr {($units - 1) * 1.665 + 1.405}]
+    R m1 [expr {$x - $xh}] [expr {$yc + $hb1}] [expr {$x + $xh}] [expr {$yc + $hb2}]
+    R m1 [expr {$x - $xh}] [expr {$yc - $hb2}] [expr {$x + $xh}] [expr {$yc - $hb1}]
+    # top: the wire comes down to a via stack on the heads
+    set yh $yhead($row)
+    V via1 [expr {$x - 0.3}] [expr {$yh - 0.8}] [expr {$x + 0.3}] [expr {$yh + 0.4}]
+    V via2 [expr {$x - 0.3}] [expr {$yh - 0.8}] [expr {$x + 0.3}] [expr {$yh + 0.4}]
+    V via3 [expr {$x - 0.3}] [expr {$yh - 0.8}] [expr {$x + 0.3}] [expr {$yh + 0.4}]
+    # bottom: down to the drain strap
+    V via1 [expr {$x - 0.3}] [expr {$yc - $hb2 + 0.3}] [expr {$x + 0.3}] [expr {$yc - $hb1 - 0.3}]
+    R m2 [expr {$x - 0.4}] [expr {$ys + 1.06}] [expr {$x + 0.4}] [expr {$yc - $hb1 - 0.24}]
+    if {$k > 0} {
+        V via2 [expr {$x - 0.3}] [expr {$ydrain($k) - 0.15}] [expr {$x + 0.3}] [expr {$ydrain($k) + 0.15}]
+        lappend drainx($k) $x
+    }
+    # ring
+    set xg [expr {2.075 + ($units - 1) * 1.665}]
+    set yring [expr {$yr($row) + $rk_l / 2.0 + 2.56}]
+    V mcon [expr {$x - $xg + 0.2}] $yring [expr {$x + $xg - 0.2}] [expr {$yring + 0.17}]
+}
+foreach k {3 2 1} {
+    set xs [lsort -real $drainx($k)]
+    R m3 [expr {[lindex $xs 0] - 0.4}] [expr {$ydrain($k) - 0.25}] [expr {[lindex $xs end] + 0.4}] [expr {$ydrain($k) + 0.25}]
+}
+foreach row {0 1} {
+    set yring [expr {$yr($row) + $rk_l / 2.0 + 2.56}]   ;# rings' top side, 0.17 um of li
+    R m1 $railx1 [expr {$yring - 0.06}] $railx2 [expr {$yring + 0.23}]
+    foreach s {-1 1} {
+        set x1 [expr {min($s * ($railx2 - 2.0), $s * $railx2)}]; set x2 [expr {$x1 + 2.0}]
+        R m1 $x1 [expr {$yring - 0.06}] $x2 [expr {$yring + 0.8}]
+        V via1 [expr {$x1 + 0.2}] [expr {$yring + 0.1}] [expr {$x2 - 0.2}] [expr {$yring + 0.6}]
+        V via2 [expr {$x1 + 0.2}] [expr {$yring + 0.1}] [expr {$x2 - 0.2}] [expr {$yring + 0.6}]
+    }
+}
+
+# -----------------------------------------------------------------------------
 # R_ref: four legs north of the array, mirror pairs about x = 0
 # -----------------------------------------------------------------------------
 # Both bars are metal2 under metal3 with via2 along their length, the p2 feed
@@ -285,26 +365,29 @@ foreach k {3 2 1} {
 set legs   {-13.5 -4.5 4.5 13.5}
 set rbar_h 1.5       ;# p2 and vss bar height
 set rfeed_w 4.0      ;# p2 feed width, metal4
-set yR [g [expr {$edge + 1.0 + 3.765}]]
+# A leg longer than 2.24 um moves its centre north by half the difference, so
+# the p2 head and bar stay where the wiring solve has them.
+set dl [expr {($rref_l - 2.24) / 2.0}]
+set yR [g [expr {$edge + 1.0 + 3.765 + $dl}]]
 set n 0
 foreach x $legs {
-    place sky130_fd_pr__res_high_po_5p73 Rref[incr n] $x $yR 3.43 3.765 l 2.24
+    place sky130_fd_pr__res_high_po_5p73 Rref[incr n] $x $yR 3.43 [expr {3.765 + $dl}] l $rref_l
     # vss end (north): via1 to the vss bar, and the guard ring tied to it
-    R m1 [expr {$x - 2.845}] [expr {$yR + 1.095}] [expr {$x + 2.845}] [expr {$yR + 3.91}]
-    V mcon [expr {$x - 2.8}] [expr {$yR + 3.68}] [expr {$x + 2.8}] [expr {$yR + 3.85}]
-    V via1 [expr {$x - 2.55}] [expr {$yR + 1.45}] [expr {$x + 2.55}] [expr {$yR + 2.75}]
+    R m1 [expr {$x - 2.845}] [expr {$yR + $dl + 1.095}] [expr {$x + 2.845}] [expr {$yR + $dl + 3.91}]
+    V mcon [expr {$x - 2.8}] [expr {$yR + $dl + 3.68}] [expr {$x + 2.8}] [expr {$yR + $dl + 3.85}]
+    V via1 [expr {$x - 2.55}] [expr {$yR + $dl + 1.45}] [expr {$x + 2.55}] [expr {$yR + $dl + 2.75}]
     # p2 end (south): via1 to the p2 bar
-    V via1 [expr {$x - 2.55}] [expr {$yR - 2.75}] [expr {$x + 2.55}] [expr {$yR - 1.45}]
+    V via1 [expr {$x - 2.55}] [expr {$yR - $dl - 2.75}] [expr {$x + 2.55}] [expr {$yR - $dl - 1.45}]
 }
 # p2 bar, fed at x = 0 from the array
-set pb1 [expr {$yR - 1.35 - $rbar_h}]; set pb2 [expr {$yR - 1.35}]
+set pb1 [expr {$yR - $dl - 1.35 - $rbar_h}]; set pb2 [expr {$yR - $dl - 1.35}]
 R m2 -16.5 $pb1 16.5 $pb2
 R m3 -16.5 $pb1 16.5 $pb2
 V via2 -16.3 [expr {$pb1 + 0.1}] 16.3 [expr {$pb2 - 0.1}]
 R m4 [expr {-$rfeed_w / 2.0}] $ytop [expr {$rfeed_w / 2.0}] [expr {$pb2 + 0.1}]
 V via3 [expr {-$rfeed_w / 2.0 + 0.2}] [expr {$pb1 + 0.1}] [expr {$rfeed_w / 2.0 - 0.2}] [expr {$pb2 - 0.1}]
 # vss bar, labelled at its middle and fed from both ends down to the ring
-set vb1 [expr {$yR + 1.35}]; set vb2 [expr {$vb1 + $rbar_h}]
+set vb1 [expr {$yR + $dl + 1.35}]; set vb2 [expr {$vb1 + $rbar_h}]
 R m2 -18.4 $vb1 18.4 $vb2
 R m3 -18.4 $vb1 18.4 $vb2
 V via2 -18.2 [expr {$vb1 + 0.1}] 18.2 [expr {$vb2 - 0.1}]
@@ -318,11 +401,12 @@ foreach s {-1 1} {
 # -----------------------------------------------------------------------------
 # Switch pieces, gate lines and buffers
 # -----------------------------------------------------------------------------
-# S_k is drawn as one nfet piece under each of bit k's wires, 2 fingers of
-# 5 um per unit that the wire collects (so 10 um of width per unit, as in the
-# schematic). Drains (odd strips) sit on a metal2 strap that the wire lands
-# on; sources (even strips) go down to the vss rail. Each piece's gate comes
-# down on metal2 to its bit's metal3 gate line, which the buffer drives.
+# S_k is drawn as one nfet piece under each of bit k's resistor cells, finger
+# fingers of 5 um per unit that the wire collects (so 20 um of width per unit,
+# as in the schematic). Drains (odd strips) sit on a metal2 strap that the
+# resistors' bar lands on; sources (even strips) go down to the vss rail. Each
+# piece's gate comes down on metal2 to its bit's metal3 gate line, which the
+# buffer drives.
 set yv  [g [expr {$ys - 3.37}]]                   ;# switches' ring contacts, on the vss rail
 array set yline {}
 set yline(3) [g [expr {$yv - 1.69 - 2.9}]]
@@ -333,12 +417,11 @@ set yvb [g [expr {$yline(0) - 0.3 - 1.0 - 0.23}]] ;# buffers' vss rail reference
 set yn  [g [expr {$yvb - 1.6 - 1.37 + 0.17}]]     ;# buffer nfet row
 set yp  [g [expr {$yn - 4.05}]]                   ;# buffer pfet row
 set yg  [g [expr {($yn - 0.89 + $yp + 1.435) / 2.0}]]   ;# gate links
-set railx2 [expr {$edge - 0.835}]; set railx1 [expr {-$railx2}]
 
 set n 0
 foreach piece $pieces {
     lassign $piece k x units
-    set N [expr {2 * $units}]
+    set N [expr {$finger * $units}]
     set hx [expr {$N * 0.24 + 0.57}]
     place sky130_fd_pr__nfet_01v8 S${k}_[incr n] $x $ys $hx 3.285 w 5 l 0.15 nf $N
     set half [expr {$N * 0.24}]
@@ -350,10 +433,6 @@ foreach piece $pieces {
     }
     R m2 [expr {min($x - 0.4, $x - $half + 0.32)}] [expr {$ys + 1.06}] [expr {max($x + 0.4, $x + $half - 0.32)}] [expr {$ys + 1.44}]
     R m2 [expr {$x - $half - 0.16}] [expr {$ys - 1.44}] [expr {$x + $half + 0.16}] [expr {$ys - 1.06}]
-    # the wire lands on the drain strap
-    V via3 [expr {$x - 0.3}] [expr {$ys + 1.09}] [expr {$x + 0.3}] [expr {$ys + 1.41}]
-    R m3 [expr {$x - 0.4}] [expr {$ys + 0.95}] [expr {$x + 0.4}] [expr {$ys + 1.55}]
-    V via2 [expr {$x - 0.3}] [expr {$ys + 1.11}] [expr {$x + 0.3}] [expr {$ys + 1.39}]
     # sources down to the vss rail
     R m2 [expr {$x - 0.4}] [expr {$ys - 1.44}] [expr {$x + 0.4}] [expr {$yv - 1.0}]
     V via1 [expr {$x - 0.3}] [expr {$yv - 1.0}] [expr {$x + 0.3}] [expr {$yv - 0.4}]

@@ -1,6 +1,7 @@
 # =============================================================================
 # conftest.py    Make targets run at the four corners
 # =============================================================================
+import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -11,18 +12,25 @@ CORNERS = [("tt", 27, 1.8), ("ss", 85, 1.71), ("ss", 0, 1.71), ("ff", 0, 1.89)]
 IDS = [f"{process}_{temp}C" for process, temp, _ in CORNERS]
 
 
-def figures_at_corners(target, prefix=""):
-    """{corner: {name: value}} from ``make -s TARGET`` at each corner."""
+def figures_at_corners(target, prefix="", corners=CORNERS):
+    """{corner: {name: value}} from ``make -s TARGET`` at each corner.
+
+    A corner is (process, temperature, supply) and may add the kit's resistor
+    and capacitor set (typical, high or low) as a fourth entry. UGARO_JOBS
+    caps the runs at once, one for each corner by default.
+    """
     # shared prerequisites first, so that the parallel runs do not race to build them
     done = subprocess.run(["make", "-s", "netlist", "extract"], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout + done.stderr
 
     def run(corner):
-        process, temp, vdd = corner
-        done = subprocess.run(["make", "-s", target, f"CORNER={process}", f"TEMP={temp}", f"VDD={vdd}"],
-                              cwd=ROOT, capture_output=True, text=True, timeout=600)
+        process, temp, vdd, *rescap = corner
+        command = ["make", "-s", target, f"CORNER={process}", f"TEMP={temp}", f"VDD={vdd}"]
+        command += [f"RESCAP={value}" for value in rescap]
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
         assert done.returncode == 0, done.stdout + done.stderr
         return {name: float(value) for name, value in re.findall(rf"(?m)^{prefix}(\w+) = (\S+)$", done.stdout)}
 
-    with ThreadPoolExecutor(len(CORNERS)) as pool:
-        return dict(zip(CORNERS, pool.map(run, CORNERS)))
+    jobs = int(os.environ.get("UGARO_JOBS", len(corners)))
+    with ThreadPoolExecutor(max(1, min(jobs, len(corners)))) as pool:
+        return dict(zip(corners, pool.map(run, corners)))

@@ -256,7 +256,8 @@ def test_trim_devices_from_a_netlist():
     devices = model.trim_devices((CASES / "model_cells.spice").read_text())
     assert [len(units) for units in devices["bits"]] == [1, 2, 4, 8]
     assert devices["base"] == (4.0, 4.0)
-    assert devices["legs"] == [("sky130_fd_pr__res_high_po_5p73", 2.24)] * 4
+    assert devices["legs"] == [("sky130_fd_pr__res_high_po_5p73", 3.19)] * 4
+    assert devices["resistors"] == [[("sky130_fd_pr__res_high_po_1p41", 1.7)] * 2**bit for bit in range(4)]
     assert devices["cant"] == (18.5, 18.5)
     # the switches as total width: one finger of 5 um, and 4 copies of 5 um
     assert devices["switches"] == {"ant": (5.0, 0.15), "ref": (20.0, 0.15)}
@@ -274,10 +275,29 @@ def test_trim_devices_missing_unit_fails():
         model.trim_devices(text)
 
 
+def test_trim_devices_missing_unit_resistor_fails():
+    text = (CASES / "model_cells.spice").read_text().replace("X54 t3 d3", "X54 t3 d2")
+    with pytest.raises(ValueError):
+        model.trim_devices(text)
+
+
+def test_unit_resistor_spread_as_capacitance():
+    # a unit of 2.0 fF/um2 x 8.45^2 um2 at theta = 1: a resistor error e moves
+    # it as -C e / 2 of parallel capacitance, beside the MIM's own spread
+    devices = model.trim_devices((CASES / "model_cells.spice").read_text())
+    sigmas = model.mismatch_sigmas(PDK_ROOT, devices)
+    ohms, sigma = model.res_leg(PDK_ROOT, "sky130_fd_pr__res_high_po_1p41", 1.7)
+    assert model.mim_nominal_f(PDK_ROOT, 8.3, 8.3) == pytest.approx(2e-15 * 8.45**2, rel=1e-6)
+    resistor = 1e15 * 2e-15 * 8.45**2 / 2 * sigma / ohms
+    mim = 1e15 * model.mim_sigma_f(PDK_ROOT, 8.3, 8.3)
+    assert sigmas["dc0"] == pytest.approx(math.hypot(mim, resistor), rel=1e-9)
+    assert resistor > 5 * mim
+
+
 def test_parallel_legs_average():
     devices = model.trim_devices((CASES / "model_cells.spice").read_text())
     sigmas = model.mismatch_sigmas(PDK_ROOT, devices)
-    ohms, sigma = model.res_leg(PDK_ROOT, "sky130_fd_pr__res_high_po_5p73", 2.24)
+    ohms, sigma = model.res_leg(PDK_ROOT, "sky130_fd_pr__res_high_po_5p73", 3.19)
     assert sigmas["drref"] == pytest.approx(sigma / ohms / 2, rel=1e-9)
     assert sigmas["rref_ohms"] == pytest.approx(ohms / 4, rel=1e-9)
     assert sigmas["dc3"] == pytest.approx(math.sqrt(8) * sigmas["dc0"], rel=1e-9)

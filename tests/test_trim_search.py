@@ -2,44 +2,102 @@
 # test_trim_search.py    Trim null position, slope and crossing
 # =============================================================================
 """The trim search on the whole macro with no mismatch, through
-``make trimbench`` with the drawn cells extracted, on the kit's process
-sections (typical resistors and capacitors) at each corner's supply and
-temperature."""
+``make trimbench`` with the drawn cells extracted, at each sign-off corner's
+supply and temperature. The process sections run with the sign-off corners'
+own resistor and capacitor sets (high at ss, low at ff) and with the kit's
+typical ones."""
+
+import math
 
 import pytest
 
-from conftest import CORNERS, IDS, figures_at_corners
+from conftest import figures_at_corners
+from ugaro.trimbench import null_code
 
 # trim slope budget of Ugaro architecture, section 4, in dB per code
 SLOPE_RANGE = (0.03, 0.08)
+NULL_RANGE = (2, 13)
+RESIDUAL_DB = 0.03
+
+SEARCHES = [("tt", 27, 1.8, "typical"), ("ss", 85, 1.71, "high"), ("ss", 0, 1.71, "high"),
+            ("ff", 0, 1.89, "low"), ("ss", 85, 1.71, "typical"), ("ss", 0, 1.71, "typical"),
+            ("ff", 0, 1.89, "typical")]
+IDS = [f"{process}_{temp}C_{rescap}" for process, temp, _, rescap in SEARCHES]
 
 
 @pytest.fixture(scope="module")
 def results():
-    return figures_at_corners("trimbench")
+    return figures_at_corners("trimbench", corners=SEARCHES)
 
 
+# -----------------------------------------------------------------------------
+# Null code of a sweep
+# -----------------------------------------------------------------------------
+def line(start, step):
+    return [start + step * code for code in range(16)]
+
+
+def test_null_code_interpolates_a_crossing():
+    assert null_code(line(0.05, -0.01)) == pytest.approx(5.0)
+    assert null_code(line(-0.05, 0.02)) == pytest.approx(2.5)
+
+
+def test_null_code_on_a_code():
+    values = line(0.03, -0.01)
+    values[3] = 0.0
+    assert null_code(values) == 3.0
+
+
+def test_null_code_extends_past_either_end():
+    # falling, all below zero: the null lies below code 0
+    assert null_code(line(-0.02, -0.01)) == pytest.approx(-2.0)
+    # falling, all above zero: the null lies above code 15
+    assert null_code(line(0.19, -0.01)) == pytest.approx(19.0)
+    # rising the other way round
+    assert null_code(line(0.03, 0.01)) == pytest.approx(-3.0)
+    assert null_code(line(-0.2, 0.01)) == pytest.approx(20.0)
+
+
+def test_null_code_uses_the_end_segment():
+    values = line(0.01, 0.01)
+    values[1] = 0.03
+    assert null_code(values) == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("values", [line(0.1, -0.01)[:15], line(0.1, -0.01) + [0.0],
+                                    line(0.1, -0.01)[:7] + [math.nan] + line(0.1, -0.01)[8:],
+                                    [0.02] * 16])
+def test_null_code_refuses_bad_sweeps(values):
+    with pytest.raises(ValueError):
+        null_code(values)
+
+
+# -----------------------------------------------------------------------------
+# Searches on the macro
+# -----------------------------------------------------------------------------
 def test_null_near_code_8_at_typical(results):
-    assert results[CORNERS[0]]["code"] in (7, 8, 9)
+    assert results[SEARCHES[0]]["code"] in (7, 8, 9)
 
 
-@pytest.mark.parametrize("corner", CORNERS, ids=IDS)
-def test_trim_acts_at_first_order(results, corner):
-    figures = results[corner]
+@pytest.mark.parametrize("search", SEARCHES, ids=IDS)
+def test_trim_acts_at_first_order(results, search):
+    figures = results[search]
     steps = [figures[f"code{code}_db"] for code in range(16)]
     rising = all(b > a for a, b in zip(steps, steps[1:]))
     falling = all(b < a for a, b in zip(steps, steps[1:]))
     assert rising or falling, steps
-    assert 2 <= figures["crossing_code"] <= 13
+    assert NULL_RANGE[0] <= figures["null_code"] <= NULL_RANGE[1]
 
 
-@pytest.mark.parametrize("corner", CORNERS, ids=IDS)
-def test_trimmed_imbalance(results, corner):
-    assert results[corner]["imbalance_db"] <= 0.1
+@pytest.mark.parametrize("search", SEARCHES, ids=IDS)
+def test_trimmed_imbalance(results, search):
+    assert results[search]["imbalance_db"] <= 0.1
+    assert results[search]["imbalance_db"] <= RESIDUAL_DB
 
 
-@pytest.mark.xfail(reason="listed miss: the slope is 0.008 to 0.017 dB per code, under the 0.03 budget, "
-                          "because code 8 may carry no more capacitance than the drawn pad end", strict=False)
-@pytest.mark.parametrize("corner", CORNERS, ids=IDS)
-def test_slope_within_budget(results, corner):
-    assert SLOPE_RANGE[0] <= abs(results[corner]["slope_db"]) <= SLOPE_RANGE[1]
+@pytest.mark.xfail(reason="listed miss: the slope is 0.015 to 0.021 dB per code, under the 0.03 budget, "
+                          "because the units' conductance step is 0.51 to 0.69 mS against the 1.3 mS "
+                          "that 0.03 dB per code needs", strict=False)
+@pytest.mark.parametrize("search", SEARCHES, ids=IDS)
+def test_slope_within_budget(results, search):
+    assert SLOPE_RANGE[0] <= abs(results[search]["slope_db"]) <= SLOPE_RANGE[1]

@@ -8,13 +8,14 @@ from pathlib import Path
 
 import pytest
 
-from ugaro import wiring
+from ugaro import model, wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout/lna_pair.tcl"
 SWITCH = ROOT / "layout/dicke_sw.tcl"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech"
 MODELS = KIT / "combined/continuous/models_fet.spice"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 def spice_params(name="lna.spice"):
@@ -138,6 +139,71 @@ def test_reference_wiring_needs_its_legs(tmp_path):
     script.write_text("set rbar_h 1.5\nset rfeed_w 4.0\n")
     with pytest.raises(ValueError):
         wiring.rref_wiring(script)
+
+
+# -----------------------------------------------------------------------------
+# The trim units and R_ref, drawn as the schematic has them
+# -----------------------------------------------------------------------------
+REFERENCE = ROOT / "layout/ref_trim.tcl"
+
+
+def reference_devices():
+    return wiring.schematic_devices(ROOT / "xschem/ref_trim.sch")
+
+
+def test_reference_sizes_match_the_layout_script():
+    drawn, devices = wiring.script_variables(REFERENCE), reference_devices()
+    script = REFERENCE.read_text()
+    for bit in range(4):
+        assert float(devices[f"C{bit}"]["W"]) == float(devices[f"C{bit}"]["L"]) == drawn["unit"]
+        assert int(devices[f"C{bit}"]["MF"]) == int(devices[f"RK{bit}"]["mult"]) == 2**bit
+        assert int(devices[f"S{bit}"]["mult"]) == 2**bit
+        # bits 0 and 1 are drawn as one-unit pieces only, bits 2 and 3 as shared ones
+        length = drawn["rk_l1"] if bit < 2 else drawn["rk_l"]
+        assert float(devices[f"RK{bit}"]["L"]) == length
+        assert f"sky130_fd_pr__res_high_po_{devices[f'RK{bit}']['W'].replace('.', 'p')}" in script
+        # fingers of 5 um per unit
+        assert float(devices[f"S{bit}"]["W"]) == 5.0 * drawn["finger"]
+        assert int(devices[f"S{bit}"]["nf"]) == drawn["finger"]
+    assert float(devices["Cbase"]["W"]) == float(devices["Cbase"]["L"]) == drawn["cbase"]
+    for leg in range(1, 5):
+        assert float(devices[f"Rref{leg}"]["L"]) == drawn["rref_l"]
+        assert "sky130_fd_pr__res_high_po_5p73" in script and devices[f"Rref{leg}"]["W"] == "5.73"
+
+
+def test_reference_resistance_from_the_kit():
+    devices = reference_devices()
+    legs = [model.res_leg(PDK_ROOT, "sky130_fd_pr__res_high_po_5p73", float(devices[f"Rref{leg}"]["L"]))[0]
+            for leg in range(1, 5)]
+    assert 1.0 / sum(1.0 / ohms for ohms in legs) == pytest.approx(64.6, abs=0.3)
+    for bit, ohms in ((0, 647.5), (3, 670.3)):
+        cell = f"sky130_fd_pr__res_high_po_{devices[f'RK{bit}']['W'].replace('.', 'p')}"
+        assert model.res_leg(PDK_ROOT, cell, float(devices[f"RK{bit}"]["L"]))[0] == pytest.approx(ohms, abs=1.0)
+
+
+def test_unit_wire_against_its_resistor():
+    # the longest wire carrying all four units of the largest piece adds under
+    # 4 percent to a unit's resistor, and so moves theta by as much and the
+    # unit's conductance, at its peak, by under 0.1 percent
+    devices = reference_devices()
+    cell = f"sky130_fd_pr__res_high_po_{devices['RK3']['W'].replace('.', 'p')}"
+    resistor = model.res_leg(PDK_ROOT, cell, float(devices["RK3"]["L"]))[0]
+    assert 4 * wiring.unit_wire_ohms(REFERENCE) < 0.04 * resistor
+
+
+def test_unit_wire_follows_the_script(tmp_path):
+    script = tmp_path / "ref_trim.tcl"
+    script.write_text(REFERENCE.read_text().replace("set unit   8.3 ", "set unit   10.3 "))
+    assert wiring.unit_wire_ohms(script) > wiring.unit_wire_ohms(REFERENCE)
+
+
+def test_bench_switch_is_a_unit():
+    devices = reference_devices()
+    bench = (ROOT / "benches/refload.sp").read_text()
+    found = re.search(r"(?m)^xsw .* sky130_fd_pr__nfet_01v8 l=([0-9.]+) w=([0-9.]+) nf=1 mult=(\d+) ", bench)
+    assert found, "benches/refload.sp holds no unit switch"
+    assert float(found.group(1)) == float(devices["S0"]["L"])
+    assert float(found.group(2)) * int(found.group(3)) == float(devices["S0"]["W"])
 
 
 # -----------------------------------------------------------------------------

@@ -138,7 +138,7 @@ def test_reference_heads_match_the_gds():
     variables = wiring.script_variables(REFERENCE)
     x = wiring.leg_positions(REFERENCE)[0]
     # yR of the script, the legs' centre row
-    pitch = max(variables["cbase"], variables["unit"], 10.4) + 3.0
+    pitch = round(max(max(variables["cbase"], variables["unit"]) + 7.2, 13.4) * 200.0) / 200.0
     edge = round((2.5 * pitch + variables["unit"] / 2.0 + 0.8) * 200.0) / 200.0
     y = edge + 1.0 + 3.765
     drawn = gds_counts("ref_trim", (x - 2.9, y - 3.3, x + 2.9, y - 1.0))

@@ -426,6 +426,12 @@ def mim_sigma_f(pdk_root, width, length):
     return pelgrom / math.sqrt(wc * lc) * area * wc * lc
 
 
+def mim_nominal_f(pdk_root, width, length):
+    """Nominal capacitance of one MIM capacitor of width x length um, in F."""
+    _, area, bias = mim_mismatch(pdk_root)
+    return area * (width + bias) * (length + bias)
+
+
 def res_leg(pdk_root, cell, length):
     """(ohms, sigma in ohms) of one res_high_po leg, body and head as the simulator has them."""
     found = re.fullmatch(r"sky130_fd_pr__res_high_po_(\d)p(\d\d)", cell)
@@ -489,11 +495,14 @@ def _copies(line):
 def trim_devices(netlist_text):
     """Drawn devices of ref_trim and dicke_sw that the mismatch run varies.
 
-    Returns {"bits": [(w, l) lists for trim0..3], "base": (w, l),
-    "legs": [(cell, l)], "cant": (w, l)}.
+    Returns {"bits": [(w, l) lists for trim0..3], "resistors": [(cell, l)
+    lists for trim0..3], "base": (w, l), "legs": [(cell, l)], "cant": (w, l)}.
+    A unit's series resistor runs from its MIM's top plate t_k to its switch's
+    drain d_k; a bit holds one for each of its MIMs.
     """
     trim = subckt(netlist_text, "ref_trim")
     bits = [[] for _ in range(4)]
+    resistors = [[] for _ in range(4)]
     base = []
     legs = []
     for line in trim.splitlines():
@@ -508,17 +517,25 @@ def trim_devices(netlist_text):
                 bits[int(found.group(1))] += [_geometry(line)] * _copies(line)
             elif sorted(nodes) == ["p2", "vss"]:
                 base += [_geometry(line)] * _copies(line)
-        elif cell.startswith("sky130_fd_pr__res_high_po") and "p2" in nodes[:2]:
+        elif cell.startswith("sky130_fd_pr__res_high_po"):
             length = re.search(r"(?i)\bl=([0-9.eE+-]+)", line)
             if not length:
                 raise ValueError(f"resistor line has no l: {line.strip()!r}")
-            legs.append((cell, float(length.group(1))))
+            ends = sorted(nodes[:2])
+            unit = re.fullmatch(r"d([0-3])", ends[0])
+            if "p2" in ends:
+                legs.append((cell, float(length.group(1))))
+            elif unit and ends[1] == f"t{unit.group(1)}":
+                resistors[int(unit.group(1))] += [(cell, float(length.group(1)))] * _copies(line)
     expected = [1, 2, 4, 8]
     if [len(units) for units in bits] != expected:
         raise ValueError(f"ref_trim holds {[len(units) for units in bits]} units per bit, "
                          f"expected {expected}")
     if len(base) != 1 or not legs:
         raise ValueError(f"ref_trim holds {len(base)} C_base and {len(legs)} R_ref legs")
+    if [len(units) for units in resistors] != expected:
+        raise ValueError(f"ref_trim holds {[len(units) for units in resistors]} unit resistors per bit, "
+                         f"expected {expected}")
 
     switch = subckt(netlist_text, "dicke_sw")
     cant = [_geometry(line) for line in switch.splitlines()
@@ -538,7 +555,8 @@ def trim_devices(netlist_text):
     if sorted(switches) != ["ant", "ref"]:
         raise ValueError(f"dicke_sw holds switches at {sorted(switches)}, expected ant and ref")
     totals = {name: (sum(w for w, _ in units), units[0][1]) for name, units in switches.items()}
-    return {"bits": bits, "base": base[0], "legs": legs, "cant": cant[0], "switches": totals}
+    return {"bits": bits, "resistors": resistors, "base": base[0], "legs": legs, "cant": cant[0],
+            "switches": totals}
 
 
 # The switches' R_on spread is taken as their threshold spread over an
@@ -549,9 +567,22 @@ SWITCH_RON_OHMS = 1.7
 
 
 def mismatch_sigmas(pdk_root, devices, vdd=1.8):
-    """Standard deviations: trim bits, C_base and C_ant in fF, R_ref relative, R_on in ohms."""
-    bits = [1e15 * math.sqrt(sum(mim_sigma_f(pdk_root, *unit) ** 2 for unit in units))
-            for units in devices["bits"]]
+    """Standard deviations: trim bits, C_base and C_ant in fF, R_ref relative, R_on in ohms.
+
+    A trim unit is its MIM in series with its resistor, with omega C R = 1 at
+    the tester condition. A relative error e of the resistor then moves only
+    the unit's susceptance, by -omega C e / 2, which the model takes as a
+    parallel capacitance of -C e / 2. The MIM's own error moves only the
+    unit's conductance, by omega dC / 2; at about 0.08 fF a unit it shifts the
+    imbalance by well under 1e-4 dB and is kept as capacitance.
+    """
+    bits = []
+    for units, resistors in zip(devices["bits"], devices["resistors"]):
+        variance = sum(mim_sigma_f(pdk_root, *unit) ** 2 for unit in units)
+        for (width, length), (cell, resistor_length) in zip(units, resistors):
+            ohms, sigma = res_leg(pdk_root, cell, resistor_length)
+            variance += (mim_nominal_f(pdk_root, width, length) / 2 * sigma / ohms) ** 2
+        bits.append(1e15 * math.sqrt(variance))
     base = 1e15 * mim_sigma_f(pdk_root, *devices["base"])
     cant = 1e15 * mim_sigma_f(pdk_root, *devices["cant"])
     legs = [res_leg(pdk_root, cell, length) for cell, length in devices["legs"]]

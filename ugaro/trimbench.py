@@ -136,15 +136,37 @@ def powers(folder, phase):
                    band_dbm(Path(folder) / f"{phase}_reference_{code}.txt")) for code in CODES}
 
 
-def crossing(imbalances):
-    """Fractional code where the imbalance first changes sign, or nan."""
+def null_code(imbalances):
+    """Fractional code where the imbalance crosses zero.
+
+    The first change of sign is interpolated linearly. Where the imbalance
+    keeps one sign over every code, the line through the two codes at the end
+    nearer zero is extended past that end, so the figure says how far outside
+    the range the null lies. An imbalance that does not move at that end has
+    no null, which is an error.
+    """
+    values = [float(value) for value in imbalances]
+    if len(values) != len(CODES):
+        raise ValueError(f"{len(values)} imbalances for {len(CODES)} codes")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"imbalances are not all finite: {values}")
     for code in CODES[:-1]:
-        low, high = imbalances[code], imbalances[code + 1]
+        low, high = values[code], values[code + 1]
         if low == 0:
             return float(code)
         if low * high < 0:
             return code + low / (low - high)
-    return math.nan
+    if values[-1] == 0:
+        return float(CODES[-1])
+
+    # no crossing: extend the end segment nearer zero
+    if abs(values[0]) <= abs(values[-1]):
+        end, step = CODES[0], values[1] - values[0]
+    else:
+        end, step = CODES[-1], values[-1] - values[-2]
+    if step == 0:
+        raise ValueError(f"the imbalance does not move at code {end}, so it has no null")
+    return end - values[end] / step
 
 
 def run_tool(csv_path):
@@ -209,7 +231,7 @@ def main(argv=None):
     for step in CODES:
         print(f"code{step}_db = {imbalances[step]:.6f}")
     print(f"slope_db = {slope:.6f}")
-    print(f"crossing_code = {crossing(imbalances):.3f}")
+    print(f"null_code = {null_code(imbalances):.3f}")
     print(f"monotonic = {int(all(b > a for a, b in zip(imbalances, imbalances[1:])) or all(b < a for a, b in zip(imbalances, imbalances[1:])))}")
     return 0
 

@@ -415,6 +415,38 @@ def rref_wiring(path):
 
 
 # -----------------------------------------------------------------------------
+# ref_trim: the trim units' wires
+# -----------------------------------------------------------------------------
+def schematic_devices(path):
+    """{instance name: {attribute: text}} of the symbols in an xschem schematic."""
+    found = {}
+    for attributes in re.findall(r"(?m)^C \{[^}]*\} [-0-9. ]+\{(name=[^}]*)\}", Path(path).read_text()):
+        values = dict(re.findall(r"(\w+)=(\"[^\"]*\"|\S+)", attributes))
+        found[values["name"]] = values
+    if not found:
+        raise ValueError(f"{path}: no symbols")
+    return found
+
+
+def unit_wire_ohms(path):
+    """Metal4 resistance of the longest trim wire in layout/ref_trim.tcl.
+
+    The wire runs from the top row of units to the heads of the lower
+    resistor row, at the place pitch and rows that the script derives from
+    its set lines.
+    """
+    variables = script_variables(path)
+    cbase, unit, rk_l = need(variables, "cbase", "unit", "rk_l")
+    pitch = snap(max(max(cbase, unit) + 7.2, 13.4))
+    edge = snap(2.5 * pitch + unit / 2.0 + 0.8)
+    yjog = -edge - 2.3 - 6.0 - 1.9
+    half = rk_l / 2.0 + 2.645
+    lower = snap(snap(yjog - 1.4 - half) - 2.0 * half - 2.0)
+    head = snap(lower + rk_l / 2.0 + 1.0)
+    return strip_ohms(["metal4"], 1.5 * pitch - head, 0.8)
+
+
+# -----------------------------------------------------------------------------
 # Drawn pieces and the current each one carries
 # -----------------------------------------------------------------------------
 # metal thickness in um, from the kit's Magic technology file

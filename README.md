@@ -1,13 +1,13 @@
 # Ugaro
 
-Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer receivers, covering 1.3 to 1.5 GHz. A 1:1 transformer is both the Dicke switch and the input match of a cascode differential LNA. The antenna pad drives one end of its primary and an on-chip 50 ohm reference load drives the other, and a shunt nfet at each end grounds the end that is not in use. A 4-bit capacitance trim at the reference end nulls the difference in output noise power between the antenna and reference states. A hot reference state, in which a MOSFET noise injector at the reference end raises its antenna-referred noise temperature by 236 K or more, serves two-point calibration, and a standby mode turns the bias off; the hot and en pins select them. All six leaf cells of the signal path (the ESD cell, the switches, the trim array, the input pair, the cascodes and the buffer) are drawn in Magic and simulated from their extracted layouts; the mode gates and the noise injector are schematics, and the balun, the coils and the bond pad are lumped models.
+Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer receivers, covering 1.3 to 1.5 GHz. A 1:1 transformer is both the Dicke switch and the input match of a cascode differential LNA. The antenna pad drives one end of its primary and an on-chip reference load (a 64.6 ohm res_high_po termination) drives the other, and a shunt nfet at each end grounds the end that is not in use. A 4-bit conductance trim at the reference end, whose units are each a MIM in series with a res_high_po resistor and a switch, nulls the difference in output noise power between the antenna and reference states. A hot reference state, in which a MOSFET noise injector at the reference end raises its antenna-referred noise temperature by 221 K or more, serves two-point calibration, and a standby mode turns the bias off; the hot and en pins select them. All six leaf cells of the signal path (the ESD cell, the switches, the trim array, the input pair, the cascodes and the buffer) are drawn in Magic and simulated from their extracted layouts; the mode gates and the noise injector are schematics, and the balun, the coils and the bond pad are lumped models.
 
 ```
   pad o--+------------+-- P1 ====== balun 4 nH, k 0.8 ====== P2 --+-------------+
          |            |       primary, Q 8 at 1.4 GHz             |             |
       esd_pad (drawn) dicke_sw (drawn)                        dicke_sw       ref_trim (drawn)
-      D_up, D_dn      M_ant 880 um, C_ant                     M_ref 880 um   R_ref 50 ohm, C_base,
-      RC clamp        on when dicke = 1                       on when        C_trim 4 bits, 80 fF
+      D_up, D_dn      M_ant 880 um, C_ant                     M_ref 880 um   R_ref 64.6 ohm, C_base,
+      RC clamp        on when dicke = 1                       on when        4-bit R-C trim, 143 fF
                                                               dicke = 0      noise_inj: hot-state
                                                                              noise through 0.65 pF
                         S1 ====== secondary, centre tap ====== S2
@@ -31,26 +31,29 @@ The table below gives the worst value of each row of the specification over the 
 | noise figure at typical (stretch) | at most 5.0 dB | 4.56 dB | tt | extracted macro | signoff run |
 | differential voltage gain into 0.3 pF per side | at least 10 dB | 19.9 dB | tt | extracted macro | signoff run |
 | S11 at the pad, antenna state | at most -8 dB | -9.96 dB | ss_hot | extracted macro | signoff run |
-| imbalance after trim, 20 mismatch samples | at most 0.1 dB | 0.042 dB | ff_cold | extracted macro | signoff run |
-| imbalance before trim (code 8), 20 samples | reported | 0.091 dB | ff_cold | extracted macro | signoff run |
+| imbalance after trim, 20 mismatch samples | at most 0.1 dB | 0.011 dB | ss_hot | extracted macro | signoff run |
+| imbalance before trim (code 8), 20 samples | reported | 0.096 dB | ff_cold | extracted macro | signoff run |
+| imbalance after trim, 20 samples (project's own row) | at most 0.03 dB | 0.011 dB | ss_hot | extracted macro | signoff run |
+| trim null code, 20 samples (project's own row) | codes 2 to 13 | 3.6 to 10.8 | ff_cold, ss_hot | extracted macro | signoff run |
+| reference end's noise against 4kT Re Z, codes 0, 8, 15 (project's own row) | within 1 % | 0.51 % | ss_cold | extracted cell | signoff run (refload bench) |
 | mixed-mode K, antenna state, 10 MHz to 10 GHz | at least 1 | 31 | ff_cold | extracted macro | signoff run |
-| mixed-mode K, reference state | at least 1 | 3400 | ff_cold | extracted macro | signoff run |
+| mixed-mode K, reference state | at least 1 | 3200 | ff_cold | extracted macro | signoff run |
 | pad voltage under 1 A, 150 ns | at most 4.0 V | 3.15 V | ss_cold | extracted macro | signoff run |
 | power at typical | at most 22 mW | 19.5 mW | tt | extracted macro | signoff run |
 | tone gain in the antenna half-periods | at least 10 dB | 22.2 dB | tt | extracted macro | signoff run |
-| tone contrast between states | at least 10 dB | 28.1 dB | ss_hot | extracted macro | signoff run |
-| isolation in the reference state (stretch) | at least 25 dB | 27.8 dB | ss_hot | extracted macro | signoff run |
+| tone contrast between states | at least 10 dB | 28.3 dB | ss_hot | extracted macro | signoff run |
+| isolation in the reference state (stretch) | at least 25 dB | 28.0 dB | ss_hot | extracted macro | signoff run |
 | switch R_on (dicke_sw) | at most 1.7 ohm | 1.49 ohm | ss_hot | extracted cell | signoff run signoff/dicke_sw.toml |
-| trim DNL over 20 samples (ref_trim) | at most 0.5 LSB | 0.13 LSB | ss_hot | extracted cell | signoff run signoff/ref_trim.toml |
+| trim DNL over 20 samples (ref_trim) | at most 0.5 LSB | 0.33 LSB | ss_hot | extracted cell | signoff run signoff/ref_trim.toml |
 | pair fT (lna_pair) | at least 1.8 GHz | 1.84 GHz | ss_hot | extracted cell | signoff run signoff/lna_pair.toml |
 | ESD cell capacitance at its pad node (esd_pad) | at most 160 fF | 157 fF | ss_hot | extracted cell | signoff run signoff/esd_pad.toml |
 | cascode halves' admittance difference (lna_casc) | at most 2 % | 3e-5 % | ff_cold | extracted cell | signoff run signoff/lna_casc.toml |
 | buffer gain into 0.3 pF (out_buf) | at least -2.5 dB | -1.75 dB | ss_hot | extracted cell | signoff run signoff/out_buf.toml |
 | antenna-state gain, Verilog-A model against transistors | within 0.5 dB | 0.16 dB | ss_hot | model and extracted macro | signoff run (model bench) |
 | antenna-state complex error, model against transistors (project's own row) | at most 0.06 | 0.037 | ff_cold | model and extracted macro | signoff run (model bench) |
-| trim yield, 200 dice of the model, within 0.1 dB after trim | reported | 200 of 200, worst 0.037 dB | ff_cold | model | signoff run (model bench) |
-| hot-state step dT_hot, antenna-referred (project's own row) | at least 150 K | 236 K | ss_cold | extracted macro | signoff run |
-| change of dT_hot from 1.71 to 1.89 V (project's own row) | at most 2 % | 1.39 % | ss_hot | extracted macro | signoff run |
+| trim yield, 200 dice of the model, within 0.1 dB after trim | reported | 200 of 200, worst 0.022 dB | ff_cold | model | signoff run (model bench) |
+| hot-state step dT_hot, antenna-referred (project's own row) | at least 150 K | 221 K | ss_cold | extracted macro | signoff run |
+| change of dT_hot from 1.71 to 1.89 V (project's own row) | at most 2 % | 0.87 % | ff_cold | extracted macro | signoff run |
 | step in the antenna state with hot high (project's own row) | at most 1 K | 0 K | every corner | extracted macro | signoff run |
 | settling after the hot state's edges (project's own row) | at most 20 ns | 15.0 ns | ss_hot | extracted macro | signoff run |
 | power in the antenna, reference and hot states (project's own row) | at most 22 mW | 19.5 mW | tt | extracted macro | signoff run |
@@ -58,9 +61,9 @@ The table below gives the worst value of each row of the specification over the 
 | standby supply current, clocks running (project's own rows) | at most 10 uA, 1 uA at tt | 0.062 uA, 0.018 uA at tt | ss_hot | extracted macro | signoff run |
 | wake-up from standby to 0.1 dB of the tone gain (project's own row) | at most 2 us | 0.4 us | tt | extracted macro | signoff run |
 | injector core start-up error (project's own row) | at most 1 % | 6e-5 % | ss_hot | extracted macro | signoff run |
-| dT_hot, Verilog-A model against transistors | reported | 235.6 against 235.6 K | ss_cold | model and extracted macro | signoff run (model bench) |
+| dT_hot, Verilog-A model against transistors | reported | 221.0 against 221.0 K | ss_cold | model and extracted macro | signoff run (model bench) |
 
-Every row of the specification is built and met in every mode. `signoff/pending`, which CI prints, holds two items of the project's own: the injector's capacitance at p2 (32 to 37 fF against its 30 fF budget, after three recorded attempts), and the listed miss of the trim slope (0.008 to 0.017 dB per code against 0.03), while the trimmed imbalance keeps 0.058 dB of margin. The datasheet is `doc/datasheet.rst`.
+Every row of the specification is built and met in every mode. `signoff/pending`, which CI prints, holds two items of the project's own: the injector's capacitance at p2 (32 to 37 fF against its 30 fF budget, after three recorded attempts), and the listed miss of the trim slope (0.014 to 0.021 dB per code against 0.03), while the trimmed imbalance keeps 0.089 dB of margin. The datasheet is `doc/datasheet.rst`.
 
 ## Use
 
@@ -71,7 +74,7 @@ make sim                      # bias, ac, noise, stability, Dicke transient, hot
 make test                     # unit and bench tests, then signoff run on each configuration
 ```
 
-`make sim CORNER=ss TEMP=85 VDD=1.71` runs the same benches at another corner in plain ngspice on the schematic, with the kit's process section and typical resistors and capacitors. `make layout` draws the six cells from their Magic scripts into build/layout, then runs DRC, LVS and extraction on each through `signoff run signoff/CELL.toml --only drc,lvs,pex`. `make extract` writes the merged copies of the extracted cells that the macro simulates. `make mimcheck` extracts every MIM size of the cells alone and prints the capacitance that Magic adds to the kit's model (4.4 to 5.1 percent). `python -m ugaro.wiring` prints the nodal solves of the pair's and the reference load's wiring. `make bench-injector` runs the noise injector's cell bench alone. `make powerup` runs the supply ramps of 1 to 10 us and the ESD cell's leakage at one corner. `make trim DATA=tester.csv` runs the production trim tool (`python -m ugaro.trim`), which prints `code = N` and the signed `imbalance_db`. `make trimbench` runs the trim search on the whole macro with the drawn cells extracted at one corner. `make model` compiles the Verilog-A macro model `model/ugaro.va` with OpenVAF into `build/model/ugaro.osdi`, which the sign-off configuration loads; its parameters come from benches of the two blocks of `spice/ugaro.spice` at each corner (`python -m ugaro.modelbench`, the model bench of `signoff run`), which also compares the model with the macro and runs the 200-die trim yield.
+`make sim CORNER=ss TEMP=85 VDD=1.71` runs the same benches at another corner in plain ngspice on the schematic, with the kit's process section and typical resistors and capacitors. `make layout` draws the six cells from their Magic scripts into build/layout, then runs DRC, LVS and extraction on each through `signoff run signoff/CELL.toml --only drc,lvs,pex`. `make extract` writes the merged copies of the extracted cells that the macro simulates. `make mimcheck` extracts every MIM size of the cells alone and prints the capacitance that Magic adds to the kit's model (4.4 to 5.1 percent). `python -m ugaro.wiring` prints the nodal solves of the pair's and the reference load's wiring. `make bench-injector` runs the noise injector's cell bench alone. `make powerup` runs the supply ramps of 1 to 10 us and the ESD cell's leakage at one corner. `make trim DATA=tester.csv` runs the production trim tool (`python -m ugaro.trim`), which prints `code = N` and the signed `imbalance_db`. `make trimbench` runs the trim search on the whole macro with the drawn cells extracted at one corner, with the kit's typical resistors and capacitors or, with `RESCAP=high` or `RESCAP=low`, with a sign-off corner's own set. `make model` compiles the Verilog-A macro model `model/ugaro.va` with OpenVAF into `build/model/ugaro.osdi`, which the sign-off configuration loads; its parameters come from benches of the two blocks of `spice/ugaro.spice` at each corner (`python -m ugaro.modelbench`, the model bench of `signoff run`), which also compares the model with the macro and runs the 200-die trim yield.
 
 ## Tools
 
@@ -84,7 +87,7 @@ The project needs ngspice 45, xschem, Magic, netgen, KLayout, OpenVAF, GNU make,
 | xschem/ | leaf cells: esd_pad, dicke_sw, ref_trim, lna_pair, lna_casc, out_buf, and the schematic cells mode_ctl and noise_inj |
 | layout/ | Magic Tcl scripts of the six drawn cells |
 | spice/ | ugaro.spice (the two blocks ugaro_input and ugaro_amp and the top level), lna.spice, passives.spice, the drawn wiring's resistance (wiring.spice and wiring_CELL.spice), leaves.spice |
-| benches/ | ngspice testbenches: ac, noise, stability, esd, tran, hot, standby, bias, powerup, leakage, and the cell benches padcap, switch, trimcell, pair, cascbal, bufgain, injector |
+| benches/ | ngspice testbenches: ac, noise, stability, esd, tran, hot, standby, bias, powerup, leakage, and the cell benches padcap, switch, trimcell, refload, pair, cascbal, bufgain, injector |
 | model/ | Verilog-A macro model |
 | ugaro/ | trim tool, trim search testbench, macro model bench and fits, measurements, bench post-processing, netlist merging, wiring solves, bare MIM check, plots |
 | signoff/ | sign-off configurations of the macro and the six drawn cells, locked limits, pending list |
