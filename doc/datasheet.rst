@@ -7,8 +7,8 @@ Ugaro Dicke-switched L-band input macro, SKY130
 
 Ugaro is the input of an L-band Dicke radiometer for 1.3 to 1.5 GHz. A 1:1
 balun serves as the Dicke switch and as the input match of a cascode
-differential LNA. The pad drives one end of the primary and a 50 ohm
-res_high_po termination drives the other. A shunt nfet grounds the reference
+differential LNA. The pad drives one end of the primary and a 64.6 ohm
+res_high_po termination with a 4-bit conductance trim drives the other. A shunt nfet grounds the reference
 end in the antenna state and the pad end in the reference state, so the LNA
 sees the antenna in one state and the reference, with the opposite sign, in
 the other. Because the secondary drives a differential pair, both states see
@@ -20,8 +20,9 @@ Quadrature Receivers for Atmospheric Sensing and Radiometry", section 2.2).
   pad o--+------------+-- P1 ====== balun 4 nH, k 0.8 ====== P2 --+-------------+
          |            |                                         |             |
       esd_pad      dicke_sw                               dicke_sw          ref_trim
-      D_up, D_dn   M_ant 880 um, C_ant 0.70 pF            M_ref 880 um      R_ref 50 ohm, C_base,
-      RC clamp                                                              4-bit trim, 80 fF unit
+      D_up, D_dn   M_ant 880 um, C_ant 0.70 pF            M_ref 880 um      R_ref 64.6 ohm, C_base,
+      RC clamp                                                              4-bit trim, 143 fF and
+                                                                            670 ohm a unit
                                                                             noise_inj: hot-state noise
                                                                             through a 0.65 pF MIM
                         S1 ====== secondary, centre tap ====== S2
@@ -36,8 +37,10 @@ Quadrature Receivers for Atmospheric Sensing and Radiometry", section 2.2).
 
 The pad end carries the pad, the ESD diodes, the off switch and a fixed MIM
 (C_ant), which tunes the input match. The reference end carries the
-termination, a small fixed MIM (C_base) and a 4-bit binary MIM trim. The code
-is found once at the tester, at 1.80 V and 27 C, and then held. The pair
+termination, a small fixed MIM (C_base) and a 4-bit binary trim whose units
+are each a MIM in series with a res_high_po resistor and an nfet switch, so
+that each code adds conductance at p2. The code is found once at the tester,
+at 1.80 V and 27 C, and then held. The pair
 current is set by a stacked replica of the pair and its cascode, which also
 biases the cascode gates, so the pair drains sit at the replica's drain
 voltage at every corner.
@@ -97,7 +100,7 @@ trim code                      held after test    ``make trim``
 A faster supply ramp looks like a zap to the RC-triggered rail clamp, which
 then conducts (section 8). The integrator must ignore the output for the
 blanking time after each Dicke edge, because the output settles to 0.1
-percent of the antenna-state tone within 13.2 ns at tt, 15.0 ns at ss_hot,
+percent of the antenna-state tone within 13.6 ns at tt, 15.0 ns at ss_hot,
 14.6 ns at ss_cold and 12.9 ns at ff_cold (tran.settle_ns of
 ``signoff run``, extracted).
 
@@ -126,13 +129,13 @@ K, reference state           >= 1     3507    4088    4295    3412    3411      
 Pad peak at +1 A             <= 4.0   3.49    3.52    3.62    3.32    0.38   V      extracted
 Power                        <= 22    19.5                            2.5    mW     extracted
 Tone gain, antenna state     >= 10    22.2                            12.2   dB     extracted
-Tone contrast                >= 10    30.2    28.1    29.6    32.5    18.1   dB     extracted
+Tone contrast                >= 10    30.1    28.3    29.7    32.3    18.3   dB     extracted
 Model gain against           <= 0.5   0.12    0.16    0.13    0.11    0.34   dB     model and
 transistors                                                                         extracted
 Model complex error          <= 0.06  0.026   0.030   0.032   0.037   0.023         model and
                                                                                     extracted
 Noise figure (stretch)       <= 5.0   4.56                            0.44   dB     extracted
-Isolation (stretch)          >= 25    29.9    27.8    29.3    32.2    2.8    dB     extracted
+Isolation (stretch)          >= 25    29.9    28.0    29.5    32.0    3.0    dB     extracted
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
 
 The tone gain and the power are held at tt only, as the specification gives
@@ -182,6 +185,68 @@ figure comes from .noise only.
 6. Trim
 =======
 
+6.1 Trim units
+--------------
+
+The trim acts on the conductance at p2. Each of its 15 units is a MIM C_k in
+series with a res_high_po resistor R_k and an nfet switch, and bit k holds
+2^k units. At theta = omega C_k R_k = 1 (1.4 GHz, 1.80 V, 27 C) a unit adds
+omega C_k / 2 of conductance, the most that a series R-C branch can give,
+and that conductance is stationary in R_k, so the resistor and switch
+corners move a held code's conductance by a few percent at most. The loss
+sits in the resistor, because the kit's on-switch makes only 0.79 to 0.85 of
+its channel's thermal noise. R_ref is drawn at 64.6 ohm, above the source's
+50 ohm, so that the null lies inside the codes at both resistor corners, and
+C_base (4 x 4 um) puts the reference end at 0.84 pF at code 7, which the
+former capacitive trim carried at its null. The table below gives each bit
+at tt, from the refload bench of ``signoff run`` on the extracted cell.
+
+====== ====== ========== ========== ======== ====== ============ ============
+Bit    Units  C_k        R_k        Switch   Theta  Conductance  Susceptance
+              (fF each)  (ohm each) (um)            step (mS)    step (mS)
+====== ====== ========== ========== ======== ====== ============ ============
+trim0  1      142.8      647        20       0.99   0.620        0.511
+trim1  2      142.8      647        40       1.00   1.235        1.015
+trim2  4      142.8      670        80       1.01   2.483        2.039
+trim3  8      142.8      670        160      1.00   4.925        4.084
+====== ====== ========== ========== ======== ====== ============ ============
+
+C_k and R_k are the kit's model values (8.3 x 8.3 um, and 2.85 um wide
+resistors of 4.42 and 4.62 um); Magic adds 6.7 fF of overlap to each MIM
+(section 10). Theta is fitted to the step's conductance at 1.35 and 1.45
+GHz, and it is 1 where that conductance peaks, which with the unit's wiring
+is where the element values give 0.86 to 0.89. The bits of one-unit pieces have the
+shorter resistor because their wires add more capacitance to each unit
+(design notes, 1.33). The switch reads 38 ohm at tt and 50 ohm at ss_hot,
+0.04 to 0.06 of the fitted series resistance. Over the corners theta runs
+from 0.73 (ff_cold) to 1.35 (ss_hot) and the LSB's conductance from 0.51 to
+0.69 mS, of which the capacitor's corner alone is 11.5 percent.
+
+6.2 Reference end as a matched load
+-----------------------------------
+
+The reference end must be a matched load at the die temperature. The table
+below gives the largest deviation of its noise at p2 from 4kT Re Z over 1.3
+to 1.5 GHz, from the refload bench of ``signoff run`` on the extracted cell
+with its p2 wiring (the reference_noise row, at most 1 percent).
+
+================ ========== ========== ==========
+Corner           Code 0     Code 8     Code 15
+                 (percent)  (percent)  (percent)
+================ ========== ========== ==========
+tt               0.05       0.32       0.46
+ss_hot           0.01       0.33       0.50
+ss_cold          0.07       0.36       0.51
+ff_cold          0.10       0.35       0.51
+================ ========== ========== ==========
+
+The deviation comes from the on switches, which read cold. The former
+capacitive units, whose loss was in the switch channel, read 0.58 to 1.21
+percent cold at code 15 on the same bench.
+
+6.3 Production trim
+-------------------
+
 The tester measures the output noise power in both states, with a matched
 load on the pad, at all 16 codes, and writes ``code,antenna_dbm,reference_dbm``.
 ``make trim DATA=tester.csv`` picks the code of least imbalance, the lower
@@ -189,9 +254,9 @@ code on a tie, comparing the values as written in decimal, and prints the
 code and the signed imbalance. The table below gives the trim over 20
 mismatch samples at each corner, from the trim runs of ``signoff run`` with
 the six cells extracted, with the code found at 1.80 V and 27 C and then
-held.
+held. The null code is where the imbalance crosses zero at the corner's own
+supply and temperature.
 
-================ ============ ============ ========== ============ =============
 Corner           Untrimmed    Trimmed      Code       Slope        Zero crossing
                  (dB)         worst (dB)   picked     (dB/code)    (code)
 ================ ============ ============ ========== ============ =============
@@ -213,6 +278,36 @@ tester's pick there from codes 1 to 3 to code 0, the end of the range, which
 leaves 0.047 dB, within the 0.1 dB row. On the kit's process sections with
 typical resistors and capacitors the null at ff, 0 C lies between codes 2
 and 13, which tests/test_trim_search.py holds.
+=======
+================ ============ ============ ========== ============== ===========
+Corner           Untrimmed    Trimmed      Code       Slope          Null
+                 (dB)         worst (dB)   picked     (dB/code)      (code)
+================ ============ ============ ========== ============== ===========
+tt               0.010-0.016  0.009        7          -0.018..-0.019 7.3 to 7.5
+ss_hot           0.038-0.041  0.011        10         -0.014..-0.016 10.5 to 10.8
+ss_cold          0.026-0.033  0.011        10         -0.017..-0.019 9.4 to 9.9
+ff_cold          0.083-0.096  0.009        4          -0.020..-0.021 3.6 to 4.0
+================ ============ ============ ========== ============== ===========
+
+The imbalance falls monotonically with the code at every corner and sample,
+and the trim_null and imbalance_residual rows hold the null between codes 2
+and 13 and the trimmed imbalance to 0.03 dB over the same samples. The
+resistor and capacitor corners move the null by about 3.5 codes either way;
+with typical resistors and capacitors it lies between codes 7.0 and 7.8 at
+every process section (tests/test_trim_search.py). Between the tester
+condition and the corner the null moves by up to 0.9 codes (up at ss_hot,
+down at ff_cold), which with the rounding to a code sets the trimmed
+imbalance.
+
+These figures are on the present macro, whose load tanks are peaked above
+the band (design notes, 1.3), so its gain rises by 5 to 6 dB over the band
+and each code's susceptance moves the imbalance through that tilt. The
+imbalance moves by 0.0147, 0.0120, 0.0144 and 0.0211 dB per mS of
+conductance at p2 at tt, ss_hot, ss_cold and ff_cold, and by 0.0196, 0.0186,
+0.0193 and 0.0174 dB per mS of susceptance (near code 7, on the extracted
+macro), so the susceptance gives about half of each code's slope. The slope
+is below the 0.03 dB per code of the slope budget, which stays a listed
+miss, because 0.03 dB per code would need about 1.3 mS a code.
 
 The yield below comes from the model bench of ``signoff run`` (model): 200
 dice of mismatch offsets, drawn with a fixed seed from the kit's mismatch
@@ -233,27 +328,32 @@ ff_cold          200           0.040          0            -0.086
 The dice vary every device that differs between the two states: the trim
 units, C_base, C_ant, the R_ref legs and the two switches. Their
 coefficients are those of the files that the simulator reads (the kit's
-combined models): 0.47 percent um for the MIM, which gives a trim unit a
-sigma of 0.060 fF, C_base 0.039 fF and C_ant 0.18 fF; 2.06 percent um for
-the res_high_po body and 6.3 percent um for its head, 0.43 percent for the
-four legs in parallel; and 3.36 mV um for the nfet_01v8 threshold, which
-over 880 um is 0.29 mV, taken as an R_on spread over an overdrive of vdd
-less 0.5 V on the 1.7 ohm of the switch row. The table below compares the
-spread of the untrimmed imbalance (code 8) at the corner's supply and
-temperature over the dice with that over the 20 transistor samples of the
-trim runs.
+combined models): 0.47 percent um for the MIM, which gives a unit's MIM a
+sigma of 0.079 fF, C_base 0.039 fF and C_ant 0.18 fF; 2.06 percent um for
+the res_high_po body and 6.3 percent um for its head, which gives a unit's
+resistor 0.77 percent and the four R_ref legs in parallel 0.35 percent; and
+3.36 mV um for the nfet_01v8 threshold, which over 880 um is 0.29 mV, taken
+as an R_on spread over an overdrive of vdd less 0.5 V on the 1.7 ohm of the
+switch row. At theta = 1 a unit's resistor error moves only its
+susceptance, by -C_k / 2 per relative error, so the model varies each unit
+as 0.57 fF of capacitance. The table below compares the spread of the
+untrimmed imbalance (code 8) at the corner's supply and temperature over
+the dice with that over the 20 transistor samples of the trim runs.
 
 ================ =============== =================
 Corner           Model, 200 dice Transistors, 20
                  (dB, sigma)     samples (dB, sigma)
 ================ =============== =================
-tt               0.0013          0.0015
-ss_hot           0.0009          0.0014
-ss_cold          0.0011          0.0014
-ff_cold          0.0019          0.0052
-================ =============== =================
 
 The model's spread is 0.37 to 0.87 times the transistors'. The kit varies
+=======
+tt               0.0008          0.0015
+ss_hot           0.0007          0.0008
+ss_cold          0.0008          0.0017
+ff_cold          0.0011          0.0034
+================ =============== =================
+
+The model's spread is 0.33 to 0.87 times the transistors'. The kit varies
 every device of the macro in the samples, among them the trim switches and
 bit buffers, whose mismatch the dice leave out; a sigma from 20 samples is
 itself known to about 16 percent.
@@ -419,8 +519,9 @@ esd_pad    13599        diode units ringed by their taps   pad-node capacitance 
                         drivers and trigger
 dicke_sw   5136         M_ant and M_ref interleaved in     R_on at most 1.7 ohm      1.49 ohm,
                         A B B A / B A A B rows                                       ss_hot
-ref_trim   9304         C_base and 15 units common-        DNL at most 0.5 LSB,      0.13 LSB,
-                        centroid in a ring of 20 dummies   20 samples                ss_hot
+ref_trim   14319        C_base and 15 units common-        DNL at most 0.5 LSB,      0.33 LSB,
+                        centroid in a ring of 20 dummies,  20 samples                ss_hot
+                        unit resistors in two rows
 lna_pair   13292        cross-coupled quad, dummy fingers  fT at least 1.8 GHz       1.84 GHz,
                         at both ends of every row                                    ss_hot
 lna_casc   9447         halves mirrored about the centre,  halves' admittances       3e-5 %,
@@ -433,11 +534,12 @@ out_buf    1121         followers and sinks mirrored,      gain into 0.3 pF at  
 
 The switch's R_on includes the wiring resistance of spice/wiring.spice, and
 dicke_sw has a vdd-tied n-well strip between its drivers and the array. The
-trim array's LSB is 73 fF at tt on the extracted cell, with 0.24 pF at code
-0 and 1.34 pF at code 15, and the termination reads 49.4 ohm in parallel
-with its drawn feed and return (0.34 ohm by the nodal solve of
-``python -m ugaro.wiring``), from the trimcell bench of
-``signoff run signoff/ref_trim.toml``. The pair's fT includes the
+trim array's capacitance at p2 steps by 57 fF a code at tt on the extracted
+cell, from 0.43 pF at code 0 to 1.29 pF at code 15, and the reference end
+reads 48.5 ohm in parallel at code 8 with its drawn feed and return (0.34
+ohm by the nodal solve of ``python -m ugaro.wiring``), from the trimcell
+bench of ``signoff run signoff/ref_trim.toml``. The trim's own figures are
+in section 6. The pair's fT includes the
 gate-source MIMs and the drawn gate wiring; its buses are stacked
 s1, s2, g2, g1 below the array, so that g1 to s2 (19.3 fF) matches g2 to
 s1 (19.2 fF) in the extracted netlist (tests/test_wiring.py). The buffer's
@@ -452,8 +554,8 @@ Magic adds the met4-over-met3 overlap inside a MIM's area to the kit's MIM
 model: ``make mimcheck`` extracts each MIM size of the cells alone and finds
 4.4 (30 um) to 5.1 percent (4 um) more plate-to-plate capacitance than the
 model that the simulator reads. The extracted netlists keep it as margin, so
-every MIM in the macro reads that much high, the trim's LSB about 70 fF
-rather than 73, and C_ant 31 fF more than drawn.
+every MIM in the macro reads that much high, a trim unit 149.5 fF rather
+than 142.8 fF, and C_ant 31 fF more than drawn.
 
 .. figure:: figures/esd_pad_layout.png
 

@@ -1,13 +1,13 @@
 # Ugaro
 
-Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer receivers, covering 1.3 to 1.5 GHz. A 1:1 transformer is both the Dicke switch and the input match of a cascode differential LNA. The antenna pad drives one end of its primary and an on-chip 50 ohm reference load drives the other, and a shunt nfet at each end grounds the end that is not in use. A 4-bit capacitance trim at the reference end nulls the difference in output noise power between the antenna and reference states. A hot reference state, in which a MOSFET noise injector at the reference end raises its antenna-referred noise temperature by 235 K or more, serves two-point calibration, and a standby mode turns the bias off; the hot and en pins select them. All six leaf cells of the signal path (the ESD cell, the switches, the trim array, the input pair, the cascodes and the buffer) are drawn in Magic and simulated from their extracted layouts; the mode gates and the noise injector are schematics, and the balun, the coils and the bond pad are lumped models.
+Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer receivers, covering 1.3 to 1.5 GHz. A 1:1 transformer is both the Dicke switch and the input match of a cascode differential LNA. The antenna pad drives one end of its primary and an on-chip reference load (a 64.6 ohm res_high_po termination) drives the other, and a shunt nfet at each end grounds the end that is not in use. A 4-bit conductance trim at the reference end, whose units are each a MIM in series with a res_high_po resistor and a switch, nulls the difference in output noise power between the antenna and reference states. A hot reference state, in which a MOSFET noise injector at the reference end raises its antenna-referred noise temperature by 221 K or more, serves two-point calibration, and a standby mode turns the bias off; the hot and en pins select them. All six leaf cells of the signal path (the ESD cell, the switches, the trim array, the input pair, the cascodes and the buffer) are drawn in Magic and simulated from their extracted layouts; the mode gates and the noise injector are schematics, and the balun, the coils and the bond pad are lumped models.
 
 ```
   pad o--+------------+-- P1 ====== balun 4 nH, k 0.8 ====== P2 --+-------------+
          |            |       primary, Q 8 at 1.4 GHz             |             |
       esd_pad (drawn) dicke_sw (drawn)                        dicke_sw       ref_trim (drawn)
-      D_up, D_dn      M_ant 880 um, C_ant                     M_ref 880 um   R_ref 50 ohm, C_base,
-      RC clamp        on when dicke = 1                       on when        C_trim 4 bits, 80 fF
+      D_up, D_dn      M_ant 880 um, C_ant                     M_ref 880 um   R_ref 64.6 ohm, C_base,
+      RC clamp        on when dicke = 1                       on when        4-bit R-C trim, 143 fF
                                                               dicke = 0      noise_inj: hot-state
                                                                              noise through 0.65 pF
                         S1 ====== secondary, centre tap ====== S2
@@ -40,10 +40,10 @@ The table below gives the worst value of each row of the specification over the 
 | largest share of a zap through M_ant, either zap and Dicke state | reported | 0.667 A | ss_cold | extracted macro | signoff run (esd bench) |
 | power at typical | at most 22 mW | 19.5 mW | tt | extracted macro | signoff run |
 | tone gain in the antenna half-periods | at least 10 dB | 22.2 dB | tt | extracted macro | signoff run |
-| tone contrast between states | at least 10 dB | 28.1 dB | ss_hot | extracted macro | signoff run |
-| isolation in the reference state (stretch) | at least 25 dB | 27.8 dB | ss_hot | extracted macro | signoff run |
+| tone contrast between states | at least 10 dB | 28.3 dB | ss_hot | extracted macro | signoff run |
+| isolation in the reference state (stretch) | at least 25 dB | 28.0 dB | ss_hot | extracted macro | signoff run |
 | switch R_on (dicke_sw) | at most 1.7 ohm | 1.49 ohm | ss_hot | extracted cell | signoff run signoff/dicke_sw.toml |
-| trim DNL over 20 samples (ref_trim) | at most 0.5 LSB | 0.13 LSB | ss_hot | extracted cell | signoff run signoff/ref_trim.toml |
+| trim DNL over 20 samples (ref_trim) | at most 0.5 LSB | 0.33 LSB | ss_hot | extracted cell | signoff run signoff/ref_trim.toml |
 | pair fT (lna_pair) | at least 1.8 GHz | 1.84 GHz | ss_hot | extracted cell | signoff run signoff/lna_pair.toml |
 | ESD cell capacitance at its pad node (esd_pad) | at most 160 fF | 138 fF | ss_hot | extracted cell | signoff run signoff/esd_pad.toml |
 | cascode halves' admittance difference (lna_casc) | at most 2 % | 3e-5 % | ff_cold | extracted cell | signoff run signoff/lna_casc.toml |
@@ -73,7 +73,7 @@ make sim                      # bias, ac, noise, stability, Dicke transient, hot
 make test                     # unit and bench tests, then signoff run on each configuration
 ```
 
-`make sim CORNER=ss TEMP=85 VDD=1.71` runs the same benches at another corner in plain ngspice on the schematic, with the kit's process section and typical resistors and capacitors. `make layout` draws the six cells from their Magic scripts into build/layout, then runs DRC, LVS and extraction on each through `signoff run signoff/CELL.toml --only drc,lvs,pex`. `make extract` writes the merged copies of the extracted cells that the macro simulates. `make mimcheck` extracts every MIM size of the cells alone and prints the capacitance that Magic adds to the kit's model (4.4 to 5.1 percent). `python -m ugaro.wiring` prints the nodal solves of the pair's and the reference load's wiring. `make bench-injector` runs the noise injector's cell bench alone. `make powerup` runs the supply ramps of 1 to 10 us and the ESD cell's leakage at one corner. `make trim DATA=tester.csv` runs the production trim tool (`python -m ugaro.trim`), which prints `code = N` and the signed `imbalance_db`. `make trimbench` runs the trim search on the whole macro with the drawn cells extracted at one corner. `make model` compiles the Verilog-A macro model `model/ugaro.va` with OpenVAF into `build/model/ugaro.osdi`, which the sign-off configuration loads; its parameters come from benches of the two blocks of `spice/ugaro.spice` at each corner (`python -m ugaro.modelbench`, the model bench of `signoff run`), which also compares the model with the macro and runs the 200-die trim yield.
+`make sim CORNER=ss TEMP=85 VDD=1.71` runs the same benches at another corner in plain ngspice on the schematic, with the kit's process section and typical resistors and capacitors. `make layout` draws the six cells from their Magic scripts into build/layout, then runs DRC, LVS and extraction on each through `signoff run signoff/CELL.toml --only drc,lvs,pex`. `make extract` writes the merged copies of the extracted cells that the macro simulates. `make mimcheck` extracts every MIM size of the cells alone and prints the capacitance that Magic adds to the kit's model (4.4 to 5.1 percent). `python -m ugaro.wiring` prints the nodal solves of the pair's and the reference load's wiring. `make bench-injector` runs the noise injector's cell bench alone. `make powerup` runs the supply ramps of 1 to 10 us and the ESD cell's leakage at one corner. `make trim DATA=tester.csv` runs the production trim tool (`python -m ugaro.trim`), which prints `code = N` and the signed `imbalance_db`. `make trimbench` runs the trim search on the whole macro with the drawn cells extracted at one corner, with the kit's typical resistors and capacitors or, with `RESCAP=high` or `RESCAP=low`, with a sign-off corner's own set. `make model` compiles the Verilog-A macro model `model/ugaro.va` with OpenVAF into `build/model/ugaro.osdi`, which the sign-off configuration loads; its parameters come from benches of the two blocks of `spice/ugaro.spice` at each corner (`python -m ugaro.modelbench`, the model bench of `signoff run`), which also compares the model with the macro and runs the 200-die trim yield.
 
 ## Tools
 
@@ -86,7 +86,7 @@ The project needs ngspice 45, xschem, Magic, netgen, KLayout, OpenVAF, GNU make,
 | xschem/ | leaf cells: esd_pad, dicke_sw, ref_trim, lna_pair, lna_casc, out_buf, and the schematic cells mode_ctl and noise_inj |
 | layout/ | Magic Tcl scripts of the six drawn cells |
 | spice/ | ugaro.spice (the two blocks ugaro_input and ugaro_amp and the top level), lna.spice, passives.spice, the drawn wiring's resistance (wiring.spice and wiring_CELL.spice), leaves.spice |
-| benches/ | ngspice testbenches: ac, noise, stability, esd, tran, hot, standby, bias, powerup, leakage, and the cell benches padcap, switch, trimcell, pair, cascbal, bufgain, injector |
+| benches/ | ngspice testbenches: ac, noise, stability, esd, tran, hot, standby, bias, powerup, leakage, and the cell benches padcap, switch, trimcell, refload, pair, cascbal, bufgain, injector |
 | model/ | Verilog-A macro model |
 | ugaro/ | trim tool, trim search testbench, macro model bench and fits, measurements, bench post-processing, netlist merging, wiring solves, bare MIM check, plots |
 | signoff/ | sign-off configurations of the macro and the six drawn cells, locked limits, pending list |
