@@ -120,21 +120,21 @@ its six cells extracted, "model" for the model bench.
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
 Figure                       Limit    tt      ss_hot  ss_cold ff_cold Margin Unit   Source
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
-Noise figure, worst in band  <= 6.5   4.56    5.62    4.37    3.92    0.88   dB     extracted
-Gain, worst in band          >= 10    19.9    20.0    20.9    20.0    9.9    dB     extracted
-S11, worst in band           <= -8    -10.64  -10.07  -10.68  -10.47  2.07   dB     extracted
-Imbalance after trim         <= 0.1   0.006   0.008   0.006   0.047   0.053  dB     extracted
-K, antenna state             >= 1     41.3    61.1    53.3    31.6    30.6          extracted
-K, reference state           >= 1     3507    4088    4295    3412    3411          extracted
-Pad peak at +1 A             <= 4.0   3.49    3.52    3.62    3.32    0.38   V      extracted
+Noise figure, worst in band  <= 6.5   4.55    5.79    4.51    3.74    0.71   dB     extracted
+Gain, worst in band          >= 10    24.4    24.0    24.7    24.1    14.0   dB     extracted
+S11, worst in band           <= -8    -12.29  -12.19  -12.96  -11.20  3.20   dB     extracted
+Imbalance after trim         <= 0.1   0.004   0.008   0.006   0.015   0.085  dB     extracted
+K, antenna state             >= 1     155.0   199.9   178.8   151.4   150.4         extracted
+K, reference state           >= 1     14473   15526   16544   17535   14472         extracted
+Pad peak at +1 A             <= 4.0   3.51    3.53    3.63    3.33    0.37   V      extracted
 Power                        <= 22    19.5                            2.5    mW     extracted
-Tone gain, antenna state     >= 10    22.2                            12.2   dB     extracted
-Tone contrast                >= 10    30.1    28.3    29.7    32.3    18.3   dB     extracted
-Model gain against           <= 0.5   0.12    0.16    0.13    0.11    0.34   dB     model and
+Tone gain, antenna state     >= 10    25.4                            15.4   dB     extracted
+Tone contrast                >= 10    30.1    28.3    29.7    32.2    18.3   dB     extracted
+Model gain against           <= 0.5   0.054   0.065   0.038   0.033   0.43   dB     model and
 transistors                                                                         extracted
-Model complex error          <= 0.06  0.026   0.030   0.032   0.037   0.023         model and
+Model complex error          <= 0.06  0.017   0.017   0.026   0.025   0.034         model and
                                                                                     extracted
-Noise figure (stretch)       <= 5.0   4.56                            0.44   dB     extracted
+Noise figure (stretch)       <= 5.0   4.55                            0.45   dB     extracted
 Isolation (stretch)          >= 25    29.9    28.0    29.5    32.0    3.0    dB     extracted
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
 
@@ -157,16 +157,16 @@ cell's group holds the wiring resistors at its ports.
 ==================================== ========= ==============
 Contributor                          tt (%)    ss_hot (%)
 ==================================== ========= ==============
-source, 50 ohm at 290 K              35.9      28.0
-input pair M1, M2 and wiring         27.3      34.7
-balun windings                       15.1      14.3
-buffer and bias                      6.3       5.4
-cascode cell: M3, M4, replica, R_ct  4.1       5.7
-pair gate resistance                 2.9       2.6
-source coils                         2.4       2.2
-mid-node coil                        2.2       2.5
-load coils                           2.0       2.3
+source, 50 ohm at 290 K              36.6      28.5
+input pair M1, M2 and wiring         27.2      33.9
+balun windings                       15.5      14.8
+cascode cell with R_t and R_ct       5.9       7.2
+buffer and bias                      3.9       4.1
+pair gate resistance                 3.0       2.8
+source coils                         2.5       2.4
+mid-node coil                        2.2       2.6
 Dicke switches, C_ant and wiring     1.7       2.1
+load coils                           1.3       1.6
 ==================================== ========= ==============
 
 The source is held at 290 K by ``dtemp`` whatever the die temperature, and
@@ -217,7 +217,7 @@ resistors of 4.42 and 4.62 um); Magic adds 6.7 fF of overlap to each MIM
 GHz, and it is 1 where that conductance peaks, which with the unit's wiring
 is where the element values give 0.86 to 0.89. The bits of one-unit pieces have the
 shorter resistor because their wires add more capacitance to each unit
-(design notes, 1.33). The switch reads 38 ohm at tt and 50 ohm at ss_hot,
+(design notes, 1.39). The switch reads 38 ohm at tt and 50 ohm at ss_hot,
 0.04 to 0.06 of the fitted series resistance. Over the corners theta runs
 from 0.73 (ff_cold) to 1.35 (ss_hot) and the LSB's conductance from 0.51 to
 0.69 mS, of which the capacitor's corner alone is 11.5 percent.
@@ -257,57 +257,32 @@ the six cells extracted, with the code found at 1.80 V and 27 C and then
 held. The null code is where the imbalance crosses zero at the corner's own
 supply and temperature.
 
-Corner           Untrimmed    Trimmed      Code       Slope        Zero crossing
-                 (dB)         worst (dB)   picked     (dB/code)    (code)
-================ ============ ============ ========== ============ =============
-tt               0.001-0.006  0.006        8          -0.013       7.6 to 7.9
-ss_hot           0.020-0.026  0.008        9          -0.016       9.2 to 9.5
-ss_cold          0.019-0.024  0.006        9          -0.016 to    9.1 to 9.3
-                                                      -0.017
-ff_cold          0.076-0.096  0.047        0          -0.008       below code 0
-================ ============ ============ ========== ============ =============
-
-The imbalance falls monotonically with the code at every corner and sample.
-The slope is below the 0.03 dB per code that the plan budgeted, because the
-drawn switches leave the pad end room for only 0.70 pF of C_ant, and code 8
-may carry no more capacitance than the pad end. At ff_cold, with the low
-resistor and capacitor corners, the imbalance stays negative at every code
-at the corner's own supply and temperature, so its null lies below code 0.
-The injector's capacitance and conductance at p2 (section 12) moved the
-tester's pick there from codes 1 to 3 to code 0, the end of the range, which
-leaves 0.047 dB, within the 0.1 dB row. On the kit's process sections with
-typical resistors and capacitors the null at ff, 0 C lies between codes 2
-and 13, which tests/test_trim_search.py holds.
-=======
 ================ ============ ============ ========== ============== ===========
 Corner           Untrimmed    Trimmed      Code       Slope          Null
                  (dB)         worst (dB)   picked     (dB/code)      (code)
 ================ ============ ============ ========== ============== ===========
-tt               0.010-0.016  0.009        7          -0.018..-0.019 7.3 to 7.5
-ss_hot           0.038-0.041  0.011        10         -0.014..-0.016 10.5 to 10.8
-ss_cold          0.026-0.033  0.011        10         -0.017..-0.019 9.4 to 9.9
-ff_cold          0.083-0.096  0.009        4          -0.020..-0.021 3.6 to 4.0
+tt               0.006-0.009  0.004        7          -0.009..-0.010 7.2 to 7.4
+ss_hot           0.014-0.016  0.008        9          -0.007..-0.008 9.7 to 10.0
+ss_cold          0.004-0.010  0.006        9          -0.009..-0.010 8.4 to 9.0
+ff_cold          0.054-0.060  0.015        5          -0.015         4.0 to 4.4
 ================ ============ ============ ========== ============== ===========
 
 The imbalance falls monotonically with the code at every corner and sample,
 and the trim_null and imbalance_residual rows hold the null between codes 2
 and 13 and the trimmed imbalance to 0.03 dB over the same samples. The
-resistor and capacitor corners move the null by about 3.5 codes either way;
-with typical resistors and capacitors it lies between codes 7.0 and 7.8 at
+resistor and capacitor corners move the null by about 2.5 codes either way;
+with typical resistors and capacitors it lies between codes 6.7 and 7.4 at
 every process section (tests/test_trim_search.py). Between the tester
-condition and the corner the null moves by up to 0.9 codes (up at ss_hot,
-down at ff_cold), which with the rounding to a code sets the trimmed
+condition and the corner the null moves by up to about one code (up at
+ss_hot, down at ff_cold), which with the rounding to a code sets the trimmed
 imbalance.
 
-These figures are on the present macro, whose load tanks are peaked above
-the band (design notes, 1.3), so its gain rises by 5 to 6 dB over the band
-and each code's susceptance moves the imbalance through that tilt. The
-imbalance moves by 0.0147, 0.0120, 0.0144 and 0.0211 dB per mS of
-conductance at p2 at tt, ss_hot, ss_cold and ff_cold, and by 0.0196, 0.0186,
-0.0193 and 0.0174 dB per mS of susceptance (near code 7, on the extracted
-macro), so the susceptance gives about half of each code's slope. The slope
-is below the 0.03 dB per code of the slope budget, which stays a listed
-miss, because 0.03 dB per code would need about 1.3 mS a code.
+With the gain flat over the band (section 13), a code's susceptance moves
+the band-integrated imbalance little, and the slope is the conductance step
+times the imbalance's sensitivity to the reference conductance, 0.007 to
+0.015 dB per code. That is below the 0.03 dB per code of the slope budget,
+which stays a listed miss, because 0.03 dB per code would need about 1.3 mS
+a code.
 
 The yield below comes from the model bench of ``signoff run`` (model): 200
 dice of mismatch offsets, drawn with a fixed seed from the kit's mismatch
@@ -319,10 +294,10 @@ by the model at the corner with the code held.
 Corner           Within 0.1 dB Worst trimmed  Code picked  Untrimmed, code
                  (of 200)      (dB)                        8, no mismatch
 ================ ============= ============== ============ ================
-tt               200           0.0065         7, 8         -0.0029
-ss_hot           200           0.0083         9            0.023
-ss_cold          200           0.0062         9            0.021
-ff_cold          200           0.040          0            -0.086
+tt               200           0.0034         7            -0.0080
+ss_hot           200           0.0077         9            0.015
+ss_cold          200           0.0025         9            0.0082
+ff_cold          200           0.014          5            -0.058
 ================ ============= ============== ============ ================
 
 The dice vary every device that differs between the two states: the trim
@@ -344,16 +319,13 @@ the dice with that over the 20 transistor samples of the trim runs.
 Corner           Model, 200 dice Transistors, 20
                  (dB, sigma)     samples (dB, sigma)
 ================ =============== =================
-
-The model's spread is 0.37 to 0.87 times the transistors'. The kit varies
-=======
-tt               0.0008          0.0015
-ss_hot           0.0007          0.0008
-ss_cold          0.0008          0.0017
-ff_cold          0.0011          0.0034
+tt               0.0003          0.0008
+ss_hot           0.0004          0.0004
+ss_cold          0.0005          0.0012
+ff_cold          0.0007          0.0019
 ================ =============== =================
 
-The model's spread is 0.33 to 0.87 times the transistors'. The kit varies
+The model's spread is 0.34 to 0.91 times the transistors'. The kit varies
 every device of the macro in the samples, among them the trim switches and
 bit buffers, whose mismatch the dice leave out; a sigma from 20 samples is
 itself known to about 16 percent.
@@ -415,14 +387,14 @@ the last two columns are the reference state, dicke and en held at 1.8 V.
 Corner         Peak at      D_up drop    Pad at       Peak at +1 A M_ant Vds,
                +1 A (V)     (V)          -1 A (V)     dicke 1 (V)  dicke 1 (V)
 ============== ============ ============ ============ ============ ============
-tt             3.49         2.08         -1.42        3.36         3.25
-ss_hot         3.52         1.99         -1.37        3.40         3.29
-ss_cold        3.62         2.13         -1.45        3.48         3.37
-ff_cold        3.32         2.08         -1.45        3.10         2.97
+tt             3.51         2.09         -1.42        3.38         3.27
+ss_hot         3.53         2.00         -1.37        3.41         3.31
+ss_cold        3.63         2.14         -1.45        3.50         3.38
+ff_cold        3.33         2.09         -1.45        3.12         2.98
 ============== ============ ============ ============ ============ ============
 
-The limit is 4.0 V, and the peak comes about 0.9 ns into the zap's rising
-edge, before the clamp is fully on. The D_up and D_dn units are drawn at
+The limit is 4.0 V, and the peak comes at the end of the zap's 10 ns
+rising edge. The D_up and D_dn units are drawn at
 the area that the kit's _esd diodes give their plain diode (1.54 times the
 nominal), each ringed by its tap. Magic extracts a drawn unit as the plain
 diode, so the 1.1101 ohm that the kit's _esd model holds in series with each
@@ -441,13 +413,13 @@ path.
 ================================ ============ ============ ====================
 Path                             +1 A, tt (A) -1 A, tt (A) Largest (A)
 ================================ ============ ============ ====================
-D_up into the clamp              0.631                     0.654 (ss_hot)
+D_up into the clamp              0.639                     0.662 (ss_hot)
 D_dn                                          0.096        0.098 (ss_cold)
-M_ant, channel and junction      0.000        0.666        0.667 (ss_cold,
+M_ant, channel and junction      0.000        0.668        0.668 (ss_cold,
                                                            dicke 1)
-primary into the reference end   0.369        0.237        0.426 (ff_cold)
-M_ref, of the primary's share    0.309        0.216        0.363 (ff_cold)
-R_ref, of the primary's share    0.065        0.021        0.070 (ff_cold)
+primary into the reference end   0.360        0.236        0.418 (ff_cold)
+M_ref, of the primary's share    0.314        0.220        0.368 (ff_cold)
+R_ref, of the primary's share    0.047        0.016        0.055 (ff_cold)
 ================================ ============ ============ ====================
 
 Every metal and cut on these paths is sized for its share over 150 ns. Metal
@@ -458,13 +430,13 @@ checks the ESD cell for 1 A through D_up and the clamp and 0.45 A through
 D_dn, and tests/test_zap_wiring.py checks the switch's and R_ref's wiring
 for the largest shares above. The most loaded pieces are D_up's tap stripes
 and via stacks (0.94 of their limit) and the switch's vss return (0.37 for
-metal, 0.47 for cuts). The balun's primary has a DC resistance of 1 ohm in
+metal, 0.48 for cuts). The balun's primary has a DC resistance of 1 ohm in
 the model, the low end of its estimate, so the reference end's shares are
 the most it can carry.
 
 With dicke high during a zap of the unpowered macro, D_up charges vdd to
 1.6 to 2.0 V, the switch driver turns M_ant on, and M_ant carries up to
-0.38 A (ff_cold) with up to 3.37 V from drain to source (ss_cold) for the
+0.39 A (ff_cold) with up to 3.38 V from drain to source (ss_cold) for the
 length of the zap, its gate near vdd. That is beyond the 1.8 V device's
 rating for 150 ns. The kit's models hold no breakdown or snapback, so the
 simulation cannot show whether the channel survives it. A system that zaps
@@ -491,10 +463,10 @@ the bench samples four times finer and the figures are quoted as run.
 ================ ======== ========= ======== ======== ========= ========
 Corner           K, ant   Delta     mu, ant  K, ref   Delta     mu, ref
 ================ ======== ========= ======== ======== ========= ========
-tt               41.3     0.643     1.520    3507     0.627     1.520
-ss_hot           61.1     0.671     1.460    4088     0.646     1.460
-ss_cold          53.3     0.645     1.518    4295     0.627     1.518
-ff_cold          31.6     0.591     1.648    3412     0.584     1.648
+tt               155.0    0.643     1.519    14473    0.627     1.519
+ss_hot           199.9    0.671     1.459    15526    0.647     1.459
+ss_cold          178.8    0.645     1.517    16544    0.627     1.517
+ff_cold          151.4    0.591     1.648    17535    0.584     1.648
 ================ ======== ========= ======== ======== ========= ========
 
 K above 1 with a Delta of magnitude below 1, and mu above 1, each show unconditional
@@ -524,9 +496,10 @@ ref_trim   14319        C_base and 15 units common-        DNL at most 0.5 LSB, 
                         unit resistors in two rows
 lna_pair   13292        cross-coupled quad, dummy fingers  fT at least 1.8 GHz       1.84 GHz,
                         at both ends of every row                                    ss_hot
-lna_casc   9447         halves mirrored about the centre,  halves' admittances       3e-5 %,
+lna_casc   9447         halves mirrored about the centre,  halves' admittances       3e-4 %,
                         dummies at the ends; replica       within 2 percent          ff_cold
-                        R C R R C R R C R on one centroid
+                        R C R R C R R C R on one centroid;
+                        R_t across the centre line
 out_buf    1121         followers and sinks mirrored,      gain into 0.3 pF at       -1.75 dB,
                         sinks and mirror interleaved,      least -2.5 dB             ss_hot
                         standby switches beside the mirror
@@ -636,23 +609,23 @@ the tester condition or the corner.
 ================================== ======== ======== ======== ======== ======
 Figure                             tt       ss_hot   ss_cold  ff_cold  Unit
 ================================== ======== ======== ======== ======== ======
-Gain difference, model, worst      0.12     0.16     0.13     0.11     dB
-Complex error, model, worst        0.026    0.030    0.032    0.037
-Gain difference, composed, worst   0.023    0.027    0.021    0.017    dB
-Gain, transistors, least in band   19.93    20.04    20.89    20.02    dB
-Gain, model, least in band         20.01    20.20    21.02    20.00    dB
-Reference-state gain, transistors  -4.85    -1.43    -2.19    -7.91    dB
-Reference-state gain, model        -4.80    -1.42    -2.18    -7.87    dB
-NF, transistors, worst in band     4.56     5.62     4.37     3.92     dB
-NF, composed, worst in band        4.56     5.62     4.37     3.92     dB
-NF, model                          4.45     5.53     4.29     3.74     dB
-S11, transistors, worst            -10.64   -10.07   -10.68   -10.48   dB
-S11, model, worst                  -10.90   -10.20   -10.86   -10.78   dB
-T_ant                              518      745      489      397      K
-Imbalance slope, composed          -0.013   -0.016   -0.017   -0.008   dB/code
-Transfer fits, worst miss          0.010    0.025    0.028    0.017    dB
-Pad impedance fit, worst miss      2.0      1.9      2.1      2.7      %
-Excess phase fits, worst miss      0.053    0.084    0.090    0.029
+Gain difference, model, worst      0.054    0.065    0.038    0.033    dB
+Complex error, model, worst        0.017    0.017    0.026    0.025
+Gain difference, composed, worst   0.026    0.034    0.027    0.016    dB
+Gain, transistors, least in band   24.35    23.95    24.66    24.09    dB
+Gain, model, least in band         24.41    23.99    24.65    24.09    dB
+Reference-state gain, transistors  -4.59    -2.84    -3.74    -6.30    dB
+Reference-state gain, model        -4.56    -2.75    -3.68    -6.24    dB
+NF, transistors, worst in band     4.55     5.79     4.51     3.74     dB
+NF, composed, worst in band        4.55     5.79     4.51     3.74     dB
+NF, model                          4.37     5.45     4.25     3.67     dB
+S11, transistors, worst            -12.29   -12.19   -12.96   -11.20   dB
+S11, model, worst                  -12.41   -12.22   -13.03   -11.39   dB
+T_ant                              503      726      481      385      K
+Imbalance slope, composed          -0.010   -0.008   -0.009   -0.015   dB/code
+Transfer fits, worst miss          0.056    0.199    0.160    0.086    dB
+Pad impedance fit, worst miss      1.0      2.4      2.5      1.9      %
+Excess phase fits, worst miss      0.029    0.031    0.032    0.012
 ================================== ======== ======== ======== ======== ======
 
 The complex error is the largest \|H_model / H_macro - 1\| of the antenna-state
@@ -662,7 +635,7 @@ and read 1.4 to 1.6 (design review, finding 23). Every excess-phase fit is
 held to 0.1, and the worst is printed as model.phase_fit_error. The reference-state gain is the largest
 in the band, with the antenna still driven. The model's noise temperature is
 one value over the band, the band average of the composed noise, so its
-noise figure is flat and reads 0.08 to 0.17 dB under the transistors' worst
+noise figure is flat and reads 0.07 to 0.35 dB under the transistors' worst
 point; the NF row of the specification is held on the transistors only. A
 fit that misses any point by more than 5 percent stops the bench. The
 mismatch dice of section 6 take their coefficients from the kit's combined
@@ -682,8 +655,8 @@ whole macro at each corner (model bench of ``signoff run``).
 ================================== ======== ======== ======== ======== ======
 Figure                             tt       ss_hot   ss_cold  ff_cold  Unit
 ================================== ======== ======== ======== ======== ======
-dT_hot, model                      277.6    320.2    235.1    252.8    K
-dT_hot, transistors                277.6    320.4    235.1    252.8    K
+dT_hot, model                      272.7    306.0    222.6    266.9    K
+dT_hot, transistors                272.7    306.0    222.6    266.9    K
 Standby current, model             0.019    0.062    0.008    0.040    uA
 Standby current, transistors       0.018    0.062    0.008    0.039    uA
 ================================== ======== ======== ======== ======== ======
@@ -748,10 +721,10 @@ alone into a 50 ohm bench load (benches/injector.sp).
 =============================== ======== ======== ======== ======== ======= ======
 Figure                          tt       ss_hot   ss_cold  ff_cold  Limit   Unit
 =============================== ======== ======== ======== ======== ======= ======
-dT_hot                          278      320      235      253      >= 150  K
-dT_hot at 1.71 V                276      320      235      251              K
-dT_hot at 1.89 V                279      325      237      253              K
-Change over the supply          0.75     1.40     0.90     0.79     <= 2    %
+dT_hot                          273      306      223      267      >= 150  K
+dT_hot at 1.71 V                272      306      223      265              K
+dT_hot at 1.89 V                273      309      224      267              K
+Change over the supply          0.56     0.97     0.45     0.81     <= 2    %
 Leak into the antenna state     0        0        0        0        <= 1    K
 Step into 50 ohm, cell alone    280      281      211      311              K
 Capacitance added at p2         33.9     32.7     32.2     37.3     <= 30   fF
@@ -774,12 +747,12 @@ state starts and ends at Dicke edges.
 =============================== ======== ======== ======== ======== ======= ======
 Figure                          tt       ss_hot   ss_cold  ff_cold  Limit   Unit
 =============================== ======== ======== ======== ======== ======= ======
-Power, antenna half-periods     19.49    18.65    17.37    20.84            mW
-Power, reference half-period    19.47    18.63    17.35    20.83            mW
-Power, hot half-period          19.46    18.62    17.34    20.82    <= 22   mW
-Tone gain, reference state      -7.97    -5.30    -5.95    -10.50           dB
-Tone gain, hot state            -7.96    -5.28    -5.94    -10.49           dB
-Settling after hot edges        13.2     15.0     14.6     12.5     <= 20   ns
+Power, antenna half-periods     19.48    18.64    17.36    20.83            mW
+Power, reference half-period    19.46    18.62    17.34    20.81            mW
+Power, hot half-period          19.45    18.61    17.33    20.80    <= 22   mW
+Tone gain, reference state      -4.74    -2.92    -3.78    -6.93            dB
+Tone gain, hot state            -4.73    -2.91    -3.77    -6.92            dB
+Settling after hot edges        7.1      8.2      7.9      6.1      <= 20   ns
 =============================== ======== ======== ======== ======== ======= ======
 
 The power limit applies at tt; every state stays within 0.03 mW of the
@@ -829,7 +802,26 @@ the core stays off after en rises (planted fault injector_no_startup).
 Figure 7 shows gain, S11 and noise figure over the band at the four corners,
 figure 8 the imbalance at every code for sample 1 at each corner,
 figure 9 the Dicke transient under a -40 dBm tone, and figure 10 the model's
-gain and phase against the transistors.
+gain and phase against the transistors. The load tanks are centred in the
+band with a loaded Q near 3.3 (12 nH coils, a 0.54 pF MIM and 1.2 kohm of
+res_high_po across the pair of tanks), so the gain is flat. The table below
+gives the gain's spread over 1.3 to 1.5 GHz (the gain_tilt row, at most
+2.0 dB) and the effective noise bandwidth, (integral G df)^2 / integral G^2
+df, as a fraction of the 200 MHz band, from the ac runs of ``signoff run``.
+
+================ ============ ============ ============
+Corner           Least gain   Tilt (dB)    Noise
+                 (dB)                      bandwidth
+================ ============ ============ ============
+tt               24.35        1.06         0.996
+ss_hot           23.95        1.49         0.992
+ss_cold          24.66        1.38         0.993
+ff_cold          24.09        1.62         0.988
+================ ============ ============ ============
+
+The plan's goal of 1 dB is not reached, 1.06 dB at tt being the closest. A
+lower R_t buys about 0.15 dB of tilt for each 0.03 dB of noise figure at
+ss_hot (design notes, 1.35).
 
 .. figure:: figures/band.png
 
@@ -864,15 +856,12 @@ signoff/ugaro.toml`` ends in SIGNOFF OPEN, because one row of the project's
 own, the capacitance that noise_inj adds at p2 (32 to 37 fF against 30 fF),
 is missed after three recorded attempts and stands on the pending list
 (section 12.1). The planted faults are caught: the trigger RC wired the
-wrong way round in the ESD cell (7.56 V on the esd row), the output lines
-typed in pF (21.9 dB on the model gain row), the model's outputs swapped
-(2.02 on the complex error row), the Dicke drivers wired to the dicke pin
+wrong way round in the ESD cell (7.74 V on the esd row), the output lines
+typed in pF (22.8 dB on the model gain row), the model's outputs swapped
+(2.01 on the complex error row), the Dicke drivers wired to the dicke pin
 (54.8 uA on the standby current row), the injector's start-up devices left
 out (148 percent on the start-up row), and one layout fault each in lna_pair
 and esd_pad, which LVS refuses. The pending list also holds one listed miss
 of the project's own tests: the trim slope is under the plan's budget
-(section 6), and the trimmed imbalance still holds with 0.053 dB of margin.
-The flat gain and the trim's lever on the conductance, which the design
-review asks for (findings 37, 38 and 42 to 45), are not built yet and stand
-on the pending list as well. The gain therefore still rises over the band
-(Figure 7).
+(section 6), while the trimmed imbalance holds with 0.085 dB of margin
+against the specification and 0.015 dB against the project's 0.03 dB row.

@@ -384,7 +384,7 @@ junction capacitance at a pad node that the ringed units had already
 brought within 1 fF of its row. M_ant and the primary are therefore claimed
 as protection, and the switch's drain, source and vss wiring and R_ref's
 legs are checked for the bench's split over the corners and both Dicke
-states, the largest metal load at 0.37 and the largest cut load at 0.47 of
+states, the largest metal load at 0.37 and the largest cut load at 0.48 of
 their limits.
 
 1.32 Pad capacitance taken by the tap rings

@@ -31,7 +31,7 @@ extracted since findings 12 to 21 were repaired.
      - benches/esd.sp prints the D_up drop and the pad voltage at -1 A; the
        esd row of signoff run holds the peak to 4.0 V at four corners. The
        planted fault is the clamp's trigger RC drawn the wrong way round,
-       which the esd row catches (7.56 V).
+       which the esd row catches (7.74 V).
    * - 2
      - A source resistor with ``temp=`` makes noise at the die temperature, so
        a true 7.2 dB reads about 6.5 dB at ss_hot.
@@ -88,7 +88,8 @@ extracted since findings 12 to 21 were repaired.
      - The input is detuned by C_ant, the gate-source MIMs and a load tank
        peaked above the band, so the imbalance falls monotonically by 0.010
        to 0.016 dB per code and crosses zero between codes 1.9 and 8.8 over
-       the corners and samples.
+       the corners and samples. The tank was later centred and the trim
+       moved to the conductance (findings 38 and 43).
      - ugaro/trimbench.py prints the imbalance at every code, its slope and
        its crossing at every corner and sample; tests/test_trim_search.py
        checks monotony and a crossing between codes 2 and 13 at four
@@ -400,9 +401,8 @@ that covers it. Figures are from ``signoff run signoff/ugaro.toml`` with the
 six drawn cells extracted and mode_ctl and noise_inj on the schematic, and
 from ``signoff run`` of each cell's own configuration. Findings 37 and 38
 (the trim's null outside its range at the low resistor and capacitor
-corners, and the gain's tilt) belong with findings 42 to 45 on the plan's
-flat gain and trim lever, and stand on the pending list until that lever
-is built.
+corners, and the gain's tilt) are kept in section 6 with findings 42 to 45
+on the plan's flat gain and trim lever.
 
 .. list-table::
    :header-rows: 1
@@ -425,11 +425,11 @@ is built.
        31.25 times its DC figure in the kit's tech LEF, and every unit's
        cuts are sized to its current.
      - benches/esd.sp and ``ugaro.post esd``: at tt, +1 A splits into
-       D_up 0.63 A and the primary 0.37 A (M_ref 0.31, R_ref 0.07), and
+       D_up 0.64 A and the primary 0.36 A (M_ref 0.31, R_ref 0.05), and
        -1 A into M_ant 0.67 A, the primary 0.24 A and D_dn 0.10 A.
        tests/test_zap_wiring.py checks the switch and R_ref wiring for the
-       worst split over corners and states (M_ant 0.667 A, M_ref 0.363 A,
-       R_ref 0.070 A): metal at 0.37 of its limit at most, cuts at 0.47.
+       worst split over corners and states (M_ant 0.668 A, M_ref 0.368 A,
+       R_ref 0.055 A): metal at 0.37 of its limit at most, cuts at 0.48.
        tests/test_esd_wiring.py checks the ESD cell for 1 A through D_up
        and the clamp and 0.45 A through D_dn: metal at 0.94, cuts at 0.93.
        ``make test`` ends with ``python -m ugaro.esdsplit --check``, which
@@ -446,8 +446,8 @@ is built.
        (0.037 ohm), so the rail between them is no ideal node.
      - tests/test_esd_wiring.py recomputes every figure of
        spice/wiring_esd_pad.spice from layout/esd_pad.tcl. The esd row:
-       3.62 V at ss_cold against 4.0 V (it was 3.15 V with the licons left
-       out), with D_up dropping 2.13 V. ``signoff run
+       3.63 V at ss_cold against 4.0 V (it was 3.15 V with the licons left
+       out), with D_up dropping 2.14 V. ``signoff run
        signoff/esd_pad.toml``: SIGNOFF PASS.
    * - 39
      - The switch wiring took 0.15 ohm off for diffusion resistance that
@@ -489,7 +489,7 @@ is built.
      - The stability bench samples 400 points a decade. D_up has eight
        ringed units in place of ten, which brings the pad node from
        159.5 to 138.0 fF (13.8 percent margin) and raises the ESD peak by
-       0.16 V (9.6 percent margin). The guard ring is tied along three
+       0.16 V (9.3 percent margin). The guard ring is tied along three
        sides and at both ends of the fourth, which lies under the pad's
        combs. The script states 170 to 260 K for 0.25 A per um2 over
        150 ns, and holds 401 lines of code. The pair's fT (1.84 against 1.8 GHz) keeps its 2 percent,
@@ -509,6 +509,87 @@ is built.
        the reference end.
      - tests/test_passives.py (the primary reads its rdc at DC and Q 8 at
        1.4 GHz). With dicke high, D_up charges vdd to 1.61 to 1.97 V and
-       M_ant conducts up to 0.38 A (ff_cold) with up to 3.37 V across it
-       (ss_cold); the pad peaks at 3.48 V. The datasheet's section 8
+       M_ant conducts up to 0.39 A (ff_cold) with up to 3.38 V across it
+       (ss_cold); the pad peaks at 3.50 V. The datasheet's section 8
        states the exposure.
+
+6. Findings on the plan's flat gain and trim lever
+==================================================
+
+The plan for a flat gain with the trim acting on the conductance was
+reviewed by hand calculation on the measured sensitivities and small decks
+of single devices before it was built, together with findings 37 and 38 of
+the review of the whole drawn macro. The table below keeps each finding with
+the fix taken and the row or test that covers it. Figures are from
+``signoff run signoff/ugaro.toml`` with the six drawn cells extracted, and
+from ``signoff run`` of the ref_trim and lna_casc configurations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - At ff_cold with the low resistor and capacitor sets the imbalance was
+       negative at every code, so the trim's null lay below code 0, and the
+       test of the null ran typical resistors and capacitors only.
+     - serious
+     - The trim acts on the conductance with R_ref drawn high (64.6 ohm), so
+       the codes correct both signs, and the step is set at the smallest
+       slope over the corners.
+     - The trim_null row (codes 2 to 13, 20 samples, every corner): 4.0 to
+       10.0. tests/test_trim_search.py runs the sign-off corners' own
+       resistor and capacitor sets beside the typical ones, with the 2 to
+       13 bounds.
+   * - 38
+     - The gain rose 5 to 6 dB over the band to give the capacitance trim
+       its authority, which cost 7 to 16 percent of the effective noise
+       bandwidth.
+     - moderate
+     - Load tanks centred with 12 nH coils, a 16.25 um tank MIM and 1.2 kohm
+       of res_high_po between o1 and o2, a loaded Q near 3.3 (design notes
+       1.35); the trim no longer rests on the tilt.
+     - The gain_tilt row (at most 2.0 dB): 1.06 dB at tt to 1.62 dB at
+       ff_cold; ac.enbw_ratio 0.988 to 0.996. NF 5.79 dB at ss_hot and S11
+       -11.2 dB or better keep their margins.
+   * - 42
+     - The kit's on-switch makes 0.79 to 0.85 of its channel's thermal
+       noise, so a lever in the channel would read stronger in simulation
+       than on silicon.
+     - serious
+     - The loss of each unit sits in a res_high_po resistor R_k, with R_on
+       at 0.04 to 0.06 of it.
+     - The reference_noise row (benches/refload.sp): the noise at p2 is
+       within 0.51 percent of 4kT Re Z at codes 0, 8 and 15 at every
+       corner.
+   * - 43
+     - A series R-C unit gives at most omega C / 2 of conductance, and the
+       present unit could not give the step that R_ref's spread needs.
+     - serious
+     - theta = omega C_k R_k = 1 at 1.4 GHz, 1.80 V and 27 C (fitted 0.99 to
+       1.01 per bit), C_LSB 142.8 fF, 0.62 mS per code at tt.
+     - benches/refload.sp prints each bit's step and theta; the S11 row
+       holds at -11.2 dB or better with code 8's susceptance at the
+       reference end.
+   * - 44
+     - The switch's spread moved a held code's conductance by up to two
+       codes at theta = 0.3.
+     - serious
+     - theta = 1, where a unit's conductance is stationary in its
+       resistance.
+     - The imbalance_residual row (at most 0.03 dB, 20 samples, every
+       corner): 0.015 dB at most (ff_cold), with the code held from the
+       tester condition.
+   * - 45
+     - The slope budget of 0.03 to 0.08 dB per code and the 0.03 dB
+       residual pull apart.
+     - serious
+     - Both stay gates. The slope budget stays a listed miss, since 0.03 dB
+       per code would need about 1.3 mS a code.
+     - tests/test_trim_search.py::test_slope_within_budget, a listed miss
+       (0.007 to 0.015 dB per code), on the pending list; the residual
+       row above.
