@@ -807,7 +807,8 @@ band with a loaded Q near 3.3 (12 nH coils, a 0.54 pF MIM and 1.2 kohm of
 res_high_po across the pair of tanks), so the gain is flat. The table below
 gives the gain's spread over 1.3 to 1.5 GHz (the gain_tilt row, at most
 2.0 dB) and the effective noise bandwidth, (integral G df)^2 / integral G^2
-df, as a fraction of the 200 MHz band, from the ac runs of ``signoff run``.
+df, as a fraction of the 200 MHz band, from the ac runs of ``signoff run``
+with the six cells extracted.
 
 ================ ============ ============ ============
 Corner           Least gain   Tilt (dB)    Noise
