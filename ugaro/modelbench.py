@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -738,11 +739,18 @@ def main(argv=None):
     sigmas = model.mismatch_sigmas(args.pdk_root, devices, args.vdd)
 
     # 1. block benches
-    output = run_ngspice(folder, "amp", amp_deck(args, folder, phases))
-    amps = {phase: read_amp(folder, phase, output) for phase in phases}
-    output = run_ngspice(folder, "input", input_deck(args, folder, phases, amps, sigmas["rref_ohms"]))
+    # Each phase of a block bench is a deck of its own, and the two phases run side by side.
+    def per_phase(name, deck):
+        with ThreadPoolExecutor(len(phases)) as pool:
+            runs = pool.map(lambda phase: run_ngspice(folder, f"{name}_{phase}", deck({phase: phases[phase]})),
+                            phases)
+            return dict(zip(phases, runs))
+
+    outputs = per_phase("amp", lambda phase: amp_deck(args, folder, phase))
+    amps = {phase: read_amp(folder, phase, outputs[phase]) for phase in phases}
+    outputs = per_phase("input", lambda phase: input_deck(args, folder, phase, amps, sigmas["rref_ohms"]))
     for phase in phases:
-        amps[phase]["idd"] = supply_current(amps[phase]["idd"], printed(output, f"op_idd_input_{phase}"))
+        amps[phase]["idd"] = supply_current(amps[phase]["idd"], printed(outputs[phase], f"op_idd_input_{phase}"))
     inputs = {}
     for phase in phases:
         for state in ("antenna", "reference"):
@@ -761,16 +769,20 @@ def main(argv=None):
         (folder / f"model_{phase}.txt").write_text(model_card("ugaro_" + phase, values[phase]) + "\n")
 
     # 3. model and macro at the corner
-    run_ngspice(folder, "macro", figure_deck(
-        args, folder, "macro", "xdut   pad outp outn vdd 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro",
-        f'.include "{args.header}"\n.include "{args.netlist}"\n.include "{ROOT}/spice/ugaro.spice"'))
-    run_ngspice(folder, "model", figure_deck(
-        args, folder, "model",
-        "vsup   vdd    vddm   0\n"
-        "ndut   pad outp outn vddm 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro_corner",
-        f".param vdd={args.vdd:g}\n" + model_card("ugaro_corner", values["corner"]),
-        first=osdi_line() + "\n",
-        last=MODEL_STANDBY.format(sweep=SWEEP, folder=folder, stop=STANDBY_STOP_S)))
+    decks = {
+        "macro": figure_deck(
+            args, folder, "macro", "xdut   pad outp outn vdd 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro",
+            f'.include "{args.header}"\n.include "{args.netlist}"\n.include "{ROOT}/spice/ugaro.spice"'),
+        "model": figure_deck(
+            args, folder, "model",
+            "vsup   vdd    vddm   0\n"
+            "ndut   pad outp outn vddm 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro_corner",
+            f".param vdd={args.vdd:g}\n" + model_card("ugaro_corner", values["corner"]),
+            first=osdi_line() + "\n",
+            last=MODEL_STANDBY.format(sweep=SWEEP, folder=folder, stop=STANDBY_STOP_S)),
+    }
+    with ThreadPoolExecutor(len(decks)) as pool:
+        list(pool.map(lambda name: run_ngspice(folder, name, decks[name]), decks))
     macro = read_figures(folder, "macro")
     fitted = read_figures(folder, "model")
     model_standby = read_model_standby(folder)
