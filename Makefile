@@ -13,8 +13,8 @@ TEMP     ?= 27
 VDD      ?= 1.8
 RESCAP   ?= typical
 
-DRAWN    := esd_pad dicke_sw ref_trim lna_pair lna_casc out_buf
-CELLS    := $(DRAWN) mode_ctl noise_inj
+DRAWN    := esd_pad dicke_sw ref_trim lna_pair lna_casc out_buf mode_ctl
+CELLS    := $(DRAWN) noise_inj
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIMDIR   := build/sim/$(CORNER)_$(TEMP)C_$(VDD)V

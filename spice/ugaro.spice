@@ -20,6 +20,10 @@
 * The Dicke driver sees dicke only while en is high, so a clock left running
 * in standby charges no switch gate. hq is high in the hot state alone.
 xmode  dicke hot en dq hq enq enb vdd vss        mode_ctl
+
+* estimated lines from the mode gates to the Dicke drivers and the injector;
+* the drawn mode_ctl holds only its own wiring, so these stay until an
+* assembled core draws the lines
 cw_dq    dq       vss      20f
 cw_hq    hq       vss      10f
 
@@ -92,6 +96,7 @@ xin    pad s1 s2 ct dicke hot en trim0 trim1 trim2 trim3 enq enb vdd vss   ugaro
 xamp   s1 s2 ct outp outn ibias enq enb vdd vss                           ugaro_amp
 
 * estimated wire loads of the enable lines from the mode gates to the buffer
+* and the injector, outside the drawn mode_ctl
 cw_enq   enq      vss      50f
 cw_enb   enb      vss      50f
 
