@@ -529,3 +529,27 @@ saved for Noise analysis", so benches/refload.sp saves everything. An
 ``if`` condition does not read a vector of another plot through
 ``{$plot}.name``, so every such value is copied into the constants plot
 with ``let`` before it is tested.
+
+1.50 A delay maximum that read one output only
+----------------------------------------------
+
+The first benches/modes.sp took the largest of the four per-output delays in
+a loop that named each maximum as ``{$out}_ns``. ngspice expands that form
+in ``echo`` but not in an ``if`` condition, where it warned that no vector
+``{hq}_ns`` exists and left the maximum at the dq figure. The run printed
+delay_ns = 0.177 ns while hq's own delay read 0.263 ns (``signoff sim
+signoff/mode_ctl.toml modes --corner tt``, extracted layout); signoff voided
+the run on the warning, so no row took the low figure. Each output's
+maximum is now compared by name.
+
+1.51 Truth-table reads in another plot
+--------------------------------------
+
+The levels were first read with ``meas ... find ... at=``, which printed all
+sixty reads as figures of one name. They are now read by index from a
+linearized copy of the outputs on a 5 ps grid. That copy is a plot of its
+own, and the supply that the transient plot had set as ``const.rail``
+could not be read there ("RHS const.rail invalid"), so every level read as
+undefined and the bench counted 60 wrong outputs in a voided run. The
+linearized plot now holds v(vdd) and takes the rail from it, and the count
+is printed only when the copy has its 15001 points.

@@ -51,20 +51,21 @@ set drops    {nd dq nh hq enb enq}
 
 set wnmax 0.0
 set wpmax 0.0
-set nfets 0
-set pfets 0
+set names {}
 foreach column $columns {
     lassign $column gate nfet pfet
-    lassign $nfet name wn
-    lassign $pfet name wp
-    if {$wn < 0.75 || $wp < 0.75} { error "$name: a device under 0.75 um leaves no room for the stripe stacks" }
-    set wnmax [expr {max($wnmax, $wn)}]
-    set wpmax [expr {max($wpmax, $wp)}]
-    incr nfets
-    incr pfets
+    foreach device [list $nfet $pfet] {
+        lassign $device name w
+        if {$w < 0.75} { error "$name: under 0.75 um leaves no room for the stripe stacks" }
+        lappend names $name
+    }
+    set wnmax [expr {max($wnmax, [lindex $nfet 1])}]
+    set wpmax [expr {max($wpmax, [lindex $pfet 1])}]
+}
+if {[lsort $names] ne [lsort {ND1 ND2 ND3 NH1 NH2 NH3 NH4 NE1 NE2 PD1 PD2 PD3 PH1 PH2 PH3 PH4 PE1 PE2}]} {
+    error "the columns do not hold the eighteen devices of the schematic once each"
 }
 if {$lg != 0.15} { error "the stripe and pad offsets are drawn for L = 0.15 only" }
-if {$nfets != 9 || $pfets != 9} { error "mode_ctl has nine nfets and nine pfets" }
 if {$pitch - 2 * $sd - $wdrop < 0.40} { error "pitch $pitch leaves under 0.4 um between neighbouring drops" }
 if {$pitch - 2 * $hdiff < 0.40} { error "pitch $pitch leaves under 0.4 um between diffusions" }
 
