@@ -47,6 +47,10 @@ echo > esd_states.txt
 
 * States: dicke and en at 0 or 1.8 V, trim code 0 or 15. The split is read
 * 100 ns into each zap, on the pulse's flat top.
+* Both runs end at 175 ns, where the zap's falling edge ends. About 2.6 ns
+* later the unpowered LNA's drains ring through 0 V, and at ss_hot in the
+* reference state the time step collapses there whatever the method or step
+* limit; no figure is read after the zap.
 foreach state 0 1 2 3
   let dk = 1.8 * floor($state / 2)
   let tk = 1.8 * ($state - 2 * floor($state / 2))
@@ -69,7 +73,7 @@ foreach state 0 1 2 3
   * The clamp turns on within a nanosecond of the edge and the peak can
   * sit in that interval, so this run is stepped at 20 ps.
   alter izap pulse = [ 0 1 5n 10n 10n 150n 1 ]
-  tran 0.02n 180n 0 0.02n
+  tran 0.02n 175n 0 0.02n
   let i_dup = @r.xdut.xin.resd_up[i]
   let i_clamp = @r.xdut.xin.resd_source[i]
   let i_primary = l.xdut.xin.xbal.lprim#branch
@@ -108,7 +112,7 @@ foreach state 0 1 2 3
 
   * Negative zap
   alter izap pulse = [ 0 -1 5n 10n 10n 150n 1 ]
-  tran 0.1n 180n
+  tran 0.1n 175n
   let i_ddn = -@r.xdut.xin.resd_down[i]
   let i_switch = -@r.xdut.xin.rw_p1[i]
   let i_primary = -l.xdut.xin.xbal.lprim#branch

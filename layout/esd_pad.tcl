@@ -19,14 +19,15 @@
 # Every pad metal, ring metal beside a junction and cut beyond what the zap
 # needs adds to the pad node's capacitance, so the stacks hold no more cuts
 # than their current asks for. With ten ringed D_up units the node sat within
-# 1 fF of its 160 fF row, so D_up has eight, and the clamp five rows of 120
-# fingers to keep its drain bus beside D_up's shorter cathode bus.
+# 1 fF of its 160 fF row, so D_up has nine, the ninth alone in the top row,
+# and the clamp five rows of 120 fingers, whose drain bus lies beside D_up's
+# cathode bus.
 
 # -----------------------------------------------------------------------------
 # Sizes
 # -----------------------------------------------------------------------------
 # pad diodes: units, columns, and each anode (D_up) and cathode (D_dn), um
-set NUP         8
+set NUP         9
 set UP_COLS     2
 set UP_W        4.4
 set UP_H        3.5
@@ -130,9 +131,10 @@ proc junction {type x1 y1 x2 y2 regions} {
 # width tw between the rows, sides of SIDE_W between the columns. Where the
 # ring faces a junction it has licons with mcons over them, RING_IN + 0.08 um
 # inside its edges; li keeps RING_IN inside them, and met1 covers the mcons
-# along every stripe and side, the stripes' out to xe. Returns the
-# junctions, row by row.
-proc block {type tap x0 y0 ncol nrow w h tw xe regions} {
+# along every stripe and side, the stripes' out to xe. The count junctions
+# fill the rows from the west; a short last row leaves its east places bare
+# inside the mesh. Returns the junctions, row by row.
+proc block {type tap x0 y0 ncol nrow count w h tw xe regions} {
     global DIFF_GAP SIDE_W RING_IN
     set gap $DIFF_GAP; set sw $SIDE_W; set e $RING_IN; set f [expr {$RING_IN + 0.08}]
     set cont [string map {diff diffcont} $tap]
@@ -152,7 +154,7 @@ proc block {type tap x0 y0 ncol nrow w h tw xe regions} {
     }
     set units {}
     for {set r 0} {$r < $nrow} {incr r} {
-        for {set c 0} {$c < $ncol} {incr c} {
+        for {set c 0} {$c < $ncol && [llength $units] < $count} {incr c} {
             set x1 [expr {$x0 + $sw + $gap + $c * $px}]; set x2 [expr {$x1 + $w}]
             set y1 [expr {$y0 + $tw + $gap + $r * $py}]; set y2 [expr {$y1 + $h}]
             junction $type $x1 $y1 $x2 $y2 $regions
@@ -167,16 +169,17 @@ proc block {type tap x0 y0 ncol nrow w h tw xe regions} {
     return $units
 }
 # Met5 comb: a spine from x = 0 to SPINE and a finger over each row of units
-# to 0.21 um past the last via4 region. Returns the spine's y range.
-proc comb {units ncol w4 h4} {
+# to 0.21 um past the row's last via4 region. Returns the spine's y range.
+proc comb {units w4 h4} {
     global SPINE
     set y1 [expr {([lindex $units 0 1] + [lindex $units 0 3] - $h4) / 2.0 - 0.21}]
     set y2 [expr {([lindex $units end 1] + [lindex $units end 3] + $h4) / 2.0 + 0.21}]
     R metal5 0 $y1 $SPINE $y2
-    for {set k 0} {$k < [llength $units]} {incr k $ncol} {
-        lassign [lindex $units $k] x1 ya x2 yb
-        set east [lindex $units [expr {$k + $ncol - 1}]]
-        R metal5 $SPINE ($ya+$yb-$h4)/2-0.21 ([lindex $east 0]+[lindex $east 2]+$w4)/2+0.21 ($ya+$yb+$h4)/2+0.21
+    set east [dict create]
+    foreach unit $units { dict set east [lindex $unit 1] $unit }
+    dict for {row unit} $east {
+        lassign $unit x1 ya x2 yb
+        R metal5 $SPINE ($ya+$yb-$h4)/2-0.21 ($x1+$x2+$w4)/2+0.21 ($ya+$yb+$h4)/2+0.21
     }
     return [list $y1 $y2]
 }
@@ -206,17 +209,17 @@ set YD  [expr {$GR_W + $GR_GAP}]              ;# south edge of D_dn's ring
 # D_dn: a column of n+ cathodes in p+ rings on vss, and its return bus
 set XR [expr {$XD + 2 * $SIDE_W + $DN_W + 2 * $DIFF_GAP + $BUS_GAP}]
 set dntop [expr {$YD + $NDN * ($DN_TAP_W + $DN_H + 2 * $DIFF_GAP) + $DN_TAP_W}]
-set dn [block ndiode psubdiff $XD $YD 1 $NDN $DN_W $DN_H $DN_TAP_W $XR+$RBUS_W $DN_STACK]
+set dn [block ndiode psubdiff $XD $YD 1 $NDN $NDN $DN_W $DN_H $DN_TAP_W $XR+$RBUS_W $DN_STACK]
 foreach layer {metal1 metal2 metal3} { R $layer $XR $YD $XR+$RBUS_W $dntop }
 stack 1 3 $XR+0.2 $YD+0.2 $XR+$RBUS_W-0.2 $dntop-0.2
 
 # D_up: p+ anodes in n+ rings, in an n-well on vdd, and its cathode bus
-set NROW [expr {$NUP / $UP_COLS}]
+set NROW [expr {($NUP + $UP_COLS - 1) / $UP_COLS}]
 set YU  [expr {$dntop + 0.7}]
 set XU  [expr {$XD + ($UP_COLS + 1) * $SIDE_W + $UP_COLS * ($UP_W + 2 * $DIFF_GAP) + $BUS_GAP}]
 set uptop [expr {$YU + $NROW * ($TAP_W + $UP_H + 2 * $DIFF_GAP) + $TAP_W}]
 R nwell $XD-0.4 $dntop+0.3 $XU+$UBUS_W+0.4 $uptop+0.4
-set up [block pdiode nsubdiff $XD $YU $UP_COLS $NROW $UP_W $UP_H $TAP_W $XU+$UBUS_W $UP_STACK]
+set up [block pdiode nsubdiff $XD $YU $UP_COLS $NROW $NUP $UP_W $UP_H $TAP_W $XU+$UBUS_W $UP_STACK]
 foreach layer {metal1 metal2 metal3 metal4} { R $layer $XU $YU $XU+$UBUS_W $uptop }
 stack 1 4 $XU+0.2 $YU+0.2 $XU+$UBUS_W-0.2 $uptop-0.2
 
@@ -228,8 +231,8 @@ foreach {x1 y1 x2 y2} [list $px1 $ys $px1+0.6 $py2  $px2-0.6 $ys $px2 $py2  $px1
 R psubdiff $px1 $ys $px2 $dntop
 
 # pad combs
-set spine_dn [comb $dn 1 [lindex $DN_STACK 8] [lindex $DN_STACK 9]]
-set spine_up [comb $up $UP_COLS [lindex $UP_STACK 8] [lindex $UP_STACK 9]]
+set spine_dn [comb $dn [lindex $DN_STACK 8] [lindex $DN_STACK 9]]
+set spine_up [comb $up [lindex $UP_STACK 8] [lindex $UP_STACK 9]]
 
 # -----------------------------------------------------------------------------
 # Guard ring: n-well on vdd around both diode blocks

@@ -17,22 +17,22 @@
 
 * kit series resistance per _esd unit, and the units drawn
 .param esd_unit     = 1.1101
-.param units_up     = 8
+.param units_up     = 9
 .param units_down   = 4
 
 * pad to the junctions: met5 combs fed along the spines' west edges, and
 * each unit's via stack down to its li
-.param r_pad_up     = 0.2841
+.param r_pad_up     = 0.2501
 .param r_pad_down   = 0.5174
 
 * licons of the junctions and of their tap rings
-.param r_licon_up   = 0.9041
+.param r_licon_up   = 0.8055
 .param r_licon_down = 3.3346
 
 * D_up's ring met1 and its bus (met3 and met4 only) to the strap, and the
 * strap to the clamp's drain bus; D_dn's ring met1 and its return bus to the
 * vss port at the bus's middle
-.param r_vdd_diode  = 0.1616
+.param r_vdd_diode  = 0.1423
 .param r_strap      = 0.0365
 .param r_vss_return = 0.2023
 

@@ -42,8 +42,9 @@ def wiring_figures():
 class Block:
     """One diode block: junctions of the pad's diffusion in a tap ring mesh."""
 
-    def __init__(self, d, pad, x0, y0, ncol, nrow, w, h, tw, regions, bus):
+    def __init__(self, d, pad, x0, y0, ncol, count, w, h, tw, regions, bus):
         self.pad, self.ring = pad, "p" if pad == "n" else "n"
+        nrow = -(-count // ncol)
         self.x0, self.y0, self.ncol, self.nrow = x0, y0, ncol, nrow
         self.w, self.h, self.tw, self.regions = w, h, tw, regions
         self.gap, self.sw = d["DIFF_GAP"], d["SIDE_W"]
@@ -52,7 +53,8 @@ class Block:
         self.py = h + 2 * self.gap + tw
         self.top = y0 + nrow * self.py + tw
         self.bus = bus                        # x1, x2 of the bus the stripes run into
-        self.units = [(c, r) for r in range(nrow) for c in range(ncol)]
+        # the rows fill from the west, so a short last row is bare at its east end
+        self.units = [(c, r) for r in range(nrow) for c in range(ncol)][:count]
 
     def junction(self, c, r):
         x1 = self.x0 + self.sw + self.gap + c * self.px
@@ -79,7 +81,7 @@ def floorplan(d):
                  (xr, xr + d["RBUS_W"]))
     cols = int(d["UP_COLS"])
     xu = xd + (cols + 1) * sw + cols * (d["UP_W"] + 2 * gap) + d["BUS_GAP"]
-    up = Block(d, "p", xd, down.top + 0.7, cols, int(d["NUP"]) // cols, d["UP_W"], d["UP_H"], d["TAP_W"],
+    up = Block(d, "p", xd, down.top + 0.7, cols, int(d["NUP"]), d["UP_W"], d["UP_H"], d["TAP_W"],
                d["UP_STACK"], (xu, xu + d["UBUS_W"]))
     px2 = xu + d["UBUS_W"] + 1.3
     gx2 = px2 + d["GR_GAP"] + d["GR_W"]
@@ -110,10 +112,11 @@ def pad_network(d, block):
     for r in range(block.nrow):
         row = f"r{r}"
         network.strip("pad", f"{row}@spine", "metal5", d["SPINE"], spine_h / block.nrow, "spine")
+        columns = [c for c, unit_row in block.units if unit_row == r]
         points = [(d["SPINE"], f"{row}@spine")]
-        points += [(block.centre(c, r)[0], f"{row}c{c}m5") for c in range(block.ncol)]
+        points += [(block.centre(c, r)[0], f"{row}c{c}m5") for c in columns]
         network.line("metal5", finger_h, points, "finger")
-        for c in range(block.ncol):
+        for c in columns:
             node = f"{row}c{c}"
             layers = ["m5", "m4", "m3", "m2", "m1", "li"]
             for via, upper, lower in zip(("via4", "via3", "via2", "via1", "mcon"), layers, layers[1:]):
@@ -130,11 +133,12 @@ def ring_sides(block, c, r):
     f = block.f
     stripe = (block.w, block.tw - 2 * f)
     side = (block.sw - 2 * f, block.h)
+    units = set(block.units)
     return [
-        (f"h{r}x{c}", stripe, r > 0),
-        (f"h{r + 1}x{c}", stripe, r < block.nrow - 1),
-        (f"v{c}y{r}", side, c > 0),
-        (f"v{c + 1}y{r}", side, c < block.ncol - 1),
+        (f"h{r}x{c}", stripe, (c, r - 1) in units),
+        (f"h{r + 1}x{c}", stripe, (c, r + 1) in units),
+        (f"v{c}y{r}", side, (c - 1, r) in units),
+        (f"v{c + 1}y{r}", side, (c + 1, r) in units),
     ]
 
 
@@ -378,7 +382,29 @@ def test_units_match_the_layout_script():
     assert float(params["esd_unit"]) == ESD_UNIT
     assert int(params["units_up"]) == int(d["NUP"])
     assert int(params["units_down"]) == int(d["NDN"])
-    assert int(d["NUP"]) % int(d["UP_COLS"]) == 0
+
+
+def test_units_match_the_extraction():
+    netlist = ROOT / "build/extracted/esd_pad.spice"
+    if not netlist.is_file():
+        pytest.fail("build/extracted/esd_pad.spice is missing: run make extract")
+    text, d = netlist.read_text(), layout()
+    up = re.findall(r"(?m)^X\S+ pad_up vdd sky130_fd_pr__diode_pd2nw_05v5 perim=(\S+) area=(\S+)", text)
+    down = re.findall(r"(?m)^X\S+ vss pad_down sky130_fd_pr__diode_pw2nd_05v5 perim=(\S+) area=(\S+)", text)
+    assert len(up) == int(d["NUP"]) and len(down) == int(d["NDN"])
+    assert all(float(area) == pytest.approx(d["UP_W"] * d["UP_H"]) for _, area in up)
+    assert all(float(area) == pytest.approx(d["DN_W"] * d["DN_H"]) for _, area in down)
+
+
+def test_short_row_keeps_its_ring_whole():
+    d = dict(layout(), NUP=2 * layout()["UP_COLS"] + 1)
+    up = floorplan(d)["up"]
+    assert up.nrow == 3 and up.units[-1] == (0, 2)
+    # the lone unit shares only the stripe below it
+    assert [shared for _, _, shared in ring_sides(up, 0, 2)] == [True, False, False, False]
+    assert [shared for _, _, shared in ring_sides(up, 1, 1)] == [True, False, True, False]
+    network = ring_network(d, up, feed_y(floorplan(d)), [("via1", "m2"), ("via2", "m3")], ("metal3", "metal4"))
+    assert sum(network.sinks.values()) == pytest.approx(1.0)
 
 
 def test_units_match_the_schematic():

@@ -19,7 +19,7 @@ their own, so that their drawn resistance and the 1.1101 ohm that the
 kit's _esd diodes hide sit as resistors in the level above, which
 joins pad_up and pad_down at the bond pad and vss_clamp to vss.} -580 -800 0 0 0.25 0.25 {}
 T {Pad diodes} -740 -560 0 0 0.5 0.5 {}
-C {sky130_fd_pr/diode.sym} -640 -440 0 0 {name=D_up[7:0]
+C {sky130_fd_pr/diode.sym} -640 -440 0 0 {name=D_up[8:0]
 model=diode_pd2nw_05v5
 area=15.4
 perim="15.8 rs_int=0"
@@ -27,7 +27,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -640 -470 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -640 -410 0 0 {name=l2 lab=pad_up}
-T {Eight units of the kit's pd2nw_05v5_esd (area 10,
+T {Nine units of the kit's pd2nw_05v5_esd (area 10,
 perimeter 14), each drawn as the plain pd2nw_05v5
 of the 1.54 times larger area that the kit's ESD
 model holds: 4.4 x 3.5 um. A rectangle of 15.4 um2
@@ -37,7 +37,7 @@ unit has 1.8 um more than the ESD model's, about
 its plain diode; with the plain diode's default,
 the macro's zap transient fails on a time step
 too small. In parallel the kit's 1.1101 ohm per
-unit is 0.139 ohm, placed in the level above with
+unit is 0.123 ohm, placed in the level above with
 the licons of the anodes and of their n+ rings.} -740 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/diode.sym} -280 -440 0 0 {name=D_dn[3:0]
 model=diode_pw2nd_05v5
