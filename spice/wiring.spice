@@ -28,8 +28,10 @@
 * (tests/test_wiring.py recomputes it).
 .param rswitch = 0.35
 
-* ref_trim: the p2 feed and bar to the four R_ref legs (0.246 ohm) and their
-* vss bar to its label (0.094 ohm), from python -m ugaro.wiring. It sits at
-* the cell's p2 port, so the trim array sees it too, which moves the array's
-* branch by under 0.1 percent of its reactance.
-.param rref_wire = 0.34
+* ref_trim: the p2 feed and bar to the four R_ref legs (0.273 ohm) and their
+* vss bar to its label (0.121 ohm), from python -m ugaro.wiring. The bars'
+* met2 and met3 meet through their via2 columns, in the same network that
+* the zap check loads. It sits at the cell's p2 port, so the trim array sees
+* it too, which moves the array's branch by under 0.1 percent of its
+* reactance.
+.param rref_wire = 0.39

@@ -126,6 +126,27 @@ def test_reference_wiring_in_the_level_above():
     assert p2 + vss < 0.5
 
 
+def test_reference_wiring_is_the_zap_network():
+    # the figure is the zap network's, less the heads that the model holds
+    for end, ohms in zip(("p2", "vss"), wiring.rref_wiring(REFERENCE)):
+        network = wiring.rref_network(REFERENCE, end, 1.0)
+        heads = wiring.VIA["mcon"][0] / wiring.HEAD["mcons"] + wiring.VIA["licon"][0] / wiring.HEAD["slots"]
+        legs = len(wiring.leg_positions(REFERENCE))
+        assert network.series_ohms(end) == pytest.approx(ohms + heads / legs, rel=1e-9)
+
+
+def test_series_figure_stops_at_its_ends():
+    network = wiring.Network()
+    network.resistor("feed", "a", 1.0)
+    network.resistor("a", "b", 2.0)
+    network.sink("b", 0.5)
+    assert network.series_ohms("feed") == pytest.approx(3.0)
+    assert network.series_ohms("feed", ends={"b": "a"}) == pytest.approx(1.0)
+    network.resistor("feed", "b", 5.0)
+    with pytest.raises(ValueError):
+        network.series_ohms("feed", ends={"b": "a"})
+
+
 def test_reference_wiring_follows_the_bar(tmp_path):
     script = (ROOT / "layout/ref_trim.tcl").read_text()
     thin = tmp_path / "ref_trim.tcl"

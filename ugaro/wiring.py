@@ -131,18 +131,26 @@ class Network:
         if len(seen) < len(self.index):
             raise ValueError(f"{len(self.index) - len(seen)} nodes are not connected to the feed")
 
-    def series_ohms(self, feed, total=None):
+    def series_ohms(self, feed, total=None, ends=None):
         """Power-equivalent series resistance seen from the feed.
 
         ``total`` is the current that the figure is referred to; by default
         the sum of the sinks, which a network that also holds sources (a
         strap that carries current between two devices) must give instead.
+        ``ends`` maps a sink to the node where the figure stops, for a sink
+        that hangs from that node by one resistor of its own (a resistor
+        head that the device's model already holds), which is then left out.
         """
         total = sum(self.sinks.values()) if total is None else total
         if total <= 0:
             raise ValueError("the network has no sink current")
+        ends = ends or {}
+        for sink, end in ends.items():
+            attached = [{a, b} for a, b, _ in self.resistors if sink in (a, b)]
+            if sink not in self.sinks or attached != [{sink, end}]:
+                raise ValueError(f"sink {sink} does not hang from {end} by one resistor")
         voltage = self.voltages(feed)
-        power = -sum(amps * voltage[name] for name, amps in self.sinks.items())
+        power = -sum(amps * voltage[ends.get(name, name)] for name, amps in self.sinks.items())
         return power / total ** 2
 
     def voltages(self, feed):
@@ -395,29 +403,17 @@ def leg_positions(path):
 def rref_wiring(path):
     """(p2 side, vss side) series ohms of the four R_ref legs in layout/ref_trim.tcl.
 
-    The p2 pin sits on the metal4 feed 0.5 um above the dummy band, 2.165 um
-    below the p2 bar; each leg's head lands on its bar by a 5.1 x 1.3 um via1.
-    The resistor model's own end resistance covers the head's contacts.
+    Each side is the network of rref_network, the one that the zap check
+    loads, solved for one ampere from its pin to the heads' met1. The
+    resistor model's own end resistance covers the heads' contacts, so the
+    figure stops where each head's via1 lands.
     """
-    variables = script_variables(path)
-    bar_h, feed_w = need(variables, "rbar_h", "rfeed_w")
-    legs = leg_positions(path)
-    head = via_ohms("via1", 5.1, 1.3)
-    bar = ["metal2", "metal3"]
-
-    p2 = Network()
-    p2.resistor("feed", "bar0", strip_ohms(["metal4"], 2.165, feed_w)
-                + via_ohms("via3", feed_w - 0.4, bar_h - 0.2))
-    vss = Network()
-    vss.node("feed")
-    points = [(0.0, "bar0")] + [(x, f"leg{x}") for x in legs]
-    for network in (p2, vss):
-        network.line(bar, bar_h, points if network is p2 else [(0.0, "feed")] + points[1:])
-        for x in legs:
-            network.resistor(f"leg{x}", f"head{x}", head)
-            network.sink(f"head{x}", 1.0 / len(legs))
-    return p2.series_ohms("feed"), vss.series_ohms("feed")
-
+    found = []
+    for end in ("p2", "vss"):
+        network = rref_network(path, end, 1.0)
+        heads = {sink: sink[:-len("poly")] + "m1" for sink in network.sinks}
+        found.append(network.series_ohms(end, ends=heads))
+    return tuple(found)
 
 
 # -----------------------------------------------------------------------------
