@@ -174,7 +174,7 @@ the noise bench checks its share against 4kT0R before it prints a noise
 figure. The kit's FET model has no gate resistance, so the pair's poly,
 contacts and gate strap are one resistor per side (0.70 ohm). The pair's
 source and drain wiring (0.305 and 0.302 ohm per side), the switch path
-(0.35 ohm per end), the reference load's feed and return (0.34 ohm), and the
+(0.35 ohm per end), the reference load's feed and return (0.39 ohm), and the
 ports of the ESD cell, the cascode cell and the buffer carry the resistors of
 spice/wiring.spice and spice/wiring_CELL.spice. The pair's figures come from
 a nodal solve of layout/lna_pair.tcl (``python -m ugaro.wiring``), in which
@@ -373,7 +373,7 @@ includes the injector's 0.35 to 0.50 mA.
 8. Protection
 =============
 
-The pad is protected by D_up (eight pd2nw_05v5 units) into an RC-triggered
+The pad is protected by D_up (nine pd2nw_05v5 units) into an RC-triggered
 rail clamp on vdd, by D_dn (four pw2nd_05v5 units) to vss, and, for a
 negative zap, by M_ant, whose drain sits on the pad and which conducts below
 the pad's -Vt with its gate at 0 V. The balun's primary is DC-continuous,
@@ -399,7 +399,7 @@ the area that the kit's _esd diodes give their plain diode (1.54 times the
 nominal), each ringed by its tap. Magic extracts a drawn unit as the plain
 diode, so the 1.1101 ohm that the kit's _esd model holds in series with each
 unit is an explicit resistor in the level above, together with the licons
-of every junction and of its tap ring (0.90 ohm for D_up, 3.33 ohm for
+of every junction and of its tap ring (0.81 ohm for D_up, 3.33 ohm for
 D_dn) and the drawn resistance of each zap bus (spice/wiring_esd_pad.spice).
 The strap from D_up's cathodes to the clamp's drain is drawn inside the
 cell. The clamp is a 3 mm nfet_01v8 with an RC trigger of about 1 us.
@@ -429,7 +429,7 @@ tech LEF, the multiple that 0.25 A per um2 is of met1's. tests/test_esd_wiring.p
 checks the ESD cell for 1 A through D_up and the clamp and 0.45 A through
 D_dn, and tests/test_zap_wiring.py checks the switch's and R_ref's wiring
 for the largest shares above. The most loaded pieces are D_up's tap stripes
-and via stacks (0.94 of their limit) and the switch's vss return (0.37 for
+and via stacks (0.85 of their limit) and the switch's vss return (0.37 for
 metal, 0.48 for cuts). The balun's primary has a DC resistance of 1 ohm in
 the model, the low end of its estimate, so the reference end's shares are
 the most it can carry.
@@ -444,7 +444,7 @@ the pad while the control pins are held high should treat that as a risk.
 
 A vdd-tied n-well ring stands between the pad's diodes and the clamp's
 driver pfets, as one does between M_ant's drains and the switch drivers in
-dicke_sw. The ESD cell alone has 112.5 to 138.0 fF at its pad node
+dicke_sw. The ESD cell alone has 122.4 to 149.4 fF at its pad node
 (section 10).
 Powered at vdd with the pad at 0 V, it draws 3.6 nA at tt, 33 nA at ss,
 85 C, 1.71 V and 0.24 uA at ff, 85 C, 1.89 V (``make bench-leakage``,
@@ -485,7 +485,7 @@ simulated on the extracted cell.
 ========== ============ ================================== ========================= ==========
 Cell       Area (um2)   Matching                           Row on the cell           Worst
 ========== ============ ================================== ========================= ==========
-esd_pad    13599        diode units ringed by their taps   pad-node capacitance at   138 fF,
+esd_pad    15165        diode units ringed by their taps   pad-node capacitance at   149 fF,
                         in two columns inside an n-well    most 160 fF               ss_hot
                         guard ring, then the clamp,
                         drivers and trigger
@@ -836,16 +836,19 @@ ss_hot (design notes, 1.35).
 
 .. figure:: figures/dicke.png
 
-   Figure 9. Dicke transient at tt, six cells extracted, tran run of
-   ``signoff run signoff/ugaro.toml``. The figures are taken in windows that
-   start 20 ns after each clock edge.
+   Figure 9. Dicke transient at tt, six cells extracted, from
+   ``signoff sim signoff/ugaro.toml tran --corner tt`` with nine D_up
+   units. The figures are taken in windows that start 20 ns after each
+   clock edge.
 
 .. figure:: figures/model.png
 
    Figure 10. Gain and phase of the macro model (dashed) against the
    extracted macro (solid), model bench of ``signoff run signoff/ugaro.toml``.
 
-The curves are written by ``python -m ugaro.plots`` from those runs.
+The curves are written by ``python -m ugaro.plots`` from those runs, and
+Figure 9 by ``python -m ugaro.plots dicke --spec build/signoff/ugaro.sim.tran/spec``
+from the run it names.
 
 14. Status
 ==========

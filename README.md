@@ -43,7 +43,7 @@ The table below gives the worst value of each row of the specification over the 
 | switch R_on (dicke_sw) | at most 1.7 ohm | 1.49 ohm | ss_hot | extracted cell | signoff run signoff/dicke_sw.toml |
 | trim DNL over 20 samples (ref_trim) | at most 0.5 LSB | 0.33 LSB | ss_hot | extracted cell | signoff run signoff/ref_trim.toml |
 | pair fT (lna_pair) | at least 1.8 GHz | 1.84 GHz | ss_hot | extracted cell | signoff run signoff/lna_pair.toml |
-| ESD cell capacitance at its pad node (esd_pad) | at most 160 fF | 138 fF | ss_hot | extracted cell | signoff run signoff/esd_pad.toml |
+| ESD cell capacitance at its pad node (esd_pad) | at most 160 fF | 149 fF | ss_hot | extracted cell | signoff run signoff/esd_pad.toml |
 | cascode halves' admittance difference (lna_casc) | at most 2 % | 3e-4 % | ff_cold | extracted cell | signoff run signoff/lna_casc.toml |
 | buffer gain into 0.3 pF (out_buf) | at least -2.5 dB | -1.75 dB | ss_hot | extracted cell | signoff run signoff/out_buf.toml |
 | antenna-state gain, Verilog-A model against transistors | within 0.5 dB | 0.065 dB | ss_hot | model and extracted macro | signoff run (model bench) |
