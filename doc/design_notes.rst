@@ -529,3 +529,61 @@ saved for Noise analysis", so benches/refload.sp saves everything. An
 ``if`` condition does not read a vector of another plot through
 ``{$plot}.name``, so every such value is copied into the constants plot
 with ``let`` before it is tested.
+
+1.58 The +1 A peak back under 3.6 V with nine D_up units
+--------------------------------------------------------
+
+With eight D_up units the +1 A peak read 3.63 V at ss_cold, 3.53 V at
+ss_hot and 3.51 V at tt (Ugaro design review, finding 54). Ten units had
+put the pad node at 159.5 fF (1.32) and each unit costs about 10.7 fF, so
+only one more fits under 152 fF, 5 percent below the 160 fF row. The ninth
+unit is placed alone at the west end of a fifth row of D_up's block. The
+row's east place stays bare inside the tap mesh, so every junction is still
+ringed, and the row's comb finger ends at its unit. The clamp's drain bus
+still lies beside the longer cathode bus. resd_up falls from 1.53 to
+1.36 ohm, of which the licons from 0.90 to 0.81 ohm.
+
+``signoff run signoff/esd_pad.toml`` reads 135.5, 149.4 and 122.4 fF on the
+extracted cell at tt, ss_hot and ff_cold, which is 10.6, 11.4 and 9.9 fF
+more than with eight units. The esd bench on the macro (``signoff sim
+signoff/ugaro.toml esd``, one corner a run, six cells extracted) reads the
+peaks in the table below.
+
+========== ============== ==============
+Corner     dicke low (V)  dicke high (V)
+========== ============== ==============
+tt         3.40           3.29
+ss_hot     3.42           3.32
+ss_cold    3.52           3.40
+ff_cold    3.23           3.04
+========== ============== ==============
+
+The added pad-end capacitance moves the trim. The nominal trim search at
+ff_cold (``signoff sim signoff/ugaro.toml trim --corner ff_cold --samples
+0``) puts the null at code 4.31, and ``signoff sim signoff/ugaro.toml ac
+--corner ss_hot`` reads S11 at -12.13 dB.
+
+1.59 Zap transient stopped after the zap
+----------------------------------------
+
+With nine units the esd bench at ss_hot stopped at 177.6 ns in the
+reference state with trim code 15 ("timestep too small" at vvss). This is
+2.6 ns after the zap's falling edge ends, while the unpowered LNA's drains
+ring through 0 V. Gear integration, a 10 ps step limit, a larger gmin,
+itl4 = 100 and rshunt each moved the stop by under 0.3 ns. No figure is
+read after the zap, so both runs of benches/esd.sp now end at 175 ns. When
+the failing deck was rerun by hand, it passed until signoff's own
+.spiceinit (ngbehavior hsa, numdgt 10) was used and stderr was read too,
+because ngspice writes this error to stderr.
+
+1.60 R_ref's wiring modelled twice
+----------------------------------
+
+The series resistor rref_wire came from a solve that took each bar's met2
+and met3 as one sheet, while the zap check solved the same bars with met2
+and met3 joined through their via2 columns and the legs' heads in. Now
+both come from the zap check's network. The series figure is that network
+solved from the pin to each head's met1, since the resistor model's head
+resistance covers the heads' contacts. rref_wire rose from 0.34 to
+0.39 ohm (p2 side 0.246 to 0.273 ohm, vss side 0.094 to 0.121 ohm), and
+``signoff run signoff/ref_trim.toml`` still passes with it.
