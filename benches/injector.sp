@@ -19,18 +19,15 @@ benb   enb    0      v = v(vdd) * (1 - v(enc))
 * hq held high for .op, .noise and .ac, one pulse in the transient
 vhq    hq     0      dc {vdd} pwl(0 0 200n 0 201n {vdd} 400n {vdd} 401n 0)
 
-xdut   inj hq en enb vdd 0 noise_inj
+xdut   inj hq en enb vdd 0 well noise_inj
 
-* reference end: bench resistor at the die temperature and wiring estimate
+* steering pair's n-well to vdd, the estimate that spice/ugaro.spice holds
+rwell  well   vdd    200
+
+* reference end: bench resistor at the die temperature and the line estimate
+.param cline=10f
 rload  inj    0      50
-cwire  inj    0      10f
-
-* Cc's met3 bottom plate sits on inj and its model has no capacitance to
-* substrate. The plate is taken 1 um beyond the MIM on each side (cc_side
-* must follow Cc in the schematic).
-.param cc_side=18
-.param cc_plate={cc_side + 2}
-cplate inj    0      {(0.0124 * cc_plate * cc_plate + 0.041 * 4 * cc_plate) * 1f}
+cwire  inj    0      {cline}
 iprobe 0      inj    dc 0 ac 1
 
 .control
@@ -51,6 +48,15 @@ set core_op = "$&core_op"
 set tdie = "$&tdie"
 set vnominal = "$&vnominal"
 echo core_ua = $&core_ua
+
+* DC level at inj in each hot state, through the 50 ohm load
+let v_inj_hq1 = v(inj)
+set v_inj_hq1 = "$&v_inj_hq1"
+alter vhq dc = 0
+op
+let dc_step_mv = ($v_inj_hq1 - v(inj)) * 1e3
+echo dc_step_mv = $&dc_step_mv
+alter vhq dc = $vnominal
 
 * ---------------------------------------------------------------------------
 * Noise step at 1.71 V, 1.89 V and the corner supply
@@ -94,11 +100,15 @@ else
 end
 
 * ---------------------------------------------------------------------------
-* Admittance that the cell adds at inj, 1.4 GHz, both states
+* Admittance of the cell alone at inj, 1.4 GHz, both states
 * ---------------------------------------------------------------------------
 * iprobe drives 1 A into inj, so 1 / v(inj) is the whole node admittance.
-* Only the bench resistor is taken off, so the figures keep the wiring and
-* bottom-plate estimates. The last noise pass left the corner supply in place.
+* The line estimate is taken out for the cell's own figures and added back
+* for cap_ff, the capacitance at p2. The last noise pass left the corner
+* supply in place.
+let cline_ff = @cwire[c] * 1e15
+set cline_ff = "$&cline_ff"
+alter cwire c = 1e-21
 alter vhq dc = $vnominal
 ac lin 1 1.4g 1.4g
 let yinj = 1 / v(inj) - 1 / 50
@@ -107,6 +117,7 @@ let g_hq1_ms = real(yinj) * 1000
 echo cap_hq1_ff = $&cap_hq1_ff
 echo g_hq1_ms = $&g_hq1_ms
 set cap_hq1 = "$&cap_hq1_ff"
+set g_hq1 = "$&g_hq1_ms"
 
 alter vhq dc = 0
 ac lin 1 1.4g 1.4g
@@ -115,10 +126,13 @@ let cap_hq0_ff = imag(yinj) / (2 * pi * 1.4e9) * 1e15
 let g_hq0_ms = real(yinj) * 1000
 echo cap_hq0_ff = $&cap_hq0_ff
 echo g_hq0_ms = $&g_hq0_ms
-let cap_ff = max(cap_hq0_ff, $cap_hq1)
-let g_ms = g_hq0_ms
+let cell_cap_ff = max(cap_hq0_ff, $cap_hq1)
+let cap_ff = cell_cap_ff + $cline_ff
+let g_ms = max(g_hq0_ms, $g_hq1)
+echo cell_cap_ff = $&cell_cap_ff
 echo cap_ff = $&cap_ff
 echo g_ms = $&g_ms
+alter cwire c = {$cline_ff}f
 
 * ---------------------------------------------------------------------------
 * Supply current per state and settling after the hq edges
@@ -142,8 +156,9 @@ else
   echo "injector: supply current meas failed"
 end
 
-* v(inj) settles near 0 V. The settled value is the mean of the last 50 ns of
-* each state, and the settling time ends at the last exit from a 10 uV band.
+* v(inj) steps by the hot branch's current into 50 ohm. Each state settles to
+* its own value, the mean of its last 50 ns, and the settling time ends at
+* the last exit from a 10 uV band around it.
 let v_hot = 1
 let v_cold = 1
 meas tran v_hot avg v(inj) from=350n to=400n
@@ -154,7 +169,7 @@ let t_rise = 0
 let t_fall = 0
 meas tran t_rise when err_rise=10u fall=last from=201n to=400n
 meas tran t_fall when err_fall=10u fall=last from=401n to=600n
-if t_rise gt 0 and t_fall gt 0 and abs(v_hot) lt 1m and abs(v_cold) lt 1m
+if t_rise gt 0 and t_fall gt 0
   let settle_rise_ns = (t_rise - 200.5n) * 1e9
   let settle_fall_ns = (t_fall - 400.5n) * 1e9
   let settle_ns = max(settle_rise_ns, settle_fall_ns)

@@ -40,13 +40,15 @@ xsw    p1w p2w dq vdd vss                       dicke_sw
 rw_ref p2  p2t                                   {rref_wire}
 xtrim  p2t trim0 trim1 trim2 trim3 vdd vss      ref_trim
 
-* hot reference: noise current into p2 through the injector's MIM
-* The estimate at p2 is 10 fF of line and 8.2 fF of the MIM's met3 bottom
-* plate (20 x 20 um at 0.0124 fF/um2 and 0.041 fF/um), which the kit's MIM
-* model leaves out. The line carries only the injected noise, in series with
-* the injector's 1.7 kohm load, so it gets no series resistor.
-xinj   p2 hq enq enb vdd vss                    noise_inj
-cw_inj   p2       vss      18.2f
+* hot reference: noise current into p2 from the injector's steering drain
+* The estimate at p2 is the 10 fF line. The hot drain reaches p2 through the
+* cell's own series resistor, so the line gets no resistor of its own. The
+* steering pair's n-well reaches vdd through rw_inj_well, 200 ohm, an
+* estimate of the well and its ring until the cell is drawn; it sits in the
+* path that a zap takes from p2 through that drain junction.
+xinj   p2 hq enq enb vdd vss inj_well           noise_inj
+rw_inj_well  inj_well  vdd                      200
+cw_inj   p2       vss      10f
 
 * balun
 * lp, ls   4 nH windings tune the pad end (about 1.6 pF with C_ant) against

@@ -13,21 +13,22 @@ C {iopin.sym} -400 -420 0 0 {name=p3 lab=en}
 C {iopin.sym} -400 -390 0 0 {name=p4 lab=enb}
 C {iopin.sym} -400 -360 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -330 0 0 {name=p6 lab=vss}
-T {Noise device and steering} 0 -420 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -300 0 0 {name=p7 lab=nw}
+T {Noise device, fold source and steering} 0 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=Mn L=0.15 W=1 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vn}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=gn}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vss}
-T {20 x 1/0.15, about 0.36 mA and gm 3.7 mS at tt.
-Short for a gate pole far above the band
-with Rg. Its drain noise is the source.} -40 -240 0 0 0.2 0.2 {}
+T {20 x 1/0.15, about 0.28 mA and gm 3.3 mS at tt.
+Short, so the Rg Cgs corner sits near 4 GHz,
+far above the band. Its drain noise is the source.} -40 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -300 0 0 {name=Rg1 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -330 0 0 {name=l5 lab=vbn}
 C {lab_pin.sym} 400 -270 0 0 {name=l6 lab=rg1}
 C {lab_pin.sym} 380 -300 0 0 {name=l7 lab=vss}
-T {Rg1 to Rg10, 10 units of 5.73 x 2.24 um in series,
-about 2 kohm. Left unbypassed, so Mn amplifies
+T {Rg1 to Rg13, 13 units of 5.73 x 2.24 um in series,
+about 2.6 kohm. Left unbypassed, so Mn amplifies
 its thermal noise by gm^2 Rg. Same unit as Rc.} 360 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=Rg2 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -330 0 0 {name=l8 lab=rg1}
@@ -63,230 +64,229 @@ C {lab_pin.sym} 2000 -270 0 0 {name=l30 lab=rg9}
 C {lab_pin.sym} 1980 -300 0 0 {name=l31 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2200 -300 0 0 {name=Rg10 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 -330 0 0 {name=l32 lab=rg9}
-C {lab_pin.sym} 2200 -270 0 0 {name=l33 lab=gn}
+C {lab_pin.sym} 2200 -270 0 0 {name=l33 lab=rg10}
 C {lab_pin.sym} 2180 -300 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -300 0 0 {name=Mcm L=0.15 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 -330 0 1 {name=l35 lab=vm}
-C {lab_pin.sym} 2580 -300 0 0 {name=l36 lab=vcm}
-C {lab_pin.sym} 2620 -270 0 1 {name=l37 lab=vn}
-C {lab_pin.sym} 2620 -300 0 1 {name=l38 lab=vss}
-T {30/0.15, 6 fingers, common cascode. Gate on vcm,
-so vn no longer follows the hot node. Wide for
-a low Vdsat in the 1.71 V stack.} 2560 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -300 0 0 {name=Mch L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -330 0 1 {name=l39 lab=hot}
-C {lab_pin.sym} 2980 -300 0 0 {name=l40 lab=ghot}
-C {lab_pin.sym} 3020 -270 0 1 {name=l41 lab=vm}
-C {lab_pin.sym} 3020 -300 0 1 {name=l42 lab=vss}
-T {12/0.15, 4 fingers, hot cascode. Short and
-narrow for little drain capacitance at the
-hot node, wide enough to stay saturated at ss_hot.} 2960 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 -300 0 0 {name=Mcc L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 -330 0 1 {name=l43 lab=dummy}
-C {lab_pin.sym} 3380 -300 0 0 {name=l44 lab=gcold}
-C {lab_pin.sym} 3420 -270 0 1 {name=l45 lab=vm}
-C {lab_pin.sym} 3420 -300 0 1 {name=l46 lab=vss}
-T {Same as Mch, steers into the dummy} 3360 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3800 -300 0 0 {name=RLh W=0.69 L=2.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3800 -330 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 3800 -270 0 0 {name=l48 lab=hot}
-C {lab_pin.sym} 3780 -300 0 0 {name=l49 lab=vss}
-T {0.69 x 2.4 um, about 1.7 kohm. Narrow for
-little poly area on the hot node. Sets the
-hot node near 1.1 V at tt.} 3760 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4100 -300 0 0 {name=RLd W=0.69 L=2.4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4100 -330 0 0 {name=l50 lab=vdd}
-C {lab_pin.sym} 4100 -270 0 0 {name=l51 lab=dummy}
-C {lab_pin.sym} 4080 -300 0 0 {name=l52 lab=vss}
-T {Same as RLh, keeps the supply
-current equal in both states} 4060 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 -300 0 0 {name=Cc W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4400 -330 0 0 {name=l53 lab=hot}
-C {lab_pin.sym} 4400 -270 0 0 {name=l54 lab=inj}
-T {18 x 18 um, about 0.65 pF. Sized between the
-series term G^2 / (omega^2 Cc) and its own bottom
-plate. Bottom plate (c1) on inj, top plate on hot.} 4360 -240 0 0 0.2 0.2 {}
-T {Cascode gate drivers} 0 -60 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 -300 0 0 {name=Rg11 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 -330 0 0 {name=l35 lab=rg10}
+C {lab_pin.sym} 2400 -270 0 0 {name=l36 lab=rg11}
+C {lab_pin.sym} 2380 -300 0 0 {name=l37 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2600 -300 0 0 {name=Rg12 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2600 -330 0 0 {name=l38 lab=rg11}
+C {lab_pin.sym} 2600 -270 0 0 {name=l39 lab=rg12}
+C {lab_pin.sym} 2580 -300 0 0 {name=l40 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2800 -300 0 0 {name=Rg13 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 -330 0 0 {name=l41 lab=rg12}
+C {lab_pin.sym} 2800 -270 0 0 {name=l42 lab=gn}
+C {lab_pin.sym} 2780 -300 0 0 {name=l43 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 -300 0 0 {name=Mcm L=0.15 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 -330 0 1 {name=l44 lab=x}
+C {lab_pin.sym} 4980 -300 0 0 {name=l45 lab=vcm}
+C {lab_pin.sym} 5020 -270 0 1 {name=l46 lab=vn}
+C {lab_pin.sym} 5020 -300 0 1 {name=l47 lab=vss}
+T {30/0.15, 6 fingers, cascode of Mn. Gate on
+vcm, so Mn sees neither x nor vdd and x
+sees little of Mn's drain conductance.} 4960 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -300 0 0 {name=Mpf L=0.5 W=4 nf=2 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 -330 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 5380 -300 0 0 {name=l49 lab=vbp}
+C {lab_pin.sym} 5420 -270 0 1 {name=l50 lab=x}
+C {lab_pin.sym} 5420 -300 0 1 {name=l51 lab=vdd}
+T {20 x 4/0.5 of 2 fingers, fold source, about
+0.52 mA at tt, so the steering pair carries
+0.24 mA. Takes the supply step.} 5360 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5800 -300 0 0 {name=Msh L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5820 -330 0 1 {name=l52 lab=x}
+C {lab_pin.sym} 5780 -300 0 0 {name=l53 lab=hqb}
+C {lab_pin.sym} 5820 -270 0 1 {name=l54 lab=hd}
+C {lab_pin.sym} 5820 -300 0 1 {name=l55 lab=nw}
+T {20/0.15, 4 fingers, hot steering. Gate at vss
+when on, so x is held from vss and Mn's
+Vds does not follow vdd. Small for little
+drain capacitance at inj.} 5760 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6200 -300 0 0 {name=Msd L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6220 -330 0 1 {name=l56 lab=x}
+C {lab_pin.sym} 6180 -300 0 0 {name=l57 lab=hqd}
+C {lab_pin.sym} 6220 -270 0 1 {name=l58 lab=dd}
+C {lab_pin.sym} 6220 -300 0 1 {name=l59 lab=nw}
+T {Same as Msh, steers into the dummy} 6160 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 6600 -300 0 0 {name=Rs W=1.41 L=2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6600 -330 0 0 {name=l60 lab=hd}
+C {lab_pin.sym} 6600 -270 0 0 {name=l61 lab=inj}
+C {lab_pin.sym} 6580 -300 0 0 {name=l62 lab=vss}
+T {1.41 x 2 um, about 0.74 kohm. Keeps a zap at p2
+to a few mA through Msh's drain junction, adds under
+0.02 mS at inj.} 6560 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 7000 -300 0 0 {name=Rd W=1.41 L=2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 7000 -330 0 0 {name=l63 lab=dd}
+C {lab_pin.sym} 7000 -270 0 0 {name=l64 lab=vss}
+C {lab_pin.sym} 6980 -300 0 0 {name=l65 lab=vss}
+T {Same as Rs, so dd sits where hd does} 6960 -240 0 0 0.2 0.2 {}
+T {Steering drivers} 0 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 60 0 0 {name=Mhp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 90 0 1 {name=l55 lab=hqb}
-C {lab_pin.sym} -20 60 0 0 {name=l56 lab=hq}
-C {lab_pin.sym} 20 30 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 20 60 0 1 {name=l58 lab=vdd}
-T {1/0.15, local hq inverter} -40 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=Mhn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 30 0 1 {name=l59 lab=hqb}
-C {lab_pin.sym} 380 60 0 0 {name=l60 lab=hq}
-C {lab_pin.sym} 420 90 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 420 60 0 1 {name=l62 lab=vss}
-T {0.5/0.15} 360 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 60 0 0 {name=Mghp L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 90 0 1 {name=l63 lab=ghot}
-C {lab_pin.sym} 780 60 0 0 {name=l64 lab=hqb}
-C {lab_pin.sym} 820 30 0 1 {name=l65 lab=vcas}
-C {lab_pin.sym} 820 60 0 1 {name=l66 lab=vcas}
-T {10/0.15, source on vcas. Wide, so ghot
-is held at RF and Mch adds less at hot} 760 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 60 0 0 {name=Mghn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l67 lab=ghot}
-C {lab_pin.sym} 1180 60 0 0 {name=l68 lab=hqb}
-C {lab_pin.sym} 1220 90 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 1220 60 0 1 {name=l70 lab=vss}
-T {0.5/0.15} 1160 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 60 0 0 {name=Mgcp L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 90 0 1 {name=l71 lab=gcold}
-C {lab_pin.sym} 1580 60 0 0 {name=l72 lab=hq}
-C {lab_pin.sym} 1620 30 0 1 {name=l73 lab=vcas}
-C {lab_pin.sym} 1620 60 0 1 {name=l74 lab=vcas}
-T {Same as Mghp, drives gcold} 1560 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 60 0 0 {name=Mgcn L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 30 0 1 {name=l75 lab=gcold}
-C {lab_pin.sym} 1980 60 0 0 {name=l76 lab=hq}
-C {lab_pin.sym} 2020 90 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 2020 60 0 1 {name=l78 lab=vss}
-T {0.5/0.15} 1960 120 0 0 0.2 0.2 {}
-T {Gate and cascode bias} 0 300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=Mp3 L=2 W=5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 450 0 1 {name=l79 lab=vcas}
-C {lab_pin.sym} -20 420 0 0 {name=l80 lab=pb}
-C {lab_pin.sym} 20 390 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 20 420 0 1 {name=l82 lab=vdd}
-T {5 x 5/2, about 17 uA into Rt and Mct.
-No cascode, since vcas sits near 1.45 V.} -40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 420 0 0 {name=Rt W=0.69 L=75 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 390 0 0 {name=l83 lab=vcas}
-C {lab_pin.sym} 400 450 0 0 {name=l84 lab=vt}
-C {lab_pin.sym} 380 420 0 0 {name=l85 lab=vss}
-T {0.69 x 75 um, lifts vcas above vt} 360 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 420 0 0 {name=Mct L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 390 0 1 {name=l86 lab=vt}
-C {lab_pin.sym} 780 420 0 0 {name=l87 lab=vt}
-C {lab_pin.sym} 820 450 0 1 {name=l88 lab=vss}
-C {lab_pin.sym} 820 420 0 1 {name=l89 lab=vss}
-T {1/0.15 diode at the foot of Rt} 760 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 420 0 0 {name=Mp5 L=2 W=5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 450 0 1 {name=l90 lab=p5d}
-C {lab_pin.sym} 1980 420 0 0 {name=l91 lab=pb}
-C {lab_pin.sym} 2020 390 0 1 {name=l92 lab=vdd}
-C {lab_pin.sym} 2020 420 0 1 {name=l93 lab=vdd}
-T {5 x 5/2, about 17 uA into Mcr} 1960 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 420 0 0 {name=Mpc5 L=0.5 W=5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 450 0 1 {name=l94 lab=vcm}
-C {lab_pin.sym} 2380 420 0 0 {name=l95 lab=vpc}
-C {lab_pin.sym} 2420 390 0 1 {name=l96 lab=p5d}
-C {lab_pin.sym} 2420 420 0 1 {name=l97 lab=vdd}
-T {5 x 5/0.5, cascode of Mp5, so vcm
-does not follow vdd} 2360 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 420 0 0 {name=Mcr L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 390 0 1 {name=l98 lab=vcm}
-C {lab_pin.sym} 1180 420 0 0 {name=l99 lab=vcm}
-C {lab_pin.sym} 1220 450 0 1 {name=l100 lab=vx}
-C {lab_pin.sym} 1220 420 0 1 {name=l101 lab=vss}
-T {0.75/0.15 diode, replica of Mcm.
-Sets vcm.} 1160 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 420 0 0 {name=Rx W=0.69 L=24 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 390 0 0 {name=l102 lab=vx}
-C {lab_pin.sym} 1600 450 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 1580 420 0 0 {name=l104 lab=vss}
-T {0.69 x 24 um. Lifts the replica
-source, which sets the Vds of Mn.} 1560 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 420 0 0 {name=Mp4 L=2 W=5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 450 0 1 {name=l105 lab=p4d}
-C {lab_pin.sym} 2780 420 0 0 {name=l106 lab=pb}
-C {lab_pin.sym} 2820 390 0 1 {name=l107 lab=vdd}
-C {lab_pin.sym} 2820 420 0 1 {name=l108 lab=vdd}
-T {5 x 5/2, about 17 uA into Mnr} 2760 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 420 0 0 {name=Mpc4 L=0.5 W=5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 450 0 1 {name=l109 lab=vbn}
-C {lab_pin.sym} 3180 420 0 0 {name=l110 lab=vpc}
-C {lab_pin.sym} 3220 390 0 1 {name=l111 lab=p4d}
-C {lab_pin.sym} 3220 420 0 1 {name=l112 lab=vdd}
-T {5 x 5/0.5, cascode of Mp4, so Mn's
-current does not follow vdd} 3160 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 420 0 0 {name=Mnr L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 390 0 1 {name=l113 lab=vnr}
-C {lab_pin.sym} 3980 420 0 0 {name=l114 lab=vbn}
-C {lab_pin.sym} 4020 450 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 4020 420 0 1 {name=l116 lab=vss}
-T {1/0.15, 1/20 of Mn. Its gate vbn
-biases Mn through Rg.} 3960 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 420 0 0 {name=Mcrb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 390 0 1 {name=l117 lab=vbn}
-C {lab_pin.sym} 3580 420 0 0 {name=l118 lab=vcm}
-C {lab_pin.sym} 3620 450 0 1 {name=l119 lab=vnr}
-C {lab_pin.sym} 3620 420 0 1 {name=l120 lab=vss}
-T {1/0.15, replica of Mcm above Mnr, so
-Mnr sees the Vds of Mn} 3560 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 420 0 0 {name=Ccm W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 5200 390 0 0 {name=l121 lab=vcm}
-C {lab_pin.sym} 5200 450 0 0 {name=l122 lab=vss}
-T {20 x 20 um, 0.8 pF. Holds vcm.} 5160 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 420 0 0 {name=Cbn W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4400 390 0 0 {name=l123 lab=vbn}
-C {lab_pin.sym} 4400 450 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 20 30 0 1 {name=l66 lab=vdd}
+C {lab_pin.sym} -20 60 0 0 {name=l67 lab=hq}
+C {lab_pin.sym} 20 90 0 1 {name=l68 lab=hqb}
+C {lab_pin.sym} 20 60 0 1 {name=l69 lab=vdd}
+T {1/0.15} -40 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=Mhn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 30 0 1 {name=l70 lab=hqb}
+C {lab_pin.sym} 380 60 0 0 {name=l71 lab=hq}
+C {lab_pin.sym} 420 90 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 420 60 0 1 {name=l73 lab=vss}
+T {1/0.15, holds Msh's gate} 360 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 60 0 0 {name=Mbp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 30 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} 780 60 0 0 {name=l75 lab=hqb}
+C {lab_pin.sym} 820 90 0 1 {name=l76 lab=hqd}
+C {lab_pin.sym} 820 60 0 1 {name=l77 lab=vdd}
+T {1/0.15, hqd follows hq one
+gate later, so Msh turns on first} 760 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 60 0 0 {name=Mbn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 1 {name=l78 lab=hqd}
+C {lab_pin.sym} 1180 60 0 0 {name=l79 lab=hqb}
+C {lab_pin.sym} 1220 90 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 1220 60 0 1 {name=l81 lab=vss}
+T {1/0.15, holds Msd's gate} 1160 120 0 0 0.2 0.2 {}
+T {Gate bias of Mn and of the fold source} 0 300 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=Mp4 L=2 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 390 0 1 {name=l82 lab=vdd}
+C {lab_pin.sym} -20 420 0 0 {name=l83 lab=pb}
+C {lab_pin.sym} 20 450 0 1 {name=l84 lab=p4d}
+C {lab_pin.sym} 20 420 0 1 {name=l85 lab=vdd}
+T {4 x 5/2, about 14 uA into Mnr} -40 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 420 0 0 {name=Mpc4 L=0.5 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 390 0 1 {name=l86 lab=p4d}
+C {lab_pin.sym} 380 420 0 0 {name=l87 lab=vpc}
+C {lab_pin.sym} 420 450 0 1 {name=l88 lab=vbn}
+C {lab_pin.sym} 420 420 0 1 {name=l89 lab=vdd}
+T {4 x 5/0.5, cascode of Mp4} 360 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 420 0 0 {name=Mcrb L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 390 0 1 {name=l90 lab=vbn}
+C {lab_pin.sym} 580 420 0 0 {name=l91 lab=vcm}
+C {lab_pin.sym} 620 450 0 1 {name=l92 lab=vnr}
+C {lab_pin.sym} 620 420 0 1 {name=l93 lab=vss}
+T {1.5/0.15, 1/20 of Mcm above
+Mnr, so Mnr sees the Vds of Mn} 560 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 420 0 0 {name=Mnr L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 390 0 1 {name=l94 lab=vnr}
+C {lab_pin.sym} 780 420 0 0 {name=l95 lab=vbn}
+C {lab_pin.sym} 820 450 0 1 {name=l96 lab=vss}
+C {lab_pin.sym} 820 420 0 1 {name=l97 lab=vss}
+T {1/0.15 diode, 1/20 of Mn.
+Its gate vbn biases Mn through Rg.} 760 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 420 0 0 {name=Cbn W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1200 390 0 0 {name=l98 lab=vbn}
+C {lab_pin.sym} 1200 450 0 0 {name=l99 lab=vss}
 T {30 x 30 um, 1.8 pF. Bypasses vbn,
-so only Rg makes gate noise.} 4360 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 420 0 0 {name=Ccas W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4800 390 0 0 {name=l125 lab=vcas}
-C {lab_pin.sym} 4800 450 0 0 {name=l126 lab=vss}
-T {30 x 30 um, 1.8 pF. Holds vcas,
-the supply of the gate drivers.} 4760 480 0 0 0.2 0.2 {}
+so only Rg makes gate noise.} 1160 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 420 0 0 {name=Mnp L=2 W=10 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 390 0 1 {name=l100 lab=npd}
+C {lab_pin.sym} 1580 420 0 0 {name=l101 lab=nb}
+C {lab_pin.sym} 1620 450 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 1620 420 0 1 {name=l103 lab=vss}
+T {4 x 10/2, about 26 uA into Mpr} 1560 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 420 0 0 {name=Mcp L=0.5 W=10 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 390 0 1 {name=l104 lab=vbp}
+C {lab_pin.sym} 1780 420 0 0 {name=l105 lab=vnc}
+C {lab_pin.sym} 1820 450 0 1 {name=l106 lab=npd}
+C {lab_pin.sym} 1820 420 0 1 {name=l107 lab=vss}
+T {4 x 10/0.5, cascode of Mnp on the core's vnc,
+so Mpf's current does not follow vdd} 1760 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 420 0 0 {name=Mpr L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 390 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} 1980 420 0 0 {name=l109 lab=vbp}
+C {lab_pin.sym} 2020 450 0 1 {name=l110 lab=xr}
+C {lab_pin.sym} 2020 420 0 1 {name=l111 lab=vdd}
+T {4/0.5, 2 fingers, the unit of Mpf,
+with its gate on Msr's drain} 1960 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 420 0 0 {name=Msr L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 390 0 1 {name=l112 lab=xr}
+C {lab_pin.sym} 2180 420 0 0 {name=l113 lab=vss}
+C {lab_pin.sym} 2220 450 0 1 {name=l114 lab=vbp}
+C {lab_pin.sym} 2220 420 0 1 {name=l115 lab=vdd}
+T {2/0.15, Msh scaled to Mpr's current. Holds
+xr where x sits, so Mpr sees Mpf's Vds
+and Mpf's current does not follow vdd.} 2160 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 420 0 0 {name=Mp5 L=2 W=5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 390 0 1 {name=l116 lab=vdd}
+C {lab_pin.sym} 2780 420 0 0 {name=l117 lab=pb}
+C {lab_pin.sym} 2820 450 0 1 {name=l118 lab=p5d}
+C {lab_pin.sym} 2820 420 0 1 {name=l119 lab=vdd}
+T {5 x 5/2, about 17 uA into Mcr} 2760 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 420 0 0 {name=Mpc5 L=0.5 W=5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 390 0 1 {name=l120 lab=p5d}
+C {lab_pin.sym} 3180 420 0 0 {name=l121 lab=vpc}
+C {lab_pin.sym} 3220 450 0 1 {name=l122 lab=vcm}
+C {lab_pin.sym} 3220 420 0 1 {name=l123 lab=vdd}
+T {5 x 5/0.5, cascode of Mp5, so vcm
+does not follow vdd} 3160 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 420 0 0 {name=Mcr L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 390 0 1 {name=l124 lab=vcm}
+C {lab_pin.sym} 3580 420 0 0 {name=l125 lab=vcm}
+C {lab_pin.sym} 3620 450 0 1 {name=l126 lab=vx}
+C {lab_pin.sym} 3620 420 0 1 {name=l127 lab=vss}
+T {1.5/0.15 diode, 1/20 of Mcm.
+Sets vcm.} 3560 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4000 420 0 0 {name=Rx W=0.69 L=36 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4000 390 0 0 {name=l128 lab=vx}
+C {lab_pin.sym} 4000 450 0 0 {name=l129 lab=vss}
+C {lab_pin.sym} 3980 420 0 0 {name=l130 lab=vss}
+T {0.69 x 36 um, about 17 kohm. Lifts the
+replica's source, which sets the Vds of Mn.} 3960 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 420 0 0 {name=Ccm W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4400 390 0 0 {name=l131 lab=vcm}
+C {lab_pin.sym} 4400 450 0 0 {name=l132 lab=vss}
+T {20 x 20 um, 0.8 pF. Holds vcm.} 4360 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 420 0 0 {name=Cbp W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2400 390 0 0 {name=l133 lab=vdd}
+C {lab_pin.sym} 2400 450 0 0 {name=l134 lab=vbp}
+T {20 x 20 um, 0.8 pF. Bypasses vbp
+to vdd, so Mpr and Mnp add no noise.} 2360 480 0 0 0.2 0.2 {}
 T {Constant-gm core} 0 660 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=Mp1 L=2 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 810 0 1 {name=l127 lab=p1d}
-C {lab_pin.sym} -20 780 0 0 {name=l128 lab=pb}
-C {lab_pin.sym} 20 750 0 1 {name=l129 lab=vdd}
-C {lab_pin.sym} 20 780 0 1 {name=l130 lab=vdd}
+C {lab_pin.sym} 20 750 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} -20 780 0 0 {name=l136 lab=pb}
+C {lab_pin.sym} 20 810 0 1 {name=l137 lab=p1d}
+C {lab_pin.sym} 20 780 0 1 {name=l138 lab=vdd}
 T {4 x 5/2, core mirror} -40 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 780 0 0 {name=Mpc1 L=0.5 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 810 0 1 {name=l131 lab=nb}
-C {lab_pin.sym} 380 780 0 0 {name=l132 lab=vpc}
-C {lab_pin.sym} 420 750 0 1 {name=l133 lab=p1d}
-C {lab_pin.sym} 420 780 0 1 {name=l134 lab=vdd}
+C {lab_pin.sym} 420 750 0 1 {name=l139 lab=p1d}
+C {lab_pin.sym} 380 780 0 0 {name=l140 lab=vpc}
+C {lab_pin.sym} 420 810 0 1 {name=l141 lab=nb}
+C {lab_pin.sym} 420 780 0 1 {name=l142 lab=vdd}
 T {4 x 5/0.5, cascode of Mp1} 360 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 780 0 0 {name=Mp2 L=2 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 810 0 1 {name=l135 lab=pb}
-C {lab_pin.sym} 780 780 0 0 {name=l136 lab=pb}
-C {lab_pin.sym} 820 750 0 1 {name=l137 lab=vdd}
-C {lab_pin.sym} 820 780 0 1 {name=l138 lab=vdd}
+C {lab_pin.sym} 820 750 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 780 780 0 0 {name=l144 lab=pb}
+C {lab_pin.sym} 820 810 0 1 {name=l145 lab=pb}
+C {lab_pin.sym} 820 780 0 1 {name=l146 lab=vdd}
 T {4 x 5/2 diode} 760 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=Mnc2 L=0.5 W=10 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 750 0 1 {name=l139 lab=pb}
-C {lab_pin.sym} 1180 780 0 0 {name=l140 lab=vnc}
-C {lab_pin.sym} 1220 810 0 1 {name=l141 lab=n2d}
-C {lab_pin.sym} 1220 780 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 1220 750 0 1 {name=l147 lab=pb}
+C {lab_pin.sym} 1180 780 0 0 {name=l148 lab=vnc}
+C {lab_pin.sym} 1220 810 0 1 {name=l149 lab=n2d}
+C {lab_pin.sym} 1220 780 0 1 {name=l150 lab=vss}
 T {4 x 10/0.5, shields Mn2 from vdd.
 Gate on vnc, which comes up with the core.} 1160 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 780 0 0 {name=Mn1 L=2 W=10 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 750 0 1 {name=l143 lab=nb}
-C {lab_pin.sym} 1580 780 0 0 {name=l144 lab=nb}
-C {lab_pin.sym} 1620 810 0 1 {name=l145 lab=vss}
-C {lab_pin.sym} 1620 780 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} 1620 750 0 1 {name=l151 lab=nb}
+C {lab_pin.sym} 1580 780 0 0 {name=l152 lab=nb}
+C {lab_pin.sym} 1620 810 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} 1620 780 0 1 {name=l154 lab=vss}
 T {2 x 10/2 diode, about 14 uA} 1560 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 780 0 0 {name=Mn2 L=2 W=10 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 750 0 1 {name=l147 lab=n2d}
-C {lab_pin.sym} 1980 780 0 0 {name=l148 lab=nb}
-C {lab_pin.sym} 2020 810 0 1 {name=l149 lab=ns}
-C {lab_pin.sym} 2020 780 0 1 {name=l150 lab=vss}
+C {lab_pin.sym} 2020 750 0 1 {name=l155 lab=n2d}
+C {lab_pin.sym} 1980 780 0 0 {name=l156 lab=nb}
+C {lab_pin.sym} 2020 810 0 1 {name=l157 lab=ns}
+C {lab_pin.sym} 2020 780 0 1 {name=l158 lab=vss}
 T {8 x 10/2, K = 4 with Rc in its source} 1960 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 780 0 0 {name=Mpcb L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 810 0 1 {name=l151 lab=vpc}
-C {lab_pin.sym} 2380 780 0 0 {name=l152 lab=vpc}
-C {lab_pin.sym} 2420 750 0 1 {name=l153 lab=vdd}
-C {lab_pin.sym} 2420 780 0 1 {name=l154 lab=vdd}
+C {lab_pin.sym} 2420 750 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 2380 780 0 0 {name=l160 lab=vpc}
+C {lab_pin.sym} 2420 810 0 1 {name=l161 lab=vpc}
+C {lab_pin.sym} 2420 780 0 1 {name=l162 lab=vdd}
 T {2/2 diode, sets vpc for the
 pfet cascodes} 2360 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 7400 780 0 0 {name=Mp6 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7420 810 0 1 {name=l155 lab=vnc}
-C {lab_pin.sym} 7380 780 0 0 {name=l156 lab=pb}
-C {lab_pin.sym} 7420 750 0 1 {name=l157 lab=vdd}
-C {lab_pin.sym} 7420 780 0 1 {name=l158 lab=vdd}
-T {5/2, about 3.5 uA into Mnd} 7360 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 7800 780 0 0 {name=Mnd L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7820 750 0 1 {name=l159 lab=vnc}
-C {lab_pin.sym} 7780 780 0 0 {name=l160 lab=vnc}
-C {lab_pin.sym} 7820 810 0 1 {name=l161 lab=vss}
-C {lab_pin.sym} 7820 780 0 1 {name=l162 lab=vss}
-T {1/4 diode, sets vnc near 0.9 V} 7760 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 780 0 0 {name=Mncb L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 750 0 1 {name=l163 lab=vpc}
 C {lab_pin.sym} 2780 780 0 0 {name=l164 lab=nb}
@@ -376,80 +376,92 @@ C {sky130_fd_pr/res_high_po.sym} 7000 780 0 0 {name=Rc20 W=5.73 L=2.24 model=res
 C {lab_pin.sym} 7000 750 0 0 {name=l224 lab=rc19}
 C {lab_pin.sym} 7000 810 0 0 {name=l225 lab=vss}
 C {lab_pin.sym} 6980 780 0 0 {name=l226 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 7400 780 0 0 {name=Mp6 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7420 750 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 7380 780 0 0 {name=l228 lab=pb}
+C {lab_pin.sym} 7420 810 0 1 {name=l229 lab=vnc}
+C {lab_pin.sym} 7420 780 0 1 {name=l230 lab=vdd}
+T {5/2, about 3.5 uA into Mnd} 7360 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7800 780 0 0 {name=Mnd L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7820 750 0 1 {name=l231 lab=vnc}
+C {lab_pin.sym} 7780 780 0 0 {name=l232 lab=vnc}
+C {lab_pin.sym} 7820 810 0 1 {name=l233 lab=vss}
+C {lab_pin.sym} 7820 780 0 1 {name=l234 lab=vss}
+T {1/4 diode, sets vnc near 0.9 V} 7760 840 0 0 0.2 0.2 {}
 T {Start-up and power-down} 0 1020 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1140 0 0 {name=Msu L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1110 0 1 {name=l227 lab=pb}
-C {lab_pin.sym} -20 1140 0 0 {name=l228 lab=su}
-C {lab_pin.sym} 20 1170 0 1 {name=l229 lab=vss}
-C {lab_pin.sym} 20 1140 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} 20 1110 0 1 {name=l235 lab=pb}
+C {lab_pin.sym} -20 1140 0 0 {name=l236 lab=su}
+C {lab_pin.sym} 20 1170 0 1 {name=l237 lab=vss}
+C {lab_pin.sym} 20 1140 0 1 {name=l238 lab=vss}
 T {1/1 start-up. Pulls pb low while the
 core is off. Off once Msd holds su low.} -40 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 1140 0 0 {name=Msv L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420 1110 0 1 {name=l231 lab=vpc}
-C {lab_pin.sym} 4380 1140 0 0 {name=l232 lab=su}
-C {lab_pin.sym} 4420 1170 0 1 {name=l233 lab=vss}
-C {lab_pin.sym} 4420 1140 0 1 {name=l234 lab=vss}
-T {1/1, pulls vpc low with Msu, so
-Mpc1 conducts before Mncb does} 4360 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1140 0 0 {name=Mpu L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 1 {name=l235 lab=su}
-C {lab_pin.sym} 380 1140 0 0 {name=l236 lab=enb}
-C {lab_pin.sym} 420 1110 0 1 {name=l237 lab=vdd}
-C {lab_pin.sym} 420 1140 0 1 {name=l238 lab=vdd}
+C {lab_pin.sym} 420 1110 0 1 {name=l239 lab=vdd}
+C {lab_pin.sym} 380 1140 0 0 {name=l240 lab=enb}
+C {lab_pin.sym} 420 1170 0 1 {name=l241 lab=su}
+C {lab_pin.sym} 420 1140 0 1 {name=l242 lab=vdd}
 T {0.42/10 weak pull-up of su,
 about 1 uA, off in standby} 360 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1140 0 0 {name=Msd L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1110 0 1 {name=l239 lab=su}
-C {lab_pin.sym} 780 1140 0 0 {name=l240 lab=nb}
-C {lab_pin.sym} 820 1170 0 1 {name=l241 lab=vss}
-C {lab_pin.sym} 820 1140 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 820 1110 0 1 {name=l243 lab=su}
+C {lab_pin.sym} 780 1140 0 0 {name=l244 lab=nb}
+C {lab_pin.sym} 820 1170 0 1 {name=l245 lab=vss}
+C {lab_pin.sym} 820 1140 0 1 {name=l246 lab=vss}
 T {4/1, a copy of Mn1 that pulls su
 low once the core carries current} 760 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1140 0 0 {name=Mdp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l243 lab=pb}
-C {lab_pin.sym} 1180 1140 0 0 {name=l244 lab=en}
-C {lab_pin.sym} 1220 1110 0 1 {name=l245 lab=vdd}
-C {lab_pin.sym} 1220 1140 0 1 {name=l246 lab=vdd}
+C {lab_pin.sym} 1220 1110 0 1 {name=l247 lab=vdd}
+C {lab_pin.sym} 1180 1140 0 0 {name=l248 lab=en}
+C {lab_pin.sym} 1220 1170 0 1 {name=l249 lab=pb}
+C {lab_pin.sym} 1220 1140 0 1 {name=l250 lab=vdd}
 T {1/0.15, pb to vdd in standby} 1160 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1140 0 0 {name=Mdn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1110 0 1 {name=l247 lab=nb}
-C {lab_pin.sym} 1580 1140 0 0 {name=l248 lab=enb}
-C {lab_pin.sym} 1620 1170 0 1 {name=l249 lab=vss}
-C {lab_pin.sym} 1620 1140 0 1 {name=l250 lab=vss}
+C {lab_pin.sym} 1620 1110 0 1 {name=l251 lab=nb}
+C {lab_pin.sym} 1580 1140 0 0 {name=l252 lab=enb}
+C {lab_pin.sym} 1620 1170 0 1 {name=l253 lab=vss}
+C {lab_pin.sym} 1620 1140 0 1 {name=l254 lab=vss}
 T {1/0.15, nb to vss in standby} 1560 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1140 0 0 {name=Mds L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1110 0 1 {name=l251 lab=su}
-C {lab_pin.sym} 1980 1140 0 0 {name=l252 lab=enb}
-C {lab_pin.sym} 2020 1170 0 1 {name=l253 lab=vss}
-C {lab_pin.sym} 2020 1140 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 2020 1110 0 1 {name=l255 lab=su}
+C {lab_pin.sym} 1980 1140 0 0 {name=l256 lab=enb}
+C {lab_pin.sym} 2020 1170 0 1 {name=l257 lab=vss}
+C {lab_pin.sym} 2020 1140 0 1 {name=l258 lab=vss}
 T {1/0.15, holds su low in standby} 1960 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1140 0 0 {name=Mdb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1110 0 1 {name=l255 lab=vbn}
-C {lab_pin.sym} 2380 1140 0 0 {name=l256 lab=enb}
-C {lab_pin.sym} 2420 1170 0 1 {name=l257 lab=vss}
-C {lab_pin.sym} 2420 1140 0 1 {name=l258 lab=vss}
+C {lab_pin.sym} 2420 1110 0 1 {name=l259 lab=vbn}
+C {lab_pin.sym} 2380 1140 0 0 {name=l260 lab=enb}
+C {lab_pin.sym} 2420 1170 0 1 {name=l261 lab=vss}
+C {lab_pin.sym} 2420 1140 0 1 {name=l262 lab=vss}
 T {1/0.15, vbn to vss in standby} 2360 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1140 0 0 {name=Mdf L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1110 0 1 {name=l263 lab=vdd}
+C {lab_pin.sym} 2780 1140 0 0 {name=l264 lab=en}
+C {lab_pin.sym} 2820 1170 0 1 {name=l265 lab=vbp}
+C {lab_pin.sym} 2820 1140 0 1 {name=l266 lab=vdd}
+T {1/0.15, vbp to vdd in standby} 2760 1200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 1140 0 0 {name=Mdv L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 1170 0 1 {name=l259 lab=vpc}
-C {lab_pin.sym} 3180 1140 0 0 {name=l260 lab=en}
-C {lab_pin.sym} 3220 1110 0 1 {name=l261 lab=vdd}
-C {lab_pin.sym} 3220 1140 0 1 {name=l262 lab=vdd}
+C {lab_pin.sym} 3220 1110 0 1 {name=l267 lab=vdd}
+C {lab_pin.sym} 3180 1140 0 0 {name=l268 lab=en}
+C {lab_pin.sym} 3220 1170 0 1 {name=l269 lab=vpc}
+C {lab_pin.sym} 3220 1140 0 1 {name=l270 lab=vdd}
 T {1/0.15, vpc to vdd in standby} 3160 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1140 0 0 {name=Mdc L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 1110 0 1 {name=l263 lab=vcas}
-C {lab_pin.sym} 2780 1140 0 0 {name=l264 lab=enb}
-C {lab_pin.sym} 2820 1170 0 1 {name=l265 lab=vss}
-C {lab_pin.sym} 2820 1140 0 1 {name=l266 lab=vss}
-T {1/0.15, vcas to vss in standby} 2760 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 1140 0 0 {name=Mdg L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 1110 0 1 {name=l267 lab=vnc}
-C {lab_pin.sym} 3980 1140 0 0 {name=l268 lab=enb}
-C {lab_pin.sym} 4020 1170 0 1 {name=l269 lab=vss}
-C {lab_pin.sym} 4020 1140 0 1 {name=l270 lab=vss}
-T {1/0.15, vnc to vss in standby} 3960 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 1140 0 0 {name=Mdm L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 1110 0 1 {name=l271 lab=vcm}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1140 0 0 {name=Mdg L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 1110 0 1 {name=l271 lab=vnc}
 C {lab_pin.sym} 3580 1140 0 0 {name=l272 lab=enb}
 C {lab_pin.sym} 3620 1170 0 1 {name=l273 lab=vss}
 C {lab_pin.sym} 3620 1140 0 1 {name=l274 lab=vss}
-T {1/0.15, vcm to vss in standby} 3560 1200 0 0 0.2 0.2 {}
+T {1/0.15, vnc to vss in standby} 3560 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1140 0 0 {name=Mdm L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 1110 0 1 {name=l275 lab=vcm}
+C {lab_pin.sym} 4380 1140 0 0 {name=l276 lab=enb}
+C {lab_pin.sym} 4420 1170 0 1 {name=l277 lab=vss}
+C {lab_pin.sym} 4420 1140 0 1 {name=l278 lab=vss}
+T {1/0.15, vcm to vss in standby} 4360 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1140 0 0 {name=Msv L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 1110 0 1 {name=l279 lab=vpc}
+C {lab_pin.sym} 3980 1140 0 0 {name=l280 lab=su}
+C {lab_pin.sym} 4020 1170 0 1 {name=l281 lab=vss}
+C {lab_pin.sym} 4020 1140 0 1 {name=l282 lab=vss}
+T {1/1, pulls vpc low with Msu, so
+Mpc1 conducts before Mncb does} 3960 1200 0 0 0.2 0.2 {}
