@@ -1,6 +1,6 @@
 * Ugaro hot reference testbench: noise step of the hot state
 * =============================================================================
-* hot.sp    Hot-state noise step, its supply change and its leak
+* hot.sp    Hot-state noise step over supply and temperature, and its leak
 * =============================================================================
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/leaves.spice
@@ -101,5 +101,58 @@ alter vhot dc = 1.89
 noise v(outp,outn) vs lin 21 1.3g 1.5g
 setplot previous
 wrdata hot_hot_high.txt onoise_spectrum
+
+* the corner's process and supply at 0 and 85 C
+* option temp must follow each reset, which restores the corner's own
+* temperature. The die temperature that the devices see is written beside
+* the source share, so that the post can check that it really changed.
+alterparam vdd=$&vcorner
+reset
+option temp=0
+alter rsrc dtemp = 16.85
+noise v(outp,outn) vs lin 21 1.3g 1.5g 1
+setplot previous
+let die_c = onoise_spectrum * 0 + @rdk[temp]
+wrdata hot_source_cold.txt onoise_spectrum onoise_rsrc die_c
+alter rsrc dtemp = 0
+alter vdk dc = $&vcorner
+noise v(outp,outn) vs lin 21 1.3g 1.5g
+setplot previous
+wrdata hot_reference_cold.txt onoise_spectrum
+alter vhot dc = $&vcorner
+noise v(outp,outn) vs lin 21 1.3g 1.5g
+setplot previous
+wrdata hot_hot_cold.txt onoise_spectrum
+
+alterparam vdd=$&vcorner
+reset
+option temp=85
+alter rsrc dtemp = -68.15
+noise v(outp,outn) vs lin 21 1.3g 1.5g 1
+setplot previous
+let die_c = onoise_spectrum * 0 + @rdk[temp]
+wrdata hot_source_warm.txt onoise_spectrum onoise_rsrc die_c
+alter rsrc dtemp = 0
+alter vdk dc = $&vcorner
+noise v(outp,outn) vs lin 21 1.3g 1.5g
+setplot previous
+wrdata hot_reference_warm.txt onoise_spectrum
+alter vhot dc = $&vcorner
+noise v(outp,outn) vs lin 21 1.3g 1.5g
+setplot previous
+wrdata hot_hot_warm.txt onoise_spectrum
+
+* DC step at p2 between the reference and hot states, corner supply and
+* temperature
+alterparam vdd=$&vcorner
+reset
+alter vdk dc = $&vcorner
+op
+let p2_reference = v(xdut.xin.p2)
+set p2_reference = "$&p2_reference"
+alter vhot dc = $&vcorner
+op
+let p2_step_mv = (v(xdut.xin.p2) - $p2_reference) * 1e3
+echo p2_step_mv = $&p2_step_mv
 .endc
 .end

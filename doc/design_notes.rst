@@ -529,3 +529,77 @@ saved for Noise analysis", so benches/refload.sp saves everything. An
 ``if`` condition does not read a vector of another plot through
 ``{$plot}.name``, so every such value is copied into the constants plot
 with ``let`` before it is tested.
+
+1.42 A pfet noise device without the headroom for its steering bias
+-------------------------------------------------------------------
+
+The injector without its coupling MIM was first sized with a pfet noise
+device, as Ugaro architecture, section 8.6 proposes. A .noise sweep of a
+pfet_01v8 of 80/0.15 with an unbypassed gate resistor put the drain noise
+at 23 to 27 mS of 4kT for 0.9 mA with the R_g C_gs corner at 2.3 to
+3.5 GHz, against 0.36 mA for the nfet of section 8.2, since the pfet's f_T
+is about a third. At 0.8 mA and ss, 0 C, 1.71 V the noise device needs a
+V_SG of 1.09 V at a V_SD of 0.35 V, and a 40/0.15 steering device 1.20 V
+with its well on vdd (1.14 V with the well on its source). The vdd-referred
+on-level of the steering gates then sits at 0.17 to 0.22 V, below what a
+current sink for that bias can stand on, and a wider steering device costs
+about 0.24 fF per um of drain at inj. These figures come from plain ngspice
+runs of single devices at tt, ss and ff. The cell was built instead with
+an nfet noise device folded into a pfet steering pair (1.43).
+
+1.43 Folded injector that lost its noise at the fold
+-----------------------------------------------------
+
+The first folded cut (20 x 1/0.15 noise device with its drain on the fold
+node x, a 20 x 4/0.5 pfet source fed from a pfet diode, a 10/0.15 steering
+pair) read 187 K into 50 ohm with a 6.4 percent change over the supply
+(benches/injector.sp at tt). A per-device .noise breakdown showed that
+x passed only about two thirds of the noise power on: the noise device's
+drain conductance (0.21 mS) and the fold source's conductance and
+capacitance stood against the steering pair's 1.2 mS. The steering
+current is the difference of the fold source and the noise device, so the
+fold source's 3 percent change over the supply moved it by about 20
+percent, and the share of the noise that reached inj with it.
+
+The noise device now sits behind a cascode (Mcm, 30/0.15 on vcm, with
+Mcrb and Mcr as its replicas, as in the MIM design). The fold source's
+reference Mpr takes the fold source's own V_SD from a scaled steering
+device Msr whose source copies x, and the sink that feeds Mpr is cascoded
+on the core's vnc (Mcp), so the fold current no longer follows vdd (0.2
+percent from 1.71 to 1.89 V at tt).
+
+1.44 The fold source's junction and conductance at x follow vdd
+----------------------------------------------------------------
+
+With the fold current fixed, the step still moved 1.7 to 2.5 percent over
+the supply at tt (benches/injector.sp). The admittance at x, measured by
+an AC current into x, was 80 to 90 fF and 0.14 to 0.16 mS beside the
+steering pair's 1.8 mS, and with the fold source replaced by an ideal
+current source the transfer from x to inj rose from 0.83 to 0.95 and
+stopped changing with vdd. The fold source's drain junction and its
+output conductance are biased by vdd - x, so they carry the supply step
+into the share of the noise that reaches inj. Three sizings were
+recorded, each at tt:
+
+- Steering pair 20/0.15, fold source 24 units, 0.35 mA in the noise
+  device: 306 K and 1.68 percent. A 30-unit fold source for more steering
+  current gave 2.30 percent, because the fold source's share grew with it.
+- Fold source units of 2/0.5, 3/0.5, 6/0.5 and 8/1 at 27 units: 2.3 to 4.2
+  percent, since a smaller unit raises the conductance and a larger one the
+  junction.
+- The steering pair's well on x gave 1.31 percent, but the kit's pfet has
+  no well-to-substrate capacitance, so that figure leaves out a load on x
+  that the drawn cell would have.
+
+The cell now runs its noise device at 0.28 mA (Mp4 four units) with 13
+units of R_g (2.6 kohm) in place of 10, which keeps the step within about
+20 percent and cuts the fold source to 20 units. The cell bench reads 248 K
+and 1.43 percent at tt, and the macro 1.22 to 1.33 percent at the four
+corners (``signoff sim signoff/ugaro.toml hot``).
+
+1.45 A standby current under its limit by more than three decades
+------------------------------------------------------------------
+
+At ss_cold the standby transient reads 0.0078 uA, which signoff refused as
+a figure that seems to lack its unit's prefix. The figure is in uA, so the
+standby bench lists idd_ua as printed as it is.

@@ -181,18 +181,24 @@ def test_window_average_known_answer():
 # -----------------------------------------------------------------------------
 # Hot reference state
 # -----------------------------------------------------------------------------
-def hot_files(folder, steps=None, leak=0.0, source_level=1e-12, reference_level=3e-12):
+def hot_files(folder, steps=None, leak=0.0, source_level=1e-12, reference_level=3e-12, die=None):
     frequency = np.linspace(1.3e9, 1.5e9, 21)
     flat = np.ones_like(frequency)
     steps = steps or {"corner": 200.0, "low": 199.0, "high": 201.0}
-    for supply, step in steps.items():
+    steps = {"cold": 170.0, "warm": 255.0, **steps}
+    die = die or {"cold": 0.0, "warm": 85.0}
+    for run, step in steps.items():
         source = source_level * flat
         total = 2.5 * source_level * flat
-        write_table(folder / f"hot_source_{supply}.txt", ["frequency", "onoise_spectrum", "onoise_rsrc"],
-                    [frequency, total, source])
-        write_table(folder / f"hot_reference_{supply}.txt", ["frequency", "onoise_spectrum"],
+        if run in die:
+            write_table(folder / f"hot_source_{run}.txt", ["frequency", "onoise_spectrum", "onoise_rsrc", "die_c"],
+                        [frequency, total, source, die[run] * flat])
+        else:
+            write_table(folder / f"hot_source_{run}.txt", ["frequency", "onoise_spectrum", "onoise_rsrc"],
+                        [frequency, total, source])
+        write_table(folder / f"hot_reference_{run}.txt", ["frequency", "onoise_spectrum"],
                     [frequency, reference_level * flat])
-        write_table(folder / f"hot_hot_{supply}.txt", ["frequency", "onoise_spectrum"],
+        write_table(folder / f"hot_hot_{run}.txt", ["frequency", "onoise_spectrum"],
                     [frequency, (reference_level + step / 290.0 * source_level) * flat])
     write_table(folder / "hot_leak_corner.txt", ["frequency", "onoise_spectrum"],
                 [frequency, (2.5 * source_level + leak / 290.0 * source_level) * flat])
@@ -217,9 +223,44 @@ def test_hot_state_below_reference_fails(tmp_path):
         post.hot(tmp_path)
 
 
+def test_hot_temperature_coefficient_known_answer(tmp_path):
+    hot_files(tmp_path)
+    figures = post.hot(tmp_path)
+    assert figures["dt_hot_0c_k"] == pytest.approx(170.0, rel=1e-6)
+    assert figures["dt_hot_85c_k"] == pytest.approx(255.0, rel=1e-6)
+    assert figures["dt_hot_tc_k_per_k"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_hot_temperature_coefficient_sign(tmp_path):
+    hot_files(tmp_path, steps={"corner": 200.0, "low": 199.0, "high": 201.0, "cold": 255.0, "warm": 170.0})
+    assert post.hot(tmp_path)["dt_hot_tc_k_per_k"] == pytest.approx(-1.0, rel=1e-6)
+
+
+def test_hot_run_left_at_the_corner_temperature_fails(tmp_path):
+    hot_files(tmp_path, die={"cold": 27.0, "warm": 85.0})
+    with pytest.raises(ValueError, match="cold"):
+        post.hot(tmp_path)
+
+
+def test_hot_run_without_its_die_temperature_fails(tmp_path):
+    hot_files(tmp_path)
+    frequency = np.linspace(1.3e9, 1.5e9, 21)
+    write_table(tmp_path / "hot_source_warm.txt", ["frequency", "onoise_spectrum", "onoise_rsrc"],
+                [frequency, 2.5e-12 * np.ones(21), 1e-12 * np.ones(21)])
+    with pytest.raises(ValueError):
+        post.hot(tmp_path)
+
+
 def test_hot_missing_file_fails(tmp_path):
     hot_files(tmp_path)
     (tmp_path / "hot_hot_low.txt").unlink()
+    with pytest.raises((ValueError, FileNotFoundError, OSError)):
+        post.hot(tmp_path)
+
+
+def test_hot_missing_temperature_run_fails(tmp_path):
+    hot_files(tmp_path)
+    (tmp_path / "hot_reference_cold.txt").unlink()
     with pytest.raises((ValueError, FileNotFoundError, OSError)):
         post.hot(tmp_path)
 

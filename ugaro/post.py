@@ -70,6 +70,11 @@ def noise(folder):
 # -----------------------------------------------------------------------------
 SUPPLIES = ("corner", "low", "high")
 
+# The hot bench also runs the corner's process and supply at these die
+# temperatures, and writes the temperature its devices saw beside the source.
+DIE_TEMPERATURES_C = {"cold": 0.0, "warm": 85.0}
+DIE_TOLERANCE_C = 0.01
+
 
 def _band(folder, name):
     frequency, psd = measure.read_wrdata(folder / name, ["frequency", "onoise_spectrum"])
@@ -90,12 +95,31 @@ def hot_step_k(hot, reference, source):
     return SOURCE_KELVIN * (hot - reference) / source
 
 
+def _source_band_at(folder, run):
+    """Band power of the source's share in one temperature run, after checking that run's die temperature."""
+    frequency, total, source, die = measure.read_wrdata(folder / f"hot_source_{run}.txt",
+                                                        ["frequency", "onoise_spectrum", "onoise_rsrc", "die_c"])
+    wanted = DIE_TEMPERATURES_C[run]
+    if not np.all(np.abs(die - wanted) <= DIE_TOLERANCE_C):
+        raise ValueError(f"the {run} run of the hot bench ran at {die.min():g} to {die.max():g} C, not at {wanted:g} C")
+    return measure.band_power(frequency, total, *BAND), measure.band_power(frequency, source, *BAND)
+
+
+def temperature_coefficient(steps):
+    """Slope of the hot step in K per K between the cold and warm runs."""
+    span = DIE_TEMPERATURES_C["warm"] - DIE_TEMPERATURES_C["cold"]
+    return (steps["warm"] - steps["cold"]) / span
+
+
 def hot(folder):
     steps = {}
-    for supply in SUPPLIES:
-        _, source = _source_band(folder, f"hot_source_{supply}.txt")
-        steps[supply] = hot_step_k(_band(folder, f"hot_hot_{supply}.txt"),
-                                   _band(folder, f"hot_reference_{supply}.txt"), source)
+    for run in SUPPLIES + tuple(DIE_TEMPERATURES_C):
+        if run in DIE_TEMPERATURES_C:
+            _, source = _source_band_at(folder, run)
+        else:
+            _, source = _source_band(folder, f"hot_source_{run}.txt")
+        steps[run] = hot_step_k(_band(folder, f"hot_hot_{run}.txt"),
+                                _band(folder, f"hot_reference_{run}.txt"), source)
     antenna, source = _source_band(folder, "hot_source_corner.txt")
     leak = SOURCE_KELVIN * (_band(folder, "hot_leak_corner.txt") - antenna) / source
     if steps["corner"] <= 0:
@@ -104,6 +128,9 @@ def hot(folder):
             "dt_hot_low_k": steps["low"],
             "dt_hot_high_k": steps["high"],
             "dt_supply_pct": 100 * abs(steps["high"] - steps["low"]) / steps["corner"],
+            "dt_hot_0c_k": steps["cold"],
+            "dt_hot_85c_k": steps["warm"],
+            "dt_hot_tc_k_per_k": temperature_coefficient(steps),
             "leak_k": abs(leak)}
 
 

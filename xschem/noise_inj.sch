@@ -100,9 +100,8 @@ C {lab_pin.sym} 5780 -300 0 0 {name=l53 lab=hqb}
 C {lab_pin.sym} 5820 -270 0 1 {name=l54 lab=hd}
 C {lab_pin.sym} 5820 -300 0 1 {name=l55 lab=nw}
 T {20/0.15, 4 fingers, hot steering. Gate at vss
-when on, so x is held from vss and Mn's
-Vds does not follow vdd. Small for little
-drain capacitance at inj.} 5760 -240 0 0 0.2 0.2 {}
+when on, so x sits a Vsg above vss. Small
+for little drain capacitance at inj.} 5760 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6200 -300 0 0 {name=Msd L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6220 -330 0 1 {name=l56 lab=x}
 C {lab_pin.sym} 6180 -300 0 0 {name=l57 lab=hqd}
