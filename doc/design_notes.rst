@@ -558,22 +558,22 @@ x passed only about two thirds of the noise power on: the noise device's
 drain conductance (0.21 mS) and the fold source's conductance and
 capacitance stood against the steering pair's 1.2 mS. The steering
 current is the difference of the fold source and the noise device, so the
-fold source's 3 percent change over the supply moved it by about 20
+fold source's 3 percent change over the supply moved it by about 13
 percent, and the share of the noise that reached inj with it.
 
 The noise device now sits behind a cascode (Mcm, 30/0.15 on vcm, with
 Mcrb and Mcr as its replicas, as in the MIM design). The fold source's
 reference Mpr takes the fold source's own V_SD from a scaled steering
 device Msr whose source copies x, and the sink that feeds Mpr is cascoded
-on the core's vnc (Mcp), so the fold current no longer follows vdd (0.2
-percent from 1.71 to 1.89 V at tt).
+on the core's vnc (Mcp). From 1.71 to 1.89 V at tt the sink's current now
+moves 0.2 percent and the steering current 0.6 percent.
 
 1.44 The fold source's junction and conductance at x follow vdd
 ----------------------------------------------------------------
 
 With the fold current fixed, the step still moved 1.7 to 2.5 percent over
 the supply at tt (benches/injector.sp). The admittance at x, measured by
-an AC current into x, was 80 to 90 fF and 0.14 to 0.16 mS beside the
+an AC current into x, was 80 to 90 fF and 0.14 to 0.21 mS beside the
 steering pair's 1.8 mS, and with the fold source replaced by an ideal
 current source the transfer from x to inj rose from 0.83 to 0.95 and
 stopped changing with vdd. The fold source's drain junction and its
@@ -592,8 +592,8 @@ recorded, each at tt:
   that the drawn cell would have.
 
 The cell now runs its noise device at 0.28 mA (Mp4 four units) with 13
-units of R_g (2.6 kohm) in place of 10, which keeps the step within about
-20 percent and cuts the fold source to 20 units. The cell bench reads 248 K
+units of R_g (2.6 kohm) in place of 10, which costs about a fifth of the
+step and cuts the fold source to 20 units. The cell bench reads 248 K
 and 1.43 percent at tt, and the macro 1.22 to 1.33 percent at the four
 corners (``signoff sim signoff/ugaro.toml hot``).
 
