@@ -16,15 +16,19 @@ vvss    vss     0      0
 rvdd    vdd     vss    100meg
 
 * Control pins and output loads
-* vdk holds dicke and en, vtk the four trim bits. With both at 1.8 V the
-* pins ask for the reference state while vdd floats, so the switch drivers
-* wake only once D_up has charged vdd (a discharge in the reference state).
+* vdk holds dicke, ven en, vhk hot and vtk the four trim bits. With dicke and
+* en at 1.8 V the pins ask for the reference state while vdd floats, so the
+* switch drivers wake only once D_up has charged vdd (a discharge in the
+* reference state). With hot and en high the injector's core wakes the same
+* way and its hot drain sits on p2 or on its dummy load.
 vdk     dk      vss    0
+ven     ek      vss    0
+vhk     hk      vss    0
 vtk     tk      vss    0
 ribias  ibias   vss    10k
 rdicke  dicke   dk     10k
-ren     en      dk     10k
-rhot    hot     vss    10k
+ren     en      ek     10k
+rhot    hot     hk     10k
 rtrim0  trim0   tk     10k
 rtrim1  trim1   tk     10k
 rtrim2  trim2   tk     10k
@@ -41,33 +45,62 @@ set num_threads=1
 save pad vdd xdut.xin.p1w
 save @r.xdut.xin.resd_up[i] @r.xdut.xin.resd_down[i] @r.xdut.xin.resd_source[i]
 save @r.xdut.xin.rw_p1[i] @r.xdut.xin.rw_p2[i] @r.xdut.xin.rw_ref[i]
-save l.xdut.xin.xbal.lprim#branch
+save l.xdut.xin.xbal.lprim#branch @r.xdut.xin.rw_inj[i]
+save xdut.xin.xinj.hd xdut.xin.xinj.x xdut.xin.xinj.hqb xdut.xin.xinj.hqd xdut.xin.xinj.vbp
+save xdut.xin.xinj.vcm xdut.xin.xinj.vn xdut.xin.inj_well
 
 echo > esd_states.txt
 
-* States: dicke and en at 0 or 1.8 V, trim code 0 or 15. The split is read
-* 100 ns into each zap, on the pulse's flat top.
+* States: dicke and en at 0 or 1.8 V with trim code 0 or 15 (d0t0 to
+* d1t15), then hot and en high with dicke at 0 or 1.8 V and code 15 (h0t15,
+* h1t15). The split is read 100 ns into each zap, on the pulse's flat top;
+* the injector's current and its devices' voltages are the largest over the
+* run.
 * Both runs end at 175 ns, where the zap's falling edge ends. About 2.6 ns
 * later the unpowered LNA's drains ring through 0 V, and at ss_hot in the
 * reference state the time step collapses there whatever the method or step
 * limit; no figure is read after the zap.
-foreach state 0 1 2 3
-  let dk = 1.8 * floor($state / 2)
-  let tk = 1.8 * ($state - 2 * floor($state / 2))
-  alter vdk dc = $&dk
-  alter vtk dc = $&tk
+* The states are numbered because an if condition reads a word as a vector.
+foreach state 0 1 2 3 4 5
+  let dk = 0
+  let ek = 0
+  let hk = 0
+  let tk = 0
   if $state = 0
     set st = d0t0
   end
   if $state = 1
     set st = d0t15
+    let tk = 1.8
   end
   if $state = 2
     set st = d1t0
+    let dk = 1.8
+    let ek = 1.8
   end
   if $state = 3
     set st = d1t15
+    let dk = 1.8
+    let ek = 1.8
+    let tk = 1.8
   end
+  if $state = 4
+    set st = h0t15
+    let ek = 1.8
+    let hk = 1.8
+    let tk = 1.8
+  end
+  if $state = 5
+    set st = h1t15
+    let dk = 1.8
+    let ek = 1.8
+    let hk = 1.8
+    let tk = 1.8
+  end
+  alter vdk dc = $&dk
+  alter ven dc = $&ek
+  alter vhk dc = $&hk
+  alter vtk dc = $&tk
 
   * Positive zap
   * The clamp turns on within a nanosecond of the edge and the peak can
@@ -81,8 +114,30 @@ foreach state 0 1 2 3
   let i_mref = @r.xdut.xin.rw_p2[i]
   let i_rref = @r.xdut.xin.rw_ref[i]
   let drop = v(pad) - v(vdd)
+  * injector: current in from p2, and the largest voltage across the steering
+  * pair, the fold source and the cascode, whose nodes face p2
+  let i_inj = abs(@r.xdut.xin.rw_inj[i])
+  let hd = v(xdut.xin.xinj.hd)
+  let x = v(xdut.xin.xinj.x)
+  let v_inj = abs(hd - x)
+  let other = abs(hd - v(xdut.xin.xinj.hqb))
+  let v_inj = (v_inj + other + abs(v_inj - other)) / 2
+  let other = abs(hd - v(xdut.xin.inj_well))
+  let v_inj = (v_inj + other + abs(v_inj - other)) / 2
+  let other = abs(x - v(xdut.xin.inj_well))
+  let v_inj = (v_inj + other + abs(v_inj - other)) / 2
+  let other = abs(x - v(xdut.xin.xinj.hqd))
+  let v_inj = (v_inj + other + abs(v_inj - other)) / 2
+  let other = abs(v(vdd) - x)
+  let v_inj = (v_inj + other + abs(v_inj - other)) / 2
+  let other = abs(x - v(xdut.xin.xinj.vbp))
+  let v_inj = (v_inj + other + abs(v_inj - other)) / 2
+  let other = abs(x - v(xdut.xin.xinj.vn))
+  let v_inj = (v_inj + other + abs(v_inj - other)) / 2
+  let other = abs(x - v(xdut.xin.xinj.vcm))
+  let v_inj = (v_inj + other + abs(v_inj - other)) / 2
   let vds_ant = v(xdut.xin.p1w)
-  foreach figure vpad_peak vds_ant_max vdd_peak dup_drop i_dup i_clamp i_primary_pos i_ant_pos i_mref_pos i_rref_pos
+  foreach figure vpad_peak vds_ant_max vdd_peak dup_drop i_dup i_clamp i_primary_pos i_ant_pos i_mref_pos i_rref_pos i_inj_pos v_inj_pos
     let {$figure}_{$st} = -1e99
   end
   meas tran vpad_peak_{$st} max v(pad)
@@ -94,13 +149,15 @@ foreach state 0 1 2 3
   meas tran i_ant_pos_{$st} find i_ant at=105n
   meas tran i_mref_pos_{$st} find i_mref at=105n
   meas tran i_rref_pos_{$st} find i_rref at=105n
+  meas tran i_inj_pos_{$st} max i_inj
+  meas tran v_inj_pos_{$st} max v_inj
   let vnear = vpad_peak_{$st} - 1e-4
   let tpeak = -1
   meas tran tpeak when v(pad)=vnear rise=1
   if tpeak > 0
     meas tran dup_drop_{$st} find drop at=tpeak
   end
-  foreach figure vpad_peak vds_ant_max vdd_peak dup_drop i_dup i_clamp i_primary_pos i_ant_pos i_mref_pos i_rref_pos
+  foreach figure vpad_peak vds_ant_max vdd_peak dup_drop i_dup i_clamp i_primary_pos i_ant_pos i_mref_pos i_rref_pos i_inj_pos v_inj_pos
     let value = {$figure}_{$st}
     if value > -1e98
       echo {$figure}_{$st} = $&value
@@ -118,8 +175,28 @@ foreach state 0 1 2 3
   let i_primary = -l.xdut.xin.xbal.lprim#branch
   let i_mref = -@r.xdut.xin.rw_p2[i]
   let i_rref = -@r.xdut.xin.rw_ref[i]
+  let i_inj = abs(@r.xdut.xin.rw_inj[i])
+  let hd = v(xdut.xin.xinj.hd)
+  let x = v(xdut.xin.xinj.x)
+  let v_inj = abs(hd - x)
+  let other = abs(hd - v(xdut.xin.xinj.hqb))
+  let v_inj = (v_inj + other + abs(v_inj - other)) / 2
+  let other = abs(hd - v(xdut.xin.inj_well))
+  let v_inj = (v_inj + other + abs(v_inj - other)) / 2
+  let other = abs(x - v(xdut.xin.inj_well))
+  let v_inj = (v_inj + other + abs(v_inj - other)) / 2
+  let other = abs(x - v(xdut.xin.xinj.hqd))
+  let v_inj = (v_inj + other + abs(v_inj - other)) / 2
+  let other = abs(v(vdd) - x)
+  let v_inj = (v_inj + other + abs(v_inj - other)) / 2
+  let other = abs(x - v(xdut.xin.xinj.vbp))
+  let v_inj = (v_inj + other + abs(v_inj - other)) / 2
+  let other = abs(x - v(xdut.xin.xinj.vn))
+  let v_inj = (v_inj + other + abs(v_inj - other)) / 2
+  let other = abs(x - v(xdut.xin.xinj.vcm))
+  let v_inj = (v_inj + other + abs(v_inj - other)) / 2
   let vpad_neg_{$st} = 1e99
-  foreach figure i_ddn i_switch i_primary_neg i_mref_neg i_rref_neg
+  foreach figure i_ddn i_switch i_primary_neg i_mref_neg i_rref_neg i_inj_neg v_inj_neg
     let {$figure}_{$st} = -1e99
   end
   meas tran vpad_neg_{$st} min v(pad)
@@ -128,6 +205,8 @@ foreach state 0 1 2 3
   meas tran i_primary_neg_{$st} find i_primary at=105n
   meas tran i_mref_neg_{$st} find i_mref at=105n
   meas tran i_rref_neg_{$st} find i_rref at=105n
+  meas tran i_inj_neg_{$st} max i_inj
+  meas tran v_inj_neg_{$st} max v_inj
   let value = vpad_neg_{$st}
   if value < 1e98
     echo vpad_neg_{$st} = $&value
@@ -135,7 +214,7 @@ foreach state 0 1 2 3
   else
     echo ERROR vpad_neg_{$st} measure failed
   end
-  foreach figure i_ddn i_switch i_primary_neg i_mref_neg i_rref_neg
+  foreach figure i_ddn i_switch i_primary_neg i_mref_neg i_rref_neg i_inj_neg v_inj_neg
     let value = {$figure}_{$st}
     if value > -1e98
       echo {$figure}_{$st} = $&value

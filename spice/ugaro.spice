@@ -45,12 +45,15 @@ rw_ref p2  p2t                                   {rref_wire}
 xtrim  p2t trim0 trim1 trim2 trim3 vdd vss      ref_trim
 
 * hot reference: noise current into p2 from the injector's steering drain
-* The estimate at p2 is the 10 fF line. The hot drain reaches p2 through the
-* cell's own series resistor, so the line gets no resistor of its own. The
-* steering pair's n-well reaches vdd through rw_inj_well, 200 ohm, an
-* estimate of the well and its ring until the cell is drawn; it sits in the
-* path that a zap takes from p2 through that drain junction.
-xinj   p2 hq enq enb vdd vss inj_well           noise_inj
+* The hot drain reaches p2 through the cell's own series resistor. The line
+* from p2 to the cell is estimated as 10 fF and 2.8 ohm (about 60 um of 1 um
+* met3) until an assembled core draws it; its resistor also carries the zap
+* current that the ESD bench reads into the cell. The steering pair's n-well
+* reaches vdd through rw_inj_well, 200 ohm, an estimate of the well and its
+* ring until the cell is drawn; it sits in the path that a zap takes from p2
+* through that drain junction.
+rw_inj p2  p2i                                   2.8
+xinj   p2i hq enq enb vdd vss inj_well          noise_inj
 rw_inj_well  inj_well  vdd                      200
 cw_inj   p2       vss      10f
 

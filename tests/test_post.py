@@ -318,15 +318,25 @@ def esd_file(folder, value=lambda figure, state: 1.0, skip=()):
 
 
 def test_esd_peak_is_the_unpowered_state(tmp_path):
-    peaks = {"d0t0": 2.9, "d0t15": 3.1, "d1t0": 3.6, "d1t15": 3.4}
+    peaks = {"d0t0": 2.9, "d0t15": 3.1, "d1t0": 3.6, "d1t15": 3.4, "h0t15": 3.7, "h1t15": 3.65}
     esd_file(tmp_path, lambda figure, state: peaks[state] if figure == "vpad_peak" else 0.5)
     figures = post.esd(tmp_path)
     assert figures["vpad_peak_v"] == pytest.approx(3.1)
     assert figures["vpad_peak_dicke1_v"] == pytest.approx(3.6)
+    assert figures["vpad_peak_hot_v"] == pytest.approx(3.7)
+
+
+def test_esd_injector_current_is_the_largest_of_both_zaps_in_ma(tmp_path):
+    current = {("i_inj_pos", "h1t15"): 2.5e-3, ("i_inj_neg", "d0t0"): 3.1e-3, ("i_inj_pos", "d1t0"): 1.2e-3}
+    volts = {("v_inj_pos", "h1t15"): 2.4, ("v_inj_neg", "h0t15"): 1.1}
+    esd_file(tmp_path, lambda figure, state: current.get((figure, state), volts.get((figure, state), 1e-6)))
+    figures = post.esd(tmp_path)
+    assert figures["i_inj_ma"] == pytest.approx(3.1)
+    assert figures["v_inj_max_v"] == pytest.approx(2.4)
 
 
 def test_esd_split_is_the_largest_over_states(tmp_path):
-    switch = {"d0t0": 0.5, "d0t15": 0.51, "d1t0": 0.62, "d1t15": 0.6}
+    switch = {"d0t0": 0.5, "d0t15": 0.51, "d1t0": 0.62, "d1t15": 0.6, "h0t15": 0.52, "h1t15": 0.61}
     esd_file(tmp_path, lambda figure, state: switch[state] if figure == "i_switch" else -1.2)
     figures = post.esd(tmp_path)
     assert figures["i_switch_a"] == pytest.approx(0.62)

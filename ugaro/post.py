@@ -244,10 +244,11 @@ def tran(folder):
 # -----------------------------------------------------------------------------
 # The deck runs each zap with dicke (and en) at 0 or 1 and the trim at code 0
 # or 15; the specification's peak is the unpowered case, dicke at 0.
-ESD_STATES = ("d0t0", "d0t15", "d1t0", "d1t15")
+ESD_STATES = ("d0t0", "d0t15", "d1t0", "d1t15", "h0t15", "h1t15")
 ESD_FIGURES = ("vpad_peak", "vds_ant_max", "vdd_peak", "dup_drop", "vpad_neg",
                "i_dup", "i_clamp", "i_primary_pos", "i_ant_pos", "i_mref_pos", "i_rref_pos",
-               "i_ddn", "i_switch", "i_primary_neg", "i_mref_neg", "i_rref_neg")
+               "i_ddn", "i_switch", "i_primary_neg", "i_mref_neg", "i_rref_neg",
+               "i_inj_pos", "i_inj_neg", "v_inj_pos", "v_inj_neg")
 
 
 def esd_states(folder):
@@ -280,12 +281,16 @@ def esd(folder):
 
     unpowered = [state for state in ESD_STATES if state.startswith("d0")]
     reference = [state for state in ESD_STATES if state.startswith("d1")]
+    hot = [state for state in ESD_STATES if state.startswith("h")]
     figures = {"vpad_peak_v": over("vpad_peak", unpowered),
                "dup_drop_v": over("dup_drop", unpowered),
                "vpad_neg_v": over("vpad_neg", ESD_STATES, "min"),
                "vpad_peak_dicke1_v": over("vpad_peak", reference),
                "vds_ant_max_v": over("vds_ant_max", reference),
-               "vdd_peak_dicke1_v": over("vdd_peak", reference)}
+               "vdd_peak_dicke1_v": over("vdd_peak", reference),
+               "vpad_peak_hot_v": over("vpad_peak", hot),
+               "i_inj_ma": 1e3 * max(over("i_inj_pos", ESD_STATES), over("i_inj_neg", ESD_STATES)),
+               "v_inj_max_v": max(over("v_inj_pos", ESD_STATES), over("v_inj_neg", ESD_STATES))}
     for figure in ESD_FIGURES:
         if figure.startswith("i_"):
             figures[f"{figure}_a"] = over(figure, ESD_STATES)
