@@ -103,12 +103,12 @@ T {20/0.15, 4 fingers, hot steering. Gate at vss
 when on, so x is held from vss and Mn's
 Vds does not follow vdd. Small for little
 drain capacitance at inj.} 5760 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6200 -300 0 0 {name=Msd L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 6200 -300 0 0 {name=Msc L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6220 -330 0 1 {name=l56 lab=x}
 C {lab_pin.sym} 6180 -300 0 0 {name=l57 lab=hqd}
 C {lab_pin.sym} 6220 -270 0 1 {name=l58 lab=dd}
 C {lab_pin.sym} 6220 -300 0 1 {name=l59 lab=nw}
-T {Same as Msh, steers into the dummy} 6160 -240 0 0 0.2 0.2 {}
+T {Msc: same as Msh, steers into the dummy} 6160 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 6600 -300 0 0 {name=Rs W=1.41 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6600 -330 0 0 {name=l60 lab=hd}
 C {lab_pin.sym} 6600 -270 0 0 {name=l61 lab=inj}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 1220 30 0 1 {name=l78 lab=hqd}
 C {lab_pin.sym} 1180 60 0 0 {name=l79 lab=hqb}
 C {lab_pin.sym} 1220 90 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 1220 60 0 1 {name=l81 lab=vss}
-T {1/0.15, holds Msd's gate} 1160 120 0 0 0.2 0.2 {}
+T {1/0.15, holds Msc's gate} 1160 120 0 0 0.2 0.2 {}
 T {Gate bias of Mn and of the fold source} 0 300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=Mp4 L=2 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 390 0 1 {name=l82 lab=vdd}
