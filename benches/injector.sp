@@ -41,13 +41,11 @@ save inj vsup#branch xdut.ns
 op
 * The core current is read as its drop across Rc, which is linear.
 let core_op = v(xdut.ns)
-let core_ua = @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[id] * 1e6
 let tdie = @rload[temp] + 273.15
 let vnominal = @vsup[dc]
 set core_op = "$&core_op"
 set tdie = "$&tdie"
 set vnominal = "$&vnominal"
-echo core_ua = $&core_ua
 
 * DC level at inj in each hot state, through the 50 ohm load
 let v_inj_hq1 = v(inj)
