@@ -86,12 +86,15 @@ set mims {
 }
 # rows from the bottom: kind (n, p, r for upright resistors, h for one
 # turned resistor) and units west to east; -NAME is a shorted dummy shaped
-# like NAME. Mn's replica Mnr sits at the centre of its twenty units, Mpr at
+# like NAME. The gate resistor chain lies just above Mn, its gn end
+# nearest, because every fF on gn and its chain bypasses the noise that
+# Mn amplifies. Mn's replica Mnr sits at the centre of its twenty units, Mpr at
 # the centre of Mpf's forty, and the mirrors are interleaved about their row
 # centres.
 set rows {
     {n {-Mn Mn Mn Mn Mn Mn Mn Mn Mn Mn Mn Mnr Mn Mn Mn Mn Mn Mn Mn Mn Mn Mn -Mn
         Mcm Mcm Mcm Mcm Mcm Mcm Mcrb Mcr Mhn Mbn Mdn Mds Mdb Mdg Mdm Msu Msv Msd Mnd}}
+    {r {Rg13 Rg12 Rg11 Rg10 Rg9 Rg8 Rg7 Rg6 Rg5 Rg4 Rg3 Rg2 Rg1}}
     {n {-Mn2 Mnp Mnp Mn2 Mn2 Mn1 Mn2 Mn2 Mn2 Mn2 Mn1 Mn2 Mn2 Mnp Mnp -Mn2 Mncb
         -Mcp Mcp Mnc2 Mnc2 Mcp Mcp Mnc2 Mnc2 Mcp -Mcp}}
     {p {-Mp1 Mp5 Mp1 Mp2 Mp4 Mp5 Mp1 Mp2 Mp4 Mp6 Mp5 Mp4 Mp2 Mp1 Mp5 Mp4 Mp2 Mp1 Mp5 -Mp1
@@ -99,7 +102,6 @@ set rows {
     {p {-Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf
         Mpr Mpr Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf -Mpf
         Msr Mhp Mbp Mdp Mdf Mdv Mpcb Mpu}}
-    {r {Rg1 Rg2 Rg3 Rg4 Rg5 Rg6 Rg7 Rg8 Rg9 Rg10 Rg11 Rg12 Rg13}}
     {r {Rc1 Rc2 Rc3 Rc4 Rc5 Rc6 Rc7 Rc8 Rc9 Rc10}}
     {r {Rc11 Rc12 Rc13 Rc14 Rc15 Rc16 Rc17 Rc18 Rc19 Rc20}}
     {h {Rx}}
@@ -129,8 +131,9 @@ set wellsp   1.40    ;# nw well to the vdd ring's well (nwell.2a 1.27)
 set wvr      0.50    ;# vdd ring tap, in a well 0.2 um wider each side
 set psgap    0.45    ;# vdd ring well to the p+ ring
 set wpr      0.50    ;# vss ring tap
-set rsgap    1.20    ;# vss ring to Rs and Rd
-set wexit    0.50    ;# met2 exits of x, hd and dd
+set rsgap    0.60    ;# vss ring to Rs and Rd
+set wexit    0.30    ;# met2 exits of hd and dd, 27 mA of zap each
+set wxexit   0.50    ;# met2 exits of x
 
 # -----------------------------------------------------------------------------
 # Checks against the schematic
@@ -585,25 +588,24 @@ foreach {net f0 nf} [list dd $fsc0 $f2 hd $fsh0 $f1] {
     foreach j $js { stripevia [sxs $j] [expr {$yds1 + 0.06}] [expr {$yds2 - 0.06}] }
     set dx($net) [sxs [lindex $js 0]]
 }
-# gate bars, bottom on the even fingers and top on the odd, with a tab
-# beyond each for the via stack
+# gate bars on the even fingers' pads below the diffusion, and a poly bar
+# that joins the odd fingers' lower ends to them, so that no gate metal
+# crosses over the drains; a tab below each bar takes the via stack
 set ybot1 [expr {$by + 0.065}]
-set ytop1 [expr {$ydiff2 + 0.205}]
 foreach {net f0 nf} [list hqd $fsc0 $f2 hqb $fsh0 $f1] {
     set fl [expr {$f0 + $nf - 1}]
     rect metal1 [expr {[fxs $f0] - 0.145}] $ybot1 [expr {[fxs [expr {$fl - 1}]] + 0.145}] [expr {$ybot1 + 0.23}]
-    rect metal1 [expr {[fxs [expr {$f0 + 1}]] - 0.145}] $ytop1 [expr {[fxs $fl] + 0.145}] [expr {$ytop1 + 0.23}]
+    rect poly [expr {[fxs $f0] - 0.075}] [expr {$ydiff1 - 0.235}] [expr {[fxs $fl] + 0.075}] [expr {$ydiff1 - 0.075}]
+    rect metal1 [expr {[fxs [expr {$f0 + 1}]] - 0.145}] [expr {$ydiff2 + 0.205}] [expr {[fxs $fl] + 0.145}] [expr {$ydiff2 + 0.435}]
     set xb [fxs [expr {$f0 + 1}]]
-    set xt [fxs $fl]
     rect metal1 [expr {$xb - 0.17}] [expr {$ybot1 - 0.5}] [expr {$xb + 0.17}] [expr {$ybot1 + 0.1}]
     stack13 [expr {$xb - 0.14}] [expr {$ybot1 - 0.45}] [expr {$xb + 0.14}] [expr {$ybot1 - 0.17}]
-    rect metal1 [expr {$xt - 0.17}] [expr {$ytop1 + 0.1}] [expr {$xt + 0.17}] [expr {$ytop1 + 0.7}]
-    stack13 [expr {$xt - 0.14}] [expr {$ytop1 + 0.37}] [expr {$xt + 0.14}] [expr {$ytop1 + 0.65}]
     set yt [dict get $cbst $net]
-    rect metal3 [expr {$xb - 0.165}] [expr {$yt + 0.02}] [expr {$xt + 0.165}] [expr {$ytop1 + 0.675}]
+    rect metal3 [expr {$xb - 0.165}] [expr {$yt + 0.02}] [expr {$xb + 0.165}] [expr {$ybot1 - 0.145}]
     rect via2 [expr {$xb - 0.14}] [expr {$yt + 0.06}] [expr {$xb + 0.14}] [expr {$yt + 0.34}]
     set gx($net) $xb
 }
+set ytop1 [expr {$ydiff2 + 0.205}]
 # dummies: each gate pad onto its own x stripe
 foreach i [concat [lrange {0 1 2 3 4 5 6 7} 0 [expr {$ndum - 1}]] [list [expr {$nfst - 2}] [expr {$nfst - 1}]]] {
     set xf [fxs $i]
@@ -641,8 +643,8 @@ ring p $xpr1 $ypr1 $xpr2 $ypr2 $wpr
 
 # x: two met2 exits from the strap's ends down to its track, the nearest
 set yt [dict get $cbst x]
-foreach xe [list [expr {[sxs 0] - 0.13}] [expr {[sxs $nfst] + 0.13 - $wexit}]] {
-    rect metal2 $xe $yt [expr {$xe + $wexit}] $yxs2
+foreach xe [list [expr {[sxs 0] - 0.13}] [expr {[sxs $nfst] + 0.13 - $wxexit}]] {
+    rect metal2 $xe $yt [expr {$xe + $wxexit}] $yxs2
 }
 # vdd ring to its track on met3, vss ring straight down on met1
 set xv [expr {$xvr1 + $wvr / 2.0}]
@@ -670,7 +672,7 @@ foreach {net xr w} [list hd $xrs $wrs dd $xrd $wrd] {
     set xe [expr {$dx($net) - 0.13}]
     rect metal2 $xe $yds1 [expr {$xe + $wexit}] [expr {$yrs + 1.5}]
     rect metal1 [expr {$xr + 0.05}] [expr {$yrs + 0.1}] [expr {$xr + $w - 0.05}] [expr {$yrs + 2.0}]
-    rect via1 [expr {$xe + 0.05}] [expr {$yrs + 0.3}] [expr {$xe + $wexit - 0.05}] [expr {$yrs + 1.4}]
+    rect via1 [expr {$xe + 0.02}] [expr {$yrs + 0.3}] [expr {$xe + $wexit - 0.02}] [expr {$yrs + 1.4}]
     rect metal1 [expr {$xr + 0.05}] [expr {$yrs + $lenrs - 2.0}] [expr {$xr + $w - 0.05}] [expr {$yrs + $lenrs - 0.1}]
 }
 # Rd's far head west and down to the vss ring

@@ -14,7 +14,8 @@ Sheet and via resistances are the typical values of the kit's Magic
 technology file (extract style ngspice), in ohm per square and ohm per cut;
 via cut arrays follow that file's CIF rules (border, size and space).
 
-``python -m ugaro.wiring`` prints the figures of the pair, R_ref and the switch.
+``python -m ugaro.wiring`` prints the figures of the pair, R_ref, the switch
+and the injector's well path.
 """
 
 import functools
@@ -831,6 +832,151 @@ def rref_network(path, end, amps):
     return network
 
 
+
+# -----------------------------------------------------------------------------
+# noise_inj: a positive zap from p2 through the hot drain, its well and ring
+# -----------------------------------------------------------------------------
+# kit's Magic technology file, ohm per square and ohm per cut
+NWELL_SHEET = 950.0
+PDIFF_LICON = 585.0
+NDIFF_LICON = 185.0
+WELL_GRID = 0.2
+
+
+def injector_geometry(path):
+    """The steering block of layout/noise_inj.tcl about its gencell's box origin."""
+    v = script_variables(path)
+    text = Path(path).read_text()
+    steer = re.search(r"(?m)^set steer\s+\{(\w+) ([0-9.]+) ([0-9.]+) (\d+) (\w+) ([0-9.]+) ([0-9.]+) (\d+)\}", text)
+    if not steer:
+        raise ValueError(f"{path}: no steer line")
+    w1, l1, f1 = float(steer.group(2)), float(steer.group(3)), int(steer.group(4))
+    f2 = int(steer.group(8))
+    ndum, nwgap, wnw, wellsp, wvr, psgap, wpr, rsgap, wexit = need(
+        v, "ndum", "nwgap", "wnw", "wellsp", "wvr", "psgap", "wpr", "rsgap", "wexit")
+    if l1 != 0.15:
+        raise ValueError("the steering gencell's pitches hold for L = 0.15 only")
+    ndum = int(ndum)
+    g = {"wst": w1 / f1, "nf": 2 * ndum + f1 + f2, "wnw": wnw, "wexit": wexit}
+    g["bw"] = (g["nf"] - 1) * 0.48 + 0.77 + 0.36
+    first = ndum + f2 + 1
+    g["drains"] = [0.325 + 0.48 * j for j in range(first, first + f1 - 1, 2)]
+    g["ydiff"] = (0.5, 0.5 + g["wst"])
+    g["ring"] = (-nwgap - wnw, -0.45 - nwgap - wnw, g["bw"] + nwgap + wnw, g["wst"] + 1.45 + nwgap + wnw)
+    g["yds"] = (0.5 + g["wst"] / 2.0 + 0.25, 0.5 + g["wst"] - 0.4)
+    ynw2 = g["ring"][3]
+    ypr2 = ynw2 + 0.2 + wellsp + wvr + 0.2 + 0.2 + psgap + wpr
+    g["yrs"] = ypr2 + rsgap
+    return g
+
+
+def ring_pieces(g):
+    """(x1, y1, x2, y2) of the four taps of the nw ring: bottom, top, west, east."""
+    x1, y1, x2, y2 = g["ring"]
+    w = g["wnw"]
+    return [(x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2), (x1, y1 + w, x1 + w, y2 - w), (x2 - w, y1 + w, x2, y2 - w)]
+
+
+def ring_contacts(g):
+    """licons and mcons in each piece of the nw ring, as the script's tap strips draw them."""
+    found = []
+    for x1, y1, x2, y2 in ring_pieces(g):
+        length = max(x2 - x1, y2 - y1) - 0.24
+        found.append((cuts("licon", length, 0.17), cuts("mcon", length, 0.17)))
+    return found
+
+
+def drain_contact_ohms(g):
+    """Rs's head to the hot drain's diffusion: the via1 at the head, the met2
+    exit and strap, and per drain stripe its via1, met1, mcons and p+ licons."""
+    column = g["wst"] - 0.12
+    yds1, yds2 = g["yds"]
+    stripe = (VIA["via1"][0] / cuts("via1", 0.26, yds2 - yds1 - 0.12)
+              + SHEET["metal1"] * (g["wst"] / 2.0) / 0.23 / 3.0
+              + VIA["mcon"][0] / cuts("mcon", 0.17, column)
+              + PDIFF_LICON / cuts("licon", 0.17, column))
+    head = VIA["via1"][0] / cuts("via1", g["wexit"] - 0.1, 1.1)
+    exit = SHEET["metal2"] * ((g["yrs"] + 0.85) - (yds1 + yds2) / 2.0) / g["wexit"]
+    return head + exit + stripe / len(g["drains"])
+
+
+def well_network(g, contacts=True):
+    """The n-well inside the nw ring as a grid of sheet squares, fed from the
+    hot drain's junction footprint and drained by the ring's contacts into
+    its met1, whose west side carries the nw pin. With contacts False the
+    ring is one node at the well's edge."""
+    h = WELL_GRID
+    x1, y1, x2, y2 = g["ring"]
+    w = g["wnw"]
+    ix = int(round((x2 - x1 - 2 * w) / h))
+    iy = int(round((y2 - y1 - 2 * w) / h))
+    network = Network()
+    for i in range(ix):
+        for j in range(iy):
+            if i + 1 < ix:
+                network.resistor(f"w{i},{j}", f"w{i + 1},{j}", NWELL_SHEET)
+            if j + 1 < iy:
+                network.resistor(f"w{i},{j}", f"w{i},{j + 1}", NWELL_SHEET)
+    # each edge cell to the ring beside it: half a square of well, then the
+    # cell's share of the piece's contacts, then the ring's met1
+    pieces = ring_pieces(g)
+    counts = ring_contacts(g)
+    edges = []
+    for i in range(ix):
+        edges.append((f"w{i},0", 0, i))
+        edges.append((f"w{i},{iy - 1}", 1, i))
+    for j in range(iy):
+        edges.append((f"w0,{j}", 2, j))
+        edges.append((f"w{ix - 1},{j}", 3, j))
+    for cell, piece, k in edges:
+        px1, py1, px2, py2 = pieces[piece]
+        length = max(px2 - px1, py2 - py1)
+        licons, mcons = counts[piece]
+        share = h / length
+        ring = f"r{piece},{k}" if contacts else "nw"
+        ohms = NWELL_SHEET / 2.0
+        if contacts:
+            ohms += NDIFF_LICON / (licons * share) + VIA["mcon"][0] / (mcons * share)
+        network.resistor(cell, ring, ohms)
+    if contacts:
+        # ring met1 along each piece, the pieces joined at the corners, the
+        # west piece the pin
+        for piece, count in ((0, ix), (1, ix), (2, iy), (3, iy)):
+            for k in range(count - 1):
+                network.resistor(f"r{piece},{k}", f"r{piece},{k + 1}", SHEET["metal1"] * h / w)
+        for k in range(iy):
+            network.resistor(f"r2,{k}", "nw", 0.0)
+        corner = SHEET["metal1"] * 1.5 * h / w
+        network.resistor("r0,0", "nw", corner)
+        network.resistor("r1,0", "nw", corner)
+        network.resistor(f"r0,{ix - 1}", f"r3,0", corner)
+        network.resistor(f"r1,{ix - 1}", f"r3,{iy - 1}", corner)
+    # the junction: every cell under a drain stripe's diffusion
+    under = []
+    for i in range(ix):
+        x = x1 + w + (i + 0.5) * h
+        for j in range(iy):
+            y = y1 + w + (j + 0.5) * h
+            if g["ydiff"][0] <= y <= g["ydiff"][1] and any(abs(x - d) <= 0.165 + h / 2 for d in g["drains"]):
+                under.append(f"w{i},{j}")
+    if not under:
+        raise ValueError("no well cell under the hot drain")
+    for cell in under:
+        network.sink(cell, 1.0 / len(under))
+    return network
+
+
+def injector_well(path):
+    """{drain, well, ring, total}: ohms of the zap path from Rs's head through
+    the hot drain's contacts, the n-well and the nw ring's contacts to the
+    nw pin, the devices' own junction and diffusion left out."""
+    g = injector_geometry(path)
+    drain = drain_contact_ohms(g)
+    well = well_network(g, contacts=False).series_ohms("nw")
+    both = well_network(g, contacts=True).series_ohms("nw")
+    return {"drain": drain, "well": well, "ring": both - well, "total": drain + both}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv:
@@ -846,6 +992,8 @@ def main(argv=None):
     for end, ohms in switch_wiring(switch).items():
         print(f"switch_{end} = {ohms:.4f}")
     print(f"switch_access = {switch_access_ohms(switch):.4f}")
+    for part, ohms in injector_well(root / "layout/noise_inj.tcl").items():
+        print(f"inj_well_{part} = {ohms:.2f}")
     return 0
 
 
