@@ -13,7 +13,7 @@ TEMP     ?= 27
 VDD      ?= 1.8
 RESCAP   ?= typical
 
-DRAWN    := esd_pad dicke_sw ref_trim lna_pair lna_casc out_buf
+DRAWN    := esd_pad dicke_sw ref_trim lna_pair lna_casc out_buf noise_inj
 CELLS    := $(DRAWN) mode_ctl noise_inj
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -41,13 +41,18 @@ rw_ref p2  p2t                                   {rref_wire}
 xtrim  p2t trim0 trim1 trim2 trim3 vdd vss      ref_trim
 
 * hot reference: noise current into p2 from the injector's steering drain
-* The estimate at p2 is the 10 fF line. The hot drain reaches p2 through the
-* cell's own series resistor, so the line gets no resistor of its own. The
-* steering pair's n-well reaches vdd through rw_inj_well, 200 ohm, an
-* estimate of the well and its ring until the cell is drawn; it sits in the
-* path that a zap takes from p2 through that drain junction.
+* The drawn cell holds its own capacitance at inj, so the estimate at p2 is
+* the 10 fF line alone. The hot drain reaches p2 through the cell's series
+* resistor, so the line gets no resistor of its own. The steering pair's
+* n-well reaches vdd through rw_inj_well, the drain's contacts (26.8 ohm),
+* the well from the drain junction to its ring (147.1 ohm) and the ring's
+* contacts and metal to the nw pin (3.5 ohm), from the cell's script
+* (ugaro.wiring.injector_well). A positive zap from p2 crosses all three in
+* series, so lumping the drain's contacts with the well is exact for it, and
+* it costs nothing in normal use, where the hot drain is a current source
+* into Rs.
 xinj   p2 hq enq enb vdd vss inj_well           noise_inj
-rw_inj_well  inj_well  vdd                      200
+rw_inj_well  inj_well  vdd                      177.4
 cw_inj   p2       vss      10f
 
 * balun

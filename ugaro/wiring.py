@@ -895,7 +895,7 @@ def drain_contact_ohms(g):
               + SHEET["metal1"] * (g["wst"] / 2.0) / 0.23 / 3.0
               + VIA["mcon"][0] / cuts("mcon", 0.17, column)
               + PDIFF_LICON / cuts("licon", 0.17, column))
-    head = VIA["via1"][0] / cuts("via1", g["wexit"] - 0.1, 1.1)
+    head = VIA["via1"][0] / cuts("via1", g["wexit"] - 0.04, 1.1)
     exit = SHEET["metal2"] * ((g["yrs"] + 0.85) - (yds1 + yds2) / 2.0) / g["wexit"]
     return head + exit + stripe / len(g["drains"])
 
