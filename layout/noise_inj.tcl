@@ -586,7 +586,7 @@ foreach {net f0 nf} [list dd $fsc0 $f2 hd $fsh0 $f1] {
     for {set j [expr {$f0 + 1}]} {$j < $f0 + $nf} {incr j 2} { lappend js $j }
     rect metal2 [expr {[sxs [lindex $js 0]] - 0.13}] $yds1 [expr {[sxs [lindex $js end]] + 0.13}] $yds2
     foreach j $js { stripevia [sxs $j] [expr {$yds1 + 0.06}] [expr {$yds2 - 0.06}] }
-    set dx($net) [sxs [lindex $js 0]]
+    set dx($net) [expr {[fxs [expr {$f0 + 2}]] - $wexit / 2.0 + 0.13}]
 }
 # gate bars on the even fingers' pads below the diffusion, and a poly bar
 # that joins the odd fingers' lower ends to them, so that no gate metal
@@ -596,7 +596,9 @@ foreach {net f0 nf} [list hqd $fsc0 $f2 hqb $fsh0 $f1] {
     set fl [expr {$f0 + $nf - 1}]
     rect metal1 [expr {[fxs $f0] - 0.145}] $ybot1 [expr {[fxs [expr {$fl - 1}]] + 0.145}] [expr {$ybot1 + 0.23}]
     rect poly [expr {[fxs $f0] - 0.075}] [expr {$ydiff1 - 0.235}] [expr {[fxs $fl] + 0.075}] [expr {$ydiff1 - 0.075}]
-    rect metal1 [expr {[fxs [expr {$f0 + 1}]] - 0.145}] [expr {$ydiff2 + 0.205}] [expr {[fxs $fl] + 0.145}] [expr {$ydiff2 + 0.435}]
+    for {set i [expr {$f0 + 1}]} {$i <= $fl} {incr i 2} {
+        rect metal1 [expr {[fxs $i] - 0.145}] [expr {$ydiff2 + 0.205}] [expr {[fxs $i] + 0.145}] [expr {$ydiff2 + 0.52}]
+    }
     set xb [fxs [expr {$f0 + 1}]]
     rect metal1 [expr {$xb - 0.17}] [expr {$ybot1 - 0.5}] [expr {$xb + 0.17}] [expr {$ybot1 + 0.1}]
     stack13 [expr {$xb - 0.14}] [expr {$ybot1 - 0.45}] [expr {$xb + 0.14}] [expr {$ybot1 - 0.17}]
@@ -658,6 +660,25 @@ rect metal1 [expr {$xs - 0.2}] [expr {$yt + 0.04}] [expr {$xs + 0.2}] [expr {$yp
 rect via1 [expr {$xs - 0.13}] [expr {$yt + 0.07}] [expr {$xs + 0.13}] [expr {$yt + 0.33}]
 set landst [dict create x [list [expr {[sxs $nfst] + 0.13}]] hqb [list $gx(hqb)] hqd [list $gx(hqd)] vdd [list $xv] vss [list $xs]]
 lappend drawnrows [list $cbst $landst {} {}]
+
+# Each device's drain stripes keep their met1 and mcons only above the x
+# strap, and its source stripes only below it, so that neither strap runs
+# over the other net's met1 and no two met1 stripes of the pair face each
+# other. The cut halves are erased once the cell is flat.
+# Magic writes the mcon cuts centred in what is left of each mcon area, so
+# the mcon area is cut back 0.1 um further than the met1.
+set ycut [expr {$ydiff1 + 0.35 + 0.36 * round(($wst / 2.0 - 0.35) / 0.36)}]
+if {$ycut > $yds1 - 0.1 || $ycut < $yxs2 + 0.1} { error "the cut edge at [format %.3f $ycut] hits a strap's vias" }
+set cuts {}
+foreach {f0 nf} [list $fsc0 $f2 $fsh0 $f1] {
+    for {set j $f0} {$j <= $f0 + $nf} {incr j} {
+        if {($j - $f0) % 2 == 1} {
+            lappend cuts [list [sxs $j] [expr {$ydiff1 - 0.05}] $ycut 0.0 0.1]
+        } elseif {$j > $ndum && $j < $fend} {
+            lappend cuts [list [sxs $j] $ycut [expr {$ydiff2 + 0.05}] -0.1 0.0]
+        }
+    }
+}
 
 # Rs over the hot drain and Rd over the dummy drain, north of the rings
 set yrs [expr {$ypr2 + $rsgap}]
@@ -789,6 +810,18 @@ port nw metal1 $xnw1 $ynw1 [expr {$xnw1 + $wnw}] $ynw2
 puts "noise_inj: [llength $rows] rows, $count units, $nspine spines, steering gencell at [format {%.3f %.3f} $bx $by]"
 flatten noise_inj
 load noise_inj
+foreach item $cuts {
+    lassign $item x y1 y2 d1 d2
+    box values [sn [expr {$x - 0.14}]]um [sn [expr {$y1 + $d1}]]um [sn [expr {$x + 0.14}]]um [sn [expr {$y2 + $d2}]]um
+    erase mcon
+    box values [sn [expr {$x - 0.14}]]um [sn $y1]um [sn [expr {$x + 0.14}]]um [sn $y2]um
+    erase metal1
+    box values [sn [expr {$x - 0.085}]]um [sn [expr {$y1 + $d1}]]um [sn [expr {$x + 0.085}]]um [sn [expr {$y2 + $d2}]]um
+    paint li
+    if {$d1 < 0} { set band [list [expr {$y1 + $d1}] $y1] } else { set band [list $y2 [expr {$y2 + $d2}]] }
+    box values [sn [expr {$x - 0.115}]]um [sn [lindex $band 0]]um [sn [expr {$x + 0.115}]]um [sn [lindex $band 1]]um
+    paint metal1
+}
 select top cell
 set bb [box values]
 puts "noise_inj: [format {%.3f x %.3f um} [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]]"
