@@ -529,3 +529,73 @@ saved for Noise analysis", so benches/refload.sp saves everything. An
 ``if`` condition does not read a vector of another plot through
 ``{$plot}.name``, so every such value is copied into the constants plot
 with ``let`` before it is tested.
+
+1.66 Latch-up spacing of the tall nfet rows
+-------------------------------------------
+
+The first noise_inj layout put each row's p+ tap rail below its track
+channel, and Magic's LU.2 rule found 54 places in the 10 um nfet mirror
+row more than 15 um from a p+ tap. A second p+ strip on li alone now runs
+above every nfet row, which the gate risers cross on met1. At 0.55 um above
+the tallest diffusion it broke licon.9 against the gate pads' poly
+contacts, so it sits 0.8 um above.
+
+1.67 A device probe of the schematic netlist in the injector bench
+------------------------------------------------------------------
+
+benches/injector.sp printed core_ua from
+@m.xdut.xmn1.msky130_fd_pr__nfet_01v8[id]. The extracted cell renumbers its
+devices, so ngspice stopped with "no such device or model name" and the run
+gave no figure. The print was dropped; the core is still read as its drop
+across the Rc chain (v(xdut.ns)), which is a net and keeps its name in the
+extraction.
+
+1.68 Capacitance of the drawn signal path
+-----------------------------------------
+
+On the extracted cell the injector bench reads a noise step of 78 K at tt
+against 248 K on the schematic (signoff sim signoff/noise_inj.toml injector
+--corner tt). The first layout put 37.9 fF of wiring on gn, and every one of
+the thirteen 5.73 um Rg segments carries its two heads over the substrate,
+so the chain and its gate node no longer stand unbypassed at 1.4 GHz. The
+single-finger units also put 74 fF of wiring on vn and 140 fF on x (57 fF of
+it to vdd in the Mpf row, where forty drain drops run beside forty source
+drops), which take their share of the noise current before it reaches Msh.
+Moving the Rg row beside Mn with its gn end nearest took gn to 16.6 fF and
+the step only to 88 K. The step stays open: the noise path (Mn with Mnr,
+Mcm, Mpf with Mpr) must be drawn as shared-diffusion gencells with short
+straps, as the steering pair is, and the gate resistor needs a unit of less
+area per ohm, which changes the schematic.
+
+1.69 Capacitance at inj over the locked 20 fF
+---------------------------------------------
+
+The first extracted cell read 20.64 fF at tt. The steering gates were
+joined by a poly bar below the diffusion in place of a met3 drop over the
+drains, the drain exits narrowed to 0.3 um (27 mA of zap on met2) and moved
+between the gate pads, the vss ring brought 0.6 um closer to Rs, and each
+steering stripe keeps its met1 on one half only, so that no strap crosses
+the other net's met1. The hot drain's own wiring went from 6.9 to 4.5 fF and
+the row reads 18.86 fF at tt and 17.09 fF at ss_hot, but 21.93 fF at
+ff_cold. Most of what is left comes from x through Msh in the hot state
+(10.57 fF with Msh off, 21.93 fF on, at ff_cold), so the same redraw of
+the noise path as in note 1.68 is what closes it.
+
+1.70 Cut-back contacts in a gencell
+-----------------------------------
+
+Erasing met1 and mcon over part of a gencell's stripe left cuts 0.05 um
+from the new met1 edge and broke met1.5, because Magic writes the mcon cuts
+centred in whatever mcon area is left, stripe by stripe. The script now
+erases the mcon area 0.1 um further than the met1 and paints the li and met1
+back over the gap.
+
+1.71 A fault patch that no longer applied
+-----------------------------------------
+
+The schematic hunk of tests/faults/injector_no_startup.patch had been
+written before Msd was renamed and no longer applied to
+xschem/noise_inj.sch. Both of its hunks were written again from the
+current files, the script's hunk with them. On a copy of the project the
+patched schematic and layout still pass DRC and LVS, and the macro's
+standby bench at tt reads a start-up error of 100 percent.
