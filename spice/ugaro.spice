@@ -44,7 +44,7 @@ xtrim  p2t trim0 trim1 trim2 trim3 vdd vss      ref_trim
 * The drawn cell holds its own capacitance at inj, so the estimate at p2 is
 * the 10 fF line alone. The hot drain reaches p2 through the cell's series
 * resistor, so the line gets no resistor of its own. The steering pair's
-* n-well reaches vdd through rw_inj_well, the drain's contacts (26.8 ohm),
+* n-well reaches vdd through rw_inj_well, the drain's contacts (35.1 ohm),
 * the well from the drain junction to its ring (147.1 ohm) and the ring's
 * contacts and metal to the nw pin (3.5 ohm), from the cell's script
 * (ugaro.wiring.injector_well). A positive zap from p2 crosses all three in
@@ -52,7 +52,7 @@ xtrim  p2t trim0 trim1 trim2 trim3 vdd vss      ref_trim
 * it costs nothing in normal use, where the hot drain is a current source
 * into Rs.
 xinj   p2 hq enq enb vdd vss inj_well           noise_inj
-rw_inj_well  inj_well  vdd                      177.4
+rw_inj_well  inj_well  vdd                      185.7
 cw_inj   p2       vss      10f
 
 * balun

@@ -864,6 +864,7 @@ def injector_geometry(path):
     g["ydiff"] = (0.5, 0.5 + g["wst"])
     g["ring"] = (-nwgap - wnw, -0.45 - nwgap - wnw, g["bw"] + nwgap + wnw, g["wst"] + 1.45 + nwgap + wnw)
     g["yds"] = (0.5 + g["wst"] / 2.0 + 0.25, 0.5 + g["wst"] - 0.4)
+    g["ycut"] = 0.5 + 0.35 + 0.36 * round((g["wst"] / 2.0 - 0.35) / 0.36)
     ynw2 = g["ring"][3]
     ypr2 = ynw2 + 0.2 + wellsp + wvr + 0.2 + 0.2 + psgap + wpr
     g["yrs"] = ypr2 + rsgap
@@ -891,9 +892,15 @@ def drain_contact_ohms(g):
     exit and strap, and per drain stripe its via1, met1, mcons and p+ licons."""
     column = g["wst"] - 0.12
     yds1, yds2 = g["yds"]
+    # met1 and mcons above the cut edge only; the licons below it reach
+    # them through the li stripe, a line fed evenly along its length
+    lower = g["ycut"] - g["ydiff"][0]
+    share = lower / g["wst"]
+    li = share ** 2 * SHEET["li"] / 0.17 * lower / 3.0
     stripe = (VIA["via1"][0] / cuts("via1", 0.26, yds2 - yds1 - 0.12)
-              + SHEET["metal1"] * (g["wst"] / 2.0) / 0.23 / 3.0
-              + VIA["mcon"][0] / cuts("mcon", 0.17, column)
+              + SHEET["metal1"] * (g["wst"] - lower) / 0.23 / 3.0
+              + VIA["mcon"][0] / cuts("mcon", 0.17, g["ydiff"][1] - g["ycut"] - 0.1 - 0.06)
+              + li
               + PDIFF_LICON / cuts("licon", 0.17, column))
     head = VIA["via1"][0] / cuts("via1", g["wexit"] - 0.04, 1.1)
     exit = SHEET["metal2"] * ((g["yrs"] + 0.85) - (yds1 + yds2) / 2.0) / g["wexit"]
