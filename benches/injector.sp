@@ -21,7 +21,8 @@ vhq    hq     0      dc {vdd} pwl(0 0 200n 0 201n {vdd} 400n {vdd} 401n 0)
 
 xdut   inj hq en enb vdd 0 well noise_inj
 
-* steering pair's n-well to vdd, the estimate that spice/ugaro.spice holds
+* steering pair's n-well to vdd, the estimate that spice/ugaro.spice held
+* before the cell was drawn (rw_inj_well there is now 185.7 ohm)
 rwell  well   vdd    200
 
 * reference end: bench resistor at the die temperature and the line estimate
@@ -41,13 +42,11 @@ save inj vsup#branch xdut.ns
 op
 * The core current is read as its drop across Rc, which is linear.
 let core_op = v(xdut.ns)
-let core_ua = @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[id] * 1e6
 let tdie = @rload[temp] + 273.15
 let vnominal = @vsup[dc]
 set core_op = "$&core_op"
 set tdie = "$&tdie"
 set vnominal = "$&vnominal"
-echo core_ua = $&core_ua
 
 * DC level at inj in each hot state, through the 50 ohm load
 let v_inj_hq1 = v(inj)
