@@ -104,9 +104,15 @@ foreach state 0 1 2 3 4 5
 
   * Positive zap
   * The clamp turns on within a nanosecond of the edge and the peak can
-  * sit in that interval, so this run is stepped at 20 ps.
+  * sit in that interval, so the unpowered and reference states are stepped
+  * at 20 ps. The two hot states read the injector's current, which follows
+  * the flat top, and their peak is only printed, so they take 0.1 ns.
   alter izap pulse = [ 0 1 5n 10n 10n 150n 1 ]
-  tran 0.02n 175n 0 0.02n
+  if $state < 4
+    tran 0.02n 175n 0 0.02n
+  else
+    tran 0.1n 175n 0 0.1n
+  end
   let i_dup = @r.xdut.xin.resd_up[i]
   let i_clamp = @r.xdut.xin.resd_source[i]
   let i_primary = l.xdut.xin.xbal.lprim#branch
