@@ -17,9 +17,6 @@
 # MOS: name, type, W, L, nf, m, drain, gate, source (W and nf as in the
 # schematic; every finger is a unit of W / nf)
 set mos {
-    {Mn   n 1.0  0.15 1 20 vn   gn   vss}
-    {Mnr  n 1.0  0.15 1 1  vnr  vbn  vss}
-    {Mcm  n 30.0 0.15 6 1  x    vcm  vn}
     {Mcrb n 1.5  0.15 1 1  vbn  vcm  vnr}
     {Mcr  n 1.5  0.15 1 1  vcm  vcm  vx}
     {Mhn  n 1.0  0.15 1 1  hqb  hq   vss}
@@ -49,8 +46,6 @@ set mos {
     {Mpc5 p 5.0  0.5  1 5  vcm  vpc  p5d}
     {Mpcb p 2.0  2.0  1 1  vpc  vpc  vdd}
     {Mpu  p 0.42 10.0 1 1  su   enb  vdd}
-    {Mpf  p 4.0  0.5  2 20 x    vbp  vdd}
-    {Mpr  p 4.0  0.5  2 1  xr   vbp  vdd}
     {Msr  p 2.0  0.15 1 1  vbp  vss  xr}
     {Mhp  p 1.0  0.15 1 1  hqb  hq   vdd}
     {Mbp  p 1.0  0.15 1 1  hqd  hqb  vdd}
@@ -58,16 +53,20 @@ set mos {
     {Mdf  p 1.0  0.15 1 1  vbp  en   vdd}
     {Mdv  p 1.0  0.15 1 1  vpc  en   vdd}
 }
+# noise path, shared-diffusion gencells beside x: name, W, L, nf, m
+set noise {
+    {Mn   20.0 0.15 20 1}
+    {Mnr  1.0  0.15 1  1}
+    {Mcm  30.0 0.15 6  1}
+    {Mpf  4.0  0.5  2  20}
+    {Mpr  4.0  0.5  2  1}
+}
+set rgate   {Rg 0.35 1.64}   ;# gate resistor, one narrow segment at Mn's gate bar
 # steering pair, one gencell: dummy, Msc, Msh, dummy (W 20, nf 4 each)
 set steer   {Msh 20.0 0.15 4 Msc 20.0 0.15 4}
 set ndum    2        ;# fingers of each steering dummy
 # resistors: name, W, L, the two nets
 set res {
-    {Rg1 5.73 2.24 rg1 vbn}   {Rg2 5.73 2.24 rg2 rg1}   {Rg3 5.73 2.24 rg3 rg2}
-    {Rg4 5.73 2.24 rg4 rg3}   {Rg5 5.73 2.24 rg5 rg4}   {Rg6 5.73 2.24 rg6 rg5}
-    {Rg7 5.73 2.24 rg7 rg6}   {Rg8 5.73 2.24 rg8 rg7}   {Rg9 5.73 2.24 rg9 rg8}
-    {Rg10 5.73 2.24 rg10 rg9} {Rg11 5.73 2.24 rg11 rg10} {Rg12 5.73 2.24 rg12 rg11}
-    {Rg13 5.73 2.24 gn rg12}
     {Rc1 5.73 2.24 rc1 ns}    {Rc2 5.73 2.24 rc2 rc1}   {Rc3 5.73 2.24 rc3 rc2}
     {Rc4 5.73 2.24 rc4 rc3}   {Rc5 5.73 2.24 rc5 rc4}   {Rc6 5.73 2.24 rc6 rc5}
     {Rc7 5.73 2.24 rc7 rc6}   {Rc8 5.73 2.24 rc8 rc7}   {Rc9 5.73 2.24 rc9 rc8}
@@ -84,24 +83,17 @@ set mims {
     {Ccm 20.0 20.0 vcm vss}
     {Cbp 20.0 20.0 vdd vbp}
 }
-# rows from the bottom: kind (n, p, r for upright resistors, h for one
-# turned resistor) and units west to east; -NAME is a shorted dummy shaped
-# like NAME. The gate resistor chain lies just above Mn, its gn end
-# nearest, because every fF on gn and its chain bypasses the noise that
-# Mn amplifies. Mn's replica Mnr sits at the centre of its twenty units, Mpr at
-# the centre of Mpf's forty, and the mirrors are interleaved about their row
-# centres.
+# rows of the bias core from the bottom: kind (n, p, r for upright
+# resistors, h for one turned resistor) and units west to east; -NAME is a
+# shorted dummy shaped like NAME. The mirrors are interleaved about their
+# row centres. The noise path is not in the rows (see the noise block).
 set rows {
-    {n {-Mn Mn Mn Mn Mn Mn Mn Mn Mn Mn Mn Mnr Mn Mn Mn Mn Mn Mn Mn Mn Mn Mn -Mn
-        Mcm Mcm Mcm Mcm Mcm Mcm Mcrb Mcr Mhn Mbn Mdn Mds Mdb Mdg Mdm Msu Msv Msd Mnd}}
-    {r {Rg13 Rg12 Rg11 Rg10 Rg9 Rg8 Rg7 Rg6 Rg5 Rg4 Rg3 Rg2 Rg1}}
+    {n {Mcrb Mcr Mhn Mbn Mdn Mds Mdb Mdg Mdm Msu Msv Msd Mnd}}
     {n {-Mn2 Mnp Mnp Mn2 Mn2 Mn1 Mn2 Mn2 Mn2 Mn2 Mn1 Mn2 Mn2 Mnp Mnp -Mn2 Mncb
         -Mcp Mcp Mnc2 Mnc2 Mcp Mcp Mnc2 Mnc2 Mcp -Mcp}}
     {p {-Mp1 Mp5 Mp1 Mp2 Mp4 Mp5 Mp1 Mp2 Mp4 Mp6 Mp5 Mp4 Mp2 Mp1 Mp5 Mp4 Mp2 Mp1 Mp5 -Mp1
         -Mpc1 Mpc5 Mpc1 Mpc4 Mpc5 Mpc1 Mpc4 Mpc5 Mpc4 Mpc1 Mpc5 Mpc4 Mpc1 Mpc5 -Mpc1}}
-    {p {-Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf
-        Mpr Mpr Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf Mpf -Mpf
-        Msr Mhp Mbp Mdp Mdf Mdv Mpcb Mpu}}
+    {p {Msr Mhp Mbp Mdp Mdf Mdv Mpcb Mpu}}
     {r {Rc1 Rc2 Rc3 Rc4 Rc5 Rc6 Rc7 Rc8 Rc9 Rc10}}
     {r {Rc11 Rc12 Rc13 Rc14 Rc15 Rc16 Rc17 Rc18 Rc19 Rc20}}
     {h {Rx}}
@@ -149,6 +141,11 @@ foreach device $mos {
     lassign $device name type w l nf m
     set drawn($name) [list $w $l $nf $m]
 }
+foreach device $noise {
+    lassign $device name w l nf m
+    set drawn($name) [list $w $l $nf $m]
+}
+set drawn([lindex $rgate 0]) [lrange $rgate 1 2]
 lassign $steer n1 w1 l1 f1 n2 w2 l2 f2
 set drawn($n1) [list $w1 $l1 $f1 1]
 set drawn($n2) [list $w2 $l2 $f2 1]
@@ -549,8 +546,9 @@ set wst     [expr {$w1 / $f1}]
 set nfst    [expr {2 * $ndum + $f1 + $f2}]
 proc fxs {i} { return [expr {$::bx + 0.565 + 0.48 * $i}] }   ;# finger centre
 proc sxs {j} { return [expr {$::bx + 0.325 + 0.48 * $j}] }   ;# stripe centre
-# the block's own channel: x nearest the ring, then the gates and the rails
-set stnets  {x hqb hqd vdd vss}
+# the channel of the steering pair and the noise block, top to bottom: the
+# bias nets, then vdd, then the steering gates, which vss keeps off the rows
+set stnets  {vbn vnr vcm vbp xr vdd hqd hqb vss}
 set cbst    [channel [lreverse $stnets] [expr {$ybase + $dgap}]]
 set ychtop  [expr {$ybase + $dgap + [llength $stnets] * $ptrack - ($ptrack - $wtrack)}]
 set ypr1    [expr {$ychtop + $dgap + 0.3}]                       ;# vss ring, outer edge
@@ -643,11 +641,6 @@ set xpr2 [expr {$xvr2 + 0.2 + $psgap + $wpr}]
 set ypr2 [expr {$yvr2 + 0.2 + $psgap + $wpr}]
 ring p $xpr1 $ypr1 $xpr2 $ypr2 $wpr
 
-# x: two met2 exits from the strap's ends down to its track, the nearest
-set yt [dict get $cbst x]
-foreach xe [list [expr {[sxs 0] - 0.13}] [expr {[sxs $nfst] + 0.13 - $wxexit}]] {
-    rect metal2 $xe $yt [expr {$xe + $wxexit}] $yxs2
-}
 # vdd ring to its track on met3, vss ring straight down on met1
 set xv [expr {$xvr1 + $wvr / 2.0}]
 stack13 [expr {$xv - 0.14}] [expr {$yvr1 + 0.11}] [expr {$xv + 0.14}] [expr {$yvr1 + 0.39}]
@@ -658,7 +651,195 @@ set xs [expr {$xpr1 + $wpr / 2.0}]
 set yt [dict get $cbst vss]
 rect metal1 [expr {$xs - 0.2}] [expr {$yt + 0.04}] [expr {$xs + 0.2}] [expr {$ypr1 + 0.1}]
 rect via1 [expr {$xs - 0.13}] [expr {$yt + 0.07}] [expr {$xs + 0.13}] [expr {$yt + 0.33}]
-set landst [dict create x [list [expr {[sxs $nfst] + 0.13}]] hqb [list $gx(hqb)] hqd [list $gx(hqd)] vdd [list $xv] vss [list $xs]]
+set landst [dict create hqb [list $gx(hqb)] hqd [list $gx(hqd)] vdd [list $xv] vss [list $xs]]
+
+# -----------------------------------------------------------------------------
+# Noise block east of the rings
+# -----------------------------------------------------------------------------
+# Mcm, Mn in two halves about Mnr, and Rg stand in one nfet row above the
+# channel; Mpf with Mpr at its centre is one pfet gencell above them. vn is
+# one met2 strap over Mn and Mcm, x a met2 bus west of the row that takes
+# Mcm's strap, Mpf's strap and the steering pair's strap, and gn is Mn's top
+# poly bar and its met1 pad bar, which ends on Rg's head.
+lassign [lindex $noise 0] - wmn lmn fmn
+lassign [lindex $noise 2] - wcm lcm fcm
+lassign [lindex $noise 3] - wpf lpf fpf mpf
+lassign $rgate - wrg lrg
+set wmf   [expr {$wmn / $fmn}]                     ;# Mn finger
+set wcf   [expr {$wcm / $fcm}]                     ;# Mcm finger
+set wpff  [expr {$wpf / $fpf}]                     ;# Mpf finger
+set nhalf [expr {$fmn / 2}]                        ;# Mn fingers each side of Mnr
+set nfpf  [expr {$fpf * ($mpf + 1)}]               ;# Mpf and Mpr fingers
+if {$nfpf % 4 != 2} { error "Mpr cannot sit at the centre of $nfpf fingers" }
+set xblk  [expr {$xpr2 + 2.0}]                     ;# Mcm and Mpf west edge
+set ytap  [expr {$ychtop + 0.6}]                   ;# nfet row's p+ strip
+set ydn   [expr {$ytap + 1.5}]                     ;# nfet diffusions
+set xbus  [expr {$xblk - 1.3}]                     ;# x bus, west edge
+proc gen {type name x y w l nf} {
+    box values [sn $x]um [sn $y]um [sn $x]um [sn $y]um
+    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf $nf guard 0 topc 1 botc 0
+    select clear
+}
+# nfet gencells at L 0.15: stripe and finger centres from the box's west edge
+proc nst {x0 j} { return [expr {$x0 + 0.145 + 0.48 * $j}] }
+proc nfg {x0 i} { return [expr {$x0 + 0.385 + 0.48 * $i}] }
+proc pst {x0 j} { return [expr {$x0 + 0.325 + 0.79 * $j}] }
+proc pfg {x0 i} { return [expr {$x0 + 0.72 + 0.79 * $i}] }
+if {abs($lmn - 0.15) > 1e-6 || abs($lcm - 0.15) > 1e-6 || abs($lpf - 0.5) > 1e-6} {
+    error "the noise block is drawn for Mn and Mcm at L 0.15 and Mpf at L 0.5"
+}
+
+# nfet row: Mcm, Mn west half (dummy first), Mnr turned over, Mn east half
+# (dummy last), then Rg
+set xcm  $xblk
+set xml  [expr {$xcm + $fcm * 0.48 + 0.29 + $ugap}]
+set xmr0 [expr {$xml + ($nhalf + 1) * 0.48 + 0.29 + $ugap}]
+set xmh  [expr {$xmr0 + 0.77 + $ugap}]
+set xmend [expr {$xmh + ($nhalf + 1) * 0.48 + 0.29}]
+gen n MCM $xcm [expr {$ydn - 0.44}] $wcf $lcm $fcm
+gen n MNW $xml [expr {$ydn - 0.44}] $wmf $lmn [expr {$nhalf + 1}]
+gen n MNE $xmh [expr {$ydn - 0.44}] $wmf $lmn [expr {$nhalf + 1}]
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 MNR w $wmf l $lmn nf 1 guard 0 topc 1 botc 0
+select cell MNR
+upsidedown
+select clear
+set fnr [expr {$xmr0 + 0.385}]
+centre MNR $fnr [expr {$ydn + ($wmf - 0.44 + 0.13) / 2.0}]
+tap p $xcm $ytap [expr {$xmend + 0.8}] [expr {$ytap + 0.5}] 0
+
+# straps: vss low and vn high over Mn's diffusion, vn on into Mcm, x high in Mcm
+set yss1 [expr {$ydn + 0.03}]; set yss2 [expr {$ydn + 0.41}]
+set yvn1 [expr {$ydn + 0.59}]; set yvn2 [expr {$ydn + 0.97}]
+set yxc1 [expr {$ydn + $wcf - 1.45}]; set yxc2 [expr {$ydn + $wcf - 0.45}]
+if {$wmf < 1.0 - 1e-6} { error "two straps need Mn fingers of at least 1 um" }
+set xvss [expr {$xmend + 0.3}]
+rect metal2 [expr {[nst $xml 0] - 0.13}] $yss1 [expr {$xvss + 0.3}] $yss2
+rect metal2 [expr {[nst $xcm 0] - 0.13}] $yvn1 [expr {[nst $xmh $nhalf] + 0.13}] $yvn2
+rect metal2 $xbus $yxc1 [expr {[nst $xcm [expr {$fcm - 1}]] + 0.13}] $yxc2
+for {set j 0} {$j <= $fcm} {incr j} {
+    if {$j % 2 == 0} {
+        stripevia [nst $xcm $j] [expr {$yvn1 + 0.06}] [expr {$yvn2 - 0.06}]
+    } else {
+        stripevia [nst $xcm $j] [expr {$yxc1 + 0.06}] [expr {$yxc2 - 0.06}]
+    }
+}
+for {set j 0} {$j <= $nhalf + 1} {incr j} {
+    # west half: stripes 0 and 1 on vss around the dummy, then vn on the even
+    if {$j >= 2 && $j % 2 == 0} {
+        stripevia [nst $xml $j] [expr {$yvn1 + 0.06}] [expr {$yvn2 - 0.06}]
+    } else {
+        stripevia [nst $xml $j] [expr {$yss1 + 0.06}] [expr {$yss2 - 0.06}]
+    }
+    # east half: vn on the odd stripes, vss on the even and the last
+    if {$j % 2 == 1 && $j < $nhalf + 1} {
+        stripevia [nst $xmh $j] [expr {$yvn1 + 0.06}] [expr {$yvn2 - 0.06}]
+    } else {
+        stripevia [nst $xmh $j] [expr {$yss1 + 0.06}] [expr {$yss2 - 0.06}]
+    }
+}
+stripevia [expr {$fnr - 0.24}] [expr {$yss1 + 0.06}] [expr {$yss2 - 0.06}]
+
+# gates: poly bars over the top ends, the top pads' met1 joined into gn and
+# vcm; the dummies' bottom pads onto their vss stripes
+set ygt1 [expr {$ydn + $wmf + 0.16}]; set ygt2 [expr {$ydn + $wmf + 0.39}]
+rect poly [expr {[nfg $xml 1] - 0.075}] [expr {$ydn + $wmf + 0.075}] [expr {[nfg $xml $nhalf] + 0.075}] [expr {$ydn + $wmf + 0.235}]
+rect poly [expr {[nfg $xmh 0] - 0.075}] [expr {$ydn + $wmf + 0.075}] [expr {[nfg $xmh [expr {$nhalf - 1}]] + 0.075}] [expr {$ydn + $wmf + 0.235}]
+set xrg1 [expr {$xmend + 1.0}]
+set lenrg [expr {$lrg + 4.16}]
+rect metal1 [expr {[nfg $xml 1] - 0.145}] $ygt1 [expr {$xrg1 + 1.5}] $ygt2
+rect metal1 [expr {[nst $xml 0] - 0.115}] [expr {$ydn - 0.39}] [expr {[nfg $xml 0] + 0.145}] [expr {$ydn - 0.16}]
+rect metal1 [expr {[nst $xml 0] - 0.115}] [expr {$ydn - 0.39}] [expr {[nst $xml 0] + 0.115}] [expr {$ydn + 0.1}]
+set jl [expr {$nhalf + 1}]
+# the gate pads that no bar takes, grown to met1's minimum area
+foreach {x0 i0 i1} [list $xml 2 $nhalf $xmh 0 [expr {$nhalf - 2}] $xcm 0 [expr {$fcm - 2}]] {
+    for {set i $i0} {$i <= $i1} {incr i 2} {
+        rect metal1 [expr {[nfg $x0 $i] - 0.145}] [expr {$ydn - 0.5}] [expr {[nfg $x0 $i] + 0.145}] [expr {$ydn - 0.16}]
+    }
+}
+rect metal1 [expr {[nfg $xmh $nhalf] - 0.145}] [expr {$ydn - 0.39}] [expr {[nst $xmh $jl] + 0.115}] [expr {$ydn - 0.16}]
+rect metal1 [expr {[nst $xmh $jl] - 0.115}] [expr {$ydn - 0.39}] [expr {[nst $xmh $jl] + 0.115}] [expr {$ydn + 0.1}]
+set ycg1 [expr {$ydn + $wcf + 0.16}]; set ycg2 [expr {$ydn + $wcf + 0.39}]
+rect poly [expr {[nfg $xcm 0] - 0.075}] [expr {$ydn + $wcf + 0.075}] [expr {[nfg $xcm [expr {$fcm - 1}]] + 0.075}] [expr {$ydn + $wcf + 0.235}]
+set xvcm [expr {$xcm - 0.45}]
+rect metal1 $xvcm $ycg1 [expr {[nfg $xcm [expr {$fcm - 1}]] + 0.145}] $ycg2
+rect metal1 $xvcm [expr {[dict get $cbst vcm] + 0.04}] [expr {$xvcm + 0.3}] $ycg2
+rect via1 [expr {$xvcm + 0.02}] [expr {[dict get $cbst vcm] + 0.07}] [expr {$xvcm + 0.28}] [expr {[dict get $cbst vcm] + 0.33}]
+
+# Rg turned, its west head on the gn bar, its east head down to vbn
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $wrg]] [lindex $rgate 0] l $lrg guard 0
+select cell [lindex $rgate 0]
+rotate 90
+select clear
+centre [lindex $rgate 0] [expr {$xrg1 + $lenrg / 2.0}] [expr {($ygt1 + $ygt2) / 2.0}]
+set xrgv [expr {$xrg1 + $lenrg - 1.08}]
+rect metal1 [expr {$xrgv - 0.15}] [expr {[dict get $cbst vbn] + 0.04}] [expr {$xrgv + 0.15}] $ygt2
+rect via1 [expr {$xrgv - 0.13}] [expr {[dict get $cbst vbn] + 0.07}] [expr {$xrgv + 0.13}] [expr {[dict get $cbst vbn] + 0.33}]
+
+# Mnr: its pad down to vbn, its drain stripe down to vnr beside the pad
+rect metal1 [expr {$fnr - 0.145}] [expr {[dict get $cbst vbn] + 0.04}] [expr {$fnr + 0.145}] [expr {$ydn - 0.16}]
+rect via1 [expr {$fnr - 0.13}] [expr {[dict get $cbst vbn] + 0.07}] [expr {$fnr + 0.13}] [expr {[dict get $cbst vbn] + 0.33}]
+rect metal1 [expr {$fnr + 0.29}] [expr {[dict get $cbst vnr] + 0.04}] [expr {$fnr + 0.52}] [expr {$ydn + 0.3}]
+rect via1 [expr {$fnr + 0.275}] [expr {[dict get $cbst vnr] + 0.07}] [expr {$fnr + 0.535}] [expr {[dict get $cbst vnr] + 0.33}]
+rect metal1 [expr {$fnr + 0.275}] [expr {[dict get $cbst vnr] + 0.04}] [expr {$fnr + 0.535}] [expr {[dict get $cbst vnr] + 0.36}]
+
+# vss: the strap's east end down to its track, with the p+ strip on the way
+rect metal1 $xvss [expr {[dict get $cbst vss] + 0.04}] [expr {$xvss + 0.3}] $yss2
+rect via1 [expr {$xvss + 0.02}] [expr {$yss1 + 0.06}] [expr {$xvss + 0.28}] [expr {$yss2 - 0.06}]
+rect via1 [expr {$xvss + 0.02}] [expr {[dict get $cbst vss] + 0.07}] [expr {$xvss + 0.28}] [expr {[dict get $cbst vss] + 0.33}]
+rect mcon [expr {$xvss + 0.065}] [expr {$ytap + 0.165}] [expr {$xvss + 0.235}] [expr {$ytap + 0.335}]
+
+# pfet row: Mpf fingers, Mpr's two at the centre, on an n+ vdd rail in one well
+set ypb  [expr {$ydn + $wcf + 1.8}]
+set ypd1 [expr {$ypb + 0.31}]
+set ypd2 [expr {$ypd1 + $wpff}]
+gen p MPF $xblk $ypb $wpff $lpf $nfpf
+set xpend [expr {$xblk + $nfpf * 0.79 + 0.65}]
+set jxr   [expr {$nfpf / 2}]
+tap n $xblk [expr {$ypb - 0.7}] $xpend [expr {$ypb - 0.2}]
+rect nwell [expr {$xblk - 0.3}] [expr {$ypb - 0.9}] [expr {$xpend + 0.3}] [expr {$ypb + 2.81}]
+set yxp1 [expr {$ypd1 + $wpff - 1.0}]; set yxp2 [expr {$ypd1 + $wpff - 0.3}]
+rect metal2 $xbus $yxp1 [expr {[pst $xblk [expr {$nfpf - 1}]] + 0.13}] $yxp2
+for {set j 0} {$j <= $nfpf} {incr j} {
+    set xs [pst $xblk $j]
+    if {$j % 2 == 0} {
+        rect metal1 [expr {$xs - 0.115}] [expr {$ypb - 0.3}] [expr {$xs + 0.115}] [expr {$ypd1 + 0.1}]
+    } elseif {$j == $jxr} {
+        stack13 [expr {$xs - 0.14}] [expr {$ypd1 + 0.2}] [expr {$xs + 0.14}] [expr {$ypd1 + 0.48}]
+        rect metal3 [expr {$xs - 0.165}] [expr {[dict get $cbst xr] + 0.02}] [expr {$xs + 0.165}] [expr {$ypd1 + 0.505}]
+        rect via2 [expr {$xs - 0.14}] [expr {[dict get $cbst xr] + 0.06}] [expr {$xs + 0.14}] [expr {[dict get $cbst xr] + 0.34}]
+    } else {
+        stripevia $xs [expr {$yxp1 + 0.06}] [expr {$yxp2 - 0.06}]
+    }
+}
+# gate bar over every pad, east to a met3 drop to vbp; rail east to vdd
+set ypg1 [expr {$ypd2 + 0.225}]; set ypg2 [expr {$ypd2 + 0.415}]
+set xvbp [expr {$xpend + 1.2}]
+rect metal1 [expr {[pfg $xblk 0] - 0.17}] $ypg1 [expr {$xvbp + 0.2}] $ypg2
+rect metal1 [expr {$xvbp - 0.2}] [expr {$ypg2 - 0.45}] [expr {$xvbp + 0.2}] $ypg2
+stack13 [expr {$xvbp - 0.14}] [expr {$ypg2 - 0.4}] [expr {$xvbp + 0.14}] [expr {$ypg2 - 0.12}]
+rect metal3 [expr {$xvbp - 0.165}] [expr {[dict get $cbst vbp] + 0.02}] [expr {$xvbp + 0.165}] [expr {$ypg2 - 0.095}]
+rect via2 [expr {$xvbp - 0.14}] [expr {[dict get $cbst vbp] + 0.06}] [expr {$xvbp + 0.14}] [expr {[dict get $cbst vbp] + 0.34}]
+set xvdd [expr {$xpend + 0.2}]
+rect metal1 [expr {$xpend - 0.5}] [expr {$ypb - 0.7}] [expr {$xvdd + 0.3}] [expr {$ypb - 0.2}]
+rect metal1 $xvdd [expr {[dict get $cbst vdd] + 0.04}] [expr {$xvdd + 0.3}] [expr {$ypb - 0.2}]
+rect via1 [expr {$xvdd + 0.02}] [expr {[dict get $cbst vdd] + 0.07}] [expr {$xvdd + 0.28}] [expr {[dict get $cbst vdd] + 0.33}]
+
+# x bus, and the steering pair's strap east to it over the rings
+set yxs [expr {($yxs1 + $yxs2) / 2.0}]
+set ybus1 [expr {min($yxc1, $yxs - 0.25)}]
+set ybus2 [expr {max($yxp2, $yxs + 0.25)}]
+rect metal2 $xbus $ybus1 [expr {$xbus + $wxexit}] $ybus2
+rect metal2 [expr {[sxs $nfst] - 0.13}] [expr {$yxs - 0.25}] [expr {$xbus + $wxexit}] [expr {$yxs + 0.25}]
+
+dict set landst vbn [list $xrgv $fnr]
+dict set landst vnr [list [expr {$fnr + 0.405}]]
+dict set landst vcm [list [expr {$xvcm + 0.15}]]
+dict set landst vbp [list $xvbp]
+dict set landst xr  [list [pst $xblk $jxr]]
+dict lappend landst vdd [expr {$xvdd + 0.15}]
+dict lappend landst vss [expr {$xvss + 0.15}]
 lappend drawnrows [list $cbst $landst {} {}]
 
 # Each device's drain stripes keep their met1 and mcons only above the x

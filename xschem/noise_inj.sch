@@ -15,69 +15,22 @@ C {iopin.sym} -400 -360 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -330 0 0 {name=p6 lab=vss}
 C {iopin.sym} -400 -300 0 0 {name=p7 lab=nw}
 T {Noise device, fold source and steering} 0 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=Mn L=0.15 W=1 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=Mn L=0.15 W=20 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vn}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=gn}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vss}
-T {20 x 1/0.15, about 0.28 mA and gm 3.3 mS at tt.
+T {20/0.15 of 20 fingers, about 0.28 mA and gm 3.3 mS at tt.
 Short, so the Rg Cgs corner sits near 4 GHz,
 far above the band. Its drain noise is the source.} -40 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -300 0 0 {name=Rg1 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -300 0 0 {name=Rg W=0.35 L=1.64 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -330 0 0 {name=l5 lab=vbn}
-C {lab_pin.sym} 400 -270 0 0 {name=l6 lab=rg1}
+C {lab_pin.sym} 400 -270 0 0 {name=l6 lab=gn}
 C {lab_pin.sym} 380 -300 0 0 {name=l7 lab=vss}
-T {Rg1 to Rg13, 13 units of 5.73 x 2.24 um in series,
-about 2.6 kohm. Left unbypassed, so Mn amplifies
-its thermal noise by gm^2 Rg. Same unit as Rc.} 360 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=Rg2 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -330 0 0 {name=l8 lab=rg1}
-C {lab_pin.sym} 600 -270 0 0 {name=l9 lab=rg2}
-C {lab_pin.sym} 580 -300 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 -300 0 0 {name=Rg3 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 -330 0 0 {name=l11 lab=rg2}
-C {lab_pin.sym} 800 -270 0 0 {name=l12 lab=rg3}
-C {lab_pin.sym} 780 -300 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 -300 0 0 {name=Rg4 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 -330 0 0 {name=l14 lab=rg3}
-C {lab_pin.sym} 1000 -270 0 0 {name=l15 lab=rg4}
-C {lab_pin.sym} 980 -300 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 -300 0 0 {name=Rg5 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 -330 0 0 {name=l17 lab=rg4}
-C {lab_pin.sym} 1200 -270 0 0 {name=l18 lab=rg5}
-C {lab_pin.sym} 1180 -300 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=Rg6 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 -330 0 0 {name=l20 lab=rg5}
-C {lab_pin.sym} 1400 -270 0 0 {name=l21 lab=rg6}
-C {lab_pin.sym} 1380 -300 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 0 {name=Rg7 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 -330 0 0 {name=l23 lab=rg6}
-C {lab_pin.sym} 1600 -270 0 0 {name=l24 lab=rg7}
-C {lab_pin.sym} 1580 -300 0 0 {name=l25 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 -300 0 0 {name=Rg8 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 -330 0 0 {name=l26 lab=rg7}
-C {lab_pin.sym} 1800 -270 0 0 {name=l27 lab=rg8}
-C {lab_pin.sym} 1780 -300 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 -300 0 0 {name=Rg9 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 -330 0 0 {name=l29 lab=rg8}
-C {lab_pin.sym} 2000 -270 0 0 {name=l30 lab=rg9}
-C {lab_pin.sym} 1980 -300 0 0 {name=l31 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2200 -300 0 0 {name=Rg10 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 -330 0 0 {name=l32 lab=rg9}
-C {lab_pin.sym} 2200 -270 0 0 {name=l33 lab=rg10}
-C {lab_pin.sym} 2180 -300 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2400 -300 0 0 {name=Rg11 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 -330 0 0 {name=l35 lab=rg10}
-C {lab_pin.sym} 2400 -270 0 0 {name=l36 lab=rg11}
-C {lab_pin.sym} 2380 -300 0 0 {name=l37 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2600 -300 0 0 {name=Rg12 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2600 -330 0 0 {name=l38 lab=rg11}
-C {lab_pin.sym} 2600 -270 0 0 {name=l39 lab=rg12}
-C {lab_pin.sym} 2580 -300 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2800 -300 0 0 {name=Rg13 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2800 -330 0 0 {name=l41 lab=rg12}
-C {lab_pin.sym} 2800 -270 0 0 {name=l42 lab=gn}
-C {lab_pin.sym} 2780 -300 0 0 {name=l43 lab=vss}
+T {0.35 x 1.64 um, about 2.6 kohm in one segment, so
+gn carries about 2 um2 of poly in place of 13 wide
+units. Left unbypassed, so Mn amplifies its thermal
+noise by gm^2 Rg.} 360 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5000 -300 0 0 {name=Mcm L=0.15 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5020 -330 0 1 {name=l44 lab=x}
 C {lab_pin.sym} 4980 -300 0 0 {name=l45 lab=vcm}
@@ -297,7 +250,7 @@ C {lab_pin.sym} 3200 750 0 0 {name=l167 lab=ns}
 C {lab_pin.sym} 3200 810 0 0 {name=l168 lab=rc1}
 C {lab_pin.sym} 3180 780 0 0 {name=l169 lab=vss}
 T {Rc1 to Rc20, 20 units of 5.73 x 2.24 um, about
-3.9 kohm. Same unit as Rg and R_ref, so gm^2 Rg
+3.9 kohm. Same unit as R_ref, so gm^2 Rg
 follows the reference conductance.} 3160 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3400 780 0 0 {name=Rc2 W=5.73 L=2.24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3400 750 0 0 {name=l170 lab=rc1}
