@@ -64,7 +64,8 @@ set noise {
 set rgate   {Rg 0.35 1.64}   ;# gate resistor, one narrow segment at Mn's gate bar
 # steering pair, one gencell: dummy, Msc, Msh, dummy (W 20, nf 4 each)
 set steer   {Msh 20.0 0.15 4 Msc 20.0 0.15 4}
-set ndum    2        ;# fingers of each steering dummy
+set ndum    0        ;# fingers of each steering dummy; shorted dummies on x
+                     ;# extract with the whole net's diffusion as their own
 # resistors: name, W, L, the two nets
 set res {
     {Rc1 5.73 2.24 rc1 ns}    {Rc2 5.73 2.24 rc2 rc1}   {Rc3 5.73 2.24 rc3 rc2}
@@ -607,7 +608,9 @@ foreach {net f0 nf} [list hqd $fsc0 $f2 hqb $fsh0 $f1] {
 }
 set ytop1 [expr {$ydiff2 + 0.205}]
 # dummies: each gate pad onto its own x stripe
-foreach i [concat [lrange {0 1 2 3 4 5 6 7} 0 [expr {$ndum - 1}]] [list [expr {$nfst - 2}] [expr {$nfst - 1}]]] {
+set dummies {}
+for {set i 0} {$i < $ndum} {incr i} { lappend dummies $i [expr {$nfst - $ndum + $i}] }
+foreach i $dummies {
     set xf [fxs $i]
     set xs [sxs $i]
     if {$i % 2 == 0} {
@@ -855,7 +858,7 @@ foreach {f0 nf} [list $fsc0 $f2 $fsh0 $f1] {
     for {set j $f0} {$j <= $f0 + $nf} {incr j} {
         if {($j - $f0) % 2 == 1} {
             lappend cuts [list [sxs $j] [expr {$ydiff1 - 0.05}] $ycut 0.0 0.1]
-        } elseif {$j > $ndum && $j < $fend} {
+        } elseif {$ndum == 0 || ($j > $ndum && $j < $fend)} {
             lappend cuts [list [sxs $j] $ycut [expr {$ydiff2 + 0.05}] -0.1 0.0]
         }
     }
@@ -897,6 +900,10 @@ set spinenets {}
 foreach net [lsort [array names reach]] {
     if {[llength $reach($net)] > 1 || [info exists mimnets($net)] || $net in $ports} { lappend spinenets $net }
 }
+# The steering edges keep their spines nearest the rows, between vdd and
+# vss, so that no bias spine runs beside them.
+set edges {vdd hqd hqb hq vss}
+set spinenets [concat $edges [lmap net $spinenets {expr {$net in $edges ? [continue] : $net}}]]
 foreach net [array names mimnets] { if {$net ni $spinenets} { error "MIM net $net reaches no spine" } }
 set nspine [llength $spinenets]
 array set spinex {}
