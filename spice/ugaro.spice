@@ -51,15 +51,15 @@ xtrim  p2t trim0 trim1 trim2 trim3 vdd vss      ref_trim
 * current that the ESD bench reads into the cell. The hot drain reaches p2
 * through the cell's own series resistor. The steering pair's n-well
 * reaches vdd through rw_inj_well, the drain's contacts (35.1 ohm), the well
-* from the drain junction to its ring (147.1 ohm) and the ring's contacts and
-* metal to the nw pin (3.5 ohm), from the cell's script
+* from the drain junction to its ring (114.7 ohm) and the ring's contacts and
+* metal to the nw pin (4.3 ohm), from the cell's script
 * (ugaro.wiring.injector_well). A positive zap from p2 crosses all three in
 * series, so lumping the drain's contacts with the well is exact for it, and
 * it costs nothing in normal use, where the hot drain is a current source
 * into Rs.
 rw_inj p2  p2i                                   2.8
 xinj   p2i hq enq enb vdd vss inj_well          noise_inj
-rw_inj_well  inj_well  vdd                      185.7
+rw_inj_well  inj_well  vdd                      154.1
 cw_inj   p2       vss      10f
 
 * balun
