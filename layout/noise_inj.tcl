@@ -802,7 +802,7 @@ set xpend [expr {$xblk + $nfpf * 0.79 + 0.65}]
 set jxr   [expr {$nfpf / 2}]
 tap n $xblk [expr {$ypb - 0.7}] $xpend [expr {$ypb - 0.2}]
 rect nwell [expr {$xblk - 0.3}] [expr {$ypb - 0.9}] [expr {$xpend + 0.3}] [expr {$ypb + 2.81}]
-set yxp1 [expr {$ypd1 + $wpff - 1.0}]; set yxp2 [expr {$ypd1 + $wpff - 0.3}]
+set yxp1 [expr {$ypd1 + $wpff - 0.8}]; set yxp2 [expr {$ypd1 + $wpff - 0.38}]
 rect metal2 $xbus $yxp1 [expr {[pst $xblk [expr {$nfpf - 1}]] + 0.13}] $yxp2
 for {set j 0} {$j <= $nfpf} {incr j} {
     set xs [pst $xblk $j]
@@ -836,6 +836,29 @@ set ybus2 [expr {max($yxp2, $yxs + 0.25)}]
 rect metal2 $xbus $ybus1 [expr {$xbus + $wxexit}] $ybus2
 rect metal2 [expr {[sxs $nfst] - 0.13}] [expr {$yxs - 0.25}] [expr {$xbus + $wxexit}] [expr {$yxs + 0.25}]
 
+# Mcm's and Mpf's x stripes keep met1 only about the x strap, their other
+# stripes only below it, so that no two met1 stripes of x and its
+# neighbours face each other; cut once the cell is flat, as for the pair.
+# Mcm's cuts end at its diffusion, since li grown past it would come
+# within 0.17 um of the gate pads' li.
+set blockcuts {}
+for {set j 0} {$j <= $fcm} {incr j} {
+    if {$j % 2 == 1} {
+        lappend blockcuts [list [nst $xcm $j] $ydn [expr {$yxc1 - 0.35}] 0.0 0.1]
+    } else {
+        lappend blockcuts [list [nst $xcm $j] [expr {$yvn2 + 0.5}] [expr {$ydn + $wcf}] -0.1 0.0]
+    }
+}
+set ypcut [expr {$yxp1 - 0.2}]
+for {set j 0} {$j <= $nfpf} {incr j} {
+    if {$j % 2 == 1 && $j != $jxr} {
+        lappend blockcuts [list [pst $xblk $j] [expr {$ypd1 - 0.05}] $ypcut 0.0 0.1]
+        lappend blockcuts [list [pst $xblk $j] [expr {$yxp2 + 0.2}] [expr {$ypd2 + 0.05}] -0.1 0.0]
+    } else {
+        lappend blockcuts [list [pst $xblk $j] $ypcut [expr {$ypd2 + 0.05}] -0.1 0.0]
+    }
+}
+
 dict set landst vbn [list $xrgv $fnr]
 dict set landst vnr [list [expr {$fnr + 0.405}]]
 dict set landst vcm [list [expr {$xvcm + 0.15}]]
@@ -853,7 +876,7 @@ lappend drawnrows [list $cbst $landst {} {}]
 # the mcon area is cut back 0.1 um further than the met1.
 set ycut [expr {$ydiff1 + 0.35 + 0.36 * round(($wst / 2.0 - 0.35) / 0.36)}]
 if {$ycut > $yds1 - 0.1 || $ycut < $yxs2 + 0.1} { error "the cut edge at [format %.3f $ycut] hits a strap's vias" }
-set cuts {}
+set cuts $blockcuts
 foreach {f0 nf} [list $fsc0 $f2 $fsh0 $f1] {
     for {set j $f0} {$j <= $f0 + $nf} {incr j} {
         if {($j - $f0) % 2 == 1} {
