@@ -755,3 +755,112 @@ xschem/noise_inj.sch. Both of its hunks were written again from the
 current files, the script's hunk with them. On a copy of the project the
 patched schematic and layout still pass DRC and LVS, and the macro's
 standby bench at tt reads a start-up error of 100 percent.
+
+1.72 Noise path redrawn as shared-diffusion gencells
+----------------------------------------------------
+
+The noise path of notes 1.68 and 1.69 is now a block of its own east of the
+steering pair's rings. Mn is one device of 20 fingers (20/0.15, nf 20) drawn
+as two gencells of ten fingers with Mnr between them, Mcm (6 fingers) beside
+Mn's drains, and Mpf with Mpr as one pfet gencell of 42 fingers of 2/0.5 with
+Mpr's two at its centre. vn is one met2 strap over Mn and Mcm, and x is a
+met2 bus west of the block that takes the straps of Mcm, Mpf and the
+steering pair. The gate resistor is one res_high_po segment of 0.35 x
+1.64 um (2.59 kohm at tt, as the thirteen 5.73 x 2.24 um units were) whose
+head sits on Mn's gate bar, so it carries about 2 um2 of poly in place of
+about 170 um2. The bias core stays in its rows. Netgen matches the nf 20
+device and the single Rg, and the schematic holds 69 devices in place of 81.
+
+The first drawing of the block had 44 Magic DRC errors. The gencells'
+gate pads that no bar takes carry 0.067 um2 of met1, under met1.6, and are
+now grown to 0.099 um2. Mnr, turned over so that its pad faces the channel,
+had been centred 0.31 um too high, which put its drain stripe within
+0.14 um of its own pad.
+
+The extracted wiring fell from 16.6 to 6.5 fF on gn, from 74 to 10.7 fF on
+vn and from 140 to 21.4 fF on x. With Mn's gate capacitance of 14.9 fF at
+tt (cgg from an operating point of the extracted cell), the R_g C_gs corner
+is about 2.9 GHz.
+
+1.73 A shorted dummy that carried the whole of x's diffusion
+------------------------------------------------------------
+
+After the first redraw the cell read 20.13 fF at ff_cold against the locked
+20 fF and 0.054 mS, above the macro's 0.05 mS (``signoff run
+signoff/noise_inj.toml``, extracted). Magic gave one of the steering
+pair's shorted dummies (all terminals on x) a source of 26.25 um2 and
+187 um, so the x net's p diffusion summed to 48.5 um2 against about
+26.5 um2 drawn. With those four dummies taken out of the extracted netlist
+in a plain ngspice AC run at ff_cold, the hot-state figures fell from 20.19
+to 17.94 fF and from 0.089 to 0.054 mS. The steering gencell now has no
+dummies (ndum 0), and every x stripe of the pair keeps its met1 on one half
+as the source stripes did. The cell then read 16.61, 16.13 and 17.90 fF at
+tt, ss_hot and ff_cold, and rw_inj_well fell from 185.7 to 154.1 ohm with the
+narrower ring (ugaro.wiring.injector_well).
+
+1.74 Steering edges coupled into the bias core
+----------------------------------------------
+
+The cell's settling after the hot edge (10 uV band) read 75 ns before the
+redraw and 95 ns after it. A transient of the extracted cell at tt showed
+every core node (nb, pb, vnc, vpc, vbp, vcm) kicked by 0.5 to 2.5 mV and
+recovering over about 100 ns, with inj following them. The largest coupling
+from the steering gates to a bias net was hqd to nb, 5.37 fF, from their met3
+spines, which stood side by side in alphabetical order over the height of
+the cell. The spines of hq, hqb and hqd now stand nearest the rows between
+the vdd and vss spines. hqd to nb fell to 1.0 fF, the sum of couplings from
+hq, hqb and hqd to the bias nets to 11.2 fF, and the settling to 25.8, 28.9
+and 50.2 ns at tt, ss_hot and ff_cold. The macro's hot settling reads
+6.8 ns at tt (``signoff sim signoff/ugaro.toml tran --corner tt``).
+
+1.75 Hot-state conductance at ff_cold
+-------------------------------------
+
+In the hot state the drain of Msh passes the admittance of x to inj,
+scaled by Msh's output conductance over its gm, so the conductance at inj
+grows about as the square of x's capacitance. With the dummies gone the cell
+still read 0.0538 mS at ff_cold. Mcm's and Mpf's stripes now keep their
+met1 only where their own strap lands (cut back after the cell is
+flattened, as note 1.70 describes), and Mpf's x strap is 0.42 um in place of
+0.7 um. Mcm's cuts end at its diffusion edge, because li grown 0.05 um past
+it came within 0.17 um of the gate pads' li (li.3). x's wiring fell from
+32.5 to 21.4 fF and the conductance to 0.0504 and then 0.0495 mS.
+The row is met with 1 percent to spare at ff_cold. The rest of x's
+capacitance is the devices' own (Mpf's drains and overlap, Mcm's drains,
+the pair's sources), so a wider margin would need a smaller fold source or
+a steering pair of lower output conductance.
+
+The table below gives the extracted cell alone (``signoff run
+signoff/noise_inj.toml``, SIGNOFF PASS).
+
+========== ========== ========== ============= ========= ===========
+Corner     dt50 (K)   supply (%) cell cap (fF) g (mS)    settle (ns)
+========== ========== ========== ============= ========= ===========
+tt         251.7      1.58       16.19         0.0377    25.8
+ss_hot     252.2      1.91       15.79         0.0321    28.9
+ff_cold    294.7      1.52       17.32         0.0495    50.2
+========== ========== ========== ============= ========= ===========
+
+The macro's hot and injector rows, one bench and one corner a run (``signoff
+sim signoff/ugaro.toml hot --corner C`` and ``injector --corner C``), are
+given in the table below.
+
+========== ========== ========== ======== =========== ===========
+Corner     step (K)   supply (%) leak (K) cap (fF)    g (mS)
+========== ========== ========== ======== =========== ===========
+tt         258.7      1.39       0        26.19       0.0377
+ss_hot     289.8      1.63       0        25.79       0.0321
+ss_cold    204.5      1.39       3.9e-9   25.14       0.0289
+ff_cold    268.7      1.31       0        27.32       0.0495
+========== ========== ========== ======== =========== ===========
+
+1.76 Fault patches after the redraw
+-----------------------------------
+
+The redraw moved every line that the two fault patches touch, so both were
+written again from the current files, the start-up patch with its schematic
+and script hunks. tests/faults/noise_inj_rs_head_open.patch is caught by
+LVS in ``signoff run signoff/noise_inj.toml``. On a copy of the project
+with tests/faults/injector_no_startup.patch applied, the cell passes DRC
+and LVS, and ``signoff sim signoff/ugaro.toml standby --corner tt`` reads a
+start-up error of 100 percent against the 1 percent row.

@@ -1,15 +1,18 @@
 # =============================================================================
 # noise_inj.tcl    Hot-state noise injector, bias core and steering pair
 # =============================================================================
-# Devices stand in rows of single-finger units with their diffusions on one
-# line. Each row has a tap rail and a channel of met2 tracks below it, where
-# the stripes land, and a channel above it, where the gate risers land; a
-# stripe on the row's rail net runs straight through to the rail. Every net
+# The bias core stands in rows of single-finger units with their diffusions
+# on one line. Each row has a tap rail and a channel of met2 tracks below it,
+# where the stripes land, and a channel above it, where the gate risers land;
+# a stripe on the row's rail net runs straight through to the rail. Every net
 # that reaches more than one channel, a MIM or a port has a met3 spine west
 # of the rows, and the MIMs stand west of the spines on met4 straps. The
 # steering pair is one pfet gencell in a well of its own (the nw port) inside
 # an n+ ring to vdd and a p+ ring to vss, with Rs and Rd just north of the
-# rings, so that the hot drain, Rs and the inj pin stay within a few um.
+# rings, so that the hot drain, Rs and the inj pin stay within a few um. The
+# noise path (Mn about Mnr, Mcm, Rg, and Mpf about Mpr) is a block of
+# shared-diffusion gencells east of the rings, so that gn, vn and x stay
+# within a few um of straps.
 
 # -----------------------------------------------------------------------------
 # Sizes to retune
