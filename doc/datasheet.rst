@@ -24,7 +24,8 @@ Quadrature Receivers for Atmospheric Sensing and Radiometry", section 2.2).
       RC clamp                                                              4-bit trim, 143 fF and
                                                                             670 ohm a unit
                                                                             noise_inj: hot-state noise
-                                                                            through a 0.65 pF MIM
+                                                                            from a steering drain
+                                                                            through 0.74 kohm
                         S1 ====== secondary, centre tap ====== S2
                          |        R_ct to the replica          |
                     lna_pair M1        --- 10 nH ---    lna_pair M2           Ls 0.8 nH each
@@ -34,6 +35,9 @@ Quadrature Receivers for Atmospheric Sensing and Radiometry", section 2.2).
                     out_buf M5                           out_buf M6           sinks from ibias
                          |                                      |
                        outp                                   outn            0.3 pF each
+
+  dicke, hot, en o-- mode_ctl --> dq to the switch drivers, hq to noise_inj,
+                                  enq and enb to the bias and the buffer
 
 The pad end carries the pad, the ESD diodes, the off switch and a fixed MIM
 (C_ant), which tunes the input match. The reference end carries the
@@ -45,18 +49,19 @@ current is set by a stacked replica of the pair and its cascode, which also
 biases the cascode gates, so the pair drains sit at the replica's drain
 voltage at every corner.
 
-All six leaf cells of the signal path are drawn (section 10) and simulated
-from their extracted layouts. The mode gates (mode_ctl) and the hot
-reference's noise injector (noise_inj, section 12) are schematics, simulated
-with estimated wire loads at their ports. Extraction is for capacitance only, so the series
+All eight leaf cells are drawn (section 10) and simulated from their
+extracted layouts, the mode gates (mode_ctl) and the hot reference's noise
+injector (noise_inj, section 12) among them. The lines between the cells are
+estimated loads in the SPICE level above until an assembled core draws them.
+Extraction is for capacitance only, so the series
 resistance of the drawn wiring on every path that carries signal, bias or
 zap current is a resistor in the SPICE level above each cell, computed from
 the layout script's geometry and tied to it by a test. The balun, the coils
 and the bond pad's metal are lumped models, the windings and coils with a Q
 of 8 at 1.4 GHz. Every figure below names the run that made it. Figures
 marked "extracted" come from ``signoff run signoff/ugaro.toml``, in which
-the six drawn cells are extracted and mode_ctl and noise_inj are on the
-schematic. Figures marked "model" come from the Verilog-A
+every cell is simulated from its extracted layout and every row is judged on
+the extracted netlists. Figures marked "model" come from the Verilog-A
 macro model (section 11), whose parameters are taken from benches of the
 macro's two blocks at the same corner.
 
@@ -476,7 +481,7 @@ noise_inj, whose start-up row is given in section 12.2.
 10. Drawn cells
 ===============
 
-The six cells below are drawn by Magic Tcl scripts in layout/ with the
+The eight cells below are drawn by Magic Tcl scripts in layout/ with the
 kit's device generators and straight metal, and pass DRC (the kit's KLayout
 deck and Magic's full rules), LVS in netgen and extraction in
 ``signoff run signoff/CELL.toml``, together with one row on each cell alone,
@@ -503,6 +508,15 @@ lna_casc   9447         halves mirrored about the centre,  halves' admittances  
 out_buf    1121         followers and sinks mirrored,      gain into 0.3 pF at       -1.75 dB,
                         sinks and mirror interleaved,      least -2.5 dB             ss_hot
                         standby switches beside the mirror
+mode_ctl   173          one row of nine gate columns,      largest delay into 50 fF  MODEDELAY ns,
+                        each output one met3 drop          at most 1 ns; truth       ss_hot
+                                                           table exact
+noise_inj  16453        noise device in two 10-finger      capacitance at inj at     INJCAP fF,
+                        halves about its replica, fold     most 20 fF                ff_cold
+                        source of 42 fingers about its
+                        reference, steering pair in its
+                        own well inside a double ring,
+                        bias mirrors common-centroid
 ========== ============ ================================== ========================= ==========
 
 The switch's R_on includes the wiring resistance of spice/wiring.spice, and
@@ -553,6 +567,14 @@ than 142.8 fF, and C_ant 31 fF more than drawn.
 .. figure:: figures/out_buf_layout.png
 
    Figure 6. out_buf, drawn by layout/out_buf.tcl (``make gds``).
+
+.. figure:: figures/mode_ctl_layout.png
+
+   Figure 7. mode_ctl, drawn by layout/mode_ctl.tcl (``make gds``).
+
+.. figure:: figures/noise_inj_layout.png
+
+   Figure 8. noise_inj, drawn by layout/noise_inj.tcl (``make gds``).
 
 The pictures are written by ``python -m ugaro.layout_png`` from the built
 GDS.
@@ -693,53 +715,53 @@ en   dicke  hot  State      Reference end as the LNA sees it
 12.1 Hot state
 --------------
 
-The hot source is the noise of a biased MOSFET, injected into p2 by noise_inj
-(a schematic cell, not drawn). The noise device Mn (20 x 1/0.15 um, 0.33 to
-0.42 mA over the corners, 3.7 mS at tt) takes its gate through an unbypassed 2 kohm
-res_high_po resistor R_g, ten units of the R_ref legs' geometry, from a
-bypassed bias, so its drain noise is 4kT(gamma gm + gm^2 R_g). A common
-cascode and two steering cascodes follow it, each steering cascode on a
-1.7 kohm load. The hot load couples to p2 through a 0.65 pF MIM and the
-dummy load to nothing, so the supply current is the same in every active
-state and nothing restarts at a Dicke edge. The steering gates are driven
-from the cascode bias rail, which is referred to vss. A beta multiplier with
-a resistor of twenty units of the same geometry sets the current, so the
-resistor corner cancels in gm^2 R_g against R_ref. The core and its mirrors
-are at L of 0.5 um or more, while the replicas of Mn and of the cascodes
-keep those devices' L. A start-up pair pulls the core's mirror and cascode
-on until a sense device sees core current.
+The hot source is the amplified thermal noise of an unbypassed gate
+resistor, injected into p2 by noise_inj. The noise device Mn (20/0.15 um in
+20 fingers, 0.28 mA and 3.3 mS at tt) takes its gate through R_g, one
+res_high_po segment of 0.35 x 1.64 um (2.6 kohm), from a bypassed bias, so
+its drain noise is 4kT (gamma gm + gm^2 R_g), and R_g against Mn's gate
+capacitance sets a corner near 2.9 GHz on the extracted cell. A cascode
+(Mcm) holds Mn's drain, and the current is folded at node x into a pfet
+steering pair (20/0.15 um each, gates switched between vss and vdd) that a
+pfet source (Mpf, 42 fingers of 4/0.5 um) feeds from vdd. The source takes
+the supply step, and its reference (Mpr) is held at Mpf's own source-drain
+voltage, so the fold current does not follow vdd. In the hot state the
+steering drain reaches p2 through Rs (a 0.74 kohm res_high_po), and
+otherwise the current goes to an equal resistor to vss, so the supply
+current is the same in every active state and nothing restarts at a Dicke
+edge. There is no coupling capacitor: p2 sits at 0 V DC through R_ref and
+the primary, and the hot branch's DC current (about 0.25 mA) moves p2 by
+well under 1 mV (the p2 step below). A constant-gm core with start-up and
+power-down switches biases Mn and the fold, so the resistor corner largely
+cancels in gm^2 R_g against R_ref.
+
+An nfet noise device folded into pfet steering was chosen over a pfet noise
+device, which at ss and 0 C left no headroom for the steering bias (design
+note 1.42). The steering pair sits in an n-well of its own, tied to vdd in
+the level above through rw_inj_well (154.1 ohm: the drain's contacts, the
+well from the drain junction to its ring and the ring's contacts, from the
+cell's script), inside an n+ ring to vdd and a p+ ring to vss, so a zap that
+lifts p2 above vdd drives at most a few mA through Rs and the drain junction
+(section 8).
 
 The step is dT_hot = 290 K (P_hot - P_ref) / P_src, where P_hot and P_ref
 are the band-integrated output noise powers in the hot and reference states
 with a matched load at the pad at the die temperature, and P_src is the
 50 ohm source's band-integrated share of the output noise in the antenna
 state with the source at 290 K. The table below gives it at each corner from
-the hot and injector benches of ``signoff run`` (six cells extracted,
-noise_inj and mode_ctl on the schematic). The cell figures are of noise_inj
-alone into a 50 ohm bench load (benches/injector.sp).
+the hot and injector benches of ``signoff run`` (every cell extracted). The
+cell figures are of the extracted noise_inj alone into a 50 ohm bench load
+(benches/injector.sp); the capacitance and conductance at p2 add the 10 fF
+estimate of the line.
 
-=============================== ======== ======== ======== ======== ======= ======
-Figure                          tt       ss_hot   ss_cold  ff_cold  Limit   Unit
-=============================== ======== ======== ======== ======== ======= ======
-dT_hot                          273      306      223      267      >= 150  K
-dT_hot at 1.71 V                272      306      223      265              K
-dT_hot at 1.89 V                273      309      224      267              K
-Change over the supply          0.56     0.97     0.45     0.81     <= 2    %
-Leak into the antenna state     0        0        0        0        <= 1    K
-Step into 50 ohm, cell alone    280      281      211      311              K
-Capacitance added at p2         33.9     32.7     32.2     37.3     <= 30   fF
-Conductance added at p2         0.59     0.52     0.53     0.68             mS
-Injector supply current         0.45     0.44     0.35     0.50             mA
-=============================== ======== ======== ======== ======== ======= ======
+HOTTABLE
 
-The cold corners give the least step, since it scales with the die
-temperature. The leak reads zero because the mode gates hold the steering in
-the dummy state whenever dicke is low, so the antenna-state circuit is the
-same with hot high or low. The capacitance includes 10 fF of line and
-8.2 fF for the MIM's bottom plate, which the kit's model leaves out, and is
-over the 30 fF budget at every corner (design notes 1.25 and 1.26); the row
-stands on the pending list. The trim absorbs it at the tester, and the
-trimmed imbalance holds (section 6). The table below gives the hot state's tone gain, power and
+The step follows the die temperature: at tt it reads HOT0 K at 0 C, HOT27 K
+at 27 C and HOT85 K at 85 C, HOTTC K per K, which the radiometer's
+calibration must carry. The leak is zero because the mode gates hold the
+steering in the dummy state whenever dicke is low, so the antenna-state
+circuit is the same with hot high or low. The hot state is never trimmed.
+The table below gives the hot state's tone gain, power and
 settling from the tran runs of ``signoff run`` (extracted), the Dicke
 transient, in which hot is set during the antenna half-periods, so the hot
 state starts and ends at Dicke edges.
@@ -799,9 +821,9 @@ the core stays off after en rises (planted fault injector_no_startup).
 13. Curves
 ==========
 
-Figure 7 shows gain, S11 and noise figure over the band at the four corners,
-figure 8 the imbalance at every code for sample 1 at each corner,
-figure 9 the Dicke transient under a -40 dBm tone, and figure 10 the model's
+Figure 9 shows gain, S11 and noise figure over the band at the four corners,
+figure 10 the imbalance at every code for sample 1 at each corner,
+figure 11 the Dicke transient under a -40 dBm tone, and figure 12 the model's
 gain and phase against the transistors. The load tanks are centred in the
 band with a loaded Q near 3.3 (12 nH coils, a 0.54 pF MIM and 1.2 kohm of
 res_high_po across the pair of tanks), so the gain is flat. The table below
@@ -826,28 +848,28 @@ ss_hot (design notes, 1.35).
 
 .. figure:: figures/band.png
 
-   Figure 7. Band curves, six cells extracted, ``signoff run signoff/ugaro.toml``.
+   Figure 9. Band curves, six cells extracted, ``signoff run signoff/ugaro.toml``.
 
 .. figure:: figures/trim.png
 
-   Figure 8. Imbalance against code at each corner's supply and temperature,
+   Figure 10. Imbalance against code at each corner's supply and temperature,
    six cells extracted, trim runs of ``signoff run signoff/ugaro.toml``,
    sample 1.
 
 .. figure:: figures/dicke.png
 
-   Figure 9. Dicke transient at tt, six cells extracted, from
+   Figure 11. Dicke transient at tt, six cells extracted, from
    ``signoff sim signoff/ugaro.toml tran --corner tt`` with nine D_up
    units. The figures are taken in windows that start 20 ns after each
    clock edge.
 
 .. figure:: figures/model.png
 
-   Figure 10. Gain and phase of the macro model (dashed) against the
+   Figure 12. Gain and phase of the macro model (dashed) against the
    extracted macro (solid), model bench of ``signoff run signoff/ugaro.toml``.
 
 The curves are written by ``python -m ugaro.plots`` from those runs, and
-Figure 9 by ``python -m ugaro.plots dicke --spec build/signoff/ugaro.sim.tran/spec``
+Figure 11 by ``python -m ugaro.plots dicke --spec build/signoff/ugaro.sim.tran/spec``
 from the run it names.
 
 14. Status

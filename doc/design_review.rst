@@ -593,3 +593,123 @@ from ``signoff run`` of the ref_trim and lna_casc configurations.
      - tests/test_trim_search.py::test_slope_within_budget, a listed miss
        (0.007 to 0.015 dB per code), on the pending list; the residual
        row above.
+
+7. Findings on the macro with its modes, and on the plan's last cells
+======================================================================
+
+The macro was read again once the hot state, standby, the zap paths and the
+flat gain were built, and the plan for the last two cells and the assembled
+core was read before any of it was built. The table below keeps each
+finding with the repair and the run or test that covers it. Figures are from
+``signoff run signoff/ugaro.toml`` with all eight cells extracted, and from
+``signoff run`` of each cell's own configuration. Findings 49 and 52 concern
+the assembled core, which is not drawn yet and stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - Every row of the macro was signed off on the schematic, because
+       mode_ctl and noise_inj had no layout, while the specification
+       measures its rows on extracted transistors.
+     - serious
+     - Both cells are drawn, each with its configuration of kind analog and
+       its locked row, and both take their layout keys in
+       signoff/ugaro.toml with merged extractions.
+     - ``signoff run signoff/mode_ctl.toml`` (delay MODEDELAY ns at most,
+       truth table exact) and ``signoff run signoff/noise_inj.toml``
+       (INJCAP fF at most), both SIGNOFF PASS; the netlist column of the
+       macro's spec/values.csv reads "configured" for every row.
+   * - 48
+     - The coupling MIM kept the injector over its 30 fF at p2 (32 to
+       37 fF with its bottom plate and the line).
+     - serious
+     - No coupling MIM: an nfet noise device folded into a pfet steering
+       pair, whose hot drain feeds p2 through a 0.74 kohm res_high_po
+       (design notes 1.42 to 1.44). The noise path was drawn compact
+       after the first layout's wiring cut the step to a third (notes 1.68
+       and 1.72 to 1.76).
+     - The hot_capacitance row (at most 30 fF): HOTCAP fF at most; the
+       locked injector_capacitance row (at most 20 fF): INJCAP fF; the
+       hot_conductance row (at most 0.05 mS): HOTG mS at most, at ff_cold,
+       with 1 percent of margin.
+   * - 49
+     - The lines between the drawn cells are estimates, and no line that
+       carries zap current between cells is drawn.
+     - serious
+     - Not repaired yet: the assembled core of Ugaro architecture,
+       section 8.7. The line from p2 to the injector carries an estimated
+       series resistance (2.8 ohm) so that the ESD bench reads the
+       current into the cell.
+     - The ugaro_core entry of signoff/pending.
+   * - 50
+     - A positive zap forward-biases a p+ drain on p2 and injects into the
+       substrate beside the LNA.
+     - serious
+     - The hot drain reaches p2 through Rs, the steering pair sits in a
+       well of its own inside an n+ ring to vdd and a p+ ring to vss, and
+       the drain's contacts, the well and the ring's contacts are one
+       resistor in the level above (rw_inj_well, 154.1 ohm, from the
+       script). The ESD bench also runs with hot and en high in both Dicke
+       states.
+     - The injector_zap row (at most 10 mA): INJZAP mA at most; the
+       largest voltage across the devices facing p2, INJV V; 
+       tests/test_inj_wiring.py ties rw_inj_well to the script and checks
+       the path from p2's pin to Rs and from the ring to its pin for
+       10 mA.
+   * - 51
+     - A pfet noise device under a vss-referred cascode follows the
+       supply by 7 to 25 percent.
+     - serious
+     - The noise device is an nfet with a vss-referred cascode, and the
+       pfet fold source takes the supply step with its reference held at
+       its own source-drain voltage.
+     - The hot_supply row (at most 2 percent): HOTSUP percent at most.
+   * - 52
+     - A listed core would drop the port resistances from the macro's
+       decks, and a core netlist holding them could not pass LVS.
+     - serious
+     - Not built yet (assembled core). signoff/ugaro.toml keeps its leaf
+       cells listed with their merged extractions.
+     - The ugaro_core entry of signoff/pending.
+   * - 53
+     - A circuit fault of a drawn cell that patches only its schematic
+       is no longer simulated.
+     - serious
+     - injector_no_startup patches layout/noise_inj.tcl and
+       xschem/noise_inj.sch alike and rebuilds the cell's GDS and merged
+       netlist, as esd_trigger_swapped does.
+     - The faults check of ``signoff run signoff/ugaro.toml``: the start-up
+       row reads STARTFAULT percent with the fault. The layout faults
+       mode_ctl_first_gate_open and noise_inj_rs_head_open are refused by
+       LVS.
+   * - 54
+     - The +1 A peak had lost its margin (3.63 V at ss_cold) since D_up
+       went to eight units.
+     - moderate
+     - Nine D_up units, the ninth alone in a top row, which keeps the pad
+       node at 149.4 fF (6.6 percent under its 160 fF row).
+     - The esd row: ESDPEAK V at most (ss_cold); ``signoff run
+       signoff/esd_pad.toml``: SIGNOFF PASS.
+   * - 55
+     - dT_hot's temperature coefficient was not stated.
+     - moderate
+     - The hot bench prints the step at 0 and 85 C beside the corner's own
+       temperature and the coefficient.
+     - hot.dt_hot_tc_k_per_k: HOTTC K per K at tt (HOT0, HOT27 and HOT85 K
+       at 0, 27 and 85 C).
+   * - 56
+     - The Dicke figure's title was cut, R_ref's wiring was modelled twice,
+       and the cross-check's correlation noise read low against .noise.
+     - minor
+     - The title is on two lines; R_ref's series resistance and its zap
+       check come from one network (rref_wire 0.39 ohm in place of 0.34);
+       NF stays from .noise.
+     - tests/test_wiring.py and tests/test_zap_wiring.py; Figure 11 of the
+       datasheet.

@@ -1,6 +1,6 @@
 # Ugaro
 
-Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer receivers, covering 1.3 to 1.5 GHz. A 1:1 transformer is both the Dicke switch and the input match of a cascode differential LNA. The antenna pad drives one end of its primary and an on-chip reference load (a 64.6 ohm res_high_po termination) drives the other, and a shunt nfet at each end grounds the end that is not in use. A 4-bit conductance trim at the reference end, whose units are each a MIM in series with a res_high_po resistor and a switch, nulls the difference in output noise power between the antenna and reference states. A hot reference state, in which a MOSFET noise injector at the reference end raises its antenna-referred noise temperature by 223 K or more, serves two-point calibration, and a standby mode turns the bias off; the hot and en pins select them. All six leaf cells of the signal path (the ESD cell, the switches, the trim array, the input pair, the cascodes and the buffer) are drawn in Magic and simulated from their extracted layouts; the mode gates and the noise injector are schematics, and the balun, the coils and the bond pad are lumped models.
+Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer receivers, covering 1.3 to 1.5 GHz. A 1:1 transformer is both the Dicke switch and the input match of a cascode differential LNA. The antenna pad drives one end of its primary and an on-chip reference load (a 64.6 ohm res_high_po termination) drives the other, and a shunt nfet at each end grounds the end that is not in use. A 4-bit conductance trim at the reference end, whose units are each a MIM in series with a res_high_po resistor and a switch, nulls the difference in output noise power between the antenna and reference states. A hot reference state, in which a MOSFET noise injector feeds its noise current into the reference end through a resistor and raises its antenna-referred noise temperature by HOTMIN K or more, serves two-point calibration, and a standby mode turns the bias off; the hot and en pins select them. All eight leaf cells (the ESD cell, the switches, the trim array, the input pair, the cascodes, the buffer, the mode gates and the noise injector) are drawn in Magic and simulated from their extracted layouts. The balun, the coils and the bond pad are lumped models, and the lines between the cells are estimated loads until an assembled core draws them.
 
 ```
   pad o--+------------+-- P1 ====== balun 4 nH, k 0.8 ====== P2 --+-------------+
@@ -8,8 +8,9 @@ Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer rec
       esd_pad (drawn) dicke_sw (drawn)                        dicke_sw       ref_trim (drawn)
       D_up, D_dn      M_ant 880 um, C_ant                     M_ref 880 um   R_ref 64.6 ohm, C_base,
       RC clamp        on when dicke = 1                       on when        4-bit R-C trim, 143 fF
-                                                              dicke = 0      noise_inj: hot-state
-                                                                             noise through 0.65 pF
+                                                              dicke = 0      noise_inj (drawn): hot-state
+                                                                             noise from a steering
+                                                                             drain through 0.74 kohm
                         S1 ====== secondary, centre tap ====== S2
                          |        R_ct to the bias replica      |
                     lna_pair M1 (drawn)  --- 10 nH coil ---  M2 (drawn)       Ls 0.8 nH each
@@ -19,6 +20,9 @@ Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer rec
                     out_buf M5 (drawn)                   out_buf M6           sinks from ibias
                          |                                      |
                        outp                                   outn            0.3 pF each
+
+  dicke, hot, en o-- mode_ctl (drawn) --> dq to the switch drivers, hq to noise_inj,
+                                          enq and enb to the bias and the buffer
 ```
 
 ## Results
@@ -77,7 +81,7 @@ make sim                      # bias, ac, noise, stability, Dicke transient, hot
 make test                     # unit and bench tests, then signoff run on each configuration
 ```
 
-`make sim CORNER=ss TEMP=85 VDD=1.71` runs the same benches at another corner in plain ngspice on the schematic, with the kit's process section and typical resistors and capacitors. `make layout` draws the six cells from their Magic scripts into build/layout, then runs DRC, LVS and extraction on each through `signoff run signoff/CELL.toml --only drc,lvs,pex`. `make extract` writes the merged copies of the extracted cells that the macro simulates. `make mimcheck` extracts every MIM size of the cells alone and prints the capacitance that Magic adds to the kit's model (4.4 to 5.1 percent). `python -m ugaro.wiring` prints the nodal solves of the pair's and the reference load's wiring. `make bench-injector` runs the noise injector's cell bench alone. `make powerup` runs the supply ramps of 1 to 10 us and the ESD cell's leakage at one corner. `make trim DATA=tester.csv` runs the production trim tool (`python -m ugaro.trim`), which prints `code = N` and the signed `imbalance_db`. `make trimbench` runs the trim search on the whole macro with the drawn cells extracted at one corner, with the kit's typical resistors and capacitors or, with `RESCAP=high` or `RESCAP=low`, with a sign-off corner's own set. `make model` compiles the Verilog-A macro model `model/ugaro.va` with OpenVAF into `build/model/ugaro.osdi`, which the sign-off configuration loads; its parameters come from benches of the two blocks of `spice/ugaro.spice` at each corner (`python -m ugaro.modelbench`, the model bench of `signoff run`), which also compares the model with the macro and runs the 200-die trim yield.
+`make sim CORNER=ss TEMP=85 VDD=1.71` runs the same benches at another corner in plain ngspice on the schematic, with the kit's process section and typical resistors and capacitors. `make layout` draws the eight cells from their Magic scripts into build/layout, then runs DRC, LVS and extraction on each through `signoff run signoff/CELL.toml --only drc,lvs,pex`. `make extract` writes the merged copies of the extracted cells that the macro simulates. `make mimcheck` extracts every MIM size of the cells alone and prints the capacitance that Magic adds to the kit's model (4.4 to 5.1 percent). `python -m ugaro.wiring` prints the nodal solves of the pair's and the reference load's wiring. `make bench-injector` runs the noise injector's cell bench alone. `make powerup` runs the supply ramps of 1 to 10 us and the ESD cell's leakage at one corner. `make trim DATA=tester.csv` runs the production trim tool (`python -m ugaro.trim`), which prints `code = N` and the signed `imbalance_db`. `make trimbench` runs the trim search on the whole macro with the drawn cells extracted at one corner, with the kit's typical resistors and capacitors or, with `RESCAP=high` or `RESCAP=low`, with a sign-off corner's own set. `make model` compiles the Verilog-A macro model `model/ugaro.va` with OpenVAF into `build/model/ugaro.osdi`, which the sign-off configuration loads; its parameters come from benches of the two blocks of `spice/ugaro.spice` at each corner (`python -m ugaro.modelbench`, the model bench of `signoff run`), which also compares the model with the macro and runs the 200-die trim yield.
 
 ## Tools
 
@@ -87,12 +91,12 @@ The project needs ngspice 45, xschem, Magic, netgen, KLayout, OpenVAF, GNU make,
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells: esd_pad, dicke_sw, ref_trim, lna_pair, lna_casc, out_buf, and the schematic cells mode_ctl and noise_inj |
-| layout/ | Magic Tcl scripts of the six drawn cells |
+| xschem/ | leaf cells: esd_pad, dicke_sw, ref_trim, lna_pair, lna_casc, out_buf, mode_ctl and noise_inj |
+| layout/ | Magic Tcl scripts of the eight drawn cells |
 | spice/ | ugaro.spice (the two blocks ugaro_input and ugaro_amp and the top level), lna.spice, passives.spice, the drawn wiring's resistance (wiring.spice and wiring_CELL.spice), leaves.spice |
-| benches/ | ngspice testbenches: ac, noise, stability, esd, tran, hot, standby, bias, powerup, leakage, and the cell benches padcap, switch, trimcell, refload, pair, cascbal, bufgain, injector |
+| benches/ | ngspice testbenches: ac, noise, stability, esd, tran, hot, standby, bias, powerup, leakage, and the cell benches padcap, switch, trimcell, refload, pair, cascbal, bufgain, modes, injector |
 | model/ | Verilog-A macro model |
 | ugaro/ | trim tool, trim search testbench, macro model bench and fits, measurements, bench post-processing, netlist merging, wiring solves, bare MIM check, plots |
-| signoff/ | sign-off configurations of the macro and the six drawn cells, locked limits, pending list |
+| signoff/ | sign-off configurations of the macro and the eight drawn cells, locked limits, pending list |
 | tests/ | pytest suite, with its inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes, figures |
