@@ -105,8 +105,8 @@ trim code                      held after test    ``make trim``
 A faster supply ramp looks like a zap to the RC-triggered rail clamp, which
 then conducts (section 8). The integrator must ignore the output for the
 blanking time after each Dicke edge, because the output settles to 0.1
-percent of the antenna-state tone within 13.6 ns at tt, 15.0 ns at ss_hot,
-14.6 ns at ss_cold and 12.9 ns at ff_cold (tran.settle_ns of
+percent of the antenna-state tone within 7.1 ns at tt, 11.1 ns at ss_hot,
+8.2 ns at ss_cold and 6.1 ns at ff_cold (tran.settle_ns of
 ``signoff run``, extracted).
 
 4. Electrical characteristics
@@ -115,32 +115,32 @@ percent of the antenna-state tone within 13.6 ns at tt, 15.0 ns at ss_hot,
 The table below gives each row of the specification at each sign-off corner
 (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C,
 with the resistor and capacitor corners that go with them), from
-``signoff run signoff/ugaro.toml`` (SIGNOFF OPEN on one row of the
-project's own, section 12.1), and the complex error of
+``signoff run signoff/ugaro.toml`` with every cell extracted, and the
+complex error of
 the model, a row of the project's own. The imbalance row gives the worst of
 20 mismatch samples at each corner. The margin is taken at the worst corner.
 The source column says what was simulated: "extracted" for the macro with
-its six cells extracted, "model" for the model bench.
+all eight cells extracted, "model" for the model bench.
 
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
 Figure                       Limit    tt      ss_hot  ss_cold ff_cold Margin Unit   Source
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
-Noise figure, worst in band  <= 6.5   4.55    5.79    4.51    3.74    0.71   dB     extracted
+Noise figure, worst in band  <= 6.5   4.56    5.80    4.52    3.74    0.70   dB     extracted
 Gain, worst in band          >= 10    24.4    24.0    24.7    24.1    14.0   dB     extracted
-S11, worst in band           <= -8    -12.29  -12.19  -12.96  -11.20  3.20   dB     extracted
-Imbalance after trim         <= 0.1   0.004   0.008   0.006   0.015   0.085  dB     extracted
+S11, worst in band           <= -8    -12.24  -12.13  -12.90  -11.19  3.19   dB     extracted
+Imbalance after trim         <= 0.1   0.003   0.005   0.009   0.016   0.084  dB     extracted
 K, antenna state             >= 1     155.0   199.9   178.8   151.4   150.4         extracted
-K, reference state           >= 1     14473   15526   16544   17535   14472         extracted
-Pad peak at +1 A             <= 4.0   3.51    3.53    3.63    3.33    0.37   V      extracted
-Power                        <= 22    19.5                            2.5    mW     extracted
+K, reference state           >= 1     14590   15622   16656   17691   14589         extracted
+Pad peak at +1 A             <= 4.0   3.40    3.42    3.52    3.23    0.48   V      extracted
+Power                        <= 22    19.8                            2.2    mW     extracted
 Tone gain, antenna state     >= 10    25.4                            15.4   dB     extracted
-Tone contrast                >= 10    30.1    28.3    29.7    32.2    18.3   dB     extracted
-Model gain against           <= 0.5   0.054   0.065   0.038   0.033   0.43   dB     model and
+Tone contrast                >= 10    30.1    28.3    29.8    32.3    18.3   dB     extracted
+Model gain against           <= 0.5   0.056   0.065   0.039   0.032   0.43   dB     model and
 transistors                                                                         extracted
-Model complex error          <= 0.06  0.017   0.017   0.026   0.025   0.034         model and
+Model complex error          <= 0.06  0.018   0.017   0.026   0.024   0.034         model and
                                                                                     extracted
-Noise figure (stretch)       <= 5.0   4.55                            0.45   dB     extracted
-Isolation (stretch)          >= 25    29.9    28.0    29.5    32.0    3.0    dB     extracted
+Noise figure (stretch)       <= 5.0   4.56                            0.44   dB     extracted
+Isolation (stretch)          >= 25    29.9    28.1    29.6    32.0    3.1    dB     extracted
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
 
 The tone gain and the power are held at tt only, as the specification gives
@@ -156,7 +156,10 @@ largest difference of the antenna-state gain, and the largest
 
 The table below gives the share of the in-band output noise of each group
 of devices in the antenna state, from the noise runs of ``signoff run`` with
-the six cells extracted, read by ``python -m ugaro.contributions``. Each
+the six signal-path cells extracted before the mode gates and the injector
+were drawn, read by ``python -m ugaro.contributions``. The injector sits at
+p2, which M_ref grounds in the antenna state, and the noise figure moved by
+under 0.01 dB when it was drawn. Each
 cell's group holds the wiring resistors at its ports.
 
 ==================================== ========= ==============
@@ -258,7 +261,7 @@ load on the pad, at all 16 codes, and writes ``code,antenna_dbm,reference_dbm``.
 code on a tie, comparing the values as written in decimal, and prints the
 code and the signed imbalance. The table below gives the trim over 20
 mismatch samples at each corner, from the trim runs of ``signoff run`` with
-the six cells extracted, with the code found at 1.80 V and 27 C and then
+every cell extracted, with the code found at 1.80 V and 27 C and then
 held. The null code is where the imbalance crosses zero at the corner's own
 supply and temperature.
 
@@ -266,17 +269,17 @@ supply and temperature.
 Corner           Untrimmed    Trimmed      Code       Slope          Null
                  (dB)         worst (dB)   picked     (dB/code)      (code)
 ================ ============ ============ ========== ============== ===========
-tt               0.006-0.009  0.004        7          -0.009..-0.010 7.2 to 7.4
-ss_hot           0.014-0.016  0.008        9          -0.007..-0.008 9.7 to 10.0
-ss_cold          0.004-0.010  0.006        9          -0.009..-0.010 8.4 to 9.0
-ff_cold          0.054-0.060  0.015        5          -0.015         4.0 to 4.4
+tt               0.000-0.003  0.003        8          -0.009..-0.010 7.7 to 8.0
+ss_hot           0.020-0.021  0.005        10         -0.007..-0.008 10.3 to 10.7
+ss_cold          0.011-0.016  0.009        10         -0.009..-0.010 9.1 to 9.7
+ff_cold          0.043-0.049  0.016        5, 6       -0.015         4.9 to 5.2
 ================ ============ ============ ========== ============== ===========
 
 The imbalance falls monotonically with the code at every corner and sample,
 and the trim_null and imbalance_residual rows hold the null between codes 2
 and 13 and the trimmed imbalance to 0.03 dB over the same samples. The
 resistor and capacitor corners move the null by about 2.5 codes either way;
-with typical resistors and capacitors it lies between codes 6.7 and 7.4 at
+with typical resistors and capacitors it lies between codes 7.0 and 8.1 at
 every process section (tests/test_trim_search.py). Between the tester
 condition and the corner the null moves by up to about one code (up at
 ss_hot, down at ff_cold), which with the rounding to a code sets the trimmed
@@ -299,10 +302,10 @@ by the model at the corner with the code held.
 Corner           Within 0.1 dB Worst trimmed  Code picked  Untrimmed, code
                  (of 200)      (dB)                        8, no mismatch
 ================ ============= ============== ============ ================
-tt               200           0.0034         7            -0.0080
-ss_hot           200           0.0077         9            0.015
-ss_cold          200           0.0025         9            0.0082
-ff_cold          200           0.014          5            -0.058
+tt               200           0.0023         8            -0.0018
+ss_hot           200           0.0055         10           0.021
+ss_cold          200           0.0057         10           0.015
+ff_cold          200           0.016          5, 6         -0.046
 ================ ============= ============== ============ ================
 
 The dice vary every device that differs between the two states: the trim
@@ -324,13 +327,13 @@ the dice with that over the 20 transistor samples of the trim runs.
 Corner           Model, 200 dice Transistors, 20
                  (dB, sigma)     samples (dB, sigma)
 ================ =============== =================
-tt               0.0003          0.0008
+tt               0.0003          0.0006
 ss_hot           0.0004          0.0004
-ss_cold          0.0005          0.0012
-ff_cold          0.0007          0.0019
+ss_cold          0.0004          0.0010
+ff_cold          0.0007          0.0015
 ================ =============== =================
 
-The model's spread is 0.34 to 0.91 times the transistors'. The kit varies
+The model's spread is 0.43 to 0.90 times the transistors'. The kit varies
 every device of the macro in the samples, among them the trim switches and
 bit buffers, whose mismatch the dice leave out; a sigma from 20 samples is
 itself known to about 16 percent.
@@ -363,17 +366,19 @@ supply ramps of 1 to 10 us with the reference current ramped alike, from
 ================ ========= ========= ========= =========
 Corner           1 us      2 us      4 us      10 us
 ================ ========= ========= ========= =========
-tt, 27 C         1111 mA   451 mA    10.8 mA   10.8 mA
-ss, 85 C         874 mA    397 mA    10.9 mA   10.9 mA
-ss, 0 C          930 mA    10.1 mA   10.1 mA   10.1 mA
-ff, 0 C          1521 mA   639 mA    10.9 mA   10.9 mA
+tt, 27 C         1111 mA   447 mA    10.9 mA   10.9 mA
+ss, 85 C         874 mA    391 mA    11.1 mA   11.1 mA
+ss, 0 C          932 mA    10.3 mA   10.3 mA   10.3 mA
+ff, 0 C          1522 mA   635 mA    11.1 mA   11.1 mA
 ================ ========= ========= ========= =========
 
 At 4 us and slower the peak is the macro's own supply current, so the clamp
 stays off. Within a 10 us ramp the pair current reaches 1 percent of its DC
 value 9.94 to 9.97 us after the start, and at the end of the run the replica
-node lies within 4 uV of the DC solution at every corner. The supply current
-includes the injector's 0.35 to 0.50 mA.
+node lies within 4 uV of the DC solution at every corner but ss, 0 C, where
+it lies 0.13 mV below it. The supply current includes the injector's 0.48 to
+0.69 mA. The table comes from ``make powerup`` at each corner with every
+cell on its schematic, run after the injector was redesigned.
 
 8. Protection
 =============
@@ -384,22 +389,23 @@ negative zap, by M_ant, whose drain sits on the pad and which conducts below
 the pad's -Vt with its gate at 0 V. The balun's primary is DC-continuous,
 so p2 follows the pad and M_ref and R_ref carry part of either zap. The
 table below gives the pad voltage under a 1 A, 150 ns injection with 10 ns
-edges and vdd floating, from the esd runs of ``signoff run`` with the six
-cells extracted. The specification's row is the unpowered case, dicke low;
+edges and vdd floating, from the esd runs of ``signoff run`` with every
+cell extracted. The specification's row is the unpowered case, dicke low;
 the last two columns are the reference state, dicke and en held at 1.8 V.
 
 ============== ============ ============ ============ ============ ============
 Corner         Peak at      D_up drop    Pad at       Peak at +1 A M_ant Vds,
                +1 A (V)     (V)          -1 A (V)     dicke 1 (V)  dicke 1 (V)
 ============== ============ ============ ============ ============ ============
-tt             3.51         2.09         -1.42        3.38         3.27
-ss_hot         3.53         2.00         -1.37        3.41         3.31
-ss_cold        3.63         2.14         -1.45        3.50         3.38
-ff_cold        3.33         2.09         -1.45        3.12         2.98
+tt             3.40         1.97         -1.42        3.28         3.17
+ss_hot         3.42         1.88         -1.37        3.31         3.21
+ss_cold        3.52         2.03         -1.45        3.40         3.29
+ff_cold        3.23         1.98         -1.45        3.04         2.90
 ============== ============ ============ ============ ============ ============
 
 The limit is 4.0 V, and the peak comes at the end of the zap's 10 ns
-rising edge. The D_up and D_dn units are drawn at
+rising edge. With the ninth D_up unit the worst peak fell from 3.63 to
+3.52 V (ss_cold), which keeps the plan's 3.8 V with 0.28 V to spare. The D_up and D_dn units are drawn at
 the area that the kit's _esd diodes give their plain diode (1.54 times the
 nominal), each ringed by its tap. Magic extracts a drawn unit as the plain
 diode, so the 1.1101 ohm that the kit's _esd model holds in series with each
@@ -410,21 +416,25 @@ The strap from D_up's cathodes to the clamp's drain is drawn inside the
 cell. The clamp is a 3 mm nfet_01v8 with an RC trigger of about 1 us.
 
 The table below gives each path's share 100 ns into the zap at tt, with
-dicke low, and the largest over the four corners, both Dicke states and trim
-codes 0 and 15 (tests/cases/esd_split.toml, from the same runs). The trim
-code moves no share by more than 0.1 mA, since the trim units hold no DC
-path.
+dicke low, and the largest over the four corners, both Dicke states with
+trim codes 0 and 15, and hot and en high with dicke low and high
+(tests/cases/esd_split.toml, from ``signoff sim signoff/ugaro.toml esd`` at
+each corner on the same netlists as ``signoff run``). The trim code moves no
+share by more than 0.1 mA, since the trim units hold no DC path. The
+injector's figure is its largest current over the zap, through the line
+from p2.
 
 ================================ ============ ============ ====================
 Path                             +1 A, tt (A) -1 A, tt (A) Largest (A)
 ================================ ============ ============ ====================
-D_up into the clamp              0.639                     0.662 (ss_hot)
+D_up into the clamp              0.643                     0.666 (ss_hot)
 D_dn                                          0.096        0.098 (ss_cold)
 M_ant, channel and junction      0.000        0.668        0.668 (ss_cold,
-                                                           dicke 1)
-primary into the reference end   0.360        0.236        0.418 (ff_cold)
-M_ref, of the primary's share    0.314        0.220        0.368 (ff_cold)
-R_ref, of the primary's share    0.047        0.016        0.055 (ff_cold)
+                                                           hot state)
+primary into the reference end   0.356        0.236        0.412 (ff_cold)
+M_ref, of the primary's share    0.311        0.220        0.363 (ff_cold)
+R_ref, of the primary's share    0.045        0.016        0.054 (ff_cold)
+noise_inj, from p2 through Rs    0.0012       0.00004      0.0016 (ff_cold)
 ================================ ============ ============ ====================
 
 Every metal and cut on these paths is sized for its share over 150 ns. Metal
@@ -440,12 +450,20 @@ the model, the low end of its estimate, so the reference end's shares are
 the most it can carry.
 
 With dicke high during a zap of the unpowered macro, D_up charges vdd to
-1.6 to 2.0 V, the switch driver turns M_ant on, and M_ant carries up to
-0.39 A (ff_cold) with up to 3.38 V from drain to source (ss_cold) for the
+1.6 to 1.95 V, the switch driver turns M_ant on, and M_ant carries up to
+0.39 A (ff_cold) with up to 3.29 V from drain to source (ss_cold) for the
 length of the zap, its gate near vdd. That is beyond the 1.8 V device's
 rating for 150 ns. The kit's models hold no breakdown or snapback, so the
 simulation cannot show whether the channel survives it. A system that zaps
 the pad while the control pins are held high should treat that as a risk.
+
+A positive zap also lifts p2 above vdd, and the injector's hot drain then
+conducts through Rs and its drain-to-well junction into the well, whose
+contacts and ring are a resistor of their own in the level above
+(rw_inj_well, section 12.1). The current into noise_inj stays at 1.1 to
+1.6 mA, under the 10 mA of the injector_zap row, and the largest voltage
+across the devices that face p2 (the steering pair, the fold source and the
+cascode) is 2.2 to 2.4 V, again beyond the 1.8 V rating for 150 ns.
 
 A vdd-tied n-well ring stands between the pad's diodes and the clamp's
 driver pfets, as one does between M_ant's drains and the switch drivers in
@@ -461,17 +479,17 @@ schematic).
 The table below gives the least mixed-mode Rollett K, the largest magnitude of Delta
 and the least mu from the single-ended pad (50 ohm) to the differential
 output (100 ohm), with the 0.3 pF loads fitted, over 10 MHz to 10 GHz at
-400 points a decade, from the stability runs of ``signoff run`` with the six
-cells extracted. At 100 points a decade K read up to 2.3 percent higher, so
+400 points a decade, from the stability runs of ``signoff run`` with every
+cell extracted. At 100 points a decade K read up to 2.3 percent higher, so
 the bench samples four times finer and the figures are quoted as run.
 
 ================ ======== ========= ======== ======== ========= ========
 Corner           K, ant   Delta     mu, ant  K, ref   Delta     mu, ref
 ================ ======== ========= ======== ======== ========= ========
-tt               155.0    0.643     1.519    14473    0.627     1.519
-ss_hot           199.9    0.671     1.459    15526    0.647     1.459
-ss_cold          178.8    0.645     1.517    16544    0.627     1.517
-ff_cold          151.4    0.591     1.648    17535    0.584     1.648
+tt               155.0    0.643     1.519    14590    0.627     1.519
+ss_hot           199.9    0.672     1.459    15622    0.647     1.459
+ss_cold          178.8    0.646     1.517    16656    0.627     1.517
+ff_cold          151.4    0.591     1.648    17691    0.584     1.648
 ================ ======== ========= ======== ======== ========= ========
 
 K above 1 with a Delta of magnitude below 1, and mu above 1, each show unconditional
@@ -508,10 +526,10 @@ lna_casc   9447         halves mirrored about the centre,  halves' admittances  
 out_buf    1121         followers and sinks mirrored,      gain into 0.3 pF at       -1.75 dB,
                         sinks and mirror interleaved,      least -2.5 dB             ss_hot
                         standby switches beside the mirror
-mode_ctl   173          one row of nine gate columns,      largest delay into 50 fF  MODEDELAY ns,
+mode_ctl   173          one row of nine gate columns,      largest delay into 50 fF  0.333 ns,
                         each output one met3 drop          at most 1 ns; truth       ss_hot
                                                            table exact
-noise_inj  16453        noise device in two 10-finger      capacitance at inj at     INJCAP fF,
+noise_inj  16453        noise device in two 10-finger      capacitance at inj at     17.3 fF,
                         halves about its replica, fold     most 20 fF                ff_cold
                         source of 42 fingers about its
                         reference, steering pair in its
@@ -621,8 +639,8 @@ codes. ``ugaro.model`` composes the two by two-port and noise-parameter
 equations and fits the forms above. The output lines between the buffer and
 the macro edge are in neither block.
 
-The table below compares the model with the transistors (the macro with its
-six cells extracted) on the same 21 points at each corner, with the trim at
+The table below compares the model with the transistors (the macro with
+every cell extracted) on the same 21 points at each corner, with the trim at
 code 8, from the model bench of ``signoff run signoff/ugaro.toml``.
 "Composed" is the two-port composition of the block benches before the fit,
 and the fit rows are the largest misses of the fitted forms against it, at
@@ -631,23 +649,23 @@ the tester condition or the corner.
 ================================== ======== ======== ======== ======== ======
 Figure                             tt       ss_hot   ss_cold  ff_cold  Unit
 ================================== ======== ======== ======== ======== ======
-Gain difference, model, worst      0.054    0.065    0.038    0.033    dB
-Complex error, model, worst        0.017    0.017    0.026    0.025
+Gain difference, model, worst      0.056    0.065    0.039    0.032    dB
+Complex error, model, worst        0.018    0.017    0.026    0.024
 Gain difference, composed, worst   0.026    0.034    0.027    0.016    dB
-Gain, transistors, least in band   24.35    23.95    24.66    24.09    dB
+Gain, transistors, least in band   24.35    23.95    24.65    24.09    dB
 Gain, model, least in band         24.41    23.99    24.65    24.09    dB
-Reference-state gain, transistors  -4.59    -2.84    -3.74    -6.30    dB
-Reference-state gain, model        -4.56    -2.75    -3.68    -6.24    dB
-NF, transistors, worst in band     4.55     5.79     4.51     3.74     dB
-NF, composed, worst in band        4.55     5.79     4.51     3.74     dB
+Reference-state gain, transistors  -4.63    -2.86    -3.77    -6.34    dB
+Reference-state gain, model        -4.49    -2.79    -3.70    -6.31    dB
+NF, transistors, worst in band     4.56     5.80     4.52     3.74     dB
+NF, composed, worst in band        4.56     5.80     4.52     3.74     dB
 NF, model                          4.37     5.45     4.25     3.67     dB
-S11, transistors, worst            -12.29   -12.19   -12.96   -11.20   dB
-S11, model, worst                  -12.41   -12.22   -13.03   -11.39   dB
-T_ant                              503      726      481      385      K
+S11, transistors, worst            -12.24   -12.13   -12.90   -11.19   dB
+S11, model, worst                  -12.35   -12.15   -12.97   -11.38   dB
+T_ant                              503      727      482      385      K
 Imbalance slope, composed          -0.010   -0.008   -0.009   -0.015   dB/code
-Transfer fits, worst miss          0.056    0.199    0.160    0.086    dB
-Pad impedance fit, worst miss      1.0      2.4      2.5      1.9      %
-Excess phase fits, worst miss      0.029    0.031    0.032    0.012
+Transfer fits, worst miss          0.232    0.205    0.195    0.058    dB
+Pad impedance fit, worst miss      1.0      2.4      2.5      1.8      %
+Excess phase fits, worst miss      0.020    0.031    0.033    0.011
 ================================== ======== ======== ======== ======== ======
 
 The complex error is the largest \|H_model / H_macro - 1\| of the antenna-state
@@ -677,16 +695,16 @@ whole macro at each corner (model bench of ``signoff run``).
 ================================== ======== ======== ======== ======== ======
 Figure                             tt       ss_hot   ss_cold  ff_cold  Unit
 ================================== ======== ======== ======== ======== ======
-dT_hot, model                      272.7    306.0    222.6    266.9    K
-dT_hot, transistors                272.7    306.0    222.6    266.9    K
-Standby current, model             0.019    0.062    0.008    0.040    uA
-Standby current, transistors       0.018    0.062    0.008    0.039    uA
+dT_hot, model                      258.7    290.3    204.5    268.7    K
+dT_hot, transistors                258.7    289.8    204.5    268.7    K
+Standby current, model             0.019    0.063    0.008    0.040    uA
+Standby current, transistors       0.019    0.063    0.008    0.040    uA
 ================================== ======== ======== ======== ======== ======
 
 The transistors' standby current is the standby bench's (section 12), which
 has the reference current on a supply of its own. The model's active supply
 current is the sum of the two blocks' own currents, without the reference
-current that the bench supplies at ibias: 10.67 mA at tt (model.idd_ma),
+current that the bench supplies at ibias: 10.83 mA at tt (model.idd_ma),
 as the standby bench reads for the whole macro once en has risen.
 
 The model is small-signal: it has no transient behaviour of the switches,
@@ -754,11 +772,33 @@ cell figures are of the extracted noise_inj alone into a 50 ohm bench load
 (benches/injector.sp); the capacitance and conductance at p2 add the 10 fF
 estimate of the line.
 
-HOTTABLE
+=============================== ======== ======== ======== ======== ======= ======
+Figure                          tt       ss_hot   ss_cold  ff_cold  Limit   Unit
+=============================== ======== ======== ======== ======== ======= ======
+dT_hot                          258.7    289.8    204.5    268.7    >= 150  K
+dT_hot at 1.71 V                256.7    289.8    204.5    265.2            K
+dT_hot at 1.89 V                260.3    294.5    207.4    268.7            K
+Change over the supply          1.39     1.63     1.39     1.31     <= 2    %
+Leak into the antenna state     0        0        0        0        <= 1    K
+DC step at p2, hot against      0.51     0.60     0.40     0.49             mV
+reference
+Step into 50 ohm, cell alone    251.7    252.3    184.1    294.7            K
+Capacitance at inj, cell alone  16.2     15.8     15.1     17.3     <= 20   fF
+Capacitance added at p2         26.2     25.8     25.1     27.3     <= 30   fF
+Conductance added at p2         0.0377   0.0321   0.0289   0.0495   <= 0.05 mS
+Injector supply current         0.62     0.62     0.48     0.69             mA
+=============================== ======== ======== ======== ======== ======= ======
 
-The step follows the die temperature: at tt it reads HOT0 K at 0 C, HOT27 K
-at 27 C and HOT85 K at 85 C, HOTTC K per K, which the radiometer's
-calibration must carry. The leak is zero because the mode gates hold the
+The capacitance at inj alone is the locked row of ``signoff run
+signoff/noise_inj.toml``, which runs at tt, ss_hot and ff_cold (SIGNOFF
+PASS); its ss_cold figure comes from the same bench in the macro's run. The
+conductance at ff_cold has 1 percent of margin against its row; what is left
+there is mostly the steering and fold devices' own capacitance at x, seen
+through the hot steering device (design note 1.75).
+
+The step follows the die temperature: at tt it reads 228.4 K at 0 C, 258.7 K
+at 27 C and 330.2 K at 85 C, 1.20 K per K (hot.dt_hot_tc_k_per_k), which
+the radiometer's calibration must carry. The leak is zero because the mode gates hold the
 steering in the dummy state whenever dicke is low, so the antenna-state
 circuit is the same with hot high or low. The hot state is never trimmed.
 The table below gives the hot state's tone gain, power and
@@ -769,15 +809,15 @@ state starts and ends at Dicke edges.
 =============================== ======== ======== ======== ======== ======= ======
 Figure                          tt       ss_hot   ss_cold  ff_cold  Limit   Unit
 =============================== ======== ======== ======== ======== ======= ======
-Power, antenna half-periods     19.48    18.64    17.36    20.83            mW
-Power, reference half-period    19.46    18.62    17.34    20.81            mW
-Power, hot half-period          19.45    18.61    17.33    20.80    <= 22   mW
-Tone gain, reference state      -4.74    -2.92    -3.78    -6.93            dB
-Tone gain, hot state            -4.73    -2.91    -3.77    -6.92            dB
-Settling after hot edges        7.1      8.2      7.9      6.1      <= 20   ns
+Power, antenna half-periods     19.78    18.93    17.57    21.17            mW
+Power, reference half-period    19.77    18.93    17.56    21.16            mW
+Power, hot half-period          19.78    18.93    17.57    21.17    <= 22   mW
+Tone gain, reference state      -4.77    -2.95    -3.81    -6.96            dB
+Tone gain, hot state            -4.75    -2.90    -3.79    -6.94            dB
+Settling after hot edges        6.8      11.1     8.2      6.1      <= 20   ns
 =============================== ======== ======== ======== ======== ======= ======
 
-The power limit applies at tt; every state stays within 0.03 mW of the
+The power limit applies at tt; every state stays within 0.01 mW of the
 others at every corner. The settling is that of the tone to 0.1 percent of
 its antenna-state amplitude, the same measure as after every Dicke edge.
 
@@ -805,18 +845,20 @@ supply ramp with en following the supply and 2.8 to 3.0 us after en rises.
 =============================== ======== ======== ======== ======== ======= ======
 Figure                          tt       ss_hot   ss_cold  ff_cold  Limit   Unit
 =============================== ======== ======== ======== ======== ======= ======
-Standby supply current          0.018    0.062    0.008    0.039    <= 10   uA
+Standby supply current          0.019    0.063    0.008    0.040    <= 10   uA
 Wake-up to 0.1 dB               0.4      0.4      0.4      0.3      <= 2    us
-Start-up error                  5e-5     6e-5     2e-5     4e-5     <= 1    %
-Peak supply after en rises      10.67    10.76    10.01    10.87            mA
-Settled supply after en rises   10.67    10.75    10.00    10.86            mA
+Start-up error                  0        2e-5     6e-5     4e-5     <= 1    %
+Peak supply after en rises      10.84    10.93    10.13    11.05            mA
+Settled supply after en rises   10.83    10.92    10.12    11.04            mA
 =============================== ======== ======== ======== ======== ======= ======
 
 The standby current is held to 1 uA at tt as well. The peak supply current
 after en rises is the settled one, so the rail clamp does not fire on the en
-edge. Without the gating of dicke by en, the running clock draws 51 uA at tt
-(planted fault dicke_unfrozen), and without the injector's start-up devices
-the core stays off after en rises (planted fault injector_no_startup).
+edge. Without the gating of dicke by en, the running clock draws 46 to
+55 uA (planted fault dicke_unfrozen), and without the injector's start-up
+devices, left out of its layout and its schematic alike, the core stays off
+or far from its DC value after en rises (planted fault injector_no_startup,
+92 to 337 percent on the start-up row).
 
 13. Curves
 ==========
@@ -830,7 +872,7 @@ res_high_po across the pair of tanks), so the gain is flat. The table below
 gives the gain's spread over 1.3 to 1.5 GHz (the gain_tilt row, at most
 2.0 dB) and the effective noise bandwidth, (integral G df)^2 / integral G^2
 df, as a fraction of the 200 MHz band, from the ac runs of ``signoff run``
-with the six cells extracted.
+with every cell extracted.
 
 ================ ============ ============ ============
 Corner           Least gain   Tilt (dB)    Noise
@@ -838,8 +880,8 @@ Corner           Least gain   Tilt (dB)    Noise
 ================ ============ ============ ============
 tt               24.35        1.06         0.996
 ss_hot           23.95        1.49         0.992
-ss_cold          24.66        1.38         0.993
-ff_cold          24.09        1.62         0.988
+ss_cold          24.65        1.38         0.993
+ff_cold          24.09        1.61         0.988
 ================ ============ ============ ============
 
 The plan's goal of 1 dB is not reached, 1.06 dB at tt being the closest. A
@@ -848,46 +890,58 @@ ss_hot (design notes, 1.35).
 
 .. figure:: figures/band.png
 
-   Figure 9. Band curves, six cells extracted, ``signoff run signoff/ugaro.toml``.
+   Figure 9. Band curves, every cell extracted, ``signoff run signoff/ugaro.toml``.
 
 .. figure:: figures/trim.png
 
    Figure 10. Imbalance against code at each corner's supply and temperature,
-   six cells extracted, trim runs of ``signoff run signoff/ugaro.toml``,
+   every cell extracted, trim runs of ``signoff run signoff/ugaro.toml``,
    sample 1.
 
 .. figure:: figures/dicke.png
 
-   Figure 11. Dicke transient at tt, six cells extracted, from
-   ``signoff sim signoff/ugaro.toml tran --corner tt`` with nine D_up
-   units. The figures are taken in windows that start 20 ns after each
-   clock edge.
+   Figure 11. Dicke transient at tt, every cell extracted, tran run of
+   ``signoff run signoff/ugaro.toml``. The figures are taken in windows
+   that start 20 ns after each clock edge.
 
 .. figure:: figures/model.png
 
    Figure 12. Gain and phase of the macro model (dashed) against the
    extracted macro (solid), model bench of ``signoff run signoff/ugaro.toml``.
 
-The curves are written by ``python -m ugaro.plots`` from those runs, and
-Figure 11 by ``python -m ugaro.plots dicke --spec build/signoff/ugaro.sim.tran/spec``
-from the run it names.
+The curves are written by ``python -m ugaro.plots`` from those runs.
 
 14. Status
 ==========
 
-Every row of the specification is built and met with the six drawn cells
-extracted, in every active state and with the injector present, and the
-runs of the six drawn cells end in SIGNOFF PASS. ``signoff run
-signoff/ugaro.toml`` ends in SIGNOFF OPEN, because one row of the project's
-own, the capacitance that noise_inj adds at p2 (32 to 37 fF against 30 fF),
-is missed after three recorded attempts and stands on the pending list
-(section 12.1). The planted faults are caught: the trigger RC wired the
-wrong way round in the ESD cell (7.74 V on the esd row), the output lines
-typed in pF (22.8 dB on the model gain row), the model's outputs swapped
-(2.01 on the complex error row), the Dicke drivers wired to the dicke pin
-(54.8 uA on the standby current row), the injector's start-up devices left
-out (148 percent on the start-up row), and one layout fault each in lna_pair
-and esd_pad, which LVS refuses. The pending list also holds one listed miss
-of the project's own tests: the trim slope is under the plan's budget
-(section 6), while the trimmed imbalance holds with 0.085 dB of margin
-against the specification and 0.015 dB against the project's 0.03 dB row.
+Every row of the specification and every row of the project's own is met
+with all eight cells extracted, in every active state. The sign-off of the
+macro ends in the line below, and its table judges every row on the
+extracted netlists (the netlist column of spec/values.csv reads
+"configured" for every row).
+
+::
+
+  VERDICT_UGARO
+
+Each drawn cell's own configuration ends in SIGNOFF PASS:
+
+::
+
+  VERDICT_CELLS
+
+The planted faults are caught: the trigger RC wired the wrong way round in
+the ESD cell (7.74 V on the esd row), the output lines typed in pF (22.8 dB
+on the model gain row), the model's outputs swapped (2.01 on the complex
+error row), the Dicke drivers wired to the dicke pin (54.8 uA on the standby
+current row), the injector's start-up devices left out of its layout and
+schematic (337 percent on the start-up row), and one layout fault each in
+lna_pair, esd_pad, mode_ctl and noise_inj, which LVS refuses.
+
+The pending list holds one listed miss of the project's own tests, the trim
+slope under the plan's budget (section 6), while the trimmed imbalance holds
+with 0.084 dB of margin against the specification and 0.014 dB against the
+project's 0.03 dB row, and one part not built yet, the assembled core with
+its abstract: the lines between the cells are still estimated loads in the
+SPICE level above, and no line between cells that carries zap current is
+drawn.

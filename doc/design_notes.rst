@@ -864,3 +864,23 @@ LVS in ``signoff run signoff/noise_inj.toml``. On a copy of the project
 with tests/faults/injector_no_startup.patch applied, the cell passes DRC
 and LVS, and ``signoff sim signoff/ugaro.toml standby --corner tt`` reads a
 start-up error of 100 percent against the 1 percent row.
+
+1.80 State names compared as vectors in the ESD bench
+------------------------------------------------------
+
+The ESD bench's loop over the six zap states first ran over the state
+names and tested them with ``if $st = d0t15``. ngspice reads a word in an
+``if`` condition as a vector, so the run stopped on "vector d0t0 is not
+available" at ss_hot (``signoff sim signoff/ugaro.toml esd``). The loop now
+runs over state numbers and sets each name from its number, as the
+four-state bench did.
+
+1.81 A row on a deck without the supply
+---------------------------------------
+
+The injector_zap row reads the ESD bench, whose deck leaves vdd floating
+and never uses {vdd}. ``signoff sim`` of that bench printed the row as met,
+but the first ``signoff run signoff/ugaro.toml`` of the drawn macro refused
+it ("the deck of bench esd never uses {vdd}") and left it unmeasured while
+the other 27 rows passed. The row now gives its reason, as the locked esd
+row does.

@@ -25,7 +25,8 @@ extracted since findings 12 to 21 were repaired.
      - The generic pd2nw and pw2nd models carry almost no series resistance, so
        the ESD row passes with a diode that could not carry 1 A.
      - serious
-     - D_up is eight pd2nw_05v5_esd units (ten until finding 41) and D_dn
+     - D_up is nine pd2nw_05v5_esd units (ten until finding 41, eight
+       until finding 54) and D_dn
        four pw2nd_05v5_esd units, each with its 1.11 ohm and, since finding
        36, its licons.
      - benches/esd.sp prints the D_up drop and the pad voltage at -1 A; the
@@ -622,9 +623,9 @@ the assembled core, which is not drawn yet and stands on the pending list.
      - Both cells are drawn, each with its configuration of kind analog and
        its locked row, and both take their layout keys in
        signoff/ugaro.toml with merged extractions.
-     - ``signoff run signoff/mode_ctl.toml`` (delay MODEDELAY ns at most,
+     - ``signoff run signoff/mode_ctl.toml`` (delay 0.333 ns at most,
        truth table exact) and ``signoff run signoff/noise_inj.toml``
-       (INJCAP fF at most), both SIGNOFF PASS; the netlist column of the
+       (17.3 fF at most), both SIGNOFF PASS; the netlist column of the
        macro's spec/values.csv reads "configured" for every row.
    * - 48
      - The coupling MIM kept the injector over its 30 fF at p2 (32 to
@@ -635,9 +636,9 @@ the assembled core, which is not drawn yet and stands on the pending list.
        (design notes 1.42 to 1.44). The noise path was drawn compact
        after the first layout's wiring cut the step to a third (notes 1.68
        and 1.72 to 1.76).
-     - The hot_capacitance row (at most 30 fF): HOTCAP fF at most; the
-       locked injector_capacitance row (at most 20 fF): INJCAP fF; the
-       hot_conductance row (at most 0.05 mS): HOTG mS at most, at ff_cold,
+     - The hot_capacitance row (at most 30 fF): 27.3 fF at most; the
+       locked injector_capacitance row (at most 20 fF): 17.3 fF; the
+       hot_conductance row (at most 0.05 mS): 0.0495 mS at most, at ff_cold,
        with 1 percent of margin.
    * - 49
      - The lines between the drawn cells are estimates, and no line that
@@ -658,8 +659,8 @@ the assembled core, which is not drawn yet and stands on the pending list.
        resistor in the level above (rw_inj_well, 154.1 ohm, from the
        script). The ESD bench also runs with hot and en high in both Dicke
        states.
-     - The injector_zap row (at most 10 mA): INJZAP mA at most; the
-       largest voltage across the devices facing p2, INJV V; 
+     - The injector_zap row (at most 10 mA): 1.6 mA at most; the
+       largest voltage across the devices facing p2, 2.44 V;
        tests/test_inj_wiring.py ties rw_inj_well to the script and checks
        the path from p2's pin to Rs and from the ring to its pin for
        10 mA.
@@ -670,7 +671,7 @@ the assembled core, which is not drawn yet and stands on the pending list.
      - The noise device is an nfet with a vss-referred cascode, and the
        pfet fold source takes the supply step with its reference held at
        its own source-drain voltage.
-     - The hot_supply row (at most 2 percent): HOTSUP percent at most.
+     - The hot_supply row (at most 2 percent): 1.63 percent at most.
    * - 52
      - A listed core would drop the port resistances from the macro's
        decks, and a core netlist holding them could not pass LVS.
@@ -686,7 +687,7 @@ the assembled core, which is not drawn yet and stands on the pending list.
        xschem/noise_inj.sch alike and rebuilds the cell's GDS and merged
        netlist, as esd_trigger_swapped does.
      - The faults check of ``signoff run signoff/ugaro.toml``: the start-up
-       row reads STARTFAULT percent with the fault. The layout faults
+       row reads 92 to 337 percent with the fault. The layout faults
        mode_ctl_first_gate_open and noise_inj_rs_head_open are refused by
        LVS.
    * - 54
@@ -695,14 +696,14 @@ the assembled core, which is not drawn yet and stands on the pending list.
      - moderate
      - Nine D_up units, the ninth alone in a top row, which keeps the pad
        node at 149.4 fF (6.6 percent under its 160 fF row).
-     - The esd row: ESDPEAK V at most (ss_cold); ``signoff run
+     - The esd row: 3.52 V at most (ss_cold); ``signoff run
        signoff/esd_pad.toml``: SIGNOFF PASS.
    * - 55
      - dT_hot's temperature coefficient was not stated.
      - moderate
      - The hot bench prints the step at 0 and 85 C beside the corner's own
        temperature and the coefficient.
-     - hot.dt_hot_tc_k_per_k: HOTTC K per K at tt (HOT0, HOT27 and HOT85 K
+     - hot.dt_hot_tc_k_per_k: 1.20 K per K at tt (228.4, 258.7 and 330.2 K
        at 0, 27 and 85 C).
    * - 56
      - The Dicke figure's title was cut, R_ref's wiring was modelled twice,

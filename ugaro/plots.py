@@ -4,9 +4,8 @@
 """Writes the datasheet's PNG curves from the run folders that
 ``signoff run signoff/ugaro.toml`` leaves in build/signoff/ugaro/spec, or
 some of them from another spec folder (``--spec``, with ``--run`` naming the
-command that made it, such as a ``signoff sim`` of one bench). The drawn
-cells are extracted there and the rest is schematic, and each plot names its
-run in its title.
+command that made it, such as a ``signoff sim`` of one bench). Every cell
+is extracted there, and each plot names its run in its title.
 """
 
 import argparse
@@ -38,7 +37,7 @@ def _figure(title, rows=1):
 
 
 def source(run):
-    return f"six drawn cells extracted, {run}"
+    return f"every cell extracted, {run}"
 
 
 def band(out, spec=RUN, run=RUN_NAME):
@@ -46,11 +45,11 @@ def band(out, spec=RUN, run=RUN_NAME):
     for corner in CORNERS:
         frequency, gain, s11, _ = measure.read_wrdata(spec / "ac" / corner / "ac.txt",
                                                       ["frequency", "ac1.gain_ant", "ac1.s11", "gain_ref"])
-        noise_frequency, total, _, source = measure.read_wrdata(
+        noise_frequency, total, _, source_share = measure.read_wrdata(
             spec / "noise" / corner / "noise.txt", ["frequency", "onoise_spectrum", "inoise_spectrum", "onoise_rsrc"])
         gain_axis.plot(frequency / 1e9, gain, label=corner)
         s11_axis.plot(frequency / 1e9, s11, label=corner)
-        nf_axis.plot(noise_frequency / 1e9, measure.noise_figure_db(total, source), label=corner)
+        nf_axis.plot(noise_frequency / 1e9, measure.noise_figure_db(total, source_share), label=corner)
     gain_axis.set_ylabel("gain (dB)")
     s11_axis.set_ylabel("S11 (dB)")
     s11_axis.axhline(-8, color="grey", linewidth=0.8, linestyle="--")
@@ -100,7 +99,7 @@ def _unwrapped(degrees):
 def model(out, spec=RUN, run=RUN_NAME):
     figure, (antenna_axis, phase_axis, reference_axis) = _figure(
         f"Macro model against transistors (model bench of {run};\n"
-        "transistors: six drawn cells extracted, model: model/ugaro.va from the block benches)", rows=3)
+        "transistors: every cell extracted, model: model/ugaro.va from the block benches)", rows=3)
     for index, corner in enumerate(CORNERS):
         data = np.loadtxt(spec / "model" / corner / "model_gain.txt", skiprows=2)
         colour = f"C{index}"

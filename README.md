@@ -27,50 +27,55 @@ Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer rec
 
 ## Results
 
-The table below gives the worst value of each row of the specification over the four sign-off corners (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C). The run is `signoff run signoff/ugaro.toml` (SIGNOFF OPEN: every row of the specification passes, and the one failed row of the project's own, the injector's capacitance, is on the pending list), in which all six drawn cells are simulated from their extracted layouts with the drawn wiring's resistance in the level above, and mode_ctl and noise_inj from their schematics ("extracted macro"); the balun, coils and bond pad are lumped models. The cell rows come from `signoff run signoff/CELL.toml` on each extracted cell alone (SIGNOFF PASS for all six).
+The table below gives the worst value of each row of the specification over the four sign-off corners (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C). The run is `signoff run signoff/ugaro.toml`, whose last line reads `VERDICT_UGARO`; all eight cells are simulated from their extracted layouts with the drawn wiring's resistance in the level above ("extracted macro"), and every row is judged on the extracted netlists. The balun, coils, bond pad and the lines between cells are lumped models and estimates. The cell rows come from `signoff run signoff/CELL.toml` on each extracted cell alone (SIGNOFF PASS for all eight).
 
 | Figure | Limit | Worst value | At | From | Run |
 |---|---|---|---|---|---|
-| noise figure from the pad, antenna state | at most 6.5 dB | 5.79 dB | ss_hot | extracted macro | signoff run |
-| noise figure at typical (stretch) | at most 5.0 dB | 4.55 dB | tt | extracted macro | signoff run |
-| differential voltage gain into 0.3 pF per side | at least 10 dB | 24.0 dB | ss_hot | extracted macro | signoff run |
-| S11 at the pad, antenna state | at most -8 dB | -11.20 dB | ff_cold | extracted macro | signoff run |
-| imbalance after trim, 20 mismatch samples | at most 0.1 dB | 0.015 dB | ff_cold | extracted macro | signoff run |
-| imbalance before trim (code 8), 20 samples | reported | 0.060 dB | ff_cold | extracted macro | signoff run |
+| noise figure from the pad, antenna state | at most 6.5 dB | 5.80 dB | ss_hot | extracted macro | signoff run |
+| noise figure at typical (stretch) | at most 5.0 dB | 4.56 dB | tt | extracted macro | signoff run |
+| differential voltage gain into 0.3 pF per side | at least 10 dB | 23.9 dB | ss_hot | extracted macro | signoff run |
+| S11 at the pad, antenna state | at most -8 dB | -11.19 dB | ff_cold | extracted macro | signoff run |
+| imbalance after trim, 20 mismatch samples | at most 0.1 dB | 0.016 dB | ff_cold | extracted macro | signoff run |
+| imbalance before trim (code 8), 20 samples | reported | 0.049 dB | ff_cold | extracted macro | signoff run |
 | mixed-mode K, antenna state, 10 MHz to 10 GHz, 400 points a decade | at least 1 | 151.4 | ff_cold | extracted macro | signoff run |
-| mixed-mode K, reference state | at least 1 | 14473 | tt | extracted macro | signoff run |
-| pad voltage under 1 A, 150 ns | at most 4.0 V | 3.63 V | ss_cold | extracted macro | signoff run |
-| power at typical | at most 22 mW | 19.5 mW | tt | extracted macro | signoff run |
+| mixed-mode K, reference state | at least 1 | 14590 | tt | extracted macro | signoff run |
+| pad voltage under 1 A, 150 ns | at most 4.0 V | 3.52 V | ss_cold | extracted macro | signoff run |
+| power at typical | at most 22 mW | 19.8 mW | tt | extracted macro | signoff run |
 | tone gain in the antenna half-periods | at least 10 dB | 25.4 dB | tt | extracted macro | signoff run |
 | tone contrast between states | at least 10 dB | 28.3 dB | ss_hot | extracted macro | signoff run |
-| isolation in the reference state (stretch) | at least 25 dB | 28.0 dB | ss_hot | extracted macro | signoff run |
+| isolation in the reference state (stretch) | at least 25 dB | 28.1 dB | ss_hot | extracted macro | signoff run |
 | switch R_on (dicke_sw) | at most 1.7 ohm | 1.49 ohm | ss_hot | extracted cell | signoff run signoff/dicke_sw.toml |
 | trim DNL over 20 samples (ref_trim) | at most 0.5 LSB | 0.33 LSB | ss_hot | extracted cell | signoff run signoff/ref_trim.toml |
 | pair fT (lna_pair) | at least 1.8 GHz | 1.84 GHz | ss_hot | extracted cell | signoff run signoff/lna_pair.toml |
 | ESD cell capacitance at its pad node (esd_pad) | at most 160 fF | 149 fF | ss_hot | extracted cell | signoff run signoff/esd_pad.toml |
 | cascode halves' admittance difference (lna_casc) | at most 2 % | 3e-4 % | ff_cold | extracted cell | signoff run signoff/lna_casc.toml |
 | buffer gain into 0.3 pF (out_buf) | at least -2.5 dB | -1.75 dB | ss_hot | extracted cell | signoff run signoff/out_buf.toml |
+| mode gates' largest delay into 50 fF (mode_ctl) | at most 1 ns | 0.333 ns | ss_hot | extracted cell | signoff run signoff/mode_ctl.toml |
+| injector capacitance at inj alone (noise_inj) | at most 20 fF | 17.3 fF | ff_cold | extracted cell | signoff run signoff/noise_inj.toml |
 | antenna-state gain, Verilog-A model against transistors | within 0.5 dB | 0.065 dB | ss_hot | model and extracted macro | signoff run (model bench) |
 | antenna-state complex error, model against transistors (project's own row) | at most 0.06 | 0.026 | ss_cold | model and extracted macro | signoff run (model bench) |
-| trim yield, 200 dice of the model, within 0.1 dB after trim | reported | 200 of 200, worst 0.014 dB | ff_cold | model | signoff run (model bench) |
-| gain's spread over the band, antenna state (project's own row) | at most 2.0 dB | 1.62 dB | ff_cold | extracted macro | signoff run |
-| trim null, fractional code at the corner, 20 samples (project's own row) | codes 2 to 13 | 4.04 to 10.00 | ff_cold, ss_hot | extracted macro | signoff run (trim bench) |
-| imbalance after trim against the project's budget (project's own row) | at most 0.03 dB | 0.015 dB | ff_cold | extracted macro | signoff run (trim bench) |
+| trim yield, 200 dice of the model, within 0.1 dB after trim | reported | 200 of 200, worst 0.016 dB | ff_cold | model | signoff run (model bench) |
+| gain's spread over the band, antenna state (project's own row) | at most 2.0 dB | 1.61 dB | ff_cold | extracted macro | signoff run |
+| trim null, fractional code at the corner, 20 samples (project's own row) | codes 2 to 13 | 4.85 to 10.66 | ff_cold, ss_hot | extracted macro | signoff run (trim bench) |
+| imbalance after trim against the project's budget (project's own row) | at most 0.03 dB | 0.016 dB | ff_cold | extracted macro | signoff run (trim bench) |
 | reference end's noise at p2 against 4kT Re Z, codes 0, 8, 15 (project's own row) | within 1 % | 0.51 % | ss_cold | extracted cell | signoff run (refload bench) |
-| hot-state step dT_hot, antenna-referred (project's own row) | at least 150 K | 223 K | ss_cold | extracted macro | signoff run |
-| change of dT_hot from 1.71 to 1.89 V (project's own row) | at most 2 % | 0.97 % | ss_hot | extracted macro | signoff run |
+| hot-state step dT_hot, antenna-referred (project's own row) | at least 150 K | 204.5 K | ss_cold | extracted macro | signoff run |
+| change of dT_hot from 1.71 to 1.89 V (project's own row) | at most 2 % | 1.63 % | ss_hot | extracted macro | signoff run |
+| dT_hot's temperature coefficient at tt, 0 to 85 C | reported | 1.20 K per K | tt | extracted macro | signoff run (hot bench) |
 | step in the antenna state with hot high (project's own row) | at most 1 K | 0 K | every corner | extracted macro | signoff run |
-| settling after the hot state's edges (project's own row) | at most 20 ns | 8.2 ns | ss_hot | extracted macro | signoff run |
-| power in the antenna, reference and hot states (project's own row) | at most 22 mW | 19.5 mW | tt | extracted macro | signoff run |
-| capacitance the injector adds at p2 (project's own row) | at most 30 fF | 37.3 fF, missed | ff_cold | noise_inj schematic | signoff run (injector bench) |
-| standby supply current, clocks running (project's own rows) | at most 10 uA, 1 uA at tt | 0.062 uA, 0.018 uA at tt | ss_hot | extracted macro | signoff run |
+| settling after the hot state's edges (project's own row) | at most 20 ns | 11.1 ns | ss_hot | extracted macro | signoff run |
+| power in the antenna, reference and hot states (project's own row) | at most 22 mW | 19.8 mW | tt | extracted macro | signoff run |
+| capacitance the injector adds at p2 with the line (project's own row) | at most 30 fF | 27.3 fF | ff_cold | extracted cell | signoff run (injector bench) |
+| conductance the injector adds at p2 (project's own row) | at most 0.05 mS | 0.0495 mS | ff_cold | extracted cell | signoff run (injector bench) |
+| zap current from p2 into the injector (project's own row) | at most 10 mA | 1.6 mA | ff_cold | extracted macro | signoff run (esd bench) |
+| standby supply current, clocks running (project's own rows) | at most 10 uA, 1 uA at tt | 0.063 uA, 0.019 uA at tt | ss_hot | extracted macro | signoff run |
 | wake-up from standby to 0.1 dB of the tone gain (project's own row) | at most 2 us | 0.4 us | tt | extracted macro | signoff run |
-| injector core start-up error (project's own row) | at most 1 % | 6e-5 % | ss_hot | extracted macro | signoff run |
-| pad voltage under +1 A with dicke and en high, and M_ant's largest Vds | reported | 3.50 V, 3.38 V | ss_cold | extracted macro | signoff run (esd bench) |
+| injector core start-up error (project's own row) | at most 1 % | 6e-5 % | ss_cold | extracted macro | signoff run |
+| pad voltage under +1 A with dicke and en high, and M_ant's largest Vds | reported | 3.40 V, 3.29 V | ss_cold | extracted macro | signoff run (esd bench) |
 | largest share of a zap through M_ant, either zap and Dicke state | reported | 0.668 A | ss_cold | extracted macro | signoff run (esd bench) |
-| dT_hot, Verilog-A model against transistors | reported | 222.6 against 222.6 K | ss_cold | model and extracted macro | signoff run (model bench) |
+| dT_hot, Verilog-A model against transistors | reported | 204.5 against 204.5 K | ss_cold | model and extracted macro | signoff run (model bench) |
 
-Every row of the specification is built and met in every mode. `signoff/pending`, which CI prints, holds two items of the project's own: the injector's capacitance at p2 (32 to 37 fF against its 30 fF budget, after three recorded attempts), and the listed miss of the trim slope (0.007 to 0.015 dB per code against the 0.03 budget), while the trimmed imbalance keeps 0.085 dB of margin. The datasheet is `doc/datasheet.rst`.
+Every row of the specification is built and met in every mode with every cell drawn and extracted. `signoff/pending`, which CI prints, holds two items of the project's own: the listed miss of the trim slope (0.007 to 0.015 dB per code against the 0.03 budget), while the trimmed imbalance keeps 0.084 dB of margin, and the assembled core with its abstract, which is not drawn yet, so the lines between the cells are estimated loads. The datasheet is `doc/datasheet.rst`.
 
 ## Use
 
