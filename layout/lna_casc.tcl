@@ -62,17 +62,8 @@ set nfd [expr {$nf_side / $nrows}]
 # -----------------------------------------------------------------------------
 # Helpers
 # -----------------------------------------------------------------------------
-proc sn {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [sn [expr {min($x1, $x2)}]]um [sn [expr {min($y1, $y2)}]]um \
-               [sn [expr {max($x1, $x2)}]]um [sn [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-# a port label on a layer over a rectangle
-proc port {text layer x1 y1 x2 y2} {
-    box values [sn $x1]um [sn $y1]um [sn $x2]um [sn $y2]um
-    label $text c $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
+
 # a contact region with the metals below and above it; Magic fills a large
 # region with an array of cuts
 proc via {type x1 y1 x2 y2} {

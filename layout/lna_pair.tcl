@@ -56,16 +56,8 @@ if {$hs < 0.38} { error "fingers of $wf um leave no room for two S/D straps" }
 # -----------------------------------------------------------------------------
 # Helpers
 # -----------------------------------------------------------------------------
-proc sn {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [sn $x1]um [sn $y1]um [sn $x2]um [sn $y2]um
-    paint $layer
-}
-# a port label on a layer over a rectangle
-proc port {text layer x1 y1 x2 y2} {
-    box values [sn $x1]um [sn $y1]um [sn $x2]um [sn $y2]um
-    label $text c $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
+
 # move an instance so that its bounding box is centred at cx cy
 proc centre {inst cx cy} {
     select cell $inst

@@ -72,23 +72,8 @@ if {$pitch - 2 * $hdiff < 0.40} { error "pitch $pitch leaves under 0.4 um betwee
 # -----------------------------------------------------------------------------
 # Helpers
 # -----------------------------------------------------------------------------
-proc sn {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [sn $x1]um [sn $y1]um [sn $x2]um [sn $y2]um
-    paint $layer
-}
-proc port {text layer x1 y1 x2 y2} {
-    box values [sn $x1]um [sn $y1]um [sn $x2]um [sn $y2]um
-    label $text c $layer
-}
-# met1 to met3 on one area, with the directional met1 and met2 surrounds
-proc stack13 {x1 y1 x2 y2} {
-    rect metal1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
-    rect metal2 $x1 [expr {$y1 - 0.045}] $x2 [expr {$y2 + 0.045}]
-    rect metal3 [expr {$x1 - 0.025}] [expr {$y1 - 0.025}] [expr {$x2 + 0.025}] [expr {$y2 + 0.025}]
-    rect via1 $x1 $y1 $x2 $y2
-    rect via2 $x1 $y1 $x2 $y2
-}
+source [file join [file dirname [info script]] draw.tcl]
+
 # a tap rail on li and met1, p+ (psd, psc) or n+ (nsd, nsc)
 proc tap {kind x1 y1 x2 y2} {
     set diff [expr {$kind eq "p" ? "psd" : "nsd"}]

@@ -203,28 +203,8 @@ if {$pspine - $wspine < 0.30} { error "spines closer than met3's 0.3 um" }
 # -----------------------------------------------------------------------------
 # Helpers
 # -----------------------------------------------------------------------------
-proc sn {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [sn $x1]um [sn $y1]um [sn $x2]um [sn $y2]um
-    paint $layer
-}
-proc port {text layer x1 y1 x2 y2} {
-    box values [sn $x1]um [sn $y1]um [sn $x2]um [sn $y2]um
-    label $text c $layer
-}
-# via1 on a 0.23 um stripe at x, met1 widened to the via and carried past it
-proc stripevia {x y1 y2} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
-    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-}
-# met1 to met3 on one area of at least 0.28 um square
-proc stack13 {x1 y1 x2 y2} {
-    rect metal1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
-    rect metal2 $x1 [expr {$y1 - 0.045}] $x2 [expr {$y2 + 0.045}]
-    rect metal3 [expr {$x1 - 0.025}] [expr {$y1 - 0.025}] [expr {$x2 + 0.025}] [expr {$y2 + 0.025}]
-    rect via1 $x1 $y1 $x2 $y2
-    rect via2 $x1 $y1 $x2 $y2
-}
+source [file join [file dirname [info script]] draw.tcl]
+
 # a tap strip on li and met1, p+ or n+, contacts along its long side
 proc tap {kind x1 y1 x2 y2 {metal 1}} {
     set diff [expr {$kind eq "p" ? "psd" : "nsd"}]

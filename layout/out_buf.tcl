@@ -75,15 +75,8 @@ if {$lwg + $lwd + $lws + 2 * $lsp + 0.1 > ($nff - 1) * $pitchf + 0.77} {
 # -----------------------------------------------------------------------------
 # Helpers
 # -----------------------------------------------------------------------------
-proc sn {v} { return [expr {round($v * 200.0) / 200.0}] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [sn $x1]um [sn $y1]um [sn $x2]um [sn $y2]um
-    paint $layer
-}
-proc port {text layer x1 y1 x2 y2} {
-    box values [sn $x1]um [sn $y1]um [sn $x2]um [sn $y2]um
-    label $text c $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
+
 # diffusion width of a gencell of n fingers, finger i and S/D stripe j centres
 proc pitch {l} { return [expr {$l == 0.15 ? $::pitchf : $::pitchm}] }
 proc devw {n l} { return [expr {($n - 1) * [pitch $l] + ($l == 0.15 ? 0.77 : 1.08)}] }
@@ -121,21 +114,6 @@ proc tap {kind x1 y1 x2 y2} {
         rect $cont [expr {$c - 0.085}] [expr {$y1 + 0.12}] [expr {$c + 0.085}] [expr {$y2 - 0.12}]
         rect mcon  [expr {$c - 0.085}] [expr {$y1 + 0.12}] [expr {$c + 0.085}] [expr {$y2 - 0.12}]
     }
-}
-# a via1 on a gencell's 0.23 um met1 stripe at x, from y1 to y2; the met1
-# is widened to the via's 0.26 um and carried 0.03 um past both of its ends,
-# which Magic's directional surround rule asks for
-proc stripevia {x y1 y2} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
-    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-}
-# met1 to met3 with via1 and via2 on one area of at least 0.28 um square
-proc stack13 {x1 y1 x2 y2} {
-    rect metal1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
-    rect metal2 $x1 [expr {$y1 - 0.045}] $x2 [expr {$y2 + 0.045}]
-    rect metal3 [expr {$x1 - 0.025}] [expr {$y1 - 0.025}] [expr {$x2 + 0.025}] [expr {$y2 + 0.025}]
-    rect via1 $x1 $y1 $x2 $y2
-    rect via2 $x1 $y1 $x2 $y2
 }
 
 # -----------------------------------------------------------------------------
