@@ -31,3 +31,13 @@ proc stack13 {x1 y1 x2 y2} {
     rect via1 $x1 $y1 $x2 $y2
     rect via2 $x1 $y1 $x2 $y2
 }
+
+# move an instance so that its bounding box is centred at cx cy
+proc centre {inst cx cy} {
+    select cell $inst
+    set b [box values]
+    set wu [expr {([lindex $b 2] - [lindex $b 0]) / 200.0}]
+    set hu [expr {([lindex $b 3] - [lindex $b 1]) / 200.0}]
+    move to [sn [expr {$cx - $wu / 2.0}]]um [sn [expr {$cy - $hu / 2.0}]]um
+    select clear
+}

@@ -58,15 +58,6 @@ if {$hs < 0.38} { error "fingers of $wf um leave no room for two S/D straps" }
 # -----------------------------------------------------------------------------
 source [file join [file dirname [info script]] draw.tcl]
 
-# move an instance so that its bounding box is centred at cx cy
-proc centre {inst cx cy} {
-    select cell $inst
-    set b [box values]
-    set wu [expr {([lindex $b 2] - [lindex $b 0]) / 200.0}]
-    set hu [expr {([lindex $b 3] - [lindex $b 1]) / 200.0}]
-    move to [sn [expr {$cx - $wu / 2.0}]]um [sn [expr {$cy - $hu / 2.0}]]um
-    select clear
-}
 # a gencell of n fingers: diffusion width, finger i and S/D stripe j centres
 proc devw {n} { return [expr {($n - 1) * $::pitch + 0.77}] }
 proc fx {cx n i} { return [expr {$cx + ($i - ($n - 1) / 2.0) * $::pitch}] }

@@ -247,14 +247,6 @@ proc resistor {name w l x y} {
     magic::gencell sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] $name l $l guard 0
     select clear
 }
-proc centre {inst cx cy} {
-    select cell $inst
-    set b [box values]
-    set wu [expr {([lindex $b 2] - [lindex $b 0]) / 200.0}]
-    set hu [expr {([lindex $b 3] - [lindex $b 1]) / 200.0}]
-    move to [sn [expr {$cx - $wu / 2.0}]]um [sn [expr {$cy - $hu / 2.0}]]um
-    select clear
-}
 
 # connections that the spines collect: net -> {layer y1 y2} of each track,
 # rail or strap that reaches the spine region, and the east end of tracks

@@ -34,3 +34,19 @@ def figures_at_corners(target, prefix="", corners=CORNERS):
     jobs = int(os.environ.get("UGARO_JOBS", len(corners)))
     with ThreadPoolExecutor(max(1, min(jobs, len(corners)))) as pool:
         return dict(zip(corners, pool.map(run, corners)))
+
+
+MAGIC_TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.tech"
+
+
+def magic_extract_figures():
+    """({layer: ohm per square}, {contact types: ohm per cut}) of the typical
+    extraction style in the kit's Magic technology file."""
+    if not MAGIC_TECH.is_file():
+        raise AssertionError(f"{MAGIC_TECH} is missing: the check needs the kit's Magic technology file")
+    text = MAGIC_TECH.read_text()
+    extract = text[re.search(r"(?m)^extract", text).start():]
+    typical = extract[:re.search(r"(?m)^variants \(hrhc\)", extract).start()]
+    resist = {layer: float(value) / 1000 for layer, value in re.findall(r"(?m)^\s*resist \(?([^)\s]+)\)?/\w+\s+(\d+)", typical)}
+    contacts = {kind: float(value) / 1000 for kind, value in re.findall(r"(?m)^\s*contact ([\w,]+)\s+(\d+)", typical)}
+    return resist, contacts

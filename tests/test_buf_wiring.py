@@ -1,18 +1,17 @@
 # =============================================================================
 # test_buf_wiring.py    Buffer wiring resistance against the drawn geometry
 # =============================================================================
-import os
 import re
 from pathlib import Path
 
 import pytest
 
+from conftest import magic_extract_figures
 from ugaro import wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout/out_buf.tcl"
 WIRING = ROOT / "spice/wiring_out_buf.spice"
-TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.tech"
 GDS = ROOT / "build/layout/out_buf.gds"
 
 
@@ -315,13 +314,7 @@ def test_follower_fingers_match_the_schematic():
 
 
 def test_sheet_and_contact_values_are_the_kits():
-    if not TECH.is_file():
-        pytest.fail(f"{TECH} is missing: the check needs the kit's Magic technology file")
-    text = TECH.read_text()
-    extract = text[re.search(r"(?m)^extract", text).start():]
-    typical = extract[:re.search(r"(?m)^variants \(hrhc\)", extract).start()]
-    resist = {layer: float(value) / 1000 for layer, value in re.findall(r"(?m)^\s*resist \(?([^)\s]+)\)?/\w+\s+(\d+)", typical)}
-    contacts = {kind: float(value) / 1000 for kind, value in re.findall(r"(?m)^\s*contact ([\w,]+)\s+(\d+)", typical)}
+    resist, contacts = magic_extract_figures()
     kit = wiring_params()
     assert kit["sheet_poly"] == resist["allpolynonres"]
     for layer in ("m1", "m2", "m3", "m4"):

@@ -1,18 +1,17 @@
 # =============================================================================
 # test_inj_wiring.py    Injector well path against the drawn geometry
 # =============================================================================
-import os
 import re
 from pathlib import Path
 
 import pytest
 
+from conftest import magic_extract_figures
 from ugaro import wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout/noise_inj.tcl"
 MACRO = ROOT / "spice/ugaro.spice"
-TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.tech"
 ZAP = 10e-3
 
 
@@ -29,14 +28,8 @@ def test_well_path_matches_the_layout_script():
 
 
 def test_kit_figures():
-    if not TECH.is_file():
-        pytest.fail(f"{TECH} is missing: the check needs the kit's Magic technology file")
-    text = TECH.read_text()
-    extract = text[re.search(r"(?m)^extract", text).start():]
-    typical = extract[:re.search(r"(?m)^variants \(hrhc\)", extract).start()]
-    well = re.search(r"(?m)^\s*resist \(nwell\)/well\s+(\d+)", typical)
-    contacts = {kind: float(value) / 1000 for kind, value in re.findall(r"(?m)^\s*contact ([\w,]+)\s+(\d+)", typical)}
-    assert well and wiring.NWELL_SHEET == float(well.group(1)) / 1000
+    resist, contacts = magic_extract_figures()
+    assert wiring.NWELL_SHEET == resist["nwell"]
     assert wiring.PDIFF_LICON == contacts["pdc,psc"]
     assert wiring.NDIFF_LICON == contacts["ndc,nsc"]
 
