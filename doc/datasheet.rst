@@ -922,13 +922,20 @@ extracted netlists (the netlist column of spec/values.csv reads
 
 ::
 
-  VERDICT_UGARO
+  SIGNOFF PASS ugaro: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
 Each drawn cell's own configuration ends in SIGNOFF PASS:
 
 ::
 
-  VERDICT_CELLS
+  SIGNOFF PASS esd_pad: 6 passed; not applicable: lef, rebuilt, goals
+  SIGNOFF PASS dicke_sw: 5 passed; not applicable: lef, rebuilt, goals, faults
+  SIGNOFF PASS ref_trim: 5 passed; not applicable: lef, rebuilt, goals, faults
+  SIGNOFF PASS lna_pair: 6 passed; not applicable: lef, rebuilt, goals
+  SIGNOFF PASS lna_casc: 5 passed; not applicable: lef, rebuilt, goals, faults
+  SIGNOFF PASS out_buf: 5 passed; not applicable: lef, rebuilt, goals, faults
+  SIGNOFF PASS mode_ctl: 6 passed; not applicable: lef, rebuilt, goals
+  SIGNOFF PASS noise_inj: 6 passed; not applicable: lef, rebuilt, goals
 
 The planted faults are caught: the trigger RC wired the wrong way round in
 the ESD cell (7.74 V on the esd row), the output lines typed in pF (22.8 dB

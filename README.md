@@ -27,7 +27,7 @@ Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer rec
 
 ## Results
 
-The table below gives the worst value of each row of the specification over the four sign-off corners (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C). The run is `signoff run signoff/ugaro.toml`, whose last line reads `VERDICT_UGARO`; all eight cells are simulated from their extracted layouts with the drawn wiring's resistance in the level above ("extracted macro"), and every row is judged on the extracted netlists. The balun, coils, bond pad and the lines between cells are lumped models and estimates. The cell rows come from `signoff run signoff/CELL.toml` on each extracted cell alone (SIGNOFF PASS for all eight).
+The table below gives the worst value of each row of the specification over the four sign-off corners (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C). The run is `signoff run signoff/ugaro.toml`, whose last line reads `SIGNOFF PASS ugaro: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`; all eight cells are simulated from their extracted layouts with the drawn wiring's resistance in the level above ("extracted macro"), and every row is judged on the extracted netlists. The balun, coils, bond pad and the lines between cells are lumped models and estimates. The cell rows come from `signoff run signoff/CELL.toml` on each extracted cell alone (SIGNOFF PASS for all eight).
 
 | Figure | Limit | Worst value | At | From | Run |
 |---|---|---|---|---|---|
