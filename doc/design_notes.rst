@@ -865,6 +865,19 @@ with tests/faults/injector_no_startup.patch applied, the cell passes DRC
 and LVS, and ``signoff sim signoff/ugaro.toml standby --corner tt`` reads a
 start-up error of 100 percent against the 1 percent row.
 
+1.77 Rs shortened for the conductance at p2
+-------------------------------------------
+
+With Rs at 1.41 x 2 um (0.74 kohm) the hot_conductance row read 0.0495 mS
+at ff_cold against 0.05 mS, 1 percent of margin. Most of it is x's
+admittance seen through the hot steering device's drain, and Rs adds about
+omega^2 C^2 Rs of the drain's capacitance on top. Rs and its dummy Rd are
+now 1.41 x 1 um (0.51 kohm at tt, inside the 0.5 to 1 kohm of the plan), and
+the row reads 0.0454 mS at ff_cold, 9 percent under its limit
+(``signoff sim signoff/ugaro.toml injector`` at the four corners). The
+locked capacitance row moved from 17.32 to 17.36 fF, the zap current into
+the cell rose from 1.6 to 2.1 mA, and the hot step rose by 1 to 2 percent.
+
 1.80 State names compared as vectors in the ESD bench
 ------------------------------------------------------
 

@@ -79,7 +79,7 @@ set res {
     {Rc16 5.73 2.24 rc16 rc15} {Rc17 5.73 2.24 rc17 rc16} {Rc18 5.73 2.24 rc18 rc17}
     {Rc19 5.73 2.24 rc19 rc18} {Rc20 5.73 2.24 vss rc19}
     {Rx 0.69 36.0 vss vx}
-    {Rs 1.41 2.0 inj hd}      {Rd 1.41 2.0 vss dd}
+    {Rs 1.41 1.0 inj hd}      {Rd 1.41 1.0 vss dd}
 }
 # MIMs: name, W, L, top plate, bottom plate
 set mims {

@@ -61,14 +61,15 @@ C {lab_pin.sym} 6180 -300 0 0 {name=l57 lab=hqd}
 C {lab_pin.sym} 6220 -270 0 1 {name=l58 lab=dd}
 C {lab_pin.sym} 6220 -300 0 1 {name=l59 lab=nw}
 T {Msc: same as Msh, steers into the dummy} 6160 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 6600 -300 0 0 {name=Rs W=1.41 L=2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 6600 -300 0 0 {name=Rs W=1.41 L=1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6600 -330 0 0 {name=l60 lab=hd}
 C {lab_pin.sym} 6600 -270 0 0 {name=l61 lab=inj}
 C {lab_pin.sym} 6580 -300 0 0 {name=l62 lab=vss}
-T {1.41 x 2 um, about 0.74 kohm. Keeps a zap at p2
-to a few mA through Msh's drain junction, adds under
-0.02 mS at inj.} 6560 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 7000 -300 0 0 {name=Rd W=1.41 L=2 model=res_high_po spiceprefix=X mult=1}
+T {1.41 x 1 um, about 0.51 kohm. Keeps a zap at p2
+to a few mA through Msh's drain junction. Shorter
+than 0.74 kohm, since x's conductance through Msh
+reaches inj through it: 10 percent less at inj.} 6560 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 7000 -300 0 0 {name=Rd W=1.41 L=1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 7000 -330 0 0 {name=l63 lab=dd}
 C {lab_pin.sym} 7000 -270 0 0 {name=l64 lab=vss}
 C {lab_pin.sym} 6980 -300 0 0 {name=l65 lab=vss}
