@@ -25,7 +25,7 @@ Quadrature Receivers for Atmospheric Sensing and Radiometry", section 2.2).
                                                                             670 ohm a unit
                                                                             noise_inj: hot-state noise
                                                                             from a steering drain
-                                                                            through 0.74 kohm
+                                                                            through 0.51 kohm
                         S1 ====== secondary, centre tap ====== S2
                          |        R_ct to the replica          |
                     lna_pair M1        --- 10 nH ---    lna_pair M2           Ls 0.8 nH each
@@ -128,7 +128,7 @@ Figure                       Limit    tt      ss_hot  ss_cold ff_cold Margin Uni
 Noise figure, worst in band  <= 6.5   4.56    5.80    4.52    3.74    0.70   dB     extracted
 Gain, worst in band          >= 10    24.4    24.0    24.7    24.1    14.0   dB     extracted
 S11, worst in band           <= -8    -12.24  -12.13  -12.90  -11.19  3.19   dB     extracted
-Imbalance after trim         <= 0.1   0.003   0.005   0.009   0.016   0.084  dB     extracted
+Imbalance after trim         <= 0.1   0.003   0.005   0.007   0.016   0.084  dB     extracted
 K, antenna state             >= 1     155.0   199.9   178.8   151.4   150.4         extracted
 K, reference state           >= 1     14590   15622   16656   17691   14589         extracted
 Pad peak at +1 A             <= 4.0   3.40    3.42    3.52    3.23    0.48   V      extracted
@@ -271,7 +271,7 @@ Corner           Untrimmed    Trimmed      Code       Slope          Null
 ================ ============ ============ ========== ============== ===========
 tt               0.000-0.003  0.003        8          -0.009..-0.010 7.7 to 8.0
 ss_hot           0.020-0.021  0.005        10         -0.007..-0.008 10.3 to 10.7
-ss_cold          0.011-0.016  0.009        10         -0.009..-0.010 9.1 to 9.7
+ss_cold          0.014-0.016  0.007        10         -0.009..-0.010 9.4 to 9.7
 ff_cold          0.043-0.049  0.016        5, 6       -0.015         4.9 to 5.2
 ================ ============ ============ ========== ============== ===========
 
@@ -329,7 +329,7 @@ Corner           Model, 200 dice Transistors, 20
 ================ =============== =================
 tt               0.0003          0.0006
 ss_hot           0.0004          0.0004
-ss_cold          0.0004          0.0010
+ss_cold          0.0004          0.0005
 ff_cold          0.0007          0.0015
 ================ =============== =================
 
@@ -434,7 +434,7 @@ M_ant, channel and junction      0.000        0.668        0.668 (ss_cold,
 primary into the reference end   0.356        0.236        0.412 (ff_cold)
 M_ref, of the primary's share    0.311        0.220        0.363 (ff_cold)
 R_ref, of the primary's share    0.045        0.016        0.054 (ff_cold)
-noise_inj, from p2 through Rs    0.0012       0.00004      0.0016 (ff_cold)
+noise_inj, from p2 through Rs    0.0016       0.00004      0.0021 (ff_cold)
 ================================ ============ ============ ====================
 
 Every metal and cut on these paths is sized for its share over 150 ns. Metal
@@ -460,10 +460,10 @@ the pad while the control pins are held high should treat that as a risk.
 A positive zap also lifts p2 above vdd, and the injector's hot drain then
 conducts through Rs and its drain-to-well junction into the well, whose
 contacts and ring are a resistor of their own in the level above
-(rw_inj_well, section 12.1). The current into noise_inj stays at 1.1 to
-1.6 mA, under the 10 mA of the injector_zap row, and the largest voltage
+(rw_inj_well, section 12.1). The current into noise_inj stays at 1.5 to
+2.1 mA, under the 10 mA of the injector_zap row, and the largest voltage
 across the devices that face p2 (the steering pair, the fold source and the
-cascode) is 2.2 to 2.4 V, again beyond the 1.8 V rating for 150 ns.
+cascode) is 2.2 to 2.5 V, again beyond the 1.8 V rating for 150 ns.
 
 A vdd-tied n-well ring stands between the pad's diodes and the clamp's
 driver pfets, as one does between M_ant's drains and the switch drivers in
@@ -529,7 +529,7 @@ out_buf    1121         followers and sinks mirrored,      gain into 0.3 pF at  
 mode_ctl   173          one row of nine gate columns,      largest delay into 50 fF  0.333 ns,
                         each output one met3 drop          at most 1 ns; truth       ss_hot
                                                            table exact
-noise_inj  16453        noise device in two 10-finger      capacitance at inj at     17.3 fF,
+noise_inj  16319        noise device in two 10-finger      capacitance at inj at     17.4 fF,
                         halves about its replica, fold     most 20 fF                ff_cold
                         source of 42 fingers about its
                         reference, steering pair in its
@@ -695,8 +695,8 @@ whole macro at each corner (model bench of ``signoff run``).
 ================================== ======== ======== ======== ======== ======
 Figure                             tt       ss_hot   ss_cold  ff_cold  Unit
 ================================== ======== ======== ======== ======== ======
-dT_hot, model                      258.7    290.3    204.5    268.7    K
-dT_hot, transistors                258.7    289.8    204.5    268.7    K
+dT_hot, model                      263.4    295.8    207.7    273.8    K
+dT_hot, transistors                263.4    295.3    207.7    273.8    K
 Standby current, model             0.019    0.063    0.008    0.040    uA
 Standby current, transistors       0.019    0.063    0.008    0.040    uA
 ================================== ======== ======== ======== ======== ======
@@ -744,7 +744,7 @@ steering pair (20/0.15 um each, gates switched between vss and vdd) that a
 pfet source (Mpf, 42 fingers of 4/0.5 um) feeds from vdd. The source takes
 the supply step, and its reference (Mpr) is held at Mpf's own source-drain
 voltage, so the fold current does not follow vdd. In the hot state the
-steering drain reaches p2 through Rs (a 0.74 kohm res_high_po), and
+steering drain reaches p2 through Rs (a 0.51 kohm res_high_po), and
 otherwise the current goes to an equal resistor to vss, so the supply
 current is the same in every active state and nothing restarts at a Dicke
 edge. There is no coupling capacitor: p2 sits at 0 V DC through R_ref and
@@ -775,29 +775,30 @@ estimate of the line.
 =============================== ======== ======== ======== ======== ======= ======
 Figure                          tt       ss_hot   ss_cold  ff_cold  Limit   Unit
 =============================== ======== ======== ======== ======== ======= ======
-dT_hot                          258.7    289.8    204.5    268.7    >= 150  K
-dT_hot at 1.71 V                256.7    289.8    204.5    265.2            K
-dT_hot at 1.89 V                260.3    294.5    207.4    268.7            K
-Change over the supply          1.39     1.63     1.39     1.31     <= 2    %
+dT_hot                          263.4    295.3    207.7    273.8    >= 150  K
+dT_hot at 1.71 V                261.5    295.3    207.7    270.4            K
+dT_hot at 1.89 V                264.9    299.8    210.5    273.8            K
+Change over the supply          1.31     1.53     1.33     1.22     <= 2    %
 Leak into the antenna state     0        0        0        0        <= 1    K
 DC step at p2, hot against      0.51     0.60     0.40     0.49             mV
 reference
-Step into 50 ohm, cell alone    251.7    252.3    184.1    294.7            K
-Capacitance at inj, cell alone  16.2     15.8     15.1     17.3     <= 20   fF
-Capacitance added at p2         26.2     25.8     25.1     27.3     <= 30   fF
-Conductance added at p2         0.0377   0.0321   0.0289   0.0495   <= 0.05 mS
+Step into 50 ohm, cell alone    256.7    257.6    187.3    300.9            K
+Capacitance at inj, cell alone  16.1     15.6     15.0     17.4     <= 20   fF
+Capacitance added at p2         26.1     25.6     25.0     27.4     <= 30   fF
+Conductance added at p2         0.0333   0.0268   0.0246   0.0454   <= 0.05 mS
 Injector supply current         0.62     0.62     0.48     0.69             mA
 =============================== ======== ======== ======== ======== ======= ======
 
 The capacitance at inj alone is the locked row of ``signoff run
 signoff/noise_inj.toml``, which runs at tt, ss_hot and ff_cold (SIGNOFF
 PASS); its ss_cold figure comes from the same bench in the macro's run. The
-conductance at ff_cold has 1 percent of margin against its row; what is left
-there is mostly the steering and fold devices' own capacitance at x, seen
-through the hot steering device (design note 1.75).
+conductance at ff_cold keeps 9 percent of margin against its row. Most of it
+is the steering and fold devices' own capacitance at x, seen through the hot
+steering device, and Rs was shortened from 0.74 to 0.51 kohm to take off the
+part it adds (design notes 1.75 and 1.77).
 
-The step follows the die temperature: at tt it reads 228.4 K at 0 C, 258.7 K
-at 27 C and 330.2 K at 85 C, 1.20 K per K (hot.dt_hot_tc_k_per_k), which
+The step follows the die temperature: at tt it reads 232.4 K at 0 C, 263.4 K
+at 27 C and 337.0 K at 85 C, 1.23 K per K (hot.dt_hot_tc_k_per_k), which
 the radiometer's calibration must carry. The leak is zero because the mode gates hold the
 steering in the dummy state whenever dicke is low, so the antenna-state
 circuit is the same with hot high or low. The hot state is never trimmed.

@@ -625,21 +625,21 @@ the assembled core, which is not drawn yet and stands on the pending list.
        signoff/ugaro.toml with merged extractions.
      - ``signoff run signoff/mode_ctl.toml`` (delay 0.333 ns at most,
        truth table exact) and ``signoff run signoff/noise_inj.toml``
-       (17.3 fF at most), both SIGNOFF PASS; the netlist column of the
+       (17.4 fF at most), both SIGNOFF PASS; the netlist column of the
        macro's spec/values.csv reads "configured" for every row.
    * - 48
      - The coupling MIM kept the injector over its 30 fF at p2 (32 to
        37 fF with its bottom plate and the line).
      - serious
      - No coupling MIM: an nfet noise device folded into a pfet steering
-       pair, whose hot drain feeds p2 through a 0.74 kohm res_high_po
+       pair, whose hot drain feeds p2 through a 0.51 kohm res_high_po
        (design notes 1.42 to 1.44). The noise path was drawn compact
        after the first layout's wiring cut the step to a third (notes 1.68
        and 1.72 to 1.76).
-     - The hot_capacitance row (at most 30 fF): 27.3 fF at most; the
-       locked injector_capacitance row (at most 20 fF): 17.3 fF; the
-       hot_conductance row (at most 0.05 mS): 0.0495 mS at most, at ff_cold,
-       with 1 percent of margin.
+     - The hot_capacitance row (at most 30 fF): 27.4 fF at most; the
+       locked injector_capacitance row (at most 20 fF): 17.4 fF; the
+       hot_conductance row (at most 0.05 mS): 0.0454 mS at most, at
+       ff_cold.
    * - 49
      - The lines between the drawn cells are estimates, and no line that
        carries zap current between cells is drawn.
@@ -659,8 +659,8 @@ the assembled core, which is not drawn yet and stands on the pending list.
        resistor in the level above (rw_inj_well, 154.1 ohm, from the
        script). The ESD bench also runs with hot and en high in both Dicke
        states.
-     - The injector_zap row (at most 10 mA): 1.6 mA at most; the
-       largest voltage across the devices facing p2, 2.44 V;
+     - The injector_zap row (at most 10 mA): 2.1 mA at most; the
+       largest voltage across the devices facing p2, 2.49 V;
        tests/test_inj_wiring.py ties rw_inj_well to the script and checks
        the path from p2's pin to Rs and from the ring to its pin for
        10 mA.
@@ -671,7 +671,7 @@ the assembled core, which is not drawn yet and stands on the pending list.
      - The noise device is an nfet with a vss-referred cascode, and the
        pfet fold source takes the supply step with its reference held at
        its own source-drain voltage.
-     - The hot_supply row (at most 2 percent): 1.63 percent at most.
+     - The hot_supply row (at most 2 percent): 1.53 percent at most.
    * - 52
      - A listed core would drop the port resistances from the macro's
        decks, and a core netlist holding them could not pass LVS.
@@ -703,7 +703,7 @@ the assembled core, which is not drawn yet and stands on the pending list.
      - moderate
      - The hot bench prints the step at 0 and 85 C beside the corner's own
        temperature and the coefficient.
-     - hot.dt_hot_tc_k_per_k: 1.20 K per K at tt (228.4, 258.7 and 330.2 K
+     - hot.dt_hot_tc_k_per_k: 1.23 K per K at tt (232.4, 263.4 and 337.0 K
        at 0, 27 and 85 C).
    * - 56
      - The Dicke figure's title was cut, R_ref's wiring was modelled twice,

@@ -1,6 +1,6 @@
 # Ugaro
 
-Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer receivers, covering 1.3 to 1.5 GHz. A 1:1 transformer is both the Dicke switch and the input match of a cascode differential LNA. The antenna pad drives one end of its primary and an on-chip reference load (a 64.6 ohm res_high_po termination) drives the other, and a shunt nfet at each end grounds the end that is not in use. A 4-bit conductance trim at the reference end, whose units are each a MIM in series with a res_high_po resistor and a switch, nulls the difference in output noise power between the antenna and reference states. A hot reference state, in which a MOSFET noise injector feeds its noise current into the reference end through a resistor and raises its antenna-referred noise temperature by HOTMIN K or more, serves two-point calibration, and a standby mode turns the bias off; the hot and en pins select them. All eight leaf cells (the ESD cell, the switches, the trim array, the input pair, the cascodes, the buffer, the mode gates and the noise injector) are drawn in Magic and simulated from their extracted layouts. The balun, the coils and the bond pad are lumped models, and the lines between the cells are estimated loads until an assembled core draws them.
+Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer receivers, covering 1.3 to 1.5 GHz. A 1:1 transformer is both the Dicke switch and the input match of a cascode differential LNA. The antenna pad drives one end of its primary and an on-chip reference load (a 64.6 ohm res_high_po termination) drives the other, and a shunt nfet at each end grounds the end that is not in use. A 4-bit conductance trim at the reference end, whose units are each a MIM in series with a res_high_po resistor and a switch, nulls the difference in output noise power between the antenna and reference states. A hot reference state, in which a MOSFET noise injector feeds its noise current into the reference end through a resistor and raises its antenna-referred noise temperature by 207 K or more, serves two-point calibration, and a standby mode turns the bias off; the hot and en pins select them. All eight leaf cells (the ESD cell, the switches, the trim array, the input pair, the cascodes, the buffer, the mode gates and the noise injector) are drawn in Magic and simulated from their extracted layouts. The balun, the coils and the bond pad are lumped models, and the lines between the cells are estimated loads until an assembled core draws them.
 
 ```
   pad o--+------------+-- P1 ====== balun 4 nH, k 0.8 ====== P2 --+-------------+
@@ -10,7 +10,7 @@ Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer rec
       RC clamp        on when dicke = 1                       on when        4-bit R-C trim, 143 fF
                                                               dicke = 0      noise_inj (drawn): hot-state
                                                                              noise from a steering
-                                                                             drain through 0.74 kohm
+                                                                             drain through 0.51 kohm
                         S1 ====== secondary, centre tap ====== S2
                          |        R_ct to the bias replica      |
                     lna_pair M1 (drawn)  --- 10 nH coil ---  M2 (drawn)       Ls 0.8 nH each
@@ -51,7 +51,7 @@ The table below gives the worst value of each row of the specification over the 
 | cascode halves' admittance difference (lna_casc) | at most 2 % | 3e-4 % | ff_cold | extracted cell | signoff run signoff/lna_casc.toml |
 | buffer gain into 0.3 pF (out_buf) | at least -2.5 dB | -1.75 dB | ss_hot | extracted cell | signoff run signoff/out_buf.toml |
 | mode gates' largest delay into 50 fF (mode_ctl) | at most 1 ns | 0.333 ns | ss_hot | extracted cell | signoff run signoff/mode_ctl.toml |
-| injector capacitance at inj alone (noise_inj) | at most 20 fF | 17.3 fF | ff_cold | extracted cell | signoff run signoff/noise_inj.toml |
+| injector capacitance at inj alone (noise_inj) | at most 20 fF | 17.4 fF | ff_cold | extracted cell | signoff run signoff/noise_inj.toml |
 | antenna-state gain, Verilog-A model against transistors | within 0.5 dB | 0.065 dB | ss_hot | model and extracted macro | signoff run (model bench) |
 | antenna-state complex error, model against transistors (project's own row) | at most 0.06 | 0.026 | ss_cold | model and extracted macro | signoff run (model bench) |
 | trim yield, 200 dice of the model, within 0.1 dB after trim | reported | 200 of 200, worst 0.016 dB | ff_cold | model | signoff run (model bench) |
@@ -59,21 +59,21 @@ The table below gives the worst value of each row of the specification over the 
 | trim null, fractional code at the corner, 20 samples (project's own row) | codes 2 to 13 | 4.85 to 10.66 | ff_cold, ss_hot | extracted macro | signoff run (trim bench) |
 | imbalance after trim against the project's budget (project's own row) | at most 0.03 dB | 0.016 dB | ff_cold | extracted macro | signoff run (trim bench) |
 | reference end's noise at p2 against 4kT Re Z, codes 0, 8, 15 (project's own row) | within 1 % | 0.51 % | ss_cold | extracted cell | signoff run (refload bench) |
-| hot-state step dT_hot, antenna-referred (project's own row) | at least 150 K | 204.5 K | ss_cold | extracted macro | signoff run |
-| change of dT_hot from 1.71 to 1.89 V (project's own row) | at most 2 % | 1.63 % | ss_hot | extracted macro | signoff run |
-| dT_hot's temperature coefficient at tt, 0 to 85 C | reported | 1.20 K per K | tt | extracted macro | signoff run (hot bench) |
+| hot-state step dT_hot, antenna-referred (project's own row) | at least 150 K | 207.7 K | ss_cold | extracted macro | signoff run |
+| change of dT_hot from 1.71 to 1.89 V (project's own row) | at most 2 % | 1.53 % | ss_hot | extracted macro | signoff run |
+| dT_hot's temperature coefficient at tt, 0 to 85 C | reported | 1.23 K per K | tt | extracted macro | signoff run (hot bench) |
 | step in the antenna state with hot high (project's own row) | at most 1 K | 0 K | every corner | extracted macro | signoff run |
 | settling after the hot state's edges (project's own row) | at most 20 ns | 11.1 ns | ss_hot | extracted macro | signoff run |
 | power in the antenna, reference and hot states (project's own row) | at most 22 mW | 19.8 mW | tt | extracted macro | signoff run |
-| capacitance the injector adds at p2 with the line (project's own row) | at most 30 fF | 27.3 fF | ff_cold | extracted cell | signoff run (injector bench) |
-| conductance the injector adds at p2 (project's own row) | at most 0.05 mS | 0.0495 mS | ff_cold | extracted cell | signoff run (injector bench) |
-| zap current from p2 into the injector (project's own row) | at most 10 mA | 1.6 mA | ff_cold | extracted macro | signoff run (esd bench) |
+| capacitance the injector adds at p2 with the line (project's own row) | at most 30 fF | 27.4 fF | ff_cold | extracted cell | signoff run (injector bench) |
+| conductance the injector adds at p2 (project's own row) | at most 0.05 mS | 0.0454 mS | ff_cold | extracted cell | signoff run (injector bench) |
+| zap current from p2 into the injector (project's own row) | at most 10 mA | 2.1 mA | ff_cold | extracted macro | signoff run (esd bench) |
 | standby supply current, clocks running (project's own rows) | at most 10 uA, 1 uA at tt | 0.063 uA, 0.019 uA at tt | ss_hot | extracted macro | signoff run |
 | wake-up from standby to 0.1 dB of the tone gain (project's own row) | at most 2 us | 0.4 us | tt | extracted macro | signoff run |
 | injector core start-up error (project's own row) | at most 1 % | 6e-5 % | ss_cold | extracted macro | signoff run |
 | pad voltage under +1 A with dicke and en high, and M_ant's largest Vds | reported | 3.40 V, 3.29 V | ss_cold | extracted macro | signoff run (esd bench) |
 | largest share of a zap through M_ant, either zap and Dicke state | reported | 0.668 A | ss_cold | extracted macro | signoff run (esd bench) |
-| dT_hot, Verilog-A model against transistors | reported | 204.5 against 204.5 K | ss_cold | model and extracted macro | signoff run (model bench) |
+| dT_hot, Verilog-A model against transistors | reported | 207.7 against 207.7 K | ss_cold | model and extracted macro | signoff run (model bench) |
 
 Every row of the specification is built and met in every mode with every cell drawn and extracted. `signoff/pending`, which CI prints, holds two items of the project's own: the listed miss of the trim slope (0.007 to 0.015 dB per code against the 0.03 budget), while the trimmed imbalance keeps 0.084 dB of margin, and the assembled core with its abstract, which is not drawn yet, so the lines between the cells are estimated loads. The datasheet is `doc/datasheet.rst`.
 
