@@ -21,9 +21,9 @@ vhq    hq     0      dc {vdd} pwl(0 0 200n 0 201n {vdd} 400n {vdd} 401n 0)
 
 xdut   inj hq en enb vdd 0 well noise_inj
 
-* steering pair's n-well to vdd, the estimate that spice/ugaro.spice held
-* before the cell was drawn (rw_inj_well there is now 154.1 ohm)
-rwell  well   vdd    200
+* steering pair's n-well to vdd through its drawn well and ring, as
+* rw_inj_well in spice/ugaro.spice
+rwell  well   vdd    154.1
 
 * reference end: bench resistor at the die temperature and the line estimate
 .param cline=10f
