@@ -782,17 +782,17 @@ Change over the supply          1.31     1.53     1.33     1.22     <= 2    %
 Leak into the antenna state     0        0        0        0        <= 1    K
 DC step at p2, hot against      0.51     0.60     0.40     0.49             mV
 reference
-Step into 50 ohm, cell alone    256.7    257.6    187.3    300.9            K
+Step into 50 ohm, cell alone    256.9    257.8    187.5    301.1            K
 Capacitance at inj, cell alone  16.1     15.6     15.0     17.4     <= 20   fF
 Capacitance added at p2         26.1     25.6     25.0     27.4     <= 30   fF
-Conductance added at p2         0.0333   0.0268   0.0246   0.0454   <= 0.05 mS
+Conductance added at p2         0.0331   0.0267   0.0245   0.0452   <= 0.05 mS
 Injector supply current         0.62     0.62     0.48     0.69             mA
 =============================== ======== ======== ======== ======== ======= ======
 
 The capacitance at inj alone is the locked row of ``signoff run
 signoff/noise_inj.toml``, which runs at tt, ss_hot and ff_cold (SIGNOFF
 PASS); its ss_cold figure comes from the same bench in the macro's run. The
-conductance at ff_cold keeps 9 percent of margin against its row. Most of it
+conductance at ff_cold keeps 10 percent of margin against its row. Most of it
 is the steering and fold devices' own capacitance at x, seen through the hot
 steering device, and Rs was shortened from 0.74 to 0.51 kohm to take off the
 part it adds (design notes 1.75 and 1.77).

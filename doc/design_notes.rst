@@ -878,6 +878,17 @@ the row reads 0.0454 mS at ff_cold, 9 percent under its limit
 locked capacitance row moved from 17.32 to 17.36 fF, the zap current into
 the cell rose from 1.6 to 2.1 mA, and the hot step rose by 1 to 2 percent.
 
+1.78 The injector bench's well resistor
+---------------------------------------
+
+The injector bench tied the steering pair's well to vdd through 200 ohm,
+the estimate that spice/ugaro.spice held before the cell was drawn, while
+the macro carried the drawn 154.1 ohm. The well's junction capacitance
+reaches inj through that resistor, so the bench's figures moved with it: at
+ff_cold the conductance at p2 read 0.0454 mS with 200 ohm and 0.0452 mS with
+154.1 ohm, and the capacitance 27.36 and 27.37 fF (``signoff run
+signoff/ugaro.toml``). The bench now uses the drawn value.
+
 1.80 State names compared as vectors in the ESD bench
 ------------------------------------------------------
 

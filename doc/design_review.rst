@@ -638,7 +638,7 @@ the assembled core, which is not drawn yet and stands on the pending list.
        and 1.72 to 1.76).
      - The hot_capacitance row (at most 30 fF): 27.4 fF at most; the
        locked injector_capacitance row (at most 20 fF): 17.4 fF; the
-       hot_conductance row (at most 0.05 mS): 0.0454 mS at most, at
+       hot_conductance row (at most 0.05 mS): 0.0452 mS at most, at
        ff_cold.
    * - 49
      - The lines between the drawn cells are estimates, and no line that

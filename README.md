@@ -66,7 +66,7 @@ The table below gives the worst value of each row of the specification over the 
 | settling after the hot state's edges (project's own row) | at most 20 ns | 11.1 ns | ss_hot | extracted macro | signoff run |
 | power in the antenna, reference and hot states (project's own row) | at most 22 mW | 19.8 mW | tt | extracted macro | signoff run |
 | capacitance the injector adds at p2 with the line (project's own row) | at most 30 fF | 27.4 fF | ff_cold | extracted cell | signoff run (injector bench) |
-| conductance the injector adds at p2 (project's own row) | at most 0.05 mS | 0.0454 mS | ff_cold | extracted cell | signoff run (injector bench) |
+| conductance the injector adds at p2 (project's own row) | at most 0.05 mS | 0.0452 mS | ff_cold | extracted cell | signoff run (injector bench) |
 | zap current from p2 into the injector (project's own row) | at most 10 mA | 2.1 mA | ff_cold | extracted macro | signoff run (esd bench) |
 | standby supply current, clocks running (project's own rows) | at most 10 uA, 1 uA at tt | 0.063 uA, 0.019 uA at tt | ss_hot | extracted macro | signoff run |
 | wake-up from standby to 0.1 dB of the tone gain (project's own row) | at most 2 us | 0.4 us | tt | extracted macro | signoff run |
