@@ -750,8 +750,7 @@ current is the same in every active state and nothing restarts at a Dicke
 edge. There is no coupling capacitor: p2 sits at 0 V DC through R_ref and
 the primary, and the hot branch's DC current (about 0.25 mA) moves p2 by
 well under 1 mV (the p2 step below). A constant-gm core with start-up and
-power-down switches biases Mn and the fold, so the resistor corner largely
-cancels in gm^2 R_g against R_ref.
+power-down switches biases Mn and the fold.
 
 An nfet noise device folded into pfet steering was chosen over a pfet noise
 device, which at ss and 0 C left no headroom for the steering bias (design
