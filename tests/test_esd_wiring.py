@@ -14,7 +14,7 @@ from ugaro.wiring import SHEET, THICKNESS, PathNetwork, cut_centres, cuts, spice
 ROOT = Path(__file__).resolve().parent.parent
 
 # ohm per licon in the kit's Magic technology (sky130A.tech): n+ and p+
-LICON = {"n": 185.0, "p": 585.0}
+LICON = {"n": wiring.NDIFF_LICON, "p": wiring.PDIFF_LICON}
 ESD_UNIT = 1.1101
 FINGER_PITCH = 0.48
 

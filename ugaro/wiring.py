@@ -49,6 +49,11 @@ VIA = {
     "via3": (3.41, 0.06, 0.20, 0.20),
     "via4": (0.38, 0.19, 0.80, 0.80),
 }
+# p+ and n+ licons and the n-well sheet of the same file; the table's licon
+# is the n+ one
+PDIFF_LICON = 585.0
+NDIFF_LICON = VIA["licon"][0]
+NWELL_SHEET = 950.0
 
 
 # -----------------------------------------------------------------------------
@@ -351,7 +356,7 @@ def add_strap(network, geometry, r, cx, landing, net, amps):
         if (net[0] == "s") == source:
             stripes.append(x)
     # the gencell's own stripe: licons to the diffusion and mcons to met1
-    stripe = contact_ohms(geometry["wf"] - 0.12, 0.185e3) + via_ohms("mcon", 0.17, geometry["wf"] - 0.12)
+    stripe = contact_ohms(geometry["wf"] - 0.12, NDIFF_LICON) + via_ohms("mcon", 0.17, geometry["wf"] - 0.12)
     for x in stripes:
         name = f"r{r}x{x:.3f}"
         points.append((x, name))
@@ -832,10 +837,6 @@ def rref_network(path, end, amps):
 # -----------------------------------------------------------------------------
 # noise_inj: a positive zap from p2 through the hot drain, its well and ring
 # -----------------------------------------------------------------------------
-# kit's Magic technology file, ohm per square and ohm per cut
-NWELL_SHEET = 950.0
-PDIFF_LICON = 585.0
-NDIFF_LICON = 185.0
 WELL_GRID = 0.2
 
 
