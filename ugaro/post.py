@@ -243,7 +243,8 @@ def tran(folder):
 # ESD zap
 # -----------------------------------------------------------------------------
 # The deck runs each zap with dicke (and en) at 0 or 1 and the trim at code 0
-# or 15; the specification's peak is the unpowered case, dicke at 0.
+# or 15, then with hot and en high and dicke at 0 or 1 (h0t15, h1t15); the
+# specification's peak is the unpowered case, dicke at 0.
 ESD_STATES = ("d0t0", "d0t15", "d1t0", "d1t15", "h0t15", "h1t15")
 ESD_FIGURES = ("vpad_peak", "vds_ant_max", "vdd_peak", "dup_drop", "vpad_neg",
                "i_dup", "i_clamp", "i_primary_pos", "i_ant_pos", "i_mref_pos", "i_rref_pos",
