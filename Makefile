@@ -24,10 +24,11 @@ SPINIT   := $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 GDS      := $(DRAWN:%=build/layout/%.gds)
+CORE     := build/layout/ugaro_core.gds
 MERGED   := $(DRAWN:%=build/merged/%.spice)
 OSDI     := build/model/ugaro.osdi
 
-.PHONY: all packages netlist gds extract sim powerup trim trimbench test layout model mimcheck clean
+.PHONY: all packages netlist gds core extract sim powerup trim trimbench test layout model mimcheck clean
 all: netlist
 
 # Python packages that the benches and tests import
@@ -52,11 +53,16 @@ build/xschem/%.spice: xschem/%.sch
 # -----------------------------------------------------------------------------
 gds: $(GDS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
+# The core places the cells' GDS and writes its LEF beside its own GDS.
+core: $(CORE)
+
+$(CORE): $(GDS)
 
 # Magic extracts every finger as a device of its own, which makes the macro's
 # transient forty times slower; the macro simulates the merged copy.
@@ -67,8 +73,8 @@ build/merged/%.spice: build/layout/%.gds build/xschem/%.spice
 	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	$(PYTHON) -m ugaro.merge build/extracted/$*.spice $@
 
-layout: $(GDS) $(NETLISTS)
-	@for cell in $(DRAWN); do \
+layout: $(GDS) $(CORE) $(NETLISTS)
+	@for cell in $(DRAWN) ugaro_core; do \
 	    echo "signoff run signoff/$$cell.toml --only drc,lvs,pex"; \
 	    signoff run signoff/$$cell.toml --only drc,lvs,pex || exit 1; \
 	done
@@ -145,7 +151,7 @@ trimbench: $(NETLISTS) $(MERGED)
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test: packages $(NETLISTS) $(MERGED) $(OSDI)
+test: packages $(NETLISTS) $(MERGED) $(CORE) $(OSDI)
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
