@@ -98,7 +98,57 @@ foreach {cell orient x y} $PLACE {
 select clear
 
 # -----------------------------------------------------------------------------
-# Bond pad and its bridge to the ESD cell's pad ports
+# Lines that carry signal, bias or zap current
+# -----------------------------------------------------------------------------
+# One row a rectangle: the line it belongs to, its layers, the direction of
+# its current and its corners in um. Rows in x, y or - are drawn here; rows in
+# X or Y lie inside a cell, from the line's landing to the cell's port label,
+# and are only counted. python -m ugaro.wiring sums each line's resistance
+# from this table, and the zap check loads it with the ESD bench's split.
+set LINES {
+    pad_esd   metal5        y    6.44  248.5   64.21  252.5
+    pad_strap metal5        x   60.0   262.0   84.4   270.0
+    p1_stub   metal5        y   84.4   261.81  94.4   266.0
+    p1_stub   metal5        y   89.0   258.46  94.4   261.81
+    p1_stub   metal4+metal5 Y   89.0   239.48  94.4   258.96
+    p1_line   metal5        y   84.4   266.0   94.4   312.0
+    p2_stub   metal5        y  124.2   261.81 134.2   266.0
+    p2_stub   metal5        y  124.2   258.46 129.6   261.81
+    p2_stub   metal4+metal5 Y  124.2   239.48 129.6   258.96
+    p2_line   metal5        y  124.2   266.0  134.2   312.0
+    p2_feed   metal5        x  134.2   262.0  153.5   270.0
+    p2_feed   metal5        -  153.5   262.0  163.0   270.0
+    p2_feed   via4          -  145.0   264.2  162.0   267.8
+    inj       metal4+metal5 Y  124.2   220.0  129.6   239.48
+    inj       metal5        y  124.2   197.3  129.6   220.5
+    inj       via4          -  124.4   197.5  129.4   198.9
+    inj       metal4        y  124.2   194.6  129.6   199.1
+    inj       metal4        x  124.2   194.6  142.0   196.2
+    inj       via3          -  140.5   194.75 141.35  196.05
+    inj       metal3        -  140.4   194.65 141.45  196.2
+    inj       via2          -  140.5   194.75 141.35  196.05
+    inj       metal2        y  140.4   192.1  141.45  196.2
+    inj       via1          -  140.5   192.2  141.35  193.5
+    inj       metal1        -  140.35  191.75 141.5   193.7
+    vss_sw    metal3+metal4+metal5 Y 82.4 227.95 87.4 239.48
+    vss_sw    metal5        x    0.0   224.3   87.4   231.6
+    vss_sw    metal5        y    0.0   216.09   7.75  224.3
+    vss_ddn   via3          -    5.0   233.8   25.0   235.9
+    vss_ddn   metal4        -    4.9   233.7   25.1   236.0
+    vss_ddn   via4          -    5.2   234.0   24.8   235.7
+    vss_ddn   metal5        y    5.0   231.6   25.0   236.0
+    vss_ddn   metal5        x    0.0   224.3   15.0   231.6
+    vss_ddn   metal5        y    0.0   216.09   7.75  224.3
+    vdd_esd   metal5        y   50.35   16.5   56.35  187.26
+    vdd_esd   metal5        Y   50.35  187.26  56.35  222.7
+    vdd_esd   via4          -   50.55   16.7   56.15   19.8
+    vdd_esd   metal4        -   50.45   16.6   56.25   19.9
+    vdd_esd   via3          -   50.55   16.7   56.15   19.8
+    vdd_esd   metal3        x    1.0    16.0   53.35   28.0
+}
+
+# -----------------------------------------------------------------------------
+# Bond pad
 # -----------------------------------------------------------------------------
 set PAD_X2 [expr {$PAD_X1 + $PAD_W}]
 set PAD_Y2 [expr {$PAD_Y1 + $PAD_W}]
@@ -108,77 +158,33 @@ rect glass [expr {$PAD_X1 + $PAD_OPEN}] [expr {$PAD_Y1 + $PAD_OPEN}] \
 pin pad metal5 [expr {$PAD_X1 + $PAD_OPEN}] [expr {$PAD_Y1 + $PAD_OPEN}] \
                [expr {$PAD_X2 - $PAD_OPEN}] [expr {$PAD_Y2 - $PAD_OPEN}]
 
-# pad_down and pad_up combs end on the ESD cell's north edge at y 250
-set BRIDGE_X1 6.44
-set BRIDGE_X2 64.21
-rect metal5 $BRIDGE_X1 248.5 $BRIDGE_X2 [expr {$PAD_Y1 + 0.5}]
-
 # -----------------------------------------------------------------------------
-# p1 and p2 lines, pad strap and p2 feed
+# Input lines
 # -----------------------------------------------------------------------------
-# Each line leaves its bar at the bar's width and widens once it has
-# cleared the vss bar beside it. p2 is the mirror image of p1.
-proc mirror {x} { return [expr {2.0 * $::AXIS_IN - $x}] }
-foreach side {p1 p2} {
-    if {$side eq "p1"} {
-        set bx1 $BAR_X1; set bx2 $BAR_X2
-        set lx1 [expr {$BAR_X2 - $LINE_W}]; set lx2 $BAR_X2
-    } else {
-        set bx1 [mirror $BAR_X2]; set bx2 [mirror $BAR_X1]
-        set lx1 [mirror $BAR_X2]; set lx2 [expr {[mirror $BAR_X2] + $LINE_W}]
+# The bridge meets the ESD cell's pad_down and pad_up combs on its north
+# edge. Each p line leaves its bar at the bar's width and widens once it has
+# cleared the vss bar beside it, p2 the mirror image of p1 about the switch
+# axis, and the pad strap and p2 feed leave them at the same height. The
+# injector branch leaves the p2 bar's south end and drops to met4 below the
+# switch so that the vss and mode lines cross it; it lands on noise_inj's
+# met1 head at x 140.3 to 141.6, y 191.7 to 193.8. The vss pin lies on the
+# clamp's bar, through which the +1 A zap returns, and the corridor from the
+# switch's vss bar to it runs between the ESD cell's vdd bar and its pad_up
+# comb. D_dn's ring strap (met3 at x 3.5 to 26.9, y 233.6 to 236.1) meets
+# the corridor from the north.
+proc draw_lines {} {
+    foreach {line layers dir x1 y1 x2 y2} $::LINES {
+        if {$dir in {X Y}} continue
+        foreach layer [split $layers +] { rect $layer $x1 $y1 $x2 $y2 }
     }
-    rect metal5 $bx1 [expr {$BAR_END - 0.5}] $bx2 $LINE_Y0
-    rect metal5 $lx1 $LINE_Y0 $lx2 $YN
-    set line_x($side) [list $lx1 $lx2]
 }
-pin pad metal5 [lindex $line_x(p1) 0] [expr {$YN - 2.0}] [lindex $line_x(p1) 1] $YN
-pin p2  metal5 [lindex $line_x(p2) 0] [expr {$YN - 2.0}] [lindex $line_x(p2) 1] $YN
-
-# pad strap west to the bond pad, p2 feed east over ref_trim's p2 strip
-rect metal5 $PAD_X2 $FEED_Y1 [lindex $line_x(p1) 0] $FEED_Y2
-set FEED_X2 163.0
-rect metal5 [lindex $line_x(p2) 1] $FEED_Y1 $FEED_X2 $FEED_Y2
-rect via4 145.0 264.2 162.0 267.8
-
-# -----------------------------------------------------------------------------
-# Injector branch from the p2 bar's south end
-# -----------------------------------------------------------------------------
-# It drops to met4 below the switch so that the vss and mode lines cross it.
-set INJ_X1 [mirror $BAR_X2]
-set INJ_X2 [mirror $BAR_X1]
-rect metal5 $INJ_X1 197.3 $INJ_X2 220.5
-rect via4   [expr {$INJ_X1 + 0.2}] 197.5 [expr {$INJ_X2 - 0.2}] 198.9
-rect metal4 $INJ_X1 194.6 $INJ_X2 199.1
-rect metal4 $INJ_X1 194.6 142.0 196.2
-# inj lands on the cell's met1 head at x 140.3 to 141.6, y 191.7 to 193.8
-rect metal1 140.35 191.75 141.5 193.7
-rect via1   140.5 192.2 141.35 193.5
-rect metal2 140.4 192.1 141.45 196.2
-rect via2   140.5 194.75 141.35 196.05
-rect metal3 140.4 194.65 141.45 196.2
-rect via3   140.5 194.75 141.35 196.05
-
-# -----------------------------------------------------------------------------
-# vss: pin at the clamp, corridor to the switch and the ESD cell's D_dn ring
-# -----------------------------------------------------------------------------
-# The +1 A zap returns through the clamp's bar, so the vss pin lies on it at
-# the west edge. The corridor to the switch's vss bar runs between the ESD
-# cell's vdd bar and its pad_up comb, and carries M_ant's share of -1 A.
+pin pad metal5 84.4 [expr {$YN - 2.0}] 94.4 $YN
+pin p2  metal5 124.2 [expr {$YN - 2.0}] 134.2 $YN
 set CLAMP_Y1 158.41
 set CLAMP_Y2 216.09
-set COR_Y1   224.3
-set COR_Y2   231.6
 rect metal5 0.0 [expr {$VSS_Y1 + 0.5}] 7.75 $CLAMP_Y2
-pin vss metal5 0.0 $CLAMP_Y1 1.75 $CLAMP_Y2
-rect metal5 0.0 $CLAMP_Y2 7.75 $COR_Y2
-rect metal5 0.0 $COR_Y1 87.4 $COR_Y2
 rect via4 0.6 [expr {$VSS_Y1 + 0.7}] 7.15 [expr {$VSS_Y2 - 0.7}]
-# D_dn ring: met2 at x 3.85 to 26.55, clear of pad_down's comb below y 238.9
-# the ring's met3 strap runs at x 3.5 to 26.9, y 233.6 to 236.1
-rect via3   5.0 233.8 25.0 235.9
-rect metal4 4.9 233.7 25.1 236.0
-rect via4   5.2 234.0 24.8 235.7
-rect metal5 5.0 $COR_Y2 25.0 236.0
+pin vss metal5 0.0 $CLAMP_Y1 1.75 $CLAMP_Y2
 
 # switch's east vss bar to ref_trim's vss bar on met4, through via3
 rect metal4 131.2 250.0 140.8 256.0
@@ -202,9 +208,6 @@ proc vss_drop {x1 x2} {
     rect via4 [expr {$x1 + 0.2}] [expr {$::VSS_Y1 + 0.7}] [expr {$x2 - 0.2}] [expr {$::VSS_Y2 - 0.7}]
 }
 
-# ESD cell's vdd bar down to the strap
-rect metal5 50.35 [expr {$VDD_Y1 + 0.5}] 56.35 $CLAMP_Y1
-vdd_drop 50.35 56.35
 
 # -----------------------------------------------------------------------------
 # Switch drivers: dicke and vdd leave the cell's south edge on met1
@@ -313,21 +316,131 @@ foreach {net y1 xturn} {trim0 283.73 309.0  trim1 267.73 311.0  trim2 251.29 313
 }
 
 # -----------------------------------------------------------------------------
-# Pair: gate and source buses to the balun and source coils on the north edge
+# LNA lines
 # -----------------------------------------------------------------------------
 # The pair is turned over, so g1's bus runs along the north edge and s1
-# leaves east around it; g2 and s2 mirror them about the pair's axis.
-set AXIS_AMP 395.0
-proc amirror {x} { return [expr {2.0 * $::AXIS_AMP - $x}] }
-pin g1 metal5 461.8 [expr {$YN - 3.0}] 464.785 $YN
-rect metal5 325.215 304.4 328.2 $YN
-pin g2 metal5 325.215 [expr {$YN - 2.0}] 328.2 $YN
-rect metal5 436.0 295.2 473.6 298.2
-rect metal5 470.6 295.2 473.6 $YN
+# leaves east around it; g2 and s2 mirror them about the pair's axis, as the
+# drain, tank and output lines do. d1 leaves its bus west and d2 east, each
+# folding back under the pair onto its cascode port and on south to the
+# mid-node coil. The tank lines run from the cascode's o ports over the
+# buffer, whose o inputs they reach below its vdd bar, to the load tanks.
+# irep leaves the buffer west and rises on met4 onto the cascode's plate;
+# vdd reaches the buffer's bar from the east.
+append LINES {
+    g1        metal4+metal5 X  395.0   309.0  464.785 312.0
+    g2        metal4+metal5 X  325.215 304.4  372.215 307.4
+    g2        metal5        y  325.215 304.4  328.2   312.0
+    src1      metal4+metal5 X  415.97  295.2  436.625 298.2
+    src1      metal5        x  436.0   295.2  473.6   298.2
+    src1      metal5        y  470.6   295.2  473.6   312.0
+    src2      metal4+metal5 X  353.375 299.8  395.0   302.8
+    src2      metal5        x  316.4   299.8  354.0   302.8
+    src2      metal5        y  316.4   299.8  319.4   312.0
+    d1        metal4+metal5 X  357.805 225.54 414.36  228.54
+    d1        metal5        x  347.0   225.54 358.3   228.54
+    d1        metal5        y  347.0   215.9  355.0   228.54
+    d1_casc   metal5        x  347.0   215.9  379.55  218.85
+    d1_casc   metal5        -  379.55  215.9  394.0   218.85
+    d1_casc   via4          -  366.0   216.1  393.0   218.6
+    d1_coil   metal5        y  347.0     0.0  355.0   215.9
+    d2        metal4+metal5 X  395.0   220.94 432.195 223.94
+    d2        metal5        x  431.7   220.94 443.0   223.94
+    d2        metal5        y  435.0   215.9  443.0   223.94
+    d2_casc   metal5        x  410.45  215.9  443.0   218.85
+    d2_casc   metal5        -  396.0   215.9  410.45  218.85
+    d2_casc   via4          -  397.0   216.1  424.0   218.6
+    d2_coil   metal5        y  435.0     0.0  443.0   215.9
+    o1        metal5        y  384.0   146.0  387.6   204.0
+    o1        via4          -  384.2   195.0  387.4   213.0
+    o1        metal5        -  384.0   204.0  387.6   214.0
+    o1        via4          -  384.2   146.2  387.4   151.8
+    o1        metal4        -  383.9   146.0  391.72  152.0
+    o1        via3          -  390.72  146.2  391.52  151.8
+    o1_tank   metal5        y  384.0   123.4  387.6   204.0
+    o1_tank   metal5        y  379.6     0.0  387.6   123.4
+    o2        metal5        y  402.4   146.0  406.0   204.0
+    o2        via4          -  402.6   195.0  405.8   213.0
+    o2        metal5        -  402.4   204.0  406.0   214.0
+    o2        via4          -  402.6   146.2  405.8   151.8
+    o2        metal4        -  398.28  146.0  406.1   152.0
+    o2        via3          -  398.48  146.2  399.28  151.8
+    o2_tank   metal5        y  402.4   123.4  406.0   204.0
+    o2_tank   metal5        y  402.4     0.0  410.4   123.4
+    outp      via3          -  393.42  139.3  394.52  141.0
+    outp      metal4        -  390.8   139.2  394.72  141.1
+    outp      via4          -  391.11  139.5  392.29  140.68
+    outp      metal5        y  390.9     0.0  392.5   141.1
+    outn      via3          -  395.48  139.3  396.58  141.0
+    outn      metal4        -  395.28  139.2  399.2   141.1
+    outn      via4          -  397.71  139.5  398.89  140.68
+    outn      metal5        y  397.5     0.0  399.1   141.1
+    irep      metal2        x  374.6   130.2  382.4   132.2
+    irep      via2          -  374.9   130.5  376.1   131.9
+    irep      metal3        -  374.84  130.44 376.16  131.96
+    irep      via3          -  374.9   130.5  376.1   131.9
+    irep      metal4        -  374.8   130.4  376.2   132.0
+    irep      metal4        y  374.5   130.4  375.9   190.0
+    irep      metal4        x  374.5   188.6  386.0   190.0
+    ibias     metal1        -  408.85  142.97 409.45  143.35
+    ibias     via1          -  408.9   143.03 409.4   143.29
+    ibias     metal2        -  408.84  142.97 409.46  143.37
+    ibias     via2          -  408.9   143.02 409.4   143.32
+    ibias     metal3        -  408.84  142.94 409.46  143.4
+    ibias     via3          -  408.9   143.01 409.4   143.33
+    ibias     metal4        -  408.5   142.5  409.8   143.8
+    ibias     via4          -  408.56  142.56 409.74  143.74
+    ibias     metal5        y  408.35  126.8  409.95  143.95
+    ibias     metal5        x  408.35  126.8  415.6   128.4
+    ibias     metal5        y  414.0     0.0  415.6   128.4
+    vdd_buf   metal3        x    1.0    16.0  421.0    28.0
+    vdd_buf   metal4        -  418.1    16.6  423.9    19.9
+    vdd_buf   via3          -  418.2    16.7  423.8    19.8
+    vdd_buf   via4          -  418.2    16.7  423.8    19.8
+    vdd_buf   metal5        y  418.0    16.5  424.0   154.8
+    vdd_buf   via4          -  418.2   153.2  423.8   154.5
+    vdd_buf   metal4        x  413.0   152.8  424.0   154.8
+    vss_amp   metal4        x    3.9     2.0  429.7    14.0
+    vss_amp   via4          -  426.2     2.7  433.2    13.3
+    vss_amp   metal5        y  426.0     2.5  433.4   188.4
+    vss_amp   metal4        -  426.1   159.8  429.6   188.2
+    vss_amp   via4          -  426.3   160.0  429.4   188.0
+    vss_buf   via4          -  426.3   136.9  429.4   140.4
+    vss_buf   metal4        x  401.9   136.7  429.7   140.6
+    vss_buf   via3          -  402.0   136.9  410.0   137.7
+    vss_buf   metal3        -  401.9   136.8  410.1   137.8
+    vss_buf   via2          -  402.0   136.9  410.0   137.7
+    ct        metal1        -  485.3   174.9  489.2   176.8
+    ct        via1          -  487.3   175.0  489.0   176.7
+    ct        metal2        -  487.24  174.94 489.06  176.76
+    ct        via2          -  487.3   175.0  489.0   176.7
+    ct        metal3        -  487.24  174.94 489.06  176.76
+    ct        via3          -  487.3   175.0  489.0   176.7
+    ct        metal4        -  487.2   174.9  489.1   176.8
+    ct        via4          -  487.3   175.0  489.0   176.7
+    ct        metal5        y  487.1   174.8  489.2   312.0
+}
+draw_lines
+
+# balun's secondary ends and centre tap, source coils, on the north edge
+pin g1   metal5 461.8 [expr {$YN - 3.0}] 464.785 $YN
+pin g2   metal5 325.215 [expr {$YN - 2.0}] 328.2 $YN
 pin src1 metal5 470.6 [expr {$YN - 2.0}] 473.6 $YN
-rect metal5 [amirror 473.6] 299.8 354.0 302.8
-rect metal5 [amirror 473.6] 299.8 [amirror 470.6] $YN
-pin src2 metal5 [amirror 473.6] [expr {$YN - 2.0}] [amirror 470.6] $YN
+pin src2 metal5 316.4 [expr {$YN - 2.0}] 319.4 $YN
+pin ct   metal5 487.1 [expr {$YN - 2.0}] 489.2 $YN
+
+# mid-node coil, load tanks, outputs and the reference current, on the
+# south edge
+foreach {net x1 x2} {d1 347.0 355.0  d2 435.0 443.0  o1 379.6 387.6  o2 402.4 410.4
+                     outp 390.9 392.5  outn 397.5 399.1  ibias 414.0 415.6} {
+    pin $net metal5 $x1 $YS $x2 [expr {$YS + 2.0}]
+}
+
+# names of the lines between cells, for the extraction of the top level
+name dq   metal5 108.5 150.0 110.1 151.6
+name hq   metal5 125.29 80.0 126.89 81.6
+name enq  metal5 133.29 80.0 134.89 81.6
+name enb  metal5 129.39 80.0 130.99 81.6
+name irep metal4 374.5 160.0 375.9 161.4
 
 # pair's vss ring, through a stack on its west side (east once turned), out
 # west on met5 and down to the vss strap
@@ -336,69 +449,6 @@ rect metal5 317.0 260.6 357.1 262.2
 rect metal5 317.0 [expr {$VSS_Y1 + 0.5}] 318.6 262.2
 vss_drop 317.0 318.6
 
-# -----------------------------------------------------------------------------
-# Pair drains to the cascodes, and on to the mid-node coil on the south edge
-# -----------------------------------------------------------------------------
-# d1 leaves its bus west and d2 east, each folds back under the pair onto
-# its cascode port
-rect metal5 350.0 225.54 358.3 228.54
-rect metal5 350.0 $YS 355.0 228.54
-rect metal5 350.0 215.9 394.0 218.85
-rect via4 366.0 216.1 393.0 218.6
-rect metal5 [amirror 358.3] 220.94 [amirror 350.0] 223.94
-rect metal5 [amirror 355.0] $YS [amirror 350.0] 223.94
-rect metal5 [amirror 394.0] 215.9 [amirror 350.0] 218.85
-rect via4 [amirror 393.0] 216.1 [amirror 366.0] 218.6
-pin d1 metal5 350.0 $YS 355.0 [expr {$YS + 2.0}]
-pin d2 metal5 [amirror 355.0] $YS [amirror 350.0] [expr {$YS + 2.0}]
-
-# -----------------------------------------------------------------------------
-# Tank nodes: cascode o ports, buffer inputs and the load tanks
-# -----------------------------------------------------------------------------
-# The buffer's o1 line lands on met3 below its vdd bar and fans out west on
-# met4 to its own via4, clear of the output lines.
-foreach side {1 2} {
-    if {$side == 1} {
-        set xo 390.62; set lx1 384.0; set lx2 387.6
-    } else {
-        set xo 398.38; set lx1 [amirror 387.6]; set lx2 [amirror 384.0]
-    }
-    rect via3 [expr {$xo + 0.1}] 146.2 [expr {$xo + 0.9}] 151.8
-    rect metal4 [expr {min($xo, $lx1) - 0.1}] 146.0 [expr {max($xo + 1.0, $lx2) + 0.1}] 152.0
-    rect via4 [expr {$lx1 + 0.2}] 146.2 [expr {$lx2 - 0.2}] 151.8
-    rect metal5 $lx1 $YS $lx2 214.0
-    rect via4 [expr {$lx1 + 0.2}] 195.0 [expr {$lx2 - 0.2}] 213.0
-    pin o$side metal5 $lx1 $YS $lx2 [expr {$YS + 2.0}]
-}
-
-# outputs: met3 of the buffer up to met4 pads and met5 lines to the south edge
-foreach {net xo lx1 lx2} {outp 393.32 390.9 392.5  outn 395.38 397.5 399.1} {
-    rect via3 [expr {$xo + 0.1}] 139.3 [expr {$xo + 1.2}] 141.0
-    rect metal4 [expr {min($xo, $lx1) - 0.1}] 139.2 [expr {max($xo + 1.3, $lx2) + 0.1}] 141.1
-    rect via4 [expr {$lx1 + 0.21}] 139.5 [expr {$lx2 - 0.21}] 140.68
-    rect metal5 $lx1 $YS $lx2 141.1
-    pin $net metal5 $lx1 $YS $lx2 [expr {$YS + 2.0}]
-}
-
-# ibias: the buffer's met1 gate bar at its east end, up to met5 and south
-rect metal1 408.85 142.97 409.45 143.35
-rect via1   408.9 143.03 409.4 143.29
-rect metal2 408.84 142.97 409.46 143.37
-rect via2   408.9 143.02 409.4 143.32
-rect metal3 408.84 142.94 409.46 143.4
-rect via3   408.9 143.01 409.4 143.33
-rect metal4 408.5 142.5 409.8 143.8
-rect via4 408.56 142.56 409.74 143.74
-rect metal5 408.35 $YS 409.95 143.95
-pin ibias metal5 408.35 $YS 409.95 [expr {$YS + 2.0}]
-
-# irep: the buffer's met2 bar west out of the cell, then north on met4 onto
-# the cascode's irep plate
-rect metal2 374.6 130.2 382.4 132.2
-stack 2 4 374.9 130.5 376.1 131.9
-rect metal4 374.5 130.4 375.9 190.0
-rect metal4 374.5 188.6 386.0 190.0
-
 # buffer enable inputs: en at its east edge, enb at its west edge
 rect metal2 413.3 135.3 416.3 135.9
 rect via2 415.55 135.35 416.05 135.85
@@ -406,29 +456,6 @@ rect metal3 415.5 64.0 416.1 135.95
 rect metal2 373.3 149.0 376.7 149.6
 rect via2 373.55 149.05 374.05 149.55
 rect metal3 373.5 66.0 374.1 149.65
-
-# buffer vdd from the east on met5, vss on met4 to the cascode's vss line
-rect metal4 413.0 152.8 421.2 154.8
-rect via4 418.2 153.2 421.0 154.5
-rect metal5 418.0 [expr {$VDD_Y1 + 0.5}] 421.2 154.8
-vdd_drop 418.0 421.2
-rect via2 402.0 136.9 410.0 137.7
-rect metal3 401.9 136.8 410.1 137.8
-rect via3 402.0 136.9 410.0 137.7
-rect metal4 401.9 136.7 429.7 138.6
-
-# cascode vss plate east of the tank MIMs, down to the strap
-rect metal4 426.1 159.8 429.6 188.2
-rect via4 426.3 160.0 429.4 188.0
-rect metal5 426.0 [expr {$VSS_Y1 + 0.5}] 429.72 188.4
-vss_drop 426.0 429.72
-rect via4 426.3 136.9 429.4 138.4
-
-# cascode ct: met1 head at its east end, out east and north to the edge
-rect metal1 485.3 174.9 489.2 176.8
-stack 1 5 487.3 175.0 489.0 176.7
-rect metal5 487.1 174.8 489.2 $YN
-pin ct metal5 487.1 [expr {$YN - 2.0}] 489.2 $YN
 
 # -----------------------------------------------------------------------------
 # Check and write the layout and its abstract
