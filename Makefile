@@ -25,6 +25,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 GDS      := $(DRAWN:%=build/layout/%.gds)
 CORE     := build/layout/ugaro_core.gds
+LINES    := build/core/lines.spice
 MERGED   := $(DRAWN:%=build/merged/%.spice)
 OSDI     := build/model/ugaro.osdi
 
@@ -66,7 +67,14 @@ $(CORE): $(GDS)
 
 # Magic extracts every finger as a device of its own, which makes the macro's
 # transient forty times slower; the macro simulates the merged copy.
-extract: $(MERGED)
+extract: $(MERGED) $(LINES)
+
+# the core's top level, its lines and bond pad with the cells as calls
+$(LINES): $(CORE) layout/ugaro_core_lines.tcl ugaro/corelines.py
+	@mkdir -p build/core
+	cd build/core && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ugaro_core_lines.tcl > lines.log 2>&1 < /dev/null
+	@test -s build/core/ugaro_core_top.spice || { echo "magic wrote no build/core/ugaro_core_top.spice, see build/core/lines.log"; exit 1; }
+	$(PYTHON) -m ugaro.corelines build/core/ugaro_core_top.spice $@
 
 build/merged/%.spice: build/layout/%.gds build/xschem/%.spice
 	@mkdir -p build/merged
@@ -151,7 +159,7 @@ trimbench: $(NETLISTS) $(MERGED)
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test: packages $(NETLISTS) $(MERGED) $(CORE) $(OSDI)
+test: packages $(NETLISTS) $(MERGED) $(CORE) $(LINES) $(OSDI)
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \

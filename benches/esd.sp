@@ -46,6 +46,7 @@ save pad vdd xdut.xin.p1w
 save @r.xdut.xin.resd_up[i] @r.xdut.xin.resd_down[i] @r.xdut.xin.resd_source[i]
 save @r.xdut.xin.rw_p1[i] @r.xdut.xin.rw_p2[i] @r.xdut.xin.rw_ref[i]
 save l.xdut.xin.xbal.lprim#branch @r.xdut.xin.rw_inj[i]
+save @r.xdut.xin.rcore_pad_strap[i] @r.xdut.xin.rcore_vss_sw[i] @r.xdut.xin.rcore_vdd_esd[i]
 save xdut.xin.xinj.hd xdut.xin.xinj.x xdut.xin.xinj.hqb xdut.xin.xinj.hqd xdut.xin.xinj.vbp
 save xdut.xin.xinj.vcm xdut.xin.xinj.vn xdut.xin.inj_well
 
@@ -120,6 +121,11 @@ foreach state 0 1 2 3 4 5
   let i_mref = @r.xdut.xin.rw_p2[i]
   let i_rref = @r.xdut.xin.rw_ref[i]
   let drop = v(pad) - v(vdd)
+  * core lines: the pad strap to M_ant and the balun, the switch's vss
+  * corridor, and the ESD cell's vdd line, which charges the macro's vdd
+  let i_strap = abs(@r.xdut.xin.rcore_pad_strap[i])
+  let i_vsw = abs(@r.xdut.xin.rcore_vss_sw[i])
+  let i_vesd = abs(@r.xdut.xin.rcore_vdd_esd[i])
   * injector: current in from p2, and the largest voltage across the steering
   * pair, the fold source and the cascode, whose nodes face p2
   let i_inj = abs(@r.xdut.xin.rw_inj[i])
@@ -143,7 +149,7 @@ foreach state 0 1 2 3 4 5
   let other = abs(x - v(xdut.xin.xinj.vcm))
   let v_inj = (v_inj + other + abs(v_inj - other)) / 2
   let vds_ant = v(xdut.xin.p1w)
-  foreach figure vpad_peak vds_ant_max vdd_peak dup_drop i_dup i_clamp i_primary_pos i_ant_pos i_mref_pos i_rref_pos i_inj_pos v_inj_pos
+  foreach figure vpad_peak vds_ant_max vdd_peak dup_drop i_dup i_clamp i_primary_pos i_ant_pos i_mref_pos i_rref_pos i_inj_pos v_inj_pos i_strap_pos i_vsw_pos i_vesd_pos
     let {$figure}_{$st} = -1e99
   end
   meas tran vpad_peak_{$st} max v(pad)
@@ -157,13 +163,16 @@ foreach state 0 1 2 3 4 5
   meas tran i_rref_pos_{$st} find i_rref at=105n
   meas tran i_inj_pos_{$st} max i_inj
   meas tran v_inj_pos_{$st} max v_inj
+  meas tran i_strap_pos_{$st} find i_strap at=105n
+  meas tran i_vsw_pos_{$st} find i_vsw at=105n
+  meas tran i_vesd_pos_{$st} max i_vesd
   let vnear = vpad_peak_{$st} - 1e-4
   let tpeak = -1
   meas tran tpeak when v(pad)=vnear rise=1
   if tpeak > 0
     meas tran dup_drop_{$st} find drop at=tpeak
   end
-  foreach figure vpad_peak vds_ant_max vdd_peak dup_drop i_dup i_clamp i_primary_pos i_ant_pos i_mref_pos i_rref_pos i_inj_pos v_inj_pos
+  foreach figure vpad_peak vds_ant_max vdd_peak dup_drop i_dup i_clamp i_primary_pos i_ant_pos i_mref_pos i_rref_pos i_inj_pos v_inj_pos i_strap_pos i_vsw_pos i_vesd_pos
     let value = {$figure}_{$st}
     if value > -1e98
       echo {$figure}_{$st} = $&value
@@ -182,6 +191,8 @@ foreach state 0 1 2 3 4 5
   let i_mref = -@r.xdut.xin.rw_p2[i]
   let i_rref = -@r.xdut.xin.rw_ref[i]
   let i_inj = abs(@r.xdut.xin.rw_inj[i])
+  let i_strap = abs(@r.xdut.xin.rcore_pad_strap[i])
+  let i_vsw = abs(@r.xdut.xin.rcore_vss_sw[i])
   let hd = v(xdut.xin.xinj.hd)
   let x = v(xdut.xin.xinj.x)
   let v_inj = abs(hd - x)
@@ -202,7 +213,7 @@ foreach state 0 1 2 3 4 5
   let other = abs(x - v(xdut.xin.xinj.vcm))
   let v_inj = (v_inj + other + abs(v_inj - other)) / 2
   let vpad_neg_{$st} = 1e99
-  foreach figure i_ddn i_switch i_primary_neg i_mref_neg i_rref_neg i_inj_neg v_inj_neg
+  foreach figure i_ddn i_switch i_primary_neg i_mref_neg i_rref_neg i_inj_neg v_inj_neg i_strap_neg i_vsw_neg
     let {$figure}_{$st} = -1e99
   end
   meas tran vpad_neg_{$st} min v(pad)
@@ -213,6 +224,8 @@ foreach state 0 1 2 3 4 5
   meas tran i_rref_neg_{$st} find i_rref at=105n
   meas tran i_inj_neg_{$st} max i_inj
   meas tran v_inj_neg_{$st} max v_inj
+  meas tran i_strap_neg_{$st} find i_strap at=105n
+  meas tran i_vsw_neg_{$st} find i_vsw at=105n
   let value = vpad_neg_{$st}
   if value < 1e98
     echo vpad_neg_{$st} = $&value
@@ -220,7 +233,7 @@ foreach state 0 1 2 3 4 5
   else
     echo ERROR vpad_neg_{$st} measure failed
   end
-  foreach figure i_ddn i_switch i_primary_neg i_mref_neg i_rref_neg i_inj_neg v_inj_neg
+  foreach figure i_ddn i_switch i_primary_neg i_mref_neg i_rref_neg i_inj_neg v_inj_neg i_strap_neg i_vsw_neg
     let value = {$figure}_{$st}
     if value > -1e98
       echo {$figure}_{$st} = $&value

@@ -25,8 +25,10 @@ xdut   inj hq en enb vdd 0 well noise_inj
 * rw_inj_well in spice/ugaro.spice
 rwell  well   vdd    154.1
 
-* reference end: bench resistor at the die temperature and the line estimate
-.param cline=10f
+* reference end: bench resistor at the die temperature and the drawn branch
+* from M_ref's bar to inj, from the extraction of the core's top level
+.include ../build/core/lines.spice
+.param cline={core_inj_line}
 rload  inj    0      50
 cwire  inj    0      {cline}
 iprobe 0      inj    dc 0 ac 1

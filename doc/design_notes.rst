@@ -908,3 +908,90 @@ but the first ``signoff run signoff/ugaro.toml`` of the drawn macro refused
 it ("the deck of bench esd never uses {vdd}") and left it unmeasured while
 the other 27 rows passed. The row now gives its reason, as the locked esd
 row does.
+
+1.82 The drawing procedures hide Magic's port command
+------------------------------------------------------
+
+The first run of layout/ugaro_core.tcl stopped at its first pin with "wrong
+# args: should be port text layer x1 y1 x2 y2". layout/draw.tcl defines a
+procedure named port for its labels, which hides Magic's own port command
+in every script that sources it, so ``port make``, ``port class`` and
+``port use`` reached the procedure. The core script calls them as
+``magic::port``.
+
+1.83 A piece of the cascodes' metal under no obstruction
+--------------------------------------------------------
+
+The first abstract of the core failed the lef check of ``signoff run
+signoff/ugaro_core.toml`` with one piece of met1 at (476.2, 180.72), inside
+lna_casc, under no PIN or OBS: Magic's ``lef write`` left a small piece of
+the cell out of its detailed obstructions. The core is a hard analog macro
+over which no router may pass, so the script writes its abstract with
+``lef write -hide``, which covers the whole outline on every metal but the
+pins, and the check passes.
+
+1.84 Vias of the core on the cells' own vias
+--------------------------------------------
+
+Magic's DRC of the first assembly found 18 errors, among them "this layer
+can't abut or partially overlap between subcells" where the core's via
+stacks met cut arrays that the cells already hold: D_dn's ring strap in
+esd_pad (a met2 and met3 strap with its own via2 array) and the cascodes'
+vss plate under its via3 arrays. The core now lands on those straps with
+the vias above them only. The other errors were a corridor 0.2 um past the
+switch's vss bar (1.4 um from the p1 bar), the wide-metal spacing of a
+6 um met1 landing beside ref_trim's vdd bar, mode_ctl's rails, whose
+pieces of other nets sit inside the rail's outline except along its edge,
+and the s2 line 5 nm too close to g2's bus. Every one was mended in the
+script; DRC and LVS of the core are clean.
+
+1.85 Negative capacitance at the top level
+------------------------------------------
+
+The first run of ``python -m ugaro.corelines`` refused the extraction
+because trim3 carried -0.51 fF in all at the top level. Magic's hierarchical
+extraction gives a top-level net running over or under other top-level
+metal a negative capacitance to the substrate, which corrects the substrate
+capacitance that the cell's own extraction counts for the part of the net
+inside the cell (here the trim pin of ref_trim under the s2 line). The
+correction belongs in the macro beside the cell's own netlist, so the tool
+keeps it.
+
+1.86 A label placed in the wrong units
+--------------------------------------
+
+The extraction script first named the cut injector branch with ``box
+values`` in 5 nm units, which the GDS read of the extraction run scales
+differently, and the label fell outside the core: the branch extracted as
+part of p2 and the tool found no capacitance for it. The script now places
+its boxes in um.
+
+1.87 The tank lines detune the load tanks
+-----------------------------------------
+
+With the assembly's lines in the macro the gain's spread over the band at
+ss_hot read 2.37 dB against the 2.0 dB of the gain_tilt row
+(``signoff sim signoff/ugaro.toml ac``). The tank lines from the cascodes'
+o ports to the buffer and to the load tanks add about 62 fF at each tank
+node, 6 percent of its capacitance, and the tanks' centre moved below the
+band. CT1 and CT2 went from 16.25 to 15.15 um a side in layout/lna_casc.tcl
+and xschem/lna_casc.sch alike, and the spread reads 1.19 dB at ss_hot. The
+drain lines to the mid-node coil are 3 um wide where they cross the
+cascodes' irep plate, which took them from 88 to 67 fF.
+
+1.88 The pair's buses fed at their ends
+---------------------------------------
+
+The first macro with the lines read 6.11 dB of noise figure at ss_hot,
+0.3 dB worse than with the estimates and over the 6.0 dB of the 0.5 dB
+margin. Setting each line's resistance to zero in a copy of the run's deck
+took it to 5.59 dB, and the gate and source lines alone to 5.77 dB. The
+pair's gate and source buses lie stacked along its edge, so the assembly
+can reach each only at its end, while the cell's wiring figures count from
+ports near their middles: 70 um of g1's bus, 47 um of g2's, 21 um of s1's
+and 42 um of s2's lay in the level above. g1's bus runs along the core's
+north edge, so its pin now sits on the bus at its port, and the source
+lines were widened to 10 to 23 um. C_ant went from 18.5 to 19.5 um a side
+to put back the pad end's capacitance, which the drawn bond pad (28 fF with
+its strap and line) lowered by about 77 fF against the 100 fF estimate.
+The noise figure reads 5.99 dB at ss_hot.

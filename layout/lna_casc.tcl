@@ -17,7 +17,7 @@
 set wf       5.0     ;# finger width, um
 set nf_side  120     ;# fingers per cascode (M3 = M4 = nf_side fingers of wf x lf)
 set nrows    2       ;# rows; each gencell holds nf_side / nrows fingers
-set ct_w     16.25   ;# CT1, CT2 MIM side, um
+set ct_w     15.15   ;# CT1, CT2 MIM side, um
 set rt_w     2.85    ;# R_t width, um (res_high_po_2p85)
 set rt_l     9.3     ;# R_t length, um
 set cas_w    30.0    ;# Ccas unit and Cvb side, um

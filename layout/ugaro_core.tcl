@@ -34,17 +34,10 @@ set PAD_Y1  252.0
 set PAD_W   60.0
 set PAD_OPEN 3.0
 
-# p1 and p2 lines from the switch bars to the balun's primary ends
-set AXIS_IN 109.3                           ;# Dicke switch axis
-set BAR_X1  89.0                            ;# p1 bar, mirrored for p2
-set BAR_X2  94.4
-set BAR_END 258.96
-set LINE_W  10.0                            ;# above the vss bars
-set LINE_Y0 261.81                          ;# vss bar end + met5 space
-
-# pad strap and p2 feed, mirrored about the switch axis
-set FEED_Y1 262.0
-set FEED_Y2 270.0
+# axes of the mirrored lines: the p lines about the Dicke switch's, the
+# LNA's pairs of lines about the pair's and the buffer's
+set AXIS_IN 109.3
+set AXIS_AMP 395.0
 
 # supply straps along the south edge: vss on met4, vdd on met3
 set VSS_Y1  2.0
@@ -107,16 +100,16 @@ select clear
 # from this table, and the zap check loads it with the ESD bench's split.
 set LINES {
     pad_esd   metal5        y    6.44  248.5   64.21  252.5
-    pad_strap metal5        x   60.0   262.0   84.4   270.0
-    p1_stub   metal5        y   84.4   261.81  94.4   266.0
+    pad_strap metal5        x   60.0   262.0   76.0   270.0
+    p1_stub   metal5        y   76.0   261.81  94.4   266.0
     p1_stub   metal5        y   89.0   258.46  94.4   261.81
     p1_stub   metal4+metal5 Y   89.0   239.48  94.4   258.96
-    p1_line   metal5        y   84.4   266.0   94.4   312.0
-    p2_stub   metal5        y  124.2   261.81 134.2   266.0
+    p1_line   metal5        y   76.0   266.0   94.4   312.0
+    p2_stub   metal5        y  124.2   261.81 142.6   266.0
     p2_stub   metal5        y  124.2   258.46 129.6   261.81
     p2_stub   metal4+metal5 Y  124.2   239.48 129.6   258.96
-    p2_line   metal5        y  124.2   266.0  134.2   312.0
-    p2_feed   metal5        x  134.2   262.0  153.5   270.0
+    p2_line   metal5        y  124.2   266.0  142.6   312.0
+    p2_feed   metal5        x  142.6   262.0  153.5   270.0
     p2_feed   metal5        -  153.5   262.0  163.0   270.0
     p2_feed   via4          -  145.0   264.2  162.0   267.8
     inj       metal4+metal5 Y  124.2   220.0  129.6   239.48
@@ -178,8 +171,8 @@ proc draw_lines {} {
         foreach layer [split $layers +] { rect $layer $x1 $y1 $x2 $y2 }
     }
 }
-pin pad metal5 84.4 [expr {$YN - 2.0}] 94.4 $YN
-pin p2  metal5 124.2 [expr {$YN - 2.0}] 134.2 $YN
+pin pad metal5 76.0 [expr {$YN - 2.0}] 94.4 $YN
+pin p2  metal5 124.2 [expr {$YN - 2.0}] 142.6 $YN
 set CLAMP_Y1 158.41
 set CLAMP_Y2 216.09
 rect metal5 0.0 [expr {$VSS_Y1 + 0.5}] 7.75 $CLAMP_Y2
@@ -318,38 +311,44 @@ foreach {net y1 xturn} {trim0 283.73 309.0  trim1 267.73 311.0  trim2 251.29 313
 # -----------------------------------------------------------------------------
 # LNA lines
 # -----------------------------------------------------------------------------
-# The pair is turned over, so g1's bus runs along the north edge and s1
-# leaves east around it; g2 and s2 mirror them about the pair's axis, as the
-# drain, tank and output lines do. d1 leaves its bus west and d2 east, each
+# The pair is turned over, so g1's bus runs along the north edge and takes
+# the balun's end at its port, while g2's bus leaves at its west end; s1
+# leaves east around g1's bus and s2 west around g2's, mirror images about
+# the pair's axis as the drain, tank and output lines are. d1 leaves its bus west and d2 east, each
 # folding back under the pair onto its cascode port and on south to the
 # mid-node coil. The tank lines run from the cascode's o ports over the
 # buffer, whose o inputs they reach below its vdd bar, to the load tanks.
 # irep leaves the buffer west and rises on met4 onto the cascode's plate;
-# vdd reaches the buffer's bar from the east.
+# vdd reaches the buffer's bar from the east. The LNA column's vdd and vss
+# lines end in pins of their own on the south edge, so that its supply
+# currents do not cross the core to the pins at the clamp, and the
+# cascodes' vss line, which holds the bias replica's ground, carries none of
+# the buffer's sink current above the buffer's tap.
 append LINES {
-    g1        metal4+metal5 X  395.0   309.0  464.785 312.0
     g2        metal4+metal5 X  325.215 304.4  372.215 307.4
     g2        metal5        y  325.215 304.4  328.2   312.0
     src1      metal4+metal5 X  415.97  295.2  436.625 298.2
-    src1      metal5        x  436.0   295.2  473.6   298.2
-    src1      metal5        y  470.6   295.2  473.6   312.0
+    src1      metal5        x  436.0   280.0  466.4   307.4
+    src1      metal5        y  466.4   280.0  484.0   312.0
     src2      metal4+metal5 X  353.375 299.8  395.0   302.8
-    src2      metal5        x  316.4   299.8  354.0   302.8
-    src2      metal5        y  316.4   299.8  319.4   312.0
+    src2      metal5        x  323.6   280.0  354.0   302.8
+    src2      metal5        y  304.0   280.0  323.6   312.0
     d1        metal4+metal5 X  357.805 225.54 414.36  228.54
     d1        metal5        x  347.0   225.54 358.3   228.54
     d1        metal5        y  347.0   215.9  355.0   228.54
     d1_casc   metal5        x  347.0   215.9  379.55  218.85
     d1_casc   metal5        -  379.55  215.9  394.0   218.85
     d1_casc   via4          -  366.0   216.1  393.0   218.6
-    d1_coil   metal5        y  347.0     0.0  355.0   215.9
+    d1_coil   metal5        y  352.0   157.0  355.0   215.9
+    d1_coil   metal5        y  347.0     0.0  355.0   157.0
     d2        metal4+metal5 X  395.0   220.94 432.195 223.94
     d2        metal5        x  431.7   220.94 443.0   223.94
     d2        metal5        y  435.0   215.9  443.0   223.94
     d2_casc   metal5        x  410.45  215.9  443.0   218.85
     d2_casc   metal5        -  396.0   215.9  410.45  218.85
     d2_casc   via4          -  397.0   216.1  424.0   218.6
-    d2_coil   metal5        y  435.0     0.0  443.0   215.9
+    d2_coil   metal5        y  435.0   157.0  438.0   215.9
+    d2_coil   metal5        y  435.0     0.0  443.0   157.0
     o1        metal5        y  384.0   146.0  387.6   204.0
     o1        via4          -  384.2   195.0  387.4   213.0
     o1        metal5        -  384.0   204.0  387.6   214.0
@@ -392,18 +391,13 @@ append LINES {
     ibias     metal5        y  408.35  126.8  409.95  143.95
     ibias     metal5        x  408.35  126.8  415.6   128.4
     ibias     metal5        y  414.0     0.0  415.6   128.4
-    vdd_buf   metal3        x    1.0    16.0  421.0    28.0
-    vdd_buf   metal4        -  418.1    16.6  423.9    19.9
-    vdd_buf   via3          -  418.2    16.7  423.8    19.8
-    vdd_buf   via4          -  418.2    16.7  423.8    19.8
-    vdd_buf   metal5        y  418.0    16.5  424.0   154.8
+    vdd_buf   metal5        y  418.0     0.0  424.0   154.8
     vdd_buf   via4          -  418.2   153.2  423.8   154.5
     vdd_buf   metal4        x  413.0   152.8  424.0   154.8
-    vss_amp   metal4        x    3.9     2.0  429.7    14.0
-    vss_amp   via4          -  426.2     2.7  433.2    13.3
-    vss_amp   metal5        y  426.0     2.5  433.4   188.4
-    vss_amp   metal4        -  426.1   159.8  429.6   188.2
-    vss_amp   via4          -  426.3   160.0  429.4   188.0
+    vss_amp   metal5        y  426.0     0.0  433.4   138.6
+    vss_casc  metal5        y  426.0   138.6  433.4   188.4
+    vss_casc  metal4        -  426.1   159.8  429.6   188.2
+    vss_casc  via4          -  426.3   160.0  429.4   188.0
     vss_buf   via4          -  426.3   136.9  429.4   140.4
     vss_buf   metal4        x  401.9   136.7  429.7   140.6
     vss_buf   via3          -  402.0   136.9  410.0   137.7
@@ -421,17 +415,22 @@ append LINES {
 }
 draw_lines
 
+# the LNA column's supply lines also meet the straps on their way
+vdd_drop 418.0 424.0
+vss_drop 426.0 433.4
+
 # balun's secondary ends and centre tap, source coils, on the north edge
-pin g1   metal5 461.8 [expr {$YN - 3.0}] 464.785 $YN
+pin g1   metal5 393.0 [expr {$YN - 3.0}] 397.0 $YN
 pin g2   metal5 325.215 [expr {$YN - 2.0}] 328.2 $YN
-pin src1 metal5 470.6 [expr {$YN - 2.0}] 473.6 $YN
-pin src2 metal5 316.4 [expr {$YN - 2.0}] 319.4 $YN
+pin src1 metal5 466.4 [expr {$YN - 2.0}] 484.0 $YN
+pin src2 metal5 304.0 [expr {$YN - 2.0}] 323.6 $YN
 pin ct   metal5 487.1 [expr {$YN - 2.0}] 489.2 $YN
 
 # mid-node coil, load tanks, outputs and the reference current, on the
 # south edge
 foreach {net x1 x2} {d1 347.0 355.0  d2 435.0 443.0  o1 379.6 387.6  o2 402.4 410.4
-                     outp 390.9 392.5  outn 397.5 399.1  ibias 414.0 415.6} {
+                     outp 390.9 392.5  outn 397.5 399.1  ibias 414.0 415.6
+                     vdd 418.0 424.0  vss 426.0 433.4} {
     pin $net metal5 $x1 $YS $x2 [expr {$YS + 2.0}]
 }
 

@@ -34,6 +34,7 @@ GROUPS = [
     ("cascode cell: M3, M4, replica, R_ct", r"\.xdut\.xamp\.xlna\.(xcasc\.|rc(o[12]|d[12]|ct|rep)$)"),
     ("load coils", r"\.xdut\.xamp\.xlna\.xld[12]\."),
     ("buffer and bias", r"\.xdut\.xamp\.(xbuf\.|rb(o[12]|op|on|vdd|vss|rep)$)"),
+    ("lines of the assembled core", r"\.xdut\.(xin|xamp|xamp\.xlna)\.r(core_\w+|w_inj)$"),
 ]
 
 

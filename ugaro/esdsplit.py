@@ -9,7 +9,8 @@ FOLDER holds one run folder per corner of the ESD bench (a sign-off run's
 spec/esd). Each path's current is the largest over the corners, both zaps,
 dicke at 0 and 1 with trim codes 0 and 15, and hot and en high with dicke at
 0 and 1, 100 ns into the zap (the injector's current the largest over the
-zap); the wiring tests check the drawn metal and cuts of each path for it.
+zap, as is the current in the ESD cell's vdd line); the wiring tests check
+the drawn metal and cuts of each path for it.
 """
 
 import argparse
@@ -32,6 +33,9 @@ PATHS = {
     "i_mref_a":    ("i_mref_pos", "i_mref_neg"),
     "i_rref_a":    ("i_rref_pos", "i_rref_neg"),
     "i_inj_a":     ("i_inj_pos", "i_inj_neg"),
+    "i_strap_a":   ("i_strap_pos", "i_strap_neg"),
+    "i_vsw_a":     ("i_vsw_pos", "i_vsw_neg"),
+    "i_vesd_a":    ("i_vesd_pos",),
 }
 
 

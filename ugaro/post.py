@@ -249,7 +249,8 @@ ESD_STATES = ("d0t0", "d0t15", "d1t0", "d1t15", "h0t15", "h1t15")
 ESD_FIGURES = ("vpad_peak", "vds_ant_max", "vdd_peak", "dup_drop", "vpad_neg",
                "i_dup", "i_clamp", "i_primary_pos", "i_ant_pos", "i_mref_pos", "i_rref_pos",
                "i_ddn", "i_switch", "i_primary_neg", "i_mref_neg", "i_rref_neg",
-               "i_inj_pos", "i_inj_neg", "v_inj_pos", "v_inj_neg")
+               "i_inj_pos", "i_inj_neg", "v_inj_pos", "v_inj_neg",
+               "i_strap_pos", "i_strap_neg", "i_vsw_pos", "i_vsw_neg", "i_vesd_pos")
 
 
 def esd_states(folder):

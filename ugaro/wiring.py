@@ -14,8 +14,8 @@ Sheet and via resistances are the typical values of the kit's Magic
 technology file (extract style ngspice), in ohm per square and ohm per cut;
 via cut arrays follow that file's CIF rules (border, size and space).
 
-``python -m ugaro.wiring`` prints the figures of the pair, R_ref, the switch
-and the injector's well path.
+``python -m ugaro.wiring`` prints the figures of the pair, R_ref, the switch,
+the injector's well path and the assembled core's lines.
 """
 
 import functools
@@ -981,6 +981,77 @@ def injector_well(path):
     return {"drain": drain, "well": well, "ring": both - well, "total": drain + both}
 
 
+# -----------------------------------------------------------------------------
+# ugaro_core: the lines between the cells
+# -----------------------------------------------------------------------------
+ROW = re.compile(r"(?m)^\s*(\w+)\s+((?:metal\d|via\d)(?:\+metal\d)*)\s+([xyXY-])"
+                 r"\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s*$")
+
+
+def core_rows(path):
+    """{line: [(layers, direction, (x1, y1, x2, y2))]} of the LINES table of
+    layout/ugaro_core.tcl, from its set and append blocks."""
+    text = Path(path).read_text()
+    blocks = re.findall(r"(?ms)^(?:set|append) LINES \{\n(.*?)^\}", text)
+    if not blocks:
+        raise ValueError(f"{path}: no LINES table")
+    found = {}
+    for block in blocks:
+        for number, row in enumerate(block.splitlines(), 1):
+            if not row.strip():
+                continue
+            match = ROW.fullmatch(row)
+            if not match:
+                raise ValueError(f"{path}: unreadable LINES row {row.strip()!r}")
+            line, layers, direction, *corners = match.groups()
+            x1, y1, x2, y2 = map(float, corners)
+            if any(layer not in SHEET and layer not in VIA for layer in layers.split("+")):
+                raise ValueError(f"{path}: LINES row {row.strip()!r} names a layer of no sheet or cut figure")
+            if x2 <= x1 or y2 <= y1:
+                raise ValueError(f"{path}: LINES row {row.strip()!r} has no area")
+            found.setdefault(line, []).append((layers.split("+"), direction, (x1, y1, x2, y2)))
+    return found
+
+
+def row_extent(direction, box):
+    """(length along the current, width across it) of a row's rectangle."""
+    x1, y1, x2, y2 = box
+    return (x2 - x1, y2 - y1) if direction in "xX" else (y2 - y1, x2 - x1)
+
+
+def core_line_ohms(path):
+    """{line: series resistance}: its strips in series, each via array once."""
+    ohms = {}
+    for line, rows in core_rows(path).items():
+        total = 0.0
+        for layers, direction, box in rows:
+            if layers[0].startswith("via"):
+                total += via_ohms(layers[0], box[2] - box[0], box[3] - box[1])
+            elif direction != "-":
+                total += strip_ohms(layers, *row_extent(direction, box))
+        ohms[line] = total
+    return ohms
+
+
+def core_line_pieces(path, line):
+    """(what, kind, size) of a drawn line's strips and cuts: size in um2 of
+    section across the current, or in cuts. Rows inside a cell, and the metal
+    pads of a via stack, whose current runs through the stack, are left out."""
+    rows = core_rows(path).get(line)
+    if rows is None:
+        raise ValueError(f"the core has no line {line}")
+    pieces = []
+    for layers, direction, box in rows:
+        if direction in "XY":
+            continue
+        if layers[0].startswith("via"):
+            pieces.append((f"{line} {layers[0]}", layers[0], cuts(layers[0], box[2] - box[0], box[3] - box[1])))
+        elif direction != "-":
+            width = row_extent(direction, box)[1]
+            pieces.append((f"{line} {layers[0]}", layers[0], width * THICKNESS[layers[0]]))
+    return pieces
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv:
@@ -998,6 +1069,8 @@ def main(argv=None):
     print(f"switch_access = {switch_access_ohms(switch):.4f}")
     for part, ohms in injector_well(root / "layout/noise_inj.tcl").items():
         print(f"inj_well_{part} = {ohms:.2f}")
+    for line, ohms in core_line_ohms(root / "layout/ugaro_core.tcl").items():
+        print(f"core_{line} = {ohms:.4f}")
     return 0
 
 

@@ -29,13 +29,14 @@ C {lab_pin.sym} 580 -300 0 0 {name=l6 lab=irep}
 C {lab_pin.sym} 620 -270 0 1 {name=l7 lab=d2}
 C {lab_pin.sym} 620 -300 0 1 {name=l8 lab=vss}
 T {Same as M3} 560 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=CT1 W=16.25 L=16.25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=CT1 W=15.15 L=15.15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 -330 0 0 {name=l9 lab=o1}
 C {lab_pin.sym} 1000 -270 0 0 {name=l10 lab=vss}
-T {16.25 x 16.25 um, 0.54 pF. With the 12 nH
-coil and the cascode, follower and coil
-capacitance it centres the tank at 1.4 GHz.} 960 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=CT2 W=16.25 L=16.25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {15.15 x 15.15 um, 0.47 pF. With the 12 nH
+coil, the cascode, follower and coil
+capacitance and the core's tank line it
+centres the tank at 1.4 GHz.} 960 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=CT2 W=15.15 L=15.15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1500 -330 0 0 {name=l11 lab=o2}
 C {lab_pin.sym} 1500 -270 0 0 {name=l12 lab=vss}
 T {Same as CT1} 1460 -240 0 0 0.2 0.2 {}

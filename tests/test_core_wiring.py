@@ -1,0 +1,165 @@
+# =============================================================================
+# test_core_wiring.py    Core lines: resistance, symmetry and zap current
+# =============================================================================
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from ugaro import wiring
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "layout/ugaro_core.tcl"
+PARAMS = ROOT / "spice/wiring_core.spice"
+TABLE = ROOT / "tests/cases/esd_split.toml"
+
+
+def rows_text(rows):
+    return "set LINES {\n" + "".join(f"    {row}\n" for row in rows) + "}\n"
+
+
+# -----------------------------------------------------------------------------
+# The table and its arithmetic
+# -----------------------------------------------------------------------------
+def test_strip_and_via_rows_add_in_series(tmp_path):
+    script = tmp_path / "core.tcl"
+    script.write_text(rows_text(["a metal5 x 0 0 10 2",
+                                 "a metal4+metal5 Y 0 0 2 10",
+                                 "a via4 - 0 0 4.0 1.2",
+                                 "a metal4 - 0 0 4 2"]))
+    ohms = wiring.core_line_ohms(script)["a"]
+    stacked = 1 / (2 / (0.047 * 10) + 2 / (0.029 * 10))
+    via = wiring.VIA["via4"][0] / wiring.cuts("via4", 4.0, 1.2)
+    assert ohms == pytest.approx(0.029 * 5 + stacked + via)
+    assert wiring.cuts("via4", 4.0, 1.2) == 2
+
+
+def test_a_drawn_strip_counts_its_section_and_a_cell_strip_none(tmp_path):
+    script = tmp_path / "core.tcl"
+    script.write_text(rows_text(["a metal5 y 0 0 3 40", "a metal5 X 0 0 40 3", "a metal4 - 0 0 3 3"]))
+    pieces = wiring.core_line_pieces(script, "a")
+    assert pieces == [("a metal5", "metal5", pytest.approx(3 * wiring.THICKNESS["metal5"]))]
+
+
+@pytest.mark.parametrize("row", ["a metal5 q 0 0 1 1", "a metal9 x 0 0 1 1", "a metal5 x 0 0 1", "a metal5 x 2 0 1 1"])
+def test_a_garbled_row_fails(tmp_path, row):
+    script = tmp_path / "core.tcl"
+    script.write_text(rows_text(["b metal5 x 0 0 1 1", row]))
+    with pytest.raises(ValueError):
+        wiring.core_rows(script)
+
+
+def test_a_script_without_the_table_fails(tmp_path):
+    script = tmp_path / "core.tcl"
+    script.write_text("set X 1\n")
+    with pytest.raises(ValueError):
+        wiring.core_rows(script)
+    with pytest.raises(ValueError):
+        wiring.core_line_pieces(CORE, "no_such_line")
+
+
+# -----------------------------------------------------------------------------
+# The level above holds the script's figures
+# -----------------------------------------------------------------------------
+def test_every_line_resistor_matches_the_script():
+    held = {name: float(value) for name, value in re.findall(r"(?m)^\.param (core_\w+)\s*=\s*(\S+)", PARAMS.read_text())}
+    drawn = {f"core_{line}": ohms for line, ohms in wiring.core_line_ohms(CORE).items()}
+    assert set(held) == set(drawn), f"only in {PARAMS.name}: {set(held) - set(drawn)}; only drawn: {set(drawn) - set(held)}"
+    for name, ohms in drawn.items():
+        assert held[name] == pytest.approx(ohms, rel=0.01, abs=5e-4), name
+
+
+def test_the_macro_uses_every_line_resistor():
+    text = "".join((ROOT / "spice" / name).read_text() for name in ("ugaro.spice", "lna.spice"))
+    used = set(re.findall(r"\{(core_\w+)\}", text))
+    held = set(re.findall(r"(?m)^\.param (core_\w+)", PARAMS.read_text()))
+    assert used == held, f"unused: {held - used}; undefined: {used - held}"
+
+
+# -----------------------------------------------------------------------------
+# Mirror images
+# -----------------------------------------------------------------------------
+def drawn(line):
+    return sorted(box for layers, direction, box in wiring.core_rows(CORE)[line] if direction not in "XY")
+
+
+def mirrored(boxes, axis):
+    return sorted((round(2 * axis - x2, 3), y1, round(2 * axis - x1, 3), y2) for x1, y1, x2, y2 in boxes)
+
+
+@pytest.mark.parametrize("left, right, axis", [
+    ("p1_line", "p2_line", "AXIS_IN"), ("p1_stub", "p2_stub", "AXIS_IN"),
+    ("d1_coil", "d2_coil", "AXIS_AMP"), ("o1", "o2", "AXIS_AMP"), ("o1_tank", "o2_tank", "AXIS_AMP")])
+def test_pairs_of_lines_are_mirror_images(left, right, axis):
+    centre = wiring.script_variables(CORE)[axis]
+    assert mirrored(drawn(left), centre) == drawn(right)
+
+
+def test_the_outputs_mirror_each_other_beyond_the_buffer():
+    centre = wiring.script_variables(CORE)["AXIS_AMP"]
+    long_rows = lambda line: [box for box in drawn(line) if box[3] - box[1] > 10]
+    assert mirrored(long_rows("outp"), centre) == long_rows("outn")
+
+
+def test_a_broken_mirror_is_seen():
+    centre = wiring.script_variables(CORE)["AXIS_IN"]
+    boxes = drawn("p1_line")
+    moved = [(x1 + 0.5, y1, x2 + 0.5, y2) for x1, y1, x2, y2 in boxes]
+    assert mirrored(moved, centre) != drawn("p2_line")
+
+
+# -----------------------------------------------------------------------------
+# Zap current in the lines, from the ESD bench's split
+# -----------------------------------------------------------------------------
+# each line that a zap crosses, and the paths of the split that flow in it
+ZAP_LINES = {
+    "pad_esd":   ("i_dup_a", "i_ddn_a"),
+    "pad_strap": ("i_strap_a",),
+    "p1_stub":   ("i_switch_a",),
+    "p1_line":   ("i_primary_a",),
+    "p2_line":   ("i_primary_a",),
+    "p2_stub":   ("i_mref_a", "i_inj_a"),
+    "p2_feed":   ("i_rref_a",),
+    "inj":       ("i_inj_a",),
+    "vss_sw":    ("i_vsw_a",),
+    "vss_ddn":   ("i_ddn_a",),
+    "vdd_esd":   ("i_vesd_a",),
+}
+
+
+@pytest.fixture(scope="module")
+def split():
+    if not TABLE.is_file():
+        pytest.fail(f"{TABLE.relative_to(ROOT)} is missing: write it from the ESD bench with python3 -m ugaro.esdsplit")
+    table = tomllib.loads(TABLE.read_text()).get("split", {})
+    keys = {key for keys in ZAP_LINES.values() for key in keys}
+    missing = sorted(keys - set(table))
+    assert not missing, f"{TABLE.name} holds no {', '.join(missing)}"
+    return {key: float(table[key]) for key in keys}
+
+
+def line_loads(line, amps):
+    """(what, kind, ratio to its limit) of each piece of a line carrying amps."""
+    return [(what, kind, amps / wiring.zap_limit(kind, size)) for what, kind, size in wiring.core_line_pieces(CORE, line)]
+
+
+@pytest.mark.parametrize("line", sorted(ZAP_LINES))
+def test_line_holds_its_zap(split, line):
+    # paths that share a line at once add; a line that carries one zap's path
+    # or the other's takes the larger
+    keys = ZAP_LINES[line]
+    amps = max(split[key] for key in keys) if line == "pad_esd" else sum(split[key] for key in keys)
+    loads = line_loads(line, amps)
+    assert loads, f"{line} has no drawn piece"
+    for what, kind, ratio in sorted(loads, key=lambda item: -item[2]):
+        print(f"    {what:<18} {kind:<7} {1e3 * amps:8.1f} mA  {ratio:.3f}")
+    over = [f"{what} ({kind}) at {ratio:.2f} of its limit" for what, kind, ratio in loads if ratio > 1.0]
+    assert not over, "; ".join(over)
+
+
+def test_a_narrow_strap_fails_its_zap(tmp_path):
+    script = tmp_path / "core.tcl"
+    script.write_text(rows_text(["pad_strap metal5 x 60 262 84.4 262.2"]))
+    loads = [(what, kind, 0.67 / wiring.zap_limit(kind, size)) for what, kind, size in wiring.core_line_pieces(script, "pad_strap")]
+    assert loads[0][2] > 1.0
