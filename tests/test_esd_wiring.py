@@ -460,9 +460,9 @@ def test_every_drawn_piece_is_in_series():
 
 
 @pytest.mark.parametrize("deck, lines", [
-    ("spice/ugaro.spice", ["xesd esd_up esd_down vdd esd_source esd_vss esd_pad", "resd_up pad esd_up {resd_up}",
-                           "resd_down pad esd_down {resd_down}", "resd_source esd_source vss {resd_clamp}",
-                           "resd_return esd_vss vss {r_vss_return}"]),
+    ("spice/ugaro.spice", ["xesd esd_up esd_down vdd_esd esd_source esd_vss esd_pad",
+                           "resd_up pad_esd esd_up {resd_up}", "resd_down pad_esd esd_down {resd_down}",
+                           "resd_source esd_source vss {resd_clamp}", "resd_return esd_vss esd_ring {r_vss_return}"]),
     ("benches/padcap.sp", ["rup pad up {resd_up}", "rdown pad down {resd_down}", "rsrc source 0 {resd_clamp}",
                            "rret ground 0 {r_vss_return}", "xdut up down vdd source ground esd_pad"]),
     ("benches/leakage.sp", ["rup pad up {resd_up}", "rdown pad down {resd_down}", "rsrc source 0 {resd_clamp}",

@@ -65,6 +65,16 @@ def test_pad_fit_known_answer():
     assert r == pytest.approx(25.0, rel=0.02)
 
 
+def test_pad_fit_refinement_lowers_the_largest_error():
+    z = model.pad(FREQ, 25.0, 0.017, 9.3e-12, 1.8e-9)
+    start = (float(np.max(np.abs(model.pad(FREQ, 27.5, 0.017, 9.3e-12, 1.8e-9) / z - 1))), 27.5, 0.017, 9.3e-12, 1.8e-9)
+    error, r, *_ = model.refine_pad(FREQ, z, start)
+    assert start[0] > 0.05
+    assert error < 0.01
+    assert r == pytest.approx(25.0, rel=0.03)
+    assert model.refine_pad(FREQ, z, (0.0, 25.0, 0.017, 9.3e-12, 1.8e-9))[0] == 0.0
+
+
 def test_pad_fit_refuses_negative_resistance():
     with pytest.raises(ValueError):
         model.fit_pad(FREQ, -model.pad(FREQ, 25.0, 0.017, 9.3e-12, 1.8e-9))

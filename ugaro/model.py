@@ -285,8 +285,9 @@ def fit_pad(freq, impedance, steps=2000, tolerance=0.05):
     A series resistance ahead of a parallel tank: the pad's capacitance and
     winding with the amplifier seen through the balun. For each r on a grid
     from 1 mohm to the least real part of Z the tank is fitted by fit_tank,
-    and the r of least largest relative error is kept. A fit that misses
-    any point by more than ``tolerance`` (relative) fails.
+    and the r of least largest relative error is kept and refined by
+    refine_pad. A fit that misses any point by more than ``tolerance``
+    (relative) fails.
     """
     freq = _real("freq", freq)
     impedance = _complex("impedance", impedance)
@@ -305,9 +306,57 @@ def fit_pad(freq, impedance, steps=2000, tolerance=0.05):
             best = (error, r, g, c, l)
     if best is None:
         raise ValueError("no series resistance leaves a tank with positive elements")
+    for _ in range(4):
+        best = refine_pad(freq, impedance, best)
     if best[0] > tolerance:
         raise ValueError(f"pad impedance fits no series r and tank within {tolerance:.0%}")
     return best[1:]
+
+
+def refine_pad(freq, impedance, start, rounds=800):
+    """Lower the largest relative error of a pad fit (error, r, g, c, l) by a
+    fixed number of Nelder-Mead steps on r, log g, log c and 1/l. The grid
+    of fit_pad fits each tank in the least-squares sense, which is not the
+    least largest error that the tolerance holds it to."""
+    _, r, g, c, l = start
+    inverse = 0.0 if math.isinf(l) else 1.0 / l
+
+    def unpack(x):
+        return x[0], math.exp(x[1]), math.exp(x[2]), (math.inf if x[3] <= 0 else 1.0 / x[3])
+
+    def error(x):
+        if x[0] <= 0 or x[3] < 0:
+            return math.inf
+        return float(np.max(np.abs(pad(freq, *unpack(x)) / impedance - 1.0)))
+
+    scale = np.array([max(r, 1e-3), 1.0, 1.0, max(inverse, 1e6)])
+    simplex = [np.array([r, math.log(g), math.log(c), inverse])]
+    simplex += [simplex[0] + np.eye(4)[k] * 0.05 * scale for k in range(4)]
+    values = [error(x) for x in simplex]
+    for _ in range(rounds):
+        order = np.argsort(values)
+        simplex, values = [simplex[k] for k in order], [values[k] for k in order]
+        centre = np.mean(simplex[:-1], axis=0)
+        reflected = centre + (centre - simplex[-1])
+        value = error(reflected)
+        if value < values[0]:
+            expanded = centre + 2.0 * (centre - simplex[-1])
+            wider = error(expanded)
+            simplex[-1], values[-1] = (expanded, wider) if wider < value else (reflected, value)
+        elif value < values[-2]:
+            simplex[-1], values[-1] = reflected, value
+        else:
+            contracted = centre + 0.5 * (simplex[-1] - centre)
+            inner = error(contracted)
+            if inner < values[-1]:
+                simplex[-1], values[-1] = contracted, inner
+            else:
+                simplex = [simplex[0] + 0.5 * (x - simplex[0]) for x in simplex]
+                values = [error(x) for x in simplex]
+    k = int(np.argmin(values))
+    if values[k] >= start[0]:
+        return start
+    return (values[k], *unpack(simplex[k]))
 
 
 def pad(freq, r, g, c, l):
