@@ -975,7 +975,9 @@ ss_hot read 2.37 dB against the 2.0 dB of the gain_tilt row
 o ports to the buffer and to the load tanks add about 62 fF at each tank
 node, 6 percent of its capacitance, and the tanks' centre moved below the
 band. CT1 and CT2 went from 16.25 to 15.15 um a side in layout/lna_casc.tcl
-and xschem/lna_casc.sch alike, and the spread reads 1.19 dB at ss_hot. The
+and xschem/lna_casc.sch alike, and the spread reads 1.19 dB at ss_hot;
+their bottom plates' return (rtank_return of spice/wiring_lna_casc.spice)
+went from 0.207 to 0.205 ohm with them. The
 drain lines to the mid-node coil are 3 um wide where they cross the
 cascodes' irep plate, which took them from 88 to 67 fF.
 
@@ -990,8 +992,84 @@ pair's gate and source buses lie stacked along its edge, so the assembly
 can reach each only at its end, while the cell's wiring figures count from
 ports near their middles: 70 um of g1's bus, 47 um of g2's, 21 um of s1's
 and 42 um of s2's lay in the level above. g1's bus runs along the core's
-north edge, so its pin now sits on the bus at its port, and the source
-lines were widened to 10 to 23 um. C_ant went from 18.5 to 19.5 um a side
-to put back the pad end's capacitance, which the drawn bond pad (28 fF with
-its strap and line) lowered by about 77 fF against the 100 fF estimate.
-The noise figure reads 5.99 dB at ss_hot.
+north edge, so its pin now sits on the bus at its port, and the source and
+p lines were widened. With C_ant first at 19.5 um a side, to put back the
+77 fF that the drawn bond pad (28 fF with its strap and line) left out of
+the 100 fF estimate, the noise figure read 5.99 dB at ss_hot, and 6.13 dB
+once the supply change of note 1.89 took away the pair's excess current. A sweep of C_ant in copies of
+the ss_hot deck gave 6.09, 6.04, 6.00, 5.98 and 5.96 dB at 19.5, 18, 17, 16
+and 15 um a side, since a lighter pad end moves the noise match towards the
+band's top, where the noise figure is worst. C_ant at 15.5 um a side gave
+5.97 dB at ss_hot, but left the trim null at 2.6 to 7.6 over the corners
+and samples, 0.6 codes inside its range at ff_cold (``signoff run
+signoff/ugaro.toml``), and note 1.92 followed. C_ant is now 16.5 um a side in
+layout/dicke_sw.tcl and xschem/dicke_sw.sch.
+
+1.89 The bias replica's ground on the supply strap
+--------------------------------------------------
+
+With the LNA column's vss taken through the strap along the south edge to
+the pin at the clamp, the power at tt read 20.96 mW against 19.8 mW before
+(``signoff run signoff/ugaro.toml --only spec``). The buffer's sink current
+crossed the strap's 2.4 ohm and lifted the cascode cell's vss, which holds
+the bias replica's source, while the pair's sources return through the
+source coils outside the core: the pair ran about 10 percent above its
+design current, and its extra gm hid part of the lines' cost in noise
+figure. The LNA column now has a vdd and a vss pin of its own on the south
+edge, and the buffer's vss joins the cascodes' line below the cascodes' tap,
+so the replica's line carries none of its current: 19.76 mW at tt.
+
+1.90 The pad fit of the model at ff_cold
+----------------------------------------
+
+With C_ant at 15.5 um the model bench stopped at ff_cold with "pad
+impedance fits no series r and tank within 5%": the grid of fit_pad fits
+each tank in the least-squares sense, and its best point missed the
+antenna-state impedance by 5.55 percent. The fit now refines that point by
+a fixed run of Nelder-Mead steps towards the least largest error
+(ugaro.model.refine_pad), which gives 4.9 percent at ff_cold, and the
+model's rows read 0.06 to 0.18 dB of gain difference and 0.034 to 0.048 of
+complex error over the corners (``signoff sim signoff/ugaro.toml model``).
+
+1.91 A fault whose line the core replaced
+-----------------------------------------
+
+output_wire_pf typed the estimated output line loads cw_outp and cw_outn in
+pF, and the model row caught it because those loads sat at the macro's top
+level, outside the two blocks that the model bench measures. The core's
+extraction replaced every estimated load, so the patch no longer applied.
+amp_enables_swapped now swaps the two enable lines where the macro joins its
+blocks, a slip of the same level: the buffer rests in every active state,
+while the model bench feeds each block its own enables, and the model row
+catches it.
+
+1.92 R_ref re-centred on the extracted core
+-------------------------------------------
+
+The lighter pad end moved the trim null down: the first .ci/run on a clean
+clone with the assembly failed tests/test_trim_search.py, whose search at tt
+with no mismatch picked code 5 against the 7 to 9 that C_base's sizing
+promises (Ugaro design review, finding 4), and the sign-off's null reached
+2.6 at ff_cold. C_base is only 34 fF, so the reference end could not shed
+the pad end's loss. R_ref's four legs went from 3.27 to 5.0 um in
+layout/ref_trim.tcl and xschem/ref_trim.sch (64.6 to about 89 ohm), so that
+each code's conductance counts for more, and ref_trim moved 1 um east in the
+core to keep 1.3 um from the switch. With C_ant at 16.5 um the search picks
+code 7 at tt with its null at 6.98, and the nulls at the extreme corners
+with no mismatch are 6.54 (ff_cold) and 10.61 (ss_hot) (``make trimbench``
+at each); the noise figure reads 5.95 dB at ss_hot and S11 -11.30 dB at
+ff_cold (``signoff sim signoff/ugaro.toml``).
+
+1.93 The pair's sources fed at unequal resistances
+--------------------------------------------------
+
+The same .ci/run failed tests/test_bias.py, which holds the two sides'
+currents within 0.1 percent: with the source buses' ends counted from the
+cell's ports, the two source lines read 0.21 and 0.34 ohm and the sides
+1 percent apart. The pair's source and drain buses are now counted by the
+nodal solve of layout/lna_pair.tcl fed at each bus's end, less that at its
+port (ugaro.wiring.pair_end_ohms), which gives 0.094 and 0.118 ohm of bus
+for s1 and s2: the cross-coupled quad reaches its fingers differently from
+the two ends. s1's rise in the core is drawn narrower for the difference, and
+the sides read 4.0430 and 4.0429 mA at tt (``make bench-bias``).
+

@@ -603,8 +603,8 @@ flat gain were built, and the plan for the last two cells and the assembled
 core was read before any of it was built. The table below keeps each
 finding with the repair and the run or test that covers it. Figures are from
 ``signoff run signoff/ugaro.toml`` with all eight cells extracted, and from
-``signoff run`` of each cell's own configuration. Findings 49 and 52 concern
-the assembled core, which is not drawn yet and stands on the pending list.
+``signoff run`` of each cell's own configuration, and for findings 49 and 52
+from ``signoff run signoff/ugaro_core.toml`` of the assembled core.
 
 .. list-table::
    :header-rows: 1
@@ -644,11 +644,17 @@ the assembled core, which is not drawn yet and stands on the pending list.
      - The lines between the drawn cells are estimates, and no line that
        carries zap current between cells is drawn.
      - serious
-     - Not repaired yet: the assembled core of Ugaro architecture,
-       section 8.7. The line from p2 to the injector carries an estimated
-       series resistance (2.8 ohm) so that the ESD bench reads the
-       current into the cell.
-     - The ugaro_core entry of signoff/pending.
+     - The assembled core (layout/ugaro_core.tcl, datasheet section 10.1)
+       draws every line; their capacitance comes from the extraction of
+       its top level and their resistance from its table of lines, and no
+       estimated load remains. Re-centred on the extracted core: C_ant at
+       15.5 um, CT1 and CT2 at 15.15 um (design notes 1.87 and 1.88).
+     - ``signoff run signoff/ugaro_core.toml`` (DRC, LVS of the whole core,
+       extraction, the lef check, pad capacitance at most 2.25 pF), SIGNOFF
+       PASS; tests/test_core_wiring.py checks every line's resistance and
+       the metal and cuts of each line that a zap crosses against the ESD
+       bench's split (tests/cases/esd_split.toml); every row of
+       ``signoff run signoff/ugaro.toml`` with the lines.
    * - 50
      - A positive zap forward-biases a p+ drain on p2 and injects into the
        substrate beside the LNA.
@@ -676,9 +682,14 @@ the assembled core, which is not drawn yet and stands on the pending list.
      - A listed core would drop the port resistances from the macro's
        decks, and a core netlist holding them could not pass LVS.
      - serious
-     - Not built yet (assembled core). signoff/ugaro.toml keeps its leaf
-       cells listed with their merged extractions.
-     - The ugaro_core entry of signoff/pending.
+     - signoff/ugaro.toml keeps its leaf cells listed with their merged
+       extractions and places the lines beside them; the core's own
+       configuration runs LVS against spice/ugaro_core.spice, which holds
+       no resistor, and its locked row is a capacitance.
+     - tests/test_core_netlist.py holds spice/ugaro.spice and
+       spice/ugaro_core.spice to the same cells on the same nets once the
+       resistors are shorted; the layout fault core_inj_landing is refused
+       by LVS.
    * - 53
      - A circuit fault of a drawn cell that patches only its schematic
        is no longer simulated.

@@ -25,7 +25,7 @@ set cbase  4.0       ;# C_base side in um (cap_mim_m3_1, square), set from the p
 set unit   8.3       ;# trim unit side in um, 143 fF
 set rk_l   4.62      ;# unit resistor length in um (res_high_po_2p85), theta = 1
 set rk_l1  4.42      ;# the same in one-unit pieces, which carry a whole wire each
-set rref_l 3.27      ;# R_ref leg length in um (res_high_po_5p73), 64.6 ohm for four
+set rref_l 5.00      ;# R_ref leg length in um (res_high_po_5p73), about 89 ohm for four
 set finger 4         ;# switch fingers of 5 um per unit
 
 # -----------------------------------------------------------------------------

@@ -14,7 +14,7 @@ source [file join [file dirname [info script]] draw.tcl]
 set PLACE {
     esd_pad    90  0.0    250.0
     dicke_sw   270 122.0  220.0
-    ref_trim   270 191.67 266.0
+    ref_trim   270 192.67 266.0
     noise_inj  0   129.0  73.25
     mode_ctl   0   120.0  50.0
     lna_pair   180 395.0  261.87
@@ -110,8 +110,8 @@ set LINES {
     p2_stub   metal4+metal5 Y  124.2   239.48 129.6   258.96
     p2_line   metal5        y  124.2   266.0  142.6   312.0
     p2_feed   metal5        x  142.6   262.0  153.5   270.0
-    p2_feed   metal5        -  153.5   262.0  163.0   270.0
-    p2_feed   via4          -  145.0   264.2  162.0   267.8
+    p2_feed   metal5        -  153.5   262.0  163.6   270.0
+    p2_feed   via4          -  145.8   264.2  162.8   267.8
     inj       metal4+metal5 Y  124.2   220.0  129.6   239.48
     inj       metal5        y  124.2   197.3  129.6   220.5
     inj       via4          -  124.4   197.5  129.4   198.9
@@ -180,8 +180,8 @@ rect via4 0.6 [expr {$VSS_Y1 + 0.7}] 7.15 [expr {$VSS_Y2 - 0.7}]
 pin vss metal5 0.0 $CLAMP_Y1 1.75 $CLAMP_Y2
 
 # switch's east vss bar to ref_trim's vss bar on met4, through via3
-rect metal4 131.2 250.0 140.8 256.0
-rect via3   139.45 250.2 140.65 255.8
+rect metal4 131.2 250.0 140.1 256.0
+rect via3   138.65 250.2 139.85 255.8
 
 # -----------------------------------------------------------------------------
 # Supply straps along the south edge
@@ -295,8 +295,8 @@ rect metal3 129.82 66.0 374.1 66.6
 # -----------------------------------------------------------------------------
 # ref_trim: vdd from its met1 bar, trim inputs north on met2
 # -----------------------------------------------------------------------------
-rect metal1 300.5 244.0 306.7 246.5
-stack 1 5 302.6 244.2 306.5 246.3
+rect metal1 301.0 244.0 306.7 246.5
+stack 1 5 303.4 244.2 306.5 246.3
 rect metal5 302.4 [expr {$VDD_Y1 + 0.5}] 306.7 246.5
 vdd_drop 302.4 306.7
 
@@ -313,8 +313,10 @@ foreach {net y1 xturn} {trim0 283.73 309.0  trim1 267.73 311.0  trim2 251.29 313
 # -----------------------------------------------------------------------------
 # The pair is turned over, so g1's bus runs along the north edge and takes
 # the balun's end at its port, while g2's bus leaves at its west end; s1
-# leaves east around g1's bus and s2 west around g2's, mirror images about
-# the pair's axis as the drain, tank and output lines are. d1 leaves its bus west and d2 east, each
+# leaves east around g1's bus and s2 west around g2's, as mirror images about
+# the pair's axis as the drain, tank and output lines are, but for s1's
+# rise, drawn narrower so that both sources see the same resistance with
+# their buses, whose connections to the fingers differ between the sides. d1 leaves its bus west and d2 east, each
 # folding back under the pair onto its cascode port and on south to the
 # mid-node coil. The tank lines run from the cascode's o ports over the
 # buffer, whose o inputs they reach below its vdd bar, to the load tanks.
@@ -324,16 +326,24 @@ foreach {net y1 xturn} {trim0 283.73 309.0  trim1 267.73 311.0  trim2 251.29 313
 # currents do not cross the core to the pins at the clamp, and the
 # cascodes' vss line, which holds the bias replica's ground, carries none of
 # the buffer's sink current above the buffer's tap.
+# The pair's buses are fed at their ends, not at the ports where the cell's
+# own wiring figures start; the nodal solve of layout/lna_pair.tcl fed at
+# each end, less that at the port, is the bus's part of its line: line, bus,
+# and the end's x in the pair's own um.
+set BUS_ENDS {
+    g2        g2    69.785
+    src1      s1   -41.625
+    src2      s2    41.625
+    d1        d1    37.195
+    d2        d2   -37.195
+}
+
 append LINES {
-    g2        metal4+metal5 X  325.215 304.4  372.215 307.4
     g2        metal5        y  325.215 304.4  328.2   312.0
-    src1      metal4+metal5 X  415.97  295.2  436.625 298.2
     src1      metal5        x  436.0   280.0  466.4   307.4
-    src1      metal5        y  466.4   280.0  484.0   312.0
-    src2      metal4+metal5 X  353.375 299.8  395.0   302.8
+    src1      metal5        y  466.4   280.0  478.3   312.0
     src2      metal5        x  323.6   280.0  354.0   302.8
     src2      metal5        y  304.0   280.0  323.6   312.0
-    d1        metal4+metal5 X  357.805 225.54 414.36  228.54
     d1        metal5        x  347.0   225.54 358.3   228.54
     d1        metal5        y  347.0   215.9  355.0   228.54
     d1_casc   metal5        x  347.0   215.9  379.55  218.85
@@ -341,7 +351,6 @@ append LINES {
     d1_casc   via4          -  366.0   216.1  393.0   218.6
     d1_coil   metal5        y  352.0   157.0  355.0   215.9
     d1_coil   metal5        y  347.0     0.0  355.0   157.0
-    d2        metal4+metal5 X  395.0   220.94 432.195 223.94
     d2        metal5        x  431.7   220.94 443.0   223.94
     d2        metal5        y  435.0   215.9  443.0   223.94
     d2_casc   metal5        x  410.45  215.9  443.0   218.85
@@ -422,7 +431,7 @@ vss_drop 426.0 433.4
 # balun's secondary ends and centre tap, source coils, on the north edge
 pin g1   metal5 393.0 [expr {$YN - 3.0}] 397.0 $YN
 pin g2   metal5 325.215 [expr {$YN - 2.0}] 328.2 $YN
-pin src1 metal5 466.4 [expr {$YN - 2.0}] 484.0 $YN
+pin src1 metal5 466.4 [expr {$YN - 2.0}] 478.3 $YN
 pin src2 metal5 304.0 [expr {$YN - 2.0}] 323.6 $YN
 pin ct   metal5 487.1 [expr {$YN - 2.0}] 489.2 $YN
 

@@ -36,11 +36,11 @@
 * source coils, drain buses to the cascodes' ports and on to the mid-node
 * coil, tank lines from the cascodes' o ports to the buffer and to the load
 * tanks, the buffer's outputs, irep and ibias, and the centre tap
-.param core_g2        = 0.3548
-.param core_src1      = 0.2084
-.param core_src2      = 0.3349
-.param core_d1        = 0.4931
-.param core_d2        = 0.3607
+.param core_g2        = 0.3257
+.param core_src1      = 0.2039
+.param core_src2      = 0.2040
+.param core_d1        = 0.2427
+.param core_d2        = 0.2507
 .param core_d1_casc   = 0.3423
 .param core_d2_casc   = 0.3423
 .param core_d1_coil   = 1.1385

@@ -38,7 +38,7 @@
 * cell), 90 uA; the two together are 44 times the pair's source wiring
 .param rrep_strap   = 2.596
 * bottom plate of CT1 (CT2) through its strip and the sheet to the vss label
-.param rtank_return = 0.207
+.param rtank_return = 0.205
 * o1 (o2) label along the bus and down the nearest o line to R_t's head, in
 * series with R_t (1.2 kohm)
 .param rtank_lead   = 0.664

@@ -15,8 +15,9 @@ PARAMS = ROOT / "spice/wiring_core.spice"
 TABLE = ROOT / "tests/cases/esd_split.toml"
 
 
-def rows_text(rows):
-    return "set LINES {\n" + "".join(f"    {row}\n" for row in rows) + "}\n"
+def rows_text(rows, ends=()):
+    return ("set BUS_ENDS {\n" + "".join(f"    {row}\n" for row in ends) + "}\n"
+            + "set LINES {\n" + "".join(f"    {row}\n" for row in rows) + "}\n")
 
 
 # -----------------------------------------------------------------------------
@@ -48,6 +49,23 @@ def test_a_garbled_row_fails(tmp_path, row):
     script.write_text(rows_text(["b metal5 x 0 0 1 1", row]))
     with pytest.raises(ValueError):
         wiring.core_rows(script)
+
+
+def test_a_bus_taken_at_its_port_adds_nothing_and_at_its_end_some(tmp_path):
+    pair = ROOT / "layout/lna_pair.tcl"
+    port = wiring.script_variables(pair)["feed_s1"]
+    assert wiring.pair_end_ohms(pair, "s1", port) == pytest.approx(0.0, abs=1e-9)
+    assert wiring.pair_end_ohms(pair, "s1", -41.625) > 0.05
+    script = tmp_path / "core.tcl"
+    script.write_text(rows_text(["src1 metal5 x 0 0 10 2"], ["src1 s1 -41.625"]))
+    assert wiring.core_line_ohms(script, pair)["src1"] == pytest.approx(0.029 * 5 + wiring.pair_end_ohms(pair, "s1", -41.625))
+
+
+def test_a_garbled_bus_end_fails(tmp_path):
+    script = tmp_path / "core.tcl"
+    script.write_text(rows_text(["a metal5 x 0 0 1 1"], ["src1 s3 -41.625"]))
+    with pytest.raises(ValueError):
+        wiring.core_bus_ends(script)
 
 
 def test_a_script_without_the_table_fails(tmp_path):

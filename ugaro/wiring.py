@@ -1019,9 +1019,37 @@ def row_extent(direction, box):
     return (x2 - x1, y2 - y1) if direction in "xX" else (y2 - y1, x2 - x1)
 
 
-def core_line_ohms(path):
-    """{line: series resistance}: its strips in series, each via array once."""
+def core_bus_ends(path):
+    """{line: (pair bus, x of its end)} of the BUS_ENDS table of layout/ugaro_core.tcl."""
+    block = re.search(r"(?ms)^set BUS_ENDS \{\n(.*?)^\}", Path(path).read_text())
+    if not block:
+        raise ValueError(f"{path}: no BUS_ENDS table")
+    found = {}
+    for row in block.group(1).splitlines():
+        if not row.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s+([sdg][12])\s+(-?[0-9.]+)\s*", row)
+        if not match:
+            raise ValueError(f"{path}: unreadable BUS_ENDS row {row.strip()!r}")
+        found[match.group(1)] = (match.group(2), float(match.group(3)))
+    return found
+
+
+def pair_end_ohms(pair_path, net, end):
+    """Resistance that feeding a pair bus at its end adds to its figure from the port."""
+    variables, slots = script_variables(pair_path), bus_slots(pair_path)
+    at_end = dict(variables, **{f"feed_{net}": end})
+    return pair_net_ohms(at_end, slots, net) - pair_net_ohms(variables, slots, net)
+
+
+def core_line_ohms(path, pair_path=None):
+    """{line: series resistance}: its strips in series, each via array once,
+    and for a line that takes a pair bus at its end, that bus's part."""
+    pair_path = Path(pair_path) if pair_path else Path(path).parent / "lna_pair.tcl"
+    ends = core_bus_ends(path)
     ohms = {}
+    for line, (net, end) in ends.items():
+        ohms[line] = pair_end_ohms(pair_path, net, end)
     for line, rows in core_rows(path).items():
         total = 0.0
         for layers, direction, box in rows:
@@ -1029,7 +1057,7 @@ def core_line_ohms(path):
                 total += via_ohms(layers[0], box[2] - box[0], box[3] - box[1])
             elif direction != "-":
                 total += strip_ohms(layers, *row_extent(direction, box))
-        ohms[line] = total
+        ohms[line] = ohms.get(line, 0.0) + total
     return ohms
 
 

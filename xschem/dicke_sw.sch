@@ -35,10 +35,10 @@ C {lab_pin.sym} 620 -270 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 620 -300 0 1 {name=l8 lab=vss}
 T {Same as Mant, interleaved with it, so both
 ends carry the same off capacitance.} 560 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -300 0 0 {name=Cant W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -300 0 0 {name=Cant W=16.5 L=16.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1100 -330 0 0 {name=l9 lab=p1}
 C {lab_pin.sym} 1100 -270 0 0 {name=l10 lab=vss}
-T {Pad-end tuning cap, 15.5 x 15.5 um, 0.49 pF, top plate
+T {Pad-end tuning cap, 16.5 x 16.5 um, 0.56 pF, top plate
 on p1. Set on the extracted cells for S11 under -9.5 dB
 at every corner, with the trim null near code 8. Being a
 MIM like the trim, it follows the same cap corner.} 1060 -240 0 0 0.2 0.2 {}

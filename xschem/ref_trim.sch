@@ -15,24 +15,24 @@ C {iopin.sym} -400 -360 0 0 {name=p5 lab=trim3}
 C {iopin.sym} -400 -330 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -300 0 0 {name=p7 lab=vss}
 T {Termination} 0 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -300 2 0 {name=Rref1 W=5.73 L=3.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -300 2 0 {name=Rref1 W=5.73 L=5.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=p2}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 -300 2 0 {name=Rref2 W=5.73 L=3.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -300 2 0 {name=Rref2 W=5.73 L=5.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -330 0 0 {name=l4 lab=p2}
 C {lab_pin.sym} 200 -270 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 220 -300 0 1 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 -300 2 0 {name=Rref3 W=5.73 L=3.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -300 2 0 {name=Rref3 W=5.73 L=5.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -330 0 0 {name=l7 lab=p2}
 C {lab_pin.sym} 400 -270 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 420 -300 0 1 {name=l9 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 -300 2 0 {name=Rref4 W=5.73 L=3.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 -300 2 0 {name=Rref4 W=5.73 L=5.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -330 0 0 {name=l10 lab=p2}
 C {lab_pin.sym} 600 -270 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 620 -300 0 1 {name=l12 lab=vss}
-T {Four res_high_po legs, 5.73 x 3.27 um, in parallel
-for 64.6 ohm, drawn above 50 ohm so that the units'
+T {Four res_high_po legs, 5.73 x 5.0 um, in parallel
+for about 89 ohm, drawn above 50 ohm so that the units'
 conductance nulls the imbalance at either resistor
 corner. Wide legs keep the head mismatch small, and
 four equal legs fit a common centroid.} -40 -240 0 0 0.2 0.2 {}
