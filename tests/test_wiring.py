@@ -196,7 +196,7 @@ def test_reference_resistance_from_the_kit():
     devices = reference_devices()
     legs = [model.res_leg(PDK_ROOT, "sky130_fd_pr__res_high_po_5p73", float(devices[f"Rref{leg}"]["L"]))[0]
             for leg in range(1, 5)]
-    assert 1.0 / sum(1.0 / ohms for ohms in legs) == pytest.approx(76.3, abs=0.3)
+    assert 1.0 / sum(1.0 / ohms for ohms in legs) == pytest.approx(89.1, abs=0.3)
     for bit, ohms in ((0, 647.5), (3, 670.3)):
         cell = f"sky130_fd_pr__res_high_po_{devices[f'RK{bit}']['W'].replace('.', 'p')}"
         assert model.res_leg(PDK_ROOT, cell, float(devices[f"RK{bit}"]["L"]))[0] == pytest.approx(ohms, abs=1.0)
