@@ -993,9 +993,11 @@ can reach each only at its end, while the cell's wiring figures count from
 ports near their middles: 70 um of g1's bus, 47 um of g2's, 21 um of s1's
 and 42 um of s2's lay in the level above. g1's bus runs along the core's
 north edge, so its pin now sits on the bus at its port, and the source and
-p lines were widened. With C_ant first at 19.5 um a side, to put back the
-77 fF that the drawn bond pad (28 fF with its strap and line) left out of
-the 100 fF estimate, the noise figure read 5.99 dB at ss_hot, and 6.13 dB
+p lines were widened. The drawn bond pad with its strap and line carries
+28 fF at the top level against the 100 fF estimate, and the corecap bench's
+ends' difference at tt read -52 fF against the 25 fF of Ugaro architecture,
+section 8.7. With C_ant first at 19.5 um a side to put that back, the
+noise figure read 5.99 dB at ss_hot, and 6.13 dB
 once the supply change of note 1.89 took away the pair's excess current. A sweep of C_ant in copies of
 the ss_hot deck gave 6.09, 6.04, 6.00, 5.98 and 5.96 dB at 19.5, 18, 17, 16
 and 15 um a side, since a lighter pad end moves the noise match towards the
