@@ -7,8 +7,9 @@ Ugaro Dicke-switched L-band input macro, SKY130
 
 Ugaro is the input of an L-band Dicke radiometer for 1.3 to 1.5 GHz. A 1:1
 balun serves as the Dicke switch and as the input match of a cascode
-differential LNA. The pad drives one end of the primary and a 64.6 ohm
-res_high_po termination with a 4-bit conductance trim drives the other. A shunt nfet grounds the reference
+differential LNA. The pad drives one end of the primary and an 89.1 ohm
+res_high_po termination with a 4-bit conductance trim drives the other. A
+shunt nfet grounds the reference
 end in the antenna state and the pad end in the reference state, so the LNA
 sees the antenna in one state and the reference, with the opposite sign, in
 the other. Because the secondary drives a differential pair, both states see
@@ -20,7 +21,7 @@ Quadrature Receivers for Atmospheric Sensing and Radiometry", section 2.2).
   pad o--+------------+-- P1 ====== balun 4 nH, k 0.8 ====== P2 --+-------------+
          |            |                                         |             |
       esd_pad      dicke_sw                               dicke_sw          ref_trim
-      D_up, D_dn   M_ant 880 um, C_ant 0.70 pF            M_ref 880 um      R_ref 64.6 ohm, C_base,
+      D_up, D_dn   M_ant 880 um, C_ant 0.56 pF            M_ref 880 um      R_ref 89.1 ohm, C_base,
       RC clamp                                                              4-bit trim, 143 fF and
                                                                             670 ohm a unit
                                                                             noise_inj: hot-state noise
@@ -39,6 +40,10 @@ Quadrature Receivers for Atmospheric Sensing and Radiometry", section 2.2).
   dicke, hot, en o-- mode_ctl --> dq to the switch drivers, hq to noise_inj,
                                   enq and enb to the bias and the buffer
 
+  ugaro_core holds every cell above, the bond pad and the lines between them.
+  The balun and the source coils connect on its north edge, the mid-node coil
+  and the load tanks on its south edge.
+
 The pad end carries the pad, the ESD diodes, the off switch and a fixed MIM
 (C_ant), which tunes the input match. The reference end carries the
 termination, a small fixed MIM (C_base) and a 4-bit binary trim whose units
@@ -51,19 +56,24 @@ voltage at every corner.
 
 All eight leaf cells are drawn (section 10) and simulated from their
 extracted layouts, the mode gates (mode_ctl) and the hot reference's noise
-injector (noise_inj, section 12) among them. The lines between the cells are
-estimated loads in the SPICE level above until an assembled core draws them.
-Extraction is for capacitance only, so the series
-resistance of the drawn wiring on every path that carries signal, bias or
-zap current is a resistor in the SPICE level above each cell, computed from
-the layout script's geometry and tied to it by a test. The balun, the coils
-and the bond pad's metal are lumped models, the windings and coils with a Q
-of 8 at 1.4 GHz. Every figure below names the run that made it. Figures
-marked "extracted" come from ``signoff run signoff/ugaro.toml``, in which
-every cell is simulated from its extracted layout and every row is judged on
-the extracted netlists. Figures marked "model" come from the Verilog-A
-macro model (section 11), whose parameters are taken from benches of the
-macro's two blocks at the same corner.
+injector (noise_inj, section 12) among them. They are assembled with the
+bond pad into one hard macro, ugaro_core (section 10.1), whose script draws
+the lines between them. The capacitance of those lines and of the pad comes
+from the extraction of the core's top level, and no estimated load remains
+in the macro (section 10.2). Extraction is for capacitance only, so the
+series resistance of the drawn wiring on every path that carries signal,
+bias or zap current, inside a cell or along a line of the core, is a
+resistor in the SPICE level above, computed from the layout script's
+geometry and tied to it by a test. The balun and the coils lie outside the
+core and are lumped models, the windings and coils with a Q of 8 at
+1.4 GHz. Every figure below names the run that made it. Figures marked
+"extracted" come from ``signoff run signoff/ugaro.toml``, in which every
+cell is simulated from its extracted layout and every row is judged on the
+extracted netlists. Figures marked "model" come from the Verilog-A macro
+model (section 11), whose parameters are taken from benches of the macro's
+two blocks at the same corner. The macro's sign-off figures in sections 3
+to 9 and 11 to 13 are still those of the run before the assembled core
+replaced the estimated line loads, and section 14 gives the reason.
 
 2. Pins
 =======
@@ -203,11 +213,13 @@ omega C_k / 2 of conductance, the most that a series R-C branch can give,
 and that conductance is stationary in R_k, so the resistor and switch
 corners move a held code's conductance by a few percent at most. The loss
 sits in the resistor, because the kit's on-switch makes only 0.79 to 0.85 of
-its channel's thermal noise. R_ref is drawn at 64.6 ohm, above the source's
-50 ohm, so that the null lies inside the codes at both resistor corners, and
-C_base (4 x 4 um) puts the reference end at 0.84 pF at code 7, which the
-former capacitive trim carried at its null. The table below gives each bit
-at tt, from the refload bench of ``signoff run`` on the extracted cell.
+its channel's thermal noise. R_ref is drawn at 89.1 ohm (four legs of
+5.73 x 5.0 um), above the source's 50 ohm, so that the null lies inside the
+codes at both resistor corners. It was re-centred on the extracted core,
+whose pad end is lighter than the former estimate (section 10.2), so that
+each code's conductance counts for more against it. C_base is 4 x 4 um.
+The table below gives each bit at tt, from the refload bench of ``signoff
+run`` on the extracted cell.
 
 ====== ====== ========== ========== ======== ====== ============ ============
 Bit    Units  C_k        R_k        Switch   Theta  Conductance  Susceptance
@@ -312,9 +324,9 @@ The dice vary every device that differs between the two states: the trim
 units, C_base, C_ant, the R_ref legs and the two switches. Their
 coefficients are those of the files that the simulator reads (the kit's
 combined models): 0.47 percent um for the MIM, which gives a unit's MIM a
-sigma of 0.079 fF, C_base 0.039 fF and C_ant 0.18 fF; 2.06 percent um for
+sigma of 0.079 fF, C_base 0.039 fF and C_ant 0.16 fF; 2.06 percent um for
 the res_high_po body and 6.3 percent um for its head, which gives a unit's
-resistor 0.77 percent and the four R_ref legs in parallel 0.35 percent; and
+resistor 0.77 percent and the four R_ref legs in parallel 0.27 percent; and
 3.36 mV um for the nfet_01v8 threshold, which over 880 um is 0.29 mV, taken
 as an R_on spread over an overdrive of vdd less 0.5 V on the 1.7 ohm of the
 switch row. At theta = 1 a unit's resistor error moves only its
@@ -343,20 +355,20 @@ itself known to about 16 percent.
 
 The table below gives the LNA bias at each corner from ``make bench-bias``
 (plain ngspice on the schematic, with the kit's process sections and typical
-resistors and capacitors, and the drawn wiring's resistors).
+resistors and capacitors, the drawn wiring's resistors and the core's lines).
 
 ================ ============ ============ ============ ============
 Corner           Pair current M10 above    M12 above    Pair drain
                  per side     Vdsat        Vdsat        less replica
 ================ ============ ============ ============ ============
-tt, 27 C         4.02 mA      0.49 V       0.25 V       -28 mV
-ss, 85 C         4.05 mA      0.43 V       0.13 V       -40 mV
-ss, 0 C          3.73 mA      0.36 V       0.057 V      -34 mV
-ff, 0 C          4.10 mA      0.58 V       0.44 V       -13 mV
+tt, 27 C         4.04 mA      0.49 V       0.25 V       -30 mV
+ss, 85 C         4.06 mA      0.43 V       0.13 V       -43 mV
+ss, 0 C          3.76 mA      0.35 V       0.053 V      -37 mV
+ff, 0 C          4.12 mA      0.57 V       0.44 V       -16 mV
 ================ ============ ============ ============ ============
 
-The pair current stays within 7.2 percent of its tt value, and both sides
-carry the same current. The replica's source sits on R_rep, a met1 resistor
+The pair current stays within 7.1 percent of its tt value, and the two
+sides agree within 0.01 percent (4.0430 and 4.0429 mA at tt). The replica's source sits on R_rep, a met1 resistor
 of 10.8 ohm that with its strap is 44 times, the current ratio, the pair's
 source wiring, so the bias sees the pair's wiring drop and follows it over
 the metal corners. The table below gives the peak supply current for linear
@@ -366,19 +378,19 @@ supply ramps of 1 to 10 us with the reference current ramped alike, from
 ================ ========= ========= ========= =========
 Corner           1 us      2 us      4 us      10 us
 ================ ========= ========= ========= =========
-tt, 27 C         1111 mA   447 mA    10.9 mA   10.9 mA
-ss, 85 C         874 mA    391 mA    11.1 mA   11.1 mA
-ss, 0 C          932 mA    10.3 mA   10.3 mA   10.3 mA
-ff, 0 C          1522 mA   635 mA    11.1 mA   11.1 mA
+tt, 27 C         467 mA    204 mA    11.0 mA   11.0 mA
+ss, 85 C         403 mA    210 mA    11.1 mA   11.1 mA
+ss, 0 C          401 mA    10.3 mA   10.3 mA   10.3 mA
+ff, 0 C          578 mA    267 mA    11.1 mA   11.1 mA
 ================ ========= ========= ========= =========
 
 At 4 us and slower the peak is the macro's own supply current, so the clamp
 stays off. Within a 10 us ramp the pair current reaches 1 percent of its DC
 value 9.94 to 9.97 us after the start, and at the end of the run the replica
-node lies within 4 uV of the DC solution at every corner but ss, 0 C, where
-it lies 0.13 mV below it. The supply current includes the injector's 0.48 to
-0.69 mA. The table comes from ``make powerup`` at each corner with every
-cell on its schematic, run after the injector was redesigned.
+node lies within 5 uV of the DC solution at every corner. The supply current
+includes the injector's 0.48 to 0.69 mA. The table comes from ``make
+powerup`` at each corner with every cell on its schematic and the core's
+lines in the level above.
 
 8. Protection
 =============
@@ -512,9 +524,9 @@ esd_pad    15165        diode units ringed by their taps   pad-node capacitance 
                         in two columns inside an n-well    most 160 fF               ss_hot
                         guard ring, then the clamp,
                         drivers and trigger
-dicke_sw   5136         M_ant and M_ref interleaved in     R_on at most 1.7 ohm      1.49 ohm,
+dicke_sw   4849         M_ant and M_ref interleaved in     R_on at most 1.7 ohm      1.49 ohm,
                         A B B A / B A A B rows                                       ss_hot
-ref_trim   14319        C_base and 15 units common-        DNL at most 0.5 LSB,      0.33 LSB,
+ref_trim   14470        C_base and 15 units common-        DNL at most 0.5 LSB,      0.33 LSB,
                         centroid in a ring of 20 dummies,  20 samples                ss_hot
                         unit resistors in two rows
 lna_pair   13292        cross-coupled quad, dummy fingers  fT at least 1.8 GHz       1.84 GHz,
@@ -541,7 +553,7 @@ The switch's R_on includes the wiring resistance of spice/wiring.spice, and
 dicke_sw has a vdd-tied n-well strip between its drivers and the array. The
 trim array's capacitance at p2 steps by 57 fF a code at tt on the extracted
 cell, from 0.43 pF at code 0 to 1.29 pF at code 15, and the reference end
-reads 48.5 ohm in parallel at code 8 with its drawn feed and return (0.34
+reads 60.9 ohm in parallel at code 8 with its drawn feed and return (0.39
 ohm by the nodal solve of ``python -m ugaro.wiring``), from the trimcell
 bench of ``signoff run signoff/ref_trim.toml``. The trim's own figures are
 in section 6. The pair's fT includes the
@@ -560,7 +572,7 @@ model: ``make mimcheck`` extracts each MIM size of the cells alone and finds
 4.4 (30 um) to 5.1 percent (4 um) more plate-to-plate capacitance than the
 model that the simulator reads. The extracted netlists keep it as margin, so
 every MIM in the macro reads that much high, a trim unit 149.5 fF rather
-than 142.8 fF, and C_ant 31 fF more than drawn.
+than 142.8 fF, and C_ant about 4.5 percent more than drawn.
 
 .. figure:: figures/esd_pad_layout.png
 
@@ -596,6 +608,153 @@ than 142.8 fF, and C_ant 31 fF more than drawn.
 
 The pictures are written by ``python -m ugaro.layout_png`` from the built
 GDS.
+
+10.1 Assembled core
+-------------------
+
+The eight cells and the antenna's bond pad are placed and joined by one
+Magic script, layout/ugaro_core.tcl, into the hard macro ugaro_core of
+492 x 312 um (153,500 um2). The input column lies to the west. The bond pad
+sits at the north-west corner with the ESD cell below it, the Dicke switch is
+turned so that its p1 and p2 bars point north, ref_trim lies east of the
+switch, and noise_inj and the mode gates lie below it. The LNA column lies to
+the east, with the pair turned over at the north edge and the cascodes and
+the buffer below it. Every line is one rectangle or a few, placed by
+coordinates that follow from the cells' ports, and the lines that carry
+signal, bias or zap current are rows of one table in the script, each with
+its layers and the direction of its current. The p1 and p2 lines are mirror
+images about the switch's axis, and the pad strap and the p2 feed leave them
+at the same height. The LNA's pairs of lines are mirror images about the
+pair's axis, but for g1 and s1 (section 10.2). vss is one net. Its pin lies
+on the clamp's bar, through which the +1 A zap returns, and a corridor
+between the ESD cell's vdd bar and its pad_up comb joins the switch's vss
+bar to it. Straps along the south edge carry vss (met4) and vdd (met3) to
+the other cells, and the LNA column has a vdd and a vss pin of its own on
+the south edge, so that its supply currents do not cross the core.
+
+The core's pins are listed below, with their layer and place, x from the
+west edge and y from the south edge in um. The balun, the source coils, the
+mid-node coil and the load tanks lie outside the core. The balun and the
+source coils connect on the north edge, and the mid-node coil and the load
+tanks on the south edge.
+
+======== ===== ========================================= ==========================================
+Pin      Layer Place                                     Connects to
+======== ===== ========================================= ==========================================
+pad      met5  bond pad x 0 to 60, y 252 to 312 (54 um   the antenna's bond wire, and the balun's
+               opening), north edge x 76 to 94.4         primary end p1
+p2       met5  north edge x 124.2 to 142.6               the balun's primary end p2
+g1, g2   met5  north edge x 393 to 397, 325.2 to 328.2   the balun's secondary ends
+ct       met5  north edge x 487.1 to 489.2               the balun's centre tap
+src1,    met5  north edge x 466.4 to 478.3, 304 to       the source coils to vss, 0.8 nH each
+src2           323.6
+d1, d2   met5  south edge x 347 to 355, 435 to 443       the mid-node coil, 10 nH between them
+o1, o2   met5  south edge x 379.6 to 387.6, 402.4 to     the load tanks, 12 nH each to vdd
+               410.4
+outp,    met5  south edge x 390.9 to 392.5, 397.5 to     the receiver, 0.3 pF per side
+outn           399.1
+ibias    met5  south edge x 414 to 415.6                 100 uA reference current, sunk
+vdd      met3, west edge y 16 to 28 (met3), south edge   supply, both shapes joined outside
+         met5  x 418 to 424 (met5)
+vss      met5  west edge y 158.4 to 216.1 on the         ground, both shapes joined outside
+               clamp's bar, south edge x 426 to 433.4
+dicke,   met2  south edge x 115.6, 114.6 and 113.6,      control inputs, 1.8 V CMOS
+en, hot        0.4 um wide
+trim0-3  met2  north edge x 309, 311, 313 and 315,       trim code
+               0.6 um wide
+======== ===== ========================================= ==========================================
+
+The abstract build/layout/ugaro_core.lef is written by the same script
+(Magic's ``lef write -hide``). It is CLASS BLOCK, SIZE 492 BY 312, with every
+pin on its own net's metal with its direction and use, and the whole outline
+is an obstruction on every metal, since no router may pass over an RF macro.
+verilog/ugaro_core.v is the black box of the same pins, for a chip's netlist
+and place-and-route, and tests/test_core_ports.py holds its ports to the LEF
+and to spice/ugaro_core.spice, the core's connectivity against which LVS
+runs. ``signoff run signoff/ugaro_core.toml`` runs DRC (the kit's KLayout
+deck and Magic's full rules), LVS of the whole core, extraction, the lef
+check and the core's locked row, the capacitance at the pad pin.
+
+An integrator places the core with its west edge at the die's edge, bonds
+the pad, places the balun and source coils beside the north edge and the
+mid-node coil and load tanks beside the south edge, and joins both shapes of
+vdd and of vss to the chip's supplies, with the coils' vss and vdd ends on
+the same nets. The lines from the pins to these parts belong to the
+integrator and add to the figures of this datasheet.
+
+10.2 The core's lines in the macro
+----------------------------------
+
+The macro's sign-off keeps its eight leaf cells listed with their merged
+extractions, since a listed core would replace them and drop the port
+resistances that the level above holds. What the assembly adds is placed
+beside them. ``make extract`` extracts the core hierarchically
+(layout/ugaro_core_lines.tcl), so that its top cell holds only the lines,
+the bond pad and their coupling to the cells, with the cells as calls, and
+``python -m ugaro.corelines`` writes that capacitance into
+build/core/lines.spice as one subcircuit for each level of
+spice/ugaro.spice. Each line's series resistance comes from the core
+script's table (``python -m ugaro.wiring``) into spice/wiring_core.spice,
+counted from the line's landing on one cell to the port label of the next,
+so that it adds to the cells' own port resistances. tests/test_core_wiring.py
+recomputes every value, and tests/test_core_netlist.py holds spice/ugaro.spice
+and spice/ugaro_core.spice to the same cells on the same nets once the
+resistors are shorted. No estimated line load remains in the macro. The
+injector's hot_capacitance row takes the drawn branch from the extraction.
+
+The table below gives the top-level capacitance of the main lines to every
+other net, from ``make extract`` (extracted, build/core/lines.spice), and
+the series resistance of each of their rows in spice/wiring_core.spice, in
+the order in which the current passes them, from the core script.
+
+========== ======================================= ============ ====================
+Line       From and to                             C top level  R series (ohm)
+                                                   (fF)
+========== ======================================= ============ ====================
+pad        bond pad, strap and p1 line to esd_pad, 30.3         0.058 strap, 0.089
+           dicke_sw's p1 bar and the balun                      stub, 0.073 line
+p2         dicke_sw's p2 bar to ref_trim and the   6.0          0.089 stub, 0.073
+           balun                                                line, 0.059 feed
+inj        p2 bar to noise_inj                     7.4          3.07
+g1, g2     pair's gate buses to the balun          56.8, 49.7   none, 0.33
+src1, src2 pair's source buses to the source coils 61.6, 59.0   0.20, 0.20
+d1, d2     pair to lna_casc and the mid-node coil  66.1, 68.0   0.24 and 0.25 bus,
+                                                                0.34 cascode, 1.14
+                                                                coil
+o1, o2     lna_casc to out_buf and the load tanks  62.8, 61.2   0.67 buffer, 1.10
+                                                                tank
+outp, outn out_buf to the pins                     20.3, 20.2   3.36, 3.36
+ct         lna_casc to the pin                     11.5         2.88
+irep       out_buf to lna_casc                     48.5         3.63
+ibias      pin to out_buf                          24.9         14.47
+dq, hq     mode_ctl to dicke_sw and noise_inj      19.9, 9.4
+enq, enb   mode_ctl to out_buf and noise_inj       47.7, 40.3
+========== ======================================= ============ ====================
+
+The gate line g1 has no resistance of the core's own because its pin sits on
+the pair's bus at its port. The control lines carry no current that their
+resistance would change, so they have none in the macro.
+
+Three cells were re-centred on the extracted core. The drawn bond pad with
+its strap and p1 line carries 30.3 fF at the top level against the 100 fF
+that the macro used to estimate for it, so the pad end lost about 70 fF.
+The tank lines add about 62 fF at each tank node, 6 percent of its
+capacitance, and had moved the tanks' centre below the band (the gain's
+spread read 2.37 dB at ss_hot), so CT1 and CT2 in lna_casc went from 16.25
+to 15.15 um a side (0.47 pF). The pair's gate and source buses lie stacked
+along its edge, so the assembly can reach them only at their ends, while the
+cell's wiring figures count from ports near their middles. Those pieces of
+bus, with the lines, cost 0.3 dB of noise figure at ss_hot. g1's bus now
+runs along the north edge and takes the balun's end at its port, and the
+source lines are about 12 to 27 um wide. The source and drain buses are
+counted by the pair's nodal solve fed at each bus's end, and s1's rise is
+drawn narrower, so that both sides see the same resistance. C_ant in
+dicke_sw went from 18.5 to 16.5 um a side (0.56 pF), which moves the noise
+match towards the band's top, where the noise figure is worst. The lighter
+pad end moved the trim null down, so R_ref's four legs in ref_trim went
+from 3.27 to 5.0 um (89.1 ohm from the kit) and each code's conductance
+counts for more (section 6.1). Design notes 1.87, 1.88, 1.92 and 1.93 give
+the runs.
 
 11. Macro model
 ===============
@@ -636,8 +795,9 @@ common-mode input; and ugaro_input (ESD cell, drawn switch, drawn trim array
 and balun) with a 50 ohm source at the pad and the secondary open, which
 gives its Thevenin transfer, impedance and noise in both states at all 16
 codes. ``ugaro.model`` composes the two by two-port and noise-parameter
-equations and fits the forms above. The output lines between the buffer and
-the macro edge are in neither block.
+equations and fits the forms above. The core's lines that cross between
+the two blocks or reach the macro's pins (the enables, the outputs, the
+control and trim pins) are in neither block.
 
 The table below compares the model with the transistors (the macro with
 every cell extracted) on the same 21 points at each corner, with the trim at
@@ -768,8 +928,9 @@ with a matched load at the pad at the die temperature, and P_src is the
 state with the source at 290 K. The table below gives it at each corner from
 the hot and injector benches of ``signoff run`` (every cell extracted). The
 cell figures are of the extracted noise_inj alone into a 50 ohm bench load
-(benches/injector.sp); the capacitance and conductance at p2 add the 10 fF
-estimate of the line.
+(benches/injector.sp). The capacitance and conductance at p2 below add the
+10 fF estimate of the line from that run, while the drawn branch carries
+7.4 fF in the extraction of the core's top level (section 10.2).
 
 =============================== ======== ======== ======== ======== ======= ======
 Figure                          tt       ss_hot   ss_cold  ff_cold  Limit   Unit
@@ -867,7 +1028,7 @@ Figure 9 shows gain, S11 and noise figure over the band at the four corners,
 figure 10 the imbalance at every code for sample 1 at each corner,
 figure 11 the Dicke transient under a -40 dBm tone, and figure 12 the model's
 gain and phase against the transistors. The load tanks are centred in the
-band with a loaded Q near 3.3 (12 nH coils, a 0.54 pF MIM and 1.2 kohm of
+band with a loaded Q near 3.3 (12 nH coils, a 0.47 pF MIM and 1.2 kohm of
 res_high_po across the pair of tanks), so the gain is flat. The table below
 gives the gain's spread over 1.3 to 1.5 GHz (the gain_tilt row, at most
 2.0 dB) and the effective noise bandwidth, (integral G df)^2 / integral G^2
@@ -914,41 +1075,67 @@ The curves are written by ``python -m ugaro.plots`` from those runs.
 14. Status
 ==========
 
-Every row of the specification and every row of the project's own is met
-with all eight cells extracted, in every active state. The sign-off of the
-macro ends in the line below, and its table judges every row on the
-extracted netlists (the netlist column of spec/values.csv reads
-"configured" for every row).
+The macro with the assembled core's lines is not signed off yet. In
+``.ci/run`` on a clean clone of 1247749 every drawn cell's own
+configuration ended in SIGNOFF PASS:
+
+::
+
+  SIGNOFF PASS dicke_sw: 5 passed; not applicable: lef, rebuilt, goals, faults
+  SIGNOFF PASS esd_pad: 6 passed; not applicable: lef, rebuilt, goals
+  SIGNOFF PASS lna_casc: 5 passed; not applicable: lef, rebuilt, goals, faults
+  SIGNOFF PASS lna_pair: 6 passed; not applicable: lef, rebuilt, goals
+  SIGNOFF PASS mode_ctl: 6 passed; not applicable: lef, rebuilt, goals
+  SIGNOFF PASS noise_inj: 6 passed; not applicable: lef, rebuilt, goals
+  SIGNOFF PASS out_buf: 5 passed; not applicable: lef, rebuilt, goals, faults
+  SIGNOFF PASS ref_trim: 5 passed; not applicable: lef, rebuilt, goals, faults
+
+The macro's sign-off in the same run met all 28 rows of its table but ended
+in the line below, because the planted fault amp_enables_swapped was not
+caught. With the buffer's two enable lines swapped, the model bench stopped
+at ss_cold ("the hot state does not raise the output noise") instead of
+measuring the model gain row, so no item went from pass to fail. The run
+then stopped, and ``signoff run signoff/ugaro_core.toml`` was not reached.
+
+::
+
+  SIGNOFF FAIL ugaro (not signed off): 2 passed; failed: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+For that reason the macro's figures in this datasheet have not been
+refreshed from that run and remain those of the sign-off before the
+assembled core, whose last line read as below, with the lines between the
+cells as estimated loads.
 
 ::
 
   SIGNOFF PASS ugaro: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-Each drawn cell's own configuration ends in SIGNOFF PASS:
+The planted faults of the macro are the trigger RC wired the wrong way round
+in the ESD cell (esd row), the buffer's two enable lines swapped where the
+macro joins its blocks (model gain row, not caught as stated above), the
+model's outputs swapped (complex error row), the Dicke drivers wired to the
+dicke pin (standby current row) and the injector's start-up devices left
+out of its layout and schematic (start-up row). One layout fault each in
+lna_pair, esd_pad, mode_ctl and noise_inj, and the core's injector branch
+landed on noise_inj's vss ring tap (core_inj_landing, signoff/ugaro_core.toml),
+must be refused by LVS.
 
-::
+The pending list (signoff/pending) holds one listed miss of the project's
+own tests, the trim slope under the plan's budget (section 6). It also
+lists the parts not built yet, given in the table below. The assembled core
+is built (section 10.1) and is no longer on the list.
 
-  SIGNOFF PASS esd_pad: 6 passed; not applicable: lef, rebuilt, goals
-  SIGNOFF PASS dicke_sw: 5 passed; not applicable: lef, rebuilt, goals, faults
-  SIGNOFF PASS ref_trim: 5 passed; not applicable: lef, rebuilt, goals, faults
-  SIGNOFF PASS lna_pair: 6 passed; not applicable: lef, rebuilt, goals
-  SIGNOFF PASS lna_casc: 5 passed; not applicable: lef, rebuilt, goals, faults
-  SIGNOFF PASS out_buf: 5 passed; not applicable: lef, rebuilt, goals, faults
-  SIGNOFF PASS mode_ctl: 6 passed; not applicable: lef, rebuilt, goals
-  SIGNOFF PASS noise_inj: 6 passed; not applicable: lef, rebuilt, goals
-
-The planted faults are caught: the trigger RC wired the wrong way round in
-the ESD cell (7.74 V on the esd row), the output lines typed in pF (22.8 dB
-on the model gain row), the model's outputs swapped (2.01 on the complex
-error row), the Dicke drivers wired to the dicke pin (54.8 uA on the standby
-current row), the injector's start-up devices left out of its layout and
-schematic (337 percent on the start-up row), and one layout fault each in
-lna_pair, esd_pad, mode_ctl and noise_inj, which LVS refuses.
-
-The pending list holds one listed miss of the project's own tests, the trim
-slope under the plan's budget (section 6), while the trimmed imbalance holds
-with 0.084 dB of margin against the specification and 0.014 dB against the
-project's 0.03 dB row, and one part not built yet, the assembled core with
-its abstract: the lines between the cells are still estimated loads in the
-SPICE level above, and no line between cells that carries zap current is
-drawn.
+=================== ==========================================================
+Item                Not built yet
+=================== ==========================================================
+esd_ext             pad2's ESD cell, with its -1 A down_clamp row
+ext_sw              the series switch S_x from pad2's ESD node to p2, with its
+                    ext_capacitance row
+ext_state           the ext state, with its pad2 and ext pins, its rows, the
+                    mode gates' ext input and xq output, and the model's ext
+                    state
+hot_level_settling  the row on the injector's current into p2 at the end of
+                    the blanking (design review, finding 57)
+tsense              the temperature sensor, with its tout pin and its
+                    calibrated_error and tsense_in_macro rows
+=================== ==========================================================

@@ -1,12 +1,12 @@
 # Ugaro
 
-Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer receivers, covering 1.3 to 1.5 GHz. A 1:1 transformer is both the Dicke switch and the input match of a cascode differential LNA. The antenna pad drives one end of its primary and an on-chip reference load (a 64.6 ohm res_high_po termination) drives the other, and a shunt nfet at each end grounds the end that is not in use. A 4-bit conductance trim at the reference end, whose units are each a MIM in series with a res_high_po resistor and a switch, nulls the difference in output noise power between the antenna and reference states. A hot reference state, in which a MOSFET noise injector feeds its noise current into the reference end through a resistor and raises its antenna-referred noise temperature by 207 K or more, serves two-point calibration, and a standby mode turns the bias off; the hot and en pins select them. All eight leaf cells (the ESD cell, the switches, the trim array, the input pair, the cascodes, the buffer, the mode gates and the noise injector) are drawn in Magic and simulated from their extracted layouts. The balun, the coils and the bond pad are lumped models, and the lines between the cells are estimated loads until an assembled core draws them.
+Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer receivers, covering 1.3 to 1.5 GHz. A 1:1 transformer is both the Dicke switch and the input match of a cascode differential LNA. The antenna pad drives one end of its primary and an on-chip reference load (an 89.1 ohm res_high_po termination) drives the other, and a shunt nfet at each end grounds the end that is not in use. A 4-bit conductance trim at the reference end, whose units are each a MIM in series with a res_high_po resistor and a switch, nulls the difference in output noise power between the antenna and reference states. A hot reference state, in which a MOSFET noise injector feeds its noise current into the reference end through a resistor and raises its antenna-referred noise temperature by 207 K or more, serves two-point calibration, and a standby mode turns the bias off; the hot and en pins select them. All eight leaf cells (the ESD cell, the switches, the trim array, the input pair, the cascodes, the buffer, the mode gates and the noise injector) are drawn in Magic and simulated from their extracted layouts. The eight cells and the antenna's bond pad are assembled into one hard macro, ugaro_core (492 x 312 um), whose Magic script draws the lines between them and writes its abstract. The macro is simulated with the capacitance of those lines from the extraction of the core's top level and their resistance from the core script. The balun and the coils lie outside the core and are lumped models.
 
 ```
   pad o--+------------+-- P1 ====== balun 4 nH, k 0.8 ====== P2 --+-------------+
          |            |       primary, Q 8 at 1.4 GHz             |             |
       esd_pad (drawn) dicke_sw (drawn)                        dicke_sw       ref_trim (drawn)
-      D_up, D_dn      M_ant 880 um, C_ant                     M_ref 880 um   R_ref 64.6 ohm, C_base,
+      D_up, D_dn      M_ant 880 um, C_ant                     M_ref 880 um   R_ref 89.1 ohm, C_base,
       RC clamp        on when dicke = 1                       on when        4-bit R-C trim, 143 fF
                                                               dicke = 0      noise_inj (drawn): hot-state
                                                                              noise from a steering
@@ -23,11 +23,17 @@ Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer rec
 
   dicke, hot, en o-- mode_ctl (drawn) --> dq to the switch drivers, hq to noise_inj,
                                           enq and enb to the bias and the buffer
+
+  ugaro_core (drawn): every cell above, the bond pad and the lines between them;
+  the balun, the source coils and the centre tap on its north edge, the mid-node
+  coil, the load tanks, the outputs and the supplies on its south edge
 ```
 
 ## Results
 
-The table below gives the worst value of each row of the specification over the four sign-off corners (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C). The run is `signoff run signoff/ugaro.toml`, whose last line reads `SIGNOFF PASS ugaro: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`; all eight cells are simulated from their extracted layouts with the drawn wiring's resistance in the level above ("extracted macro"), and every row is judged on the extracted netlists. The balun, coils, bond pad and the lines between cells are lumped models and estimates. The cell rows come from `signoff run signoff/CELL.toml` on each extracted cell alone (SIGNOFF PASS for all eight).
+The macro with the assembled core's lines is not signed off yet. In `.ci/run` on a clean clone of 1247749 all eight cells ended in SIGNOFF PASS and the macro's sign-off met all 28 rows of its table, but it ended in `SIGNOFF FAIL ugaro (not signed off): 2 passed; failed: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, because the planted fault amp_enables_swapped stopped the model bench at ss_cold instead of failing the model gain row, and the run stopped before `signoff run signoff/ugaro_core.toml`. The table below is therefore still that of the sign-off before the assembled core, with the lines between the cells as estimated loads, and the core's pad capacitance row (at most 2250 fF) has no figure yet.
+
+The table gives the worst value of each row of the specification over the four sign-off corners (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C). The run was `signoff run signoff/ugaro.toml`, whose last line reads `SIGNOFF PASS ugaro: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`; all eight cells are simulated from their extracted layouts with the drawn wiring's resistance in the level above ("extracted macro"), and every row is judged on the extracted netlists. The balun, coils, bond pad and the lines between cells are lumped models and estimates. The cell rows come from `signoff run signoff/CELL.toml` on each extracted cell alone (SIGNOFF PASS for all eight).
 
 | Figure | Limit | Worst value | At | From | Run |
 |---|---|---|---|---|---|
@@ -75,7 +81,7 @@ The table below gives the worst value of each row of the specification over the 
 | largest share of a zap through M_ant, either zap and Dicke state | reported | 0.668 A | ss_cold | extracted macro | signoff run (esd bench) |
 | dT_hot, Verilog-A model against transistors | reported | 207.7 against 207.7 K | ss_cold | model and extracted macro | signoff run (model bench) |
 
-Every row of the specification is built and met in every mode with every cell drawn and extracted. `signoff/pending`, which CI prints, holds two items of the project's own: the listed miss of the trim slope (0.007 to 0.015 dB per code against the 0.03 budget), while the trimmed imbalance keeps 0.084 dB of margin, and the assembled core with its abstract, which is not drawn yet, so the lines between the cells are estimated loads. The datasheet is `doc/datasheet.rst`.
+`signoff/pending`, which CI prints, holds one listed miss of the project's own tests, the trim slope (0.007 to 0.015 dB per code against the 0.03 budget in the run above), and five parts not built yet: pad2's ESD cell (esd_ext), its series switch to p2 (ext_sw), the ext state with its pins, rows and model (ext_state), the row on the injector's current into p2 at the end of the blanking (hot_level_settling) and the temperature sensor (tsense). The assembled core is built and is no longer on the list. The datasheet is `doc/datasheet.rst`.
 
 ## Use
 
