@@ -1040,10 +1040,15 @@ output_wire_pf typed the estimated output line loads cw_outp and cw_outn in
 pF, and the model row caught it because those loads sat at the macro's top
 level, outside the two blocks that the model bench measures. The core's
 extraction replaced every estimated load, so the patch no longer applied.
-amp_enables_swapped now swaps the two enable lines where the macro joins its
-blocks, a slip of the same level: the buffer rests in every active state,
-while the model bench feeds each block its own enables, and the model row
-catches it.
+Its first successor swapped the two enable lines where the macro joins its
+blocks, but the buffer then rested in every state, and at ss_cold the model
+bench stopped on "the hot state does not raise the output noise" instead of
+reading a gain, so the fault check found no row that went from pass to fail
+(.ci/run on a clean clone of 1247749). secondary_ends_swapped now swaps the
+balun's secondary ends where the blocks join, a slip of the same level: the
+macro's output is inverted while the model keeps the blocks' own order, and
+the model's complex error reads 2.01 at ss_cold against its 0.06 limit
+(``signoff sim signoff/ugaro.toml model`` on a patched copy).
 
 1.92 R_ref re-centred on the extracted core
 -------------------------------------------
