@@ -1,6 +1,6 @@
 # Ugaro
 
-Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer receivers, covering 1.3 to 1.5 GHz. A 1:1 transformer is both the Dicke switch and the input match of a cascode differential LNA. The antenna pad drives one end of its primary and an on-chip reference load (an 89.1 ohm res_high_po termination) drives the other, and a shunt nfet at each end grounds the end that is not in use. A 4-bit conductance trim at the reference end, whose units are each a MIM in series with a res_high_po resistor and a switch, nulls the difference in output noise power between the antenna and reference states. A hot reference state, in which a MOSFET noise injector feeds its noise current into the reference end through a resistor and raises its antenna-referred noise temperature by 207 K or more, serves two-point calibration, and a standby mode turns the bias off; the hot and en pins select them. All eight leaf cells (the ESD cell, the switches, the trim array, the input pair, the cascodes, the buffer, the mode gates and the noise injector) are drawn in Magic and simulated from their extracted layouts. The eight cells and the antenna's bond pad are assembled into one hard macro, ugaro_core (492 x 312 um), whose Magic script draws the lines between them and writes its abstract. The macro is simulated with the capacitance of those lines from the extraction of the core's top level and their resistance from the core script. The balun and the coils lie outside the core and are lumped models.
+Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer receivers, covering 1.3 to 1.5 GHz. A 1:1 transformer is both the Dicke switch and the input match of a cascode differential LNA. The antenna pad drives one end of its primary and an on-chip reference load (an 89.1 ohm res_high_po termination) drives the other, and a shunt nfet at each end grounds the end that is not in use. A 4-bit conductance trim at the reference end, whose units are each a MIM in series with a res_high_po resistor and a switch, nulls the difference in output noise power between the antenna and reference states. A hot reference state, in which a MOSFET noise injector feeds its noise current into the reference end through a resistor and raises its antenna-referred noise temperature by 254 K or more, serves two-point calibration, and a standby mode turns the bias off; the hot and en pins select them. All eight leaf cells (the ESD cell, the switches, the trim array, the input pair, the cascodes, the buffer, the mode gates and the noise injector) are drawn in Magic and simulated from their extracted layouts. The eight cells and the antenna's bond pad are assembled into one hard macro, ugaro_core (492 x 312 um), whose Magic script draws the lines between them and writes its abstract. The macro is simulated with the capacitance of those lines from the extraction of the core's top level and their resistance from the core script. The balun and the coils lie outside the core and are lumped models.
 
 ```
   pad o--+------------+-- P1 ====== balun 4 nH, k 0.8 ====== P2 --+-------------+
@@ -31,25 +31,23 @@ Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer rec
 
 ## Results
 
-The macro with the assembled core's lines is not signed off yet. In `.ci/run` on a clean clone of 1247749 all eight cells ended in SIGNOFF PASS and the macro's sign-off met all 28 rows of its table, but it ended in `SIGNOFF FAIL ugaro (not signed off): 2 passed; failed: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, because the planted fault amp_enables_swapped stopped the model bench at ss_cold instead of failing the model gain row, and the run stopped before `signoff run signoff/ugaro_core.toml`. The table below is therefore still that of the sign-off before the assembled core, with the lines between the cells as estimated loads, and the core's pad capacitance row (at most 2250 fF) has no figure yet.
-
-The table gives the worst value of each row of the specification over the four sign-off corners (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C). The run was `signoff run signoff/ugaro.toml`, whose last line reads `SIGNOFF PASS ugaro: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`; all eight cells are simulated from their extracted layouts with the drawn wiring's resistance in the level above ("extracted macro"), and every row is judged on the extracted netlists. The balun, coils, bond pad and the lines between cells are lumped models and estimates. The cell rows come from `signoff run signoff/CELL.toml` on each extracted cell alone (SIGNOFF PASS for all eight).
+The table below gives the worst value of each row of the specification over the four sign-off corners (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C), from `.ci/run` on a clean clone of d31486d. The macro's rows come from `signoff run signoff/ugaro.toml`, whose last line reads `SIGNOFF PASS ugaro: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. All eight cells are simulated from their extracted layouts with the drawn wiring's resistance in the level above, and the assembled core's lines and bond pad with their capacitance from the extraction of the core's top level and their resistance from its script ("extracted macro"). Every row is judged on the extracted netlists. The balun and coils are lumped models. The cell rows come from `signoff run signoff/CELL.toml` on each extracted cell alone (SIGNOFF PASS for all eight), and the core's row from `signoff run signoff/ugaro_core.toml` on the extracted core alone (`SIGNOFF PASS ugaro_core: 7 passed; not applicable: rebuilt, goals`).
 
 | Figure | Limit | Worst value | At | From | Run |
 |---|---|---|---|---|---|
-| noise figure from the pad, antenna state | at most 6.5 dB | 5.80 dB | ss_hot | extracted macro | signoff run |
-| noise figure at typical (stretch) | at most 5.0 dB | 4.56 dB | tt | extracted macro | signoff run |
-| differential voltage gain into 0.3 pF per side | at least 10 dB | 23.9 dB | ss_hot | extracted macro | signoff run |
-| S11 at the pad, antenna state | at most -8 dB | -11.19 dB | ff_cold | extracted macro | signoff run |
-| imbalance after trim, 20 mismatch samples | at most 0.1 dB | 0.016 dB | ff_cold | extracted macro | signoff run |
-| imbalance before trim (code 8), 20 samples | reported | 0.049 dB | ff_cold | extracted macro | signoff run |
-| mixed-mode K, antenna state, 10 MHz to 10 GHz, 400 points a decade | at least 1 | 151.4 | ff_cold | extracted macro | signoff run |
-| mixed-mode K, reference state | at least 1 | 14590 | tt | extracted macro | signoff run |
-| pad voltage under 1 A, 150 ns | at most 4.0 V | 3.52 V | ss_cold | extracted macro | signoff run |
+| noise figure from the pad, antenna state | at most 6.5 dB | 5.95 dB | ss_hot | extracted macro | signoff run |
+| noise figure at typical (stretch) | at most 5.0 dB | 4.74 dB | tt | extracted macro | signoff run |
+| differential voltage gain into 0.3 pF per side | at least 10 dB | 23.6 dB | ff_cold | extracted macro | signoff run |
+| S11 at the pad, antenna state | at most -8 dB | -11.30 dB | ff_cold | extracted macro | signoff run |
+| imbalance after trim, 20 mismatch samples | at most 0.1 dB | 0.013 dB | ff_cold | extracted macro | signoff run |
+| imbalance before trim (code 8), 20 samples | reported | 0.030 dB | ff_cold | extracted macro | signoff run |
+| mixed-mode K, antenna state, 10 MHz to 10 GHz, 400 points a decade | at least 1 | 173.4 | ff_cold | extracted macro | signoff run |
+| mixed-mode K, reference state | at least 1 | 20951 | tt | extracted macro | signoff run |
+| pad voltage under 1 A, 150 ns | at most 4.0 V | 3.61 V | ss_cold | extracted macro | signoff run |
 | power at typical | at most 22 mW | 19.8 mW | tt | extracted macro | signoff run |
-| tone gain in the antenna half-periods | at least 10 dB | 25.4 dB | tt | extracted macro | signoff run |
-| tone contrast between states | at least 10 dB | 28.3 dB | ss_hot | extracted macro | signoff run |
-| isolation in the reference state (stretch) | at least 25 dB | 28.1 dB | ss_hot | extracted macro | signoff run |
+| tone gain in the antenna half-periods | at least 10 dB | 24.8 dB | tt | extracted macro | signoff run |
+| tone contrast between states | at least 10 dB | 27.9 dB | ss_hot | extracted macro | signoff run |
+| isolation in the reference state (stretch) | at least 25 dB | 27.9 dB | ss_hot | extracted macro | signoff run |
 | switch R_on (dicke_sw) | at most 1.7 ohm | 1.49 ohm | ss_hot | extracted cell | signoff run signoff/dicke_sw.toml |
 | trim DNL over 20 samples (ref_trim) | at most 0.5 LSB | 0.33 LSB | ss_hot | extracted cell | signoff run signoff/ref_trim.toml |
 | pair fT (lna_pair) | at least 1.8 GHz | 1.84 GHz | ss_hot | extracted cell | signoff run signoff/lna_pair.toml |
@@ -58,30 +56,31 @@ The table gives the worst value of each row of the specification over the four s
 | buffer gain into 0.3 pF (out_buf) | at least -2.5 dB | -1.75 dB | ss_hot | extracted cell | signoff run signoff/out_buf.toml |
 | mode gates' largest delay into 50 fF (mode_ctl) | at most 1 ns | 0.333 ns | ss_hot | extracted cell | signoff run signoff/mode_ctl.toml |
 | injector capacitance at inj alone (noise_inj) | at most 20 fF | 17.4 fF | ff_cold | extracted cell | signoff run signoff/noise_inj.toml |
-| antenna-state gain, Verilog-A model against transistors | within 0.5 dB | 0.065 dB | ss_hot | model and extracted macro | signoff run (model bench) |
-| antenna-state complex error, model against transistors (project's own row) | at most 0.06 | 0.026 | ss_cold | model and extracted macro | signoff run (model bench) |
-| trim yield, 200 dice of the model, within 0.1 dB after trim | reported | 200 of 200, worst 0.016 dB | ff_cold | model | signoff run (model bench) |
-| gain's spread over the band, antenna state (project's own row) | at most 2.0 dB | 1.61 dB | ff_cold | extracted macro | signoff run |
-| trim null, fractional code at the corner, 20 samples (project's own row) | codes 2 to 13 | 4.85 to 10.66 | ff_cold, ss_hot | extracted macro | signoff run (trim bench) |
-| imbalance after trim against the project's budget (project's own row) | at most 0.03 dB | 0.016 dB | ff_cold | extracted macro | signoff run (trim bench) |
-| reference end's noise at p2 against 4kT Re Z, codes 0, 8, 15 (project's own row) | within 1 % | 0.51 % | ss_cold | extracted cell | signoff run (refload bench) |
-| hot-state step dT_hot, antenna-referred (project's own row) | at least 150 K | 207.7 K | ss_cold | extracted macro | signoff run |
-| change of dT_hot from 1.71 to 1.89 V (project's own row) | at most 2 % | 1.53 % | ss_hot | extracted macro | signoff run |
-| dT_hot's temperature coefficient at tt, 0 to 85 C | reported | 1.23 K per K | tt | extracted macro | signoff run (hot bench) |
-| step in the antenna state with hot high (project's own row) | at most 1 K | 0 K | every corner | extracted macro | signoff run |
+| capacitance at the core's pad pin, balun and coil pins open (ugaro_core) | at most 2250 fF | 1878 fF | ss_hot | extracted core | signoff run signoff/ugaro_core.toml |
+| antenna-state gain, Verilog-A model against transistors | within 0.5 dB | 0.133 dB | ff_cold | model and extracted macro | signoff run (model bench) |
+| antenna-state complex error, model against transistors (project's own row) | at most 0.06 | 0.045 | ff_cold | model and extracted macro | signoff run (model bench) |
+| trim yield, 200 dice of the model, within 0.1 dB after trim | reported | 200 of 200, worst 0.010 dB | ff_cold | model | signoff run (model bench) |
+| gain's spread over the band, antenna state (project's own row) | at most 2.0 dB | 1.62 dB | ff_cold | extracted macro | signoff run |
+| trim null, fractional code at the corner, 20 samples (project's own row) | codes 2 to 13 | 6.25 to 10.89 | ff_cold, ss_hot | extracted macro | signoff run (trim bench) |
+| imbalance after trim against the project's budget (project's own row) | at most 0.03 dB | 0.013 dB | ff_cold | extracted macro | signoff run (trim bench) |
+| reference end's noise at p2 against 4kT Re Z, codes 0, 8, 15 (project's own row) | within 1 % | 0.63 % | ff_cold | extracted cell | signoff run (refload bench) |
+| hot-state step dT_hot, antenna-referred (project's own row) | at least 150 K | 254.5 K | ss_cold | extracted macro | signoff run |
+| change of dT_hot from 1.71 to 1.89 V (project's own row) | at most 2 % | 1.73 % | ss_hot | extracted macro | signoff run |
+| dT_hot's temperature coefficient at tt, 0 to 85 C | reported | 1.40 K per K | tt | extracted macro | signoff run (hot bench) |
+| step in the antenna state with hot high (project's own row) | at most 1 K | 3e-5 K | ss_hot | extracted macro | signoff run |
 | settling after the hot state's edges (project's own row) | at most 20 ns | 11.1 ns | ss_hot | extracted macro | signoff run |
-| power in the antenna, reference and hot states (project's own row) | at most 22 mW | 19.8 mW | tt | extracted macro | signoff run |
-| capacitance the injector adds at p2 with the line (project's own row) | at most 30 fF | 27.4 fF | ff_cold | extracted cell | signoff run (injector bench) |
-| conductance the injector adds at p2 (project's own row) | at most 0.05 mS | 0.0452 mS | ff_cold | extracted cell | signoff run (injector bench) |
-| zap current from p2 into the injector (project's own row) | at most 10 mA | 2.1 mA | ff_cold | extracted macro | signoff run (esd bench) |
+| power in the antenna, reference and hot states (project's own row) | at most 22 mW | 19.9 mW | tt | extracted macro | signoff run |
+| capacitance the injector adds at p2 with its drawn branch (project's own row) | at most 30 fF | 24.7 fF | ff_cold | extracted cell and core lines | signoff run (injector bench) |
+| conductance the injector adds at p2 (project's own row) | at most 0.05 mS | 0.0452 mS | ff_cold | extracted cell and core lines | signoff run (injector bench) |
+| zap current from p2 into the injector (project's own row) | at most 10 mA | 1.9 mA | ff_cold | extracted macro | signoff run (esd bench) |
 | standby supply current, clocks running (project's own rows) | at most 10 uA, 1 uA at tt | 0.063 uA, 0.019 uA at tt | ss_hot | extracted macro | signoff run |
 | wake-up from standby to 0.1 dB of the tone gain (project's own row) | at most 2 us | 0.4 us | tt | extracted macro | signoff run |
 | injector core start-up error (project's own row) | at most 1 % | 6e-5 % | ss_cold | extracted macro | signoff run |
-| pad voltage under +1 A with dicke and en high, and M_ant's largest Vds | reported | 3.40 V, 3.29 V | ss_cold | extracted macro | signoff run (esd bench) |
-| largest share of a zap through M_ant, either zap and Dicke state | reported | 0.668 A | ss_cold | extracted macro | signoff run (esd bench) |
-| dT_hot, Verilog-A model against transistors | reported | 207.7 against 207.7 K | ss_cold | model and extracted macro | signoff run (model bench) |
+| pad voltage under +1 A with dicke and en high, and M_ant's largest Vds | reported | 3.53 V, 3.38 V | ss_cold | extracted macro | signoff run (esd bench) |
+| largest share of a zap through M_ant, either zap and Dicke state | reported | 0.606 A | ff_cold | extracted macro | signoff run (esd bench) |
+| dT_hot, Verilog-A model against transistors | reported | 254.8 against 254.5 K | ss_cold | model and extracted macro | signoff run (model bench) |
 
-`signoff/pending`, which CI prints, holds one listed miss of the project's own tests, the trim slope (0.007 to 0.015 dB per code against the 0.03 budget in the run above), and five parts not built yet: pad2's ESD cell (esd_ext), its series switch to p2 (ext_sw), the ext state with its pins, rows and model (ext_state), the row on the injector's current into p2 at the end of the blanking (hot_level_settling) and the temperature sensor (tsense). The assembled core is built and is no longer on the list. The datasheet is `doc/datasheet.rst`.
+Every row of the specification is built and met in every mode with every cell drawn and extracted and the core's lines in the macro. `signoff/pending`, which CI prints, holds one listed miss of the project's own tests, the trim slope (0.007 to 0.017 dB per code in this run against the 0.03 budget), while the trimmed imbalance keeps 0.087 dB of margin. It also lists five parts not built yet: pad2's ESD cell (esd_ext), its series switch to p2 (ext_sw), the ext state with its pins, rows and model (ext_state), the row on the injector's current into p2 at the end of the blanking (hot_level_settling) and the temperature sensor (tsense). The datasheet is `doc/datasheet.rst`.
 
 ## Use
 
