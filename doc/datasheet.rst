@@ -1166,6 +1166,5 @@ tsense              the temperature sensor, with its tout pin and its
                     calibrated_error and tsense_in_macro rows
 =================== ==========================================================
 
-The slope's entry in the list still quotes 0.007 to 0.015 dB per code from
-the run before the core was assembled, and this run reads 0.007 to 0.017 dB
-per code (section 6.3).
+The slope's entry in the list quotes this run's 0.007 to 0.017 dB per code
+(section 6.3).
