@@ -41,3 +41,14 @@ proc centre {inst cx cy} {
     move to [sn [expr {$cx - $wu / 2.0}]]um [sn [expr {$cy - $hu / 2.0}]]um
     select clear
 }
+
+# Magic's DRC of the top cell, each rule's count and first place printed
+proc drc_report {} {
+    select top cell
+    drc check
+    drc catchup
+    puts "DRC errors: [drc list count total]"
+    foreach {why boxes} [drc listall why] {
+        puts "DRC: $why ([llength $boxes]) at [lrange [lindex $boxes 0] 0 3]"
+    }
+}

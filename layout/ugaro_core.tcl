@@ -468,13 +468,7 @@ rect metal3 373.5 66.0 374.1 149.65
 # -----------------------------------------------------------------------------
 # Check and write the layout and its abstract
 # -----------------------------------------------------------------------------
-select top cell
-drc check
-drc catchup
-puts "DRC errors: [drc list count total]"
-foreach {why boxes} [drc listall why] {
-    puts "DRC: $why ([llength $boxes]) at [lrange [lindex $boxes 0] 0 3]"
-}
+drc_report
 gds write ugaro_core.gds
 lef write ugaro_core.lef -hide
 quit -noprompt
