@@ -32,6 +32,7 @@ set DRIVERS {
 # -----------------------------------------------------------------------------
 # Drawing helpers, all in um
 # -----------------------------------------------------------------------------
+source [file join [file dirname [info script]] draw.tcl]
 proc um {v} { return "[format %.3f $v]um" }
 proc R {layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
@@ -480,12 +481,6 @@ L dicke metal1 [expr {$g1 + 0.2}] [expr {$YN + 3.0}]
 # -----------------------------------------------------------------------------
 # Check and write
 # -----------------------------------------------------------------------------
-select top cell
-drc check
-drc catchup
-puts "DRC errors: [drc list count total]"
-foreach {why boxes} [drc listall why] {
-    puts "DRC: $why ([llength $boxes]) at [lrange [lindex $boxes 0] 0 3]"
-}
+drc_report dicke_sw
 gds write dicke_sw.gds
 quit -noprompt

@@ -43,12 +43,13 @@ proc centre {inst cx cy} {
 }
 
 # Magic's DRC of the top cell, each rule's count and first place printed
-proc drc_report {} {
+# after the cell's name
+proc drc_report {name} {
     select top cell
     drc check
     drc catchup
-    puts "DRC errors: [drc list count total]"
+    puts "$name: Magic DRC errors: [drc list count total]"
     foreach {why boxes} [drc listall why] {
-        puts "DRC: $why ([llength $boxes]) at [lrange [lindex $boxes 0] 0 3]"
+        puts "$name: DRC $why ([llength $boxes]) at [lrange [lindex $boxes 0] 0 3]"
     }
 }

@@ -279,11 +279,6 @@ select top cell
 set bb [box values]
 puts "mode_ctl: $ncol columns at $pitch um, rows at y = [format %.3f $yn2] and [format %.3f $yp1] um"
 puts "mode_ctl: [format {%.3f x %.3f um} [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]]"
-drc check
-drc catchup
-puts "mode_ctl: Magic DRC errors: [drc list count total]"
-foreach {why boxes} [drc listall why] {
-    puts "mode_ctl: DRC $why ([llength $boxes]) at [lrange [lindex $boxes 0] 0 3]"
-}
+drc_report mode_ctl
 gds write mode_ctl.gds
 quit -noprompt

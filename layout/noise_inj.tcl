@@ -1011,11 +1011,6 @@ foreach item $cuts {
 select top cell
 set bb [box values]
 puts "noise_inj: [format {%.3f x %.3f um} [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]]"
-drc check
-drc catchup
-puts "noise_inj: Magic DRC errors: [drc list count total]"
-foreach {why boxes} [drc listall why] {
-    puts "noise_inj: DRC $why ([llength $boxes]) at [lrange [lindex $boxes 0] 0 3]"
-}
+drc_report noise_inj
 gds write noise_inj.gds
 quit -noprompt

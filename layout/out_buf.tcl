@@ -469,11 +469,6 @@ load out_buf
 select top cell
 set bb [box values]
 puts "out_buf: [format {%.3f x %.3f um} [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]]"
-drc check
-drc catchup
-puts "out_buf: Magic DRC errors: [drc list count total]"
-foreach {why boxes} [drc listall why] {
-    puts "out_buf: DRC $why ([llength $boxes]) at [lrange [lindex $boxes 0] 0 3]"
-}
+drc_report out_buf
 gds write out_buf.gds
 quit -noprompt

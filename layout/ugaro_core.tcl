@@ -468,7 +468,7 @@ rect metal3 373.5 66.0 374.1 149.65
 # -----------------------------------------------------------------------------
 # Check and write the layout and its abstract
 # -----------------------------------------------------------------------------
-drc_report
+drc_report ugaro_core
 gds write ugaro_core.gds
 lef write ugaro_core.lef -hide
 quit -noprompt
