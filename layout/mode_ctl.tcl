@@ -1,14 +1,16 @@
 # =============================================================================
-# mode_ctl.tcl    Mode gates: Dicke and hot NANDs, enable buffers
+# mode_ctl.tcl    Mode gates: Dicke, hot and ext NANDs, enable buffers
 # =============================================================================
-# One row of nine gate columns, nfets below and pfets above in one n-well,
-# each column a single nf = 1 nfet and pfet sharing one gate net. The gate
-# pads face a channel between the rows, where a met1 riser joins each
-# column's two pads and four met2 tracks carry the inputs and the internal
-# nodes nd, nh and enb to their gates. Every output crosses the channel on
-# one met3 drop at its own column, so dq, hq, enq and enb each carry a
-# single short line. Series nfets of the NANDs sit side by side and meet on
-# met1 bridges; the parallel pfets meet on met2 straps in the pfet row.
+# One row of thirteen gate columns, nfets below and pfets above in one
+# n-well, each column a single nf = 1 nfet and pfet sharing one gate net.
+# The gate pads face a channel between the rows, where a met1 riser joins
+# each column's two pads and five met2 tracks carry the inputs and the
+# internal nodes nd, nh, enb and nx to their gates. Every output crosses the
+# channel on one met3 drop at its own column, so dq, hq, xq, enq and enb each
+# carry a single short line. Series nfets of the NANDs sit side by side and
+# meet on met1 bridges; the parallel pfets meet on met2 straps in the pfet
+# row. The ext gate stands east of the enable buffers so that the columns
+# west of it keep their places.
 
 # -----------------------------------------------------------------------------
 # Sizes to retune
@@ -25,6 +27,10 @@ set columns {
     {nh    {NH4 1.0 vss hq } {PH4 2.0 vdd hq }}
     {en    {NE1 2.0 vss enb} {PE1 4.0 vdd enb}}
     {enb   {NE2 2.0 vss enq} {PE2 4.0 vdd enq}}
+    {ext   {NX1 3.0 nx  xx1} {PX2 2.0 nx  vdd}}
+    {dicke {NX2 3.0 xx1 xx2} {PX1 2.0 vdd nx }}
+    {en    {NX3 3.0 xx2 vss} {PX3 2.0 nx  vdd}}
+    {nx    {NX4 1.0 vss xq } {PX4 2.0 vdd xq }}
 }
 set pitch    1.40    ;# column pitch
 
@@ -44,10 +50,10 @@ set wriser   0.32    ;# met1 gate riser
 set wdrop    0.40    ;# met3 output drop
 set cut      0.28    ;# via1 and via2 stacks on a stripe
 set edge     1.00    ;# outer gate centre to the cell edge
-set tracks   {dicke en hot {nd nh enb}}
+set tracks   {dicke en hot ext {nd nh enb nx}}
 
-# the drop nets: outputs and the two NAND nodes, each on one column stripe
-set drops    {nd dq nh hq enb enq}
+# the drop nets: outputs and the three NAND nodes, each on one column stripe
+set drops    {nd dq nh hq enb enq nx xq}
 
 set wnmax 0.0
 set wpmax 0.0
@@ -62,8 +68,10 @@ foreach column $columns {
     set wnmax [expr {max($wnmax, [lindex $nfet 1])}]
     set wpmax [expr {max($wpmax, [lindex $pfet 1])}]
 }
-if {[lsort $names] ne [lsort {ND1 ND2 ND3 NH1 NH2 NH3 NH4 NE1 NE2 PD1 PD2 PD3 PH1 PH2 PH3 PH4 PE1 PE2}]} {
-    error "the columns do not hold the eighteen devices of the schematic once each"
+set schematic {ND1 ND2 ND3 NH1 NH2 NH3 NH4 NE1 NE2 NX1 NX2 NX3 NX4
+               PD1 PD2 PD3 PH1 PH2 PH3 PH4 PE1 PE2 PX1 PX2 PX3 PX4}
+if {[lsort $names] ne [lsort $schematic]} {
+    error "the columns do not hold the [llength $schematic] devices of the schematic once each"
 }
 if {$lg != 0.15} { error "the stripe and pad offsets are drawn for L = 0.15 only" }
 if {$pitch - 2 * $sd - $wdrop < 0.40} { error "pitch $pitch leaves under 0.4 um between neighbouring drops" }
@@ -265,7 +273,7 @@ tap n [expr {$xw + 0.6}] $yvdd1 [expr {$xe - 0.6}] $yvdd2
 # -----------------------------------------------------------------------------
 port vss metal1 $xw $yvss1 [expr {$xw + 1.0}] $yvss2
 port vdd metal1 [expr {$xw + 0.6}] $yvdd1 [expr {$xw + 1.6}] $yvdd2
-foreach net {dq hq enq enb} {
+foreach net {dq hq xq enq enb} {
     set x $dropx($net)
     port $net metal3 [expr {$x - $wdrop / 2.0}] [expr {$ystackp - 0.025}] [expr {$x + $wdrop / 2.0}] [expr {$ystackp + $cut + 0.025}]
 }

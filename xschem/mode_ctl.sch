@@ -5,17 +5,19 @@ V {}
 S {}
 E {}
 T {============================================================
-mode_ctl.sch    Mode gates for dicke, hot and en
+mode_ctl.sch    Mode gates for dicke, hot, ext and en
 ============================================================} -400 -640 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -480 0 0 {name=p1 lab=dicke}
 C {iopin.sym} -400 -450 0 0 {name=p2 lab=hot}
-C {iopin.sym} -400 -420 0 0 {name=p3 lab=en}
-C {iopin.sym} -400 -390 0 0 {name=p4 lab=dq}
-C {iopin.sym} -400 -360 0 0 {name=p5 lab=hq}
-C {iopin.sym} -400 -330 0 0 {name=p6 lab=enq}
-C {iopin.sym} -400 -300 0 0 {name=p7 lab=enb}
-C {iopin.sym} -400 -270 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 -240 0 0 {name=p9 lab=vss}
+C {iopin.sym} -400 -420 0 0 {name=p3 lab=ext}
+C {iopin.sym} -400 -390 0 0 {name=p4 lab=en}
+C {iopin.sym} -400 -360 0 0 {name=p5 lab=dq}
+C {iopin.sym} -400 -330 0 0 {name=p6 lab=hq}
+C {iopin.sym} -400 -300 0 0 {name=p7 lab=xq}
+C {iopin.sym} -400 -270 0 0 {name=p8 lab=enq}
+C {iopin.sym} -400 -240 0 0 {name=p9 lab=enb}
+C {iopin.sym} -400 -210 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -400 -180 0 0 {name=p11 lab=vss}
 T {Dicke gate} 0 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=PD1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=nd}
@@ -99,6 +101,53 @@ C {lab_pin.sym} 580 360 0 0 {name=l55 lab=nh}
 C {lab_pin.sym} 620 360 0 1 {name=l56 lab=vss}
 T {hq into the steering inverters
 of noise_inj, a few fF.} 560 420 0 0 0.2 0.2 {}
+T {Ext gate} 0 960 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1080 0 0 {name=PX1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1110 0 1 {name=l73 lab=nx}
+C {lab_pin.sym} 20 1050 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} -20 1080 0 0 {name=l75 lab=dicke}
+C {lab_pin.sym} 20 1080 0 1 {name=l76 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1080 0 0 {name=PX2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1110 0 1 {name=l77 lab=nx}
+C {lab_pin.sym} 220 1050 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} 180 1080 0 0 {name=l79 lab=ext}
+C {lab_pin.sym} 220 1080 0 1 {name=l80 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1080 0 0 {name=PX3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1110 0 1 {name=l81 lab=nx}
+C {lab_pin.sym} 420 1050 0 1 {name=l82 lab=vdd}
+C {lab_pin.sym} 380 1080 0 0 {name=l83 lab=en}
+C {lab_pin.sym} 420 1080 0 1 {name=l84 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=NX1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l85 lab=nx}
+C {lab_pin.sym} 20 1230 0 1 {name=l86 lab=xx1}
+C {lab_pin.sym} -20 1200 0 0 {name=l87 lab=ext}
+C {lab_pin.sym} 20 1200 0 1 {name=l88 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=NX2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=l89 lab=xx1}
+C {lab_pin.sym} 20 1350 0 1 {name=l90 lab=xx2}
+C {lab_pin.sym} -20 1320 0 0 {name=l91 lab=dicke}
+C {lab_pin.sym} 20 1320 0 1 {name=l92 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=NX3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 1 {name=l93 lab=xx2}
+C {lab_pin.sym} 20 1470 0 1 {name=l94 lab=vss}
+C {lab_pin.sym} -20 1440 0 0 {name=l95 lab=en}
+C {lab_pin.sym} 20 1440 0 1 {name=l96 lab=vss}
+T {The hot gate's NAND with ext in place
+of hot, en again next to vss. hot does
+not enter it, so xq is the same in the
+ext state with hot and without.} -40 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1080 0 0 {name=PX4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1110 0 1 {name=l97 lab=xq}
+C {lab_pin.sym} 620 1050 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} 580 1080 0 0 {name=l99 lab=nx}
+C {lab_pin.sym} 620 1080 0 1 {name=l100 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=NX4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 1 {name=l101 lab=xq}
+C {lab_pin.sym} 620 1230 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 580 1200 0 0 {name=l103 lab=nx}
+C {lab_pin.sym} 620 1200 0 1 {name=l104 lab=vss}
+T {xq into the input inverter of
+ext_sw, a few fF, so sized as hq.} 560 1260 0 0 0.2 0.2 {}
 T {Enable buffers} 1000 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=PE1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -270 0 1 {name=l57 lab=enb}
