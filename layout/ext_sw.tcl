@@ -1,0 +1,305 @@
+# =============================================================================
+# ext_sw.tcl    External reference switch S_x and its gate driver
+# =============================================================================
+# S_x is a row of nf = 2 gencells in a p+ guard ring, p2 on the middle
+# stripe of each and px on the outer two, so that p2 holds half as many
+# stripes as px and every px stripe serves one finger. The gap between two
+# gencells is filled with px diffusion and a third licon column, and a
+# column of li, mcons and met1 over it carries px's current a pitch away
+# from the p2 stripes. A met2 to met4 band across the top of the row straps
+# the p2 stripes and runs east on met4 to the p2 port; the px columns stop
+# in met1 below it and drop on met2 over the lower gate bar to the px bus,
+# which runs west to the px bar. The gate pads alternate between the ends
+# of the fingers, so a met1 bar runs along each end and the two meet west
+# of the row. The inverters sit under the ring at its east end, nfets next
+# to its south side (their vss) and pfets below them over the vdd rail, and
+# the last drain climbs on met2 to the lower gate bar, east of the px bus.
+
+# -----------------------------------------------------------------------------
+# Sizes
+# -----------------------------------------------------------------------------
+# S_x: pairs of fingers and finger width; a width near 0.2 um above a
+# multiple of 0.34 um keeps a stripe's licon count away from a step
+set pairs   12
+set wf      4.26
+
+# the p2 band (met2 to met4) inside the row and its met4 exit, the px bus
+# (met2 to met4) below the row, and the via1 at the lower end of each px
+# column
+set p2_band 1.35
+set p2_exit 1.6
+set px_bus  4.0
+set rise    2.20
+
+# inverters from xq to S_x's gate, west to east: {nfet name W L, pfet
+# name W L}, nf 1
+set inverters {
+    {N1 1.0 0.15 P1 2.0 0.15}
+    {N2 0.42 0.5 P2 1.0 0.15}
+}
+
+# px bar (met4 and met5), the p2 port at the end of its exit (met4), and
+# their gap to the guard ring
+set bar_w   3.4
+set pin_w   1.6
+set bar_gap 0.3
+
+# -----------------------------------------------------------------------------
+# Drawing constants, um
+# -----------------------------------------------------------------------------
+set lg      0.15    ;# gate length (the gencell offsets below hold for 0.15 only)
+set pitch   0.48    ;# the gencell's finger pitch at L = 0.15
+set gap     0.40    ;# between two gencells, filled with px diffusion and licons
+set col_w   0.40    ;# met1 of a px column
+set gbar    0.23    ;# met1 gate bar height, from 0.16 um off the diffusion (the pads')
+set bus_gap 0.80    ;# lower gate bar to the px bus
+set riser   0.40    ;# met2 drop of a px column
+set link_x  1.00    ;# gate link, west of the diffusion by this much
+set link_w  0.50
+set ring_w  0.60    ;# guard ring
+set ring_in 0.60    ;# gate metal to the ring
+set ring_e  1.40    ;# east diffusion edge to the ring, past gx's landing
+set gate_x  0.90    ;# gx rises this far east of the diffusion, over the last drain
+set col_gap 2.00    ;# inverter columns (gate centres) apart
+set tap_gap 0.45    ;# ring to the nfets' diffusion
+set track_h 0.40    ;# met2 track in the driver's channel
+set rail_h  0.60    ;# vdd rail
+
+if {$lg != 0.15} { error "the gencell offsets are drawn for L = 0.15 only" }
+if {$rise + $p2_band + 0.4 > $wf} { error "the px vias reach the p2 band" }
+
+# -----------------------------------------------------------------------------
+# Helpers
+# -----------------------------------------------------------------------------
+source [file join [file dirname [info script]] draw.tcl]
+
+# a tap (p+ or n+) on li and met1 with a line of licons and mcons along it
+proc tap {diff x1 y1 x2 y2} {
+    set cont [expr {$diff eq "psubdiff" ? "psubdiffcont" : "nsubdiffcont"}]
+    rect $diff $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    if {$x2 - $x1 >= $y2 - $y1} {
+        set c [expr {($y1 + $y2) / 2.0}]
+        rect $cont [expr {$x1 + 0.12}] [expr {$c - 0.085}] [expr {$x2 - 0.12}] [expr {$c + 0.085}]
+        rect mcon  [expr {$x1 + 0.12}] [expr {$c - 0.085}] [expr {$x2 - 0.12}] [expr {$c + 0.085}]
+    } else {
+        set c [expr {($x1 + $x2) / 2.0}]
+        rect $cont [expr {$c - 0.085}] [expr {$y1 + 0.12}] [expr {$c + 0.085}] [expr {$y2 - 0.12}]
+        rect mcon  [expr {$c - 0.085}] [expr {$y1 + 0.12}] [expr {$c + 0.085}] [expr {$y2 - 0.12}]
+    }
+}
+
+# an nf = 1 gencell of length l with its gate centred on cx; its stripes
+# lie l / 2 + 0.145 um either side. nfets get the gate pad at the bottom
+# with the diffusion from y, pfets at the top with the diffusion up to y,
+# so that both pads face the channel between the rows.
+proc fet {type name cx y w l} {
+    if {$type eq "nfet"} {
+        set x [expr {$cx - 0.29 - $l / 2.0}]
+        set y0 [expr {$y - 0.44}]
+        set pads {topc 0 botc 1}
+    } else {
+        set x [expr {$cx - 0.47 - $l / 2.0}]
+        set y0 [expr {$y - $w - 0.31}]
+        set pads {topc 1 botc 0}
+    }
+    box values [sn $x]um [sn $y0]um [sn $x]um [sn $y0]um
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf 1 guard 0 {*}$pads
+    select clear
+}
+
+# -----------------------------------------------------------------------------
+# Floorplan
+# -----------------------------------------------------------------------------
+# Pair k of S_x has its diffusion from x = pair_x k to pair_x k + 1.25 and
+# from y = 0 to wf; its p2 stripe is at pair_x k + 0.625 and its fingers at
+# pair_x k + 0.385 (pad below) and + 0.865 (pad above). px column c (0 to
+# pairs) lies midway between pair c - 1 and pair c, gap / 2 + 0.145 um from
+# each px stripe it joins.
+set ppitch  [expr {2 * $pitch + 0.29 + $gap}]
+proc pair_x {k} { return [expr {$k * $::ppitch}] }
+proc column_x {c} { return [expr {$c * $::ppitch - $::gap / 2.0}] }
+set devw    [expr {[pair_x [expr {$pairs - 1}]] + 2 * $pitch + 0.29}]
+set gy1     [expr {-0.16 - $gbar}]                        ;# lower gate bar
+set gy2     [expr {$wf + 0.16 + $gbar}]                   ;# upper gate bar
+set bus(px) [list [expr {$gy1 - $bus_gap - $px_bus}] [expr {$gy1 - $bus_gap}]]
+set bus(p2) [list [expr {$wf - 0.10 - $p2_band}] [expr {$wf - 0.10}]]
+set rx1     [expr {-$link_x - $link_w - $ring_in - $ring_w}]
+set rx2     [expr {$devw + $ring_e + $ring_w}]
+set ry1     [expr {[lindex $bus(px) 0] - $ring_in - $ring_w}]
+set ry2     [expr {$gy2 + $ring_in + $ring_w}]
+set xw      [expr {$rx1 - $bar_gap - $bar_w}]               ;# cell's west edge
+set xe      [expr {$rx2 + $bar_gap + $pin_w}]               ;# and east edge
+
+# driver rows down from the ring: nfets with their bottoms aligned, the
+# channel, pfets with their tops aligned, the vdd rail
+set wnmax 0.0
+set wpmax 0.0
+foreach inverter $inverters {
+    lassign $inverter nname wn ln pname wp lp
+    set wnmax [expr {max($wnmax, $wn)}]
+    set wpmax [expr {max($wpmax, $wp)}]
+}
+set yn1     [expr {$ry1 - $tap_gap - $wnmax}]              ;# nfet diffusion bottoms
+set yt2     [expr {$yn1 - 0.60}]                           ;# channel track
+set yt1     [expr {$yt2 - $track_h}]
+set yp2     [expr {$yt1 - 0.60}]                           ;# pfet diffusion tops
+set yv2     [expr {$yp2 - $wpmax - 0.40}]                  ;# vdd rail
+set yv1     [expr {$yv2 - $rail_h}]
+
+load ext_sw_build
+box 0 0 0 0
+
+# -----------------------------------------------------------------------------
+# S_x
+# -----------------------------------------------------------------------------
+# the gencells' outer stripes get li and licons only; p2's met1 takes
+# via1 in the p2 band
+lassign $bus(p2) q1 q2
+for {set k 0} {$k < $pairs} {incr k} {
+    set x0 [pair_x $k]
+    box values [sn $x0]um [sn -0.44]um [sn $x0]um [sn -0.44]um
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 Sx$k w $wf l $lg nf 2 guard 0 viadrn 0
+    select clear
+    stripevia [expr {$x0 + 0.625}] [expr {$q1 + 0.06}] [expr {$q2 - 0.06}]
+}
+
+# px columns: the gap filled with diffusion and licons between two
+# gencells, li over both stripes, mcons and met1 along its middle up to
+# the p2 band, via1 at its lower end and a met2 drop to the px bus
+lassign $bus(px) p1 p2
+for {set c 0} {$c <= $pairs} {incr c} {
+    set x [column_x $c]
+    if {$c > 0 && $c < $pairs} {
+        rect ndiff [expr {$x - $gap / 2.0}] 0 [expr {$x + $gap / 2.0}] $wf
+        rect ndiffc [expr {$x - 0.085}] 0.10 [expr {$x + 0.085}] [expr {$wf - 0.10}]
+    }
+    rect locali [expr {$x - 0.37}] 0 [expr {$x + 0.37}] $wf
+    rect mcon [expr {$x - 0.085}] 0.10 [expr {$x + 0.085}] [expr {$q1 - 0.10}]
+    rect metal1 [expr {$x - $col_w / 2.0}] 0.05 [expr {$x + $col_w / 2.0}] [expr {$q1 - 0.05}]
+    rect via1 [expr {$x - 0.13}] 0.12 [expr {$x + 0.13}] $rise
+    rect metal2 [expr {$x - $riser / 2.0}] $p1 [expr {$x + $riser / 2.0}] [expr {$rise + 0.06}]
+}
+
+# the p2 band, met2 to met4, and its met4 exit east to the cell's edge;
+# the exit starts two pairs early, where the band's met4 carries nearly
+# all of the current
+set x1 [expr {[pair_x 0] + 0.495}]
+set x2 [expr {[pair_x [expr {$pairs - 1}]] + 0.755}]
+rect metal2 $x1 $q1 $x2 $q2
+rect via2 [expr {$x1 + 0.03}] [expr {$q1 + 0.05}] [expr {$x2 - 0.03}] [expr {$q2 - 0.05}]
+rect metal3 $x1 $q1 $x2 $q2
+rect via3 [expr {$x1 + 0.06}] [expr {$q1 + 0.06}] [expr {$x2 - 0.06}] [expr {$q2 - 0.06}]
+rect metal4 $x1 $q1 $x2 $q2
+rect metal4 [expr {$x2 - 2 * $ppitch}] [expr {$q2 - $p2_exit}] $xe $q2
+
+# the px bus, met2 to met4, and its met3 and met4 exit west to the bar
+set x1 [expr {[column_x 0] - $riser / 2.0}]
+set x2 [expr {[column_x $pairs] + $riser / 2.0}]
+rect metal2 $x1 $p1 $x2 $p2
+rect via2 [expr {$x1 + 0.03}] [expr {$p1 + 0.05}] [expr {$x2 - 0.03}] [expr {$p2 - 0.05}]
+rect metal3 [expr {$xw + 0.1}] $p1 $x2 $p2
+rect via3 [expr {$x1 + 0.06}] [expr {$p1 + 0.06}] [expr {$x2 - 0.06}] [expr {$p2 - 0.06}]
+rect metal4 $xw $p1 $x2 $p2
+
+# gate bars over the pads at both ends, and the link west of the row
+set xg1 [expr {-$link_x - $link_w}]
+set last [pair_x [expr {$pairs - 1}]]
+set xgx [expr {$devw + $gate_x}]
+rect metal1 $xg1 $gy1 [expr {$xgx + 0.16}] -0.16
+rect metal1 $xg1 [expr {$wf + 0.16}] [expr {$last + 0.865 + 0.145}] $gy2
+rect metal1 $xg1 $gy1 [expr {-$link_x}] $gy2
+
+# -----------------------------------------------------------------------------
+# Guard ring, p+ on vss
+# -----------------------------------------------------------------------------
+tap psubdiff $rx1 $ry1 $rx2 [expr {$ry1 + $ring_w}]
+tap psubdiff $rx1 [expr {$ry2 - $ring_w}] $rx2 $ry2
+tap psubdiff $rx1 [expr {$ry1 + $ring_w}] [expr {$rx1 + $ring_w}] [expr {$ry2 - $ring_w}]
+tap psubdiff [expr {$rx2 - $ring_w}] [expr {$ry1 + $ring_w}] $rx2 [expr {$ry2 - $ring_w}]
+# the south side's met1 runs on to both cell edges as the vss rail
+rect metal1 $xw $ry1 $xe [expr {$ry1 + $ring_w}]
+
+# -----------------------------------------------------------------------------
+# px bar and p2 port
+# -----------------------------------------------------------------------------
+# px: met4 and met5 over the ring's height, via3 from the bus's met3
+# exit and via4 along the bar. p2 keeps to met4, its exit running to the
+# east edge, so that little of its metal faces the substrate.
+set bar(px) [list $xw $ry1 [expr {$xw + $bar_w}] $ry2]
+lassign $bar(px) x1 y1 x2 y2
+rect metal4 $x1 $y1 $x2 $y2
+rect metal5 $x1 $y1 $x2 $y2
+rect via4 [expr {$x1 + 0.25}] [expr {$y1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y2 - 0.25}]
+rect via3 [expr {$x1 + 0.2}] [expr {[lindex $bus(px) 0] + 0.06}] [expr {$x2 - 0.2}] [expr {[lindex $bus(px) 1] - 0.06}]
+set bar(p2) [list [expr {$xe - $pin_w}] [expr {[lindex $bus(p2) 1] - $p2_exit}] $xe [lindex $bus(p2) 1]]
+
+# -----------------------------------------------------------------------------
+# Driver
+# -----------------------------------------------------------------------------
+# the columns run west from the last, whose drain is gx; xq comes in from
+# the west edge to the first gate on the channel track, and each drain
+# goes on along the track to the next gate
+set count [llength $inverters]
+set xtrack $xw
+set k 0
+foreach inverter $inverters {
+    lassign $inverter nname wn ln pname wp lp
+    set cx [expr {$xgx - $lp / 2.0 - 0.145 - ($count - 1 - $k) * $col_gap}]
+    fet nfet $nname $cx $yn1 $wn $ln
+    fet pfet $pname $cx $yp2 $wp $lp
+    set sn [expr {$ln / 2.0 + 0.145}]
+    set sp [expr {$lp / 2.0 + 0.145}]
+    # sources: nfet up to the ring, pfet down to the vdd rail
+    rect metal1 [expr {$cx - $sn - 0.115}] [expr {$yn1 + $wn - 0.1}] [expr {$cx - $sn + 0.115}] $ry1
+    rect metal1 [expr {$cx - $sp - 0.115}] $yv2 [expr {$cx - $sp + 0.115}] [expr {$yp2 - $wp + 0.1}]
+    # drains: via1 near the channel on both, joined on met2 over the pfet's
+    # drain stripe
+    set dn [expr {$yn1 + max(0.34, min(0.9, $wn - 0.2))}]
+    set dp [expr {$yp2 - max(0.34, min(0.9, $wp - 0.2))}]
+    stripevia [expr {$cx + $sn}] [expr {$yn1 + 0.08}] $dn
+    stripevia [expr {$cx + $sp}] $dp [expr {$yp2 - 0.08}]
+    rect metal2 [expr {$cx + $sp - 0.13}] [expr {$yn1 + 0.02}] [expr {$cx + $sn + 0.13}] [expr {$dn + 0.06}]
+    rect metal2 [expr {$cx + $sp - 0.13}] [expr {$dp - 0.06}] [expr {$cx + $sp + 0.13}] [expr {$dn + 0.06}]
+    # gate riser from pad to pad, with a landing west of it on the track
+    rect metal1 [expr {$cx - 0.145}] [expr {$yp2 + 0.205}] [expr {$cx + 0.145}] [expr {$yn1 - 0.16}]
+    rect metal1 [expr {$cx - 0.61}] [expr {$yt1 - 0.03}] [expr {$cx + 0.145}] [expr {$yt2 + 0.03}]
+    rect via1 [expr {$cx - 0.58}] $yt1 [expr {$cx - 0.32}] $yt2
+    rect metal2 $xtrack $yt1 [expr {$cx - 0.29}] $yt2
+    set xtrack [expr {$cx + $sp - 0.13}]
+    incr k
+}
+
+# gx from the last drain up to the lower gate bar
+rect metal1 [expr {$xgx - 0.16}] [expr {$gy1 - 0.27}] [expr {$xgx + 0.16}] $gy1
+rect metal2 [expr {$xgx - 0.13}] $yt1 [expr {$xgx + 0.13}] [expr {$gy1 + 0.08}]
+rect via1 [expr {$xgx - 0.13}] [expr {$gy1 - 0.24}] [expr {$xgx + 0.13}] [expr {$gy1 + 0.02}]
+
+# n-well over the pfets and the rail, and the vdd rail along the cell
+rect nwell $xw [expr {$yv1 - 0.3}] $xe [expr {$yp2 + 0.50}]
+tap nsubdiff [expr {$xw + 0.3}] $yv1 [expr {$xe - 0.3}] $yv2
+rect metal1 $xw $yv1 $xe $yv2
+
+# -----------------------------------------------------------------------------
+# Ports
+# -----------------------------------------------------------------------------
+port px  metal5 {*}$bar(px)
+port p2  metal4 {*}$bar(p2)
+port xq  metal2 $xw $yt1 [expr {$xw + 0.5}] $yt2
+port vdd metal1 $xw $yv1 [expr {$xw + 1.0}] $yv2
+port vss metal1 $xw $ry1 [expr {$xw + 1.0}] [expr {$ry1 + $ring_w}]
+
+# -----------------------------------------------------------------------------
+# One flat cell, ext_sw, to GDS
+# -----------------------------------------------------------------------------
+flatten ext_sw
+load ext_sw
+select top cell
+set bb [box values]
+puts "ext_sw: S_x [expr {2 * $pairs}] x $wf um, diffusion [format %.3f $devw] um long"
+puts "ext_sw: [format {%.3f x %.3f um} [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]]"
+puts "ext_sw: origin at the west end of S_x's diffusion, box [format {%.3f %.3f %.3f %.3f} [expr {[lindex $bb 0] / 200.0}] [expr {[lindex $bb 1] / 200.0}] [expr {[lindex $bb 2] / 200.0}] [expr {[lindex $bb 3] / 200.0}]]"
+drc_report ext_sw
+gds write ext_sw.gds
+quit -noprompt
