@@ -13,7 +13,7 @@ TEMP     ?= 27
 VDD      ?= 1.8
 RESCAP   ?= typical
 
-DRAWN    := esd_pad dicke_sw ref_trim lna_pair lna_casc out_buf mode_ctl noise_inj
+DRAWN    := esd_pad dicke_sw ref_trim lna_pair lna_casc out_buf mode_ctl noise_inj esd_ext ext_sw
 CELLS    := $(DRAWN)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -60,6 +60,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
+# both ESD cells are drawn by one body from their own sizes
+build/layout/esd_pad.gds build/layout/esd_ext.gds: layout/esd_cell.tcl
+
 # The core places the cells' GDS and writes its LEF beside its own GDS.
 core: $(CORE)
 
@@ -76,9 +79,13 @@ $(LINES): $(CORE) layout/ugaro_core_lines.tcl ugaro/corelines.py
 	@test -s build/core/ugaro_core_top.spice || { echo "magic wrote no build/core/ugaro_core_top.spice, see build/core/lines.log"; exit 1; }
 	$(PYTHON) -m ugaro.corelines build/core/ugaro_core_top.spice $@
 
+# esd_ext's configuration simulates this merged copy, so its own extraction
+# is taken with that setting emptied
+EXTRACT_esd_ext := -D netlist=
+
 build/merged/%.spice: build/layout/%.gds build/xschem/%.spice
 	@mkdir -p build/merged
-	signoff extract signoff/$*.toml $* > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	signoff extract signoff/$*.toml $* $(EXTRACT_$*) > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	$(PYTHON) -m ugaro.merge build/extracted/$*.spice $@
 
 layout: $(GDS) $(CORE) $(NETLISTS)
