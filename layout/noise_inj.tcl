@@ -13,6 +13,13 @@
 # noise path (Mn about Mnr, Mcm, Rg, and Mpf about Mpr) is a block of
 # shared-diffusion gencells east of the rings, so that gn, vn and x stay
 # within a few um of straps.
+#
+# The steering edges hq, hqb and hqd swing from rail to rail at every hot
+# edge, and a charge they leave on a node of the bias core reaches the
+# injected current through the core's own settling, which takes tens of ns.
+# Their tracks therefore lie only beside each other and quiet tracks, their
+# spines stay off the mirrors' rows, and an hqb line balances the tracks
+# that cross hq's spine.
 
 # -----------------------------------------------------------------------------
 # Sizes to retune
@@ -22,7 +29,7 @@
 set mos {
     {Mcrb n 1.5  0.15 1 1  vbn  vcm  vnr}
     {Mcr  n 1.5  0.15 1 1  vcm  vcm  vx}
-    {Mhn  n 1.0  0.15 1 1  hqb  hq   vss}
+    {Mhn  n 1.25 0.15 1 1  hqb  hq   vss}
     {Mbn  n 1.0  0.15 1 1  hqd  hqb  vss}
     {Mdn  n 1.0  0.15 1 1  nb   enb  vss}
     {Mds  n 1.0  0.15 1 1  su   enb  vss}
@@ -90,19 +97,26 @@ set mims {
 # rows of the bias core from the bottom: kind (n, p, r for upright
 # resistors, h for one turned resistor) and units west to east; -NAME is a
 # shorted dummy shaped like NAME. The mirrors are interleaved about their
-# row centres. The noise path is not in the rows (see the noise block).
+# row centres. The noise path is not in the rows (see the noise block). The
+# rows of the steering drivers come after the mirrors' rows, so that the
+# edges' spines begin above the mirrors; the last of them keeps its place,
+# since the port ends of hq, en and enb lie in its gate channel.
 set rows {
-    {n {Mcrb Mcr Mhn Mbn Mdn Mds Mdb Mdg Mdm Msu Msv Msd Mnd}}
     {n {-Mn2 Mnp Mnp Mn2 Mn2 Mn1 Mn2 Mn2 Mn2 Mn2 Mn1 Mn2 Mn2 Mnp Mnp -Mn2 Mncb
         -Mcp Mcp Mnc2 Mnc2 Mcp Mcp Mnc2 Mnc2 Mcp -Mcp}}
     {p {-Mp1 Mp5 Mp1 Mp2 Mp4 Mp5 Mp1 Mp2 Mp4 Mp6 Mp5 Mp4 Mp2 Mp1 Mp5 Mp4 Mp2 Mp1 Mp5 -Mp1
         -Mpc1 Mpc5 Mpc1 Mpc4 Mpc5 Mpc1 Mpc4 Mpc5 Mpc4 Mpc1 Mpc5 Mpc4 Mpc1 Mpc5 -Mpc1}}
+    {n {Mcrb Mcr Mhn Mbn Mdn Mds Mdb Mdg Mdm Msu Msv Msd Mnd}}
     {p {Msr Mhp Mbp Mdp Mdf Mdv Mpcb Mpu}}
     {r {Rc1 Rc2 Rc3 Rc4 Rc5 Rc6 Rc7 Rc8 Rc9 Rc10}}
     {r {Rc11 Rc12 Rc13 Rc14 Rc15 Rc16 Rc17 Rc18 Rc19 Rc20}}
     {h {Rx}}
 }
 set ports {inj hq en enb vdd vss nw}
+# steering edges, and the quiet nets that may lie beside them, best shield
+# first (su is quiet because Msd holds it at vss)
+set steering {hq hqb hqd}
+set quiet    {vss vdd en enb su}
 
 # -----------------------------------------------------------------------------
 # Drawing constants, um
@@ -130,6 +144,7 @@ set wpr      0.50    ;# vss ring tap
 set rsgap    0.60    ;# vss ring to Rs and Rd
 set wexit    0.30    ;# met2 exits of hd and dd, 27 mA of zap each
 set wxexit   0.50    ;# met2 exits of x
+set corevia  {hq 30.85 31.85 enb 41.05 42.05}   ;# the core's via3 on two spines
 
 # -----------------------------------------------------------------------------
 # Checks against the schematic
@@ -261,6 +276,38 @@ proc channel {nets y} {
     }
     return $out
 }
+# A channel with an edge's track beside a bias track is reordered: edges at
+# the rail's end of the tracks below a row and at the top of the gate
+# tracks, with the quiet nets between them and the rest. A p row takes the
+# edges in the other order, so that su, beside them in two rows, sees hqb in
+# one and hqd in the other and their charges cancel.
+proc edgeorder {nets end kind} {
+    set shields [concat $::steering $::quiet]
+    set exposed 0
+    for {set k 0} {$k < [llength $nets]} {incr k} {
+        if {[lindex $nets $k] ni $::steering} { continue }
+        foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {$j >= 0 && $j < [llength $nets] && [lindex $nets $j] ni $shields} { set exposed 1 }
+        }
+    }
+    if {!$exposed} { return $nets }
+    set edge {}
+    set calm {}
+    set rest {}
+    foreach net $nets {
+        if {$net in $::steering} {
+            lappend edge $net
+        } elseif {$net in $::quiet} {
+            lappend calm $net
+        } else {
+            lappend rest $net
+        }
+    }
+    set calm [lsort -command {apply {{a b} {expr {[lsearch $::quiet $a] - [lsearch $::quiet $b]}}}} $calm]
+    if {$kind eq "p"} { set edge [lreverse $edge] }
+    if {$end eq "low"} { return [concat $edge $calm $rest] }
+    return [concat $rest [lreverse $calm] $edge]
+}
 load noise_inj_build
 box 0 0 0 0
 
@@ -331,6 +378,8 @@ foreach row $rows {
             incr k
         }
         set xend [expr {$x - $ugap}]
+        set cbnets [edgeorder $cbnets low $kind]
+        set canets [edgeorder $canets high $kind]
         set cb [channel $cbnets [expr {$yrail2 + $dgap}]]
         set yd [expr {$yrail2 + $dgap + [llength $cbnets] * $ptrack - ($ptrack - $wtrack) + $dgap}]
         if {[llength $cbnets] == 0} { set yd [expr {$yrail2 + 0.5}] }
@@ -892,6 +941,12 @@ foreach item $drawnrows {
     foreach chan [lrange $item 0 0] { foreach net [dict keys $chan] { reachspine $net metal2 [dict get $chan $net] [expr {[dict get $chan $net] + $wtrack}] } }
     foreach chan [lrange $item 2 2] { foreach net [dict keys $chan] { reachspine $net metal2 [dict get $chan $net] [expr {[dict get $chan $net] + $wtrack}] } }
 }
+# The assembled core lands hq and enb on their spines at corevia. enb's
+# spine also reaches as low as hq's, so that the hqb line beside it (see
+# the spines) sees quiet spines on both sides, as hq's spine does.
+foreach {net y1 y2} $corevia { reachspine $net metal3 $y1 $y2 }
+set yhq [tcl::mathfunc::min {*}[lmap item $reach(hq) {lindex $item 1}]]
+reachspine enb metal3 $yhq $yhq
 array set mimnets {}
 foreach device $mims { foreach net [lrange $device 3 4] { set mimnets($net) 1 } }
 set spinenets {}
@@ -979,6 +1034,25 @@ foreach net $spinenets {
     lassign $spiney($net) y1 y2
     rect metal3 [expr {$spinex($net) - $wspine / 2.0}] $y1 [expr {$spinex($net) + $wspine / 2.0}] $y2
 }
+
+# Every bias track between the ends of hq's spine crosses it, and crosses
+# the hqb and hqd spines too, whose charges cancel, so hq's is left over at
+# each hot edge. An hqb line as wide and long as hq's spine, in en's column
+# below en's short spine, gives each of those tracks a crossing of the other
+# sign. It takes the highest hqb track along its length, carried west.
+lassign $spiney(hq) y1 y2
+if {[lindex $spiney(en) 0] < $y2 + 0.3} { error "en's spine leaves no room for the hqb line" }
+set xbal $spinex(en)
+rect metal3 [expr {$xbal - $wspine / 2.0}] $y1 [expr {$xbal + $wspine / 2.0}] $y2
+set ybal {}
+foreach item $reach(hqb) {
+    lassign $item layer t1 t2
+    if {$layer eq "metal2" && $t1 > $y1 && $t2 < $y2} { lappend ybal $t1 }
+}
+if {![llength $ybal]} { error "no hqb track between the ends of hq's spine" }
+set ybal [tcl::mathfunc::max {*}$ybal]
+rect metal2 [expr {$xbal - $wspine / 2.0}] $ybal [expr {$spinex(hqb) - $wspine / 2.0}] [expr {$ybal + $wtrack}]
+rect via2 [expr {$xbal - 0.14}] [expr {$ybal + 0.06}] [expr {$xbal + 0.14}] [expr {$ybal + 0.34}]
 
 # -----------------------------------------------------------------------------
 # Ports

@@ -81,12 +81,14 @@ C {lab_pin.sym} -20 60 0 0 {name=l67 lab=hq}
 C {lab_pin.sym} 20 90 0 1 {name=l68 lab=hqb}
 C {lab_pin.sym} 20 60 0 1 {name=l69 lab=vdd}
 T {1/0.15} -40 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=Mhn L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=Mhn L=0.15 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l70 lab=hqb}
 C {lab_pin.sym} 380 60 0 0 {name=l71 lab=hq}
 C {lab_pin.sym} 420 90 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 420 60 0 1 {name=l73 lab=vss}
-T {1/0.15, holds Msh's gate} 360 120 0 0 0.2 0.2 {}
+T {1.25/0.15, holds Msh's gate. Wider than
+the other drivers, since its on-resistance
+at 1.4 GHz sets how far dT_hot moves with vdd.} 360 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 60 0 0 {name=Mbp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 780 60 0 0 {name=l75 lab=hqb}
