@@ -166,15 +166,27 @@ trimbench: $(NETLISTS) $(MERGED)
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
+# The macro's configuration runs beside the tests and the other
+# configurations, each lane with its own cores and log, which are printed
+# in order once all three have ended.
+CONFIGS := $(filter-out signoff/ugaro.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 test: packages $(NETLISTS) $(MERGED) $(CORE) $(LINES) $(OSDI)
-	$(PYTHON) -m pytest -q tests
-	@for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
+	@mkdir -p build/test
+	@{ $(PYTHON) -m pytest -q tests > build/test/pytest.log 2>&1; echo $$? > build/test/pytest.rc; } & \
+	{ status=0; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    signoff run -j 2 $$config || { status=1; break; }; \
+	done > build/test/configs.log 2>&1; echo $$status > build/test/configs.rc; } & \
+	{ echo "signoff run signoff/ugaro.toml"; signoff run -j 5 signoff/ugaro.toml; } > build/test/ugaro.log 2>&1; \
+	echo $$? > build/test/ugaro.rc; wait; \
+	for lane in pytest configs ugaro; do cat build/test/$$lane.log; done; \
+	for lane in pytest configs ugaro; do \
+	    test "$$(cat build/test/$$lane.rc)" = 0 || { echo "make test: the $$lane lane failed"; exit 1; }; \
 	done
 	@echo "zap currents of the sign-off run against tests/cases/esd_split.toml"
-	$(PYTHON) -m ugaro.esdsplit build/signoff/ugaro/spec/esd --check tests/cases/esd_split.toml
+	$(PYTHON) -m ugaro.esdsplit build/signoff/ugaro/spec/esd --ext build/signoff/ugaro/spec/extzap \
+	    --check tests/cases/esd_split.toml
 
 # -----------------------------------------------------------------------------
 # Macro model

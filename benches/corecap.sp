@@ -16,14 +16,16 @@ iib    vdd    ibias  dc 100u
 vdicke dicke  0      0
 ven    en     0      {vdd}
 vhot   hot    0      0
+vext   ext    0      0
 vt0    trim0  0      0
 vt1    trim1  0      0
 vt2    trim2  0      0
 vt3    trim3  0      {vdd}
 
-* pad at 0 V DC with ac 1, p2 open until its own run
+* pad at 0 V DC with ac 1, p2 open until its own run, pad2 on its source
 vpad   pad    0      dc 0 ac 1
 ip2    0      p2     dc 0 ac 0
+rpad2  pad2   0      50
 
 * output loads
 cldp   outp   0      0.3p
@@ -35,7 +37,7 @@ cldn   outn   0      0.3p
 rg1    g1     0      1g
 rg2    g2     0      1g
 
-xdut   pad p2 g1 g2 ct src1 src2 d1 d2 o1 o2 outp outn vdd 0 ibias dicke hot en
+xdut   pad pad2 p2 g1 g2 ct src1 src2 d1 d2 o1 o2 outp outn vdd 0 ibias dicke hot ext en
 + trim0 trim1 trim2 trim3 ugaro_core
 
 .control

@@ -7,7 +7,7 @@ Ugaro pad ESD zap, unpowered macro
 .include ../spice/leaves.spice
 .include ../spice/ugaro.spice
 
-xdut pad outp outn vdd vss ibias dicke hot en trim0 trim1 trim2 trim3 ugaro
+xdut pad pad2 outp outn vdd vss ibias dicke hot ext en trim0 trim1 trim2 trim3 ugaro
 
 * Supplies
 vvss    vss     0      0
@@ -16,11 +16,12 @@ vvss    vss     0      0
 rvdd    vdd     vss    100meg
 
 * Control pins and output loads
-* vdk holds dicke, ven en, vhk hot and vtk the four trim bits. With dicke and
-* en at 1.8 V the pins ask for the reference state while vdd floats, so the
-* switch drivers wake only once D_up has charged vdd (a discharge in the
-* reference state). With hot and en high the injector's core wakes the same
-* way and its hot drain sits on p2 or on its dummy load.
+* vdk holds dicke, ven en, vhk hot and vtk the four trim bits; ext is held
+* low and pad2 is left open. With dicke and en at 1.8 V the pins ask for the
+* reference state while vdd floats, so the switch drivers wake only once
+* D_up has charged vdd (a discharge in the reference state). With hot and en
+* high the injector's core wakes the same way and its hot drain sits on p2
+* or on its dummy load.
 vdk     dk      vss    0
 ven     ek      vss    0
 vhk     hk      vss    0
@@ -33,6 +34,8 @@ rtrim0  trim0   tk     10k
 rtrim1  trim1   tk     10k
 rtrim2  trim2   tk     10k
 rtrim3  trim3   tk     10k
+rext    ext     vss    10k
+rpad2   pad2    vss    10meg
 coutp   outp    vss    0.3p
 coutn   outn    vss    0.3p
 

@@ -1,6 +1,6 @@
-* Ugaro hot reference testbench: noise step of the hot state
+* Ugaro hot reference testbench: noise steps of the hot and ext states
 * =============================================================================
-* hot.sp    Hot-state noise step over supply and temperature, and its leak
+* hot.sp    Hot and ext noise steps over supply and temperature, and leaks
 * =============================================================================
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/leaves.spice
@@ -29,7 +29,12 @@ rt3    tk3    trim3  100
 vs     src    0      dc 0 ac 1
 rsrc   src    pad    50
 
-xdut   pad outp outn vdd 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro
+* second pad on a matched source, ext low
+vxk    xk     0      0
+rxk    xk     ext    100
+rpad2  pad2   0      50
+
+xdut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 ugaro
 clp    outp   0      0.3p
 cln    outn   0      0.3p
 
@@ -54,6 +59,8 @@ alter rsrc dtemp = $&offset
 noise v(outp,outn) vs lin 21 1.3g 1.5g 1
 setplot previous
 wrdata hot_source_corner.txt onoise_spectrum onoise_rsrc
+let die_c = onoise_spectrum * 0 + @rdk[temp]
+wrdata ext_leak_ant.txt onoise_rpad2 die_c
 alter vhot dc = $&vcorner
 noise v(outp,outn) vs lin 21 1.3g 1.5g
 setplot previous
@@ -61,13 +68,31 @@ wrdata hot_leak_corner.txt onoise_spectrum
 alter rsrc dtemp = 0
 alter vdk dc = $&vcorner
 alter vhot dc = 0
-noise v(outp,outn) vs lin 21 1.3g 1.5g
+noise v(outp,outn) vs lin 21 1.3g 1.5g 1
 setplot previous
 wrdata hot_reference_corner.txt onoise_spectrum
+let die_c = onoise_spectrum * 0 + @rdk[temp]
+wrdata ext_leak_reference.txt onoise_rpad2 die_c
+alter vhot dc = $&vcorner
+noise v(outp,outn) vs lin 21 1.3g 1.5g 1
+setplot previous
+wrdata hot_hot_corner.txt onoise_spectrum
+let die_c = onoise_spectrum * 0 + @rdk[temp]
+wrdata ext_leak_hot.txt onoise_rpad2 die_c
+
+* ext state, with and without hot; pad2's source stays at the die
+* temperature, and its share is written with that temperature
+alter vxk dc = $&vcorner
+alter vhot dc = 0
+noise v(outp,outn) vs lin 21 1.3g 1.5g 1
+setplot previous
+let die_c = onoise_spectrum * 0 + @rdk[temp]
+wrdata ext_ext_corner.txt onoise_spectrum onoise_rpad2 die_c
 alter vhot dc = $&vcorner
 noise v(outp,outn) vs lin 21 1.3g 1.5g
 setplot previous
-wrdata hot_hot_corner.txt onoise_spectrum
+wrdata ext_hot_corner.txt onoise_spectrum
+alter vxk dc = 0
 
 * the supply's ends at the corner's process and temperature
 alterparam vdd=1.71
@@ -123,6 +148,13 @@ alter vhot dc = $&vcorner
 noise v(outp,outn) vs lin 21 1.3g 1.5g
 setplot previous
 wrdata hot_hot_cold.txt onoise_spectrum
+alter vhot dc = 0
+alter vxk dc = $&vcorner
+noise v(outp,outn) vs lin 21 1.3g 1.5g 1
+setplot previous
+let die_c = onoise_spectrum * 0 + @rdk[temp]
+wrdata ext_ext_cold.txt onoise_spectrum onoise_rpad2 die_c
+alter vxk dc = 0
 
 alterparam vdd=$&vcorner
 reset
@@ -141,6 +173,13 @@ alter vhot dc = $&vcorner
 noise v(outp,outn) vs lin 21 1.3g 1.5g
 setplot previous
 wrdata hot_hot_warm.txt onoise_spectrum
+alter vhot dc = 0
+alter vxk dc = $&vcorner
+noise v(outp,outn) vs lin 21 1.3g 1.5g 1
+setplot previous
+let die_c = onoise_spectrum * 0 + @rdk[temp]
+wrdata ext_ext_warm.txt onoise_spectrum onoise_rpad2 die_c
+alter vxk dc = 0
 
 * DC step at p2 between the reference and hot states, corner supply and
 * temperature

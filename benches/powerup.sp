@@ -29,7 +29,12 @@ rt3    vdd    trim3  100
 * matched antenna
 rsrc   pad    0      50
 
-xdut   pad outp outn vdd 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro
+* second pad on a matched source, ext low
+vxk    xk     0      0
+rxk    xk     ext    100
+rpad2  pad2   0      50
+
+xdut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 ugaro
 clp    outp   0      0.3p
 cln    outn   0      0.3p
 

@@ -1,6 +1,6 @@
-* Ugaro stability testbench: mixed-mode Rollett K in both states
+* Ugaro stability testbench: mixed-mode Rollett K in every state
 * =============================================================================
-* stability.sp    Pad to differential output two-port
+* stability.sp    Pad and pad2 to differential output two-ports
 * =============================================================================
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/leaves.spice
@@ -30,7 +30,15 @@ ipad   0      pad    dc 0 ac 1
 iposp  0      outp   dc 0 ac 0
 ioutn  outn   0      dc 0 ac 0
 
-xdut   pad outp outn vdd 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro
+* second pad on a matched source, ext low; in the ext state pad2 is port 1
+* and the antenna pad sits on its source
+vxk    xk     0      0
+rxk    xk     ext    100
+rpad2  pad2   0      50
+ipad2  0      pad2   dc 0 ac 0
+rpad   pad    0      1e12
+
+xdut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 ugaro
 clp    outp   0      0.3p
 cln    outn   0      0.3p
 
@@ -39,7 +47,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 set numdgt=10
-save pad outp outn
+save pad pad2 outp outn
 let vhigh = @vdd[dc]
 
 * antenna state
@@ -60,5 +68,19 @@ alter iposp acmag = 0
 alter ioutn acmag = 0
 ac dec 400 10meg 10g
 wrdata ref_port1.txt v(pad) v(outp)-v(outn)
+
+* ext state from pad2
+alter vxk dc = $&vhigh
+alter rpad2 r = 1e12
+alter rpad r = 50
+alter ipad acmag = 0
+alter ipad2 acmag = 1
+ac dec 400 10meg 10g
+wrdata ext_port1.txt v(pad2) v(outp)-v(outn)
+alter ipad2 acmag = 0
+alter iposp acmag = 1
+alter ioutn acmag = 1
+ac dec 400 10meg 10g
+wrdata ext_port2.txt v(pad2) v(outp)-v(outn)
 .endc
 .end

@@ -19,11 +19,13 @@ vdd    vdd    0      pwl(0 {start*vdd} {ramp} {vdd})
 vref   vr     0      pwl(0 {start*vdd} {ramp} {vdd})
 iref   vr     ibias  pwl(0 {start*100u} {ramp} 100u)
 
-* 10 MHz dicke and hot clocks from 200 ohm drivers with 1 ns edges
+* 10 MHz dicke, hot and ext clocks from 200 ohm drivers with 1 ns edges
 vdk    dk     0      pulse(0 {clock*vdd} 50n 1n 1n 49n 100n)
 rdk    dk     dicke  200
 vhot   hk     0      pulse(0 {clock*vdd} 25n 1n 1n 49n 100n)
 rhot   hk     hot    200
+vxk    xk     0      pulse(0 {clock*vdd} 25n 1n 1n 49n 100n)
+rxk    xk     ext    200
 
 * en from 100 ohm
 ven    ek     0      pwl(0 {en0*vdd} {en_time} {en0*vdd} {en_time+en_edge} {vdd})
@@ -52,7 +54,10 @@ venv   envelope 0 pwl(0 0 283n 0 284n {tone} 299n {tone} 300n 0 383n 0
 bsrc   src    0      v = v(sg) * v(envelope)
 rsrc   src    pad    50
 
-xdut   pad outp outn vdd 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro
+* second pad on a matched source
+rpad2  pad2   0      50
+
+xdut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 ugaro
 clp    outp   0      0.3p
 cln    outn   0      0.3p
 

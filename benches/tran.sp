@@ -34,7 +34,12 @@ ren    ek     en     100
 vs     src    0      sin(0 6.3246m 1.4g)
 rsrc   src    pad    50
 
-xdut   pad outp outn vdd 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro
+* second pad on a matched source, ext low
+vxk    xk     0      0
+rxk    xk     ext    100
+rpad2  pad2   0      50
+
+xdut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 ugaro
 clp    outp   0      0.3p
 cln    outn   0      0.3p
 
@@ -43,7 +48,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 set numdgt=10
-save outp outn vdd#branch dicke
+save outp outn vdd#branch dicke @r.xdut.xin.rw_inj[i]
 tran 10p 350n 0 10p
 
 * supply power over the two settled periods, bench bias source included, and
@@ -53,8 +58,12 @@ meas tran power_w avg supply from=100n to=300n
 let power_mw = power_w*1000
 print power_mw
 
-linearize v(outp) v(outn) v(dicke) vdd#branch
+linearize v(outp) v(outn) v(dicke) vdd#branch @r.xdut.xin.rw_inj[i]
 let supply = -@vdd[dc]*vdd#branch
 wrdata tran.txt v(outp)-v(outn) v(dicke) supply
+
+* injector's current into p2 through its branch from the p2 bar
+let i_inj = -@r.xdut.xin.rw_inj[i]
+wrdata inj.txt i_inj
 .endc
 .end

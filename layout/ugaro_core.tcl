@@ -16,6 +16,8 @@ set PLACE {
     dicke_sw   270 122.0  220.0
     ref_trim   270 192.67 266.0
     noise_inj  0   129.0  73.25
+    ext_sw     h   166.0  208.0
+    esd_ext    h   272.0  -119.0
     mode_ctl   0   120.0  50.0
     lna_pair   180 395.0  261.87
     lna_casc   v   395.0  206.6
@@ -25,14 +27,16 @@ set PLACE {
 # core outline
 set XW    0.0
 set XE    492.0
-set YS    0.0
+set YS  -122.0
 set YN    312.0
 
-# bond pad: 60 um of top metal with a 54 um passivation opening
+# bond pads: 60 um of top metal with a 54 um passivation opening
 set PAD_X1  0.0
 set PAD_Y1  252.0
 set PAD_W   60.0
 set PAD_OPEN 3.0
+set PAD2_X1 276.0
+set PAD2_Y1 -92.0
 
 # axes of the mirrored lines: the p lines about the Dicke switch's, the
 # LNA's pairs of lines about the pair's and the buffer's
@@ -62,8 +66,8 @@ proc stack {lo hi x1 y1 x2 y2} {
 }
 
 # a labelled pin of the core, numbered as in spice/ugaro_core.spice
-set PORTS {pad p2 g1 g2 ct src1 src2 d1 d2 o1 o2 outp outn vdd vss ibias dicke hot en trim0 trim1 trim2 trim3}
-set CLASS {pad inout p2 inout outp output outn output vdd inout vss inout ibias input dicke input hot input en input}
+set PORTS {pad pad2 p2 g1 g2 ct src1 src2 d1 d2 o1 o2 outp outn vdd vss ibias dicke hot ext en trim0 trim1 trim2 trim3}
+set CLASS {pad inout pad2 inout p2 inout outp output outn output vdd inout vss inout ibias input dicke input hot input ext input en input}
 proc pin {name layer x1 y1 x2 y2} {
     port $name $layer $x1 $y1 $x2 $y2
     magic::port make [expr {[lsearch $::PORTS $name] + 1}]
@@ -112,8 +116,9 @@ set LINES {
     p2_feed   metal5        x  142.6   262.0  153.5   270.0
     p2_feed   metal5        -  153.5   262.0  163.6   270.0
     p2_feed   via4          -  145.8   264.2  162.8   267.8
-    inj       metal4+metal5 Y  124.2   220.0  129.6   239.48
-    inj       metal5        y  124.2   197.3  129.6   220.5
+    p2_tap    metal4+metal5 Y  124.2   220.0  129.6   239.48
+    p2_tap    metal5        y  124.2   208.6  129.6   220.5
+    inj       metal5        y  124.2   197.3  129.6   208.6
     inj       via4          -  124.4   197.5  129.4   198.9
     inj       metal4        y  124.2   194.6  129.6   199.1
     inj       metal4        x  124.2   194.6  142.0   196.2
@@ -138,6 +143,18 @@ set LINES {
     vdd_esd   metal4        -   50.45   16.6   56.25   19.9
     vdd_esd   via3          -   50.55   16.7   56.15   19.8
     vdd_esd   metal3        x    1.0    16.0   53.35   28.0
+    pad2_esd  metal5        x  272.0  -111.56 276.0  -11.99
+    px        metal5        y  285.0   -32.0  299.0   213.85
+    px        metal5        x  169.0   201.61 299.0   213.85
+    xp2       metal4        x  124.2   205.0  142.4   212.16
+    xp2       metal4        -  142.0   210.56 142.9   212.16
+    xp2       via4          -  124.6   205.4  129.2   211.76
+    vss_x     metal5        x  136.2   218.59 142.7   220.19
+    vss_esdx  metal5        y  239.7  -122.0  258.95  -45.7
+    vss_esdx  via4          -  251.7  -115.2  254.0   -49.6
+    vss_esdx  metal4        -  251.5  -115.4  254.2   -49.4
+    vss_esdx  via3          -  251.8  -115.3  253.9   -49.5
+    vdd_esdx  metal5        y  185.0   -14.53 240.0    20.0
 }
 
 # -----------------------------------------------------------------------------
@@ -150,6 +167,14 @@ rect glass [expr {$PAD_X1 + $PAD_OPEN}] [expr {$PAD_Y1 + $PAD_OPEN}] \
            [expr {$PAD_X2 - $PAD_OPEN}] [expr {$PAD_Y2 - $PAD_OPEN}]
 pin pad metal5 [expr {$PAD_X1 + $PAD_OPEN}] [expr {$PAD_Y1 + $PAD_OPEN}] \
                [expr {$PAD_X2 - $PAD_OPEN}] [expr {$PAD_Y2 - $PAD_OPEN}]
+
+set PAD2_X2 [expr {$PAD2_X1 + $PAD_W}]
+set PAD2_Y2 [expr {$PAD2_Y1 + $PAD_W}]
+rect metal5 $PAD2_X1 $PAD2_Y1 $PAD2_X2 $PAD2_Y2
+rect glass [expr {$PAD2_X1 + $PAD_OPEN}] [expr {$PAD2_Y1 + $PAD_OPEN}] \
+           [expr {$PAD2_X2 - $PAD_OPEN}] [expr {$PAD2_Y2 - $PAD_OPEN}]
+pin pad2 metal5 [expr {$PAD2_X1 + $PAD_OPEN}] [expr {$PAD2_Y1 + $PAD_OPEN}] \
+                [expr {$PAD2_X2 - $PAD_OPEN}] [expr {$PAD2_Y2 - $PAD_OPEN}]
 
 # -----------------------------------------------------------------------------
 # Input lines
@@ -222,23 +247,25 @@ rect via1 135.95 178.45 136.3 179.05
 # -----------------------------------------------------------------------------
 # Mode gates: inputs to the south edge, outputs to the switch and injector
 # -----------------------------------------------------------------------------
-# inputs on met2 at x 119; hot turns south furthest west so that none cross
-foreach {net y1 xturn} {dicke 54.35 115.6  en 55.05 114.6  hot 55.75 113.6} {
+# inputs on met2 at x 119, out to the west edge below the ESD cell; ext
+# turns south furthest west and runs west highest, so that none cross
+foreach {net y1 xturn yw} {dicke 54.35 115.6 30.6  en 55.05 114.6 32.0  hot 55.75 113.6 33.4  ext 56.45 112.6 34.8} {
     rect metal2 $xturn $y1 119.2 [expr {$y1 + 0.4}]
-    rect metal2 $xturn $YS [expr {$xturn + 0.4}] [expr {$y1 + 0.4}]
-    pin $net metal2 $xturn $YS [expr {$xturn + 0.4}] [expr {$YS + 1.0}]
+    rect metal2 $xturn $yw [expr {$xturn + 0.4}] [expr {$y1 + 0.4}]
+    rect metal2 $XW $yw [expr {$xturn + 0.4}] [expr {$yw + 0.4}]
+    pin $net metal2 $XW $yw [expr {$XW + 1.0}] [expr {$yw + 0.4}]
 }
 
 # rails: vdd on met3 to the strap, vss on met4 to its strap
 # each stack lands on the rail's clear strip along the cell's edge
-stack 1 3 120.2 61.5 124.0 62.1
-rect metal3 117.0 61.44 124.06 62.16
-rect metal3 117.0 [expr {$VDD_Y1 + 0.5}] 118.0 62.16
+stack 1 3 120.2 62.2 124.0 62.8
+rect metal3 117.0 62.14 124.06 62.86
+rect metal3 117.0 [expr {$VDD_Y1 + 0.5}] 118.0 62.86
 stack 1 4 124.2 50.3 127.6 50.7
 rect metal4 124.1 [expr {$VSS_Y1 + 0.5}] 127.7 50.8
 
-# drops at x 122.82 (dq), 128.42 (hq), 129.82 (enb), 131.22 (enq), from y
-# 53.4 to 58; each fans out on met4 to a via4 of its own
+# drops at x 122.82 (dq), 128.42 (hq), 129.82 (enb), 131.22 (enq) and
+# 136.82 (xq), from y 53.4 to 58.7; each fans out on met4 to a via4 of its own
 proc drop_via {xd x1 x2 y1 y2} {
     rect via3   [expr {$xd + 0.04}] [expr {$y1 + 0.1}] [expr {$xd + 0.36}] [expr {$y2 - 0.1}]
     rect metal4 [expr {min($xd, $x1) - 0.1}] $y1 [expr {max($xd + 0.4, $x2) + 0.1}] $y2
@@ -291,6 +318,49 @@ rect metal3 131.22 57.9 131.62 64.6
 rect metal3 131.22 64.0 416.1 64.6
 rect metal3 129.82 57.9 130.22 66.6
 rect metal3 129.82 66.0 374.1 66.6
+
+# -----------------------------------------------------------------------------
+# ext_sw: p2 from the injector branch, xq from the mode gates, its rails
+# -----------------------------------------------------------------------------
+# The cell is mirrored, so its p2 exit faces the branch and its px bar the
+# px line from the east. The p2 strap (xp2) runs on met4 under the switch's
+# vss line and meets the branch's met5 through a via4 array.
+
+# xq on met4 from its drop, north on met5 east of noise_inj, whose bias
+# core it must not cross since xq moves at every Dicke edge in the ext
+# state, and west above it down to the cell's met2 track at its east edge
+drop_via 136.82 213.0 214.18 53.6 54.9
+rect metal5 212.79 53.39 214.39 199.1
+rect metal5 174.1 197.5 214.39 199.1
+stack 2 5 174.3 197.6 175.6 198.9
+rect metal2 172.3 198.6 173.0 199.56
+rect metal2 172.3 198.6 174.6 199.0
+
+# vss: S_sh's met5 bar (vss_x) and the driver's met1 rail west onto the
+# switch's vss line
+rect metal1 135.0 201.5 142.9 202.3
+stack 1 5 132.3 201.0 135.3 202.8
+
+# vdd: a met2 line from ref_trim's vdd drop onto the cell's met1 rail, met
+# past its east end
+stack 2 5 302.6 195.25 306.5 196.55
+rect metal2 172.6 195.56 302.7 196.16
+rect metal1 172.3 195.56 174.0 196.16
+foreach x {172.75 173.35} {
+    rect via1 $x 195.73 [expr {$x + 0.26}] 195.99
+}
+
+# -----------------------------------------------------------------------------
+# Second pad: bond pad, ESD cell and px line
+# -----------------------------------------------------------------------------
+# The ESD cell lies along the south edge, mirrored so that its combs face the
+# bond pad on the east. Its clamp and D_dn's return bus reach a vss pin of
+# their own on the south edge, where a -1 A zap at pad2 returns, and its vdd
+# bar rises onto the vdd strap. The px line leaves the bond pad north,
+# crosses the straps and runs west onto ext_sw's px bar.
+rect metal5 180.41 $YS 258.95 -111.25
+pin vss metal5 180.41 $YS 258.95 [expr {$YS + 2.0}]
+vdd_drop 185.0 240.0
 
 # -----------------------------------------------------------------------------
 # ref_trim: vdd from its met1 bar, trim inputs north on met2
@@ -350,14 +420,14 @@ append LINES {
     d1_casc   metal5        -  379.55  215.9  394.0   218.85
     d1_casc   via4          -  366.0   216.1  393.0   218.6
     d1_coil   metal5        y  352.0   157.0  355.0   215.9
-    d1_coil   metal5        y  347.0     0.0  355.0   157.0
+    d1_coil   metal5        y  347.0   -122.0  355.0   157.0
     d2        metal5        x  431.7   220.94 443.0   223.94
     d2        metal5        y  435.0   215.9  443.0   223.94
     d2_casc   metal5        x  410.45  215.9  443.0   218.85
     d2_casc   metal5        -  396.0   215.9  410.45  218.85
     d2_casc   via4          -  397.0   216.1  424.0   218.6
     d2_coil   metal5        y  435.0   157.0  438.0   215.9
-    d2_coil   metal5        y  435.0     0.0  443.0   157.0
+    d2_coil   metal5        y  435.0   -122.0  443.0   157.0
     o1        metal5        y  384.0   146.0  387.6   204.0
     o1        via4          -  384.2   195.0  387.4   213.0
     o1        metal5        -  384.0   204.0  387.6   214.0
@@ -365,7 +435,7 @@ append LINES {
     o1        metal4        -  383.9   146.0  391.72  152.0
     o1        via3          -  390.72  146.2  391.52  151.8
     o1_tank   metal5        y  384.0   123.4  387.6   204.0
-    o1_tank   metal5        y  379.6     0.0  387.6   123.4
+    o1_tank   metal5        y  379.6   -122.0  387.6   123.4
     o2        metal5        y  402.4   146.0  406.0   204.0
     o2        via4          -  402.6   195.0  405.8   213.0
     o2        metal5        -  402.4   204.0  406.0   214.0
@@ -373,15 +443,15 @@ append LINES {
     o2        metal4        -  398.28  146.0  406.1   152.0
     o2        via3          -  398.48  146.2  399.28  151.8
     o2_tank   metal5        y  402.4   123.4  406.0   204.0
-    o2_tank   metal5        y  402.4     0.0  410.4   123.4
+    o2_tank   metal5        y  402.4   -122.0  410.4   123.4
     outp      via3          -  393.42  139.3  394.52  141.0
     outp      metal4        -  390.8   139.2  394.72  141.1
     outp      via4          -  391.11  139.5  392.29  140.68
-    outp      metal5        y  390.9     0.0  392.5   141.1
+    outp      metal5        y  390.9   -122.0  392.5   141.1
     outn      via3          -  395.48  139.3  396.58  141.0
     outn      metal4        -  395.28  139.2  399.2   141.1
     outn      via4          -  397.71  139.5  398.89  140.68
-    outn      metal5        y  397.5     0.0  399.1   141.1
+    outn      metal5        y  397.5   -122.0  399.1   141.1
     irep      metal2        x  374.6   130.2  382.4   132.2
     irep      via2          -  374.9   130.5  376.1   131.9
     irep      metal3        -  374.84  130.44 376.16  131.96
@@ -399,11 +469,11 @@ append LINES {
     ibias     via4          -  408.56  142.56 409.74  143.74
     ibias     metal5        y  408.35  126.8  409.95  143.95
     ibias     metal5        x  408.35  126.8  415.6   128.4
-    ibias     metal5        y  414.0     0.0  415.6   128.4
-    vdd_buf   metal5        y  418.0     0.0  424.0   154.8
+    ibias     metal5        y  414.0   -122.0  415.6   128.4
+    vdd_buf   metal5        y  418.0   -122.0  424.0   154.8
     vdd_buf   via4          -  418.2   153.2  423.8   154.5
     vdd_buf   metal4        x  413.0   152.8  424.0   154.8
-    vss_amp   metal5        y  426.0     0.0  433.4   138.6
+    vss_amp   metal5        y  426.0   -122.0  433.4   138.6
     vss_casc  metal5        y  426.0   138.6  433.4   188.4
     vss_casc  metal4        -  426.1   159.8  429.6   188.2
     vss_casc  via4          -  426.3   160.0  429.4   188.0
@@ -448,6 +518,7 @@ name dq   metal5 108.5 150.0 110.1 151.6
 name hq   metal5 125.29 80.0 126.89 81.6
 name enq  metal5 133.29 80.0 134.89 81.6
 name enb  metal5 129.39 80.0 130.99 81.6
+name xq   metal5 212.79 120.0 214.39 121.6
 name irep metal4 374.5 160.0 375.9 161.4
 
 # pair's vss ring, through a stack on its west side (east once turned), out

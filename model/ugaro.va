@@ -7,9 +7,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, hot, en, trim0, trim1, trim2, trim3);
-    inout pad, outp, outn, vdd, vss, ibias, dicke, hot, en, trim0, trim1, trim2, trim3;
-    electrical pad, outp, outn, vdd, vss, ibias, dicke, hot, en, trim0, trim1, trim2, trim3;
+module ugaro(pad, pad2, outp, outn, vdd, vss, ibias, dicke, hot, ext, en, trim0, trim1, trim2, trim3);
+    inout pad, pad2, outp, outn, vdd, vss, ibias, dicke, hot, ext, en, trim0, trim1, trim2, trim3;
+    electrical pad, pad2, outp, outn, vdd, vss, ibias, dicke, hot, ext, en, trim0, trim1, trim2, trim3;
     // internal states: the pad's tank node and inductor current, the
     // reference replica of the antenna-state pad, the three resonators and
     // their all-pass sections
@@ -61,6 +61,15 @@ module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, hot, en, trim0, trim1, tri
     parameter real imb3  = 0.0;
     // antenna-referred noise step of the hot state (K)
     parameter real dt_hot = 0.0 from [0:inf);
+    // ext state: pad2's input resistance, the coupling of its source to the
+    // antenna-referred scale at the die temperature t_cext (K) with its
+    // relative change per K, and the step of the ext state over the
+    // reference state that is not pad2's source (K)
+    parameter real r_x    = 50.0   from (0:inf);
+    parameter real c_ext  = 0.0    from [0:1];
+    parameter real tc_ext = 0.0;
+    parameter real t_cext = 300.15 from (0:inf);
+    parameter real dt_ext = 0.0;
     // mismatch sensitivities (dB per fF, dB per unit relative change, dB per ohm)
     parameter real s_cap  = 0.0;
     parameter real s_cant = 0.0;
@@ -79,7 +88,7 @@ module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, hot, en, trim0, trim1, tri
     parameter real dron_ant = 0.0;
     parameter real dron_ref = 0.0;
 
-    real half, active, ant, ref, heat, b0, b1, b2, b3, code, x, imb, t_ref;
+    real half, active, ant, ref, heat, outside, coupling, g_x, b0, b1, b2, b3, code, x, imb, t_ref;
     real w_ra, w_rr, w_am;
     real ya1, ya2, yr1, yr2, ym1, ym2;
     real ca, la, cr, lr, cam, lam, r_pad, g_pad, c_pad, l_pad;
@@ -92,6 +101,7 @@ module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, hot, en, trim0, trim1, tri
         ref  = active * (V(dicke, vss) > half ? 1.0 : 0.0);
         ant  = 1.0 - ref;
         heat = ref * (V(hot, vss) > half ? 1.0 : 0.0);
+        outside = ref * (V(ext, vss) > half ? 1.0 : 0.0);
         b0 = V(trim0, vss) > half ? 1.0 : 0.0;
         b1 = V(trim1, vss) > half ? 1.0 : 0.0;
         b2 = V(trim2, vss) > half ? 1.0 : 0.0;
@@ -103,7 +113,7 @@ module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, hot, en, trim0, trim1, tri
         imb = imb0 + imb1*x + imb2*x*x + imb3*x*x*x
             + s_cap*(b0*dc0 + b1*dc1 + b2*dc2 + b3*dc3 + dcbase)
             + s_cant*dcant + s_rref*drref + s_ron_ant*dron_ant + s_ron_ref*dron_ref;
-        t_ref = ($temperature + t_ant) * pow(10.0, imb/10.0) + heat * dt_hot;
+        t_ref = ($temperature + t_ant) * pow(10.0, imb/10.0) + heat * dt_hot + outside * dt_ext;
 
         // pad: r + 1/(g + j(w c - 1/(w l))), V(ip) the inductor current
         r_pad = ant*r_ant + ref*r_ref;
@@ -123,6 +133,14 @@ module ugaro(pad, outp, outn, vdd, vss, ibias, dicke, hot, en, trim0, trim1, tri
         I(rept) <+ g_ant*V(rept) + ddt(c_ant*V(rept)) + V(irp);
         I(irp) <+ ddt(l_ant*V(irp)) - V(rept);
         I(rep) <+ white_noise(ref*4*`P_K*t_ref/rs, "t_ref");
+
+        // ext state: pad2 loads its source with r_x, and the source's voltage
+        // across it drives the reference end so that a kelvin of a 50 ohm
+        // source gives coupling kelvin there; pad2 is open otherwise
+        coupling = c_ext * (1 + tc_ext * ($temperature - t_cext));
+        g_x = sqrt(max(coupling, 0.0) / (rs * 50.0)) * (50.0 + r_x) / r_x;
+        I(pad2, vss) <+ outside * V(pad2, vss) / r_x + 1e-12 * V(pad2, vss);
+        I(rep) <+ -outside * g_x * V(pad2, vss);
 
         // transfers a / (1 + j q (f/f0 - f0/f)): unit conductance with
         // C = q/w0 and L = 1/(q w0), driven by a times the input

@@ -10,3 +10,5 @@
 .include ../build/xschem/out_buf.spice
 .include ../build/xschem/mode_ctl.spice
 .include ../build/xschem/noise_inj.spice
+.include ../build/xschem/esd_ext.spice
+.include ../build/xschem/ext_sw.spice

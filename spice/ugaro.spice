@@ -10,24 +10,26 @@
 .include wiring.spice
 .include wiring_out_buf.spice
 .include wiring_esd_pad.spice
+.include wiring_esd_ext.spice
+.include wiring_ext_sw.spice
 .include wiring_core.spice
 .include ../build/core/lines.spice
 
 * -----------------------------------------------------------------------------
 * ugaro_input: pad to the balun secondary
 * -----------------------------------------------------------------------------
-.subckt ugaro_input pad s1 s2 ct dicke hot en trim0 trim1 trim2 trim3 enq enb vdd vss
+.subckt ugaro_input pad pad2 s1 s2 ct dicke hot ext en trim0 trim1 trim2 trim3 enq enb vdd vss
 
 * mode gates
 * The Dicke driver sees dicke only while en is high, so a clock left running
 * in standby charges no switch gate. hq is high in the hot state alone.
-xmode  dicke hot en dq hq enq enb vdd vss        mode_ctl
+xmode  dicke hot ext en dq hq xq enq enb vdd vss mode_ctl
 
 * lines of the assembled core between these cells, and its bond pad
 * Their capacitance comes from the extraction of the core's top level (make
 * extract) and sits at one node of each line; their resistance comes from
 * the core script (spice/wiring_core.spice).
-xlines pad p2 p2i dq hq vss                      core_lines_input
+xlines pad pad2 p2 p2i dq hq xq vss             core_lines_input
 
 * pad end
 * The ESD cell's zap buses end on ports of their own. Their drawn resistance,
@@ -75,9 +77,33 @@ xtrim  p2t trim0 trim1 trim2 trim3 vdd vss_sw   ref_trim
 * series, so lumping the drain's contacts with the well is exact for it, and
 * it costs nothing in normal use, where the hot drain is a current source
 * into Rs.
-rw_inj p2  p2i                                   {core_inj}
+rcore_p2_tap p2 p2x                              {core_p2_tap}
+rw_inj p2x p2i                                   {core_inj}
 xinj   p2i hq enq enb vdd vss_sw inj_well       noise_inj
 rw_inj_well  inj_well  vdd                      154.1
+
+* second pad: its ESD cell, and S_x from the pad's line to the injector
+* branch below M_ref's bar
+* pad2's bridge meets the ESD cell's combs, and the px line runs on from
+* the bond pad to ext_sw's px bar. The cell's clamp returns through a vss
+* pin of its own beside it, and its vdd bar reaches the vdd strap. ext_sw's
+* shunt returns onto the switch's vss line; its wiring sits at the cell's
+* vss port, which also lifts S_x's body with the shunt's current.
+xesdx  ext_up ext_down vdd_esdx ext_source ext_vss  esd_ext
+rcore_pad2_esd pad2   pad2_esd  {core_pad2_esd}
+rext_up_w   pad2_esd  ext_up    {rext_up}
+rext_down_w pad2_esd  ext_down  {rext_down}
+rext_source ext_source vss      {rext_clamp}
+rext_return ext_vss    ext_ring {rext_vss_return}
+rcore_vss_esdx ext_ring vss     {core_vss_esdx}
+rcore_vdd_esdx vdd_esdx vdd     {core_vdd_esdx}
+rcore_px    pad2      px        {core_px}
+rw_px       px        pxw       {rext_px}
+xext        pxw p2xw xq vdd vss_xw              ext_sw
+rw_vssx     vss_xw    vss_xs    {rext_vss}
+rcore_vss_x vss_xs    vss_sw    {core_vss_x}
+rw_p2x      p2xw      p2xs      {rext_p2}
+rcore_xp2   p2xs      p2x       {core_xp2}
 
 * balun
 * lp, ls   4 nH windings tune the pad end (about 1.6 pF with C_ant) against
@@ -130,11 +156,11 @@ rcore_vss_amp vss_tap vss      {core_vss_amp}
 * -----------------------------------------------------------------------------
 * ugaro: the macro
 * -----------------------------------------------------------------------------
-.subckt ugaro pad outp outn vdd vss ibias dicke hot en trim0 trim1 trim2 trim3
-xin    pad s1 s2 ct dicke hot en trim0 trim1 trim2 trim3 enq enb vdd vss   ugaro_input
+.subckt ugaro pad pad2 outp outn vdd vss ibias dicke hot ext en trim0 trim1 trim2 trim3
+xin    pad pad2 s1 s2 ct dicke hot ext en trim0 trim1 trim2 trim3 enq enb vdd vss   ugaro_input
 xamp   s1 s2 ct outp outn ibias enq enb vdd vss                           ugaro_amp
 
 * lines of the assembled core that cross between the two blocks or reach its
 * pins
-xlines enq enb outp outn vdd ibias dicke hot en trim0 trim1 trim2 trim3 vss  core_lines_top
+xlines enq enb outp outn vdd ibias dicke hot ext en trim0 trim1 trim2 trim3 vss  core_lines_top
 .ends ugaro

@@ -15,11 +15,23 @@
 .param core_p1_line   = 0.0725
 
 * reference end: the mirror image, the feed onto ref_trim's p2 strip, and the
-* injector branch from the p2 bar's middle to noise_inj's inj head
+* branch from the p2 bar's middle, which meets ext_sw's p2 strap before it
+* runs on to noise_inj's inj head
 .param core_p2_stub   = 0.0893
 .param core_p2_line   = 0.0725
 .param core_p2_feed   = 0.0585
-.param core_inj       = 3.0653
+.param core_p2_tap    = 0.1286
+.param core_inj       = 2.9367
+
+* second pad: the bridge to esd_ext's combs, the px line from the bond pad to
+* ext_sw's px bar, ext_sw's p2 strap to the branch, esd_ext's vss return
+* and vdd drop, and ext_sw's shunt return onto the switch's vss line
+.param core_pad2_esd  = 0.0012
+.param core_px        = 0.8173
+.param core_xp2       = 0.1511
+.param core_vss_esdx  = 0.1284
+.param core_vdd_esdx  = 0.0182
+.param core_vss_x     = 0.1178
 
 * zap and supply returns: the switch's vss bar and D_dn's ring to the vss pin
 * on the clamp's bar, the ESD cell's vdd bar to the vdd strap, and the LNA
@@ -27,9 +39,9 @@
 .param core_vss_sw    = 0.4079
 .param core_vss_ddn   = 0.1420
 .param core_vdd_esd   = 1.2998
-.param core_vdd_buf   = 1.1334
+.param core_vdd_buf   = 1.7230
 .param core_vss_casc  = 0.2063
-.param core_vss_amp   = 0.5432
+.param core_vss_amp   = 1.0213
 .param core_vss_buf   = 0.6005
 
 * LNA: g2's gate bus from its port to the balun's end, source buses to the
@@ -43,14 +55,14 @@
 .param core_d2        = 0.2507
 .param core_d1_casc   = 0.3423
 .param core_d2_casc   = 0.3423
-.param core_d1_coil   = 1.1385
-.param core_d2_coil   = 1.1385
+.param core_d1_coil   = 1.5807
+.param core_d2_coil   = 1.5807
 .param core_o1        = 0.6696
 .param core_o2        = 0.6696
-.param core_o1_tank   = 1.0966
-.param core_o2_tank   = 1.0966
-.param core_outp      = 3.3637
-.param core_outn      = 3.3637
+.param core_o1_tank   = 1.5389
+.param core_o2_tank   = 1.5389
+.param core_outp      = 5.5749
+.param core_outn      = 5.5749
 .param core_irep      = 3.6322
-.param core_ibias     = 14.4695
+.param core_ibias     = 16.6807
 .param core_ct        = 2.8809

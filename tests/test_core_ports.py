@@ -13,7 +13,7 @@ NETLIST = ROOT / "spice" / "ugaro_core.spice"
 BLACK_BOX = ROOT / "verilog" / "ugaro_core.v"
 LEF = ROOT / "build" / "layout" / "ugaro_core.lef"
 
-INPUTS = {"ibias", "dicke", "hot", "en", "trim0", "trim1", "trim2", "trim3"}
+INPUTS = {"ibias", "dicke", "hot", "ext", "en", "trim0", "trim1", "trim2", "trim3"}
 OUTPUTS = {"outp", "outn"}
 SUPPLY_USE = {"vdd": "POWER", "vss": "GROUND"}
 SIGNAL_USE = {"SIGNAL", "ANALOG"}

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ugaro import wiring
+from ugaro import extwiring, wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "layout/ugaro_core.tcl"
@@ -143,7 +143,16 @@ ZAP_LINES = {
     "vss_sw":    ("i_vsw_a",),
     "vss_ddn":   ("i_ddn_a",),
     "vdd_esd":   ("i_vesd_a",),
+    "pad2_esd":  ("i_dup2_a", "i_ddn2_a"),
+    "px":        ("i_sx_a",),
+    "xp2":       ("i_sx_a",),
+    "p2_tap":    ("i_mref_a", "i_inj_a", "i_sx_a"),
+    "vss_esdx":  ("i_ret2_a",),
+    "vdd_esdx":  ("i_vdd2_a",),
+    "vss_x":     ("i_sh_a",),
 }
+# lines that two zaps cross, each on its own: the larger counts
+EITHER_ZAP = {"pad_esd": None, "pad2_esd": None, "p2_tap": ("i_sx_a",)}
 
 
 @pytest.fixture(scope="module")
@@ -167,7 +176,13 @@ def test_line_holds_its_zap(split, line):
     # paths that share a line at once add; a line that carries one zap's path
     # or the other's takes the larger
     keys = ZAP_LINES[line]
-    amps = max(split[key] for key in keys) if line == "pad_esd" else sum(split[key] for key in keys)
+    if line in EITHER_ZAP and EITHER_ZAP[line] is None:
+        amps = max(split[key] for key in keys)
+    elif line in EITHER_ZAP:
+        other = EITHER_ZAP[line]
+        amps = max(sum(split[key] for key in keys if key not in other), sum(split[key] for key in other))
+    else:
+        amps = sum(split[key] for key in keys)
     loads = line_loads(line, amps)
     assert loads, f"{line} has no drawn piece"
     for what, kind, ratio in sorted(loads, key=lambda item: -item[2]):
@@ -181,3 +196,11 @@ def test_a_narrow_strap_fails_its_zap(tmp_path):
     script.write_text(rows_text(["pad_strap metal5 x 60 262 84.4 262.2"]))
     loads = [(what, kind, 0.67 / wiring.zap_limit(kind, size)) for what, kind, size in wiring.core_line_pieces(script, "pad_strap")]
     assert loads[0][2] > 1.0
+
+
+def test_ext_sw_is_drawn_for_the_split(split):
+    # S_x's and S_sh's own metal and cuts are checked in
+    # tests/test_ext_wiring.py at the current the cell is drawn for, which the
+    # split must not pass
+    for key in ("i_sx_a", "i_sh_a"):
+        assert split[key] <= extwiring.ZAP_A, f"{key} is {split[key]:.3f} A, ext_sw drawn for {extwiring.ZAP_A} A"

@@ -618,3 +618,27 @@ def test_supply_current_takes_the_reference_off_both_blocks():
     for amp, block in ((50e-6, 1e-3), (1e-3, float("nan")), (1e-3, -1e-3)):
         with pytest.raises(RuntimeError):
             modelbench.supply_current(amp, block)
+
+
+# -----------------------------------------------------------------------------
+# Ext state
+# -----------------------------------------------------------------------------
+def ext_block(coupling):
+    """An ext-state run whose pad2 transfer gives ``coupling`` through its own
+    loaded transfer, beside the antenna state of hot_blocks."""
+    _, reference, antenna, amp = hot_blocks(200.0)
+    ratio = np.abs((amp["z_in"] + reference["z_th"]) / (amp["z_in"] + antenna["z_th"]))
+    ext = dict(reference, t2=math.sqrt(coupling) * antenna["t"] * ratio)
+    return ext, antenna, amp
+
+
+def test_ext_coupling_through_the_loaded_transfers():
+    ext, antenna, amp = ext_block(0.34)
+    assert modelbench.ext_coupling(ext, antenna, amp) == pytest.approx(0.34, rel=1e-9)
+
+
+def test_ext_coupling_follows_the_pad2_transfer():
+    low, antenna, amp = ext_block(0.2)
+    high, *_ = ext_block(0.4)
+    assert modelbench.ext_coupling(high, antenna, amp) == pytest.approx(
+        2 * modelbench.ext_coupling(low, antenna, amp), rel=1e-9)

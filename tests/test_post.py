@@ -61,9 +61,10 @@ def test_missing_file_fails_the_command(tmp_path):
 # -----------------------------------------------------------------------------
 # Stability
 # -----------------------------------------------------------------------------
-def port_files(folder, state, z):
-    frequency = np.logspace(7, 10, len(z))
-    names = ["frequency", "v(pad)", "v(pad)", "v(outp)-v(outn)", "v(outp)-v(outn)"]
+def port_files(folder, state, z, frequency=None):
+    frequency = np.logspace(7, 10, len(z)) if frequency is None else frequency
+    node = "v(pad2)" if state == "ext" else "v(pad)"
+    names = ["frequency", node, node, "v(outp)-v(outn)", "v(outp)-v(outn)"]
     write_table(folder / f"{state}_port1.txt", names,
                 [frequency, *complex_columns(z[:, 0, 0]), *complex_columns(z[:, 1, 0])])
     write_table(folder / f"{state}_port2.txt", names,
@@ -79,10 +80,48 @@ def amplifier(points, feedback):
     return z
 
 
+# pad2's two-port: points below, inside and above the band, with the
+# reflection worst outside the band
+EXT_FREQUENCY = np.array([1e7, 1.3e9, 1.4e9, 1.5e9, 1e10])
+
+
+def ext_ports(folder, z11=(1000.0, 100.0, 150.0, 80.0, 1000.0)):
+    z = amplifier(len(EXT_FREQUENCY), 0.1)
+    z[:, 0, 0] = z11
+    port_files(folder, "ext", z, EXT_FREQUENCY)
+    return z
+
+
+def test_pad2_reflection_is_the_worst_inside_the_band(tmp_path):
+    port_files(tmp_path, "ant", amplifier(4, 1.0))
+    port_files(tmp_path, "ref", amplifier(4, 1.0))
+    z = ext_ports(tmp_path)
+    expected = 20 * np.log10(np.abs(measure.s_from_z(z, (50.0, 100.0))[2, 0, 0]))
+    assert post.stability(tmp_path)["s11_pad2_db"] == pytest.approx(expected, abs=1e-9)
+    assert expected == pytest.approx(20 * math.log10(0.5), abs=0.01)
+
+
+def test_pad2_reflection_with_its_worst_point_moved(tmp_path):
+    port_files(tmp_path, "ant", amplifier(4, 1.0))
+    port_files(tmp_path, "ref", amplifier(4, 1.0))
+    z = ext_ports(tmp_path, z11=(1000.0, 150.0, 100.0, 60.0, 1000.0))
+    expected = 20 * np.log10(np.abs(measure.s_from_z(z, (50.0, 100.0))[1, 0, 0]))
+    assert post.stability(tmp_path)["s11_pad2_db"] == pytest.approx(expected, abs=1e-9)
+    assert expected == pytest.approx(20 * math.log10(0.5), abs=0.01)
+
+
+def test_missing_ext_run_fails(tmp_path):
+    port_files(tmp_path, "ant", amplifier(4, 1.0))
+    port_files(tmp_path, "ref", amplifier(4, 1.0))
+    with pytest.raises(ValueError):
+        post.stability(tmp_path)
+
+
 def test_k_is_the_least_over_frequency_in_each_state(tmp_path):
     feedback = np.array([1.0, 8.0, 2.0, 0.5])
     port_files(tmp_path, "ant", amplifier(4, feedback))
     port_files(tmp_path, "ref", amplifier(4, feedback[::-1] / 4))
+    ext_ports(tmp_path)
     figures = post.stability(tmp_path)
     expected = measure.rollett_k(measure.s_from_z(amplifier(4, feedback), (50.0, 100.0)))
     assert figures["k_min_ant"] == pytest.approx(expected.min(), rel=1e-9)
@@ -98,6 +137,7 @@ def test_swapped_port_files_give_another_k(tmp_path):
     z[:, 1, 1] = 400.0
     port_files(tmp_path, "ant", z)
     port_files(tmp_path, "ref", z)
+    ext_ports(tmp_path)
     (tmp_path / "ref_port1.txt").rename(tmp_path / "swap.txt")
     (tmp_path / "ref_port2.txt").rename(tmp_path / "ref_port1.txt")
     (tmp_path / "swap.txt").rename(tmp_path / "ref_port2.txt")
@@ -120,6 +160,18 @@ def dicke_file(folder, antenna_peak, reference_peak, hot_peak=None, powers=(0.01
     voltage = peak * np.sin(2 * math.pi * post.TONE_HZ * time) + 0.01
     write_table(folder / "tran.txt", ["time", "v(outp)-v(outn)", "v(dicke)", "supply"],
                 [time, voltage, reference * 1.8, supply])
+    injector_file(folder, time)
+
+
+def injector_file(folder, time, rise=0.0, fall=0.0, tau=5e-9, level=2.4e-4):
+    # hot branch current, stepping at the middle of the 1 ns Dicke edges at
+    # 250 and 300 ns, each edge settling with its own exponential tail in
+    # fractions of the step
+    on = (time >= 250.5e-9) & (time < 300.5e-9)
+    after = (time >= 300.5e-9)
+    current = np.where(on, level * (1 + rise * np.exp(-(time - 250.5e-9) / tau)), 0.0)
+    current = np.where(after, level * fall * np.exp(-(time - 300.5e-9) / tau), current)
+    write_table(folder / "inj.txt", ["time", "i_inj"], [time, current])
 
 
 def test_tone_gain_and_contrast(tmp_path):
@@ -168,6 +220,38 @@ def test_power_of_each_state(tmp_path, powers):
     assert figures["power_state_max_mw"] == pytest.approx(20.0, rel=0.02)
 
 
+def test_hot_level_known_answer(tmp_path):
+    dicke_file(tmp_path, antenna_peak=0.05, reference_peak=0.002)
+    time = np.arange(0, 350e-9 + 5e-12, 10e-12)
+    injector_file(tmp_path, time, rise=0.02)
+    expected = 0.02 * math.exp(-(post.EDGE_S / 2 + post.BLANKING_S) / 5e-9) * 100
+    assert post.tran(tmp_path)["hot_level_pct"] == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.02, -0.05), (-0.05, 0.02)])
+def test_hot_level_takes_the_worse_edge(tmp_path, rise, fall):
+    dicke_file(tmp_path, antenna_peak=0.05, reference_peak=0.002)
+    time = np.arange(0, 350e-9 + 5e-12, 10e-12)
+    injector_file(tmp_path, time, rise=rise, fall=fall)
+    expected = 0.05 * math.exp(-(post.EDGE_S / 2 + post.BLANKING_S) / 5e-9) * 100
+    assert post.tran(tmp_path)["hot_level_pct"] == pytest.approx(expected, rel=0.02)
+
+
+def test_hot_level_without_a_step_fails(tmp_path):
+    dicke_file(tmp_path, antenna_peak=0.05, reference_peak=0.002)
+    time = np.arange(0, 350e-9 + 5e-12, 10e-12)
+    injector_file(tmp_path, time, level=0.0)
+    with pytest.raises(ValueError):
+        post.tran(tmp_path)
+
+
+def test_hot_level_missing_file_fails(tmp_path):
+    dicke_file(tmp_path, antenna_peak=0.05, reference_peak=0.002)
+    (tmp_path / "inj.txt").unlink()
+    with pytest.raises((OSError, ValueError)):
+        post.tran(tmp_path)
+
+
 def test_window_average_known_answer():
     time = np.linspace(0, 1e-6, 1001)
     ramp = time * 1e6
@@ -202,6 +286,32 @@ def hot_files(folder, steps=None, leak=0.0, source_level=1e-12, reference_level=
                     [frequency, (reference_level + step / 290.0 * source_level) * flat])
     write_table(folder / "hot_leak_corner.txt", ["frequency", "onoise_spectrum"],
                 [frequency, (2.5 * source_level + leak / 290.0 * source_level) * flat])
+    ext_files(folder, source_level=source_level, reference_level=reference_level)
+
+
+def ext_files(folder, coupling=None, leaks=None, ext_hot=250.0, ext_excess=30.0,
+              source_level=1e-12, reference_level=3e-12, die_c=27.0):
+    # pad2's share per kelvin of its source is coupling times the antenna
+    # source's per kelvin; the ext state's total holds that share at the die
+    # temperature and ext_excess kelvin above the reference state at 290 K
+    frequency = np.linspace(1.3e9, 1.5e9, 21)
+    flat = np.ones_like(frequency)
+    per_kelvin = source_level / 290.0
+    coupling = coupling or {"corner": 0.34, "cold": 0.35, "warm": 0.32}
+    leaks = leaks or {"ant": 0.1, "reference": 0.3, "hot": 0.2}
+    for state, kelvin in leaks.items():
+        share = kelvin / (9170.0 - 290.0) * per_kelvin * (die_c + 273.15)
+        write_table(folder / f"ext_leak_{state}.txt", ["frequency", "onoise_rpad2", "die_c"],
+                    [frequency, share * flat, die_c * flat])
+    for run, die in (("corner", die_c), ("cold", 0.0), ("warm", 85.0)):
+        share = coupling[run] * per_kelvin * (die + 273.15)
+        total = (reference_level + ext_excess * per_kelvin
+                 + coupling[run] * per_kelvin * (die + 273.15 - 290.0))
+        write_table(folder / f"ext_ext_{run}.txt", ["frequency", "onoise_spectrum", "onoise_rpad2", "die_c"],
+                    [frequency, total * flat, share * flat, die * flat])
+        if run == "corner":
+            write_table(folder / "ext_hot_corner.txt", ["frequency", "onoise_spectrum"],
+                        [frequency, (total + ext_hot * per_kelvin) * flat])
 
 
 def test_hot_step_known_answer(tmp_path):
@@ -210,6 +320,47 @@ def test_hot_step_known_answer(tmp_path):
     assert figures["dt_hot_k"] == pytest.approx(200.0, rel=1e-6)
     assert figures["dt_supply_pct"] == pytest.approx(1.0, rel=1e-6)
     assert figures["leak_k"] == pytest.approx(0.4, rel=1e-4)
+
+
+def test_ext_coupling_known_answer(tmp_path):
+    hot_files(tmp_path)
+    figures = post.hot(tmp_path)
+    assert figures["ext_coupling"] == pytest.approx(0.34, rel=1e-6)
+    assert figures["ext_coupling_cold"] == pytest.approx(0.35, rel=1e-6)
+    assert figures["ext_coupling_warm"] == pytest.approx(0.32, rel=1e-6)
+    assert figures["ext_coupling_tc_pct_per_k"] == pytest.approx(100 * -0.03 / 85 / 0.34, rel=1e-6)
+
+
+def test_ext_state_noise_and_hot_step(tmp_path):
+    hot_files(tmp_path)
+    figures = post.hot(tmp_path)
+    assert figures["ext_dt_hot_k"] == pytest.approx(250.0, rel=1e-6)
+    assert figures["ext_step_k"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["ext_noise_k"] == pytest.approx(3.0 * 290.0 + 30.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("leaks", [{"ant": 0.1, "reference": 0.45, "hot": 0.2},
+                                   {"ant": 0.45, "reference": 0.2, "hot": 0.1}])
+def test_ext_leak_is_the_largest_state(tmp_path, leaks):
+    hot_files(tmp_path)
+    ext_files(tmp_path, leaks=leaks)
+    assert post.hot(tmp_path)["ext_leak_k"] == pytest.approx(0.45, rel=1e-6)
+
+
+def test_ext_missing_share_fails(tmp_path):
+    hot_files(tmp_path)
+    (tmp_path / "ext_leak_hot.txt").unlink()
+    with pytest.raises(ValueError):
+        post.hot(tmp_path)
+
+
+def test_ext_share_of_zero_fails(tmp_path):
+    hot_files(tmp_path)
+    frequency = np.linspace(1.3e9, 1.5e9, 21)
+    write_table(tmp_path / "ext_ext_warm.txt", ["frequency", "onoise_spectrum", "onoise_rpad2", "die_c"],
+                [frequency, 3e-12 * np.ones(21), np.zeros(21), 85.0 * np.ones(21)])
+    with pytest.raises(ValueError):
+        post.hot(tmp_path)
 
 
 def test_hot_supply_change_in_either_order(tmp_path):

@@ -25,11 +25,12 @@ from pathlib import Path
 
 # block: {net of the core: its name inside the block}
 BLOCKS = {
-    "core_lines_input": {"pad": "pad", "p2": "p2", "inj_line": "inj", "dq": "dq", "hq": "hq"},
+    "core_lines_input": {"pad": "pad", "pad2": "pad2", "p2": "p2", "inj_line": "inj", "dq": "dq", "hq": "hq",
+                         "xq": "xq"},
     "core_lines_amp": {"g1": "s1", "g2": "s2", "ct": "ct", "o1": "o1", "o2": "o2", "irep": "irep"},
     "core_lines_lna": {"d1": "d1", "d2": "d2", "src1": "s1", "src2": "s2"},
     "core_lines_top": {"enq": "enq", "enb": "enb", "outp": "outp", "outn": "outn", "vdd": "vdd",
-                       "ibias": "ibias", "dicke": "dicke", "hot": "hot", "en": "en",
+                       "ibias": "ibias", "dicke": "dicke", "hot": "hot", "ext": "ext", "en": "en",
                        "trim0": "trim0", "trim1": "trim1", "trim2": "trim2", "trim3": "trim3"},
 }
 GROUND = "vss"

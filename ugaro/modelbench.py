@@ -24,6 +24,8 @@ TESTER = (1.80, 27.0)
 POINTS = 21
 CODES = range(16)
 CENTRE = 8
+# die temperatures at which the ext coupling's coefficient is taken (C)
+EXT_TEMPERATURES_C = (0.0, 85.0)
 SOURCE_OHMS = 50.0
 REFERENCE_A = 100e-6
 LOAD_FARADS = 0.3e-12
@@ -240,11 +242,14 @@ INPUT = """\
 .include "{netlist}"
 .include "{root}/spice/ugaro.spice"
 {controls}
-* 50 ohm source at the pad, noiseless: its share is added from the transfer
+* 50 ohm sources at the pads, noiseless: their shares are added from the
+* transfers
 vs     src    0      dc 0 ac 1
 rsrc   src    pad    {source_ohms:g} noisy=0
+vs2    src2   0      dc 0 ac 0
+rpad2  src2   pad2   {source_ohms:g} noisy=0
 
-xa     pad s1 s2 ct dicke hot en trim0 trim1 trim2 trim3 enq enb vdd 0 ugaro_input
+xa     pad pad2 s1 s2 ct dicke hot ext en trim0 trim1 trim2 trim3 enq enb vdd 0 ugaro_input
 cw_enq enq    0      50f
 cw_enb enb    0      50f
 
@@ -278,6 +283,18 @@ ac {sweep}
 let vsec = v(s1) - v(s2)
 let vpad = v(pad)
 wrdata {stem}_{run}.txt vpad vsec
+"""
+
+# run c: pad2's EMF, in the ext state
+INPUT_EXT = """\
+alter vs acmag = 0
+alter isec acmag = 0
+alter vs2 acmag = 1
+ac {sweep}
+let vsec = v(s1) - v(s2)
+let vpad2 = v(pad2)
+wrdata {stem}_c.txt vpad2 vsec
+alter vs2 acmag = 0
 """
 
 INPUT_NOISE = """\
@@ -343,9 +360,32 @@ def input_deck(args, folder, phases, amps, rref_ohms):
         body.append(f"alter vhot dc = {volts:g}")
         body.append(input_step(set_controls(CENTRE, True, volts), f"{folder}/{phase}_hot_{CENTRE}"))
         body.append("alter vhot dc = 0")
+
+        # ext state at code 8, and the coupling's ends of the die range with
+        # the antenna state beside it
+        for label, temperature in [("", celsius)] + [(f"_t{round(t)}", t) for t in EXT_TEMPERATURES_C]:
+            if label:
+                body.append(condition(volts, temperature))
+                body.append(input_step(set_controls(CENTRE, False, volts),
+                                       f"{folder}/{phase}_antenna{label}_{CENTRE}"))
+            body.append(f"alter vxk dc = {volts:g}")
+            stem = f"{folder}/{phase}_ext{label}_{CENTRE}"
+            body.append(input_step(set_controls(CENTRE, True, volts), stem))
+            body.append(INPUT_EXT.format(sweep=SWEEP, stem=stem))
+            body.append("alter vxk dc = 0")
     text = INPUT.format(corner=args.corner, header=args.header, netlist=args.netlist, root=ROOT,
                         controls=CONTROLS, source_ohms=SOURCE_OHMS)
     return text + CONTROL.format(body="\n".join(body))
+
+
+def read_ext(stem):
+    """An ext-state run with pad2's transfer and its input impedance added."""
+    block = read_input(stem)
+    freq, vpad2, t2 = measure.read_wrdata(f"{stem}_c.txt", ["frequency", "vpad2", "vsec"])
+    if not np.allclose(freq, block["freq"]):
+        raise RuntimeError(f"modelbench: {stem} runs have different points")
+    block.update({"t2": t2, "z_pad2": SOURCE_OHMS * vpad2 / (1 - vpad2)})
+    return block
 
 
 def read_input(stem):
@@ -377,6 +417,8 @@ vdk    dk     0      pulse(0 {{vdd}} 50n 1n 1n 49n 100n)
 rdk    dk     dicke  200
 vhot   hk     0      pulse(0 {{vdd}} 25n 1n 1n 49n 100n)
 rhot   hk     hot    200
+vxk    xk     0      pulse(0 {{vdd}} 25n 1n 1n 49n 100n)
+rxk    xk     ext    200
 ven    ek     0      0
 ren    ek     en     100
 rt0    trim0  0      100
@@ -384,7 +426,8 @@ rt1    trim1  0      100
 rt2    trim2  0      100
 rt3    vddi   trim3  100
 rsrc   pad    0      50
-xa     pad s1i s2i cti dicke hot en trim0 trim1 trim2 trim3 enq enb vddi 0 ugaro_input
+rpad2  pad2   0      50
+xa     pad pad2 s1i s2i cti dicke hot ext en trim0 trim1 trim2 trim3 enq enb vddi 0 ugaro_input
 cw_enq enq    0      50f
 cw_enb enb    0      50f
 rcti   cti    0      1meg
@@ -462,6 +505,33 @@ def hot_step(hot, reference, antenna, amp, kelvin):
                             compose(antenna, amp, model.T0)["source"])
 
 
+def ext_coupling(ext, antenna, amp):
+    """Output noise per kelvin of pad2's source in the ext state over that of
+    the antenna's source in the antenna state, band powers."""
+    def per_kelvin(block, transfer):
+        gain = amp["h_v"] * amp["z_in"] / (amp["z_in"] + block["z_th"])
+        return measure.band_power(block["freq"], np.abs(gain * transfer) ** 2, *BAND)
+    return per_kelvin(ext, ext["t2"]) / per_kelvin(antenna, antenna["t"])
+
+
+def ext_parameters(inputs, amp, phase, kelvin):
+    """Model parameters of the ext state at one phase."""
+    ext = inputs[(phase, "ext", CENTRE)]
+    antenna = inputs[(phase, "antenna", CENTRE)]
+    coupling = ext_coupling(ext, antenna, amp)
+    # step over the reference state with pad2's source left out
+    step = model.T0 * ((_total(compose(ext, amp, kelvin)) - _total(compose(inputs[(phase, "reference", CENTRE)],
+                                                                             amp, kelvin)))
+                       / compose(antenna, amp, model.T0)["source"])
+    middle = int(np.argmin(np.abs(ext["freq"] - sum(BAND) / 2)))
+    ends = [ext_coupling(inputs[(phase, f"ext_t{round(t)}", CENTRE)],
+                         inputs[(phase, f"antenna_t{round(t)}", CENTRE)], amp) for t in EXT_TEMPERATURES_C]
+    span = EXT_TEMPERATURES_C[1] - EXT_TEMPERATURES_C[0]
+    return {"c_ext": coupling, "t_cext": kelvin, "dt_ext": step,
+            "tc_ext": (ends[1] - ends[0]) / span / coupling,
+            "r_x": float(ext["z_pad2"][middle].real)}
+
+
 def parameters(inputs, amp, phase, kelvin):
     """Model parameters of one phase, and the composed figures behind them."""
     freq = amp["freq"]
@@ -498,6 +568,7 @@ def parameters(inputs, amp, phase, kelvin):
                    "rs": SOURCE_OHMS, "t_ant": model.T0 * antenna["excess"]})
     values["dt_hot"] = hot_step(inputs[(phase, "hot", CENTRE)], inputs[(phase, "reference", CENTRE)],
                                 inputs[(phase, "antenna", CENTRE)], amp, kelvin)
+    values.update(ext_parameters(inputs, amp, phase, kelvin))
 
     # imbalance of the reference end (the pad's leak is the model's own path)
     imbalance = [10 * math.log10(composed[("reference", code)]["own"] / _total(composed[("antenna", code)]))
@@ -542,9 +613,10 @@ FIGURE_DECK = """\
 * {what} at the corner, {corner}
 {include}
 {controls}
-* 50 ohm antenna, EMF of 1 V
+* 50 ohm antenna, EMF of 1 V, and pad2's source
 vs     src    0      dc 0 ac 1
 rsrc   src    pad    {source_ohms:g}
+rpad2  pad2   0      {source_ohms:g}
 {dut}
 clp    outp   0      {load}
 cln    outn   0      {load}
@@ -577,6 +649,11 @@ noise v(outp,outn) vs {sweep}
 setplot previous
 wrdata {folder}/{what}_hot_noise.txt onoise_spectrum
 alter vhot dc = 0
+alter vxk dc = {vdd:g}
+noise v(outp,outn) vs {sweep} 1
+setplot previous
+wrdata {folder}/{what}_ext_noise.txt onoise_spectrum onoise_rpad2
+alter vxk dc = 0
 """
 
 # The model's own supply pin is sensed by vsup, since the bench's vdd also
@@ -602,7 +679,7 @@ def figure_deck(args, folder, what, dut, include, first="", last=""):
     return text + CONTROL.format(body=body)
 
 
-def read_figures(folder, what):
+def read_figures(folder, what, kelvin):
     freq, gain, zin = measure.read_wrdata(Path(folder) / f"{what}_antenna.txt", ["frequency", "gain", "zin"])
     _, onoise, source = measure.read_wrdata(Path(folder) / f"{what}_noise.txt",
                                             ["frequency", "onoise_spectrum", "onoise_rsrc"])
@@ -612,7 +689,11 @@ def read_figures(folder, what):
         noise_freq, psd = measure.read_wrdata(Path(folder) / f"{what}_{state}_noise.txt",
                                               ["frequency", "onoise_spectrum"])
         bands[state] = measure.band_power(noise_freq, psd, *BAND)
-    return {"freq": freq, "gain": gain, "gain_db": 20 * np.log10(np.abs(gain)),
+    ext_freq, _, pad2 = measure.read_wrdata(Path(folder) / f"{what}_ext_noise.txt",
+                                            ["frequency", "onoise_spectrum", "onoise_rpad2"])
+    coupling = ((measure.band_power(ext_freq, pad2, *BAND) / kelvin)
+                / (measure.band_power(freq, source, *BAND) / model.T0))
+    return {"ext_coupling": coupling,"freq": freq, "gain": gain, "gain_db": 20 * np.log10(np.abs(gain)),
             "s11_db": 20 * np.log10(np.abs((zin - SOURCE_OHMS) / (zin + SOURCE_OHMS))),
             "nf_db": measure.noise_figure_db(onoise, source),
             "reference_db": 20 * np.log10(np.abs(reference)),
@@ -643,10 +724,11 @@ YIELD_DECK = """\
 .param vdd={vdd:g}
 {cards}
 {controls}
-* matched load at the pad, at the die temperature
+* matched loads at the pads, at the die temperature
 vs     src    0      dc 0 ac 1
 rsrc   src    pad    {source_ohms:g}
-ndut   pad outp outn vdd 0 ibias dicke hot en trim0 trim1 trim2 trim3 die
+rpad2  pad2   0      {source_ohms:g}
+ndut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 die
 clp    outp   0      {load}
 cln    outn   0      {load}
 """
@@ -757,6 +839,11 @@ def main(argv=None):
             for step in list(CODES) + [name for name, *_ in CHANGES]:
                 inputs[(phase, state, step)] = read_input(f"{folder}/{phase}_{state}_{step}")
         inputs[(phase, "hot", CENTRE)] = read_input(f"{folder}/{phase}_hot_{CENTRE}")
+        inputs[(phase, "ext", CENTRE)] = read_ext(f"{folder}/{phase}_ext_{CENTRE}")
+        for celsius in EXT_TEMPERATURES_C:
+            label = f"t{round(celsius)}"
+            inputs[(phase, f"antenna_{label}", CENTRE)] = read_input(f"{folder}/{phase}_antenna_{label}_{CENTRE}")
+            inputs[(phase, f"ext_{label}", CENTRE)] = read_ext(f"{folder}/{phase}_ext_{label}_{CENTRE}")
     run_ngspice(folder, "standby", standby_deck(args, folder, phases))
     standby = {phase: read_standby(folder, phase) for phase in phases}
 
@@ -771,20 +858,20 @@ def main(argv=None):
     # 3. model and macro at the corner
     decks = {
         "macro": figure_deck(
-            args, folder, "macro", "xdut   pad outp outn vdd 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro",
+            args, folder, "macro", "xdut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 ugaro",
             f'.include "{args.header}"\n.include "{args.netlist}"\n.include "{ROOT}/spice/ugaro.spice"'),
         "model": figure_deck(
             args, folder, "model",
             "vsup   vdd    vddm   0\n"
-            "ndut   pad outp outn vddm 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro_corner",
+            "ndut   pad pad2 outp outn vddm 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 ugaro_corner",
             f".param vdd={args.vdd:g}\n" + model_card("ugaro_corner", values["corner"]),
             first=osdi_line() + "\n",
             last=MODEL_STANDBY.format(sweep=SWEEP, folder=folder, stop=STANDBY_STOP_S)),
     }
     with ThreadPoolExecutor(len(decks)) as pool:
         list(pool.map(lambda name: run_ngspice(folder, name, decks[name]), decks))
-    macro = read_figures(folder, "macro")
-    fitted = read_figures(folder, "model")
+    macro = read_figures(folder, "macro", args.temp + 273.15)
+    fitted = read_figures(folder, "model", args.temp + 273.15)
     model_standby = read_model_standby(folder)
     if not np.allclose(macro["freq"], fitted["freq"]):
         raise RuntimeError("modelbench: the model and the macro ran on different points")
@@ -821,6 +908,12 @@ def main(argv=None):
         "dt_hot_k": fitted["dt_hot_k"],
         "dt_hot_macro_k": macro["dt_hot_k"],
         "dt_hot_block_k": values["corner"]["dt_hot"],
+        "ext_coupling": fitted["ext_coupling"],
+        "ext_coupling_macro": macro["ext_coupling"],
+        "ext_coupling_block": values["corner"]["c_ext"],
+        "ext_coupling_tc_pct_per_k": 100 * values["corner"]["tc_ext"],
+        "ext_step_block_k": values["corner"]["dt_ext"],
+        "ext_r_x_ohm": values["corner"]["r_x"],
         "idd_standby_ua": 1e6 * model_standby,
         "idd_standby_block_ua": 1e6 * values["corner"]["idd_standby"],
         "idd_ma": 1e3 * values["corner"]["idd"],

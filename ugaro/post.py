@@ -47,6 +47,11 @@ HOT_WINDOWS = _windows(HOT_EDGES)
 SETTLING_EDGES = tuple(sorted(ANTENNA_EDGES + REFERENCE_EDGES + HOT_EDGES))
 SETTLED_S = 10e-9
 
+# The injector's current into p2 is read at the end of the blanking after
+# each hot edge, averaged over one cycle of the tone, against the mean of the
+# last 10 ns of the same half-period.
+HOT_LEVEL_EDGES = HOT_CHANGES
+
 
 # -----------------------------------------------------------------------------
 # Noise figure
@@ -131,7 +136,60 @@ def hot(folder):
             "dt_hot_0c_k": steps["cold"],
             "dt_hot_85c_k": steps["warm"],
             "dt_hot_tc_k_per_k": temperature_coefficient(steps),
-            "leak_k": abs(leak)}
+            "leak_k": abs(leak),
+            **ext(folder)}
+
+
+# -----------------------------------------------------------------------------
+# Ext state
+# -----------------------------------------------------------------------------
+# pad2's matched source stays at the die temperature, and each file that
+# holds its share carries that temperature; the antenna's source share is
+# taken at 290 K. The leak is that of a 15 dB ENR source against 290 K.
+EXT_SOURCE_KELVIN = 9170.0
+EXT_LEAK_STATES = ("ant", "reference", "hot")
+
+
+def _pad2_share_per_kelvin(folder, name, total=False):
+    """Band power of pad2's source per kelvin of it, and the whole band power if asked."""
+    columns = ["frequency"] + (["onoise_spectrum"] if total else []) + ["onoise_rpad2", "die_c"]
+    values = measure.read_wrdata(folder / name, columns)
+    frequency, share, die = values[0], values[-2], values[-1]
+    if np.ptp(die) > DIE_TOLERANCE_C:
+        raise ValueError(f"{name}: the die temperature moves over the sweep")
+    kelvin = float(die.mean()) + 273.15
+    per_kelvin = measure.band_power(frequency, share, *BAND) / kelvin
+    if not per_kelvin > 0:
+        raise ValueError(f"{name}: pad2's source share is {per_kelvin!r}, not a positive number")
+    if total:
+        return per_kelvin, measure.band_power(frequency, values[1], *BAND), kelvin
+    return per_kelvin
+
+
+def ext(folder):
+    """Ext-state figures from the hot bench's files."""
+    _, source = _source_band(folder, "hot_source_corner.txt")
+    per_kelvin = source / SOURCE_KELVIN
+    coupling, ext_total, kelvin = _pad2_share_per_kelvin(folder, "ext_ext_corner.txt", total=True)
+    coupling /= per_kelvin
+    leaks = [(EXT_SOURCE_KELVIN - SOURCE_KELVIN) * _pad2_share_per_kelvin(folder, f"ext_leak_{state}.txt") / per_kelvin
+             for state in EXT_LEAK_STATES]
+    # the ext state with pad2's source moved from the die temperature to 290 K
+    ext_290 = ext_total + coupling * per_kelvin * (SOURCE_KELVIN - kelvin)
+    reference = _band(folder, "hot_reference_corner.txt")
+    figures = {"ext_coupling": coupling,
+               "ext_leak_k": measure.worst(leaks, "max"),
+               "ext_noise_k": SOURCE_KELVIN * ext_290 / source,
+               "ext_step_k": SOURCE_KELVIN * (ext_290 - reference) / source,
+               "ext_dt_hot_k": hot_step_k(_band(folder, "ext_hot_corner.txt"), ext_total, source)}
+    for run in DIE_TEMPERATURES_C:
+        _, source_run = _source_band_at(folder, run)
+        share, _, _ = _pad2_share_per_kelvin(folder, f"ext_ext_{run}.txt", total=True)
+        figures[f"ext_coupling_{run}"] = share / (source_run / SOURCE_KELVIN)
+    span = DIE_TEMPERATURES_C["warm"] - DIE_TEMPERATURES_C["cold"]
+    figures["ext_coupling_tc_pct_per_k"] = (100 * (figures["ext_coupling_warm"] - figures["ext_coupling_cold"])
+                                            / span / coupling)
+    return figures
 
 
 # -----------------------------------------------------------------------------
@@ -182,22 +240,32 @@ def standby(folder):
 # -----------------------------------------------------------------------------
 # Mixed-mode stability
 # -----------------------------------------------------------------------------
+# The ext state's port 1 is pad2, with the antenna pad on its source.
+PORT1_NODE = {"ant": "v(pad)", "ref": "v(pad)", "ext": "v(pad2)"}
+
+
 def _two_port(folder, state):
-    frequency, pad_a, out_a = measure.read_wrdata(folder / f"{state}_port1.txt", ["frequency", "v(pad)", "v(outp)-v(outn)"])
-    check, pad_b, out_b = measure.read_wrdata(folder / f"{state}_port2.txt", ["frequency", "v(pad)", "v(outp)-v(outn)"])
+    node = PORT1_NODE[state]
+    frequency, pad_a, out_a = measure.read_wrdata(folder / f"{state}_port1.txt", ["frequency", node, "v(outp)-v(outn)"])
+    check, pad_b, out_b = measure.read_wrdata(folder / f"{state}_port2.txt", ["frequency", node, "v(outp)-v(outn)"])
     if frequency.shape != check.shape or not np.allclose(frequency, check, rtol=1e-9):
         raise ValueError(f"the two {state} runs were not taken at the same frequencies")
     z = measure.z_from_drives(pad_a, out_a, pad_b, out_b, 1.0, 1.0)
-    return measure.s_from_z(z, PORT_OHMS)
+    return frequency, measure.s_from_z(z, PORT_OHMS)
 
 
 def stability(folder):
     figures = {}
-    for state in ("ant", "ref"):
-        s = _two_port(folder, state)
+    for state in ("ant", "ref", "ext"):
+        frequency, s = _two_port(folder, state)
         figures[f"k_min_{state}"] = measure.worst(measure.rollett_k(s), "min")
         figures[f"delta_max_{state}"] = measure.worst(measure.delta_magnitude(s), "max")
         figures[f"mu_min_{state}"] = measure.worst(measure.mu_factor(s), "min")
+    # pad2's reflection over the band in the ext state
+    inside = (frequency >= BAND[0]) & (frequency <= BAND[1])
+    if not inside.any():
+        raise ValueError("ext_port1.txt holds no point inside the band")
+    figures["s11_pad2_db"] = measure.worst(20 * np.log10(np.abs(s[inside, 0, 0])), "max")
     return figures
 
 
@@ -236,7 +304,25 @@ def tran(folder):
     for state, values in states.items():
         figures[f"power_{state}_mw"] = measure.worst(values, "max")
     figures["power_state_max_mw"] = measure.worst([figures[f"power_{state}_mw"] for state in states], "max")
+    figures["hot_level_pct"] = hot_level_error_pct(folder)
     return figures
+
+
+def hot_level_error_pct(folder):
+    """Largest error of the injector's current into p2 at the end of the
+    blanking after each hot edge, in percent of its on-off step."""
+    time, current = measure.read_wrdata(folder / "inj.txt", ["time", "i_inj"])
+    cycle = 1.0 / TONE_HZ
+    settled, early = [], []
+    for edge in HOT_LEVEL_EDGES:
+        end = edge + HALF_PERIOD_S
+        settled.append(measure.window_average(time, current, end - SETTLED_S, end))
+        read = edge + EDGE_S + BLANKING_S
+        early.append(measure.window_average(time, current, read - cycle / 2, read + cycle / 2))
+    step = abs(settled[0] - settled[1])
+    if not step > 0:
+        raise ValueError("inj.txt: the injector current does not step between the hot edges")
+    return measure.worst([abs(value - level) / step * 100 for value, level in zip(early, settled)], "max")
 
 
 # -----------------------------------------------------------------------------
@@ -253,25 +339,25 @@ ESD_FIGURES = ("vpad_peak", "vds_ant_max", "vdd_peak", "dup_drop", "vpad_neg",
                "i_strap_pos", "i_strap_neg", "i_vsw_pos", "i_vsw_neg", "i_vesd_pos")
 
 
-def esd_states(folder):
-    """{figure: {state: value}} from the deck's esd_states.txt, every figure in every state."""
+def esd_states(folder, name="esd_states.txt", states=ESD_STATES, figures=ESD_FIGURES):
+    """{figure: {state: value}} from a zap deck's states file, every figure in every state."""
     table = {}
-    for number, line in enumerate((folder / "esd_states.txt").read_text().splitlines(), 1):
+    for number, line in enumerate((folder / name).read_text().splitlines(), 1):
         if not line.strip():
             continue
-        name, equals, value = line.partition("=")
-        figure, _, state = name.strip().rpartition("_")
+        key, equals, value = line.partition("=")
+        figure, _, state = key.strip().rpartition("_")
         try:
             number_value = float(value)
         except ValueError:
             number_value = math.nan
-        if not equals or figure not in ESD_FIGURES or state not in ESD_STATES or not math.isfinite(number_value):
-            raise ValueError(f"esd_states.txt line {number} is not 'figure_state = number': {line!r}")
+        if not equals or figure not in figures or state not in states or not math.isfinite(number_value):
+            raise ValueError(f"{name} line {number} is not 'figure_state = number': {line!r}")
         table.setdefault(figure, {})[state] = number_value
-    for figure in ESD_FIGURES:
-        missing = [state for state in ESD_STATES if state not in table.get(figure, {})]
+    for figure in figures:
+        missing = [state for state in states if state not in table.get(figure, {})]
         if missing:
-            raise ValueError(f"esd_states.txt holds no {figure} for {', '.join(missing)}")
+            raise ValueError(f"{name} holds no {figure} for {', '.join(missing)}")
     return table
 
 
@@ -299,7 +385,33 @@ def esd(folder):
     return figures
 
 
-BENCHES = {"esd": esd, "noise": noise, "hot": hot, "standby": standby, "stability": stability, "tran": tran}
+# The second pad's zap: ext, dicke and en low (x0) or high (x1), the macro
+# unpowered.
+EXTZAP_STATES = ("x0", "x1")
+EXTZAP_FIGURES = ("vpad2_peak", "vdd2_peak", "vpad2_neg", "i_dup2", "i_clamp2", "i_ddn2", "i_ret2",
+                  "i_sx_pos", "i_sx_neg", "i_px_pos", "i_px_neg", "i_vdd2_pos", "i_inj2_pos", "i_inj2_neg",
+                  "i_sh_pos", "i_sh_neg", "vgd_sx_pos", "vgd_sx_neg")
+
+
+def extzap(folder):
+    table = esd_states(folder, "extzap_states.txt", EXTZAP_STATES, EXTZAP_FIGURES)
+
+    def over(figure, kind="max"):
+        return measure.worst([table[figure][state] for state in EXTZAP_STATES], kind)
+
+    figures = {"vpad2_peak_v": over("vpad2_peak"),
+               "vpad2_neg_v": over("vpad2_neg", "min"),
+               "vdd2_peak_v": over("vdd2_peak"),
+               "i_sx_ma": 1e3 * max(over("i_sx_pos"), over("i_sx_neg")),
+               "vgd_sx_v": max(over("vgd_sx_pos"), over("vgd_sx_neg"))}
+    for figure in EXTZAP_FIGURES:
+        if figure.startswith("i_"):
+            figures[f"{figure}_a"] = over(figure)
+    return figures
+
+
+BENCHES = {"esd": esd, "extzap": extzap, "noise": noise, "hot": hot, "standby": standby, "stability": stability,
+           "tran": tran}
 
 
 def main(argv=None):

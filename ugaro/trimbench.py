@@ -44,6 +44,8 @@ vhot   hk     0      0
 rhot   hk     hot    100
 ven    ek     0      {vdd}
 ren    ek     en     100
+vxk    xk     0      0
+rxk    xk     ext    100
 vt0    tk0    0      0
 rt0    tk0    trim0  100
 vt1    tk1    0      0
@@ -62,11 +64,12 @@ DECK = """\
 
 * supplies and controls
 {controls}
-* matched load at the pad, at the die temperature
+* matched loads at the pads, at the die temperature
 vs     src    0      dc 0 ac 1
 rsrc   src    pad    50
+rpad2  pad2   0      50
 
-xdut   pad outp outn vdd 0 ibias dicke hot en trim0 trim1 trim2 trim3 ugaro
+xdut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 ugaro
 clp    outp   0      0.3p
 cln    outn   0      0.3p
 

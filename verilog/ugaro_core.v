@@ -6,8 +6,9 @@
 // holds no function.
 (* blackbox *)
 module ugaro_core (
-    // bond pad and balun primary
+    // bond pads and balun primary
     inout  pad,
+    inout  pad2,
     inout  p2,
 
     // balun secondary, coils and load tanks
@@ -35,6 +36,7 @@ module ugaro_core (
     // mode and trim
     input  dicke,
     input  hot,
+    input  ext,
     input  en,
     input  trim0,
     input  trim1,
