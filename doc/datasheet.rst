@@ -54,7 +54,7 @@ current is set by a stacked replica of the pair and its cascode, which also
 biases the cascode gates, so the pair drains sit at the replica's drain
 voltage at every corner.
 
-All eight leaf cells are drawn (section 10) and simulated from their
+All ten leaf cells are drawn (section 10) and simulated from their
 extracted layouts, the mode gates (mode_ctl) and the hot reference's noise
 injector (noise_inj, section 12) among them. They are assembled with the
 bond pad into one hard macro, ugaro_core (section 10.1), whose script draws
@@ -66,9 +66,16 @@ bias or zap current, inside a cell or along a line of the core, is a
 resistor in the SPICE level above, computed from the layout script's
 geometry and tied to it by a test. The balun and the coils lie outside the
 core and are lumped models, the windings and coils with a Q of 8 at
-1.4 GHz. Every figure below names the run that made it. The sign-off
-figures come from ``.ci/run`` on a clean clone of d31486d, inside which the
-sign-off runs are ``signoff run signoff/NAME.toml``. Figures marked
+1.4 GHz. Every figure below names the run that made it. The figures of
+sections 4 and 12.3, and of the cell table in section 10, come from
+``signoff run signoff/ugaro.toml`` and ``signoff run signoff/CELL.toml`` on
+the tree of 4296165, which adds the second pad. The other sections' tables
+come from ``.ci/run`` on a clean clone of d31486d, before pad2, esd_ext and
+ext_sw were added; on 4296165 the same rows moved by a few percent at most
+(the hot step at tt from 329.1 to 323.7 K, the pad's +1 A peak at ss_cold
+from 3.61 to 3.70 V, the power at tt from 19.85 to 20.16 mW) and every row
+is met in both runs. Inside ``.ci/run`` the sign-off runs are ``signoff run
+signoff/NAME.toml``. Figures marked
 "extracted" come from ``signoff run signoff/ugaro.toml``, in which every
 cell is simulated from its extracted layout, with the core's lines in the
 level above, and every row is judged on the extracted netlists. Figures marked "model" come from the Verilog-A
@@ -78,13 +85,15 @@ macro's two blocks at the same corner.
 2. Pins
 =======
 
-The macro has the pins listed below. dicke, hot, en and the trim bits take
-1.8 V CMOS levels.
+The macro has the pins listed below. dicke, hot, ext, en and the trim bits
+take 1.8 V CMOS levels.
 
 ======== ========= ==========================================================
 Pin      Direction Function
 ======== ========= ==========================================================
 pad      inout     antenna bond pad, 50 ohm, DC at 0 V
+pad2     inout     second bond pad for an external hot reference, 50 ohm, DC
+                   at 0 V through the source or open (section 12.3)
 outp     output    differential output, positive, into 0.3 pF
 outn     output    differential output, negative, into 0.3 pF
 vdd      supply    1.71 to 1.89 V
@@ -92,6 +101,8 @@ vss      ground    substrate and return
 ibias    input     100 uA reference current sunk by the macro
 dicke    input     0 antenna state, 1 reference state
 hot      input     1 hot reference state; acts in the reference state with en high
+ext      input     1 joins pad2 to the reference end; acts in the reference
+                   state with en high, independently of hot
 en       input     1 active, 0 standby
 trim0-3  input     trim code, trim3 the MSB, code 8 before trim
 ======== ========= ==========================================================
@@ -130,27 +141,27 @@ core's lines in the level above, and the complex error of the model, a row
 of the project's own. The imbalance row gives the worst of
 20 mismatch samples at each corner. The margin is taken at the worst corner.
 The source column says what was simulated: "extracted" for the macro with
-all eight cells extracted, "model" for the model bench.
+all ten cells extracted, "model" for the model bench.
 
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
 Figure                       Limit    tt      ss_hot  ss_cold ff_cold Margin Unit   Source
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
-Noise figure, worst in band  <= 6.5   4.74    5.95    4.69    3.94    0.55   dB     extracted
-Gain, worst in band          >= 10    23.8    23.7    24.4    23.6    13.6   dB     extracted
-S11, worst in band           <= -8    -12.97  -13.61  -13.87  -11.30  3.30   dB     extracted
-Imbalance after trim         <= 0.1   0.004   0.007   0.008   0.013   0.087  dB     extracted
-K, antenna state             >= 1     177.0   228.1   203.5   173.4   172.4         extracted
-K, reference state           >= 1     20951   21496   23501   26767   20950         extracted
-Pad peak at +1 A             <= 4.0   3.49    3.50    3.61    3.33    0.39   V      extracted
-Power                        <= 22    19.8                            2.2    mW     extracted
+Noise figure, worst in band  <= 6.5   4.74    5.95    4.69    3.93    0.55   dB     extracted
+Gain, worst in band          >= 10    23.9    23.4    24.1    23.7    13.4   dB     extracted
+S11, worst in band           <= -8    -13.09  -13.74  -14.00  -11.37  3.37   dB     extracted
+Imbalance after trim         <= 0.1   0.005   0.005   0.009   0.018   0.082  dB     extracted
+K, antenna state             >= 1     187.1   242.7   216.2   183.0   182.0         extracted
+K, reference state           >= 1     21236   21815   23814   27243   21234         extracted
+Pad peak at +1 A             <= 4.0   3.60    3.58    3.70    3.47    0.30   V      extracted
+Power                        <= 22    20.2                            1.8    mW     extracted
 Tone gain, antenna state     >= 10    24.8                            14.8   dB     extracted
-Tone contrast                >= 10    29.6    27.9    29.3    31.5    17.9   dB     extracted
-Model gain against           <= 0.5   0.102   0.096   0.101   0.133   0.37   dB     model and
+Tone contrast                >= 10    29.4    27.7    29.0    31.3    17.7   dB     extracted
+Model gain against           <= 0.5   0.124   0.146   0.108   0.151   0.35   dB     model and
 transistors                                                                         extracted
-Model complex error          <= 0.06  0.031   0.031   0.030   0.045   0.015         model and
+Model complex error          <= 0.06  0.049   0.048   0.044   0.054   0.006         model and
                                                                                     extracted
 Noise figure (stretch)       <= 5.0   4.74                            0.26   dB     extracted
-Isolation (stretch)          >= 25    29.5    27.9    29.2    31.4    2.9    dB     extracted
+Isolation (stretch)          >= 25    29.3    27.7    28.9    31.3    2.7    dB     extracted
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
 
 The tone gain and the power are held at tt only, as the specification gives
@@ -420,7 +431,7 @@ ff_cold        3.33         2.05         -1.84        3.20         3.04
 ============== ============ ============ ============ ============ ============
 
 The limit is 4.0 V, and the peak comes at the end of the zap's 10 ns
-rising edge. The worst peak, 3.61 V at ss_cold, keeps the plan's 3.8 V with
+rising edge. The worst peak, 3.61 V at ss_cold, keeps the 3.8 V of Ugaro architecture, section 8.5, with
 0.19 V to spare. The D_up and D_dn units are drawn at
 the area that the kit's _esd diodes give their plain diode (1.54 times the
 nominal), each ringed by its tap. Magic extracts a drawn unit as the plain
@@ -521,7 +532,7 @@ noise_inj, whose start-up row is given in section 12.2.
 10. Drawn cells
 ===============
 
-The eight cells below are drawn by Magic Tcl scripts in layout/ with the
+The ten cells below are drawn by Magic Tcl scripts in layout/ with the
 kit's device generators and straight metal, and pass DRC (the kit's KLayout
 deck and Magic's full rules), LVS in netgen and extraction in
 ``signoff run signoff/CELL.toml``, together with one row on each cell alone,
@@ -557,6 +568,12 @@ noise_inj  16319        noise device in two 10-finger      capacitance at inj at
                         reference, steering pair in its
                         own well inside a double ring,
                         bias mirrors common-centroid
+esd_ext    24047        esd_pad's drawing from its own     pad-node voltage under    2.15 V,
+                        sizes: ten D_up and ten D_dn       -1 A at most 2.5 V in     ff_cold
+                        units, eleven clamp rows           magnitude
+ext_sw     556          S_x in 12 pairs of fingers with    capacitance added at p2   99.3 fF,
+                        p2 on each pair's middle stripe,   with ext low at most      ss_hot
+                        its driver under the guard ring    100 fF
 ========== ============ ================================== ========================= ==========
 
 The switch's R_on includes the wiring resistance of spice/wiring.spice, and
@@ -622,10 +639,17 @@ by ``python -m ugaro.layout_png`` from the built GDS.
 10.1 Assembled core
 -------------------
 
-The eight cells and the antenna's bond pad are placed and joined by one
-Magic script, layout/ugaro_core.tcl, into the hard macro ugaro_core of
-492 x 312 um (153,500 um2). The input column lies to the west. The bond pad
-sits at the north-west corner with the ESD cell below it, the Dicke switch is
+The ten cells and the two bond pads are placed and joined by one Magic
+script, layout/ugaro_core.tcl, into the hard macro ugaro_core of
+492 x 434 um (213,500 um2). The input column lies to the west. The antenna's
+bond pad sits at the north-west corner with the ESD cell below it. pad2's
+bond pad and esd_ext lie in a strip along the south edge, below the supply
+straps, esd_ext mirrored so that its combs face the bond pad, with a vss pin
+of its own under its clamp; the px line rises from the bond pad east of
+noise_inj and runs west onto ext_sw, which sits between noise_inj and
+ref_trim with its p2 strap on the injector branch below M_ref's bar. The
+LNA column's lines to the coils, tanks, outputs and supplies run through the
+strip to their pins on the new south edge. The Dicke switch is
 turned so that its p1 and p2 bars point north, ref_trim lies east of the
 switch, and noise_inj and the mode gates lie below it. The LNA column lies to
 the east, with the pair turned over at the north edge and the cascodes and
@@ -655,8 +679,10 @@ tanks on the south edge.
 ======== ===== ========================================= ==========================================
 Pin      Layer Place                                     Connects to
 ======== ===== ========================================= ==========================================
-pad      met5  bond pad x 0 to 60, y 252 to 312 (54 um   the antenna's bond wire, and the balun's
+pad      met5  bond pad x 0 to 60, y 374 to 434 (54 um   the antenna's bond wire, and the balun's
                opening), north edge x 76 to 94.4         primary end p1
+pad2     met5  bond pad x 276 to 336, y 30 to 90 (54 um  the external source's bond wire
+               opening), beside the south edge
 p2       met5  north edge x 124.2 to 142.6               the balun's primary end p2
 g1, g2   met5  north edge x 393 to 397, 325.2 to 328.2   the balun's secondary ends
 ct       met5  north edge x 487.1 to 489.2               the balun's centre tap
@@ -668,12 +694,14 @@ o1, o2   met5  south edge x 379.6 to 387.6, 402.4 to     the load tanks, 12 nH e
 outp,    met5  south edge x 390.9 to 392.5, 397.5 to     the receiver, 0.3 pF per side
 outn           399.1
 ibias    met5  south edge x 414 to 415.6                 100 uA reference current, sunk
-vdd      met3, west edge y 16 to 28 (met3), south edge   supply, both shapes joined outside
+vdd      met3, west edge y 138 to 150 (met3), south edge supply, both shapes joined outside
          met5  x 418 to 424 (met5)
-vss      met5  west edge y 158.4 to 216.1 on the         ground, both shapes joined outside
-               clamp's bar, south edge x 426 to 433.4
-dicke,   met2  south edge x 115.6, 114.6 and 113.6,      control inputs, 1.8 V CMOS
-en, hot        0.4 um wide
+vss      met5  west edge y 280.4 to 338.1 on the         ground, all three shapes joined outside;
+               clamp's bar, south edge x 426 to 433.4    pad2's -1 A zap returns through the third
+               and x 180.4 to 259 under esd_ext's clamp
+dicke,   met2  west edge y 152.6, 154.0, 155.4 and       control inputs, 1.8 V CMOS
+en, hot,       156.8, 0.4 um wide
+ext
 trim0-3  met2  north edge x 309, 311, 313 and 315,       trim code
                0.6 um wide
 ======== ===== ========================================= ==========================================
@@ -719,7 +747,7 @@ integrator and add to the figures of this datasheet.
 10.2 The core's lines in the macro
 ----------------------------------
 
-The macro's sign-off keeps its eight leaf cells listed with their merged
+The macro's sign-off keeps its ten leaf cells listed with their merged
 extractions, since a listed core would replace them and drop the port
 resistances that the level above holds. What the assembly adds is placed
 beside them. ``make extract`` extracts the core hierarchically
@@ -814,7 +842,19 @@ In the reference state the reference end is a matched load at
 T_ref = (T_die + T_ant) 10^(imb/10) seen through the antenna-state input,
 where imb is a cubic in (code - 8) plus the mismatch offsets of the die
 times their sensitivities, and the pad's leak reaches the output through
-the reference-state transfer. Each transfer is fitted in magnitude and
+the reference-state transfer. The ext state adds pad2: it loads its source
+with r_x, and the source's voltage across r_x drives the reference end so
+that a kelvin of a 50 ohm source at pad2 gives c_ext (1 + tc_ext (T_die -
+t_cext)) kelvin there, while T_ref rises by dt_ext, the step of the ext
+state over the reference state that is not pad2's own source; pad2 is open
+in every other state. The model bench takes c_ext and dt_ext from the input
+block's ext-state run with pad2's transfer at the corner, tc_ext from the
+same runs at 0 and 85 C composed with the corner's amplifier, and r_x from
+pad2's impedance at mid-band. At tt it reads 0.3547 against the macro's
+0.3545 (model.ext_coupling and model.ext_coupling_macro), with tc_ext
+-0.024 percent per K against the hot bench's -0.017 on the whole macro,
+whose amplifier also follows the temperature. Each transfer is fitted in
+magnitude and
 phase together, as the resonance, sign and all-pass corners of least complex
 error among candidates that follow |H| within 5 percent and whose peak is
 at most twice the band's largest |H|.
@@ -909,20 +949,24 @@ point in each mode.
 12. Modes
 =========
 
-The macro has four states, set by en, dicke and hot as in the table below.
-The mode gates (mode_ctl) combine the three pins: the Dicke driver sees dicke
-only while en is high, and the injector's steering sees hot only in the
-reference state with en high. The trim is defined in the reference state
-with hot low, and the hot state is never trimmed.
+The macro has six states, set by en, dicke, hot and ext as in the table
+below. The mode gates (mode_ctl) combine the four pins: the Dicke driver
+sees dicke only while en is high, and the injector's steering sees hot and
+ext_sw sees ext only in the reference state with en high, hot and ext each
+on its own. The reference side thus has four states. The trim is defined in
+the reference state with hot and ext low, and neither the hot nor the ext
+state is ever trimmed.
 
-==== ====== ==== ========== =====================================================
-en   dicke  hot  State      Reference end as the LNA sees it
-==== ====== ==== ========== =====================================================
-1    0      x    antenna    grounded by M_ref; the LNA sees the pad
-1    1      0    reference  R_ref at the die temperature
-1    1      1    hot        R_ref with the injector's noise, dT_hot above it
-0    x      x    standby    switches held in the antenna state, no bias current
-==== ====== ==== ========== =====================================================
+==== ====== ==== ==== ========== ===================================================
+en   dicke  hot  ext  State      Reference end as the LNA sees it
+==== ====== ==== ==== ========== ===================================================
+1    0      x    x    antenna    grounded by M_ref; the LNA sees the pad
+1    1      0    0    reference  R_ref at the die temperature
+1    1      1    0    hot        R_ref with the injector's noise, dT_hot above it
+1    1      0    1    ext        R_ref with pad2's source through S_x
+1    1      1    1    ext, hot   the ext state with the injector's noise
+0    x      x    x    standby    switches held in the antenna state, no bias current
+==== ====== ==== ==== ========== ===================================================
 
 12.1 Hot state
 --------------
@@ -932,7 +976,8 @@ resistor, injected into p2 by noise_inj. The noise device Mn (20/0.15 um in
 20 fingers, 0.28 mA and 3.3 mS at tt) takes its gate through R_g, one
 res_high_po segment of 0.35 x 1.64 um (2.6 kohm), from a bypassed bias, so
 its drain noise is 4kT (gamma gm + gm^2 R_g), and R_g against Mn's gate
-capacitance sets a corner near 2.9 GHz on the extracted cell. A cascode
+capacitance sets a corner near 4 GHz on the schematic and near 2.9 GHz on
+the extracted cell, whose gate wiring adds to that capacitance. A cascode
 (Mcm) holds Mn's drain, and the current is folded at node x into a pfet
 steering pair (20/0.15 um each, gates switched between vss and vdd) that a
 pfet source (Mpf, 42 fingers of 4/0.5 um) feeds from vdd. The source takes
@@ -1016,6 +1061,20 @@ The power limit applies at tt; every state stays within 0.01 mW of the
 others at every corner. The settling is that of the tone to 0.1 percent of
 its antenna-state amplitude, the same measure as after every Dicke edge.
 
+The injected noise's own level is held by the row hot_level_settling: the
+injector's current into p2, read through its branch resistor and averaged
+over one tone cycle at the end of the 20 ns blanking after each hot edge,
+lies within 0.1 percent of its value over the last 10 ns of the same
+half-period. It reads 0.0066, 0.0027, 0.0052 and 0.0104 percent at tt,
+ss_hot, ss_cold and ff_cold (tran.hot_level_pct of ``signoff run`` on
+4296165, every cell extracted), once the steering edges were kept off the
+bias core's tracks inside noise_inj (design note 1.97). The core's
+extraction treats the cells' inner nets as vss, so the coupling of the
+core's dq line, which runs over noise_inj and moves at the same Dicke
+edges, into the injector's bias nodes is not in this figure; a cut
+extraction of the core over the cell, added through a test port, put its
+effect at 0.026, 0.001 and 0.038 percent at tt, ss_cold and ff_cold.
+
 12.2 Standby
 ------------
 
@@ -1054,6 +1113,102 @@ edge. Without the gating of dicke by en, the running clock draws 46 to
 devices, left out of its layout and its schematic alike, the core stays off
 or far from its DC value after en rises (planted fault injector_no_startup,
 100 to 471 percent on the start-up row).
+
+12.3 External hot reference
+---------------------------
+
+The second pad, pad2, takes an external hot source, a noise diode of 5 to
+15 dB ENR or a heated load on the board, so that the radiometer can compare
+the internal hot state, whose step moves with process and die temperature,
+with a source of its own. pad2 has a bond pad and an ESD cell of its own
+(esd_ext), and ext_sw joins pad2's ESD node px to p2 through one series nfet
+S_x, on only in the ext state. R_ref stays connected in every state, so the
+ext state is the reference state with the external source in parallel, and
+only the source's 50 ohm is hot: its excess reaches p2 as a current of
+4k dT 50 / (50 + R_on)^2. Whenever S_x is off, a shunt S_sh (46 um) holds px
+to vss, which divides a source's noise at px by R_sh / (50 + R_sh) and keeps
+it out of p2 through S_x's off coupling. With ext low, p2 sees S_x's drain,
+its smaller junction, and its gate overlap.
+
+The coupling is the band-integrated antenna-referred output noise per
+kelvin of pad2's source in the ext state over that per kelvin of the
+antenna's source in the antenna state. A radiometer characterises it once,
+against targets at the antenna, as for any coupled noise diode, and then
+converts the on/off step of the external source, or of the internal hot
+state against it, to antenna kelvins. The coupling follows R_on and so the
+die temperature, which the model carries (section 11). The change of source
+impedance between the reference and ext states is part of that calibration
+and is never trimmed. The table below is from the hot, stability and
+extzap benches of ``signoff run signoff/ugaro.toml`` (every cell extracted).
+
+=============================== ======== ======== ======== ======== ======== ======
+Figure                          tt       ss_hot   ss_cold  ff_cold  Limit    Unit
+=============================== ======== ======== ======== ======== ======== ======
+Reflection at pad2, ext state   -13.11   -13.62   -13.46   -12.75   <= -8    dB
+Coupling, ext state             0.354    0.357    0.365    0.340    >= 0.25
+Leak of a 9170 K source, ext    0.28     0.33     0.27     0.32     <= 0.5   K
+low
+K from pad2, ext state          507      669      582      505      >= 1
+pad2 under +1 A                 3.30     3.25     3.40     3.24     <= 3.8   V
+pad2 under -1 A                 -2.01    -1.96    -2.03    -2.03    >= -2.5  V
+S_x's largest gate-to-channel   3.25     3.20     3.35     3.19              V
+voltage in a zap
+Ext state's noise, 290 K source 806      1069     766      655               K
+Ext state over the reference    -30.5    -64.3    -26.1    -28.7             K
+state, 290 K source
+dT_hot in the ext state         139.3    151.4    107.3    148.1             K
+dT_hot in the reference state   323.7    345.5    250.3    355.4    >= 150   K
+=============================== ======== ======== ======== ======== ======== ======
+
+The reflection is that at pad2 in the ext state with the antenna pad on its
+50 ohm source, over the band; K is the mixed-mode Rollett factor from pad2
+to the differential output, 10 MHz to 10 GHz. The leak is a 9170 K source
+(15 dB ENR) against 290 K at pad2 with ext low, referred as dT_hot is, the
+largest of the antenna, reference and hot states. In the ext state S_x sits
+at Vds 0, where the kit's nfet makes only 0.79 to 0.85 of its thermal noise
+in .noise (design note 1.98 and Ugaro architecture, section 8.8), so R_on's
+share of the ext state's noise, and with it the ext state's printed noise,
+reads 9 to 13 K low. The ext state's noise and its step over the reference
+state are taken with pad2's source at 290 K; the step is negative because
+the source's 50 ohm in parallel lowers the reference end's impedance more
+than its own noise adds. dT_hot in the ext state is the internal hot
+state's step with the external source at 290 K attached, smaller than in
+the reference state because the source's 50 ohm shares the injected current.
+
+At tt the coupling reads 0.3565 at 0 C, 0.3545 at 27 C and 0.3513 at 85 C,
+-0.017 percent per K (hot.ext_coupling_tc_pct_per_k), which the back end
+corrects with the die temperature. The model's coupling reads 0.3547
+against the macro's 0.3545 at tt (model.ext_coupling, the model bench).
+
+pad2 under +1 A and -1 A (150 ns, 10 ns edges, macro unpowered, ext, dicke
+and en held low or high through 10 kohm) leans on esd_ext alone, because
+pad2 has no Dicke switch or primary beside its node. D_up and the cell's own
+clamp take the positive zap and D_dn the negative one, which S_x shares
+from p2 once px falls below its threshold. The table below gives the
+split from the extzap bench of ``signoff run``, the largest over the corners
+and both states, and each path's metal and cuts are checked against it
+(tests/test_core_wiring.py and tests/test_ext_wiring.py, the split in
+tests/cases/esd_split.toml).
+
+=============================================== ============ ======
+Path                                            Largest      Unit
+=============================================== ============ ======
+D_up of esd_ext, +1 A                           0.990        A
+esd_ext's clamp, +1 A                           0.813        A
+D_dn of esd_ext, -1 A                           0.808        A
+S_x, from p2 under -1 A                         0.208        A
+S_sh, from vss under -1 A                       0.191        A
+esd_ext's vdd line, charging the macro's vdd    0.196        A
+into noise_inj from p2                          0.0001       A
+=============================================== ============ ======
+
+.. figure:: figures/esd_ext_layout.png
+
+   Figure 14. esd_ext, drawn by layout/esd_ext.tcl through layout/esd_cell.tcl (``make gds``).
+
+.. figure:: figures/ext_sw_layout.png
+
+   Figure 15. ext_sw, drawn by layout/ext_sw.tcl (``make gds``).
 
 13. Curves
 ==========
@@ -1111,7 +1266,7 @@ The curves are written by ``python -m ugaro.plots`` from those runs.
 ==========
 
 Every row of the specification and every row of the project's own is met
-with all eight cells extracted, in every active state. The sign-off of the
+with all ten cells extracted, in every active state. The sign-off of the
 macro ends in the line below, and its table judges every row on the
 extracted netlists (the netlist column of spec/values.csv reads
 "configured" for every row).
@@ -1132,38 +1287,41 @@ Each drawn cell's own configuration ends in SIGNOFF PASS:
   SIGNOFF PASS out_buf: 5 passed; not applicable: lef, rebuilt, goals, faults
   SIGNOFF PASS mode_ctl: 6 passed; not applicable: lef, rebuilt, goals
   SIGNOFF PASS noise_inj: 6 passed; not applicable: lef, rebuilt, goals
+  SIGNOFF PASS esd_ext: 6 passed; not applicable: lef, rebuilt, goals
+  SIGNOFF PASS ext_sw: 6 passed; not applicable: lef, rebuilt, goals
 
 The planted faults are caught: the trigger RC wired the wrong way round in
-the ESD cell (8.88 V on the esd row), the balun's secondary ends swapped
-where the macro joins its blocks (2.015 on the complex error row), the
-model's outputs swapped (2.015 on the complex error row), the Dicke drivers
-wired to the dicke pin (56.3 uA on the standby current row), the injector's
-start-up devices left out of its layout and schematic (471 percent on the
-start-up row), one
-layout fault each in lna_pair, esd_pad, mode_ctl and noise_inj, and the
-core's injector branch landed on noise_inj's vss ring tap
-(core_inj_landing), which LVS refuses.
+the ESD cells' shared drawing and in both schematics (6.41 to 8.75 V on the esd
+row), the balun's secondary ends swapped where the macro joins its blocks
+(2.017 on the complex error row), the model's outputs swapped (2.017 on the
+complex error row), the Dicke drivers wired to the dicke pin (55.3 uA on the
+standby current row), the injector's start-up devices left out of its
+layout and schematic (309 percent on the start-up row), esd_ext's down diode
+drawn at esd_pad's four units (3.66 to 3.71 V on its down_clamp row),
+ext_sw's gate inverter left out so that ext leaves S_x's polarity wrong
+(286 to 334 fF on its ext_capacitance row), one layout fault each in
+lna_pair, esd_pad, mode_ctl and noise_inj, and the core's injector branch
+landed on noise_inj's vss ring tap (core_inj_landing), which LVS refuses.
 
-The pending list (signoff/pending) holds one listed miss of the project's
-own tests, the trim slope under the plan's budget (section 6), while the
-trimmed imbalance holds with 0.087 dB of margin against the specification
-and 0.017 dB against the project's 0.03 dB row. It also lists the parts not
-built yet, given in the table below. The assembled core is built and signed
-off (section 10.1), so it is no longer on the list.
+The pending list (signoff/pending) holds two listed misses of the project's
+own tests. One is the trim slope under the budget of Ugaro architecture,
+section 4 (section 6), while the trimmed imbalance holds with 0.082 dB of
+margin against the specification and 0.012 dB against the project's
+0.03 dB row. The other is the trim's centre at tt: with S_x's junction at
+p2 the search at tt with no mismatch picks code 6 against the 7 to 9 that
+C_base's sizing promised, while the null stays inside codes 2 to 13 at
+every corner and sample (5.28 to 10.18), so C_ant and R_ref are not
+re-centred. It also lists the parts not built yet, given in the table
+below. The second pad and its ext state are built and signed off
+(section 12.3), so they are no longer on the list.
 
 =================== ==========================================================
 Item                Not built yet
 =================== ==========================================================
-esd_ext             pad2's ESD cell, with its -1 A down_clamp row
-ext_sw              the series switch S_x from pad2's ESD node to p2, with its
-                    ext_capacitance row
-ext_state           the ext state, with its pad2 and ext pins, its rows, the
-                    mode gates' ext input and xq output, and the model's ext
-                    state
-hot_level_settling  the row on the injector's current into p2 at the end of
-                    the blanking (design review, finding 57)
 tsense              the temperature sensor, with its tout pin and its
                     calibrated_error and tsense_in_macro rows
+noise_inj_script    layout/noise_inj.tcl shortened to under 420 lines with
+                    shared drawing procedures (design review, finding 59)
 =================== ==========================================================
 
 The slope's entry in the list quotes this run's 0.007 to 0.017 dB per code

@@ -1080,3 +1080,130 @@ for s1 and s2: the cross-coupled quad reaches its fingers differently from
 the two ends. s1's rise in the core is drawn narrower for the difference, and
 the sides read 4.0430 and 4.0429 mA at tt (``make bench-bias``).
 
+
+1.94 The mode gates' fifth input track
+--------------------------------------
+
+mode_ctl gained ext and its gate for xq (ext and dicke and en), a 3-input
+NAND and an inverter like the hot gate, with en next to vss. ext could not
+share a track on the cell's west edge, because hot holds the west end of its
+track and the internal nodes' track is busy across the row, so a fifth track
+raised the pfet row, the vdd rail and the output drops by 0.7 um, and the
+core's vdd stack moved with them (where it stood it would have shorted dq to
+vdd). xq was first sized n 2/p 4 like dq, for a large driver in ext_sw;
+ext_sw's input inverter is n 1/p 2, so xq takes hq's n 1/p 2. The largest
+delay reads 0.337 ns at ss_hot over the sixteen input states (``signoff run
+signoff/mode_ctl.toml``). The bench first counted the visited states with a
+sum() that ngspice lacks, which voided the run, and its unquoted ERROR lines
+lost their commas.
+
+1.95 pad2's ESD cell sized for 1 A alone
+----------------------------------------
+
+esd_pad's own sizes on pad2, the cell alone at tt, gave -5.35 V at -1 A and
+4.14 V at +1 A, because D_dn's path was 4.13 ohm and pad2 has neither a
+Dicke switch nor a primary beside its node. esd_ext takes ten D_dn units in
+one column in wide p+ rings, so that each cathode has two ring sides of its
+own, since a unit's resistance is mostly its p+ licons (585 ohm each), and
+ten D_up units. The first cut (eleven D_dn units, D_up's via4 at 2 x 2 cuts)
+put 260.6 fF at px at ss_hot; ten units and D_up's via4 at two cuts give
+244 fF. With esd_pad's 4 um MP1 the +1 A peak came in the first nanosecond,
+3.60 V against 3.52 V on the flat top; MP1 at 10 um removed it. The clamp is
+eleven rows of 120 fingers, as many as the D_dn column's height holds. On
+signoff's own extraction the zap transient stalled on the diodes' default
+rs_int, so the configuration simulates the merged netlist. The cell alone
+reads 2.15 V at -1 A at worst (ff_cold) and 3.41 V at +1 A (``signoff run
+signoff/esd_ext.toml``).
+
+1.96 The series switch's off capacitance
+----------------------------------------
+
+The plan's 0.55 fF per um of S_x at p2 proved optimistic: the kit's model
+gives about 0.8 fF per um at Vds 0 with the gate held, and the drawn
+coupling between the p2 and px stripes adds about 0.16 fF per um. The first
+layout (16 fingers of 6.75 um, full met1 on every stripe) read 115 fF at p2.
+Short fingers in four rows and half-length met1 left the coupling at 21 fF,
+because the bands grew longer; taking p2 up to a bus outside the row added
+as much fringe as it saved. The cell draws S_x in gencell pairs with p2 on
+each pair's middle stripe and the px metal in the gaps, 24 fingers of
+4.26 um, and holds its gate through a weak inverter (n 0.42/0.5), which lets
+the gate follow at 1.4 GHz and takes 7 fF off p2. A hard hold (n 2 um) put
+all of Cgd on p2. ext_capacitance read 99.3 fF and R_on 11.9 ohm at ss_hot
+(``signoff run signoff/ext_sw.toml``).
+
+1.97 The injector's level kicked by its own steering edges
+----------------------------------------------------------
+
+The new hot_level_settling row read 0.26 to 0.57 percent at the end of the
+blanking (0.375 at tt), though the tone settled in 6 to 11 ns. The kick came
+from the cell's coupling between the steering edges (hq, hqb, hqd) and the
+bias core's mirror nodes, nb and pb first: hqd's track ran beside nb's and
+pb's in the driver rows' channels, and every bias track crossed the hq spine
+uncancelled. The core then settles with about 13 ns and passes the step on
+to vbp and vbn. Removing only those extracted capacitors in a copy of the
+macro deck gave 0.003 percent. Slower drivers (L 1 um) read 0.578 percent,
+since the kick is a fixed charge. layout/noise_inj.tcl now draws the mirror
+rows first, puts the edge tracks at the channels' ends with quiet nets
+between them and the bias tracks, and adds an hqb line in en's column that
+gives every bias track a crossing of the other sign to hq's. That line added
+3 fF to hqb and took the hot step's supply change at ss_hot from 1.80 to
+1.88 percent; Mhn at 1.25 um brings it to 1.75. The error reads 0.003 to
+0.010 percent at the four corners (frozen macro deck) and the cell's own
+10 uV settling 5.2 to 5.5 ns (``signoff run signoff/noise_inj.toml``).
+
+1.98 A source on pad2 leaking through the off switch
+----------------------------------------------------
+
+With ext low, a 9170 K source on pad2 reached p2 through S_x's off coupling
+(about 25 fF at ss_hot), and ext_leak read 1.38 K at tt against 0.5 K,
+because px carried only the ESD cell and the bond pad, so the source's noise
+sat almost whole on it. ext_sw now has a shunt S_sh (46 um) from px to vss,
+on whenever S_x is off, which divides the source's voltage at px by
+R_sh / (50 + R_sh), about 0.08 to 0.12 in power. With px grounded p2 saw all
+of S_x's off coupling rather than that coupling in series with px's load,
+and ext_capacitance went to 100.55 fF at ss_hot; S_x's pairs are now drawn
+by hand with the p2 stripe at 0.28 um, which took 4 fF of junction off p2.
+The kit's model splits an off switch's charge between drain and source by
+the sign of Vds, so at 0 V the capacitance at p2 read 93.8 to 100.55 fF on a
+femtovolt offset; the cell bench takes p2 1 uV either side of 0 V and the
+larger. The shunt's wiring sits at the cell's vss port, which lifts S_x's
+body with the shunt's current and roughly doubles the leak against wiring
+on the shunt's own path, so the figure is taken on the pessimistic side.
+
+1.99 The LNA column's lines to the new south edge
+-------------------------------------------------
+
+pad2's ESD cell and bond pad take a strip of 122 um along the south edge,
+so the LNA column's lines to the coils, tanks, outputs, ibias and supplies
+run 122 um further to their pins. The buffer's return on the longer vss
+line (1.02 against 0.54 ohm) lifts the replica's ground by about 1 mV
+against the pair's sources, whose coils return outside the core, and the
+supply current at tt rose by 0.17 mA, from 10.97 to 11.14 mA at the
+operating point of the tran bench. The xq line first ran north over
+noise_inj's bias core, where it would have kicked the injector at every
+Dicke edge in the ext state; it now runs east of the cell.
+
+1.100 A fault that the second clamp hid
+---------------------------------------
+
+With the trigger RC of esd_pad alone wired the wrong way round, the esd row
+passed at three corners and gave no value at ff_cold (the transient's step
+collapsed at the end of the zap), so the fault check found no row that went
+from pass to fail (``signoff run signoff/ugaro.toml`` on 4296165): esd_ext's
+clamp on the same vdd now takes the antenna pad's positive zap through
+esd_pad's D_up, which is a second path a designer would want. The slip is
+now drawn in the ESD cells' shared body and in both schematics, and the esd
+row reads 6.41 V at tt and 8.75 V at ff_cold with it (``signoff sim
+signoff/ugaro.toml esd`` on a patched copy).
+
+1.101 The trim's centre at tt moved by S_x
+------------------------------------------
+
+S_x's junction and gate overlap, its p2 strap and the branch above the tap
+add about 90 fF at p2 with ext low, and the trim search at tt with no
+mismatch picked code 6 against the 7 to 9 of tests/test_trim_search.py
+(Ugaro design review, finding 4). The null stays inside codes 2 to 13 at
+every sign-off corner and mismatch sample (5.28 to 10.18 in ``signoff run
+signoff/ugaro.toml`` on 4296165), which is the room Ugaro architecture,
+section 8.8, asks of the null before C_ant or R_ref is re-centred, so
+neither was moved and the test stands as a listed miss.

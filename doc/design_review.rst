@@ -725,3 +725,97 @@ from ``signoff run signoff/ugaro_core.toml`` of the assembled core.
        NF stays from .noise.
      - tests/test_wiring.py and tests/test_zap_wiring.py; Figure 11 of the
        datasheet.
+
+8. Findings on the modes' cells drawn, and on the plan's second pad and temperature sensor
+==========================================================================================
+
+The macro was read again once noise_inj and mode_ctl were drawn, and the
+plan's second pad (Ugaro architecture, section 8.8) and temperature sensor
+(section 8.9) were read before either was built. The table below keeps each
+finding with the repair and the run or test that covers it. Figures are
+from ``signoff run signoff/ugaro.toml`` with all ten cells extracted and the
+assembled core's lines in the level above, and from ``signoff run`` of each
+cell's own configuration. Findings 58, 59 and 62 belong to the temperature
+sensor, which is not built yet; they stand on signoff/pending under tsense.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 57
+     - The hot state's settling row measured the 1.4 GHz tone, not the
+       injected noise, whose level into 50 ohm settled only 26 to 50 ns
+       after a hot edge.
+     - serious
+     - A row on the injector's current into p2 at the end of the 20 ns
+       blanking after each hot edge, from the macro's Dicke transient. It
+       first read 0.26 to 0.57 percent: the steering edges coupled into the
+       bias core's mirror tracks inside noise_inj. The cell's tracks were
+       reordered and hq's spine crossings balanced (design note 1.97).
+     - hot_level_settling: 0.010 percent at most against 0.1
+       (tran.hot_level_pct); hot_settling still 10.4 ns at most.
+   * - 58
+     - The calibration has no die temperature.
+     - serious
+     - A PTAT sensor beside R_ref (Ugaro architecture, section 8.9).
+     - Not built yet: tsense on signoff/pending.
+   * - 59
+     - layout/noise_inj.tcl is twice the length of any other cell script.
+     - moderate
+     - Shared drawing procedures in layout/draw.tcl, under 420 lines.
+     - Not done yet: the script's shortening is part of the tsense item on
+       signoff/pending; the fix for finding 57 lengthened it further.
+   * - 60
+     - The datasheet cited "the plan's 3.8 V"; R_g's corner differed
+       between the schematic and the datasheet without saying which.
+     - minor
+     - The datasheet cites Ugaro architecture by section, and states R_g's
+       corner near 4 GHz on the schematic and near 2.9 GHz on the extracted
+       cell.
+     - Sections 8 and 12.1 of the datasheet.
+   * - 61
+     - A copy of esd_pad on pad2 leans on paths pad2 lacks: -5.35 V at
+       -1 A and 4.14 V at +1 A on the cell alone at tt.
+     - serious
+     - esd_ext, esd_pad's drawing with its own sizes: ten D_dn units in wide
+       p+ rings and ten D_up units (design note 1.95).
+     - down_clamp of ``signoff run signoff/esd_ext.toml``: 2.15 V at most
+       against 2.5 V; ext_esd and ext_esd_negative: 3.40 V and
+       -2.03 V at worst; S_x carries 0.208 A at most, under the 0.3 A
+       that ext_sw is drawn for (tests/test_core_wiring.py).
+   * - 62
+     - A resistive load on the PTAT resistor uses the whole error budget.
+     - serious
+     - tout buffered from R_2's node, the output mirror cascoded.
+     - Not built yet: tsense on signoff/pending.
+   * - 63
+     - R_on's spread breaks pad2's reflection, and the coupling was
+       overstated.
+     - moderate
+     - Coupling at least 0.25, reflection at most -8 dB, R_on at most
+       12 ohm at every corner. The replica-held gate was not built: it
+       cannot raise S_x's gate above vdd at ss_hot, and a wider S_x would
+       break the capacitance row.
+     - ext_coupling 0.340 at least; ext_reflection -12.75 dB at worst; ext_ron
+       11.9 ohm at ss_hot (``signoff run signoff/ext_sw.toml``).
+   * - 64
+     - The coupling to antenna kelvins is only simulated.
+     - moderate
+     - The coupling is printed at tt at 0, 27 and 85 C with its
+       coefficient, and the model carries it with its coefficient.
+     - hot.ext_coupling_cold, hot.ext_coupling and hot.ext_coupling_warm
+       at tt: 0.3565, 0.3545 and 0.3513 (-0.017 percent per K); the model's
+       coupling against the macro's: 0.3547 against 0.3545 at tt.
+   * - 65
+     - A source on pad2 leaked into p2 through S_x's off coupling with px
+       otherwise floating: 1.38 K at tt against 0.5 K.
+     - serious
+     - A shunt S_sh from px to vss in ext_sw, on whenever S_x is off
+       (design note 1.98).
+     - ext_leak: 0.33 K at worst; shunt_ron of ``signoff run
+       signoff/ext_sw.toml``: 26.1 ohm at ss_hot against 30 ohm.
