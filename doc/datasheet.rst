@@ -1311,7 +1311,7 @@ margin against the specification and 0.012 dB against the project's
 p2 the search at tt with no mismatch picks code 6 against the 7 to 9 that
 C_base's sizing promised, while the null stays inside codes 2 to 13 at
 every corner and sample (5.28 to 10.18), so C_ant and R_ref are not
-re-centred. It also lists the parts not built yet, given in the table
+re-centred. It also lists the part not built yet, given in the table
 below. The second pad and its ext state are built and signed off
 (section 12.3), so they are no longer on the list.
 
@@ -1320,8 +1320,6 @@ Item                Not built yet
 =================== ==========================================================
 tsense              the temperature sensor, with its tout pin and its
                     calibrated_error and tsense_in_macro rows
-noise_inj_script    layout/noise_inj.tcl shortened to under 420 lines with
-                    shared drawing procedures (design review, finding 59)
 =================== ==========================================================
 
 The slope's entry in the list quotes this run's 0.007 to 0.017 dB per code

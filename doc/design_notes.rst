@@ -1207,3 +1207,16 @@ every sign-off corner and mismatch sample (5.28 to 10.18 in ``signoff run
 signoff/ugaro.toml`` on 4296165), which is the room Ugaro architecture,
 section 8.8, asks of the null before C_ant or R_ref is re-centred, so
 neither was moved and the test stands as a listed miss.
+
+1.102 The injector's script shortened
+-------------------------------------
+
+layout/noise_inj.tcl held 904 lines of code. Its bias core's rows,
+channels, tracks and spines, its taps, straps and risers, and its gencell,
+resistor and MIM calls are now procedures in layout/draw.tcl, driven by
+the script's tables, and the script holds 413 lines. A coordinate array
+named xr clashed with a scalar of the same name and Magic wrote no GDS
+until it was renamed. The GDS of noise_inj, of every other cell and of
+ugaro_core compare identical with KLayout's LayoutDiff, also for variants
+of the tables (other row splits and track, gap and ring sizes), and
+``signoff run signoff/noise_inj.toml`` ends in SIGNOFF PASS.

@@ -735,7 +735,7 @@ plan's second pad (Ugaro architecture, section 8.8) and temperature sensor
 finding with the repair and the run or test that covers it. Figures are
 from ``signoff run signoff/ugaro.toml`` with all ten cells extracted and the
 assembled core's lines in the level above, and from ``signoff run`` of each
-cell's own configuration. Findings 58, 59 and 62 belong to the temperature
+cell's own configuration. Findings 58 and 62 belong to the temperature
 sensor, which is not built yet; they stand on signoff/pending under tsense.
 
 .. list-table::
@@ -767,9 +767,13 @@ sensor, which is not built yet; they stand on signoff/pending under tsense.
    * - 59
      - layout/noise_inj.tcl is twice the length of any other cell script.
      - moderate
-     - Shared drawing procedures in layout/draw.tcl, under 420 lines.
-     - Not done yet: the script's shortening is part of the tsense item on
-       signoff/pending; the fix for finding 57 lengthened it further.
+     - Shared drawing procedures in layout/draw.tcl take the repeated
+       blocks, under 420 lines.
+     - layout/noise_inj.tcl holds 413 lines of code (904 before), its
+       rows, channels, tracks, spines, taps and straps drawn by procedures
+       in layout/draw.tcl; the GDS of noise_inj and of every other cell
+       and of ugaro_core compared identical with KLayout's LayoutDiff;
+       ``signoff run signoff/noise_inj.toml``: SIGNOFF PASS.
    * - 60
      - The datasheet cited "the plan's 3.8 V"; R_g's corner differed
        between the schematic and the datasheet without saying which.

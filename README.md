@@ -97,7 +97,7 @@ The table below gives the worst value of each row of the specification over the 
 | dT_hot, Verilog-A model against transistors | reported | 250.2 against 250.2 K | ss_cold | model and extracted macro | signoff run (model bench) |
 | ext coupling, Verilog-A model against transistors | reported | 0.3547 against 0.3545 | tt | model and extracted macro | signoff run (model bench) |
 
-Every row of the specification is built and met in every mode with every cell drawn and extracted and the core's lines in the macro, and so is every row of the second pad's ext state. `signoff/pending`, which CI prints, holds one listed miss of the project's own tests, the trim slope (0.007 to 0.017 dB per code in this run against the 0.03 budget), while the trimmed imbalance keeps 0.082 dB of margin. It also lists two parts not built yet: the temperature sensor at the reference load (tsense) and the shortening of the injector's layout script (noise_inj_script). The datasheet is `doc/datasheet.rst`.
+Every row of the specification is built and met in every mode with every cell drawn and extracted and the core's lines in the macro, and so is every row of the second pad's ext state. `signoff/pending`, which CI prints, holds two listed misses of the project's own tests, the trim slope (0.007 to 0.017 dB per code in this run against the 0.03 budget), while the trimmed imbalance keeps 0.082 dB of margin, and the trim's centre at tt (code 6 against 7 to 9, the null inside codes 2 to 13 everywhere). It also lists one part not built yet, the temperature sensor at the reference load (tsense). The datasheet is `doc/datasheet.rst`.
 
 ## Use
 
