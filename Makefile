@@ -167,18 +167,20 @@ trimbench: $(NETLISTS) $(MERGED)
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 # The macro's configuration runs beside the tests and the other
-# configurations, each lane with its own cores and log, which are printed
-# in order once all three have ended.
+# configurations, each lane with its own log, printed in order once all
+# three have ended. The macro's lane takes more cores than are left to it,
+# since the other two end long before it does.
 CONFIGS := $(filter-out signoff/ugaro.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-test: packages $(NETLISTS) $(MERGED) $(CORE) $(LINES) $(OSDI)
+test: packages
+	@$(MAKE) -j 4 $(NETLISTS) $(MERGED) $(CORE) $(LINES) $(OSDI)
 	@mkdir -p build/test
 	@{ $(PYTHON) -m pytest -q tests > build/test/pytest.log 2>&1; echo $$? > build/test/pytest.rc; } & \
 	{ status=0; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run -j 2 $$config || { status=1; break; }; \
 	done > build/test/configs.log 2>&1; echo $$status > build/test/configs.rc; } & \
-	{ echo "signoff run signoff/ugaro.toml"; signoff run -j 5 signoff/ugaro.toml; } > build/test/ugaro.log 2>&1; \
+	{ echo "signoff run signoff/ugaro.toml"; signoff run -j 7 signoff/ugaro.toml; } > build/test/ugaro.log 2>&1; \
 	echo $$? > build/test/ugaro.rc; wait; \
 	for lane in pytest configs ugaro; do cat build/test/$$lane.log; done; \
 	for lane in pytest configs ugaro; do \
