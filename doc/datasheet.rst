@@ -1291,7 +1291,7 @@ Each drawn cell's own configuration ends in SIGNOFF PASS:
   SIGNOFF PASS ext_sw: 6 passed; not applicable: lef, rebuilt, goals
 
 The planted faults are caught: the trigger RC wired the wrong way round in
-the ESD cells' shared drawing and in both schematics (6.41 to 8.75 V on the esd
+the ESD cells' shared drawing and in both schematics (6.07 to 8.75 V on the esd
 row), the balun's secondary ends swapped where the macro joins its blocks
 (2.017 on the complex error row), the model's outputs swapped (2.017 on the
 complex error row), the Dicke drivers wired to the dicke pin (55.3 uA on the
