@@ -96,22 +96,6 @@ if {$sh_band + 0.6 > $sh_wf} { error "S_sh's vss vias reach its px band" }
 # -----------------------------------------------------------------------------
 source [file join [file dirname [info script]] draw.tcl]
 
-# a tap (p+ or n+) on li and met1 with a line of licons and mcons along it
-proc tap {diff x1 y1 x2 y2} {
-    set cont [expr {$diff eq "psubdiff" ? "psubdiffcont" : "nsubdiffcont"}]
-    rect $diff $x1 $y1 $x2 $y2
-    rect locali $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    if {$x2 - $x1 >= $y2 - $y1} {
-        set c [expr {($y1 + $y2) / 2.0}]
-        rect $cont [expr {$x1 + 0.12}] [expr {$c - 0.085}] [expr {$x2 - 0.12}] [expr {$c + 0.085}]
-        rect mcon  [expr {$x1 + 0.12}] [expr {$c - 0.085}] [expr {$x2 - 0.12}] [expr {$c + 0.085}]
-    } else {
-        set c [expr {($x1 + $x2) / 2.0}]
-        rect $cont [expr {$c - 0.085}] [expr {$y1 + 0.12}] [expr {$c + 0.085}] [expr {$y2 - 0.12}]
-        rect mcon  [expr {$c - 0.085}] [expr {$y1 + 0.12}] [expr {$c + 0.085}] [expr {$y2 - 0.12}]
-    }
-}
 
 # an nf = 1 gencell of length l with its gate centred on cx; its stripes
 # lie l / 2 + 0.145 um either side. nfets get the gate pad at the bottom
@@ -332,18 +316,18 @@ rect metal1 $sh_link [expr {$sh_gy1 - 0.30}] [expr {$sh_link + $link_w}] $sh_gy2
 # -----------------------------------------------------------------------------
 # Guard rings, p+ on vss
 # -----------------------------------------------------------------------------
-tap psubdiff $rx1 $ry1 $rx2 [expr {$ry1 + $ring_w}]
-tap psubdiff $rx1 [expr {$ry2 - $ring_w}] $rx2 $ry2
-tap psubdiff $rx1 [expr {$ry1 + $ring_w}] [expr {$rx1 + $ring_w}] [expr {$ry2 - $ring_w}]
-tap psubdiff [expr {$rx2 - $ring_w}] [expr {$ry1 + $ring_w}] $rx2 [expr {$ry2 - $ring_w}]
+tapstrip p $rx1 $ry1 $rx2 [expr {$ry1 + $ring_w}]
+tapstrip p $rx1 [expr {$ry2 - $ring_w}] $rx2 $ry2
+tapstrip p $rx1 [expr {$ry1 + $ring_w}] [expr {$rx1 + $ring_w}] [expr {$ry2 - $ring_w}]
+tapstrip p [expr {$rx2 - $ring_w}] [expr {$ry1 + $ring_w}] $rx2 [expr {$ry2 - $ring_w}]
 # the south side's met1 runs on to both cell edges as the vss rail
 rect metal1 $xw $ry1 $xe [expr {$ry1 + $ring_w}]
 
 # S_sh's ring: S_x's north side, its own west and east sides, and the
 # north side under the vss bus, tied to it by a row of via1
-tap psubdiff $rx1 $ry2 [expr {$rx1 + $ring_w}] [expr {$sh_ry2 - $ring_w}]
-tap psubdiff [expr {$sh_rx2 - $ring_w}] $ry2 $sh_rx2 [expr {$sh_ry2 - $ring_w}]
-tap psubdiff $rx1 [expr {$sh_ry2 - $ring_w}] $sh_rx2 $sh_ry2
+tapstrip p $rx1 $ry2 [expr {$rx1 + $ring_w}] [expr {$sh_ry2 - $ring_w}]
+tapstrip p [expr {$sh_rx2 - $ring_w}] $ry2 $sh_rx2 [expr {$sh_ry2 - $ring_w}]
+tapstrip p $rx1 [expr {$sh_ry2 - $ring_w}] $sh_rx2 $sh_ry2
 rect via1 [expr {$rx1 + 0.1}] [expr {$sh_ry2 - $ring_w + 0.17}] [expr {$sh_rx2 - 0.1}] [expr {$sh_ry2 - 0.17}]
 
 # -----------------------------------------------------------------------------
@@ -422,7 +406,7 @@ rect via1 [expr {$sh_link + 0.05}] [expr {$xbt + 0.02}] [expr {$sh_link + 0.31}]
 
 # n-well over the pfets and the rail, and the vdd rail along the cell
 rect nwell $xw [expr {$yv1 - 0.3}] $xe [expr {$yp2 + 0.50}]
-tap nsubdiff [expr {$xw + 0.3}] $yv1 [expr {$xe - 0.3}] $yv2
+tapstrip n [expr {$xw + 0.3}] $yv1 [expr {$xe - 0.3}] $yv2
 rect metal1 $xw $yv1 $xe $yv2
 
 # -----------------------------------------------------------------------------

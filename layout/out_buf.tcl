@@ -98,23 +98,6 @@ proc fet {type name cx cy w l n {botc 1}} {
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $n guard 0 topc 1 botc $botc
     select clear
 }
-# a tap strip on li and met1, p+ (psd, psc) or n+ (nsd, nsc)
-proc tap {kind x1 y1 x2 y2} {
-    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
-    set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
-    rect $diff $x1 $y1 $x2 $y2
-    rect li  $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set c [expr {($y1 + $y2) / 2.0}]
-        rect $cont [expr {$x1 + 0.12}] [expr {$c - 0.085}] [expr {$x2 - 0.12}] [expr {$c + 0.085}]
-        rect mcon  [expr {$x1 + 0.12}] [expr {$c - 0.085}] [expr {$x2 - 0.12}] [expr {$c + 0.085}]
-    } else {
-        set c [expr {($x1 + $x2) / 2.0}]
-        rect $cont [expr {$c - 0.085}] [expr {$y1 + 0.12}] [expr {$c + 0.085}] [expr {$y2 - 0.12}]
-        rect mcon  [expr {$c - 0.085}] [expr {$y1 + 0.12}] [expr {$c + 0.085}] [expr {$y2 - 0.12}]
-    }
-}
 
 # -----------------------------------------------------------------------------
 # Floorplan
@@ -378,14 +361,14 @@ rect metal2 [expr {$xpsw - 0.19}] $ypbar $xedge [expr {$ypbar + $hm}]
 # -----------------------------------------------------------------------------
 # p+ ring round the nfet rows, the middle tap row, and the vss row under the
 # sinks with a met2 strap over it; n+ row under the pfets
-tap p [expr {-$xo}] $ytop1 $xo $ytop2
-tap p [expr {-$xo}] $ymid1 $xo $ymid2
-tap p [expr {-$xo}] $yvss1 $xo $yvss2
-tap p [expr {-$xo}] $yvss1 [expr {-$xring}] $ytop2
-tap p $xring $yvss1 $xo $ytop2
+tapstrip p [expr {-$xo}] $ytop1 $xo $ytop2
+tapstrip p [expr {-$xo}] $ymid1 $xo $ymid2
+tapstrip p [expr {-$xo}] $yvss1 $xo $yvss2
+tapstrip p [expr {-$xo}] $yvss1 [expr {-$xring}] $ytop2
+tapstrip p $xring $yvss1 $xo $ytop2
 rect metal2 [expr {-$xo}] $yvss1 $xo $yvss2
 rect via1 [expr {-$xo + 0.2}] [expr {$yvss1 + 0.12}] [expr {$xo - 0.2}] [expr {$yvss2 - 0.12}]
-tap n [expr {-$xwell + 0.4}] $yntap1 [expr {$xwell - 0.4}] $yntap2
+tapstrip n [expr {-$xwell + 0.4}] $yntap1 [expr {$xwell - 0.4}] $yntap2
 
 # -----------------------------------------------------------------------------
 # Met3 lines and the vdd bus

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from test_zap_wiring import gds_counts as cell_gds_counts
 from ugaro import extwiring, wiring
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -117,22 +118,8 @@ def test_short_vss_bar_fails(tmp_path):
 # Cuts counted against the GDS
 # -----------------------------------------------------------------------------
 def gds_counts(window):
-    """{layer: shapes} of the licon, mcon and via1 layers inside window (um)."""
-    try:
-        import klayout.db as db
-    except ImportError:
-        pytest.fail("the klayout Python module is needed to read the GDS")
-    path = ROOT / "build/layout/ext_sw.gds"
-    if not path.is_file():
-        pytest.fail("build/layout/ext_sw.gds is missing: run make build/layout/ext_sw.gds")
-    layout = db.Layout()
-    layout.read(str(path))
-    box = db.Region(db.Box(*(round(1000 * value) for value in window)))
-    found = {}
-    for name, (layer, datatype) in (("licon", (66, 44)), ("mcon", (67, 44)), ("via1", (68, 44))):
-        shapes = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(layer, datatype)))
-        found[name] = (shapes & box).count()
-    return found
+    """{layer: shapes} of the licon, mcon and via1 layers of ext_sw inside window (um)."""
+    return cell_gds_counts("ext_sw", window)
 
 
 def test_model_cuts_are_the_drawn_ones():
