@@ -13,12 +13,13 @@ TEMP     ?= 27
 VDD      ?= 1.8
 RESCAP   ?= typical
 
-DRAWN    := esd_pad dicke_sw ref_trim lna_pair lna_casc out_buf mode_ctl noise_inj esd_ext ext_sw
+DRAWN    := esd_pad dicke_sw ref_trim lna_pair lna_casc out_buf mode_ctl noise_inj esd_ext ext_sw tsense
 CELLS    := $(DRAWN)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIMDIR   := build/sim/$(CORNER)_$(TEMP)C_$(VDD)V
-TRIMDIR  := build/trimbench/$(CORNER)_$(TEMP)C_$(VDD)V$(if $(filter-out typical,$(RESCAP)),_$(RESCAP)rc)
+ANTENNA  ?= ends
+TRIMDIR  := build/trimbench/$(CORNER)_$(TEMP)C_$(VDD)V$(if $(filter-out typical,$(RESCAP)),_$(RESCAP)rc)$(if $(filter-out ends,$(ANTENNA)),_antenna_$(ANTENNA))
 KITLIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 SPINIT   := $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -143,6 +144,7 @@ UNDRAWN  := $(filter-out $(DRAWN:%=build/xschem/%.spice),$(NETLISTS))
 # RESCAP=high or low puts the kit's resistor and capacitor corner under the
 # process section, as the sign-off corners ss_hot, ss_cold (high) and ff_cold
 # (low) have it; the kit's own sections carry typical resistors and capacitors.
+# ANTENNA=all simulates the antenna state at every code, not only at 0 and 15.
 KITDIR   := $$PDK_ROOT/sky130A/libs.tech/combined
 KITFILES  = continuous/parameters_fet_$(CORNER) continuous/parameters_res_$(RESCAP) \
             continuous/parameters_cap_$(RESCAP) $(addprefix continuous/models_,global fet bjt diodes resistors capacitors) \
@@ -161,7 +163,7 @@ trimbench: $(NETLISTS) $(MERGED)
 	@printf '.temp %s\n.param vdd=%s\n' $(TEMP) $(VDD) >> $(TRIMDIR)/header.spice
 	@cat $(UNDRAWN) $(MERGED) > $(TRIMDIR)/cells.spice
 	@$(PYTHON) -m ugaro.trimbench --header $(TRIMDIR)/header.spice --netlist $(TRIMDIR)/cells.spice \
-	    --dir $(TRIMDIR) --vdd $(VDD) --temp $(TEMP) --corner $(CORNER)
+	    --dir $(TRIMDIR) --vdd $(VDD) --temp $(TEMP) --corner $(CORNER) --antenna $(ANTENNA)
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

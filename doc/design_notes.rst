@@ -1220,3 +1220,32 @@ until it was renamed. The GDS of noise_inj, of every other cell and of
 ugaro_core compare identical with KLayout's LayoutDiff, also for variants
 of the tables (other row splits and track, gap and ring sizes), and
 ``signoff run signoff/noise_inj.toml`` ends in SIGNOFF PASS.
+
+1.103 The trim's centre at tt restored with C_ant
+-------------------------------------------------
+
+Note 1.101 left the trim search at tt picking code 6. A longer R_ref (5.0 to
+5.5 um legs, about 10 percent more resistance) moved the null at tt only from
+5.80 to 5.81, because the reference end sits near the point where its noise
+is stationary in resistance. C_ant moves it at first order: 17.5 um a side
+gave 6.57, and 18.5 um gave 7.35 but took the noise figure at ss_hot to
+6.02 dB, under the 0.5 dB margin that Ugaro architecture, section 8.5,
+holds. C_ant is now 16.5 by 19.2 um (about 0.65 pF), grown along the one
+side that keeps dicke_sw's top edge at y 279.17 in the core, since the
+sensor's strip lies north of it. The search at tt picks code 7 with its null
+at 6.81, and the noise figure at ss_hot reads 5.99 dB (``make trimbench`` at
+tt and ``signoff sim signoff/ugaro.toml noise --corner ss_hot``, extracted
+cells).
+
+1.104 The trim bench's antenna runs
+-----------------------------------
+
+Each of the trim bench's 64 noise analyses costs about 0.9 s, nearly all of
+it the operating point, so fewer frequency points would save nothing. In
+the antenna state M_ref shorts the reference end and the code moves the
+antenna power by about 1e-4 dB from code 0 to 15. The bench now simulates
+the antenna state at codes 0 and 15 only and takes the other codes on the
+line between them, which moves no code's imbalance at tt by more than
+2e-6 dB against the full sweep and cuts a run from 61 to 41 s.
+tests/test_trim_search.py runs the full sweep at tt and holds every code
+within 1e-4 dB of the shortened one.

@@ -8,10 +8,12 @@ own resistor and capacitor sets (high at ss, low at ff) and with the kit's
 typical ones."""
 
 import math
+import re
+import subprocess
 
 import pytest
 
-from conftest import figures_at_corners
+from conftest import ROOT, figures_at_corners
 from ugaro.trimbench import null_code
 
 # trim slope budget of Ugaro architecture, section 4, in dB per code
@@ -28,6 +30,15 @@ IDS = [f"{process}_{temp}C_{rescap}" for process, temp, _, rescap in SEARCHES]
 @pytest.fixture(scope="module")
 def results():
     return figures_at_corners("trimbench", corners=SEARCHES)
+
+
+@pytest.fixture(scope="module")
+def every_antenna_code():
+    """The tt search with the antenna state simulated at every code."""
+    done = subprocess.run(["make", "-s", "trimbench", "CORNER=tt", "TEMP=27", "VDD=1.8", "ANTENNA=all"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
 
 
 # -----------------------------------------------------------------------------
@@ -75,11 +86,20 @@ def test_null_code_refuses_bad_sweeps(values):
 # -----------------------------------------------------------------------------
 # Searches on the macro
 # -----------------------------------------------------------------------------
-@pytest.mark.xfail(reason="listed miss: with ext_sw's S_x at p2 the search at tt picks code 6, "
-                          "and the null keeps its room inside codes 2 to 13 at every corner and sample, so C_ant and "
-                          "R_ref are not re-centred", strict=False)
 def test_null_near_code_8_at_typical(results):
     assert results[SEARCHES[0]]["code"] in (7, 8, 9)
+
+
+# The bench takes the antenna state at codes 0 and 15 and on the line between
+# them; at tt the full sweep moves no code's imbalance by more than this.
+ANTENNA_LINE_DB = 1e-4
+
+
+def test_antenna_line_matches_every_code(results, every_antenna_code):
+    ends = results[SEARCHES[0]]
+    assert every_antenna_code["code"] == ends["code"]
+    for code in range(16):
+        assert abs(every_antenna_code[f"code{code}_db"] - ends[f"code{code}_db"]) <= ANTENNA_LINE_DB, code
 
 
 @pytest.mark.parametrize("search", SEARCHES, ids=IDS)

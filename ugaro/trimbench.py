@@ -9,6 +9,14 @@ written as a tester CSV and handed to ``python -m ugaro.trim``. The code that
 the tool picks is then held, and the imbalance is simulated again at the
 corner's own supply and temperature.
 
+In the antenna state M_ref shorts the reference end, so the code moves the
+antenna power by about 1e-4 dB from code 0 to 15 (tt, all codes), against a
+step of about 0.01 dB a code in the reference state. The antenna state is
+therefore simulated at codes 0 and 15 of each phase and taken on the line
+between them for the other codes, which halves the bench's noise runs;
+``--antenna all`` simulates it at every code, and
+tests/test_trim_search.py compares the two at tt.
+
 Under signoff the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP. By hand the same values are given
 as options.
@@ -95,30 +103,34 @@ reset
 option temp={temp}
 """
 
-STEP = """\
+CODE = """\
 alter vt0 dc = {bit0}
 alter vt1 dc = {bit1}
 alter vt2 dc = {bit2}
 alter vt3 dc = {bit3}
-alter vdk dc = 0
-noise v(outp,outn) vs lin {points} {low} {high}
-setplot previous
-wrdata {folder}/{phase}_antenna_{code}.txt onoise_spectrum
-alter vdk dc = {vdd}
-noise v(outp,outn) vs lin {points} {low} {high}
-setplot previous
-wrdata {folder}/{phase}_reference_{code}.txt onoise_spectrum
 """
 
+STATE = """\
+alter vdk dc = {dicke}
+noise v(outp,outn) vs lin {points} {low} {high}
+setplot previous
+wrdata {folder}/{phase}_{state}_{code}.txt onoise_spectrum
+"""
 
-def write_deck(folder, header, netlist, corner, vdd, temp):
+# codes at which the antenna state is simulated; the others lie on the line
+ANTENNA_ENDS = (CODES[0], CODES[-1])
+
+
+def write_deck(folder, header, netlist, corner, vdd, temp, antenna_codes=ANTENNA_ENDS):
     phases = ""
     for phase, volts, celsius in (("tester", TESTER_VDD, TESTER_TEMP), ("corner", vdd, temp)):
         phases += PHASE.format(vdd=volts, temp=celsius)
         for code in CODES:
-            bits = {f"bit{bit}": volts * ((code >> bit) & 1) for bit in range(4)}
-            phases += STEP.format(**bits, vdd=volts, code=code, points=POINTS, low=BAND[0], high=BAND[1],
-                                  folder=folder, phase=phase)
+            phases += CODE.format(**{f"bit{bit}": volts * ((code >> bit) & 1) for bit in range(4)})
+            states = [("antenna", 0)] if code in antenna_codes else []
+            for state, dicke in states + [("reference", volts)]:
+                phases += STATE.format(dicke=dicke, state=state, code=code, points=POINTS, low=BAND[0],
+                                       high=BAND[1], folder=folder, phase=phase)
     deck = DECK.format(corner=corner, header=header, netlist=netlist, root=ROOT, controls=CONTROLS)
     deck += CONTROL.format(body=phases)
     path = Path(folder) / "trim.sp"
@@ -135,8 +147,20 @@ def band_dbm(path):
 
 
 def powers(folder, phase):
-    return {code: (band_dbm(Path(folder) / f"{phase}_antenna_{code}.txt"),
-                   band_dbm(Path(folder) / f"{phase}_reference_{code}.txt")) for code in CODES}
+    """{code: (antenna dBm, reference dBm)}; an antenna code that was not
+    simulated lies on the line between its nearest simulated codes."""
+    folder = Path(folder)
+    antenna = {code: band_dbm(path) for code in CODES
+               if (path := folder / f"{phase}_antenna_{code}.txt").is_file()}
+    if CODES[0] not in antenna or CODES[-1] not in antenna:
+        raise FileNotFoundError(f"{folder}: no {phase} antenna run at code {CODES[0]} or {CODES[-1]}")
+    known = sorted(antenna)
+    for code in CODES:
+        if code not in antenna:
+            low = max(step for step in known if step < code)
+            high = min(step for step in known if step > code)
+            antenna[code] = antenna[low] + (antenna[high] - antenna[low]) * (code - low) / (high - low)
+    return {code: (antenna[code], band_dbm(folder / f"{phase}_reference_{code}.txt")) for code in CODES}
 
 
 def null_code(imbalances):
@@ -204,11 +228,18 @@ def corner_arguments(parser, argv, names=("header", "netlist", "dir", "vdd", "te
 
 
 def main(argv=None):
-    args = corner_arguments(corner_parser("python -m ugaro.trimbench"), argv)
+    parser = corner_parser("python -m ugaro.trimbench")
+    parser.add_argument("--antenna", choices=("ends", "all"), default="ends",
+                        help="codes at which the antenna state is simulated")
+    args = corner_arguments(parser, argv)
 
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    deck = write_deck(folder, Path(args.header).resolve(), Path(args.netlist).resolve(), args.corner, args.vdd, args.temp)
+    for stale in folder.glob("*_antenna_*.txt"):
+        stale.unlink()
+    codes = CODES if args.antenna == "all" else ANTENNA_ENDS
+    deck = write_deck(folder, Path(args.header).resolve(), Path(args.netlist).resolve(), args.corner, args.vdd,
+                      args.temp, codes)
     log = folder / "trim.log"
     with log.open("w") as stream:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
