@@ -12,3 +12,4 @@
 .include ../build/xschem/noise_inj.spice
 .include ../build/xschem/esd_ext.spice
 .include ../build/xschem/ext_sw.spice
+.include ../build/xschem/tsense.spice
