@@ -30,8 +30,6 @@ rpad2  pad2   0      50
 * output loads
 cldp   outp   0      0.3p
 cldn   outn   0      0.3p
-cldt   tout   0      10p
-rldt   tout   0      1meg
 
 * The pair's gates reach ct only through the balun's secondary, which is
 * outside the core, so they get 1 Gohm to vss for a DC path. They then sit
@@ -40,7 +38,7 @@ rg1    g1     0      1g
 rg2    g2     0      1g
 
 xdut   pad pad2 p2 g1 g2 ct src1 src2 d1 d2 o1 o2 outp outn vdd 0 ibias dicke hot ext en
-+ trim0 trim1 trim2 trim3 tout ugaro_core
++ trim0 trim1 trim2 trim3 ugaro_core
 
 .control
 set num_threads=1

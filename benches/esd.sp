@@ -7,7 +7,7 @@ Ugaro pad ESD zap, unpowered macro
 .include ../spice/leaves.spice
 .include ../spice/ugaro.spice
 
-xdut pad pad2 outp outn vdd vss ibias dicke hot ext en trim0 trim1 trim2 trim3 tout ugaro
+xdut pad pad2 outp outn vdd vss ibias dicke hot ext en trim0 trim1 trim2 trim3 ugaro
 
 * Supplies
 vvss    vss     0      0
@@ -38,8 +38,6 @@ rext    ext     vss    10k
 rpad2   pad2    vss    10meg
 coutp   outp    vss    0.3p
 coutn   outn    vss    0.3p
-ctout   tout    vss    10p
-rtout   tout    vss    1meg
 
 * Zap source, 1 A with 10 kohm output resistance
 izap    vss     pad    pulse(0 1 5n 10n 10n 150n 1)

@@ -38,11 +38,9 @@ rpad2  pad2   0      50
 ipad2  0      pad2   dc 0 ac 0
 rpad   pad    0      1e12
 
-xdut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 tout ugaro
+xdut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 ugaro
 clp    outp   0      0.3p
 cln    outn   0      0.3p
-ctout  tout   0      10p
-rtout  tout   0      1meg
 
 .control
 set num_threads=1

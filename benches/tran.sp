@@ -39,11 +39,9 @@ vxk    xk     0      0
 rxk    xk     ext    100
 rpad2  pad2   0      50
 
-xdut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 tout ugaro
+xdut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 ugaro
 clp    outp   0      0.3p
 cln    outn   0      0.3p
-ctout  tout   0      10p
-rtout  tout   0      1meg
 
 .control
 set num_threads=1

@@ -1,12 +1,11 @@
 # =============================================================================
 # ugaro_core.tcl    Assembled core: cells, bond pad and lines
 # =============================================================================
-# The input column sits west (bond pad, ESD, Dicke switch, trim, injector,
-# mode gates and the temperature sensor beside R_ref) and the LNA column east
-# (pair, cascodes, buffer). The balun and source coils connect on the north
-# edge, the mid-node coil and the load tanks on the south edge, so the p1 and
-# p2 lines and every differential pair of lines run as mirror images about
-# their axes.
+# The input column sits west (bond pad, ESD, Dicke switch, trim, injector and
+# mode gates) and the LNA column east (pair, cascodes, buffer). The balun and
+# source coils connect on the north edge, the mid-node coil and the load
+# tanks on the south edge, so the p1 and p2 lines and every differential
+# pair of lines run as mirror images about their axes.
 source [file join [file dirname [info script]] draw.tcl]
 
 # -----------------------------------------------------------------------------
@@ -23,7 +22,6 @@ set PLACE {
     lna_pair   180 395.0  261.87
     lna_casc   v   395.0  206.6
     out_buf    0   395.0  140.8
-    tsense     0   120.5  278.0
 }
 
 # core outline
@@ -68,8 +66,8 @@ proc stack {lo hi x1 y1 x2 y2} {
 }
 
 # a labelled pin of the core, numbered as in spice/ugaro_core.spice
-set PORTS {pad pad2 p2 g1 g2 ct src1 src2 d1 d2 o1 o2 outp outn vdd vss ibias dicke hot ext en trim0 trim1 trim2 trim3 tout}
-set CLASS {pad inout pad2 inout p2 inout outp output outn output vdd inout vss inout ibias input dicke input hot input ext input en input tout output}
+set PORTS {pad pad2 p2 g1 g2 ct src1 src2 d1 d2 o1 o2 outp outn vdd vss ibias dicke hot ext en trim0 trim1 trim2 trim3}
+set CLASS {pad inout pad2 inout p2 inout outp output outn output vdd inout vss inout ibias input dicke input hot input ext input en input}
 proc pin {name layer x1 y1 x2 y2} {
     port $name $layer $x1 $y1 $x2 $y2
     magic::port make [expr {[lsearch $::PORTS $name] + 1}]
@@ -381,47 +379,6 @@ foreach {net y1 xturn} {trim0 283.73 309.0  trim1 267.73 311.0  trim2 251.29 313
 }
 
 # -----------------------------------------------------------------------------
-# Temperature sensor: supply, ground, enable and output
-# -----------------------------------------------------------------------------
-# The cell's ports end its met3 spines at the north edge between the p
-# lines. The vdd, vss and en lines rise through the gap between the ESD cell
-# and the switch, stacked on met2 (en), met3 (vdd) and met4 (vss), turn west
-# below C_ant to stay clear of its MIM, and cross the cell on met4 to their
-# spines, 18 um of it under the p1 line. vdd leaves
-# the vdd strap and en the en line near the west edge. vss runs on met4 under
-# the switch's vss corridor and lands on it 0.05 ohm from the vss pin, so the
-# sensor's ground takes about 30 uV of the corridor's drop. tout's pin is a
-# met4 pad on its spine.
-append LINES {
-    ts_en     via1          -   74.07   32.07   74.33   32.33
-    ts_en     metal1        y   73.95   31.95   74.45   35.98
-    ts_en     via1          -   74.07   35.6    74.33   35.86
-    ts_en     metal2        y   74.0    35.54   74.4   256.0
-    ts_en     metal2        x   63.98  255.6    74.4   256.0
-    ts_en     metal2        -   63.98  255.44   64.76  256.16
-    ts_en     via2          -   64.04  255.5    64.7   256.1
-    ts_en     metal3        -   63.98  255.44   64.76  256.16
-    ts_en     via3          -   64.04  255.5    64.7   256.1
-    ts_en     metal4        y   63.94  255.4    64.8   311.9
-    ts_en     metal4        x   63.94  311.2    96.9   311.9
-    ts_en     via3          -   96.32  311.3    96.68  311.7
-    ts_vdd    metal3        y   73.9    28.0    74.9   258.0
-    ts_vdd    metal3        x   65.8   257.0    74.9   258.0
-    ts_vdd    via3          -   65.9   257.1    66.7   257.9
-    ts_vdd    metal4        y   65.8   257.0    66.8   310.5
-    ts_vdd    metal4        x   65.8   309.6    99.6   310.5
-    ts_vdd    metal4        y   98.8   309.6    99.6   311.9
-    ts_vdd    via3          -   99.02  309.8    99.38  311.7
-    ts_vss    via4          -    1.0   228.7     7.4   230.9
-    ts_vss    metal4        x    0.8   228.4    75.9   233.0
-    ts_vss    metal4        y   67.4   228.4    74.8   309.1
-    ts_vss    metal4        x   67.4   305.5   104.1   309.1
-    ts_vss    via3          -  103.52  305.7   103.88  308.9
-    ts_out    via3          -  101.72  310.1   102.08  311.8
-    ts_out    metal4        -  101.5   309.9   102.3   312.0
-}
-
-# -----------------------------------------------------------------------------
 # LNA lines
 # -----------------------------------------------------------------------------
 # The pair is turned over, so g1's bus runs along the north edge and takes
@@ -547,9 +504,6 @@ pin g2   metal5 325.215 [expr {$YN - 2.0}] 328.2 $YN
 pin src1 metal5 466.4 [expr {$YN - 2.0}] 478.3 $YN
 pin src2 metal5 304.0 [expr {$YN - 2.0}] 323.6 $YN
 pin ct   metal5 487.1 [expr {$YN - 2.0}] 489.2 $YN
-
-# sensor output between the p lines
-pin tout metal4 101.5 [expr {$YN - 1.0}] 102.3 $YN
 
 # mid-node coil, load tanks, outputs and the reference current, on the
 # south edge

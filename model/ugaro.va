@@ -7,10 +7,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ugaro(pad, pad2, outp, outn, vdd, vss, ibias, dicke, hot, ext, en, trim0, trim1, trim2, trim3, tout);
+module ugaro(pad, pad2, outp, outn, vdd, vss, ibias, dicke, hot, ext, en, trim0, trim1, trim2, trim3);
     inout pad, pad2, outp, outn, vdd, vss, ibias, dicke, hot, ext, en, trim0, trim1, trim2, trim3;
-    output tout;
-    electrical pad, pad2, outp, outn, vdd, vss, ibias, dicke, hot, ext, en, trim0, trim1, trim2, trim3, tout;
+    electrical pad, pad2, outp, outn, vdd, vss, ibias, dicke, hot, ext, en, trim0, trim1, trim2, trim3;
     // internal states: the pad's tank node and inductor current, the
     // reference replica of the antenna-state pad, the three resonators and
     // their all-pass sections
@@ -88,10 +87,6 @@ module ugaro(pad, pad2, outp, outn, vdd, vss, ibias, dicke, hot, ext, en, trim0,
     parameter real drref  = 0.0;
     parameter real dron_ant = 0.0;
     parameter real dron_ref = 0.0;
-    // temperature sensor: slope of its calibration line (V/K) and the
-    // buffer's output resistance
-    parameter real s_tout = 3.5e-3 from (0:inf);
-    parameter real r_tout = 10.0   from (0:inf);
 
     real half, active, ant, ref, heat, outside, coupling, g_x, b0, b1, b2, b3, code, x, imb, t_ref;
     real w_ra, w_rr, w_am;
@@ -185,8 +180,5 @@ module ugaro(pad, pad2, outp, outn, vdd, vss, ibias, dicke, hot, ext, en, trim0,
         // supply current and the bias pin's operating point
         I(vdd, vss)   <+ active*idd + (1.0 - active)*idd_standby;
         I(ibias, vss) <+ V(ibias, vss) / r_ibias;
-
-        // die temperature as a PTAT voltage, none in standby
-        I(tout, vss) <+ (V(tout, vss) - active * s_tout * $temperature) / r_tout;
     end
 endmodule

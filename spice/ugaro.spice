@@ -1,12 +1,11 @@
 * =============================================================================
 * ugaro.spice    Ugaro macro top level
 * =============================================================================
-* Two blocks, the temperature sensor and the lines between them and the
-* macro edge:
+* Two blocks and the output lines between them and the macro edge:
 *   ugaro_input  pad end: ESD, Dicke switch, trim and balun, pad to secondary
 *   ugaro_amp    LNA with its coils, and the output buffer
-* The macro model takes its parameters from benches of these two blocks and of
-* the sensor alone (ugaro.modelbench).
+* The macro model takes its parameters from benches of these two blocks alone
+* (ugaro.modelbench).
 .include lna.spice
 .include wiring.spice
 .include wiring_out_buf.spice
@@ -157,22 +156,11 @@ rcore_vss_amp vss_tap vss      {core_vss_amp}
 * -----------------------------------------------------------------------------
 * ugaro: the macro
 * -----------------------------------------------------------------------------
-.subckt ugaro pad pad2 outp outn vdd vss ibias dicke hot ext en trim0 trim1 trim2 trim3 tout
+.subckt ugaro pad pad2 outp outn vdd vss ibias dicke hot ext en trim0 trim1 trim2 trim3
 xin    pad pad2 s1 s2 ct dicke hot ext en trim0 trim1 trim2 trim3 enq enb vdd vss   ugaro_input
 xamp   s1 s2 ct outp outn ibias enq enb vdd vss                           ugaro_amp
 
-* temperature sensor beside R_ref
-* Its vss line lands on the switch's vss corridor about 0.05 ohm from the vss
-* pin. That stretch is left out here (30 uV at the corridor's 0.6 mA), so
-* tout, read against the pin, carries only the drop of the sensor's own
-* current on its line.
-xts    tsout tsen tsvdd tsvss                   tsense
-rcore_ts_out  tsout  tout   {core_ts_out}
-rcore_ts_en   en     tsen   {core_ts_en}
-rcore_ts_vdd  vdd    tsvdd  {core_ts_vdd}
-rcore_ts_vss  tsvss  vss    {core_ts_vss}
-
 * lines of the assembled core that cross between the two blocks or reach its
 * pins
-xlines enq enb outp outn vdd ibias dicke hot ext en trim0 trim1 trim2 trim3 tout vss  core_lines_top
+xlines enq enb outp outn vdd ibias dicke hot ext en trim0 trim1 trim2 trim3 vss  core_lines_top
 .ends ugaro

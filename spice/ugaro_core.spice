@@ -11,7 +11,7 @@
 * the load tanks lie outside the core, on the pins named after their nodes.
 
 .subckt ugaro_core pad pad2 p2 g1 g2 ct src1 src2 d1 d2 o1 o2 outp outn vdd vss
-+ ibias dicke hot ext en trim0 trim1 trim2 trim3 tout
++ ibias dicke hot ext en trim0 trim1 trim2 trim3
 
 * mode gates
 xmode  dicke hot ext en dq hq xq enq enb vdd vss  mode_ctl
@@ -32,7 +32,4 @@ xext   pad2 p2 xq vdd vss                        ext_sw
 xpair  d1 d2 g1 g2 src1 src2 vss                 lna_pair
 xcasc  o1 o2 d1 d2 ct irep vss                   lna_casc
 xbuf   o1 o2 outp outn ibias irep enq enb vdd vss  out_buf
-
-* temperature sensor beside R_ref
-xts    tout en vdd vss                           tsense
 .ends ugaro_core

@@ -66,11 +66,3 @@
 .param core_irep      = 3.6322
 .param core_ibias     = 16.6807
 .param core_ct        = 2.8809
-
-* temperature sensor: its en line from the en line at the west edge, its vdd
-* line from the vdd strap, its vss line from the switch's vss corridor beside
-* the vss pin, and the output's cuts from its spine to the tout pin
-.param core_ts_en     = 97.6883
-.param core_ts_vdd    = 17.3574
-.param core_ts_vss    = 2.2803
-.param core_ts_out    = 0.8525

@@ -6,8 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = {"esd_pad", "dicke_sw", "ref_trim", "lna_pair", "lna_casc", "out_buf", "mode_ctl", "noise_inj", "esd_ext", "ext_sw",
-         "tsense"}
+CELLS = {"esd_pad", "dicke_sw", "ref_trim", "lna_pair", "lna_casc", "out_buf", "mode_ctl", "noise_inj", "esd_ext", "ext_sw"}
 MACRO = [ROOT / "spice" / name for name in ("ugaro.spice", "lna.spice", "passives.spice")]
 CORE = ROOT / "spice/ugaro_core.spice"
 
@@ -19,7 +18,7 @@ PINS = {
     "d2": ("xamp/xlna/xlmid", 1), "o1": ("xamp/xlna/xld1", 1), "o2": ("xamp/xlna/xld2", 1),
     "outp": "outp", "outn": "outn", "vdd": "vdd", "vss": "vss", "ibias": "ibias", "dicke": "dicke",
     "hot": "hot", "ext": "ext", "en": "en", "trim0": "trim0", "trim1": "trim1", "trim2": "trim2", "trim3": "trim3",
-    "pad2": "pad2", "tout": "tout",
+    "pad2": "pad2",
 }
 OUTSIDE = {"balun", "coil"}
 

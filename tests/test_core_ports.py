@@ -14,7 +14,7 @@ BLACK_BOX = ROOT / "verilog" / "ugaro_core.v"
 LEF = ROOT / "build" / "layout" / "ugaro_core.lef"
 
 INPUTS = {"ibias", "dicke", "hot", "ext", "en", "trim0", "trim1", "trim2", "trim3"}
-OUTPUTS = {"outp", "outn", "tout"}
+OUTPUTS = {"outp", "outn"}
 SUPPLY_USE = {"vdd": "POWER", "vss": "GROUND"}
 SIGNAL_USE = {"SIGNAL", "ANALOG"}
 LEF_DIRECTION = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}

@@ -204,37 +204,3 @@ def test_ext_sw_is_drawn_for_the_split(split):
     # split must not pass
     for key in ("i_sx_a", "i_sh_a"):
         assert split[key] <= extwiring.ZAP_A, f"{key} is {split[key]:.3f} A, ext_sw drawn for {extwiring.ZAP_A} A"
-
-
-# -----------------------------------------------------------------------------
-# Temperature sensor lines
-# -----------------------------------------------------------------------------
-# The sensor's supply current budget and its slope (Ugaro architecture,
-# section 8.9), and the 1 Mohm load at about 1.05 V that its output feeds
-SENSOR_A = 30e-6
-SENSOR_LOAD_A = 1.1e-6
-SENSOR_SLOPE = 3.5e-3
-SENSOR_LINES = {"ts_vdd": SENSOR_A + SENSOR_LOAD_A, "ts_vss": SENSOR_A, "ts_en": 1e-6, "ts_out": SENSOR_LOAD_A}
-
-
-@pytest.mark.parametrize("line", sorted(SENSOR_LINES))
-def test_sensor_line_holds_its_current(line):
-    # the DC figures of the kit's tech LEF, which the zap limits multiply
-    loads = [(what, amps / (wiring.zap_limit(kind, size) / wiring.ZAP_MULTIPLE))
-             for what, kind, size in wiring.core_line_pieces(CORE, line) for amps in [SENSOR_LINES[line]]]
-    assert loads, f"{line} has no drawn piece"
-    over = [f"{what} at {ratio:.2f} of its DC limit" for what, ratio in loads if ratio > 1.0]
-    assert not over, "; ".join(over)
-
-
-def test_sensor_ground_drops_under_a_fifth_of_its_macro_row():
-    # tout is read against the vss pin, so the ground line's drop at the
-    # sensor's whole budget adds to it one for one
-    kelvin = wiring.core_line_ohms(CORE)["ts_vss"] * SENSOR_A / SENSOR_SLOPE
-    assert kelvin < 0.1 / 5, f"ts_vss drops {kelvin:.3f} K"
-
-
-def test_a_narrow_sensor_ground_is_seen(tmp_path):
-    script = tmp_path / "core.tcl"
-    script.write_text(rows_text(["ts_vss metal2 y 0 0 0.4 300"]))
-    assert wiring.core_line_ohms(script)["ts_vss"] * SENSOR_A / SENSOR_SLOPE > 0.1 / 5

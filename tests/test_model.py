@@ -549,22 +549,20 @@ def write_columns(path, header, columns):
     path.write_text(header + "\n" + "\n".join(rows) + "\n")
 
 
-def test_standby_current_adds_both_blocks_and_the_sensor(tmp_path):
-    write_columns(tmp_path / "corner_standby.txt", "time input amp sensor",
-                  [TIME, np.full(len(TIME), 18e-9), np.full(len(TIME), 1e-9), np.full(len(TIME), 3e-9)])
-    assert modelbench.read_standby(tmp_path, "corner") == pytest.approx(22e-9, rel=1e-9)
+def test_standby_current_adds_both_blocks(tmp_path):
+    write_columns(tmp_path / "corner_standby.txt", "time input amp",
+                  [TIME, np.full(len(TIME), 18e-9), np.full(len(TIME), 1e-9)])
+    assert modelbench.read_standby(tmp_path, "corner") == pytest.approx(19e-9, rel=1e-9)
 
 
 def test_standby_current_refuses_a_missing_or_garbled_file(tmp_path):
     with pytest.raises(ValueError):
         modelbench.read_standby(tmp_path, "corner")
-    write_columns(tmp_path / "corner_standby.txt", "time input amp",
-                  [TIME, np.full(len(TIME), 18e-9), np.full(len(TIME), 1e-9)])
+    write_columns(tmp_path / "corner_standby.txt", "time input", [TIME, np.full(len(TIME), 18e-9)])
     with pytest.raises(ValueError):
         modelbench.read_standby(tmp_path, "corner")
     text = (tmp_path / "corner_standby.txt").read_text()
-    (tmp_path / "corner_standby.txt").write_text("time input amp sensor\n"
-                                                 + text.split("\n", 2)[2].replace(" ", " nan nan ", 1))
+    (tmp_path / "corner_standby.txt").write_text("time input amp\n" + text.split("\n", 2)[2].replace(" ", " nan ", 1))
     with pytest.raises(ValueError):
         modelbench.read_standby(tmp_path, "corner")
 
@@ -583,14 +581,7 @@ def test_model_standby_must_pass_no_signal(tmp_path):
 # -----------------------------------------------------------------------------
 # Bench instances against the blocks' ports
 # -----------------------------------------------------------------------------
-# the sensor's own netlist comes from its schematic, so its ports are those
-# of the cell's interface
-SENSOR_PORTS = ["tout", "en", "vdd", "vss"]
-
-
 def subckt_ports(name):
-    if name == "tsense":
-        return SENSOR_PORTS
     text = (Path(modelbench.ROOT) / "spice/ugaro.spice").read_text()
     return model.subckt(text, name).splitlines()[0].split()[2:]
 
@@ -608,7 +599,6 @@ def test_bench_instances_match_the_ports():
     decks = {"ugaro_amp": [modelbench.amp_deck(args, "run", phases), modelbench.standby_deck(args, "run", phases)],
              "ugaro_input": [modelbench.input_deck(args, "run", phases, amps, 60.0),
                              modelbench.standby_deck(args, "run", phases)]}
-    decks["tsense"] = [modelbench.sensor_deck(args, phases), modelbench.standby_deck(args, "run", phases)]
     for name, texts in decks.items():
         for text in texts:
             for nodes in instance_nodes(text, name):
@@ -652,39 +642,3 @@ def test_ext_coupling_follows_the_pad2_transfer():
     high, *_ = ext_block(0.4)
     assert modelbench.ext_coupling(high, antenna, amp) == pytest.approx(
         2 * modelbench.ext_coupling(low, antenna, amp), rel=1e-9)
-
-
-# -----------------------------------------------------------------------------
-# Temperature sensor
-# -----------------------------------------------------------------------------
-def test_sensor_slope_through_zero_kelvin():
-    assert modelbench.sensor_slope(1.05, 27.0) == pytest.approx(1.05 / 300.15, rel=1e-12)
-    assert modelbench.sensor_slope(1.05, 27.0) == pytest.approx(2 * modelbench.sensor_slope(0.525, 27.0))
-
-
-@pytest.mark.parametrize("reading", [0.0, -0.4, float("nan"), float("inf")])
-def test_sensor_slope_refuses_a_dead_reading(reading):
-    with pytest.raises(RuntimeError):
-        modelbench.sensor_slope(reading)
-
-
-def test_tout_error_in_kelvin_either_way():
-    slope = 3.5e-3
-    assert modelbench.tout_error_k(1.0500, 1.0493, slope) == pytest.approx(0.2, rel=1e-9)
-    assert modelbench.tout_error_k(1.0493, 1.0500, slope) == pytest.approx(0.2, rel=1e-9)
-    assert modelbench.tout_error_k(1.0500, 1.0486, slope) == pytest.approx(
-        2 * modelbench.tout_error_k(1.0500, 1.0493, slope))
-
-
-@pytest.mark.parametrize("values", [(float("nan"), 1.05, 3.5e-3), (1.05, float("inf"), 3.5e-3),
-                                    (1.05, 1.05, 0.0), (1.05, 1.05, -3.5e-3)])
-def test_tout_error_refuses_garbled_input(values):
-    with pytest.raises(RuntimeError):
-        modelbench.tout_error_k(*values)
-
-
-def test_the_model_drives_tout_from_the_sensor_slope():
-    text = (Path(modelbench.ROOT) / "model/ugaro.va").read_text()
-    assert re.search(r"parameter\s+real\s+s_tout\b", text)
-    assert re.search(r"output\s+[^;]*\btout\b", text)
-    assert re.search(r"s_tout\s*\*\s*\$temperature", text)

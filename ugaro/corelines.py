@@ -31,8 +31,7 @@ BLOCKS = {
     "core_lines_lna": {"d1": "d1", "d2": "d2", "src1": "s1", "src2": "s2"},
     "core_lines_top": {"enq": "enq", "enb": "enb", "outp": "outp", "outn": "outn", "vdd": "vdd",
                        "ibias": "ibias", "dicke": "dicke", "hot": "hot", "ext": "ext", "en": "en",
-                       "trim0": "trim0", "trim1": "trim1", "trim2": "trim2", "trim3": "trim3",
-                       "tout": "tout"},
+                       "trim0": "trim0", "trim1": "trim1", "trim2": "trim2", "trim3": "trim3"},
 }
 GROUND = "vss"
 UNITS = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}

@@ -29,12 +29,6 @@ EXT_TEMPERATURES_C = (0.0, 85.0)
 SOURCE_OHMS = 50.0
 REFERENCE_A = 100e-6
 LOAD_FARADS = 0.3e-12
-# the sensor's output load, and the die temperature of its one-point
-# calibration (C)
-TOUT_FARADS = 10e-12
-TOUT_OHMS = 1e6
-CALIBRATION_C = 27.0
-KELVIN = 273.15
 DIE_COUNT = 200
 SEED = 7
 YIELD_LIMIT_DB = 0.1
@@ -407,7 +401,7 @@ def read_input(stem):
 # Standby
 # =============================================================================
 STANDBY = """\
-* ugaro_input, ugaro_amp and tsense alone in standby, {corner}
+* ugaro_input and ugaro_amp alone in standby, {corner}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/ugaro.spice"
@@ -415,7 +409,6 @@ STANDBY = """\
 * a supply for each block; the reference current from a source of its own
 vddi   vddi   0      {{vdd}}
 vdda   vdda   0      {{vdd}}
-vddt   vddt   0      {{vdd}}
 vref   vr     0      {{vdd}}
 iref   vr     ibias  100u
 
@@ -448,21 +441,15 @@ rs2    s2a    cta    1
 xamp   s1a s2a cta outp outn ibias ena enba vdda 0 ugaro_amp
 clp    outp   0      {load}
 cln    outn   0      {load}
-
-* sensor on the input block's en
-xts    tout en vddt 0 tsense
-ctout  tout   0      {tout_farads:g}
-rtout  tout   0      {tout_ohms:g}
 """
 
 STANDBY_PHASE = """\
 {condition}
-save vddi#branch vdda#branch vddt#branch
+save vddi#branch vdda#branch
 tran 1n {stop:g} 0 2n
 let input = -vddi#branch
 let amp = -vdda#branch
-let sensor = -vddt#branch
-wrdata {folder}/{phase}_standby.txt input amp sensor
+wrdata {folder}/{phase}_standby.txt input amp
 destroy all
 """
 
@@ -471,63 +458,16 @@ def standby_deck(args, folder, phases):
     body = [STANDBY_PHASE.format(condition=condition(volts, celsius), stop=STANDBY_STOP_S, folder=folder,
                                  phase=phase) for phase, (volts, celsius) in phases.items()]
     text = STANDBY.format(corner=args.corner, header=args.header, netlist=args.netlist, root=ROOT,
-                          load=LOAD_FARADS, tout_farads=TOUT_FARADS, tout_ohms=TOUT_OHMS)
+                          load=LOAD_FARADS)
     return text + CONTROL.format(body="\n".join(body))
 
 
 def read_standby(folder, phase):
-    """Standby supply current of the two blocks and the sensor together, in A."""
-    time, *supplies = measure.read_wrdata(Path(folder) / f"{phase}_standby.txt",
-                                          ["time", "input", "amp", "sensor"])
-    return sum(model.idle_current(time, supply, STANDBY_SETTLE_S) for supply in supplies)
-
-
-# =============================================================================
-# Temperature sensor
-# =============================================================================
-SENSOR = """\
-* tsense alone on clean rails, {corner}
-.include "{header}"
-.include "{netlist}"
-vdd    vdd    0      {{vdd}}
-ven    en     0      {{vdd}}
-xts    tout en vdd 0 tsense
-ctout  tout   0      {farads:g}
-rtout  tout   0      {ohms:g}
-"""
-
-SENSOR_PHASE = """\
-{condition}
-op
-let ts_tout_{phase} = v(tout)
-let ts_idd_{phase} = -i(vdd)
-print ts_tout_{phase} ts_idd_{phase}
-"""
-
-
-def sensor_deck(args, phases):
-    body = [SENSOR_PHASE.format(condition=condition(volts, celsius), phase=phase)
-            for phase, (volts, celsius) in phases.items()]
-    text = SENSOR.format(corner=args.corner, header=args.header, netlist=args.netlist,
-                         farads=TOUT_FARADS, ohms=TOUT_OHMS)
-    return text + CONTROL.format(body="\n".join(body))
-
-
-def sensor_slope(tout_v, celsius=CALIBRATION_C):
-    """Slope of the one-point calibration line, through 0 K and the reading."""
-    if not (math.isfinite(tout_v) and tout_v > 0):
-        raise RuntimeError(f"modelbench: the sensor reads {tout_v!r} V at {celsius:g} C")
-    return tout_v / (celsius + KELVIN)
-
-
-def tout_error_k(model_v, macro_v, slope):
-    """The model's tout against the transistors', in kelvin of the sensor's slope."""
-    for name, value in (("model", model_v), ("macro", macro_v)):
-        if not math.isfinite(value):
-            raise RuntimeError(f"modelbench: the {name}'s tout is {value!r}")
-    if not (math.isfinite(slope) and slope > 0):
-        raise RuntimeError(f"modelbench: the sensor's slope is {slope!r}")
-    return abs(model_v - macro_v) / slope
+    """Standby supply current of the two blocks together, in A."""
+    time, supply_input, supply_amp = measure.read_wrdata(Path(folder) / f"{phase}_standby.txt",
+                                                         ["time", "input", "amp"])
+    return (model.idle_current(time, supply_input, STANDBY_SETTLE_S)
+            + model.idle_current(time, supply_amp, STANDBY_SETTLE_S))
 
 
 # =============================================================================
@@ -680,8 +620,6 @@ rpad2  pad2   0      {source_ohms:g}
 {dut}
 clp    outp   0      {load}
 cln    outn   0      {load}
-ctout  tout   0      {tout_farads:g}
-rtout  tout   0      {tout_ohms:g}
 """
 
 FIGURE_STEPS = """\
@@ -689,9 +627,6 @@ alterparam vdd={vdd:g}
 reset
 option temp={temp:g}
 {code8}
-op
-let tout_{what} = v(tout)
-print tout_{what}
 ac {sweep}
 let gain = 2 * (v(outp) - v(outn))
 let zin = v(pad) / (-i(vs))
@@ -738,8 +673,7 @@ wrdata {folder}/model_standby.txt supply
 def figure_deck(args, folder, what, dut, include, first="", last=""):
     code8 = set_controls(CENTRE, False, args.vdd)
     text = FIGURE_DECK.format(what=what, corner=args.corner, include=include, controls=CONTROLS,
-                              source_ohms=SOURCE_OHMS, dut=dut, load=LOAD_FARADS,
-                              tout_farads=TOUT_FARADS, tout_ohms=TOUT_OHMS)
+                              source_ohms=SOURCE_OHMS, dut=dut, load=LOAD_FARADS)
     body = first + FIGURE_STEPS.format(vdd=args.vdd, temp=args.temp, code8=code8, sweep=SWEEP,
                                        folder=folder, what=what) + last
     return text + CONTROL.format(body=body)
@@ -794,7 +728,7 @@ YIELD_DECK = """\
 vs     src    0      dc 0 ac 1
 rsrc   src    pad    {source_ohms:g}
 rpad2  pad2   0      {source_ohms:g}
-ndut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 tout die
+ndut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 die
 clp    outp   0      {load}
 cln    outn   0      {load}
 """
@@ -913,39 +847,29 @@ def main(argv=None):
     run_ngspice(folder, "standby", standby_deck(args, folder, phases))
     standby = {phase: read_standby(folder, phase) for phase in phases}
 
-    # the sensor alone: its supply current in each phase, and its slope from
-    # a reading at the calibration temperature at the corner's supply
-    sensing = dict(phases, calibration=(args.vdd, CALIBRATION_C))
-    output = run_ngspice(folder, "sensor", sensor_deck(args, sensing))
-    for phase in phases:
-        amps[phase]["idd"] += printed(output, f"ts_idd_{phase}")
-    slope = sensor_slope(printed(output, "ts_tout_calibration"))
-
     # 2. parameters at the tester condition and at the corner
     values, composed = {}, {}
     for phase, (_, celsius) in phases.items():
         values[phase], composed[phase] = parameters(inputs, amps[phase], phase, celsius + 273.15)
         values[phase]["idd_standby"] = standby[phase]
-        values[phase]["s_tout"] = slope
     for phase in phases:
         (folder / f"model_{phase}.txt").write_text(model_card("ugaro_" + phase, values[phase]) + "\n")
 
     # 3. model and macro at the corner
     decks = {
         "macro": figure_deck(
-            args, folder, "macro", "xdut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 tout ugaro",
+            args, folder, "macro", "xdut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 ugaro",
             f'.include "{args.header}"\n.include "{args.netlist}"\n.include "{ROOT}/spice/ugaro.spice"'),
         "model": figure_deck(
             args, folder, "model",
             "vsup   vdd    vddm   0\n"
-            "ndut   pad pad2 outp outn vddm 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 tout ugaro_corner",
+            "ndut   pad pad2 outp outn vddm 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 ugaro_corner",
             f".param vdd={args.vdd:g}\n" + model_card("ugaro_corner", values["corner"]),
             first=osdi_line() + "\n",
             last=MODEL_STANDBY.format(sweep=SWEEP, folder=folder, stop=STANDBY_STOP_S)),
     }
     with ThreadPoolExecutor(len(decks)) as pool:
-        outputs = dict(zip(decks, pool.map(lambda name: run_ngspice(folder, name, decks[name]), decks)))
-    touts = {name: printed(outputs[name], f"tout_{name}") for name in decks}
+        list(pool.map(lambda name: run_ngspice(folder, name, decks[name]), decks))
     macro = read_figures(folder, "macro", args.temp + 273.15)
     fitted = read_figures(folder, "model", args.temp + 273.15)
     model_standby = read_model_standby(folder)
@@ -990,10 +914,6 @@ def main(argv=None):
         "ext_coupling_tc_pct_per_k": 100 * values["corner"]["tc_ext"],
         "ext_step_block_k": values["corner"]["dt_ext"],
         "ext_r_x_ohm": values["corner"]["r_x"],
-        "tout_err_k": tout_error_k(touts["model"], touts["macro"], slope),
-        "tout_macro_v": touts["macro"],
-        "tout_model_v": touts["model"],
-        "tout_slope_mv_per_k": 1e3 * slope,
         "idd_standby_ua": 1e6 * model_standby,
         "idd_standby_block_ua": 1e6 * values["corner"]["idd_standby"],
         "idd_ma": 1e3 * values["corner"]["idd"],

@@ -41,9 +41,6 @@ module ugaro_core (
     input  trim0,
     input  trim1,
     input  trim2,
-    input  trim3,
-
-    // die temperature at R_ref, an analog output
-    output tout
+    input  trim3
 );
 endmodule
