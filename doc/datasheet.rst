@@ -21,7 +21,7 @@ Quadrature Receivers for Atmospheric Sensing and Radiometry", section 2.2).
   pad o--+------------+-- P1 ====== balun 4 nH, k 0.8 ====== P2 --+-------------+
          |            |                                         |             |
       esd_pad      dicke_sw                               dicke_sw          ref_trim
-      D_up, D_dn   M_ant 880 um, C_ant 0.56 pF            M_ref 880 um      R_ref 89.1 ohm, C_base,
+      D_up, D_dn   M_ant 880 um, C_ant 0.65 pF            M_ref 880 um      R_ref 89.1 ohm, C_base,
       RC clamp                                                              4-bit trim, 143 fF and
                                                                             670 ohm a unit
                                                                             noise_inj: hot-state noise
@@ -287,7 +287,10 @@ code and the signed imbalance. The table below gives the trim over 20
 mismatch samples at each corner, from the trim runs of ``signoff run`` with
 every cell extracted, with the code found at 1.80 V and 27 C and then
 held. The null code is where the imbalance crosses zero at the corner's own
-supply and temperature.
+supply and temperature. The bench simulates the antenna state at codes 0
+and 15 and takes the other codes on the line between them, because M_ref
+shorts the reference end in that state and the code moves the antenna
+power by only about 1e-4 dB (design notes, 1.104).
 
 ================ ============ ============ ========== ============== ===========
 Corner           Untrimmed    Trimmed      Code       Slope          Null
@@ -309,7 +312,7 @@ tt to 7 to 9. Between the tester condition and the corner the null moves by
 under one code, which with the rounding to a code sets the trimmed
 imbalance.
 
-With the gain flat over the band (section 13), a code's susceptance moves
+With the gain flat over the band (section 14), a code's susceptance moves
 the band-integrated imbalance little, and the slope is the conductance step
 times the imbalance's sensitivity to the reference conductance, 0.007 to
 0.017 dB per code. That is below the 0.03 dB per code of the slope budget,
@@ -812,7 +815,9 @@ source lines are about 12 to 27 um wide. The source and drain buses are
 counted by the pair's nodal solve fed at each bus's end, and s1's rise is
 drawn narrower, so that both sides see the same resistance. C_ant in
 dicke_sw went from 18.5 to 16.5 um a side (0.56 pF), which moves the noise
-match towards the band's top, where the noise figure is worst. The lighter
+match towards the band's top, where the noise figure is worst, and later
+to 16.5 by 19.2 um (0.65 pF) to bring the trim search at tt back to code 7
+once ext_sw had added about 90 fF at p2 (design notes, 1.103). The lighter
 pad end moved the trim null down, so R_ref's four legs in ref_trim went
 from 3.27 to 5.0 um (89.1 ohm from the kit) and each code's conductance
 counts for more (section 6.1). Design notes 1.87, 1.88, 1.92 and 1.93 give
@@ -1210,7 +1215,148 @@ into noise_inj from p2                          0.0001       A
 
    Figure 15. ext_sw, drawn by layout/ext_sw.tcl (``make gds``).
 
-13. Curves
+13. Temperature sensor
+======================
+
+The reference state's noise temperature is R_ref's physical temperature,
+and the hot step dT_hot and the ext coupling both move with the die
+temperature, so the receiver needs the die temperature at R_ref to turn
+the three states into antenna kelvins (Ugaro architecture, section 8.9).
+tsense is a leaf cell that gives it as a PTAT voltage at tout for the
+receiver's ADC. It is drawn and signed off as a cell of its own. It is not
+yet placed in ugaro_core, so the macro has no tout pin yet (section 15).
+
+13.1 Circuit
+------------
+
+Q1 is one substrate PNP (sky130_fd_pr__pnp_05v5_W3p40L3p40) and Q2 eight
+of them, the centre and the ring of a 5 x 5 common-centroid array whose
+outer 16 units are dummies. Five equal PMOS feeds, each two 0.5/20 um
+devices in series with their gates at 0 V when the cell is enabled, carry
+four units of current into Q1 and one into Q2, so the two emitters run at
+a current-density ratio of 32. The amplifier holds the two emitters at one
+voltage and drives tout directly. A divider of 44 identical res_high_po
+units (0.35 by 6 um) from tout to vss sets the bases: Q2's at v2, 9 units
+up from vss plus 4 more than Q1's at v1. The loop therefore settles where
+v2 - v1 = (kT/q) ln 32, and
+
+  tout = 11 (kT/q) ln 32,   about 3.33 mV/K and 1.0 V at 300 K.
+
+Only ratios set the output. The divider's sheet resistance and its
+temperature coefficient cancel in the ratio of units, and no mirrored
+current ends in a resistor. A first design mirrored the PTAT current into
+R_2 through PMOS mirrors as Ugaro architecture, section 8.9 describes, and
+over 20 mismatch samples it read up to 2.7 K after calibration: a mirror's
+threshold mismatch gives a ratio error that moves with gm/I and therefore
+with temperature, so a one-point calibration cannot remove it (design
+notes, 1.105). The load on tout is driven by the amplifier and not taken
+from the PTAT resistor, which is the concern of Ugaro design review,
+finding 62.
+
+The amplifier is a telescopic stage (an NMOS pair of 24/12 um in two
+fingers, lvt NMOS and PMOS cascodes, an lvt PMOS load of 2/20 um) with a
+PMOS output device of 20/1 um and a 0.85 pF Miller MIM. Its input common
+mode is raised by v1 to two or three times Delta-V_BE above the emitters'
+base level, which keeps the NMOS pair in saturation at ss_hot. The feeds
+run at the full supply on their gates, where their mismatch moves the
+current ratio least. A start-up kick charges both emitters four to one
+while tout is below about 0.62 V, and en low turns off the feeds, the bias
+and the output device and pulls tout to the divider's 0 V.
+
+The ports are listed below.
+
+======== ========= ==========================================================
+Port     Direction Function
+======== ========= ==========================================================
+tout     output    PTAT voltage, 3.33 mV/K, into 10 pF and 1 Mohm
+en       input     1 on, 0 off (tout at 0 V, 0.8 to 2.3 nA from vdd)
+vdd      supply    1.71 to 1.89 V
+vss      ground    substrate, the PNPs' collectors
+======== ========= ==========================================================
+
+13.2 Calibration and use
+------------------------
+
+A one-point calibration at 27 C fixes the slope of a line through 0 K:
+T = 300.15 K x tout / tout(27 C). It removes every multiplicative error
+(the divider's ratio, the feeds' ratio, the PNPs' saturation current), so
+the table below gives what is left. An additive error at the amplifier's
+input, V_os, leaves (T_0 - T) V_os / Delta-V_BE(T_0) with Delta-V_BE at
+300 K near 89.6 mV. The receiver's back end reads tout with its ADC, takes
+the die temperature from the calibrated line, and uses it for the
+reference state's noise temperature, for dT_hot (section 12.1), whose
+coefficient is 1.36 K per K at tt, and for the ext coupling of section
+12.3.
+
+13.3 Characteristics
+--------------------
+
+The table below gives the rows of ``signoff run signoff/tsense.toml`` on the
+extracted cell, at tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C) and ff_cold
+(1.89 V, 0 C). The temperature is swept from 0 to 85 C inside the bench at
+each corner's process and supply, and the calibrated error holds over 20
+mismatch samples at each corner.
+
+=============================================== ============ ============ ===========
+Figure                                          Limit        Worst        At
+=============================================== ============ ============ ===========
+error after calibration, 20 samples             at most 1 K  0.69 K       ss_hot
+slope at 27 C                                   3.0 to 3.7   3.33 mV/K    all
+tout at 1.71 V, 0 to 85 C                       0.3 to 1.41  0.91 to      ff_cold,
+                                                V            1.19 V       ss_hot
+tout's change from 1.71 to 1.89 V               at most      0.12 K       ff_cold
+                                                0.2 K
+supply current with the 1 Mohm load             at most      7.08 uA      tt
+                                                30 uA
+start-up, 10 us after the ramp or en            at most      0.74 K       ss_hot
+                                                0.1 K        (not met)
+overshoot after a step into the loop            at most 5 %  5.15 %       ff_cold
+                                                             (not met)
+swing back after a 1 uA load step               at most 5 %  3.97 %       ff_cold
+output noise, 10 Hz to 1 kHz                    printed      0.041 K rms  ss_hot
+=============================================== ============ ============ ===========
+
+Figure 16 shows the error at each
+temperature: the line is each corner's run with no mismatch (0.16 to
+0.25 K at worst), and the band spans its 20 samples. The spread is shared
+by the PNPs' saturation-current mismatch (about 0.24 K at 85 C, since the
+kit ties the PNPs' temperature exponent to that mismatch), the input pair
+(about 0.2 K) and the load (0.17 K), from scratch runs at tt on the
+schematic.
+
+Two rows are not met. At ss_hot tout is 0.74 K from its final value 10 us
+after en rises (0.15 K after the supply ramp, and 0.39 K after en on the
+schematic): the input pair's 2.5 pF at e2
+charges from Q2's 0.23 uA feed, and the loop crosses over near 100 to
+150 kHz. Stronger feeds fix the start-up but raise the supply change to
+0.37 K, and a smaller Miller capacitor fixes it but overshoots. The loop's
+overshoot is 5.15 percent at ff_cold on the extracted cell and 4.87 percent
+on the schematic. Both stand on signoff/pending.
+
+.. figure:: figures/tsense_error.png
+
+   Figure 16. Temperature error of tsense after the calibration at 27 C,
+   extracted cell, DC runs of ``signoff run signoff/tsense.toml``.
+
+13.4 Layout
+-----------
+
+The cell (figure 17) places the PNP array at its south-east corner and the
+amplifier, the feeds, the divider's two rows of 22 units with a dummy at
+each end and the Miller capacitor above and west of it, joined by a band of
+met3 spines. The input pair is a 2 x 2 cross, the feeds are 4:1 in a
+common-centroid stack, and the four units between v2 and v1 sit in the
+middle of the second divider row. The cell is DRC- and LVS-clean
+(``signoff run signoff/tsense.toml``). It is 76.6 by 136.4 um, and its
+place in the core beside R_ref, north of dicke_sw, is 77 by 32.5 um with
+the array's 32.4 um square hanging below it, so the cell does not fit yet
+(design notes, 1.108).
+
+.. figure:: figures/tsense_layout.png
+
+   Figure 17. tsense, drawn by layout/tsense.tcl (``make gds``).
+
+14. Curves
 ==========
 
 Figure 10 shows gain, S11 and noise figure over the band at the four corners,
@@ -1262,11 +1408,11 @@ ss_hot (design notes, 1.35).
 
 The curves are written by ``python -m ugaro.plots`` from those runs.
 
-14. Status
+15. Status
 ==========
 
-Every row of the specification and every row of the project's own is met
-with all ten cells extracted, in every active state. The sign-off of the
+Every row of the specification and every row of the macro's own is met
+with all ten cells of the signal path extracted, in every active state. The sign-off of the
 macro ends in the line below, and its table judges every row on the
 extracted netlists (the netlist column of spec/values.csv reads
 "configured" for every row).
@@ -1290,6 +1436,9 @@ Each drawn cell's own configuration ends in SIGNOFF PASS:
   SIGNOFF PASS esd_ext: 6 passed; not applicable: lef, rebuilt, goals
   SIGNOFF PASS ext_sw: 6 passed; not applicable: lef, rebuilt, goals
 
+tsense's configuration, on the extracted cell alone, ends in SIGNOFF OPEN,
+with its two unmet rows on the pending list (section 13.3).
+
 The planted faults are caught: the trigger RC wired the wrong way round in
 the ESD cells' shared drawing and in both schematics (6.07 to 8.75 V on the esd
 row), the balun's secondary ends swapped where the macro joins its blocks
@@ -1303,23 +1452,26 @@ ext_sw's gate inverter left out so that ext leaves S_x's polarity wrong
 lna_pair, esd_pad, mode_ctl and noise_inj, and the core's injector branch
 landed on noise_inj's vss ring tap (core_inj_landing), which LVS refuses.
 
-The pending list (signoff/pending) holds two listed misses of the project's
-own tests. One is the trim slope under the budget of Ugaro architecture,
-section 4 (section 6), while the trimmed imbalance holds with 0.082 dB of
-margin against the specification and 0.012 dB against the project's
-0.03 dB row. The other is the trim's centre at tt: with S_x's junction at
-p2 the search at tt with no mismatch picks code 6 against the 7 to 9 that
-C_base's sizing promised, while the null stays inside codes 2 to 13 at
-every corner and sample (5.28 to 10.18), so C_ant and R_ref are not
-re-centred. It also lists the part not built yet, given in the table
-below. The second pad and its ext state are built and signed off
-(section 12.3), so they are no longer on the list.
+The pending list (signoff/pending) holds one listed miss of the project's
+own tests, the trim slope under the budget of Ugaro architecture, section 4
+(section 6), while the trimmed imbalance holds well inside the
+specification and the project's 0.03 dB row. The trim's centre at tt is no
+longer on the list: C_ant at 16.5 by 19.2 um brings the search at tt back
+to code 7 (design notes, 1.103). The list also holds two rows of the
+temperature sensor that are not met and two parts not built yet, given in
+the table below. tsense's own configuration therefore ends in SIGNOFF OPEN.
 
 =================== ==========================================================
-Item                Not built yet
+Item                Open
 =================== ==========================================================
-tsense              the temperature sensor, with its tout pin and its
-                    calibrated_error and tsense_in_macro rows
+tsense startup      0.74 K at ss_hot against 0.1 K, 10 us after en rises
+                    (section 13.3)
+tsense              5.15 percent at ff_cold against 5 percent
+loop_stability
+tsense-core         the sensor does not fit its place beside R_ref, so the
+                    core has no tout pin and the macro no tsense_in_macro
+                    row, and the model has no tout (section 13.4)
+tsense-faults       the sensor's planted circuit and layout faults
 =================== ==========================================================
 
 The slope's entry in the list quotes this run's 0.007 to 0.017 dB per code

@@ -1249,3 +1249,82 @@ line between them, which moves no code's imbalance at tt by more than
 2e-6 dB against the full sweep and cuts a run from 61 to 41 s.
 tests/test_trim_search.py runs the full sweep at tt and holds every code
 within 1e-4 dB of the shortened one.
+
+1.105 A mirrored PTAT current into R_2
+--------------------------------------
+
+The sensor's first topology mirrored the loop's PTAT current into R_2
+through PMOS mirrors (Ugaro architecture, section 8.9). With 16 um2 mirror
+units a 20-sample mismatch run read up to 2.7 K after the one-point
+calibration. A mirror's threshold mismatch sets a ratio error of gm/I times
+Delta-V_t, and gm/I moves with temperature, so the error is not
+multiplicative and the calibration leaves it. The amplifier now drives tout
+and a divider of identical res_high_po units sets the PNP bases, so that
+tout = 11 Delta-V_BE is set by resistor ratios alone and no current is
+mirrored. The emitter feeds run with their gates at 0 V, where a feed's
+mismatch moves the 4:1 ratio least, and the worst calibrated error is 0.69 K
+on the extracted cell.
+
+1.106 The sensor bench's DC sweeps
+----------------------------------
+
+Three traps in the DC sweep of benches/tsense.sp, seen on the schematic
+under ``signoff sim``. At ngspice's default reltol the emitters stepped by
+tens of microvolts between points, about 0.1 K, so the sweeps run at
+reltol 1e-6. abstol 1e-15 left the sweep unconverged in the HSPICE
+compatibility mode that sign-off uses, so abstol keeps its default. A
+second instance in standby with floating nodes, for the en-edge transient,
+spoilt the sweep in some mismatch samples (errors of 3 to 273 K at ss_hot),
+and it now has no supply in the DC runs. Each temperature point costs a
+full operating point in that mode, so the sweep takes 5 K steps and 26 to
+28 C for the calibration, and the transient, the steps and the noise run
+in benches/tsdyn.sp, outside the mismatch samples.
+
+1.107 Long narrow devices at ss
+-------------------------------
+
+pfet_01v8 and nfet_01v8 of W = 0.42 um and L = 20 um stop the ss model with
+a fatal Pclm < 0, so every long device of the sensor is 0.5 um wide.
+
+1.108 The sensor does not fit beside R_ref
+------------------------------------------
+
+R_ref's four legs lie at ref_trim's west edge, and the only free space
+within 30 um of their centroid (142.8, 266.0) is a strip of 77 by 32.5 um
+north of dicke_sw, between the bond pad and ref_trim, with the RF lines p1
+and p2 crossing it on met5, and a 42 by 19 um pocket beside C_ant. The PNP
+array takes 32.4 um square there, 25.3 um from R_ref's centroid. The rest
+of the circuit needs about 3,600 um2 of rows (the input pair of 2 x 288 um2
+for the offset budget, the ten 0.5/20 um feeds for the supply change, the
+44 divider units and the 0.85 pF Miller MIM, which can sit only between the
+RF lines) against about 2,500 um2. A second layout pass that re-flowed the
+rows and probed shorter feeds and divider units found that feeds of L 10 um
+miss the supply row (0.30 K) and that the cuts together worsen the start-up
+at ss_hot to 0.72 K. The cell is therefore drawn at 76.6 by 136.4 um and
+signed off alone, and it is not placed in the core (note 1.110).
+
+1.109 The sensor's start-up at ss_hot and its loop overshoot
+------------------------------------------------------------
+
+At ss_hot tout is 0.74 K from its final value 10 us after en rises on the
+extracted cell (0.15 K after the supply ramp). The input pair's 2.5 pF at
+e2 charges from Q2's 0.23 uA feed, and the start-up kick lets go once tout
+passes about 0.6 V, long before e2 is charged. Feeds twice as strong fixed
+the start-up and the overshoot but raised the supply change to 0.37 K, and
+a 0.7 pF Miller capacitor fixed the start-up but overshot 8.4 percent at
+ff_cold. The loop overshoots 5.15 percent at ff_cold on the extracted cell
+(4.87 on the schematic). Both rows stand on signoff/pending after this first
+attempt. A kick that holds until the emitters are charged, or a smaller
+input capacitance at e2, is the next step.
+
+1.110 The sensor taken back out of the core
+-------------------------------------------
+
+The core, the macro, its benches and the model had gained tsense, its
+lines (ts_en, ts_vdd, ts_vss and ts_out), the tout pin and the rows
+tsense_in_macro and model_tout in 7cee061, with the cell's first layout at
+a core offset that assumed it would fit. On the sensor's schematic
+tsense_in_macro read 0.003 to 0.005 K and model_tout 0.007 K at tt, with
+ts_vss landing 0.05 ohm from the vss pin on a corridor that carries none of
+the LNA's current. The cell did not fit (note 1.108), so c877bd8 reverts
+that commit, and the core and macro are as they were before the sensor.

@@ -736,7 +736,8 @@ finding with the repair and the run or test that covers it. Figures are
 from ``signoff run signoff/ugaro.toml`` with all ten cells extracted and the
 assembled core's lines in the level above, and from ``signoff run`` of each
 cell's own configuration. Findings 58 and 62 belong to the temperature
-sensor, which is not built yet; they stand on signoff/pending under tsense.
+sensor, which is drawn and signed off as a cell of its own but is not yet
+placed in the core; what is open stands on signoff/pending under tsense.
 
 .. list-table::
    :header-rows: 1
@@ -762,8 +763,16 @@ sensor, which is not built yet; they stand on signoff/pending under tsense.
    * - 58
      - The calibration has no die temperature.
      - serious
-     - A PTAT sensor beside R_ref (Ugaro architecture, section 8.9).
-     - Not built yet: tsense on signoff/pending.
+     - A PTAT sensor beside R_ref (Ugaro architecture, section 8.9): tsense,
+       a Delta-V_BE loop on a 5 x 5 array of substrate PNPs with
+       tout = 11 Delta-V_BE, 3.33 mV/K.
+     - calibrated_error of ``signoff run signoff/tsense.toml`` on the
+       extracted cell: 0.69 K at worst over 20 samples at tt, ss_hot and
+       ff_cold against 1.0 K. Open: the cell does not fit its place beside
+       R_ref (design note 1.108), so the core has no tout pin and the macro
+       no tsense_in_macro row (tsense-core on signoff/pending); its startup
+       row misses at ss_hot (0.74 K) and its loop overshoot at ff_cold
+       (5.15 percent).
    * - 59
      - layout/noise_inj.tcl is twice the length of any other cell script.
      - moderate
@@ -795,8 +804,15 @@ sensor, which is not built yet; they stand on signoff/pending under tsense.
    * - 62
      - A resistive load on the PTAT resistor uses the whole error budget.
      - serious
-     - tout buffered from R_2's node, the output mirror cascoded.
-     - Not built yet: tsense on signoff/pending.
+     - The amplifier drives tout, and a divider of identical res_high_po
+       units from tout sets the PNP bases, so no current is mirrored into a
+       resistor and the load is carried by the amplifier's output. A
+       cascoded mirror was tried first and read up to 2.7 K over 20
+       samples, because a mirror's mismatch moves with gm/I and so with
+       temperature (design note 1.105).
+     - calibrated_error: 0.69 K at worst with tout into 10 pF and 1 Mohm;
+       supply_change 0.12 K at worst against 0.2 K (``signoff run
+       signoff/tsense.toml``).
    * - 63
      - R_on's spread breaks pad2's reflection, and the coupling was
        overstated.

@@ -118,7 +118,43 @@ def model(out, spec=RUN, run=RUN_NAME):
     figure.savefig(out / "model.png", metadata=STAMP)
 
 
-PLOTS = {"band": band, "trim": trim, "dicke": dicke, "model": model}
+TSENSE_RUN = ROOT / "build/signoff/tsense/spec"
+TSENSE_RUN_NAME = "signoff run signoff/tsense.toml"
+TSENSE_CORNERS = ("tt", "ss_hot", "ff_cold")
+TEMPERATURES_C = range(0, 90, 5)
+
+
+def _errors(log):
+    text = log.read_text(errors="replace")
+    return [float(re.search(rf"(?m)^err_{celsius}_k = (\S+)$", text)[1]) for celsius in TEMPERATURES_C]
+
+
+def tsense(out, spec=RUN, run=RUN_NAME):
+    """Calibrated error of the sensor cell over temperature: the nominal run
+    of each corner as a line, its 20 mismatch samples as a band."""
+    if spec == RUN:
+        spec, run = TSENSE_RUN, TSENSE_RUN_NAME
+    figure, (axes,) = _figure(f"tsense error after a one-point calibration at 27 C\n(extracted cell, {run})")
+    for index, corner in enumerate(TSENSE_CORNERS):
+        colour = f"C{index}"
+        samples = sorted((spec / "tsense").glob(f"{corner}_sample_*/run.log"))
+        if not samples:
+            raise FileNotFoundError(f"{spec / 'tsense'}: no mismatch samples at {corner}")
+        spread = np.array([_errors(log) for log in samples])
+        axes.fill_between(TEMPERATURES_C, spread.min(axis=0), spread.max(axis=0), color=colour, alpha=0.2,
+                          label=f"{corner}, {len(samples)} samples")
+        axes.plot(TEMPERATURES_C, _errors(spec / "tsense" / corner / "run.log"), color=colour, marker="o",
+                  markersize=3, label=f"{corner}, nominal")
+    for limit in (1.0, -1.0):
+        axes.axhline(limit, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("die temperature (C)")
+    axes.set_ylabel("T_est - T (K)")
+    axes.legend(fontsize=7, ncol=3)
+    figure.tight_layout()
+    figure.savefig(out / "tsense_error.png", metadata=STAMP)
+
+
+PLOTS = {"band": band, "trim": trim, "dicke": dicke, "model": model, "tsense": tsense}
 
 
 def main(argv=None):
