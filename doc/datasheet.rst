@@ -21,7 +21,7 @@ Quadrature Receivers for Atmospheric Sensing and Radiometry", section 2.2).
   pad o--+------------+-- P1 ====== balun 4 nH, k 0.8 ====== P2 --+-------------+
          |            |                                         |             |
       esd_pad      dicke_sw                               dicke_sw          ref_trim
-      D_up, D_dn   M_ant 880 um, C_ant 0.65 pF            M_ref 880 um      R_ref 89.1 ohm, C_base,
+      D_up, D_dn   M_ant 880 um, C_ant 0.56 pF            M_ref 880 um      R_ref 89.1 ohm, C_base,
       RC clamp                                                              4-bit trim, 143 fF and
                                                                             670 ohm a unit
                                                                             noise_inj: hot-state noise
@@ -815,9 +815,10 @@ source lines are about 12 to 27 um wide. The source and drain buses are
 counted by the pair's nodal solve fed at each bus's end, and s1's rise is
 drawn narrower, so that both sides see the same resistance. C_ant in
 dicke_sw went from 18.5 to 16.5 um a side (0.56 pF), which moves the noise
-match towards the band's top, where the noise figure is worst, and later
-to 16.5 by 19.2 um (0.65 pF) to bring the trim search at tt back to code 7
-once ext_sw had added about 90 fF at p2 (design notes, 1.103). The lighter
+match towards the band's top, where the noise figure is worst. A later
+16.5 by 19.2 um C_ant brought the trim search at tt back to code 7 once
+ext_sw had added about 90 fF at p2, but stalled the ESD bench's negative
+zap, so it stays at 16.5 um (design notes, 1.103). The lighter
 pad end moved the trim null down, so R_ref's four legs in ref_trim went
 from 3.27 to 5.0 um (89.1 ohm from the kit) and each code's conductance
 counts for more (section 6.1). Design notes 1.87, 1.88, 1.92 and 1.93 give
@@ -1452,13 +1453,16 @@ ext_sw's gate inverter left out so that ext leaves S_x's polarity wrong
 lna_pair, esd_pad, mode_ctl and noise_inj, and the core's injector branch
 landed on noise_inj's vss ring tap (core_inj_landing), which LVS refuses.
 
-The pending list (signoff/pending) holds one listed miss of the project's
-own tests, the trim slope under the budget of Ugaro architecture, section 4
-(section 6), while the trimmed imbalance holds well inside the
-specification and the project's 0.03 dB row. The trim's centre at tt is no
-longer on the list: C_ant at 16.5 by 19.2 um brings the search at tt back
-to code 7 (design notes, 1.103). The list also holds two rows of the
-temperature sensor that are not met and two parts not built yet, given in
+The pending list (signoff/pending) holds two listed misses of the
+project's own tests. One is the trim slope under the budget of Ugaro
+architecture, section 4 (section 6), while the trimmed imbalance holds well
+inside the specification and the project's 0.03 dB row. The other is the
+trim's centre at tt: with S_x's junction at p2 the search at tt with no
+mismatch picks code 6 against the 7 to 9 that C_base's sizing promised,
+while the null stays inside codes 2 to 13 at every corner and sample. A
+larger C_ant re-centred it but stalled the ESD bench's negative zap at
+ss_hot (design notes, 1.103). The list also holds two rows of the temperature
+sensor that are not met and two parts not built yet, given in
 the table below. tsense's own configuration therefore ends in SIGNOFF OPEN.
 
 =================== ==========================================================

@@ -1221,8 +1221,8 @@ ugaro_core compare identical with KLayout's LayoutDiff, also for variants
 of the tables (other row splits and track, gap and ring sizes), and
 ``signoff run signoff/noise_inj.toml`` ends in SIGNOFF PASS.
 
-1.103 The trim's centre at tt restored with C_ant
--------------------------------------------------
+1.103 The trim's centre at tt and C_ant
+---------------------------------------
 
 Note 1.101 left the trim search at tt picking code 6. A longer R_ref (5.0 to
 5.5 um legs, about 10 percent more resistance) moved the null at tt only from
@@ -1230,12 +1230,17 @@ Note 1.101 left the trim search at tt picking code 6. A longer R_ref (5.0 to
 is stationary in resistance. C_ant moves it at first order: 17.5 um a side
 gave 6.57, and 18.5 um gave 7.35 but took the noise figure at ss_hot to
 6.02 dB, under the 0.5 dB margin that Ugaro architecture, section 8.5,
-holds. C_ant is now 16.5 by 19.2 um (about 0.65 pF), grown along the one
-side that keeps dicke_sw's top edge at y 279.17 in the core, since the
-sensor's strip lies north of it. The search at tt picks code 7 with its null
-at 6.81, and the noise figure at ss_hot reads 5.99 dB (``make trimbench`` at
-tt and ``signoff sim signoff/ugaro.toml noise --corner ss_hot``, extracted
-cells).
+holds. C_ant at 16.5 by 19.2 um (about 0.65 pF), grown along the side that
+keeps dicke_sw's top edge in place, made the search at tt pick code 7 with
+its null at 6.81 and the noise figure 5.99 dB at ss_hot (``make trimbench``
+and ``signoff sim``), and every row of ``signoff run signoff/ugaro.toml``
+held but two: the ESD bench's negative zap stalled its time step at
+esd_ext's vdd node 0.6 to 0.8 ns into the edge at ss_hot, so the esd and
+injector_zap rows gave no value. Gear integration let ss_hot through and
+stalled ss_cold instead, a 20 ps step stalled ss_hot with either method,
+and 1 Tohm from every node to ground changed nothing. C_ant is back at
+16.5 um a side and the test stays a listed miss with this attempt on
+record.
 
 1.104 The trim bench's antenna runs
 -----------------------------------

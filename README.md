@@ -101,7 +101,7 @@ The table below gives the worst value of each row of the specification over the 
 | dT_hot, Verilog-A model against transistors | reported | 250.2 against 250.2 K | ss_cold | model and extracted macro | signoff run (model bench) |
 | ext coupling, Verilog-A model against transistors | reported | 0.3547 against 0.3545 | tt | model and extracted macro | signoff run (model bench) |
 
-Every row of the specification is built and met in every mode with every cell of the signal path drawn and extracted and the core's lines in the macro, and so is every row of the second pad's ext state. `signoff/pending`, which CI prints, holds one listed miss of the project's own tests, the trim slope (0.007 to 0.017 dB per code against the 0.03 budget), while the trimmed imbalance keeps its margin. It also holds two rows of the temperature sensor that are not met yet, its start-up at ss_hot (0.74 K against 0.1 K) and its loop overshoot at ff_cold (5.15 % against 5 %), and two parts not built yet: the sensor's place in the core with the tout pin, the tsense_in_macro row and the model's tout, and the sensor's planted faults. The datasheet is `doc/datasheet.rst`.
+Every row of the specification is built and met in every mode with every cell of the signal path drawn and extracted and the core's lines in the macro, and so is every row of the second pad's ext state. `signoff/pending`, which CI prints, holds two listed misses of the project's own tests, the trim slope (0.007 to 0.017 dB per code against the 0.03 budget), while the trimmed imbalance keeps its margin, and the trim's centre at tt (code 6 against 7 to 9, the null inside codes 2 to 13 everywhere; a larger C_ant re-centred it but stalled the ESD bench's negative zap). It also holds two rows of the temperature sensor that are not met yet, its start-up at ss_hot (0.74 K against 0.1 K) and its loop overshoot at ff_cold (5.15 % against 5 %), and two parts not built yet: the sensor's place in the core with the tout pin, the tsense_in_macro row and the model's tout, and the sensor's planted faults. The datasheet is `doc/datasheet.rst`.
 
 ## Use
 
