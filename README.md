@@ -41,7 +41,7 @@ Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer rec
 
 ## Results
 
-The table below gives the worst value of each row of the specification over the four sign-off corners (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C), from `signoff run signoff/ugaro.toml` on the tree of 4296165, whose spec group read 35 of 35 items passed. All ten cells are simulated from their extracted layouts with the drawn wiring's resistance in the level above, and the assembled core's lines and bond pads with their capacitance from the extraction of the core's top level and their resistance from its script ("extracted macro"). Every row is judged on the extracted netlists. The balun and coils are lumped models. The cell rows come from `signoff run signoff/CELL.toml` on each extracted cell alone (SIGNOFF PASS for all ten), and the core's row from `signoff run signoff/ugaro_core.toml` on the extracted core alone (`SIGNOFF PASS ugaro_core: 7 passed; not applicable: rebuilt, goals`, with pad2 and ext in its LEF).
+The table below gives the worst value of each row of the specification over the four sign-off corners (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C), from `signoff run signoff/ugaro.toml` on the tree of 4296165, whose spec group read 35 of 35 items passed. All ten cells are simulated from their extracted layouts with the drawn wiring's resistance in the level above, and the assembled core's lines and bond pads with their capacitance from the extraction of the core's top level and their resistance from its script ("extracted macro"). Every row is judged on the extracted netlists. The balun and coils are lumped models. The cell rows come from `signoff run signoff/CELL.toml` on each extracted cell alone (SIGNOFF PASS for all ten cells of the signal path, and SIGNOFF OPEN for tsense, whose two unmet rows are on the pending list), and the core's row from `signoff run signoff/ugaro_core.toml` on the extracted core alone (`SIGNOFF PASS ugaro_core: 7 passed; not applicable: rebuilt, goals`, with pad2 and ext in its LEF).
 
 | Figure | Limit | Worst value | At | From | Run |
 |---|---|---|---|---|---|
@@ -100,6 +100,12 @@ The table below gives the worst value of each row of the specification over the 
 | largest share of a zap through M_ant, either zap and Dicke state | reported | 0.602 A | ff_cold | extracted macro | signoff run (esd bench) |
 | dT_hot, Verilog-A model against transistors | reported | 250.2 against 250.2 K | ss_cold | model and extracted macro | signoff run (model bench) |
 | ext coupling, Verilog-A model against transistors | reported | 0.3547 against 0.3545 | tt | model and extracted macro | signoff run (model bench) |
+| tsense: temperature error after a one-point calibration at 27 C, 0 to 85 C, 20 samples (locked cell row) | at most 1.0 K | 0.69 K | ss_hot | extracted cell | signoff run signoff/tsense.toml |
+| tsense: slope at 27 C (project's own row) | 3.0 to 3.7 mV/K | 3.33 mV/K | all | extracted cell | signoff run signoff/tsense.toml |
+| tsense: tout's change from 1.71 to 1.89 V (project's own row) | at most 0.2 K | 0.12 K | ff_cold | extracted cell | signoff run signoff/tsense.toml |
+| tsense: supply current with the 1 Mohm load (project's own row) | at most 30 uA | 7.08 uA | tt | extracted cell | signoff run signoff/tsense.toml |
+| tsense: start-up, 10 us after the supply ramp or en (project's own row) | at most 0.1 K | 0.74 K, not met | ss_hot | extracted cell | signoff run signoff/tsense.toml |
+| tsense: overshoot after a step into the loop (project's own row) | at most 5 % | 5.15 %, not met | ff_cold | extracted cell | signoff run signoff/tsense.toml |
 
 Every row of the specification is built and met in every mode with every cell of the signal path drawn and extracted and the core's lines in the macro, and so is every row of the second pad's ext state. `signoff/pending`, which CI prints, holds two listed misses of the project's own tests, the trim slope (0.007 to 0.017 dB per code against the 0.03 budget), while the trimmed imbalance keeps its margin, and the trim's centre at tt (code 6 against 7 to 9, the null inside codes 2 to 13 everywhere; a larger C_ant re-centred it but stalled the ESD bench's negative zap). It also holds two rows of the temperature sensor that are not met yet, its start-up at ss_hot (0.74 K against 0.1 K) and its loop overshoot at ff_cold (5.15 % against 5 %), and two parts not built yet: the sensor's place in the core with the tout pin, the tsense_in_macro row and the model's tout, and the sensor's planted faults. The datasheet is `doc/datasheet.rst`.
 
