@@ -1293,7 +1293,7 @@ coefficient is 1.36 K per K at tt, and for the ext coupling of section
 --------------------
 
 The table below gives the rows of ``signoff run signoff/tsense.toml`` on the
-extracted cell, at tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C) and ff_cold
+extracted cell (the run of ``make test`` on a clean clone of df07773), at tt (1.80 V, 27 C), ss_hot (1.71 V, 85 C) and ff_cold
 (1.89 V, 0 C). The temperature is swept from 0 to 85 C inside the bench at
 each corner's process and supply, and the calibrated error holds over 20
 mismatch samples at each corner.
