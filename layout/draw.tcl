@@ -169,9 +169,12 @@ proc stripecut {x y1 y2 d1 d2} {
 # Gencells
 # -----------------------------------------------------------------------------
 # a MOS gencell of nf fingers with its box's lower left corner at x y
+# A script may map instance names to a model flavour (_lvt) in the dict
+# ::flavour before the rows that draw them.
 proc mosfet {type name x y w l nf} {
     box values [sn $x]um [sn $y]um [sn $x]um [sn $y]um
-    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l nf $nf guard 0 topc 1 botc 0
+    set suffix [expr {[info exists ::flavour] && [dict exists $::flavour $name] ? [dict get $::flavour $name] : ""}]
+    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8$suffix $name w $w l $l nf $nf guard 0 topc 1 botc 0
     select clear
 }
 
@@ -227,7 +230,12 @@ proc mimcap {name w l} {
 # landing on a track goes to the array landed (net and track y -> x), and
 # every track, rail or strap that a net's met3 spine is to collect goes to
 # reach (net -> {layer y1 y2}).
-proc reachspine {net layer y1 y2} { lappend ::reach($net) [list $layer $y1 $y2] }
+# With ::block set, a reach goes to the spine of its net's part in that
+# block, keyed NET|BLOCK.
+proc reachspine {net layer y1 y2} {
+    set key [expr {[info exists ::block] ? "$net|$::block" : $net}]
+    lappend ::reach($key) [list $layer $y1 $y2]
+}
 
 # a channel of tracks, one a net, from y upwards; returns net -> y1
 proc channel {nets y} {

@@ -155,14 +155,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # tracks in the order in which a row meets its nets
 proc asis {nets end kind} { return $nets }
 
-# draw.tcl's mosfet, with each unit's flavour (_lvt or none) on its model;
-# flavour maps the instances that unitrow is about to draw to theirs
-proc mosfet {type name x y w l nf} {
-    box values [sn $x]um [sn $y]um [sn $x]um [sn $y]um
-    set suffix [expr {[dict exists $::flavour $name] ? [dict get $::flavour $name] : ""}]
-    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8$suffix $name w $w l $l nf $nf guard 0 topc 1 botc 0
-    select clear
-}
+# each unit's model flavour (_lvt or none), for draw.tcl's mosfet
 set flavour {}
 
 # A via1 on a base ring's side at x y, the ring's met1 widened inwards to
@@ -562,9 +555,9 @@ proc mim {name y} {
 }
 
 # Every reach goes to the spine of its net's part in the block that drew
-# it, w or n: the west parts' spines stand west of the north parts', so that
-# no west track meets a north one in the band.
-proc reachspine {net layer y1 y2} { lappend ::reach($net|$::block) [list $layer $y1 $y2] }
+# it, w or n (::block, for draw.tcl's reachspine): the west parts' spines
+# stand west of the north parts', so that no west track meets a north one in
+# the band.
 
 # The spine parts: every part of a net that reaches more than one place,
 # joins another part or is a port, west to east in four groups: west parts
