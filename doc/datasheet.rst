@@ -74,7 +74,9 @@ come from ``.ci/run`` on a clean clone of d31486d, before pad2, esd_ext and
 ext_sw were added; on 4296165 the same rows moved by a few percent at most
 (the hot step at tt from 329.1 to 323.7 K, the pad's +1 A peak at ss_cold
 from 3.61 to 3.70 V, the power at tt from 19.85 to 20.16 mW) and every row
-is met in both runs. Inside ``.ci/run`` the sign-off runs are ``signoff run
+is met in both runs. The run inside ``.ci/run`` on a clean clone of df07773
+reads the macro's worst values of section 4 to the digits printed, and
+section 13 comes from it. Inside ``.ci/run`` the sign-off runs are ``signoff run
 signoff/NAME.toml``. Figures marked
 "extracted" come from ``signoff run signoff/ugaro.toml``, in which every
 cell is simulated from its extracted layout, with the core's lines in the

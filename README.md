@@ -41,7 +41,7 @@ Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer rec
 
 ## Results
 
-The table below gives the worst value of each row of the specification over the four sign-off corners (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C), from `signoff run signoff/ugaro.toml` on the tree of 4296165, whose spec group read 35 of 35 items passed. All ten cells are simulated from their extracted layouts with the drawn wiring's resistance in the level above, and the assembled core's lines and bond pads with their capacitance from the extraction of the core's top level and their resistance from its script ("extracted macro"). Every row is judged on the extracted netlists. The balun and coils are lumped models. The cell rows come from `signoff run signoff/CELL.toml` on each extracted cell alone (SIGNOFF PASS for all ten cells of the signal path, and SIGNOFF OPEN for tsense, whose two unmet rows are on the pending list), and the core's row from `signoff run signoff/ugaro_core.toml` on the extracted core alone (`SIGNOFF PASS ugaro_core: 7 passed; not applicable: rebuilt, goals`, with pad2 and ext in its LEF).
+The table below gives the worst value of each row of the specification over the four sign-off corners (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C), from `signoff run signoff/ugaro.toml` on the tree of 4296165, whose spec group read 35 of 35 items passed; the run inside `.ci/run` on a clean clone of df07773 (spec 35 of 35, faults 5 of 5) reads the same worst values to the digits printed here (noise figure 5.95 dB at ss_hot, S11 -11.37 dB, imbalance 0.018 dB, pad 3.70 V under +1 A). All ten cells are simulated from their extracted layouts with the drawn wiring's resistance in the level above, and the assembled core's lines and bond pads with their capacitance from the extraction of the core's top level and their resistance from its script ("extracted macro"). Every row is judged on the extracted netlists. The balun and coils are lumped models. The cell rows come from `signoff run signoff/CELL.toml` on each extracted cell alone (SIGNOFF PASS for all ten cells of the signal path, and SIGNOFF OPEN for tsense, whose two unmet rows are on the pending list), and the core's row from `signoff run signoff/ugaro_core.toml` on the extracted core alone (`SIGNOFF PASS ugaro_core: 7 passed; not applicable: rebuilt, goals`, with pad2 and ext in its LEF).
 
 | Figure | Limit | Worst value | At | From | Run |
 |---|---|---|---|---|---|
