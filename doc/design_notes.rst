@@ -1333,3 +1333,15 @@ tsense_in_macro read 0.003 to 0.005 K and model_tout 0.007 K at tt, with
 ts_vss landing 0.05 ohm from the vss pin on a corridor that carries none of
 the LNA's current. The cell did not fit (note 1.108), so c877bd8 reverts
 that commit, and the core and macro are as they were before the sensor.
+
+1.111 The sensor's script
+-------------------------
+
+layout/tsense.tcl redefined draw.tcl's mosfet (for lvt units) and
+reachspine (for its two blocks of spines). Both now live once in
+layout/draw.tcl, driven by ::flavour and ::block, and every cell's GDS and
+the core's compare identical with KLayout's LayoutDiff. The script still
+holds 614 lines of code against the 420 that Ugaro design review, finding
+59, set for noise_inj: its row, stack, spine and channel procedures are its
+own, and moving them into layout/draw.tcl waits for the sensor's layout to
+be redrawn to fit the core (note 1.108).
