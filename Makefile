@@ -89,7 +89,8 @@ build/merged/%.spice: build/layout/%.gds build/xschem/%.spice
 	signoff extract signoff/$*.toml $* $(EXTRACT_$*) > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	$(PYTHON) -m ugaro.merge build/extracted/$*.spice $@
 
-layout: $(GDS) $(CORE) $(NETLISTS)
+# esd_ext's pex check reads its merged extraction
+layout: $(GDS) $(CORE) $(NETLISTS) build/merged/esd_ext.spice
 	@for cell in $(DRAWN) ugaro_core; do \
 	    echo "signoff run signoff/$$cell.toml --only drc,lvs,pex"; \
 	    signoff run signoff/$$cell.toml --only drc,lvs,pex || exit 1; \
@@ -112,15 +113,17 @@ POST_tran      = $(PYTHON) -m ugaro.post tran .
 POST_hot       = $(PYTHON) -m ugaro.post hot .
 POST_standby   = $(PYTHON) -m ugaro.post standby .
 
-sim: packages $(NETLISTS)
+# spice/ugaro.spice places the core's lines beside the cells, so the benches
+# need the core's extraction even on the schematic
+sim: packages $(NETLISTS) $(LINES)
 	@echo "ugaro at $(CORNER), $(TEMP) C, $(VDD) V (schematic, plain ngspice)"
 	@$(MAKE) -s bench-bias bench-ac bench-noise bench-stability bench-tran bench-hot bench-standby
 
 # supply ramps of 1 to 10 us, and the ESD cell's leakage, at one corner
-powerup: packages $(NETLISTS)
+powerup: packages $(NETLISTS) $(LINES)
 	@$(MAKE) -s bench-powerup bench-leakage
 
-bench-%: $(NETLISTS)
+bench-%: $(NETLISTS) $(LINES)
 	@mkdir -p $(SIMDIR)/$*
 	@{ cat $(SPINIT); echo 'set num_threads=1'; } > $(SIMDIR)/$*/.spiceinit
 	@sed -e 's#^\.lib .*sky130\.lib\.spice tt$$#.lib $(KITLIB) $(CORNER)\n.temp $(TEMP)#' \
