@@ -300,7 +300,8 @@ def ext_files(folder, coupling=None, leaks=None, ext_hot=250.0, ext_excess=30.0,
     coupling = coupling or {"corner": 0.34, "cold": 0.35, "warm": 0.32}
     leaks = leaks or {"ant": 0.1, "reference": 0.3, "hot": 0.2}
     for state, kelvin in leaks.items():
-        share = kelvin / (9170.0 - 290.0) * per_kelvin * (die_c + 273.15)
+        # excess of a 15 dB ENR source over 290 K
+        share = kelvin / (290.0 * 10 ** 1.5) * per_kelvin * (die_c + 273.15)
         write_table(folder / f"ext_leak_{state}.txt", ["frequency", "onoise_rpad2", "die_c"],
                     [frequency, share * flat, die_c * flat])
     for run, die in (("corner", die_c), ("cold", 0.0), ("warm", 85.0)):

@@ -145,8 +145,10 @@ def hot(folder):
 # -----------------------------------------------------------------------------
 # pad2's matched source stays at the die temperature, and each file that
 # holds its share carries that temperature; the antenna's source share is
-# taken at 290 K. The leak is that of a 15 dB ENR source against 290 K.
-EXT_SOURCE_KELVIN = 9170.0
+# taken at 290 K. The leak is that of a 15 dB ENR source, which sits 290 K
+# times its ENR above 290 K (9460 K).
+EXT_ENR_DB = 15.0
+EXT_SOURCE_KELVIN = 290.0 * (1.0 + 10.0 ** (EXT_ENR_DB / 10.0))
 EXT_LEAK_STATES = ("ant", "reference", "hot")
 
 
