@@ -502,7 +502,9 @@ vss_drop 426.0 433.4
 pin g1   metal5 393.0 [expr {$YN - 3.0}] 397.0 $YN
 pin g2   metal5 325.215 [expr {$YN - 2.0}] 328.2 $YN
 pin src1 metal5 466.4 [expr {$YN - 2.0}] 478.3 $YN
-pin src2 metal5 304.0 [expr {$YN - 2.0}] 323.6 $YN
+# src2's label stays clear of the trim pins' labels, which a box over the
+# whole line end would give src2's class and use
+pin src2 metal5 316.6 [expr {$YN - 2.0}] 323.6 $YN
 pin ct   metal5 487.1 [expr {$YN - 2.0}] 489.2 $YN
 
 # mid-node coil, load tanks, outputs and the reference current, on the

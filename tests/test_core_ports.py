@@ -84,11 +84,15 @@ def lef_problems(pins, ports):
         if name not in wanted:
             continue
         expected = LEF_DIRECTION[wanted[name]]
-        if direction and direction != expected:
+        if not direction:
+            problems.append(f"{name} has no DIRECTION")
+        elif direction != expected:
             problems.append(f"{name} is DIRECTION {direction}, not {expected}")
-        if name in SUPPLY_USE and use and use != SUPPLY_USE[name]:
+        if not use:
+            problems.append(f"{name} has no USE")
+        elif name in SUPPLY_USE and use != SUPPLY_USE[name]:
             problems.append(f"{name} is USE {use}, not {SUPPLY_USE[name]}")
-        if name not in SUPPLY_USE and use and use not in SIGNAL_USE:
+        elif name not in SUPPLY_USE and use not in SIGNAL_USE:
             problems.append(f"{name} is USE {use}, not a signal")
     return problems
 
@@ -140,9 +144,16 @@ def test_subckt_continuation_is_joined():
 def test_good_lef_has_no_problem():
     ports = module_ports(BLACK_BOX.read_text(), CORE)
     pins = lef_pins((CASES / "core_ports.lef").read_text(), CORE)
-    assert pins["g1"] == (None, None)
+    assert pins["g1"] == ("INOUT", "SIGNAL")
     assert pins["vss"] == ("INOUT", "GROUND")
     assert lef_problems(pins, ports) == []
+
+
+def test_pin_without_class_is_reported():
+    ports = module_ports(BLACK_BOX.read_text(), CORE)
+    pins = lef_pins((CASES / "core_ports_no_class.lef").read_text(), CORE)
+    assert pins["g1"] == (None, None)
+    assert lef_problems(pins, ports) == ["g1 has no DIRECTION", "g1 has no USE"]
 
 
 def test_missing_lef_pin_is_reported():
