@@ -19,7 +19,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIMDIR   := build/sim/$(CORNER)_$(TEMP)C_$(VDD)V
 ANTENNA  ?= ends
-TRIMDIR  := build/trimbench/$(CORNER)_$(TEMP)C_$(VDD)V$(if $(filter-out typical,$(RESCAP)),_$(RESCAP)rc)$(if $(filter-out ends,$(ANTENNA)),_antenna_$(ANTENNA))
+REFERENCE ?= bits
+SEED     ?=
+TRIMDIR  := build/trimbench/$(CORNER)_$(TEMP)C_$(VDD)V$(if $(filter-out typical,$(RESCAP)),_$(RESCAP)rc)$(if $(filter-out ends,$(ANTENNA)),_antenna_$(ANTENNA))$(if $(filter-out bits,$(REFERENCE)),_reference_$(REFERENCE))$(if $(SEED),_seed$(SEED))
 KITLIB   := $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 SPINIT   := $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -143,27 +145,28 @@ UNDRAWN  := $(filter-out $(DRAWN:%=build/xschem/%.spice),$(NETLISTS))
 
 # RESCAP=high or low puts the kit's resistor and capacitor corner under the
 # process section, as the sign-off corners ss_hot, ss_cold (high) and ff_cold
-# (low) have it; the kit's own sections carry typical resistors and capacitors.
-# ANTENNA=all simulates the antenna state at every code, not only at 0 and 15.
+# (low) have it; typical takes the files of the kit's own sections, without
+# the 12 s that its .lib call costs. ANTENNA=all simulates the antenna state
+# at every code, REFERENCE=all the reference state, and SEED=N draws the
+# kit's mismatch with .option seed=N, as a sign-off sample does.
 KITDIR   := $$PDK_ROOT/sky130A/libs.tech/combined
-KITFILES  = continuous/parameters_fet_$(CORNER) continuous/parameters_res_$(RESCAP) \
-            continuous/parameters_cap_$(RESCAP) $(addprefix continuous/models_,global fet bjt diodes resistors capacitors) \
+RESSET    = $(if $(filter typical,$(RESCAP)),nom,$(RESCAP))
+KITFILES  = continuous/parameters_fet_$(CORNER) continuous/parameters_res_$(RESSET) \
+            continuous/parameters_cap_$(RESSET) $(addprefix continuous/models_,global fet bjt diodes resistors capacitors) \
             corners/$(CORNER) corners/$(CORNER)/specialized_cells rescap/res_$(RESCAP)__cap_$(RESCAP) \
             rescap/res_$(RESCAP)__cap_$(RESCAP)__lin
 
 trimbench: $(NETLISTS) $(MERGED)
+	@case "$(RESCAP)" in typical|high|low) ;; *) echo "RESCAP is typical, high or low" >&2; exit 2;; esac
 	@mkdir -p $(TRIMDIR)
 	@{ cat $(SPINIT); echo 'set num_threads=1'; } > $(TRIMDIR)/.spiceinit
-	@case "$(RESCAP)" in \
-	    typical) printf '.lib %s %s\n' "$(KITLIB)" $(CORNER);; \
-	    high|low) printf '.param %s\n' MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1; \
-	        for file in $(KITFILES); do printf '.include %s/%s.spice\n' "$(KITDIR)" $$file; done;; \
-	    *) echo "RESCAP is typical, high or low" >&2; exit 2;; \
-	esac > $(TRIMDIR)/header.spice
-	@printf '.temp %s\n.param vdd=%s\n' $(TEMP) $(VDD) >> $(TRIMDIR)/header.spice
+	@{ printf '.param %s\n' MC_MM_SWITCH=$(if $(SEED),1,0) MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1; \
+	    $(if $(SEED),printf '.option seed=%s\n' $(SEED);) \
+	    for file in $(KITFILES); do printf '.include %s/%s.spice\n' "$(KITDIR)" $$file; done; \
+	    printf '.temp %s\n.param vdd=%s\n' $(TEMP) $(VDD); } > $(TRIMDIR)/header.spice
 	@cat $(UNDRAWN) $(MERGED) > $(TRIMDIR)/cells.spice
 	@$(PYTHON) -m ugaro.trimbench --header $(TRIMDIR)/header.spice --netlist $(TRIMDIR)/cells.spice \
-	    --dir $(TRIMDIR) --vdd $(VDD) --temp $(TEMP) --corner $(CORNER) --antenna $(ANTENNA)
+	    --dir $(TRIMDIR) --vdd $(VDD) --temp $(TEMP) --corner $(CORNER) --antenna $(ANTENNA) --reference $(REFERENCE)
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

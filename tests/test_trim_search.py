@@ -5,11 +5,14 @@
 ``make trimbench`` with the drawn cells extracted, at each sign-off corner's
 supply and temperature. The process sections run with the sign-off corners'
 own resistor and capacitor sets (high at ss, low at ff) and with the kit's
-typical ones."""
+typical ones. At tt and ss_hot one mismatch sample is also swept at every
+reference code and held against the bench's codes from the bits'
+admittances."""
 
 import math
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -103,6 +106,44 @@ def test_antenna_line_matches_every_code(results, every_antenna_code):
     assert every_antenna_code["code"] == ends["code"]
     for code in range(16):
         assert abs(every_antenna_code[f"code{code}_db"] - ends[f"code{code}_db"]) <= ANTENNA_LINE_DB, code
+
+
+# -----------------------------------------------------------------------------
+# Codes from the bits' admittances against the full sweep
+# -----------------------------------------------------------------------------
+SEED = 1
+SAMPLED = [("tt", 27, 1.8, "typical"), ("ss", 85, 1.71, "high")]
+SAMPLED_IDS = [f"{process}_{temp}C_{rescap}" for process, temp, _, rescap in SAMPLED]
+
+
+@pytest.fixture(scope="module")
+def sampled():
+    runs = [corner + (reference,) for corner in SAMPLED for reference in ("bits", "all")]
+
+    def run(search):
+        process, temp, vdd, rescap, reference = search
+        done = subprocess.run(["make", "-s", "trimbench", f"CORNER={process}", f"TEMP={temp}", f"VDD={vdd}",
+                               f"RESCAP={rescap}", f"SEED={SEED}", f"REFERENCE={reference}"], cwd=ROOT,
+                              capture_output=True, text=True, timeout=900)
+        assert done.returncode == 0, done.stdout + done.stderr
+        return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+
+    with ThreadPoolExecutor(2) as pool:
+        return dict(zip(runs, pool.map(run, runs)))
+
+
+@pytest.mark.xfail(reason="listed miss: an off trim switch's drain capacitance steps by 4.7 percent where its Vds "
+                          "changes sign (kit's nfet_01v8 at 1.4 GHz), and each operating point leaves the off "
+                          "units' drains a few nV either side of vss_sw, so a code's admittance and noise move "
+                          "by up to 1.8e-3 of Y from one run to the next", strict=False)
+@pytest.mark.parametrize("corner", SAMPLED, ids=SAMPLED_IDS)
+def test_bits_match_the_full_sweep(sampled, corner):
+    computed, swept = sampled[corner + ("bits",)], sampled[corner + ("all",)]
+    levels = [swept[f"code{code}_db"] for code in range(16)]
+    tolerance = min(abs(b - a) for a, b in zip(levels, levels[1:])) / 10
+    errors = {code: computed[f"code{code}_db"] - swept[f"code{code}_db"] for code in range(16)}
+    assert computed["code"] == swept["code"]
+    assert max(abs(error) for error in errors.values()) <= tolerance, (tolerance, errors)
 
 
 @pytest.mark.parametrize("search", SEARCHES, ids=IDS)
