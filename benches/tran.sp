@@ -49,6 +49,11 @@ set wr_vecnames
 set wr_singlescale
 set numdgt=10
 save outp outn vdd#branch dicke @r.xdut.xin.rw_inj[i]
+* Gear integration: with the trapezoidal rule the schematic's trim pins
+* diverge at the Dicke edge at 200 ns (trim3 from -7.7 to 2.9 V in 0.01 ps
+* steps) and the run stalls there. On the extracted macro at tt Gear moves
+* the tone gain by 0.007 dB and the contrast by 0.004 dB.
+option method=gear
 tran 10p 350n 0 10p
 
 * supply power over the two settled periods, bench bias source included, and
