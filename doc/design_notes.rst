@@ -1345,3 +1345,51 @@ holds 614 lines of code against the 420 that Ugaro design review, finding
 59, set for noise_inj: its row, stack, spine and channel procedures are its
 own, and moving them into layout/draw.tcl waits for the sensor's layout to
 be redrawn to fit the core (note 1.108).
+
+1.112 The main job on a fresh clone
+-----------------------------------
+
+spice/ugaro.spice includes the core's lines from build/core/lines.spice,
+which only the core's extraction writes, while ``make sim`` built the
+schematics alone, so on a fresh clone its first bench stopped with a missing
+include. ``make layout`` stopped at esd_ext, whose pex check reads the merged
+extraction build/merged/esd_ext.spice that it did not build. Both targets
+now build what they read, and .ci/run runs ``make sim`` at tt and at ss,
+85 C, 1.71 V, ``make layout``, ``make trim`` on a committed tester file and
+``make model`` on its clean clone before ``make test``.
+
+1.113 The schematic's Dicke transient stalled at 200 ns
+-------------------------------------------------------
+
+Once ``make sim`` ran again, the Dicke transient on the schematic crawled at
+steps of 0.01 ps just before the Dicke edge at 200 ns and ran for more than
+ten CPU-minutes without reaching it. Read out at the last accepted points,
+the trim pins swung from -7.7 to 2.9 V between steps. The core's
+extraction gives trim3 a net -0.19 fF, the correction of the substrate
+capacitance that ref_trim's own extraction gives the part of the net inside
+the cell, and on the schematic no cell capacitance stands against it. A
+negative capacitance on a node fed through 100 ohm grows under the
+trapezoidal rule. The pull-up on the trim nodes' floating drains (1 Mohm per
+bit, tried in a copy) and a 10 kohm trim source left the stall as it was,
+and Gear integration removed it. The bench now runs with Gear, which on the
+extracted macro at tt moves the tone gain by 0.007 dB (24.757 against
+24.764 dB) and the contrast by 0.004 dB; the schematic run at tt takes 311
+CPU-seconds.
+
+1.114 The ext leak row's source
+-------------------------------
+
+The leak row ran pad2's source at 9170 K, which is the excess of a 15 dB ENR
+source over 290 K, not its temperature. ugaro.post now takes the source at
+290 (1 + 10^1.5) K, 9460 K, and its test builds the known answer from the ENR
+alone, so a source given as 9170 K reads 3 percent low and fails it.
+
+1.115 src2's pin without a direction
+------------------------------------
+
+The core's LEF gave src2 no DIRECTION or USE. The label box of src2's pin
+covered the end of the source line, 304.0 to 323.6 um, where the four trim
+pins' labels already lie, and Magic's port class and use commands acted on a
+trim label instead. src2's label now sits at 316.6 to 323.6 um, clear of
+them, and the port test reports any LEF pin that lacks a DIRECTION or a USE,
+which the old test let pass.
