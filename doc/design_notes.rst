@@ -1373,8 +1373,8 @@ trapezoidal rule. The pull-up on the trim nodes' floating drains (1 Mohm per
 bit, tried in a copy) and a 10 kohm trim source left the stall as it was,
 and Gear integration removed it. The bench now runs with Gear, which on the
 extracted macro at tt moves the tone gain by 0.007 dB (24.757 against
-24.764 dB) and the contrast by 0.004 dB; the schematic run at tt takes 311
-CPU-seconds.
+24.764 dB) and the contrast by 0.004 dB, and the schematic run at tt ends
+normally.
 
 1.114 The ext leak row's source
 -------------------------------
