@@ -50,6 +50,29 @@ let s11 = db((zin-50)/(zin+50))
 meas ac gain_db min gain_ant
 meas ac s11_db max s11
 
+* output polarity at 1.4 GHz
+* By design the output leads the pad by 90 degrees at the band's centre: the
+* series-tuned input puts the gates in quadrature behind the pad, and the
+* common-source pair inverts. polarity is the cosine of the phase's distance
+* from that, so it turns negative only when the output's sign flips.
+let design_deg = 90
+let h_pad = (v(outp)-v(outn))/v(pad)
+let h_real = real(h_pad)
+let h_imag = imag(h_pad)
+let h_phase = 180/pi*ph(h_pad)
+let h_re = 1e30
+let h_im = 1e30
+let phase_deg = 1e30
+meas ac h_re find h_real at=1.4g
+meas ac h_im find h_imag at=1.4g
+meas ac phase_deg find h_phase at=1.4g
+if h_re < 1e29 and h_im < 1e29 and phase_deg < 1e29
+  let polarity = (h_re*cos(pi/180*design_deg) + h_im*sin(pi/180*design_deg)) / sqrt(h_re^2 + h_im^2)
+  echo polarity = $&polarity
+else
+  echo ERROR the output polarity measure failed
+end
+
 * flatness over the band
 * Each meas is preset to a value it cannot return, because a failed meas
 * keeps the value it had.
