@@ -597,7 +597,9 @@ def test_bench_instances_match_the_ports():
     phases = {"corner": (1.8, 27.0)}
     amps = {"corner": {"g_cm": 1e-3, "c_cm": 1e-12}}
     decks = {"ugaro_amp": [modelbench.amp_deck(args, "run", phases), modelbench.standby_deck(args, "run", phases)],
-             "ugaro_input": [modelbench.input_deck(args, "run", phases, amps, 60.0),
+             "ugaro_input": [modelbench.input_deck(args, "run", phases, amps, 60.0, {"xa.xinj.nb": "0.6"}, state)
+                             for state in modelbench.STATES] + [
+                             modelbench.start_deck(args, "run", phases, amps),
                              modelbench.standby_deck(args, "run", phases)]}
     for name, texts in decks.items():
         for text in texts:
@@ -642,3 +644,97 @@ def test_ext_coupling_follows_the_pad2_transfer():
     high, *_ = ext_block(0.4)
     assert modelbench.ext_coupling(high, antenna, amp) == pytest.approx(
         2 * modelbench.ext_coupling(low, antenna, amp), rel=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Seeds of the input block's operating points
+# -----------------------------------------------------------------------------
+PRINTED_POINT = """\
+ct = 0.000000000e+00
+xa.xinj.nb = 6.012345678e-01
+xa.xmode.nd = 1.890000000e+00
+xa.xtrim.g0 = 1.890000000e+00
+xa.xinj.xm0.msky130_fd_pr__nfet_01v8#body = 4.4e-10
+l.xa.xbal.lprim#branch = -4.7e-06
+"""
+
+
+def test_block_nodes_seed_all_but_the_trim_cell(tmp_path):
+    point = tmp_path / "point.txt"
+    point.write_text(PRINTED_POINT)
+    assert modelbench.block_nodes(point) == {"xa.xinj.nb": "6.012345678e-01", "xa.xmode.nd": "1.890000000e+00"}
+
+
+@pytest.mark.parametrize("text", [None, "", "ct = 0\nxa.xtrim.b0 = 1.8\n"])
+def test_block_nodes_refuse_a_missing_or_empty_point(tmp_path, text):
+    point = tmp_path / "point.txt"
+    if text is not None:
+        point.write_text(text)
+    with pytest.raises(RuntimeError):
+        modelbench.block_nodes(point)
+
+
+def test_nodesets_name_the_block_of_either_deck(tmp_path):
+    point = tmp_path / "point.txt"
+    point.write_text(PRINTED_POINT)
+    nodes = modelbench.block_nodes(point)
+    assert modelbench.nodesets(nodes).splitlines() == [".nodeset v(xa.xinj.nb)=6.012345678e-01",
+                                                       ".nodeset v(xa.xmode.nd)=1.890000000e+00"]
+    assert modelbench.nodesets(nodes, prefix="xdut.xin.").splitlines()[0] == \
+        ".nodeset v(xdut.xin.xinj.nb)=6.012345678e-01"
+
+
+def test_seeded_instances_carry_the_names_of_the_seeds():
+    text = (Path(modelbench.ROOT) / "spice/ugaro.spice").read_text()
+    assert re.search(r"(?m)^xtrim\s.*\sref_trim\s*$", model.subckt(text, "ugaro_input"))
+    assert re.search(r"(?m)^xin\s.*\sugaro_input\s*$", model.subckt(text, "ugaro"))
+    assert re.search(r"(?m)^xa\s.*\sugaro_input\s*$", modelbench.INPUT)
+    assert re.search(r"(?m)^xdut\s.*\sugaro$", modelbench.FIGURE_DECK.format(
+        what="macro", corner="tt", include="", controls="", source_ohms=50, load=0.3e-12,
+        dut="xdut   pad pad2 outp outn vdd 0 ibias dicke hot ext en trim0 trim1 trim2 trim3 ugaro"))
+
+
+def test_each_state_deck_holds_its_own_steps():
+    args = Namespace(corner="tt", header="header.spice", netlist="cells.spice", vdd=1.8, temp=27.0)
+    phases = {"corner": (1.8, 27.0)}
+    amps = {"corner": {"g_cm": 1e-3, "c_cm": 1e-12}}
+    stems = {state: set(re.findall(r"wrdata run/corner_(\w+?)_[abcn]\.txt", modelbench.input_deck(
+        args, "run", phases, amps, 60.0, {}, state))) for state in modelbench.STATES}
+    assert stems["antenna"] == ({f"antenna_{code}" for code in modelbench.CODES}
+                                | {f"antenna_{name}" for name, *_ in modelbench.CHANGES}
+                                | {"antenna_t0_8", "antenna_t85_8"})
+    assert stems["reference"] == ({f"reference_{code}" for code in modelbench.CODES}
+                                  | {f"reference_{name}" for name, *_ in modelbench.CHANGES})
+    assert stems["hot"] == {"hot_8"}
+    assert stems["ext"] == {"ext_8", "ext_t0_8", "ext_t85_8"}
+
+
+def test_start_deck_prints_a_point_for_every_state():
+    args = Namespace(corner="tt", header="header.spice", netlist="cells.spice", vdd=1.8, temp=27.0)
+    text = modelbench.start_deck(args, "run", {"corner": (1.8, 27.0)}, {"corner": {"g_cm": 1e-3, "c_cm": 1e-12}})
+    assert re.findall(r"print all > run/corner_point_(\w+)\.txt", text) == list(modelbench.STATES)
+    assert "print op_idd_input_corner" in text
+
+
+# -----------------------------------------------------------------------------
+# Polarity bench of the model alone
+# -----------------------------------------------------------------------------
+def design_phase(deck):
+    found = re.findall(r"(?m)^let design_deg = ([-+0-9.]+)$", (Path(modelbench.ROOT) / deck).read_text())
+    assert len(found) == 1, deck
+    return float(found[0])
+
+
+def test_polarity_benches_share_the_design_phase():
+    assert design_phase("benches/modelsign.sp") == design_phase("benches/ac.sp")
+
+
+def test_polarity_card_sets_every_model_parameter():
+    deck = (Path(modelbench.ROOT) / "benches/modelsign.sp").read_text()
+    card = re.search(r"(?m)^\.model ugaro_tt ugaro\n((?:\+.*\n)+)", deck)
+    assert card, "no ugaro_tt card in benches/modelsign.sp"
+    given = set(re.findall(r"(\w+)=", card.group(1)))
+    source = (Path(modelbench.ROOT) / "model/ugaro.va").read_text()
+    declared = set(re.findall(r"(?m)^\s*parameter real (\w+)", source))
+    offsets = {"dc0", "dc1", "dc2", "dc3", "dcbase", "dcant", "drref", "dron_ant", "dron_ref"}
+    assert given == declared - offsets

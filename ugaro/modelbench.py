@@ -62,6 +62,8 @@ STANDBY_LEAK = 1e-6
 # ngspice
 # =============================================================================
 SWEEP = f"lin {POINTS} {BAND[0]:g} {BAND[1]:g}"
+# CPU seconds of each ngspice run, in the run's folder
+CPU_LOG = "cpu.txt"
 
 
 def run_ngspice(folder, name, text):
@@ -69,10 +71,14 @@ def run_ngspice(folder, name, text):
     deck.write_text(text)
     log = Path(folder) / f"{name}.log"
     with log.open("w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT,
-                              cwd=folder)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT,
+                                   cwd=folder)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with (Path(folder) / CPU_LOG).open("a") as stream:
+        stream.write(f"{name} {usage.ru_utime + usage.ru_stime:.2f}\n")
     output = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|"
+    if process.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|"
                                          r"Timestep too small|singular matrix", output):
         raise RuntimeError(f"modelbench: ngspice failed on {name}, see {log}")
     return output
@@ -253,6 +259,17 @@ xa     pad pad2 s1 s2 ct dicke hot ext en trim0 trim1 trim2 trim3 enq enb vdd 0 
 cw_enq enq    0      50f
 cw_enb enb    0      50f
 
+* The block has no ibias pin, so the reference current gets a load here.
+* Left open, the node made the matrix singular, which sent every operating
+* point into gmin stepping and moved the transfers of the R_ref step by about
+* 1 percent of the step.
+ribias ibias  0      1k noisy=0
+
+* A cold operating point goes to source stepping when Newton fails: at
+* ff_cold it takes about 500 iterations where gmin stepping takes 1300 to
+* 2600, and the figures agree within 1e-4.
+.option gminsteps=-1
+
 * centre tap held by the amplifier's common-mode input (set for each phase)
 rcm    ct     0      1meg noisy=0
 ccm    ct     0      1f
@@ -269,8 +286,16 @@ INPUT_PHASE = """\
 {condition}
 alter rcm = {rcm:g}
 alter ccm = {ccm:g}
+"""
+
+# operating points at code 8 in each state, which seed that state's steps
+INPUT_START = """\
 {controls}
 op
+print all > {folder}/{phase}_point_{state}.txt
+"""
+
+INPUT_SUPPLY = """\
 let op_idd_input_{phase} = -i(vdd)
 print op_idd_input_{phase}
 """
@@ -334,48 +359,104 @@ CHANGES = [("cap", "cpr", CAP_STEP_F, 1e-21),
            ("rref", "rpr", None, 1e15)]
 
 
-def input_deck(args, folder, phases, amps, rref_ohms):
+def input_phase(phase, volts, celsius, amp):
+    if amp["g_cm"] <= 0 or amp["c_cm"] <= 0:
+        raise RuntimeError(f"modelbench: the amplifier's common-mode input at {phase} is not a "
+                           f"passive G and C ({amp['g_cm']:.3g} S, {amp['c_cm']:.3g} F)")
+    return INPUT_PHASE.format(condition=condition(volts, celsius), rcm=1.0 / amp["g_cm"], ccm=amp["c_cm"])
+
+
+def input_text(args, nodes=None):
+    text = INPUT.format(corner=args.corner, header=args.header, netlist=args.netlist, root=ROOT,
+                        controls=CONTROLS, source_ohms=SOURCE_OHMS)
+    return text + nodesets(nodes or {})
+
+
+# (Dicke reference, hot, ext) of each state of the input block's steps
+STATES = {"antenna": (False, False, False), "reference": (True, False, False),
+          "hot": (True, True, False), "ext": (True, False, True)}
+
+
+def state_controls(state, code, volts):
+    reference, hot, ext = STATES[state]
+    return "\n".join([set_controls(code, reference, volts), f"alter vhot dc = {volts if hot else 0:g}",
+                      f"alter vxk dc = {volts if ext else 0:g}"])
+
+
+def start_deck(args, folder, phases, amps):
     body = []
     for phase, (volts, celsius) in phases.items():
-        amp = amps[phase]
-        if amp["g_cm"] <= 0 or amp["c_cm"] <= 0:
-            raise RuntimeError(f"modelbench: the amplifier's common-mode input at {phase} is not a "
-                               f"passive G and C ({amp['g_cm']:.3g} S, {amp['c_cm']:.3g} F)")
-        body.append(INPUT_PHASE.format(condition=condition(volts, celsius), rcm=1.0 / amp["g_cm"],
-                                       ccm=amp["c_cm"], controls=set_controls(CENTRE, False, volts),
-                                       phase=phase))
-        for state in ("antenna", "reference"):
+        body.append(input_phase(phase, volts, celsius, amps[phase]))
+        for state in STATES:
+            body.append(INPUT_START.format(controls=state_controls(state, CENTRE, volts), folder=folder,
+                                           phase=phase, state=state))
+            if state == "antenna":
+                body.append(INPUT_SUPPLY.format(phase=phase))
+    return input_text(args) + CONTROL.format(body="\n".join(body))
+
+
+# A cold operating point of the input block fails Newton and takes 400 to
+# 2600 iterations of gmin stepping, and every step runs three of them. The
+# mode gates, the Dicke switch's drivers and the injector's steering are
+# CMOS gates whose outputs Newton cannot find from zero. Each state's steps
+# are therefore seeded with the block's nodes from that state's cold point
+# at code 8, which brings a step to 10 to 50 iterations. The trim cell's
+# nodes are left unseeded, since its gates follow the code bits and a seed
+# from code 8 would hold them wrong. A seed from another state is never
+# used: seeded from the hot-off state, the injector's hot-state noise lands
+# 0.06 to 0.1 percent away from its cold-start value, at a reltol of 1e-3
+# and of 1e-6 alike.
+BLOCK = "xa."
+UNSEEDED = ("xa.xtrim.",)
+
+
+def block_nodes(path):
+    """Seeds of the input block's nodes from an operating point printed to ``path``."""
+    text = Path(path).read_text(errors="replace") if Path(path).is_file() else ""
+    nodes = {name: value for name, value in re.findall(r"(?m)^(\S+) = ([-+0-9.eE]+)$", text)
+             if name.startswith(BLOCK) and "#" not in name and not name.startswith(UNSEEDED)}
+    if not nodes:
+        raise RuntimeError(f"modelbench: {path} holds no node of the input block")
+    return nodes
+
+
+def nodesets(nodes, prefix=BLOCK):
+    return "".join(f".nodeset v({prefix}{name[len(BLOCK):]})={value}\n" for name, value in nodes.items())
+
+
+def input_deck(args, folder, phases, amps, rref_ohms, nodes, state):
+    """The steps of one state: in the Dicke states every code and the small
+    changes at code 8, and the antenna state also at the ends of the die
+    range; the hot state at code 8; the ext state at code 8 at the corner
+    and at the ends of the die range."""
+    body = []
+    for phase, (volts, celsius) in phases.items():
+        body.append(input_phase(phase, volts, celsius, amps[phase]))
+        if state in ("antenna", "reference"):
             for code in CODES:
-                body.append(input_step(set_controls(code, state == "reference", volts),
-                                       f"{folder}/{phase}_{state}_{code}"))
+                body.append(input_step(state_controls(state, code, volts), f"{folder}/{phase}_{state}_{code}"))
             for name, element, value, off in CHANGES:
                 if value is None:
                     value = rref_ohms / RREF_STEP
                 body.append(f"alter {element} = {value:g}")
-                body.append(input_step(set_controls(CENTRE, state == "reference", volts),
-                                       f"{folder}/{phase}_{state}_{name}"))
+                body.append(input_step(state_controls(state, CENTRE, volts), f"{folder}/{phase}_{state}_{name}"))
                 body.append(f"alter {element} = {off:g}")
+        if state == "hot":
+            body.append(input_step(state_controls(state, CENTRE, volts), f"{folder}/{phase}_hot_{CENTRE}"))
 
-        # hot state at code 8
-        body.append(f"alter vhot dc = {volts:g}")
-        body.append(input_step(set_controls(CENTRE, True, volts), f"{folder}/{phase}_hot_{CENTRE}"))
-        body.append("alter vhot dc = 0")
-
-        # ext state at code 8, and the coupling's ends of the die range with
-        # the antenna state beside it
+        # the ext coupling at the corner and at the ends of the die range,
+        # with the antenna state beside it
         for label, temperature in [("", celsius)] + [(f"_t{round(t)}", t) for t in EXT_TEMPERATURES_C]:
-            if label:
+            if label and state in ("antenna", "ext"):
                 body.append(condition(volts, temperature))
-                body.append(input_step(set_controls(CENTRE, False, volts),
+            if label and state == "antenna":
+                body.append(input_step(state_controls(state, CENTRE, volts),
                                        f"{folder}/{phase}_antenna{label}_{CENTRE}"))
-            body.append(f"alter vxk dc = {volts:g}")
-            stem = f"{folder}/{phase}_ext{label}_{CENTRE}"
-            body.append(input_step(set_controls(CENTRE, True, volts), stem))
-            body.append(INPUT_EXT.format(sweep=SWEEP, stem=stem))
-            body.append("alter vxk dc = 0")
-    text = INPUT.format(corner=args.corner, header=args.header, netlist=args.netlist, root=ROOT,
-                        controls=CONTROLS, source_ohms=SOURCE_OHMS)
-    return text + CONTROL.format(body="\n".join(body))
+            if state == "ext":
+                stem = f"{folder}/{phase}_ext{label}_{CENTRE}"
+                body.append(input_step(state_controls(state, CENTRE, volts), stem))
+                body.append(INPUT_EXT.format(sweep=SWEEP, stem=stem))
+    return input_text(args, nodes) + CONTROL.format(body="\n".join(body))
 
 
 def read_ext(stem):
@@ -773,18 +854,35 @@ def run_dice(args, folder, name, values, volts, celsius, steps):
     return read_totals(output, sum(len(commands) for _, commands in steps))
 
 
+def antenna_total(totals):
+    """The model's antenna-state noise from its runs at codes 0 and 15.
+
+    Neither the code nor a die's offsets reach that state in the model, so
+    it is simulated once for every die, and the two codes must agree.
+    """
+    low, high = totals
+    if not math.isclose(low, high, rel_tol=1e-9):
+        raise RuntimeError(f"modelbench: the model's antenna-state noise moves with the code "
+                           f"({low:.10g} at code 0, {high:.10g} at code 15)")
+    return low
+
+
+def antenna_check(volts):
+    return [noise_commands(CODES[0], False, volts), noise_commands(CODES[-1], False, volts)]
+
+
 def yield_run(args, folder, values, dice):
     """Trim every die at the tester condition and measure it at the corner."""
-    every_code = [noise_commands(code, reference, TESTER[0]) for code in CODES for reference in (False, True)]
+    every_code = [noise_commands(code, True, TESTER[0]) for code in CODES]
     totals = run_dice(args, folder, "yield_tester", values["tester"], *TESTER,
-                      [(offsets, every_code) for offsets in dice])
+                      [(dice[0], antenna_check(TESTER[0]))] + [(offsets, every_code) for offsets in dice])
+    antenna = dbm(antenna_total(totals[:2]))
 
     picks = []
     untrimmed = []
     for index in range(len(dice)):
-        per_die = 2 * len(CODES)
-        levels = [dbm(value) for value in totals[index * per_die:(index + 1) * per_die]]
-        rows = [(code, levels[2 * code], levels[2 * code + 1]) for code in CODES]
+        levels = [dbm(value) for value in totals[2 + index * len(CODES):2 + (index + 1) * len(CODES)]]
+        rows = [(code, antenna, levels[code]) for code in CODES]
         untrimmed.append(rows[CENTRE][2] - rows[CENTRE][1])
         table = Path(folder) / "tester.csv"
         trim.write_table(table, rows)
@@ -793,12 +891,13 @@ def yield_run(args, folder, values, dice):
 
     # the corner's own parameters with each die's offsets, at its picked code
     # and at code 8
-    held = [(offsets, [noise_commands(code, False, args.vdd), noise_commands(code, True, args.vdd),
-                       noise_commands(CENTRE, False, args.vdd), noise_commands(CENTRE, True, args.vdd)])
+    held = [(offsets, [noise_commands(code, True, args.vdd), noise_commands(CENTRE, True, args.vdd)])
             for offsets, code in zip(dice, picks)]
-    totals = run_dice(args, folder, "yield_corner", values["corner"], args.vdd, args.temp, held)
-    trimmed = [abs(10 * math.log10(totals[4 * index + 1] / totals[4 * index])) for index in range(len(dice))]
-    at_corner = [10 * math.log10(totals[4 * index + 3] / totals[4 * index + 2]) for index in range(len(dice))]
+    totals = run_dice(args, folder, "yield_corner", values["corner"], args.vdd, args.temp,
+                      [(dice[0], antenna_check(args.vdd))] + held)
+    antenna = antenna_total(totals[:2])
+    trimmed = [abs(10 * math.log10(totals[2 + 2 * index] / antenna)) for index in range(len(dice))]
+    at_corner = [10 * math.log10(totals[3 + 2 * index] / antenna) for index in range(len(dice))]
     return picks, trimmed, untrimmed, at_corner
 
 
@@ -814,7 +913,14 @@ def main(argv=None):
     args.netlist = Path(args.netlist).resolve()
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / CPU_LOG).write_text("# generated by python -m ugaro.modelbench: user and system seconds of each "
+                                  "ngspice run\n")
     phases = {"tester": TESTER, "corner": (args.vdd, args.temp)}
+    # At tt the corner's condition is the tester's, so its blocks are
+    # simulated once and the corner reads the tester's runs.
+    same = math.isclose(args.vdd, TESTER[0]) and math.isclose(args.temp, TESTER[1])
+    source = {phase: "tester" if same else phase for phase in phases}
+    simulated = {phase: phases[phase] for phase in set(source.values())}
 
     # drawn devices and the kit's mismatch coefficients
     devices = model.trim_devices(args.netlist.read_text(errors="replace"))
@@ -823,29 +929,40 @@ def main(argv=None):
     # 1. block benches
     # Each phase of a block bench is a deck of its own, and the two phases run side by side.
     def per_phase(name, deck):
-        with ThreadPoolExecutor(len(phases)) as pool:
-            runs = pool.map(lambda phase: run_ngspice(folder, f"{name}_{phase}", deck({phase: phases[phase]})),
-                            phases)
-            return dict(zip(phases, runs))
+        with ThreadPoolExecutor(len(simulated)) as pool:
+            runs = pool.map(lambda phase: run_ngspice(folder, f"{name}_{phase}",
+                                                      deck(phase, {phase: simulated[phase]})), simulated)
+            return dict(zip(simulated, runs))
 
-    outputs = per_phase("amp", lambda phase: amp_deck(args, folder, phase))
-    amps = {phase: read_amp(folder, phase, outputs[phase]) for phase in phases}
-    outputs = per_phase("input", lambda phase: input_deck(args, folder, phase, amps, sigmas["rref_ohms"]))
-    for phase in phases:
-        amps[phase]["idd"] = supply_current(amps[phase]["idd"], printed(outputs[phase], f"op_idd_input_{phase}"))
+    outputs = per_phase("amp", lambda _, phase: amp_deck(args, folder, phase))
+    amps = {phase: read_amp(folder, phase, outputs[phase]) for phase in simulated}
+    starts = per_phase("input_start", lambda _, phase: start_deck(args, folder, phase, amps))
+    seeds = {(phase, state): block_nodes(folder / f"{phase}_point_{state}.txt")
+             for phase in simulated for state in STATES}
+    for phase in simulated:
+        amps[phase]["idd"] = supply_current(amps[phase]["idd"], printed(starts[phase], f"op_idd_input_{phase}"))
+    # each state of each phase in a deck of its own, two at a time
+    def state_run(job):
+        phase, state = job
+        deck = input_deck(args, folder, {phase: simulated[phase]}, amps, sigmas["rref_ohms"], seeds[job], state)
+        return run_ngspice(folder, f"input_{phase}_{state}", deck)
+
+    with ThreadPoolExecutor(2) as pool:
+        list(pool.map(state_run, seeds))
+    amps = {phase: amps[source[phase]] for phase in phases}
     inputs = {}
-    for phase in phases:
+    for phase, run in source.items():
         for state in ("antenna", "reference"):
             for step in list(CODES) + [name for name, *_ in CHANGES]:
-                inputs[(phase, state, step)] = read_input(f"{folder}/{phase}_{state}_{step}")
-        inputs[(phase, "hot", CENTRE)] = read_input(f"{folder}/{phase}_hot_{CENTRE}")
-        inputs[(phase, "ext", CENTRE)] = read_ext(f"{folder}/{phase}_ext_{CENTRE}")
+                inputs[(phase, state, step)] = read_input(f"{folder}/{run}_{state}_{step}")
+        inputs[(phase, "hot", CENTRE)] = read_input(f"{folder}/{run}_hot_{CENTRE}")
+        inputs[(phase, "ext", CENTRE)] = read_ext(f"{folder}/{run}_ext_{CENTRE}")
         for celsius in EXT_TEMPERATURES_C:
             label = f"t{round(celsius)}"
-            inputs[(phase, f"antenna_{label}", CENTRE)] = read_input(f"{folder}/{phase}_antenna_{label}_{CENTRE}")
-            inputs[(phase, f"ext_{label}", CENTRE)] = read_ext(f"{folder}/{phase}_ext_{label}_{CENTRE}")
-    run_ngspice(folder, "standby", standby_deck(args, folder, phases))
-    standby = {phase: read_standby(folder, phase) for phase in phases}
+            inputs[(phase, f"antenna_{label}", CENTRE)] = read_input(f"{folder}/{run}_antenna_{label}_{CENTRE}")
+            inputs[(phase, f"ext_{label}", CENTRE)] = read_ext(f"{folder}/{run}_ext_{label}_{CENTRE}")
+    run_ngspice(folder, "standby", standby_deck(args, folder, simulated))
+    standby = {phase: read_standby(folder, run) for phase, run in source.items()}
 
     # 2. parameters at the tester condition and at the corner
     values, composed = {}, {}
