@@ -168,21 +168,29 @@ trimbench: $(NETLISTS) $(MERGED)
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-# The macro's configuration runs beside the tests and the other
-# configurations, each lane with its own log, printed in order once all
-# three have ended. The macro's lane takes more cores than are left to it,
-# since the other two end long before it does.
-CONFIGS := $(filter-out signoff/ugaro.toml %.limits.toml,$(wildcard signoff/*.toml))
+# The lanes share the machine's cores (nproc, or CORES=N). From six cores up
+# the tests, the cell configurations and the macro's configuration run side
+# by side with 1, 2 and the rest; on fewer, the macro's configuration waits
+# for the other two and then takes every core. Each lane has its own log,
+# printed in order once all have ended. UGARO_JOBS caps the tests' parallel
+# corner runs.
+CORES      ?= $(shell nproc)
+CONFIGS    := $(filter-out signoff/ugaro.toml %.limits.toml,$(wildcard signoff/*.toml))
+SIDE_LANES := $(shell test $(CORES) -ge 6 && echo yes)
+CELL_JOBS  := $(if $(SIDE_LANES),2,$(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 ))))
+MACRO_JOBS := $(if $(SIDE_LANES),$(shell echo $$(( $(CORES) - 3 ))),$(CORES))
 
 test: packages
-	@$(MAKE) -j 4 $(NETLISTS) $(MERGED) $(CORE) $(LINES) $(OSDI)
+	@$(MAKE) -j $(CORES) $(NETLISTS) $(MERGED) $(CORE) $(LINES) $(OSDI)
 	@mkdir -p build/test
-	@{ $(PYTHON) -m pytest -q tests > build/test/pytest.log 2>&1; echo $$? > build/test/pytest.rc; } & \
+	@echo "make test on $(CORES) cores: pytest 1, cell configurations $(CELL_JOBS), signoff/ugaro.toml $(MACRO_JOBS)$(if $(SIDE_LANES),, after them)"
+	@{ UGARO_JOBS=1 $(PYTHON) -m pytest -q tests > build/test/pytest.log 2>&1; echo $$? > build/test/pytest.rc; } & \
 	{ status=0; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run -j 2 $$config || { status=1; break; }; \
+	    signoff run -j $(CELL_JOBS) $$config || { status=1; break; }; \
 	done > build/test/configs.log 2>&1; echo $$status > build/test/configs.rc; } & \
-	{ echo "signoff run signoff/ugaro.toml"; signoff run -j 7 signoff/ugaro.toml; } > build/test/ugaro.log 2>&1; \
+	$(if $(SIDE_LANES),,wait; )\
+	{ echo "signoff run signoff/ugaro.toml"; signoff run -j $(MACRO_JOBS) signoff/ugaro.toml; } > build/test/ugaro.log 2>&1; \
 	echo $$? > build/test/ugaro.rc; wait; \
 	for lane in pytest configs ugaro; do cat build/test/$$lane.log; done; \
 	for lane in pytest configs ugaro; do \
