@@ -1,6 +1,6 @@
-* Ugaro tsense cell testbench: start-up, loop and load steps, supply current, noise
+* Ugaro tsense cell testbench: slope, range, supply change, start-up, steps, noise
 * =============================================================================
-* tsdyn.sp    Temperature sensor start-up, stability and noise
+* tsdyn.sp    Temperature sensor range, start-up, stability and noise
 * =============================================================================
 * xdut's supply has a DC value for the operating point, a 4 us ramp for the
 * transient with en tied to it, and an AC value for the noise run. xen has
@@ -8,7 +8,9 @@
 * no supply in the DC runs: an instance left in standby there, with its
 * nodes floating, spoils the operating point's convergence. Both drive
 * 10 pF and 1 Mohm. The slope that refers the figures to kelvin is taken
-* from 26 to 28 C at the corner's supply, as benches/tsense.sp takes it.
+* from 26 to 28 C at the corner's supply. The DC runs here are those that
+* the calibrated error does not need, so the mismatch samples of
+* benches/tsense.sp skip them.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/tsense.spice
 .param vdd=1.8
@@ -44,6 +46,26 @@ dc temp 26 28 1
 let slope_mv_k = (v(tout)[2] - v(tout)[0]) / 2 * 1000
 set slope = "$&slope_mv_k"
 echo slope_mv_k = $&slope_mv_k
+
+* ---------------------------------------------------------------------------
+* Range at 1.71 V and the change from 1.71 to 1.89 V, 0 to 85 C
+* ---------------------------------------------------------------------------
+dc vdd 1.71 1.89 0.18 temp 0 85 5
+let both = v(tout)
+let low = vector(18)
+let high = vector(18)
+let index = 0
+while index < 18
+  let low[index] = both[2 * index]
+  let high[index] = both[2 * index + 1]
+  let index = index + 1
+end
+let tout_min_v = vecmin(low)
+let tout_max_v = vecmax(low)
+let supply_k = vecmax(abs(high - low)) / ($slope / 1000)
+echo tout_min_v = $&tout_min_v
+echo tout_max_v = $&tout_max_v
+echo supply_k = $&supply_k
 
 * ---------------------------------------------------------------------------
 * DC level at the corner's temperature, and output noise from 10 Hz to 1 kHz

@@ -1,10 +1,11 @@
-* Ugaro tsense cell testbench: calibrated error, range and supply change
+* Ugaro tsense cell testbench: calibrated error
 * =============================================================================
-* tsense.sp    Temperature sensor error over 0 to 85 C, range and supply
+* tsense.sp    Temperature sensor error over 0 to 85 C
 * =============================================================================
 * The mismatch samples of the calibrated_error row run this deck alone, so
-* it holds only the DC sweeps; start-up, the steps and the noise are in
-* benches/tsdyn.sp.
+* it holds only the calibration point and the error sweep; the slope, the
+* range and the supply change are in benches/tsdyn.sp, which runs once a
+* corner.
 *
 * The temperature is swept inside the deck at the corner's process and
 * supply, so the corner's own temperature is one point of the sweep. The
@@ -31,16 +32,13 @@ rl     tout   0      1meg
 set num_threads=1
 
 * ---------------------------------------------------------------------------
-* Calibrated error at the corner's supply, 0 to 85 C in 5 K steps, and the
-* calibration point with the slope from 26 to 28 C
+* Calibrated error at the corner's supply, 0 to 85 C in 5 K steps
 * ---------------------------------------------------------------------------
 option reltol=1e-6
 save tout
-dc temp 26 28 1
-let calibration = v(tout)[1]
-let slope_mv_k = (v(tout)[2] - v(tout)[0]) / 2 * 1000
+dc temp 27 27 1
+let calibration = v(tout)
 set calibration = "$&calibration"
-set slope = "$&slope_mv_k"
 dc temp 0 85 5
 let reading = v(tout)
 let kelvin = 273.15 + 5 * vector(18)
@@ -83,26 +81,6 @@ let err_80_k = error[16]
 echo err_80_k = $&err_80_k
 let err_85_k = error[17]
 echo err_85_k = $&err_85_k
-echo slope_mv_k = $slope
 
-* ---------------------------------------------------------------------------
-* Range at 1.71 V and the change from 1.71 to 1.89 V, 0 to 85 C
-* ---------------------------------------------------------------------------
-dc vdd 1.71 1.89 0.18 temp 0 85 5
-let both = v(tout)
-let low = vector(18)
-let high = vector(18)
-let index = 0
-while index < 18
-  let low[index] = both[2 * index]
-  let high[index] = both[2 * index + 1]
-  let index = index + 1
-end
-let tout_min_v = vecmin(low)
-let tout_max_v = vecmax(low)
-let supply_k = vecmax(abs(high - low)) / ($slope / 1000)
-echo tout_min_v = $&tout_min_v
-echo tout_max_v = $&tout_max_v
-echo supply_k = $&supply_k
 .endc
 .end
