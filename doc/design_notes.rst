@@ -1393,3 +1393,59 @@ pins' labels already lie, and Magic's port class and use commands acted on a
 trim label instead. src2's label now sits at 316.6 to 323.6 um, clear of
 them, and the port test reports any LEF pin that lacks a DIRECTION or a USE,
 which the old test let pass.
+
+1.116 The trim search from the bits' admittances
+------------------------------------------------
+
+The trim bench now simulates the reference state at codes 0, 1, 2, 4, 8 and
+15 and computes the other codes from the one-port form P = (a + b G + c B +
+d abs(Y)^2) / abs(Y + Y_in)^2 of Ugaro architecture, section 6, with Y and
+Y_in from an .ac probe at ref_trim's port in the same ngspice session. Cut
+at p2f, the series rw_ref (0.39 ohm) broke the sum of admittances by 0.6
+percent, so the probe sits at p2t. There the units' admittances still added
+only to 0.48 percent, because the extraction couples the units to each other
+(t2 to t3 5.7 fF, d2 to d3 3.7 fF, t1 to t3 3 fF). A small deck of ref_trim
+alone at all 16 codes supplies that interaction term, which leaves 3.5e-5 of
+Y; with those capacitors removed the sum is exact to 1e-10. The fit's
+largest residual and code 15 rebuilt from its bits are printed as checks.
+
+1.117 The trim units' floating drains
+-------------------------------------
+
+With an off switch, a unit's t and d nodes have no DC path. The kit's off
+nfet_01v8 steps its drain capacitance by 4.7 percent where Vds changes sign
+(a unit-2 switch at 1.4 GHz reads 562.3 uS at +1 nV and 537.0 uS at 0 V and
+below), and each operating point leaves the floating drains some nV either
+side of vss with a sign that depends on the solver's path. An off unit's
+admittance then moved by up to 2.7e-3 between operating points and the
+reference-state noise by 1.6e-4 to 1.8e-4 relative, in the old bench and
+the new alike, and the full 16-code sweep at ss_hot on one mismatch sample
+differed from the computed codes by 8.1e-4 dB against the 6.0e-4 dB allowed
+(tt passed at 5.7e-4 against 7.3e-4). Tighter reltol, abstol and vntol did
+not change it. Every operating point with a unit off also needed gmin
+stepping, about 1 s an analysis.
+
+1.118 The model bench's open bias node
+--------------------------------------
+
+The model bench's input-block deck took the shared supply and control lines,
+whose 100 uA reference source feeds ibias, a pin that only the amplifier
+block has. The open node made the matrix singular, so every operating point
+fell back on gmin stepping, and it moved the R_ref step's transfers by about
+1.3 percent of the step: s_rref read -0.051 instead of +0.018 dB a unit at
+tt, and the 200 dice's untrimmed sigma read 18 percent high. A noiseless
+1 kohm load on ibias fixes it (1 kohm and 1 Mohm give identical transfers).
+
+1.119 Cold operating points of the input block
+----------------------------------------------
+
+Newton failed from zero on the input block (the injector's self-biased core
+at tt, and at ff_cold also the mode gates, the Dicke drivers and the ESD
+cells), and gmin stepping took 400 to 2600 iterations an analysis, 104
+CPU-seconds a phase at tt and 195 at ff_cold. Each state's steps are now
+seeded from that state's own cold point at code 8, with the trim cell
+unseeded, and the cold points use source stepping, so a step takes 10 to 50
+iterations. A hot step seeded from the hot-off point landed 0.06 to 0.1
+percent away in injected noise, so no state is seeded from another. The
+model bench takes 66 CPU-seconds at tt (about 255 before) and 100 to 108 at
+the other corners.
