@@ -12,9 +12,10 @@
 * ct         secondary centre tap, gate bias through R_ct
 * o1, o2     tank nodes, into out_buf
 * irep       replica current from out_buf
+* en, enb    the buffer's enables, for the lines' coupling to the drains
 * vss        the coils' return, outside the assembled core
 * vssc       the pair's and cascodes' vss inside it
-.subckt lna g1 g2 ct o1 o2 irep vdd vss vssc
+.subckt lna g1 g2 ct o1 o2 irep en enb vdd vss vssc
 xpair  dp1 dp2 gi1 gi2 sp1 sp2 vssc  lna_pair
 xcasc  oc1 oc2 dc1 dc2 ctc irepc vssc  lna_casc
 
@@ -44,7 +45,7 @@ rcrep  irep irepc  {rrep_feed}
 * the pair, on to the cascodes and to the mid-node coil, the source buses
 * to the source coils, the gate buses to the balun's ends, the centre tap
 * and the tank lines to the load tanks
-xlines d1 d2 s1 s2 vssc                         core_lines_lna
+xlines d1 d2 s1 s2 g1 g2 ct o1 o2 irep en enb vdd vssc  core_lines_lna
 rcore_d1       d1p  d1    {core_d1}
 rcore_d2       d2p  d2    {core_d2}
 rcore_d1_casc  d1   d1c   {core_d1_casc}

@@ -27,9 +27,10 @@ xmode  dicke hot ext en dq hq xq enq enb vdd vss mode_ctl
 
 * lines of the assembled core between these cells, and its bond pad
 * Their capacitance comes from the extraction of the core's top level (make
-* extract) and sits at one node of each line; their resistance comes from
-* the core script (spice/wiring_core.spice).
-xlines pad pad2 p2 p2i dq hq xq vss             core_lines_input
+* extract) and sits at one node of each line, a coupling between two lines
+* in the lowest level that holds both; their resistance comes from the core
+* script (spice/wiring_core.spice).
+xlines pad pad2 p2 p2i dq hq xq s1 s2 ct dicke hot ext en trim0 trim1 trim2 trim3 enq enb vdd vss  core_lines_input
 
 * pad end
 * The ESD cell's zap buses end on ports of their own. Their drawn resistance,
@@ -123,7 +124,7 @@ xbal   p1b p2b s1 ct s2 vss                     balun lp=4n ls=4n k=0.8 kh=0.9 c
 * ugaro_amp: secondary to the buffer outputs
 * -----------------------------------------------------------------------------
 .subckt ugaro_amp s1 s2 ct outp outn ibias en enb vdd vss
-xlna   s1 s2 ct o1 o2 irep vdd vss vss_amp      lna
+xlna   s1 s2 ct o1 o2 irep en enb vdd vss vss_amp  lna
 xbuf   o1b o2b outpb outnb ibias_buf irepb en enb vddb vssb out_buf
 
 * wiring of the drawn buffer, at its ports
@@ -140,7 +141,7 @@ rbrep  irepb  irepq  {rbuf_irep}
 * vdd and vss pins on the core's south edge, whose straps to the pins at the
 * clamp are left out; the buffer's vss joins the cascodes' line at vss_tap,
 * and the coils return outside the core
-xlines s1 s2 ct o1 o2 irep vss                   core_lines_amp
+xlines s1 s2 ct o1 o2 irep outp outn ibias en enb vdd vss  core_lines_amp
 rcore_o1      o1     o1q       {core_o1}
 rcore_o2      o2     o2q       {core_o2}
 rcore_outp    outpq  outp      {core_outp}
@@ -162,5 +163,5 @@ xamp   s1 s2 ct outp outn ibias enq enb vdd vss                           ugaro_
 
 * lines of the assembled core that cross between the two blocks or reach its
 * pins
-xlines enq enb outp outn vdd ibias dicke hot ext en trim0 trim1 trim2 trim3 vss  core_lines_top
+xlines enq enb outp outn vdd ibias dicke hot ext en trim0 trim1 trim2 trim3 pad pad2 s1 s2 ct vss  core_lines_top
 .ends ugaro

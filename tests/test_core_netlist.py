@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from ugaro import corelines
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = {"esd_pad", "dicke_sw", "ref_trim", "lna_pair", "lna_casc", "out_buf", "mode_ctl", "noise_inj", "esd_ext", "ext_sw"}
 MACRO = [ROOT / "spice" / name for name in ("ugaro.spice", "lna.spice", "passives.spice")]
@@ -71,8 +73,9 @@ class Nets:
         self.parent[self.find(a)] = self.find(b)
 
 
-def flatten(circuits, top):
-    """(cells {type: [nets]}, outside {path: [nets]}, Nets) with resistors shorted and capacitors dropped."""
+def flatten(circuits, top, lines=None):
+    """(cells {type: [nets]}, outside {path: [nets]}, Nets) with resistors shorted and capacitors dropped.
+    The calls of the core's lines blocks go into lines {block: [nets]} when it is given."""
     nets, cells, outside = Nets(), {}, {}
 
     def walk(name, prefix, bound):
@@ -82,6 +85,9 @@ def flatten(circuits, top):
             nodes = [scope(node) for node in nodes]
             if model == "r":
                 nets.join(*nodes)
+            elif model.startswith("core_lines_") and lines is not None:
+                assert model not in lines, f"{model} placed twice"
+                lines[model] = nodes
             elif model == "c" or model.startswith("core_lines_"):
                 continue
             elif model in CELLS:
@@ -149,6 +155,29 @@ def test_the_macro_and_the_core_join_the_same_ports():
     only_macro = [group for group in macro if group not in core]
     only_core = [group for group in core if group not in macro]
     assert not only_macro and not only_core, f"macro nets {only_macro[:3]} against core nets {only_core[:3]}"
+
+
+def test_the_lines_blocks_sit_on_their_nets():
+    # each port of a lines block against a cell port or pin of the core that
+    # lies on the same net; the injector branch is p2, cut only to extract it
+    lines = {}
+    cells, outside, nets = flatten(subcircuits(MACRO), "ugaro", lines)
+    assert set(lines) == set(corelines.LINES)
+    core_cells = core_partition()[0]
+    where = {net: ("pin", net) for net in PINS}
+    for cell, nodes in core_cells.items():
+        for index, node in enumerate(nodes):
+            where.setdefault(node, (cell, index))
+    where["inj_line"] = where["p2"]
+    pins = {pin: at if isinstance(at, str) else outside[at[0]][at[1]] for pin, at in PINS.items()}
+    for block, nodes in lines.items():
+        ports = corelines.ports(block)
+        assert len(nodes) == len(ports), f"{block} is called with {len(nodes)} nodes for {len(ports)} ports"
+        bound = dict(zip(ports, nodes))
+        for net, name in [*corelines.names(block).items(), ("vss", corelines.GROUND)]:
+            cell, index = where[net]
+            node = pins[index] if cell == "pin" else cells[cell][index]
+            assert nets.find(bound[name]) == nets.find(node), f"{block} port {name} is not on the core's {net}"
 
 
 def test_a_swapped_connection_is_seen(tmp_path):

@@ -5,11 +5,16 @@
 bond pad from Magic's hierarchical extraction, as subcircuits that the
 levels of spice/ugaro.spice place beside their cells.
 
-Every net of the top level belongs to the block of spice/ugaro.spice that
-holds it, under that block's own name. A net inside a cell that a top-level
-line couples to is taken as vss, as is the substrate, since the cells'
-internal nodes are out of reach of the level above. A coupling capacitor
-between nets of two blocks goes to vss at both ends for the same reason.
+Every net of the top level has one home block of spice/ugaro.spice, which
+takes its capacitance to vss. A coupling between two nets stays between them
+in the lowest block, of the nets' home blocks and those above them, that
+holds both, so a lines block also takes as ports the nets of its own level
+that other lines couple to. A net inside a cell is taken as vss, as is the
+substrate, since the cells' internal nodes are out of reach of the level
+above. The LNA's inner nets (the pair's drain and source lines) cannot meet
+the trim lines in any block without new ports on ugaro_amp, whose calls the
+model bench fixes, so such a coupling goes to vss at both ends; every bench
+holds the trim pins at DC, so the LNA's side sees the same load.
 A net that runs over or under other top-level metal can carry a negative
 capacitance to vss here: it corrects the substrate capacitance that the
 cell's own extraction gives the part of the net inside the cell.
@@ -23,15 +28,31 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-# block: {net of the core: its name inside the block}
-BLOCKS = {
-    "core_lines_input": {"pad": "pad", "pad2": "pad2", "p2": "p2", "inj_line": "inj", "dq": "dq", "hq": "hq",
-                         "xq": "xq"},
-    "core_lines_amp": {"g1": "s1", "g2": "s2", "ct": "ct", "o1": "o1", "o2": "o2", "irep": "irep"},
-    "core_lines_lna": {"d1": "d1", "d2": "d2", "src1": "s1", "src2": "s2"},
-    "core_lines_top": {"enq": "enq", "enb": "enb", "outp": "outp", "outn": "outn", "vdd": "vdd",
-                       "ibias": "ibias", "dicke": "dicke", "hot": "hot", "ext": "ext", "en": "en",
-                       "trim0": "trim0", "trim1": "trim1", "trim2": "trim2", "trim3": "trim3"},
+# -----------------------------------------------------------------------------
+# Lines blocks
+# -----------------------------------------------------------------------------
+# block: (block above it, {net of the core it is home to: its name there},
+#         {net of the core it also holds: its name there})
+LINES = {
+    "core_lines_top":   (None,
+                         {"enq": "enq", "enb": "enb", "outp": "outp", "outn": "outn", "vdd": "vdd",
+                          "ibias": "ibias", "dicke": "dicke", "hot": "hot", "ext": "ext", "en": "en",
+                          "trim0": "trim0", "trim1": "trim1", "trim2": "trim2", "trim3": "trim3"},
+                         {"pad": "pad", "pad2": "pad2", "g1": "s1", "g2": "s2", "ct": "ct"}),
+    "core_lines_input": ("core_lines_top",
+                         {"pad": "pad", "pad2": "pad2", "p2": "p2", "inj_line": "inj", "dq": "dq", "hq": "hq",
+                          "xq": "xq"},
+                         {"g1": "s1", "g2": "s2", "ct": "ct", "dicke": "dicke", "hot": "hot", "ext": "ext",
+                          "en": "en", "trim0": "trim0", "trim1": "trim1", "trim2": "trim2", "trim3": "trim3",
+                          "enq": "enq", "enb": "enb", "vdd": "vdd"}),
+    "core_lines_amp":   ("core_lines_top",
+                         {"g1": "s1", "g2": "s2", "ct": "ct", "o1": "o1", "o2": "o2", "irep": "irep"},
+                         {"outp": "outp", "outn": "outn", "ibias": "ibias", "enq": "en", "enb": "enb",
+                          "vdd": "vdd"}),
+    "core_lines_lna":   ("core_lines_amp",
+                         {"d1": "d1", "d2": "d2", "src1": "s1", "src2": "s2"},
+                         {"g1": "g1", "g2": "g2", "ct": "ct", "o1": "o1", "o2": "o2", "irep": "irep",
+                          "enq": "en", "enb": "enb", "vdd": "vdd"}),
 }
 GROUND = "vss"
 UNITS = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
@@ -63,53 +84,93 @@ def top_capacitors(path, top="ugaro_core"):
     return found
 
 
-def block_of(net):
-    for block, names in BLOCKS.items():
-        if net in names:
+# -----------------------------------------------------------------------------
+# Placement
+# -----------------------------------------------------------------------------
+def home(net):
+    for block, (_, own, _) in LINES.items():
+        if net in own:
             return block
     return None
 
 
+def names(block):
+    """{net of the core: its name in the block} of every net the block holds."""
+    _, own, held = LINES[block]
+    return {**held, **own}
+
+
+def ports(block):
+    return [*dict.fromkeys([*LINES[block][1].values(), *LINES[block][2].values()]), GROUND]
+
+
+def above(block):
+    """The block and those above it, lowest first."""
+    chain = []
+    while block:
+        chain.append(block)
+        block = LINES[block][0]
+    return chain
+
+
+def depth(block):
+    return len(above(block))
+
+
+def coupling_block(a, b):
+    """The lowest block on either net's way up that holds both, or None."""
+    candidates = dict.fromkeys(above(home(a)) + above(home(b)))
+    for block in sorted(candidates, key=depth, reverse=True):
+        if a in names(block) and b in names(block):
+            return block
+    return None
+
+
+def is_ground(net):
+    return net == GROUND or "/" in net or net.lower() in ("vsubs", "0", "gnd")
+
+
 def sort_capacitors(capacitors):
-    """{block: {(a, b): farads}} with the block's own names, b == vss for a ground."""
-    sorted_ = {block: defaultdict(float) for block in BLOCKS}
+    """({block: {(a, b): farads}} with the block's own names, b == vss for a ground;
+    {(net, net): farads} of the couplings that no block holds, grounded at both ends)."""
+    placed = {block: defaultdict(float) for block in LINES}
+    apart = defaultdict(float)
     unknown = set()
     for a, b, value in capacitors:
-        ends = []
-        for net in (a, b):
-            if net == GROUND or "/" in net or net.lower() in ("vsubs", "0", "gnd"):
-                ends.append(None)
-            elif block_of(net) is None:
-                unknown.add(net)
-                ends.append(None)
-            else:
-                ends.append(net)
+        ends = [net for net in (a, b) if not is_ground(net)]
+        unknown.update(net for net in ends if home(net) is None)
         if unknown:
             continue
-        ends = [net for net in ends if net]
-        if len(ends) == 2 and block_of(ends[0]) == block_of(ends[1]):
-            block = block_of(ends[0])
-            pair = tuple(sorted(BLOCKS[block][net] for net in ends))
-            sorted_[block][pair] += value
-        else:
-            for net in ends:
-                block = block_of(net)
-                sorted_[block][(BLOCKS[block][net], GROUND)] += value
+        if len(ends) == 2 and ends[0] == ends[1]:
+            continue
+        block = coupling_block(*ends) if len(ends) == 2 else None
+        if block:
+            local = names(block)
+            placed[block][tuple(sorted(local[net] for net in ends))] += value
+            continue
+        if len(ends) == 2:
+            apart[tuple(sorted(ends))] += value
+        for net in ends:
+            placed[home(net)][(LINES[home(net)][1][net], GROUND)] += value
     if unknown:
         raise ValueError(f"nets of the core's top level that no block holds: {', '.join(sorted(unknown))}")
-    return sorted_
+    return placed, apart
 
 
-def write(sorted_, source, target):
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+def write(placed, apart, source, target):
     lines = [STAMP.format(source=source)]
-    for block, names in BLOCKS.items():
-        ports = " ".join([*dict.fromkeys(names.values()), GROUND])
-        lines.append(f".subckt {block} {ports}")
-        for n, ((a, b), value) in enumerate(sorted(sorted_[block].items())):
+    for (a, b), value in sorted(apart.items()):
+        lines.append(f"* {a} to {b} {value * 1e15:.3f} fF: no block holds both, so each end goes to vss")
+    for block in LINES:
+        lines.append(f".subckt {block} {' '.join(ports(block))}")
+        for n, ((a, b), value) in enumerate(sorted(placed[block].items())):
             lines.append(f"cl{n} {a} {b} {value:.6g}")
         lines.append(f".ends {block}")
     totals = defaultdict(float)
-    for block, pairs in sorted_.items():
+    for block, pairs in placed.items():
         for (a, b), value in pairs.items():
             totals[f"{block}.{a}"] += value
             if b != GROUND:
@@ -128,12 +189,15 @@ def main(argv=None):
     parser.add_argument("target")
     args = parser.parse_args(argv)
     try:
-        totals = write(sort_capacitors(top_capacitors(args.extracted)), args.extracted, args.target)
+        placed, apart = sort_capacitors(top_capacitors(args.extracted))
+        totals = write(placed, apart, args.extracted, args.target)
     except (OSError, ValueError) as error:
         print(f"ugaro.corelines: error: {error}", file=sys.stderr)
         return 2
     for name, value in sorted(totals.items()):
         print(f"{name} = {value * 1e15:.3f} fF")
+    for (a, b), value in sorted(apart.items()):
+        print(f"grounded {a} to {b} = {value * 1e15:.3f} fF")
     return 0
 
 
