@@ -48,6 +48,31 @@ save @r.xdut.xin.rcore_vss_esdx[i] @r.xdut.xin.rcore_vdd_esdx[i] @r.xdut.xin.rw_
 
 echo > extzap_states.txt
 
+* Sidewall charge of the pw2nd units
+* ngspice 45 writes a diode's sidewall depletion charge with the bottom
+* junction's constant once the forward bias passes fcs x php, so the kit's
+* pw2nd card (php 0.2, fcs left at 0.5) steps its charge at 0.1 V forward.
+* One D_dn unit ramped from 0.09 to 0.11 V in 1 ns draws 230 uA at 27 C where
+* its capacitance gives 0.19 uA, and with the kit's card every -1 A zap of
+* the split's bench stalled 0.77 ns into its edge at esd_ext's vdd node
+* (ss_hot, C_ant 16.5 x 19.2 um). Each unit's own copy of the card, which
+* ngspice names UNIT:ndiode, therefore takes fcs = 0.95, which moves the step
+* to 0.19 V and leaves 72 percent of it, and fc = 0.25, which brings the
+* bottom junction's constant within 5 percent of the sidewall's from 0 to
+* 85 C and so removes the rest. Below 0.1 V forward the copy is the kit's
+* card: the same unit ramped from 0.04 to 0.06 V in 1 ns draws 0.1788 uA
+* with either (the bottom junction's charge changes only above fc x pb,
+* 0.17 to 0.19 V forward).
+* D_dn of esd_pad, then esd_ext's, as the extraction names them
+set pw2nd = ( xdut.xin.xesd.x61 xdut.xin.xesd.x132 xdut.xin.xesd.x139 xdut.xin.xesd.x224 )
+set pw2nd = ( $pw2nd xdut.xin.xesdx.x164 xdut.xin.xesdx.x287 xdut.xin.xesdx.x339 xdut.xin.xesdx.x538 )
+set pw2nd = ( $pw2nd xdut.xin.xesdx.x667 xdut.xin.xesdx.x865 xdut.xin.xesdx.x988 xdut.xin.xesdx.x1060 )
+set pw2nd = ( $pw2nd xdut.xin.xesdx.x1370 xdut.xin.xesdx.x1381 )
+foreach unit $pw2nd
+  altermod $unit:ndiode fcs=0.95
+  altermod $unit:ndiode fc=0.25
+end
+
 * States: ext, dicke and en at 0 V (x0) or at 1.8 V (x1). The split is read
 * 100 ns into each zap, on the pulse's flat top; S_x's current and its
 * largest gate-to-channel voltage, and the shunt's current, are the largest
@@ -104,6 +129,9 @@ foreach state 0 1
   end
 
   * Negative zap
+  * With the copy of the pw2nd card both zaps converge at 16, 18 and 20 um
+  * of C_ant at ss_hot and ss_cold, and pad2's peaks read as the kit's card
+  * gave them at 16.5 um (3.40 V and -2.03 V at ss_cold).
   alter izap pulse = [ 0 -1 5n 10n 10n 150n 1 ]
   tran 0.1n 175n
   let i_ddn2 = -@r.xdut.xin.rext_down_w[i]

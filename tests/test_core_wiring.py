@@ -204,3 +204,26 @@ def test_ext_sw_is_drawn_for_the_split(split):
     # split must not pass
     for key in ("i_sx_a", "i_sh_a"):
         assert split[key] <= extwiring.ZAP_A, f"{key} is {split[key]:.3f} A, ext_sw drawn for {extwiring.ZAP_A} A"
+
+
+# -----------------------------------------------------------------------------
+# The zap benches' copy of the pw2nd card
+# -----------------------------------------------------------------------------
+# each ESD cell of the macro and its instance in ugaro_input
+PW2ND_CELLS = {"esd_pad": "xesd", "esd_ext": "xesdx"}
+
+
+@pytest.mark.parametrize("deck", ["benches/esdsplit.sp", "benches/extzap.sp"])
+def test_the_zap_benches_alter_every_pw2nd_unit(deck):
+    units = set()
+    for cell, instance in PW2ND_CELLS.items():
+        merged = ROOT / f"build/merged/{cell}.spice"
+        if not merged.is_file():
+            pytest.fail(f"{merged.relative_to(ROOT)} is missing: run make extract")
+        found = re.findall(r"(?im)^(x\w+) .* sky130_fd_pr__diode_pw2nd_05v5 ", merged.read_text())
+        assert found, f"{cell} holds no pw2nd unit"
+        units |= {f"xdut.xin.{instance}.{name.lower()}" for name in found}
+    listed = set()
+    for words in re.findall(r"(?m)^set pw2nd = \((.*)\)$", (ROOT / deck).read_text()):
+        listed |= {word for word in words.split() if word != "$pw2nd"}
+    assert listed == units, f"only in {deck}: {sorted(listed - units)}; not in it: {sorted(units - listed)}"
