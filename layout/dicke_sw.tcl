@@ -11,8 +11,8 @@
 # Sizes
 # -----------------------------------------------------------------------------
 # C_ant, the pad-end tuning capacitor: change these two and rerun
-set CANT_W 16.5
-set CANT_L 16.5
+set CANT_W 17.5
+set CANT_L 17.5
 
 # switch units (nf = 2, 2 x 5 um) per switch, and rows of the array; the
 # units of a row (2 SW_UNITS / SW_ROWS) must be even, the rows even too

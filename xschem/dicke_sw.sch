@@ -35,13 +35,14 @@ C {lab_pin.sym} 620 -270 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 620 -300 0 1 {name=l8 lab=vss}
 T {Same as Mant, interleaved with it, so both
 ends carry the same off capacitance.} 560 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -300 0 0 {name=Cant W=16.5 L=16.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -300 0 0 {name=Cant W=17.5 L=17.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1100 -330 0 0 {name=l9 lab=p1}
 C {lab_pin.sym} 1100 -270 0 0 {name=l10 lab=vss}
-T {Pad-end tuning cap, 16.5 x 16.5 um, 0.56 pF, top plate
+T {Pad-end tuning cap, 17.5 x 17.5 um, 0.63 pF, top plate
 on p1. Set on the extracted cells for S11 under -9.5 dB
-at every corner, with the trim null near code 8. Being a
-MIM like the trim, it follows the same cap corner.} 1060 -240 0 0 0.2 0.2 {}
+at every corner and NF 0.5 dB under its limit at ss_hot,
+with the trim at tt on code 7. Being a MIM like the trim,
+it follows the same cap corner.} 1060 -240 0 0 0.2 0.2 {}
 T {Gate drivers} 0 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 60 0 0 {name=P1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l11 lab=x1}
