@@ -212,10 +212,11 @@ foreach state 0 1 2 3 4 5
 
   * Negative zap
   * This is the run that stalled with the kit's pw2nd card. With the copy
-  * it converges at 16, 18 and 20 um of C_ant at ss_hot and ss_cold. The
-  * copy with fcs alone moved no figure of the recorded case by more than
-  * 0.13 percent (the injector's 57 uA), and the 90 figures of the +1 A zap
-  * read the same with the kit's card to their sixth digit.
+  * it converges at 16, 18 and 20 um of C_ant at ss_hot and ss_cold, and at
+  * every corner at the drawn 17.5 um. The copy with fcs alone moved no
+  * figure of the recorded case by more than 0.13 percent (the injector's
+  * 57 uA), and the 90 figures of the +1 A zap read the same with the kit's
+  * card to their sixth digit.
   alter izap pulse = [ 0 -1 5n 10n 10n 150n 1 ]
   tran 0.1n 175n
   let i_ddn = -@r.xdut.xin.resd_down[i]

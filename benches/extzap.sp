@@ -130,8 +130,9 @@ foreach state 0 1
 
   * Negative zap
   * With the copy of the pw2nd card both zaps converge at 16, 18 and 20 um
-  * of C_ant at ss_hot and ss_cold, and pad2's peaks read as the kit's card
-  * gave them at 16.5 um (3.40 V and -2.03 V at ss_cold).
+  * of C_ant at ss_hot and ss_cold and at every corner at the drawn 17.5 um,
+  * and pad2's peaks read as the kit's card gave them at 16.5 um (3.40 V and
+  * -2.03 V at ss_cold).
   alter izap pulse = [ 0 -1 5n 10n 10n 150n 1 ]
   tran 0.1n 175n
   let i_ddn2 = -@r.xdut.xin.rext_down_w[i]
