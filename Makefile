@@ -203,7 +203,7 @@ test: packages
 	    test "$$(cat build/test/$$lane.rc)" = 0 || { echo "make test: the $$lane lane failed"; exit 1; }; \
 	done
 	@echo "zap currents of the sign-off run against tests/cases/esd_split.toml"
-	$(PYTHON) -m ugaro.esdsplit build/signoff/ugaro/spec/esd --ext build/signoff/ugaro/spec/extzap \
+	$(PYTHON) -m ugaro.esdsplit build/signoff/ugaro/spec/esdsplit --ext build/signoff/ugaro/spec/extzap \
 	    --check tests/cases/esd_split.toml
 
 # -----------------------------------------------------------------------------
