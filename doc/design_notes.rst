@@ -1449,3 +1449,45 @@ iterations. A hot step seeded from the hot-off point landed 0.06 to 0.1
 percent away in injected noise, so no state is seeded from another. The
 model bench takes 66 CPU-seconds at tt (about 255 before) and 100 to 108 at
 the other corners.
+
+1.120 The core's couplings grounded at both ends
+------------------------------------------------
+
+ugaro.corelines sent a coupling between nets of two blocks of
+spice/ugaro.spice to vss at each end, 232 fF in 61 pairs, the largest across
+the input devices (g1 to src1 59 fF, g2 to src2 51 fF), the cascodes and the
+followers. Each coupling is now written into the lowest block, on either
+net's way up, that holds both nets, and the lines' subcircuits take the
+nets they couple as ports. Only couplings to a cell's inner net or the
+substrate, and src2 to the trim lines (2.26 fF, which no block holds
+together because ugaro_amp's ports are fixed by the model bench), still go
+to vss. With C_ant unchanged the noise figure rose by 0.002 to 0.003 dB,
+the lowest in-band gain at ss_hot by 0.30 dB, and the antenna-state K fell
+from 187 to 134 at tt and from 243 to 173 at ss_hot.
+
+1.121 The pw2nd sidewall step stalls the negative zap
+-----------------------------------------------------
+
+ngspice 45 writes a diode's sidewall charge above fcs x php with the bottom
+junction's constant, so the kit's pw2nd card steps its charge at 0.1 V
+forward. One D_dn unit ramped from 0.09 to 0.11 V in 1 ns drew 230 uA at
+27 C where 0.19 uA is due, and in a copy with C_ant at 16.5 x 19.2 um every
+-1 A zap at ss_hot stopped with a time step too small at esd_ext's vdd node.
+fcs = 0.95 alone moved the step to 0.19 V and kept 72 percent of it, since
+the step is the sidewall's zero-bias capacitance times the difference of the
+two charge constants. The esdsplit and extzap benches give each unit's own
+copy of the card (ngspice's UNIT:ndiode) fcs = 0.95 and fc = 0.25 by
+altermod, which brings the two constants within 5 percent from 0 to 85 C.
+At 0.05 V forward a unit draws 0.1788 uA with either card, and every figure
+of the +1 A zap matches the kit's card to the sixth digit. Both benches then
+converged with C_ant at 16, 18 and 20 um at ss_hot and ss_cold and at 17.5
+um at every corner. The locked row's +1 A zap now runs in the short esd
+bench of its own, which the trigger fault reruns.
+
+1.122 The trim's centre at tt
+-----------------------------
+
+With the zap benches converging, C_ant could grow again. At 16.5 um the
+search at tt picked code 6 (null 5.805), at 17.5 um code 7 (null 6.573) with
+the noise figure 5.9855 dB at ss_hot, and at 18 um code 7 (null 6.981) with
+6.0017 dB, over the 0.5 dB margin. C_ant is 17.5 um a side (about 0.63 pF).
