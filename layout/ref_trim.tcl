@@ -497,6 +497,48 @@ foreach k {3 2 1 0} {
     set bufx1($k) [expr {$xa - 2.0}]
 }
 
+# Drain bias diodes: PD_k, a pfet with gate and drain on d_k and source on
+# b_k, sits in the pfet row east of its bit's buffers (bit 0's in the gap west
+# of bit 1's trim pin), its ring on the vdd rail. Drain and gate rise on
+# metal4 to the bit's drain tie, or for bit 0 to a pad on its piece's bar.
+# b_k reaches the source on metal3, from the buffers' link for bits 1 to 3
+# and from A's drain strap, lower down, for bit 0.
+set yd [g [expr {$yp - 1.83 + 1.04}]]            ;# ring bottom level with the buffers'
+foreach k {3 2 1} {
+    set xd($k) [g [expr {$xr($k) + 3.3}]]
+    set yb($k) $yg
+}
+set xd(0) [g [expr {($xd(2) + 1.76 + $xr(1) - 6.02) / 2.0 - 0.35}]]
+set yb(0) [g [expr {$yp + 1.2}]]
+set px0 [lindex [lsearch -index 0 -inline $pieces 0] 1]
+set ytap(0) [expr {$ydrain(1) - 1.0}]
+foreach k {3 2 1} { set ytap($k) $ydrain($k) }
+foreach k {3 2 1 0} {
+    set x $xd($k)
+    place sky130_fd_pr__pfet_01v8 PD$k $x $yd 0.79 1.04 w 0.42 l 0.15 nf 1
+    V mcon [expr {$x - 0.6}] [expr {$yp - 1.915}] [expr {$x + 0.6}] [expr {$yp - 1.745}]
+    # gate pads joined to the drain, out east to the riser
+    R m1 [expr {$x + 0.105}] [expr {$yd - 0.645}] [expr {$x + 0.335}] [expr {$yd + 0.645}]
+    R m1 [expr {$x - 0.145}] [expr {$yd + 0.415}] [expr {$x + 1.5}] [expr {$yd + 0.645}]
+    R m1 [expr {$x - 0.145}] [expr {$yd - 0.645}] [expr {$x + 0.335}] [expr {$yd - 0.415}]
+    foreach via {via1 via2 via3} {
+        V $via [expr {$x + 1.3}] [expr {$yd + 0.33}] [expr {$x + 1.7}] [expr {$yd + 0.73}]
+    }
+    R m4 [expr {$x + 1.3}] [expr {$yd + 0.33}] [expr {$x + 1.7}] [expr {$ytap($k) + 0.16}]
+    V via3 [expr {$x + 1.3}] [expr {$ytap($k) - 0.16}] [expr {$x + 1.7}] [expr {$ytap($k) + 0.16}]
+    # source to b_k
+    V via1 [expr {$x - 0.38}] [expr {$yd - 0.13}] [expr {$x - 0.12}] [expr {$yd + 0.13}]
+    R m2 [expr {$x - 0.45}] [expr {$yd - 0.19}] [expr {$x - 0.05}] [expr {$yb($k) + 0.2}]
+    V via2 [expr {$x - 0.4}] [expr {$yb($k) - 0.15}] [expr {$x - 0.1}] [expr {$yb($k) + 0.15}]
+    # tap on the link, or for bit 0 on A's drain strap
+    set xt [expr {$xr($k) - 4.22 + ($k > 0 ? 2.0 : 0.25)}]
+    V via2 [expr {$xt - 0.15}] [expr {$yb($k) - 0.15}] [expr {$xt + 0.15}] [expr {$yb($k) + 0.15}]
+    R m3 [expr {min($xt, $x - 0.25) - 0.2}] [expr {$yb($k) - 0.2}] [expr {max($xt, $x - 0.25) + 0.2}] [expr {$yb($k) + 0.2}]
+}
+# bit 0's pad on its piece's bar, below the drain ties
+V via2 [expr {$px0 - 0.3}] [expr {$ytap(0) - 0.15}] [expr {$px0 + 0.3}] [expr {$ytap(0) + 0.15}]
+R m3 [expr {$xd(0) + 1.24}] [expr {$ytap(0) - 0.25}] [expr {$px0 + 0.35}] [expr {$ytap(0) + 0.25}]
+
 # gate lines, 0.6 um of metal3
 foreach k {3 2 1 0} {
     set xs [lsort -real $linex($k)]
