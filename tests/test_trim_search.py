@@ -132,11 +132,6 @@ def sampled():
         return dict(zip(runs, pool.map(run, runs)))
 
 
-@pytest.mark.xfail(reason="listed miss: with seed 1 at ss_hot code 11 lies 8.1e-4 dB from the full sweep against "
-                          "a tenth of the smallest step, 6.0e-4 dB (tt passes, 5.7e-4 against 7.3e-4). The kit's "
-                          "off nfet_01v8 steps its drain capacitance by 4.7 percent where Vds changes sign, and each "
-                          "operating point leaves the off units' drains some nV either side of vss_sw, so an off "
-                          "unit's admittance is not the same from one run to the next", strict=False)
 @pytest.mark.parametrize("corner", SAMPLED, ids=SAMPLED_IDS)
 def test_bits_match_the_full_sweep(sampled, corner):
     computed, swept = sampled[corner + ("bits",)], sampled[corner + ("all",)]
