@@ -10,7 +10,8 @@
 #   r3   b2  b3  b3  b2
 # Bits 1 to 3 have their centroid at the centre, and bit 0 and C_base sit on
 # the other diagonal. Below the array each bit's units reach their series
-# resistors R_k and then their switches, a row each. The four R_ref legs are
+# resistors R_k and then their switches, a row each, with each bit's drain
+# bias diode in the gap between the two. The four R_ref legs are
 # mirror pairs about x = 0. The GDS is written before Magic's full DRC runs,
 # because that DRC strips the RPM marker from the resistors, which then
 # extract as generic poly.
@@ -497,47 +498,59 @@ foreach k {3 2 1 0} {
     set bufx1($k) [expr {$xa - 2.0}]
 }
 
-# Drain bias diodes: PD_k, a pfet with gate and drain on d_k and source on
-# b_k, sits in the pfet row east of its bit's buffers (bit 0's in the gap west
-# of bit 1's trim pin), its ring on the vdd rail. Drain and gate rise on
-# metal4 to the bit's drain tie, or for bit 0 to a pad on its piece's bar.
-# b_k reaches the source on metal3, from the buffers' link for bits 1 to 3
-# and from A's drain strap, lower down, for bit 0.
-set yd [g [expr {$yp - 1.83 + 1.04}]]            ;# ring bottom level with the buffers'
-foreach k {3 2 1} {
-    set xd($k) [g [expr {$xr($k) + 3.3}]]
-    set yb($k) $yg
-}
-set xd(0) [g [expr {($xd(2) + 1.76 + $xr(1) - 6.02) / 2.0 - 0.35}]]
-set yb(0) [g [expr {$yp + 1.2}]]
+# Drain bias diodes: PD_k, a pfet with gate and drain on d_k and source and
+# well on b_k, sits in the gap between the resistor rows and the switches,
+# where d_k is at hand, so the drain node carries only the device and a short
+# metal2 stub to the bit's drain tie (bit 0: to its piece's bar). The long way
+# down to the buffers is taken by b_k, a static node, on a metal4 riser that
+# lands on the buffers' link (bits 1 to 3) or on a metal3 line from A's drain
+# strap (bit 0).
+set yt [g [expr {$ydrain(1) - 1.0}]]             ;# risers' upper end, clear of the ties
+set yd [g [expr {($ys + 3.285 + $yr(1) - $rk_hy) / 2.0}]]   ;# diode row, mid-gap
+foreach k {3 2 1} { set xd($k) [g [expr {$xr($k) - 4.22 + 2.25}]] }
 set px0 [lindex [lsearch -index 0 -inline $pieces 0] 1]
-set ytap(0) [expr {$ydrain(1) - 1.0}]
-foreach k {3 2 1} { set ytap($k) $ydrain($k) }
+set xd(0) [g [expr {$px0 - 2.435}]]
+set yb0 [g [expr {$yp + 1.2}]]
 foreach k {3 2 1 0} {
     set x $xd($k)
     place sky130_fd_pr__pfet_01v8 PD$k $x $yd 0.79 1.04 w 0.42 l 0.15 nf 1
-    V mcon [expr {$x - 0.6}] [expr {$yp - 1.915}] [expr {$x + 0.6}] [expr {$yp - 1.745}]
-    # gate pads joined to the drain, out east to the riser
+    # ring to the source
+    R m1 [expr {$x - 0.935}] [expr {$yd - 0.19}] [expr {$x - 0.105}] [expr {$yd + 0.19}]
+    V mcon [expr {$x - 0.875}] [expr {$yd - 0.17}] [expr {$x - 0.705}] [expr {$yd + 0.17}]
+    # gate pads joined to the drain, out east to the drain's via
     R m1 [expr {$x + 0.105}] [expr {$yd - 0.645}] [expr {$x + 0.335}] [expr {$yd + 0.645}]
     R m1 [expr {$x - 0.145}] [expr {$yd + 0.415}] [expr {$x + 1.5}] [expr {$yd + 0.645}]
     R m1 [expr {$x - 0.145}] [expr {$yd - 0.645}] [expr {$x + 0.335}] [expr {$yd - 0.415}]
-    foreach via {via1 via2 via3} {
-        V $via [expr {$x + 1.3}] [expr {$yd + 0.33}] [expr {$x + 1.7}] [expr {$yd + 0.73}]
+    V via1 [expr {$x + 1.3}] [expr {$yd + 0.33}] [expr {$x + 1.7}] [expr {$yd + 0.73}]
+    # source down to the riser's head
+    set r [expr {$x - 0.25}]
+    V via1 [expr {$r - 0.15}] [expr {$yd - 0.15}] [expr {$r + 0.15}] [expr {$yd + 0.15}]
+    R m2 [expr {$r - 0.2}] [expr {$yt - 0.2}] [expr {$r + 0.2}] [expr {$yd + 0.19}]
+    V via2 [expr {$r - 0.15}] [expr {$yt - 0.15}] [expr {$r + 0.15}] [expr {$yt + 0.15}]
+    V via3 [expr {$r - 0.16}] [expr {$yt - 0.16}] [expr {$r + 0.16}] [expr {$yt + 0.16}]
+    R m3 [expr {$r - 0.3}] [expr {$yt - 0.25}] [expr {$r + 0.3}] [expr {$yt + 0.25}]
+    set yland [expr {$k > 0 ? $yg : $yb0}]
+    R m4 [expr {$r - 0.2}] [expr {$yland - 0.2}] [expr {$r + 0.2}] [expr {$yt + 0.2}]
+    V via3 [expr {$r - 0.16}] [expr {$yland - 0.16}] [expr {$r + 0.16}] [expr {$yland + 0.16}]
+    if {$k > 0} {
+        V via2 [expr {$r - 0.15}] [expr {$yg - 0.15}] [expr {$r + 0.15}] [expr {$yg + 0.15}]
+        R m3 [expr {$r - 0.3}] [expr {$yg - 0.25}] [expr {$r + 0.3}] [expr {$yg + 0.25}]
     }
-    R m4 [expr {$x + 1.3}] [expr {$yd + 0.33}] [expr {$x + 1.7}] [expr {$ytap($k) + 0.16}]
-    V via3 [expr {$x + 1.3}] [expr {$ytap($k) - 0.16}] [expr {$x + 1.7}] [expr {$ytap($k) + 0.16}]
-    # source to b_k
-    V via1 [expr {$x - 0.38}] [expr {$yd - 0.13}] [expr {$x - 0.12}] [expr {$yd + 0.13}]
-    R m2 [expr {$x - 0.45}] [expr {$yd - 0.19}] [expr {$x - 0.05}] [expr {$yb($k) + 0.2}]
-    V via2 [expr {$x - 0.4}] [expr {$yb($k) - 0.15}] [expr {$x - 0.1}] [expr {$yb($k) + 0.15}]
-    # tap on the link, or for bit 0 on A's drain strap
-    set xt [expr {$xr($k) - 4.22 + ($k > 0 ? 2.0 : 0.25)}]
-    V via2 [expr {$xt - 0.15}] [expr {$yb($k) - 0.15}] [expr {$xt + 0.15}] [expr {$yb($k) + 0.15}]
-    R m3 [expr {min($xt, $x - 0.25) - 0.2}] [expr {$yb($k) - 0.2}] [expr {max($xt, $x - 0.25) + 0.2}] [expr {$yb($k) + 0.2}]
 }
-# bit 0's pad on its piece's bar, below the drain ties
-V via2 [expr {$px0 - 0.3}] [expr {$ytap(0) - 0.15}] [expr {$px0 + 0.3}] [expr {$ytap(0) + 0.15}]
-R m3 [expr {$xd(0) + 1.24}] [expr {$ytap(0) - 0.25}] [expr {$px0 + 0.35}] [expr {$ytap(0) + 0.25}]
+# drains to their ties, bit 0's to its bar
+foreach k {3 1} {
+    set x [expr {$xd($k) + 1.5}]
+    R m2 [expr {$x - 0.2}] [expr {min($ydrain($k), $yd + 0.33) - 0.2}] [expr {$x + 0.2}] [expr {max($ydrain($k), $yd + 0.73) + 0.2}]
+}
+foreach k {3 2 1} {
+    set x [expr {$xd($k) + 1.5}]
+    V via2 [expr {$x - 0.15}] [expr {$ydrain($k) - 0.15}] [expr {$x + 0.15}] [expr {$ydrain($k) + 0.15}]
+}
+R m2 [expr {$xd(0) + 1.3}] [expr {$yd + 0.33}] $px0 [expr {$yd + 0.73}]
+# b_0 from A's drain strap
+set xt [expr {$xr(0) - 4.22 + 0.25}]
+V via2 [expr {$xt - 0.15}] [expr {$yb0 - 0.15}] [expr {$xt + 0.15}] [expr {$yb0 + 0.15}]
+R m3 [expr {$xd(0) - 0.45}] [expr {$yb0 - 0.2}] [expr {$xt + 0.2}] [expr {$yb0 + 0.2}]
 
 # gate lines, 0.6 um of metal3
 foreach k {3 2 1 0} {

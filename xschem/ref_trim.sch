@@ -203,31 +203,34 @@ mismatch keeps the DNL at 0.33 LSB or less.} 80 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=PD0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l300 lab=b0}
 C {lab_pin.sym} -20 880 0 0 {name=l301 lab=d0}
-C {lab_pin.sym} 20 880 0 1 {name=l302 lab=vdd}
+C {lab_pin.sym} 20 880 0 1 {name=l302 lab=b0}
 C {lab_pin.sym} 20 910 0 1 {name=l303 lab=d0}
 C {sky130_fd_pr/pfet_01v8.sym} 600 880 0 0 {name=PD1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 850 0 1 {name=l304 lab=b1}
 C {lab_pin.sym} 580 880 0 0 {name=l305 lab=d1}
-C {lab_pin.sym} 620 880 0 1 {name=l306 lab=vdd}
+C {lab_pin.sym} 620 880 0 1 {name=l306 lab=b1}
 C {lab_pin.sym} 620 910 0 1 {name=l307 lab=d1}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 880 0 0 {name=PD2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 850 0 1 {name=l308 lab=b2}
 C {lab_pin.sym} 1180 880 0 0 {name=l309 lab=d2}
-C {lab_pin.sym} 1220 880 0 1 {name=l310 lab=vdd}
+C {lab_pin.sym} 1220 880 0 1 {name=l310 lab=b2}
 C {lab_pin.sym} 1220 910 0 1 {name=l311 lab=d2}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 880 0 0 {name=PD3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 850 0 1 {name=l312 lab=b3}
 C {lab_pin.sym} 1780 880 0 0 {name=l313 lab=d3}
-C {lab_pin.sym} 1820 880 0 1 {name=l314 lab=vdd}
+C {lab_pin.sym} 1820 880 0 1 {name=l314 lab=b3}
 C {lab_pin.sym} 1820 910 0 1 {name=l315 lab=d3}
-T {Drain bias, p 0.42/0.15 from b_k as a diode onto d_k.
-While S_k is off it lifts d_k and t_k to within 0.2 V of
-vdd (1.77 V at tt) on the switch's pA leakage, clear of
-the kit's capacitance step at Vds = 0. Reverse biased,
-the off drain falls from 13.8 to 9.3 fF a unit, so code
-0 drops by 33 fF and the LSB grows from 57 to 59.6 fF.
-With S_k on, b_k is low and no current flows. At pA its
-conductance is near 1e-10 S, so its noise is negligible
-against the unit's 4kT Re Y, and it adds 0.5 fF to d_k.
-A long pfet from vdd would load d_k at 1.4 GHz with tens
-of fF of gate charge and a noiseless real part.} -40 940 0 0 0.2 0.2 {}
+T {Drain bias, p 0.42/0.15 from b_k as a diode onto d_k,
+its well on b_k. While S_k is off it lifts d_k and t_k
+on the switch's leakage to 1.63 to 1.69 V at tt and 1.52
+to 1.59 V at ss_hot, clear of the kit's capacitance step
+at Vds = 0. Reverse biased, the off drain falls from
+13.8 to 9.3 fF a unit, so code 0 drops from 433 to 391
+fF and the LSB grows from 57.3 to 60.0 fF at tt. With
+S_k on, b_k is low and no current flows. At nA and below
+its conductance is near 1e-10 S, so its noise is
+negligible against the unit's 4kT Re Y. It is drawn
+beside the drain ties, so d_k gains only 1.1 to 1.6 fF,
+and the DNL with no mismatch rises from 0.10 to 0.14
+LSB. A long pfet from vdd would load d_k at 1.4 GHz with
+tens of fF of gate charge and a noiseless real part.} -40 940 0 0 0.2 0.2 {}
