@@ -1422,8 +1422,7 @@ reference-state noise by 1.6e-4 to 1.8e-4 relative, in the old bench and
 the new alike, and the full 16-code sweep at ss_hot on one mismatch sample
 differed from the computed codes by 8.1e-4 dB against the 6.0e-4 dB allowed
 (tt passed at 5.7e-4 against 7.3e-4). Tighter reltol, abstol and vntol did
-not change it. Every operating point with a unit off also needed gmin
-stepping, about 1 s an analysis.
+not change it. The drains are now biased (note 1.123).
 
 1.118 The model bench's open bias node
 --------------------------------------
@@ -1491,3 +1490,37 @@ With the zap benches converging, C_ant could grow again. At 16.5 um the
 search at tt picked code 6 (null 5.805), at 17.5 um code 7 (null 6.573) with
 the noise figure 5.9855 dB at ss_hot, and at 18 um code 7 (null 6.981) with
 6.0017 dB, over the 0.5 dB margin. C_ant is 17.5 um a side (about 0.63 pF).
+
+1.123 A bias on the off trim units' drains
+------------------------------------------
+
+A pfet of 0.42/0.15 um per bit, wired as a diode from b_k onto d_k with its
+well on b_k, now holds an off unit's drain and resistor at 1.5 to 1.7 V on
+the switch's own leakage, and conducts nothing with the switch on, since
+b_k is then low. In weak inversion it adds 0.5 fF and about 1e-10 S to
+d_k. The reverse-biased off drain falls from 13.8 to 9.3 fF a unit, so the
+step at tt grew from 57.3 to 60.0 fF a code and the null moved up by 0.2 to
+0.4 codes. The full 16-code sweep on one mismatch sample now meets the
+computed codes within 1.7e-4 dB at tt and 1.2e-4 dB at ss_hot, against
+8.1e-4 and 6.1e-4 dB allowed. A long-channel pfet from vdd (W 0.42, L 8 to
+20 um) was tried first: at 1.4 GHz its gate charge gave the drain 14 to 62
+uS of real admittance, which .noise takes as noiseless, and tens of fF.
+
+1.124 The bias diodes' wiring
+-----------------------------
+
+With the diodes in the buffers' pfet row, a metal4 riser added 4 fF to
+every d_k whatever its bit's number of units, and the trim's DNL with no
+mismatch rose from 0.095 to 0.188 LSB at tt. The diodes now sit beside the
+drain ties, and b_k, a static node, takes the long way down, so d_k gains
+only 1.1 to 1.6 fF. The DNL reads 0.14 LSB with no mismatch and 0.23 LSB at
+worst over 20 samples.
+
+1.125 The operating points' gmin stepping
+-----------------------------------------
+
+The trim bench's operating points step gmin at every code, with every
+switch on too, and with ref_trim replaced by a resistor. ugaro_input
+converges directly only once noise_inj is removed, so the injector's
+self-biased loops need a start-up aid or nodesets before the trim bench can
+save about 1 s an analysis; that is left for the injector's next revision.
