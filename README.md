@@ -118,7 +118,7 @@ make sim                      # bias, ac, noise, stability, Dicke transient, hot
 make test                     # unit and bench tests, then signoff run on each configuration
 ```
 
-`make sim CORNER=ss TEMP=85 VDD=1.71` runs the same benches at another corner in plain ngspice on the schematic, with the kit's process section and typical resistors and capacitors. `make layout` draws the ten cells from their Magic scripts into build/layout and the assembled core ugaro_core from layout/ugaro_core.tcl, which places them with the bond pad, draws the lines between them and writes the core's abstract build/layout/ugaro_core.lef; it then runs DRC, LVS and extraction on each cell and on the whole core through `signoff run signoff/CELL.toml --only drc,lvs,pex`. `make extract` writes the merged copies of the extracted cells that the macro simulates, and the capacitance of the core's top level (its lines and bond pad, with the cells as calls) into build/core/lines.spice, which spice/ugaro.spice places beside the cells. `make mimcheck` extracts every MIM size of the cells alone and prints the capacitance that Magic adds to the kit's model (4.4 to 5.1 percent). `python -m ugaro.wiring` prints the nodal solves of the pair's and the reference load's wiring and the resistance of each of the core's lines. `make bench-injector` runs the noise injector's cell bench alone. `make powerup` runs the supply ramps of 1 to 10 us and the ESD cell's leakage at one corner. `make trim DATA=tester.csv` runs the production trim tool (`python -m ugaro.trim`), which prints `code = N` and the signed `imbalance_db`. `make trimbench` runs the trim search on the whole macro with the drawn cells extracted at one corner, with the kit's typical resistors and capacitors or, with `RESCAP=high` or `RESCAP=low`, with a sign-off corner's own set. `make model` compiles the Verilog-A macro model `model/ugaro.va` with OpenVAF into `build/model/ugaro.osdi`, which the sign-off configuration loads; its parameters come from benches of the two blocks of `spice/ugaro.spice` at each corner (`python -m ugaro.modelbench`, the model bench of `signoff run`), which also compares the model with the macro and runs the 200-die trim yield.
+`make sim CORNER=ss TEMP=85 VDD=1.71` runs the same benches at another corner in plain ngspice on the schematic, with the kit's process section and typical resistors and capacitors. Since spice/ugaro.spice places the core's lines beside the cells, `make sim` first draws the cells and the core and extracts the core's top level, also on the schematic. `make layout` draws the ten cells from their Magic scripts into build/layout and the assembled core ugaro_core from layout/ugaro_core.tcl, which places them with the bond pad, draws the lines between them and writes the core's abstract build/layout/ugaro_core.lef; it then runs DRC, LVS and extraction on each cell and on the whole core through `signoff run signoff/CELL.toml --only drc,lvs,pex`. `make extract` writes the merged copies of the extracted cells that the macro simulates, and the capacitance of the core's top level (its lines and bond pad, with the cells as calls) into build/core/lines.spice, which spice/ugaro.spice places beside the cells. `make mimcheck` extracts every MIM size of the cells alone and prints the capacitance that Magic adds to the kit's model (4.4 to 5.1 percent). `python -m ugaro.wiring` prints the nodal solves of the pair's and the reference load's wiring and the resistance of each of the core's lines. `make bench-injector` runs the noise injector's cell bench alone. `make powerup` runs the supply ramps of 1 to 10 us and the ESD cell's leakage at one corner. `make trim DATA=tester.csv` runs the production trim tool (`python -m ugaro.trim`), which prints `code = N` and the signed `imbalance_db`. `make trimbench` runs the trim search on the whole macro with the drawn cells extracted at one corner, with the kit's typical resistors and capacitors or, with `RESCAP=high` or `RESCAP=low`, with a sign-off corner's own set. `make model` compiles the Verilog-A macro model `model/ugaro.va` with OpenVAF into `build/model/ugaro.osdi`, which the sign-off configuration loads; its parameters come from benches of the two blocks of `spice/ugaro.spice` at each corner (`python -m ugaro.modelbench`, the model bench of `signoff run`), which also compares the model with the macro and runs the 200-die trim yield.
 
 ## Tools
 
