@@ -89,9 +89,6 @@ def test_null_code_refuses_bad_sweeps(values):
 # -----------------------------------------------------------------------------
 # Searches on the macro
 # -----------------------------------------------------------------------------
-@pytest.mark.xfail(reason="listed miss: with ext_sw's S_x at p2 the search at tt picks code 6, "
-                          "and the null keeps its room inside codes 2 to 13 at every corner and sample; a larger "
-                          "C_ant re-centred it but stalled the ESD bench's negative zap", strict=False)
 def test_null_near_code_8_at_typical(results):
     assert results[SEARCHES[0]]["code"] in (7, 8, 9)
 

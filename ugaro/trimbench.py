@@ -506,6 +506,12 @@ def main(argv=None):
         print(f"code{step}_db = {imbalances[step]:.6f}")
     print(f"slope_db = {slope:.6f}")
     print(f"null_code = {null_code(imbalances):.3f}")
+
+    # the null's move from the tester condition to the corner's own, with
+    # the code held; zero at tt, where the two coincide
+    tester_null = null_code([tester[step][1] - tester[step][0] for step in CODES])
+    print(f"tester_null_code = {tester_null:.3f}")
+    print(f"null_drift_codes = {null_code(imbalances) - tester_null:.3f}")
     print(f"monotonic = {int(all(b > a for a, b in zip(imbalances, imbalances[1:])) or all(b < a for a, b in zip(imbalances, imbalances[1:])))}")
     checks = [checks for _, checks in sweeps.values()]
     print(f"fit_residual_db = {max(check['fit_residual_db'] for check in checks):.2e}")
