@@ -12,6 +12,7 @@ CORNER   ?= tt
 TEMP     ?= 27
 VDD      ?= 1.8
 RESCAP   ?= typical
+CORES    ?= $(shell nproc)
 
 DRAWN    := esd_pad dicke_sw ref_trim lna_pair lna_casc out_buf mode_ctl noise_inj esd_ext ext_sw tsense
 CELLS    := $(DRAWN)
@@ -92,7 +93,8 @@ build/merged/%.spice: build/layout/%.gds build/xschem/%.spice
 	$(PYTHON) -m ugaro.merge build/extracted/$*.spice $@
 
 # esd_ext's pex check reads its merged extraction
-layout: $(GDS) $(CORE) $(NETLISTS) build/merged/esd_ext.spice
+layout:
+	@$(MAKE) -j $(CORES) $(GDS) $(CORE) $(NETLISTS) build/merged/esd_ext.spice
 	@for cell in $(DRAWN) ugaro_core; do \
 	    echo "signoff run signoff/$$cell.toml --only drc,lvs,pex"; \
 	    signoff run signoff/$$cell.toml --only drc,lvs,pex || exit 1; \
@@ -117,12 +119,14 @@ POST_standby   = $(PYTHON) -m ugaro.post standby .
 
 # spice/ugaro.spice places the core's lines beside the cells, so the benches
 # need the core's extraction even on the schematic
-sim: packages $(NETLISTS) $(LINES)
+sim: packages
+	@$(MAKE) -j $(CORES) $(NETLISTS) $(LINES)
 	@echo "ugaro at $(CORNER), $(TEMP) C, $(VDD) V (schematic, plain ngspice)"
 	@$(MAKE) -s bench-bias bench-ac bench-noise bench-stability bench-tran bench-hot bench-standby
 
 # supply ramps of 1 to 10 us, and the ESD cell's leakage, at one corner
-powerup: packages $(NETLISTS) $(LINES)
+powerup: packages
+	@$(MAKE) -j $(CORES) $(NETLISTS) $(LINES)
 	@$(MAKE) -s bench-powerup bench-leakage
 
 bench-%: $(NETLISTS) $(LINES)
@@ -180,7 +184,6 @@ trimbench: $(NETLISTS) $(MERGED)
 # for the other two and then takes every core. Each lane has its own log,
 # printed in order once all have ended. UGARO_JOBS caps the tests' parallel
 # corner runs.
-CORES      ?= $(shell nproc)
 CONFIGS    := $(filter-out signoff/ugaro.toml %.limits.toml,$(wildcard signoff/*.toml))
 SIDE_LANES := $(shell test $(CORES) -ge 6 && echo yes)
 CELL_JOBS  := $(if $(SIDE_LANES),2,$(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 ))))
