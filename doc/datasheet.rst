@@ -769,6 +769,29 @@ and spice/ugaro_core.spice to the same cells on the same nets once the
 resistors are shorted. No estimated line load remains in the macro. The
 injector's hot_capacitance row takes the drawn branch from the extraction.
 
+A coupling between two nets of the macro stays between them: it is written
+into the lowest block of spice/ugaro.spice that holds both nets, so the
+lines' subcircuits take the nets that they couple as ports (the LNA's lines
+take the gate, tank, replica, enable and supply lines, the amplifier's its
+outputs and bias). Only a coupling to a cell's inner net or to the
+substrate goes to vss, and so does the 2.26 fF from src2 to the trim lines,
+which no block holds together; every bench holds the trim pins at DC.
+tests/test_core_lines.py holds the written file to the extraction (339.81
+fF of couplings kept and 2.26 fF grounded, of 342.08 fF). Against the same
+tree with the couplings grounded, the noise figure rose by 0.002 dB at tt
+and 0.003 dB at ss_hot, S11 moved by 0.01 dB, the lowest in-band gain at
+ss_hot rose by 0.30 dB and the antenna-state K fell from 187 to 134 at tt
+(``signoff sim`` of the noise, ac and stability benches, extracted).
+
+The source and drain lines are not mirror images about the LNA's axis,
+since src2 leaves the pair beside the trim pins' corridor and d1 beside the
+balun's p1 end. src1's pin is 11.9 um wide and src2's 19.6 um, g1 couples
+59 fF to src1 against 51 fF from g2 to src2, and d1 carries 82.9 fF against
+89.0 fF on d2 (extracted, build/core/lines.spice). Each difference is under
+0.5 percent of the capacitance at its node, set by the pair's gate
+capacitance and the tank's 1 pF, and the trim nulls any imbalance that it
+leaves, because the Dicke states share both halves.
+
 The table below gives the top-level capacitance of the main lines to every
 other net, from ``make extract`` (extracted, build/core/lines.spice), and
 the series resistance of each of their rows in spice/wiring_core.spice, in
@@ -817,10 +840,13 @@ source lines are about 12 to 27 um wide. The source and drain buses are
 counted by the pair's nodal solve fed at each bus's end, and s1's rise is
 drawn narrower, so that both sides see the same resistance. C_ant in
 dicke_sw went from 18.5 to 16.5 um a side (0.56 pF), which moves the noise
-match towards the band's top, where the noise figure is worst. A later
-16.5 by 19.2 um C_ant brought the trim search at tt back to code 7 once
-ext_sw had added about 90 fF at p2, but stalled the ESD bench's negative
-zap, so it stays at 16.5 um (design notes, 1.103). The lighter
+match towards the band's top, where the noise figure is worst. Once ext_sw
+had added about 90 fF at p2 the trim search at tt picked code 6, and a
+larger C_ant stalled the ESD bench's negative zap until the zap benches
+took their copy of the pw2nd card (section 8). C_ant is now 17.5 um a side
+(about 0.63 pF), with which the search at tt picks code 7 and the noise
+figure at ss_hot keeps its 0.5 dB margin by 0.015 dB (design notes 1.121
+and 1.122). The lighter
 pad end moved the trim null down, so R_ref's four legs in ref_trim went
 from 3.27 to 5.0 um (89.1 ohm from the kit) and each code's conductance
 counts for more (section 6.1). Design notes 1.87, 1.88, 1.92 and 1.93 give
