@@ -787,10 +787,10 @@ The source and drain lines are not mirror images about the LNA's axis,
 since src2 leaves the pair beside the trim pins' corridor and d1 beside the
 balun's p1 end. src1's pin is 11.9 um wide and src2's 19.6 um, g1 couples
 59 fF to src1 against 51 fF from g2 to src2, and d1 carries 82.9 fF against
-89.0 fF on d2 (extracted, build/core/lines.spice). Each difference is under
-0.5 percent of the capacitance at its node, set by the pair's gate
-capacitance and the tank's 1 pF, and the trim nulls any imbalance that it
-leaves, because the Dicke states share both halves.
+89.0 fF on d2 (extracted, build/core/lines.spice). The gate-to-source
+difference of 8 fF stands against Cex's 1.8 pF across each input device,
+0.4 percent. Both Dicke states drive the same two halves, so a difference
+between the halves does not enter the imbalance between the states.
 
 The table below gives the top-level capacitance of the main lines to every
 other net, from ``make extract`` (extracted, build/core/lines.spice), and
