@@ -447,10 +447,22 @@ D_dn) and the drawn resistance of each zap bus (spice/wiring_esd_pad.spice).
 The strap from D_up's cathodes to the clamp's drain is drawn inside the
 cell. The clamp is a 3 mm nfet_01v8 with an RC trigger of about 1 us.
 
+The specification's row runs in a short bench of its own (benches/esd.sp,
+the +1 A zap with dicke and en low at trim codes 0 and 15), and every other
+zap state, the split below and the injector's current run in
+benches/esdsplit.sp, which prints the same peak. ngspice 45 steps a
+diode's sidewall charge where its forward bias passes fcs x php, 0.1 V for
+the kit's pw2nd card, and a negative zap takes the D_dn units through that
+point, where the time step had stalled at esd_ext's vdd node. The esdsplit
+and extzap benches therefore give each pw2nd unit's own copy of the card
+fcs = 0.95 and fc = 0.25 by altermod. Below 0.1 V forward the copy is the
+kit's card (a unit at 0.05 V draws 0.1788 uA with either), and every figure
+of the +1 A zap reads the same to the sixth digit with either card.
+
 The table below gives each path's share 100 ns into the zap at tt, with
 dicke low, and the largest over the four corners, both Dicke states with
 trim codes 0 and 15, and hot and en high with dicke low and high
-(esd_states.txt of the esd runs of ``signoff run``, with every cell
+(esd_states.txt of the esdsplit runs of ``signoff run``, with every cell
 extracted and the core's lines in the level above). The trim code moves no
 share by more than 0.1 mA, since the trim units hold no DC path. The
 injector's figure is its largest current over the zap, through the line
