@@ -227,7 +227,14 @@ omega C_k / 2 of conductance, the most that a series R-C branch can give,
 and that conductance is stationary in R_k, so the resistor and switch
 corners move a held code's conductance by a few percent at most. The loss
 sits in the resistor, because the kit's on-switch makes only 0.79 to 0.85 of
-its channel's thermal noise. R_ref is drawn at 89.1 ohm (four legs of
+its channel's thermal noise. While a bit's switch is off, a diode-connected
+pfet of 0.42/0.15 um from b_k holds its drains and resistors near vdd on the
+switch's own leakage, clear of the kit's step in the off nfet's drain
+capacitance at Vds = 0, which had left an off unit's admittance up to
+2.7e-3 apart between operating points (design note 1.123). The diode
+carries nothing with the switch on and adds 0.5 fF and about 1e-10 S to the
+drain, and the reverse-biased drain lowers an off unit's capacitance from
+13.8 to 9.3 fF. R_ref is drawn at 89.1 ohm (four legs of
 5.73 x 5.0 um), above the source's 50 ohm, so that the null lies inside the
 codes at both resistor corners. It was re-centred on the extracted core,
 whose pad end is lighter than the former estimate (section 10.2), so that
@@ -292,7 +299,20 @@ held. The null code is where the imbalance crosses zero at the corner's own
 supply and temperature. The bench simulates the antenna state at codes 0
 and 15 and takes the other codes on the line between them, because M_ref
 shorts the reference end in that state and the code moves the antenna
-power by only about 1e-4 dB (design notes, 1.104).
+power by only about 1e-4 dB (design notes, 1.104). In the reference state
+it simulates codes 0, 1, 2, 4, 8 and 15 and computes the others from the
+sum of the bits' admittances at ref_trim's port. The output noise of the
+network terminated there by an admittance Y = G + jB at the die
+temperature is P = (a + b G + c B + d abs(Y)^2) / abs(Y + Y_in)^2 at each
+frequency, with Y and Y_in from an .ac probe in the same run, the four
+coefficients fitted to the six noise runs and the units' coupling to each
+other from a deck of ref_trim alone (design note 1.116). The fit's largest
+residual and code 15 rebuilt from its bits are printed with every run, and
+tests/test_trim_search.py holds the full 16-code sweep to the computed codes
+within a tenth of the smallest code step at tt and ss_hot on one mismatch
+sample. At tt the tester condition and the corner coincide and are swept
+once. The bench also prints the null at the tester condition and its move
+to the corner's own (null_drift_codes).
 
 ================ ============ ============ ========== ============== ===========
 Corner           Untrimmed    Trimmed      Code       Slope          Null
