@@ -839,3 +839,101 @@ placed in the core; what is open stands on signoff/pending under tsense.
        (design note 1.98).
      - ext_leak: 0.33 K at worst; shunt_ron of ``signoff run
        signoff/ext_sw.toml``: 26.1 ohm at ss_hot against 30 ohm.
+
+9. Findings on CI's CPU time, the assembled core's couplings and the ESD benches
+================================================================================
+
+The macro was read again for what CI costs on a machine of two cores, for
+what the core's extraction carries into the macro's netlist and for the
+commands that a user types on a fresh clone. The table below keeps each
+finding with its repair and the run or test that covers it. Figures are from
+``signoff sim signoff/ugaro.toml BENCH`` at one corner while the repairs
+were made, and from ``signoff run`` inside ``.ci/run`` on a clean clone
+where the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 66
+     - CI barely landed on a machine of two cores: .ci/run on a clean clone
+       of 91dee89 took 235 CPU-minutes, 1 hour 59 minutes on two cores,
+       against the 120-minute landing limit.
+     - serious
+     - The trim bench from the bits' admittances (finding 72), faults aimed
+       at short benches (finding 70), the model bench seeded per state
+       (design notes 1.118 and 1.119), tsense's mismatch deck cut to the
+       calibration, and make test's lanes from the core count.
+     - .ci/run prints its own user and system time: CI_CPU_FIGURE.
+       tests/test_make_lanes.py reads ``make -n test`` at 2 to 16 cores.
+   * - 67
+     - The core's couplings between blocks were grounded at both ends, 232
+       fF in 61 pairs, among them 59 and 51 fF across the input devices.
+     - serious
+     - Each coupling written into the lowest block that holds both nets
+       (design note 1.120); 2.26 fF from src2 to the trim lines, which no
+       block holds together, still goes to vss.
+     - tests/test_core_lines.py holds build/core/lines.spice to the
+       extraction's couplings (339.81 fF kept and 2.26 fF grounded of
+       342.08 fF) and to a written case; NF moved by 0.002 to 0.003 dB and
+       K_ant fell to 134 at tt, every row held.
+   * - 68
+     - The sensor's place was set by a distance, so the core had none.
+     - serious
+     - Not repaired here; the sensor's place by its self-heating figure is
+       the next work on the core.
+     - signoff/pending, tsense-core.
+   * - 69
+     - The ESD bench's negative zap stalled at esd_ext's vdd node once C_ant
+       grew, so the trim could not be re-centred.
+     - serious
+     - The pw2nd units' cards in the zap benches take fcs = 0.95 and
+       fc = 0.25 by altermod (design note 1.121); C_ant is 17.5 um a side.
+     - esdsplit and extzap converged at 16, 18 and 20 um at ss_hot and
+       ss_cold; the search at tt picks code 7 (null 6.573) with NF 5.9855 dB
+       at ss_hot; tests/test_trim_search.py.
+   * - 70
+     - The two polarity faults reran the model bench at four corners.
+     - moderate
+     - Rows output_polarity (ac bench) and model_polarity (the compiled
+       model alone, benches/modelsign.sp), the cosine of the output's phase
+       at 1.4 GHz from its design +90 degrees.
+     - secondary_ends_swapped reads -0.89 to -0.99 and model_outputs_swapped
+       -0.979 at the four corners; the intact macro 0.888 at worst
+       (ff_cold).
+   * - 71
+     - src2's pin had no direction or use; the leak row ran a 9170 K source;
+       the source and drain lines are not mirror images.
+     - minor
+     - src2's label moved clear of the trim labels (design note 1.115); the
+       leak source is 9460 K (design note 1.114); the lines' asymmetry is
+       stated in the datasheet, section 10.2.
+     - tests/test_core_ports.py reports a LEF pin with no DIRECTION or
+       USE; tests/test_post.py builds the leak's answer from the ENR.
+   * - 72
+     - The trim bits' output powers do not add.
+     - serious
+     - The one-port form from the bits' admittances with an .ac probe at
+       p2t and ref_trim's own interaction term (design note 1.116), and a
+       bias on the off units' drains (design note 1.123).
+     - tests/test_trim_search.py holds the full 16-code sweep to the
+       computed codes at tt and ss_hot on one mismatch sample.
+   * - 78
+     - ``make sim`` failed on a fresh clone: the core's lines were never
+       built for it.
+     - serious
+     - ``make sim`` builds the core's lines; the schematic's Dicke transient
+       runs with Gear (design notes 1.112 and 1.113).
+     - .ci/run runs ``make sim`` at tt and at ss, 85 C, 1.71 V on its clean
+       clone before ``make test``.
+   * - 79
+     - ``make layout`` failed on a fresh clone at esd_ext's pex check.
+     - serious
+     - ``make layout`` builds esd_ext's merged extraction first.
+     - .ci/run runs ``make layout``, ``make trim`` on
+       tests/cases/trim_nominal.csv and ``make model`` on its clean clone.
