@@ -92,13 +92,15 @@ build/merged/%.spice: build/layout/%.gds build/xschem/%.spice
 	signoff extract signoff/$*.toml $* $(EXTRACT_$*) > build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	$(PYTHON) -m ugaro.merge build/extracted/$*.spice $@
 
-# esd_ext's pex check reads its merged extraction
+# esd_ext's pex check reads its merged extraction; each configuration's
+# checks print together once they end
 layout:
 	@$(MAKE) -j $(CORES) $(GDS) $(CORE) $(NETLISTS) build/merged/esd_ext.spice
-	@for cell in $(DRAWN) ugaro_core; do \
-	    echo "signoff run signoff/$$cell.toml --only drc,lvs,pex"; \
-	    signoff run signoff/$$cell.toml --only drc,lvs,pex || exit 1; \
-	done
+	@$(MAKE) -s -j $(CORES) --output-sync=target $(addprefix layout-check-,$(DRAWN) ugaro_core)
+
+layout-check-%:
+	@echo "signoff run signoff/$*.toml --only drc,lvs,pex"
+	@signoff run signoff/$*.toml --only drc,lvs,pex
 
 # every MIM size of the leaf cells alone in Magic, against the kit's model
 mimcheck: $(NETLISTS)
@@ -122,12 +124,12 @@ POST_standby   = $(PYTHON) -m ugaro.post standby .
 sim: packages
 	@$(MAKE) -j $(CORES) $(NETLISTS) $(LINES)
 	@echo "ugaro at $(CORNER), $(TEMP) C, $(VDD) V (schematic, plain ngspice)"
-	@$(MAKE) -s bench-bias bench-ac bench-noise bench-stability bench-tran bench-hot bench-standby
+	@$(MAKE) -s -j $(CORES) --output-sync=target bench-bias bench-ac bench-noise bench-stability bench-tran bench-hot bench-standby
 
 # supply ramps of 1 to 10 us, and the ESD cell's leakage, at one corner
 powerup: packages
 	@$(MAKE) -j $(CORES) $(NETLISTS) $(LINES)
-	@$(MAKE) -s bench-powerup bench-leakage
+	@$(MAKE) -s -j $(CORES) --output-sync=target bench-powerup bench-leakage
 
 bench-%: $(NETLISTS) $(LINES)
 	@mkdir -p $(SIMDIR)/$*
