@@ -109,6 +109,11 @@ cln    outn   0      0.3p
 * series source at the cut, a short until an .ac run drives it
 vprobe p2t    p2cut  dc 0 ac 0
 
+* Newton fails from zero on the injector's self-biased core, and gmin
+* stepping then took about 1 s an analysis; source stepping halves the run
+* and moves no code's imbalance by more than 2.4e-5 dB.
+.option gminsteps=-1
+
 """
 
 # ref_trim alone, fed by a current source, for the units' interaction
