@@ -155,7 +155,7 @@ def test_trimmed_imbalance(results, search):
     assert results[search]["imbalance_db"] <= RESIDUAL_DB
 
 
-@pytest.mark.xfail(reason="listed miss: the slope is 0.007 to 0.015 dB per code, under the 0.03 budget, "
+@pytest.mark.xfail(reason="listed miss: the slope is 0.008 to 0.018 dB per code, under the 0.03 budget, "
                           "because the units' conductance step is 0.51 to 0.69 mS against the 1.3 mS "
                           "that 0.03 dB per code needs", strict=False)
 @pytest.mark.parametrize("search", SEARCHES, ids=IDS)
