@@ -1524,3 +1524,22 @@ switch on too, and with ref_trim replaced by a resistor. ugaro_input
 converges directly only once noise_inj is removed, so the injector's
 self-biased loops need a start-up aid or nodesets before the trim bench can
 save about 1 s an analysis; that is left for the injector's next revision.
+
+1.126 The trim bench's operating points
+---------------------------------------
+
+In the clean-clone run of 465019d the trim bench took about 48 minutes of
+its run folders' time over the 80 runs, most of it in operating points that
+fell into gmin stepping (note 1.125). With source stepping the runs took
+half the CPU time, but at the default reltol of 1e-3 the operating points
+of the 22 analyses of one run differed within that tolerance, and the full
+sweep at tt missed the computed codes by 1.1e-3 dB against 8.5e-4 dB
+allowed. With reltol held to 1e-5 in the trim deck alone, the comparison
+reads 1.7e-4 dB at tt and 1.2e-4 dB at ss_hot, and a run takes 9.2
+CPU-seconds at tt and 12.4 at ss_hot against 20.6 and 23.7 before.
+
+The same run of 465019d printed the fit's largest residual under 1.7e-4 dB
+in 79 of the 80 runs and 1.6e-3 dB in ss_cold sample 10, whose picked code
+and null were in line with the other samples. The two spare equations are
+a check printed with every run, not a row, so that sample is recorded here
+and its cause was not traced.
