@@ -1,6 +1,6 @@
 # Ugaro
 
-Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer receivers, covering 1.3 to 1.5 GHz. A 1:1 transformer is both the Dicke switch and the input match of a cascode differential LNA. The antenna pad drives one end of its primary and an on-chip reference load (an 89.1 ohm res_high_po termination) drives the other, and a shunt nfet at each end grounds the end that is not in use. A 4-bit conductance trim at the reference end, whose units are each a MIM in series with a res_high_po resistor and a switch, nulls the difference in output noise power between the antenna and reference states. A hot reference state, in which a MOSFET noise injector feeds its noise current into the reference end through a resistor and raises its antenna-referred noise temperature by 254 K or more, serves two-point calibration, and a standby mode turns the bias off; the hot and en pins select them. A second pad, pad2, takes an external hot source (a noise diode or a heated load) through an ESD cell of its own and a series switch to the reference end, on only in the ext state that the ext pin selects, so that the internal hot step can be measured against it. All ten leaf cells of the signal path (the two ESD cells, the Dicke and ext switches, the trim array, the input pair, the cascodes, the buffer, the mode gates and the noise injector) are drawn in Magic and simulated from their extracted layouts. An eleventh, tsense, a PTAT temperature sensor for the die temperature at the reference load, is drawn and signed off on its own with a calibrated error of 0.69 K at worst from 0 to 85 C, but it does not yet fit its place beside the reference load, so it is not in the core and the macro has no tout pin yet. The ten cells and both bond pads are assembled into one hard macro, ugaro_core (492 x 434 um), whose Magic script draws the lines between them and writes its abstract. The macro is simulated with the capacitance of those lines from the extraction of the core's top level and their resistance from the core script. The balun and the coils lie outside the core and are lumped models.
+Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer receivers, covering 1.3 to 1.5 GHz. A 1:1 transformer is both the Dicke switch and the input match of a cascode differential LNA. The antenna pad drives one end of its primary and an on-chip reference load (an 89.1 ohm res_high_po termination) drives the other, and a shunt nfet at each end grounds the end that is not in use. A 4-bit conductance trim at the reference end, whose units are each a MIM in series with a res_high_po resistor and a switch, with a diode that holds an off unit's drain near vdd, nulls the difference in output noise power between the antenna and reference states. A hot reference state, in which a MOSFET noise injector feeds its noise current into the reference end through a resistor and raises its antenna-referred noise temperature by 254 K or more, serves two-point calibration, and a standby mode turns the bias off; the hot and en pins select them. A second pad, pad2, takes an external hot source (a noise diode or a heated load) through an ESD cell of its own and a series switch to the reference end, on only in the ext state that the ext pin selects, so that the internal hot step can be measured against it. All ten leaf cells of the signal path (the two ESD cells, the Dicke and ext switches, the trim array, the input pair, the cascodes, the buffer, the mode gates and the noise injector) are drawn in Magic and simulated from their extracted layouts. An eleventh, tsense, a PTAT temperature sensor for the die temperature at the reference load, is drawn and signed off on its own with a calibrated error of 0.69 K at worst from 0 to 85 C, but it does not yet fit its place beside the reference load, so it is not in the core and the macro has no tout pin yet. The ten cells and both bond pads are assembled into one hard macro, ugaro_core (492 x 434 um), whose Magic script draws the lines between them and writes its abstract. The macro is simulated with the capacitance of those lines from the extraction of the core's top level and their resistance from the core script. The balun and the coils lie outside the core and are lumped models.
 
 ```
   pad o--+------------+-- P1 ====== balun 4 nH, k 0.8 ====== P2 --+-------------+
@@ -132,7 +132,7 @@ The project needs ngspice 45, xschem, Magic, netgen, KLayout, OpenVAF, GNU make,
 | layout/ | Magic Tcl scripts of the eleven drawn cells (the two ESD cells through one body, esd_cell.tcl), of the assembled core (ugaro_core.tcl) and of the extraction of its top level (ugaro_core_lines.tcl) |
 | spice/ | ugaro.spice (the two blocks ugaro_input and ugaro_amp and the top level), lna.spice, passives.spice, the drawn wiring's resistance (wiring.spice, wiring_CELL.spice and wiring_core.spice for the core's lines), leaves.spice, and ugaro_core.spice, the core's connectivity for LVS |
 | verilog/ | ugaro_core.v, the core's black box for a chip's netlist and place-and-route |
-| benches/ | ngspice testbenches: ac, noise, stability, esd, extzap, tran, hot, standby, bias, powerup, leakage, the cell benches padcap, esdext, switch, extsw, trimcell, refload, pair, cascbal, bufgain, modes, injector, tsense and tsdyn for the temperature sensor, and corecap for the assembled core |
+| benches/ | ngspice testbenches: ac, noise, stability, esd (the +1 A zap of the specification's row), esdsplit (every zap state and the current split), extzap, tran, hot, standby, bias, powerup, leakage, modelsign (the compiled model's output sign), the cell benches padcap, esdext, switch, extsw, trimcell, refload, pair, cascbal, bufgain, modes, injector, tsense and tsdyn for the temperature sensor, and corecap for the assembled core |
 | model/ | Verilog-A macro model |
 | ugaro/ | trim tool, trim search testbench, macro model bench and fits, measurements, bench post-processing, netlist merging, wiring solves, bare MIM check, plots |
 | signoff/ | sign-off configurations of the macro, the ten drawn cells and the assembled core, locked limits, pending list |
