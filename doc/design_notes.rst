@@ -1530,16 +1530,22 @@ save about 1 s an analysis; that is left for the injector's next revision.
 
 In the clean-clone run of 465019d the trim bench took about 48 minutes of
 its run folders' time over the 80 runs, most of it in operating points that
-fell into gmin stepping (note 1.125). With source stepping the runs took
-half the CPU time, but at the default reltol of 1e-3 the operating points
-of the 22 analyses of one run differed within that tolerance, and the full
-sweep at tt missed the computed codes by 1.1e-3 dB against 8.5e-4 dB
-allowed. With reltol held to 1e-5 in the trim deck alone, the comparison
-reads 1.7e-4 dB at tt and 1.2e-4 dB at ss_hot, and a run takes 9.2
-CPU-seconds at tt and 12.4 at ss_hot against 20.6 and 23.7 before.
+fell into gmin stepping (note 1.125). With source stepping a run took half
+the CPU time, but at the default reltol of 1e-3 the operating points of the
+22 analyses of one run differed within that tolerance, and the full sweep at
+tt missed the computed codes by 1.1e-3 dB against 8.5e-4 dB allowed. With
+reltol held to 1e-5 the comparison read 1.7e-4 dB at tt and 1.2e-4 dB at
+ss_hot, at 9.2 and 12.4 CPU-seconds a run against 20.6 and 23.7. In the
+clean-clone run of 23c211d, though, ss_hot sample 15 held the tester's code
+10 at a corner phase whose imbalance stood 0.04 dB above the other samples'
+with twice their slope (null 12.54 against 10.15 at the tester condition),
+and the imbalance_residual row failed at 0.043 dB against 0.03 dB. Source
+stepping had found another operating point of the macro at 85 C. The trim
+bench is back on ngspice's default gmin stepping, which met every row in
+the run of 465019d.
 
-The same run of 465019d printed the fit's largest residual under 1.7e-4 dB
-in 79 of the 80 runs and 1.6e-3 dB in ss_cold sample 10, whose picked code
-and null were in line with the other samples. The two spare equations are
-a check printed with every run, not a row, so that sample is recorded here
+The run of 465019d printed the fit's largest residual under 1.7e-4 dB in 79
+of the 80 runs and 1.6e-3 dB in ss_cold sample 10, whose picked code and
+null were in line with the other samples. The two spare equations are a
+check printed with every run, not a row, so that sample is recorded here
 and its cause was not traced.

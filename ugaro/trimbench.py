@@ -109,12 +109,6 @@ cln    outn   0      0.3p
 * series source at the cut, a short until an .ac run drives it
 vprobe p2t    p2cut  dc 0 ac 0
 
-* Newton fails from zero on the injector's self-biased core, and gmin
-* stepping then took about 1 s an analysis. Source stepping halves the run,
-* but at the default reltol its operating points differ by up to 1.1e-3 dB
-* of imbalance between codes, so they are held to 1e-5.
-.option gminsteps=-1 reltol=1e-5
-
 """
 
 # ref_trim alone, fed by a current source, for the units' interaction
