@@ -94,7 +94,7 @@ build/merged/%.spice: build/layout/%.gds build/xschem/%.spice
 
 # esd_ext's pex check reads its merged extraction. The checks run one
 # configuration at a time: side by side on eight cores they took 560
-# CPU-seconds, where in series they take 254 seconds of wall time.
+# CPU-seconds against 465 in series.
 layout:
 	@$(MAKE) -j $(CORES) $(GDS) $(CORE) $(NETLISTS) build/merged/esd_ext.spice
 	@for cell in $(DRAWN) ugaro_core; do \
