@@ -138,9 +138,12 @@ percent of the antenna-state tone within 6.8 ns at tt, 11.1 ns at ss_hot,
 The table below gives each row of the specification at each sign-off corner
 (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C,
 with the resistor and capacitor corners that go with them), from
-``signoff run signoff/ugaro.toml`` with every cell extracted and the
-core's lines in the level above, and the complex error of the model, a row
-of the project's own. The imbalance row gives the worst of
+``signoff run signoff/ugaro.toml`` inside ``.ci/run`` on a clean clone of
+cc6d9d9, with every cell extracted and the core's lines in the level above,
+and three rows of the project's own: the complex error of the model and
+the output's polarity on the transistors and on the model alone (the cosine
+of the phase of the differential output against the pad at 1.4 GHz from its
+design +90 degrees, which the common-source pair and the tuned input set). The imbalance row gives the worst of
 20 mismatch samples at each corner. The margin is taken at the worst corner.
 The source column says what was simulated: "extracted" for the macro with
 all ten cells extracted, "model" for the model bench.
@@ -148,21 +151,23 @@ all ten cells extracted, "model" for the model bench.
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
 Figure                       Limit    tt      ss_hot  ss_cold ff_cold Margin Unit   Source
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
-Noise figure, worst in band  <= 6.5   4.74    5.95    4.69    3.93    0.55   dB     extracted
-Gain, worst in band          >= 10    23.9    23.4    24.1    23.7    13.4   dB     extracted
-S11, worst in band           <= -8    -13.09  -13.74  -14.00  -11.37  3.37   dB     extracted
-Imbalance after trim         <= 0.1   0.005   0.005   0.009   0.018   0.082  dB     extracted
-K, antenna state             >= 1     187.1   242.7   216.2   183.0   182.0         extracted
-K, reference state           >= 1     21236   21815   23814   27243   21234         extracted
-Pad peak at +1 A             <= 4.0   3.60    3.58    3.70    3.47    0.30   V      extracted
+Noise figure, worst in band  <= 6.5   4.76    5.99    4.71    3.94    0.51   dB     extracted
+Gain, worst in band          >= 10    23.8    23.7    24.3    23.6    13.6   dB     extracted
+S11, worst in band           <= -8    -12.92  -13.38  -13.69  -11.38  3.38   dB     extracted
+Imbalance after trim         <= 0.1   0.004   0.006   0.005   0.011   0.089  dB     extracted
+K, antenna state             >= 1     133.9   173.3   155.3   128.4   127.4         extracted
+K, reference state           >= 1     15239   15644   17181   19076   15238         extracted
+Pad peak at +1 A             <= 4.0   3.59    3.58    3.70    3.47    0.30   V      extracted
 Power                        <= 22    20.2                            1.8    mW     extracted
 Tone gain, antenna state     >= 10    24.8                            14.8   dB     extracted
-Tone contrast                >= 10    29.4    27.7    29.0    31.3    17.7   dB     extracted
-Model gain against           <= 0.5   0.124   0.146   0.108   0.151   0.35   dB     model and
+Tone contrast                >= 10    29.4    27.7    29.1    31.3    17.7   dB     extracted
+Model gain against           <= 0.5   0.067   0.082   0.038   0.066   0.42   dB     model and
 transistors                                                                         extracted
-Model complex error          <= 0.06  0.049   0.048   0.044   0.054   0.006         model and
+Model complex error          <= 0.06  0.040   0.036   0.036   0.045   0.015         model and
                                                                                     extracted
-Noise figure (stretch)       <= 5.0   4.74                            0.26   dB     extracted
+Output polarity, cosine      >= 0     0.972   0.997   0.999   0.863   0.863         extracted
+Model polarity, cosine       >= 0     0.979   0.979   0.979   0.979   0.979         model
+Noise figure (stretch)       <= 5.0   4.76                            0.24   dB     extracted
 Isolation (stretch)          >= 25    29.3    27.7    28.9    31.3    2.7    dB     extracted
 ============================ ======== ======= ======= ======= ======= ====== ====== =========
 

@@ -41,25 +41,25 @@ Ugaro is a Dicke-switched low-noise input macro for SKY130 L-band radiometer rec
 
 ## Results
 
-The table below gives the worst value of each row of the specification over the four sign-off corners (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C), from `signoff run signoff/ugaro.toml` on the tree of 4296165, whose spec group read 35 of 35 items passed; the run inside `.ci/run` on a clean clone of df07773 (spec 35 of 35, faults 5 of 5) reads the same worst values to the digits printed here (noise figure 5.95 dB at ss_hot, S11 -11.37 dB, imbalance 0.018 dB, pad 3.70 V under +1 A). All ten cells are simulated from their extracted layouts with the drawn wiring's resistance in the level above, and the assembled core's lines and bond pads with their capacitance from the extraction of the core's top level and their resistance from its script ("extracted macro"). Every row is judged on the extracted netlists. The balun and coils are lumped models. The cell rows come from `signoff run signoff/CELL.toml` on each extracted cell alone (SIGNOFF PASS for all ten cells of the signal path, and SIGNOFF OPEN for tsense, whose two unmet rows are on the pending list), and the core's row from `signoff run signoff/ugaro_core.toml` on the extracted core alone (`SIGNOFF PASS ugaro_core: 7 passed; not applicable: rebuilt, goals`, with pad2 and ext in its LEF).
+The table below gives the worst value of each row of the specification over the four sign-off corners (tt 1.80 V 27 C, ss_hot 1.71 V 85 C, ss_cold 1.71 V 0 C, ff_cold 1.89 V 0 C), from `signoff run signoff/ugaro.toml` inside `.ci/run` on a clean clone of cc6d9d9 (spec 37 of 37, faults 5 of 5, SIGNOFF PASS). All ten cells are simulated from their extracted layouts with the drawn wiring's resistance in the level above, and the assembled core's lines and bond pad with their capacitance from the extraction of the core's top level, each coupling kept between its two nets, and their resistance from its script ("extracted macro"). Every row is judged on the extracted netlists. The balun and coils are lumped models. The cell rows come from `signoff run signoff/CELL.toml` on each extracted cell alone in the same run (SIGNOFF PASS for all ten cells of the signal path, and SIGNOFF OPEN for tsense, whose two unmet rows are on the pending list), and the core's row from `signoff run signoff/ugaro_core.toml` on the extracted core alone (SIGNOFF PASS, 7 passed).
 
 | Figure | Limit | Worst value | At | From | Run |
 |---|---|---|---|---|---|
-| noise figure from the pad, antenna state | at most 6.5 dB | 5.95 dB | ss_hot | extracted macro | signoff run |
-| noise figure at typical (stretch) | at most 5.0 dB | 4.74 dB | tt | extracted macro | signoff run |
-| differential voltage gain into 0.3 pF per side | at least 10 dB | 23.4 dB | ss_hot | extracted macro | signoff run |
-| S11 at the pad, antenna state | at most -8 dB | -11.37 dB | ff_cold | extracted macro | signoff run |
-| imbalance after trim, 20 mismatch samples | at most 0.1 dB | 0.018 dB | ff_cold | extracted macro | signoff run |
-| imbalance before trim (code 8), 20 samples | reported | 0.043 dB | ff_cold | extracted macro | signoff run |
-| mixed-mode K, antenna state, 10 MHz to 10 GHz, 400 points a decade | at least 1 | 183.0 | ff_cold | extracted macro | signoff run |
-| mixed-mode K, reference state | at least 1 | 21236 | tt | extracted macro | signoff run |
-| pad voltage under 1 A, 150 ns | at most 4.0 V | 3.70 V | ss_cold | extracted macro | signoff run |
+| noise figure from the pad, antenna state | at most 6.5 dB | 5.99 dB | ss_hot | extracted macro | signoff run |
+| noise figure at typical (stretch) | at most 5.0 dB | 4.76 dB | tt | extracted macro | signoff run |
+| differential voltage gain into 0.3 pF per side | at least 10 dB | 23.6 dB | ff_cold | extracted macro | signoff run |
+| S11 at the pad, antenna state | at most -8 dB | -11.38 dB | ff_cold | extracted macro | signoff run |
+| imbalance after trim, 20 mismatch samples | at most 0.1 dB | 0.011 dB | ff_cold | extracted macro | signoff run |
+| imbalance before trim (code 8), 20 samples | reported | 0.032 dB | ff_cold | extracted macro | signoff run |
+| mixed-mode K, antenna state, 10 MHz to 10 GHz, 400 points a decade | at least 1 | 128.4 | ff_cold | extracted macro | signoff run |
+| mixed-mode K, reference state | at least 1 | 15239 | tt | extracted macro | signoff run |
+| pad voltage under 1 A, 150 ns | at most 4.0 V | 3.70 V | ss_cold | extracted macro | signoff run (esd bench) |
 | power at typical | at most 22 mW | 20.2 mW | tt | extracted macro | signoff run |
 | tone gain in the antenna half-periods | at least 10 dB | 24.8 dB | tt | extracted macro | signoff run |
 | tone contrast between states | at least 10 dB | 27.7 dB | ss_hot | extracted macro | signoff run |
 | isolation in the reference state (stretch) | at least 25 dB | 27.7 dB | ss_hot | extracted macro | signoff run |
 | switch R_on (dicke_sw) | at most 1.7 ohm | 1.49 ohm | ss_hot | extracted cell | signoff run signoff/dicke_sw.toml |
-| trim DNL over 20 samples (ref_trim) | at most 0.5 LSB | 0.33 LSB | ss_hot | extracted cell | signoff run signoff/ref_trim.toml |
+| trim DNL over 20 samples (ref_trim) | at most 0.5 LSB | 0.23 LSB | ss_hot | extracted cell | signoff run signoff/ref_trim.toml |
 | pair fT (lna_pair) | at least 1.8 GHz | 1.84 GHz | ss_hot | extracted cell | signoff run signoff/lna_pair.toml |
 | ESD cell capacitance at its pad node (esd_pad) | at most 160 fF | 149 fF | ss_hot | extracted cell | signoff run signoff/esd_pad.toml |
 | cascode halves' admittance difference (lna_casc) | at most 2 % | 3e-4 % | ff_cold | extracted cell | signoff run signoff/lna_casc.toml |
@@ -70,36 +70,38 @@ The table below gives the worst value of each row of the specification over the 
 | capacitance ext_sw adds at p2 with ext low (ext_sw) | at most 100 fF | 96.7 fF | ss_hot | extracted cell | signoff run signoff/ext_sw.toml |
 | S_x's R_on, px to p2 (ext_sw, project's own row) | at most 12 ohm | 11.9 ohm | ss_hot | extracted cell | signoff run signoff/ext_sw.toml |
 | capacitance at the core's pad pin, balun and coil pins open (ugaro_core) | at most 2250 fF | 1878 fF | ss_hot | extracted core | signoff run signoff/ugaro_core.toml |
-| antenna-state gain, Verilog-A model against transistors | within 0.5 dB | 0.151 dB | ff_cold | model and extracted macro | signoff run (model bench) |
-| antenna-state complex error, model against transistors (project's own row) | at most 0.06 | 0.054 | ff_cold | model and extracted macro | signoff run (model bench) |
-| trim yield, 200 dice of the model, within 0.1 dB after trim | reported | 200 of 200, worst 0.013 dB | ff_cold | model | signoff run (model bench) |
-| gain's spread over the band, antenna state (project's own row) | at most 2.0 dB | 1.45 dB | ff_cold | extracted macro | signoff run |
-| trim null, fractional code at the corner, 20 samples (project's own row) | codes 2 to 13 | 5.28 to 10.18 | tt, ss_hot | extracted macro | signoff run (trim bench) |
-| imbalance after trim against the project's budget (project's own row) | at most 0.03 dB | 0.018 dB | ff_cold | extracted macro | signoff run (trim bench) |
+| antenna-state gain, Verilog-A model against transistors | within 0.5 dB | 0.082 dB | ss_hot | model and extracted macro | signoff run (model bench) |
+| antenna-state complex error, model against transistors (project's own row) | at most 0.06 | 0.045 | ff_cold | model and extracted macro | signoff run (model bench) |
+| antenna-state output's polarity at 1.4 GHz, cosine of its phase from the design +90 degrees (project's own row) | at least 0 | 0.863 | ff_cold | extracted macro | signoff run (ac bench) |
+| the same polarity of the compiled model alone (project's own row) | at least 0 | 0.979 | all | model | signoff run (modelsign bench) |
+| trim yield, 200 dice of the model, within 0.1 dB after trim | reported | 200 of 200, worst 0.009 dB | ff_cold | model | signoff run (model bench) |
+| gain's spread over the band, antenna state (project's own row) | at most 2.0 dB | 1.60 dB | ff_cold | extracted macro | signoff run |
+| trim null, fractional code at the corner, 20 samples (project's own row) | codes 2 to 13 | 6.25 to 10.64 | ff_cold, ss_hot | extracted macro | signoff run (trim bench) |
+| imbalance after trim against the project's budget (project's own row) | at most 0.03 dB | 0.011 dB | ff_cold | extracted macro | signoff run (trim bench) |
 | reference end's noise at p2 against 4kT Re Z, codes 0, 8, 15 (project's own row) | within 1 % | 0.63 % | ff_cold | extracted cell | signoff run (refload bench) |
-| hot-state step dT_hot, antenna-referred (project's own row) | at least 150 K | 250.3 K | ss_cold | extracted macro | signoff run |
-| change of dT_hot from 1.71 to 1.89 V (project's own row) | at most 2 % | 1.82 % | ss_hot | extracted macro | signoff run |
-| dT_hot's temperature coefficient at tt, 0 to 85 C | reported | 1.36 K per K | tt | extracted macro | signoff run (hot bench) |
-| step in the antenna state with hot high (project's own row) | at most 1 K | 2e-5 K | ss_hot | extracted macro | signoff run |
-| settling of the tone after the hot state's edges (project's own row) | at most 20 ns | 10.4 ns | ss_hot | extracted macro | signoff run |
+| hot-state step dT_hot, antenna-referred (project's own row) | at least 150 K | 252.3 K | ss_cold | extracted macro | signoff run |
+| change of dT_hot from 1.71 to 1.89 V (project's own row) | at most 2 % | 1.78 % | ss_hot | extracted macro | signoff run |
+| dT_hot's temperature coefficient at tt, 0 to 85 C | reported | 1.38 K per K | tt | extracted macro | signoff run (hot bench) |
+| step in the antenna state with hot high (project's own row) | at most 1 K | 9e-9 K | ss_cold | extracted macro | signoff run |
+| settling of the tone after the hot state's edges (project's own row) | at most 20 ns | 11.1 ns | ss_hot | extracted macro | signoff run |
 | injector's current into p2 at the end of the blanking after a hot edge (project's own row) | within 0.1 % | 0.010 % | ff_cold | extracted macro | signoff run (tran bench) |
 | power in the antenna, reference and hot states (project's own row) | at most 22 mW | 20.2 mW | tt | extracted macro | signoff run |
 | capacitance the injector adds at p2 with its drawn branch (project's own row) | at most 30 fF | 22.2 fF | ff_cold | extracted cell and core lines | signoff run (injector bench) |
 | conductance the injector adds at p2 (project's own row) | at most 0.05 mS | 0.0455 mS | ff_cold | extracted cell and core lines | signoff run (injector bench) |
-| zap current from p2 into the injector (project's own row) | at most 10 mA | 3.0 mA | ff_cold | extracted macro | signoff run (esd bench) |
-| standby supply current, dicke, hot and ext clocked (project's own rows) | at most 10 uA, 1 uA at tt | 0.137 uA, 0.028 uA at tt | ss_hot | extracted macro | signoff run |
+| zap current from p2 into the injector (project's own row) | at most 10 mA | 3.0 mA | ff_cold | extracted macro | signoff run (esdsplit bench) |
+| standby supply current, dicke, hot and ext clocked (project's own rows) | at most 10 uA, 1 uA at tt | 0.139 uA, 0.031 uA at tt | ss_hot | extracted macro | signoff run |
 | wake-up from standby to 0.1 dB of the tone gain (project's own row) | at most 2 us | 0.4 us | tt | extracted macro | signoff run |
-| injector core start-up error (project's own row) | at most 1 % | 0.002 % | ss_cold | extracted macro | signoff run |
-| reflection at pad2, ext state (project's own row) | at most -8 dB | -12.75 dB | ff_cold | extracted macro | signoff run (stability bench) |
-| coupling of pad2's source to the antenna-referred scale, ext state (project's own row) | at least 0.25 | 0.340 | ff_cold | extracted macro | signoff run (hot bench) |
-| leak of a 9170 K source at pad2, ext low (project's own row) | at most 0.5 K | 0.33 K | ss_hot | extracted macro | signoff run (hot bench) |
-| mixed-mode K from pad2, ext state (project's own row) | at least 1 | 504.9 | ff_cold | extracted macro | signoff run (stability bench) |
+| injector core start-up error (project's own row) | at most 1 % | 5e-5 % | ss_hot | extracted macro | signoff run |
+| reflection at pad2, ext state (project's own row) | at most -8 dB | -12.77 dB | ff_cold | extracted macro | signoff run (stability bench) |
+| coupling of pad2's source to the antenna-referred scale, ext state (project's own row) | at least 0.25 | 0.342 | ff_cold | extracted macro | signoff run (hot bench) |
+| leak of a 9460 K (15 dB ENR) source at pad2, ext low (project's own row) | at most 0.5 K | 0.34 K | ss_hot | extracted macro | signoff run (hot bench) |
+| mixed-mode K from pad2, ext state (project's own row) | at least 1 | 351.4 | ff_cold | extracted macro | signoff run (stability bench) |
 | pad2 under +1 A and -1 A, ext, dicke and en low or high (project's own rows) | at most 3.8 V, at least -2.5 V | 3.40 V, -2.03 V | ss_cold | extracted macro | signoff run (extzap bench) |
-| coupling at tt at 0, 27 and 85 C | reported | 0.3565, 0.3545, 0.3513 (-0.017 % per K) | tt | extracted macro | signoff run (hot bench) |
-| pad voltage under +1 A with dicke and en high, and M_ant's largest Vds | reported | 3.68 V, 3.64 V | ss_cold | extracted macro | signoff run (esd bench) |
-| largest share of a zap through M_ant, either zap and Dicke state | reported | 0.602 A | ff_cold | extracted macro | signoff run (esd bench) |
-| dT_hot, Verilog-A model against transistors | reported | 250.2 against 250.2 K | ss_cold | model and extracted macro | signoff run (model bench) |
-| ext coupling, Verilog-A model against transistors | reported | 0.3547 against 0.3545 | tt | model and extracted macro | signoff run (model bench) |
+| coupling at tt at 0, 27 and 85 C | reported | 0.3592, 0.3575, 0.3547 (-0.015 % per K) | tt | extracted macro | signoff run (hot bench) |
+| pad voltage under +1 A with dicke and en high, and M_ant's largest Vds | reported | 3.68 V, 3.64 V | ss_cold | extracted macro | signoff run (esdsplit bench) |
+| largest share of a zap through M_ant, either zap and Dicke state | reported | 0.602 A | ff_cold | extracted macro | signoff run (esdsplit bench) |
+| dT_hot, Verilog-A model against transistors | reported | 252.3 against 252.3 K | ss_cold | model and extracted macro | signoff run (model bench) |
+| ext coupling, Verilog-A model against transistors | reported | 0.3575 against 0.3575 | tt | model and extracted macro | signoff run (model bench) |
 | tsense: temperature error after a one-point calibration at 27 C, 0 to 85 C, 20 samples (locked cell row) | at most 1.0 K | 0.69 K | ss_hot | extracted cell | signoff run signoff/tsense.toml |
 | tsense: slope at 27 C (project's own row) | 3.0 to 3.7 mV/K | 3.33 mV/K | all | extracted cell | signoff run signoff/tsense.toml |
 | tsense: tout's change from 1.71 to 1.89 V (project's own row) | at most 0.2 K | 0.12 K | ff_cold | extracted cell | signoff run signoff/tsense.toml |
@@ -107,7 +109,7 @@ The table below gives the worst value of each row of the specification over the 
 | tsense: start-up, 10 us after the supply ramp or en (project's own row) | at most 0.1 K | 0.74 K, not met | ss_hot | extracted cell | signoff run signoff/tsense.toml |
 | tsense: overshoot after a step into the loop (project's own row) | at most 5 % | 5.15 %, not met | ff_cold | extracted cell | signoff run signoff/tsense.toml |
 
-Every row of the specification is built and met in every mode with every cell of the signal path drawn and extracted and the core's lines in the macro, and so is every row of the second pad's ext state. `signoff/pending`, which CI prints, holds two listed misses of the project's own tests, the trim slope (0.007 to 0.017 dB per code against the 0.03 budget), while the trimmed imbalance keeps its margin, and the trim's centre at tt (code 6 against 7 to 9, the null inside codes 2 to 13 everywhere; a larger C_ant re-centred it but stalled the ESD bench's negative zap). It also holds two rows of the temperature sensor that are not met yet, its start-up at ss_hot (0.74 K against 0.1 K) and its loop overshoot at ff_cold (5.15 % against 5 %), and two parts not built yet: the sensor's place in the core with the tout pin, the tsense_in_macro row and the model's tout, and the sensor's planted faults. The datasheet is `doc/datasheet.rst`.
+Every row of the specification is built and met in every mode with every cell of the signal path drawn and extracted and the core's lines in the macro, and so is every row of the second pad's ext state. `signoff/pending`, which CI prints, holds one listed miss of the project's own tests, the trim slope (0.008 to 0.018 dB per code against the 0.03 budget), while the trimmed imbalance keeps its margin, and the CI run's CPU time, 164 CPU-minutes against the 120 of the plan's budget. It also holds two rows of the temperature sensor that are not met yet, its start-up at ss_hot (0.74 K against 0.1 K) and its loop overshoot at ff_cold (5.15 % against 5 %), and two parts not built yet: the sensor's place in the core with the tout pin, the tsense_in_macro row and the model's tout, and the sensor's planted faults. The datasheet is `doc/datasheet.rst`.
 
 ## Use
 
