@@ -299,8 +299,8 @@ load on the pad, at all 16 codes, and writes ``code,antenna_dbm,reference_dbm``.
 code on a tie, comparing the values as written in decimal, and prints the
 code and the signed imbalance. The table below gives the trim over 20
 mismatch samples at each corner, from the trim runs of ``signoff run`` with
-every cell extracted, with the code found at 1.80 V and 27 C and then
-held. The null code is where the imbalance crosses zero at the corner's own
+every cell extracted (the clean-clone run of cc6d9d9), with the code found
+at 1.80 V and 27 C and then held. The null code is where the imbalance crosses zero at the corner's own
 supply and temperature. The bench simulates the antenna state at codes 0
 and 15 and takes the other codes on the line between them, because M_ref
 shorts the reference end in that state and the code moves the antenna
@@ -323,26 +323,31 @@ to the corner's own (null_drift_codes).
 Corner           Untrimmed    Trimmed      Code       Slope          Null
                  (dB)         worst (dB)   picked     (dB/code)      (code)
 ================ ============ ============ ========== ============== ===========
-tt               0.008-0.016  0.004        6, 7       -0.009..-0.010 6.4 to 7.3
-ss_hot           0.017-0.026  0.007        10, 11     -0.007..-0.008 10.2 to 10.9
-ss_cold          0.014-0.024  0.008        10, 11     -0.008..-0.009 9.5 to 10.3
-ff_cold          0.024-0.030  0.013        6          -0.016..-0.017 6.2 to 6.7
+tt               0.010-0.016  0.004        7          -0.010..-0.011 6.6 to 7.2
+ss_hot           0.017-0.025  0.006        10         -0.008..-0.009 10.0 to 10.6
+ss_cold          0.015-0.023  0.005        10         -0.009..-0.010 9.5 to 10.1
+ff_cold          0.026-0.032  0.011        6          -0.017..-0.018 6.2 to 6.6
 ================ ============ ============ ========== ============== ===========
 
 The imbalance falls monotonically with the code at every corner and sample,
 and the trim_null and imbalance_residual rows hold the null between codes 2
 and 13 and the trimmed imbalance to 0.03 dB over the same samples. With no
-mismatch, ``make trimbench`` puts the null at 6.98 at tt and at 6.54
-(ff_cold) and 10.61 (ss_hot) with those corners' resistors and capacitors
-(design notes, 1.92), and tests/test_trim_search.py holds the code picked at
-tt to 7 to 9. Between the tester condition and the corner the null moves by
-under one code, which with the rounding to a code sets the trimmed
-imbalance.
+mismatch, ``make trimbench`` puts the null at 6.90 at tt (code 7) and at
+10.41 at ss_hot with that corner's resistors and capacitors, and
+tests/test_trim_search.py holds the code picked at tt to 7 to 9. With the
+code held from the tester condition, the null moves to the corner's own
+supply and temperature by 0.11 to 0.15 codes at ss_hot, -0.48 to -0.34 at
+ss_cold and 0.53 to 0.55 at ff_cold over the 20 samples (null_drift_codes),
+which with the rounding to a code sets the trimmed imbalance. From 27 to
+85 C at one process and resistor corner, with no mismatch, the null moved
+by -0.78 codes at tt, +0.44 at ss with high resistors and capacitors, and
+-0.97 at ff with low ones, on the tree before the drain bias of section 6.1
+(``make trimbench`` at TEMP=27 and TEMP=85).
 
 With the gain flat over the band (section 14), a code's susceptance moves
 the band-integrated imbalance little, and the slope is the conductance step
-times the imbalance's sensitivity to the reference conductance, 0.007 to
-0.017 dB per code. That is below the 0.03 dB per code of the slope budget,
+times the imbalance's sensitivity to the reference conductance, 0.008 to
+0.018 dB per code. That is below the 0.03 dB per code of the slope budget,
 which stays a listed miss, because 0.03 dB per code would need about 1.3 mS
 a code.
 
