@@ -1523,15 +1523,12 @@ ext_sw's gate inverter left out so that ext leaves S_x's polarity wrong
 lna_pair, esd_pad, mode_ctl and noise_inj, and the core's injector branch
 landed on noise_inj's vss ring tap (core_inj_landing), which LVS refuses.
 
-The pending list (signoff/pending) holds two listed misses of the
-project's own tests. One is the trim slope under the budget of Ugaro
-architecture, section 4 (section 6), while the trimmed imbalance holds well
-inside the specification and the project's 0.03 dB row. The other is the
-trim's centre at tt: with S_x's junction at p2 the search at tt with no
-mismatch picks code 6 against the 7 to 9 that C_base's sizing promised,
-while the null stays inside codes 2 to 13 at every corner and sample. A
-larger C_ant re-centred it but stalled the ESD bench's negative zap at
-ss_hot (design notes, 1.103). The list also holds two rows of the temperature
+The pending list (signoff/pending) holds one listed miss of the project's
+own tests, the trim slope under the budget of Ugaro architecture, section 4
+(section 6), while the trimmed imbalance holds well inside the
+specification and the project's 0.03 dB row, and the CPU time of a CI run,
+167.3 CPU-minutes on a clean clone of cc6d9d9 against the 120 of Ugaro
+architecture, section 6. The list also holds two rows of the temperature
 sensor that are not met and two parts not built yet, given in
 the table below. tsense's own configuration therefore ends in SIGNOFF OPEN.
 
@@ -1548,5 +1545,5 @@ tsense-core         the sensor does not fit its place beside R_ref, so the
 tsense-faults       the sensor's planted circuit and layout faults
 =================== ==========================================================
 
-The slope's entry in the list quotes this run's 0.007 to 0.017 dB per code
-(section 6.3).
+The slope's entry in the list quotes the 0.008 to 0.018 dB per code of
+section 6.3.

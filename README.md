@@ -109,7 +109,7 @@ The table below gives the worst value of each row of the specification over the 
 | tsense: start-up, 10 us after the supply ramp or en (project's own row) | at most 0.1 K | 0.74 K, not met | ss_hot | extracted cell | signoff run signoff/tsense.toml |
 | tsense: overshoot after a step into the loop (project's own row) | at most 5 % | 5.15 %, not met | ff_cold | extracted cell | signoff run signoff/tsense.toml |
 
-Every row of the specification is built and met in every mode with every cell of the signal path drawn and extracted and the core's lines in the macro, and so is every row of the second pad's ext state. `signoff/pending`, which CI prints, holds one listed miss of the project's own tests, the trim slope (0.008 to 0.018 dB per code against the 0.03 budget), while the trimmed imbalance keeps its margin, and the CI run's CPU time, 164 CPU-minutes against the 120 of the plan's budget. It also holds two rows of the temperature sensor that are not met yet, its start-up at ss_hot (0.74 K against 0.1 K) and its loop overshoot at ff_cold (5.15 % against 5 %), and two parts not built yet: the sensor's place in the core with the tout pin, the tsense_in_macro row and the model's tout, and the sensor's planted faults. The datasheet is `doc/datasheet.rst`.
+Every row of the specification is built and met in every mode with every cell of the signal path drawn and extracted and the core's lines in the macro, and so is every row of the second pad's ext state. `signoff/pending`, which CI prints, holds one listed miss of the project's own tests, the trim slope (0.008 to 0.018 dB per code against the 0.03 budget), while the trimmed imbalance keeps its margin, and the CI run's CPU time, 167 CPU-minutes against the 120 of the plan's budget. It also holds two rows of the temperature sensor that are not met yet, its start-up at ss_hot (0.74 K against 0.1 K) and its loop overshoot at ff_cold (5.15 % against 5 %), and two parts not built yet: the sensor's place in the core with the tout pin, the tsense_in_macro row and the model's tout, and the sensor's planted faults. The datasheet is `doc/datasheet.rst`.
 
 ## Use
 
@@ -121,6 +121,10 @@ make test                     # unit and bench tests, then signoff run on each c
 ```
 
 `make sim CORNER=ss TEMP=85 VDD=1.71` runs the same benches at another corner in plain ngspice on the schematic, with the kit's process section and typical resistors and capacitors. Since spice/ugaro.spice places the core's lines beside the cells, `make sim` first draws the cells and the core and extracts the core's top level, also on the schematic. `make layout` draws the ten cells from their Magic scripts into build/layout and the assembled core ugaro_core from layout/ugaro_core.tcl, which places them with the bond pad, draws the lines between them and writes the core's abstract build/layout/ugaro_core.lef; it then runs DRC, LVS and extraction on each cell and on the whole core through `signoff run signoff/CELL.toml --only drc,lvs,pex`. `make extract` writes the merged copies of the extracted cells that the macro simulates, and the capacitance of the core's top level (its lines and bond pad, with the cells as calls) into build/core/lines.spice, which spice/ugaro.spice places beside the cells. `make mimcheck` extracts every MIM size of the cells alone and prints the capacitance that Magic adds to the kit's model (4.4 to 5.1 percent). `python -m ugaro.wiring` prints the nodal solves of the pair's and the reference load's wiring and the resistance of each of the core's lines. `make bench-injector` runs the noise injector's cell bench alone. `make powerup` runs the supply ramps of 1 to 10 us and the ESD cell's leakage at one corner. `make trim DATA=tester.csv` runs the production trim tool (`python -m ugaro.trim`), which prints `code = N` and the signed `imbalance_db`. `make trimbench` runs the trim search on the whole macro with the drawn cells extracted at one corner, with the kit's typical resistors and capacitors or, with `RESCAP=high` or `RESCAP=low`, with a sign-off corner's own set. `make model` compiles the Verilog-A macro model `model/ugaro.va` with OpenVAF into `build/model/ugaro.osdi`, which the sign-off configuration loads; its parameters come from benches of the two blocks of `spice/ugaro.spice` at each corner (`python -m ugaro.modelbench`, the model bench of `signoff run`), which also compares the model with the macro and runs the 200-die trim yield.
+
+## Tests
+
+`make test` runs pytest, the cell configurations and signoff/ugaro.toml in lanes sized from the machine's core count (nproc, or `CORES=N`): from six cores up side by side, on fewer the macro's configuration after the other two with every core. `.ci/run` first runs the specification's commands on its clean clone as a user types them, `make sim` at tt and at ss, 85 C, 1.71 V, `make layout`, `make trim DATA=tests/cases/trim_nominal.csv` and `make model`, then `make test`, and prints each step's wall and CPU time and the whole run's. On a clean clone of cc6d9d9 on this eight-core machine it took 35.5 minutes of wall time and 167.3 CPU-minutes of user and system time (/usr/bin/time -v), of which make sim took 421 and 200 CPU-seconds, make layout 465 and make test 8951. That is over the 120 CPU-minutes that Ugaro architecture, section 6, budgets so that a two-core machine lands within its 120 minutes, and it stands on the pending list.
 
 ## Tools
 
