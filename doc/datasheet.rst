@@ -1535,6 +1535,8 @@ the table below. tsense's own configuration therefore ends in SIGNOFF OPEN.
 =================== ==========================================================
 Item                Open
 =================== ==========================================================
+ci-cpu              167.3 CPU-minutes for a CI run on a clean clone against
+                    120 (Ugaro architecture, section 6)
 tsense startup      0.74 K at ss_hot against 0.1 K, 10 us after en rises
                     (section 13.3)
 tsense              5.15 percent at ff_cold against 5 percent
