@@ -559,17 +559,19 @@ schematic).
 The table below gives the least mixed-mode Rollett K, the largest magnitude of Delta
 and the least mu from the single-ended pad (50 ohm) to the differential
 output (100 ohm), with the 0.3 pF loads fitted, over 10 MHz to 10 GHz at
-400 points a decade, from the stability runs of ``signoff run`` with every
-cell extracted. At 100 points a decade K read up to 2.3 percent higher, so
+400 points a decade, from the stability runs of ``signoff run`` inside
+``.ci/run`` on a clean clone of cc6d9d9 with every cell extracted and the
+core's couplings kept between their nets, which lowered K from 177 to 134
+at tt (section 10.2). At 100 points a decade K read up to 2.3 percent higher, so
 the bench samples four times finer and the figures are quoted as run.
 
 ================ ======== ========= ======== ======== ========= ========
 Corner           K, ant   Delta     mu, ant  K, ref   Delta     mu, ref
 ================ ======== ========= ======== ======== ========= ========
-tt               177.0    0.640     1.496    20951    0.623     1.496
-ss_hot           228.1    0.666     1.441    21496    0.640     1.441
-ss_cold          203.5    0.642     1.495    23501    0.622     1.495
-ff_cold          173.4    0.590     1.615    26767    0.583     1.615
+tt               133.9    0.656     1.461    15239    0.638     1.461
+ss_hot           173.3    0.680     1.412    15644    0.654     1.412
+ss_cold          155.3    0.657     1.461    17181    0.637     1.461
+ff_cold          128.4    0.609     1.567    19076    0.601     1.567
 ================ ======== ========= ======== ======== ========= ========
 
 K above 1 with a Delta of magnitude below 1, and mu above 1, each show unconditional

@@ -898,8 +898,9 @@ where the table says so.
      - The pw2nd units' cards in the zap benches take fcs = 0.95 and
        fc = 0.25 by altermod (design note 1.121); C_ant is 17.5 um a side.
      - esdsplit and extzap converged at 16, 18 and 20 um at ss_hot and
-       ss_cold; the search at tt picks code 7 (null 6.573) with NF 5.9855 dB
-       at ss_hot; tests/test_trim_search.py.
+       ss_cold; with the drain bias of finding 72 the search at tt picks
+       code 7 (null 6.90) with NF 5.99 dB at ss_hot;
+       tests/test_trim_search.py::test_null_near_code_8_at_typical passes.
    * - 70
      - The two polarity faults reran the model bench at four corners.
      - moderate
@@ -907,8 +908,8 @@ where the table says so.
        model alone, benches/modelsign.sp), the cosine of the output's phase
        at 1.4 GHz from its design +90 degrees.
      - secondary_ends_swapped reads -0.89 to -0.99 and model_outputs_swapped
-       -0.979 at the four corners; the intact macro 0.888 at worst
-       (ff_cold).
+       -0.979 at the four corners; the intact macro 0.863 at worst
+       (ff_cold), faults 5 of 5 caught in the clean-clone run of cc6d9d9.
    * - 71
      - src2's pin had no direction or use; the leak row ran a 9170 K source;
        the source and drain lines are not mirror images.
@@ -925,7 +926,8 @@ where the table says so.
        p2t and ref_trim's own interaction term (design note 1.116), and a
        bias on the off units' drains (design note 1.123).
      - tests/test_trim_search.py holds the full 16-code sweep to the
-       computed codes at tt and ss_hot on one mismatch sample.
+       computed codes at tt and ss_hot on one mismatch sample (1.7e-4 and
+       1.2e-4 dB against 8.0e-4 and 6.1e-4 allowed).
    * - 78
      - ``make sim`` failed on a fresh clone: the core's lines were never
        built for it.
