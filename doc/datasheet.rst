@@ -889,7 +889,7 @@ had added about 90 fF at p2 the trim search at tt picked code 6, and a
 larger C_ant stalled the ESD bench's negative zap until the zap benches
 took their copy of the pw2nd card (section 8). C_ant is now 17.5 um a side
 (about 0.63 pF), with which the search at tt picks code 7 and the noise
-figure at ss_hot keeps its 0.5 dB margin by 0.015 dB (design notes 1.121
+figure at ss_hot keeps its 0.5 dB margin by 0.014 dB (design notes 1.121
 and 1.122). The lighter
 pad end moved the trim null down, so R_ref's four legs in ref_trim went
 from 3.27 to 5.0 um (89.1 ohm from the kit) and each code's conductance
