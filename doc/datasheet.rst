@@ -451,23 +451,23 @@ negative zap, by M_ant, whose drain sits on the pad and which conducts below
 the pad's -Vt with its gate at 0 V. The balun's primary is DC-continuous,
 so p2 follows the pad and M_ref and R_ref carry part of either zap. The
 table below gives the pad voltage under a 1 A, 150 ns injection with 10 ns
-edges and vdd floating, from the esd runs of ``signoff run`` with every
-cell extracted. The specification's row is the unpowered case, dicke low;
+edges and vdd floating, from the esdsplit runs of ``signoff run`` inside
+``.ci/run`` on a clean clone of cc6d9d9, with every cell extracted. The specification's row is the unpowered case, dicke low;
 the last two columns are the reference state, dicke and en held at 1.8 V.
 
 ============== ============ ============ ============ ============ ============
 Corner         Peak at      D_up drop    Pad at       Peak at +1 A M_ant Vds,
                +1 A (V)     (V)          -1 A (V)     dicke 1 (V)  dicke 1 (V)
 ============== ============ ============ ============ ============ ============
-tt             3.49         2.03         -1.81        3.41         3.27
-ss_hot         3.50         1.94         -1.76        3.43         3.29
-ss_cold        3.61         2.09         -1.84        3.53         3.38
-ff_cold        3.33         2.05         -1.84        3.20         3.04
+tt             3.59         2.64         -1.81        3.58         3.53
+ss_hot         3.58         2.56         -1.75        3.56         3.51
+ss_cold        3.70         2.69         -1.84        3.68         3.64
+ff_cold        3.47         2.61         -1.84        3.47         3.41
 ============== ============ ============ ============ ============ ============
 
 The limit is 4.0 V, and the peak comes at the end of the zap's 10 ns
-rising edge. The worst peak, 3.61 V at ss_cold, keeps the 3.8 V of Ugaro architecture, section 8.5, with
-0.19 V to spare. The D_up and D_dn units are drawn at
+rising edge. The worst peak, 3.70 V at ss_cold, keeps the 3.8 V of Ugaro
+architecture, section 8.5, with 0.10 V to spare. The D_up and D_dn units are drawn at
 the area that the kit's _esd diodes give their plain diode (1.54 times the
 nominal), each ringed by its tap. Magic extracts a drawn unit as the plain
 diode, so the 1.1101 ohm that the kit's _esd model holds in series with each
