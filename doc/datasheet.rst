@@ -768,7 +768,8 @@ check and the core's locked row, the capacitance at the pad pin. Its last
 line reads ``SIGNOFF PASS ugaro_core: 7 passed; not applicable: rebuilt,
 goals``, and the layout fault core_inj_landing, the injector branch landed
 on noise_inj's vss ring tap, is refused by LVS. The table below gives the
-core's figures from the corecap bench of that run, on the extracted core
+core's figures from the corecap bench of ``signoff run signoff/ugaro_core.toml``
+inside ``.ci/run`` on a clean clone of cc6d9d9 (C_ant 17.5 um), on the extracted core
 with its balun and coil pins open: the locked row, and the difference of the
 ends' capacitance at 1.4 GHz, C(pad, dicke low) less C(p2, dicke high, code
 8).
@@ -776,15 +777,15 @@ ends' capacitance at 1.4 GHz, C(pad, dicke low) less C(p2, dicke high, code
 ================================ ======== ======== ======== ======== =========
 Figure                           Limit    tt       ss_hot   ff_cold  Unit
 ================================ ======== ======== ======== ======== =========
-capacitance at the pad pin       <= 2250  1722     1878     1583     fF
-ends' capacitance difference     printed  -202     -64      -325     fF
+capacitance at the pad pin       <= 2250  1794     1958     1646     fF
+ends' capacitance difference     printed  -204     -54      -332     fF
 ================================ ======== ======== ======== ======== =========
 
 The ends' difference moved by 200 to 270 fF from the 25, 206 and -122 fF
 that the leaves gave with the estimated loads, since the drawn pad end is
 lighter and C_ant was lowered for the noise figure. The trim absorbs it
 with R_ref re-centred (section 10.2), and its null lies at codes 6.25 to
-10.89 over the corners and samples (section 6).
+10.64 over the corners and samples (section 6).
 
 An integrator places the core with its west edge at the die's edge, bonds
 the pad, places the balun and source coils beside the north edge and the

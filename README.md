@@ -69,7 +69,7 @@ The table below gives the worst value of each row of the specification over the 
 | pad2's node under -1 A, the cell alone (esd_ext) | at most 2.5 V | 2.15 V | ff_cold | extracted cell | signoff run signoff/esd_ext.toml |
 | capacitance ext_sw adds at p2 with ext low (ext_sw) | at most 100 fF | 96.7 fF | ss_hot | extracted cell | signoff run signoff/ext_sw.toml |
 | S_x's R_on, px to p2 (ext_sw, project's own row) | at most 12 ohm | 11.9 ohm | ss_hot | extracted cell | signoff run signoff/ext_sw.toml |
-| capacitance at the core's pad pin, balun and coil pins open (ugaro_core) | at most 2250 fF | 1878 fF | ss_hot | extracted core | signoff run signoff/ugaro_core.toml |
+| capacitance at the core's pad pin, balun and coil pins open (ugaro_core) | at most 2250 fF | 1958 fF | ss_hot | extracted core | signoff run signoff/ugaro_core.toml |
 | antenna-state gain, Verilog-A model against transistors | within 0.5 dB | 0.082 dB | ss_hot | model and extracted macro | signoff run (model bench) |
 | antenna-state complex error, model against transistors (project's own row) | at most 0.06 | 0.045 | ff_cold | model and extracted macro | signoff run (model bench) |
 | antenna-state output's polarity at 1.4 GHz, cosine of its phase from the design +90 degrees (project's own row) | at least 0 | 0.863 | ff_cold | extracted macro | signoff run (ac bench) |
