@@ -286,7 +286,11 @@ ss_cold          0.09       0.45       0.60
 ff_cold          0.13       0.44       0.63
 ================ ========== ========== ==========
 
-The deviation comes from the on switches, which read cold. The former
+The worst of each corner, at code 15, reads the same in the clean-clone run
+of cc6d9d9 (0.55, 0.59, 0.60 and 0.63 percent). The code 0 and code 8
+columns come from the run before the drain bias of section 6.1, with which
+code 0 reads 0.10 percent at tt (``signoff sim`` of the refload bench,
+extracted cell). The deviation comes from the on switches, which read cold. The former
 capacitive units, whose loss was in the switch channel, read 0.58 to 1.21
 percent cold at code 15 on the same bench.
 
