@@ -1534,7 +1534,7 @@ The pending list (signoff/pending) holds one listed miss of the project's
 own tests, the trim slope under the budget of Ugaro architecture, section 4
 (section 6), while the trimmed imbalance holds well inside the
 specification and the project's 0.03 dB row, and the CPU time of a CI run,
-167.3 CPU-minutes on a clean clone of cc6d9d9 against the 120 of Ugaro
+130.8 CPU-minutes in a fresh clone of 5babb64 against the 120 of Ugaro
 architecture, section 6. The list also holds two rows of the temperature
 sensor that are not met and two parts not built yet, given in
 the table below. tsense's own configuration therefore ends in SIGNOFF OPEN.
@@ -1542,7 +1542,7 @@ the table below. tsense's own configuration therefore ends in SIGNOFF OPEN.
 =================== ==========================================================
 Item                Open
 =================== ==========================================================
-ci-cpu              167.3 CPU-minutes for a CI run on a clean clone against
+ci-cpu              130.8 CPU-minutes for a CI run in a fresh clone against
                     120 (Ugaro architecture, section 6)
 tsense startup      0.74 K at ss_hot against 0.1 K, 10 us after en rises
                     (section 13.3)

@@ -869,8 +869,8 @@ where the table says so.
        at short benches (finding 70), the model bench seeded per state
        (design notes 1.118 and 1.119), tsense's mismatch deck cut to the
        calibration, and make test's lanes from the core count.
-     - .ci/run prints its own user and system time: 167.3 CPU-minutes
-       and 35.5 minutes of wall time on a clean clone of cc6d9d9 on eight
+     - .ci/run prints its own user and system time: 130.8 CPU-minutes
+       and 29.5 minutes of wall time in a fresh clone of 5babb64 on eight
        cores, not yet within the 120 CPU-minutes, so it stands on
        signoff/pending (ci-cpu).
        tests/test_make_lanes.py reads ``make -n test`` at 2 to 16 cores.

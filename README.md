@@ -109,7 +109,7 @@ The table below gives the worst value of each row of the specification over the 
 | tsense: start-up, 10 us after the supply ramp or en (project's own row) | at most 0.1 K | 0.74 K, not met | ss_hot | extracted cell | signoff run signoff/tsense.toml |
 | tsense: overshoot after a step into the loop (project's own row) | at most 5 % | 5.15 %, not met | ff_cold | extracted cell | signoff run signoff/tsense.toml |
 
-Every row of the specification is built and met in every mode with every cell of the signal path drawn and extracted and the core's lines in the macro, and so is every row of the second pad's ext state. `signoff/pending`, which CI prints, holds one listed miss of the project's own tests, the trim slope (0.008 to 0.018 dB per code against the 0.03 budget), while the trimmed imbalance keeps its margin, and the CI run's CPU time, 167 CPU-minutes against the 120 of the plan's budget. It also holds two rows of the temperature sensor that are not met yet, its start-up at ss_hot (0.74 K against 0.1 K) and its loop overshoot at ff_cold (5.15 % against 5 %), and two parts not built yet: the sensor's place in the core with the tout pin, the tsense_in_macro row and the model's tout, and the sensor's planted faults. The datasheet is `doc/datasheet.rst`.
+Every row of the specification is built and met in every mode with every cell of the signal path drawn and extracted and the core's lines in the macro, and so is every row of the second pad's ext state. `signoff/pending`, which CI prints, holds one listed miss of the project's own tests, the trim slope (0.008 to 0.018 dB per code against the 0.03 budget), while the trimmed imbalance keeps its margin, and the CI run's CPU time, 131 CPU-minutes against the 120 of the plan's budget. It also holds two rows of the temperature sensor that are not met yet, its start-up at ss_hot (0.74 K against 0.1 K) and its loop overshoot at ff_cold (5.15 % against 5 %), and two parts not built yet: the sensor's place in the core with the tout pin, the tsense_in_macro row and the model's tout, and the sensor's planted faults. The datasheet is `doc/datasheet.rst`.
 
 ## Use
 
@@ -124,7 +124,7 @@ make test                     # unit and bench tests, then signoff run on each c
 
 ## Tests
 
-`make test` runs pytest, the cell configurations and signoff/ugaro.toml in lanes sized from the machine's core count (nproc, or `CORES=N`): from six cores up side by side, on fewer the macro's configuration after the other two with every core. `.ci/run` first runs the specification's commands on its clean clone as a user types them, `make sim` at tt and at ss, 85 C, 1.71 V, `make layout`, `make trim DATA=tests/cases/trim_nominal.csv` and `make model`, then `make test`, and prints each step's wall and CPU time and the whole run's. On a clean clone of cc6d9d9 on this eight-core machine it took 35.5 minutes of wall time and 167.3 CPU-minutes of user and system time (/usr/bin/time -v), of which make sim took 421 and 200 CPU-seconds, make layout 465 and make test 8951. That is over the 120 CPU-minutes that Ugaro architecture, section 6, budgets so that a two-core machine lands within its 120 minutes, and it stands on the pending list.
+`make test` runs pytest, the cell configurations and signoff/ugaro.toml in lanes sized from the machine's core count (nproc, or `CORES=N`): from six cores up side by side, on fewer the macro's configuration after the other two with every core. `.ci/run` first runs the specification's commands on its clean clone as a user types them, `make sim` at tt and at ss, 85 C, 1.71 V, `make layout`, `make trim DATA=tests/cases/trim_nominal.csv` and `make model`, then `make test`, and prints each step's wall and CPU time and the whole run's. In a fresh clone of 5babb64 on this eight-core machine, otherwise idle, it took 29.5 minutes of wall time and 130.8 CPU-minutes of user and system time (/usr/bin/time -v), of which make sim took 440 and 192 CPU-seconds, make layout 473 and make test 6737; on cc6d9d9, beside other runs, it took 35.5 minutes and 167.3 CPU-minutes. That is over the 120 CPU-minutes that Ugaro architecture, section 6, budgets so that a two-core machine lands within its 120 minutes, and it stands on the pending list.
 
 ## Tools
 
